@@ -1,0 +1,57 @@
+# gangtrack receiver slice
+
+PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH := $(CURDIR)
+export PYTHONDONTWRITEBYTECODE := 1
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes channel clean
+
+all: test
+
+# Python environment
+deps: $(VENV)/.stamp
+
+$(VENV)/.stamp: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# Tests, then every sign-off configuration
+test: deps
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest: deps
+	python -m pytest -q tests
+
+signoff: deps
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Lane at one corner through signoff
+lane: deps
+	signoff sim signoff/gangtrack.toml lane --corner $(CORNER)
+
+lane-behavioural: deps
+	python benches/lane.py --behavioural --codes benches/lane_codes_behavioural.json
+
+# Search of PI, tap, level and trim codes on the transistor lane at tt
+lane-codes: deps
+	python benches/lane_codes.py --corner tt
+
+# Channel ladder from its generator
+channel: deps
+	python channel/gen_channel.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+"""Writes channel/channel.sp, the RLGC ladder of the board and package channel."""
+
+import argparse
+import functools
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+from scipy.optimize import least_squares, nnls
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gangtrack import rlgc  # noqa: E402
+
+CHANNEL_FILE = ROOT / "channel" / "channel.sp"
+
+# Segment delay 2 ps keeps the LC cutoff near 160 GHz, far above the 16 GHz
+# band that the model uses.
+SEGMENTS = 200
+SKIN_BRANCHES = 5
+DIELECTRIC_BRANCHES = 5
+SKIN_FIT_BAND = (10e6, 50e9)
+DIELECTRIC_FIT_BAND = (10e6, 40e9)
+FORMAT = "%.6g"
+
+
+def fit_skin():
+    """R-L branches whose series sum follows Rs*sqrt(f)*(1+j).
+
+    Returns the branch resistances and inductances of the whole leg and the
+    extra series inductance that the fit adds.
+    """
+    low, high = SKIN_FIT_BAND
+    f = np.logspace(np.log10(low), np.log10(high), 300)
+    target = rlgc.skin_impedance(f)
+    start_corners = np.logspace(np.log10(low) + 0.3, np.log10(high) + 0.2, SKIN_BRANCHES)
+
+    def model(p):
+        corners = np.exp(p[:SKIN_BRANCHES])
+        resistance = np.exp(p[SKIN_BRANCHES:2 * SKIN_BRANCHES])
+        ratio = 1j * f[:, None] / corners
+        inductance = p[-1] * 1e-12
+        return (resistance * ratio / (1 + ratio)).sum(axis=1) + 2j * np.pi * f * inductance
+
+    ratio = 1j * f[:, None] / start_corners
+    basis = ratio / (1 + ratio)
+    start_resistance, _ = nnls(np.vstack([basis.real, basis.imag]),
+                               np.concatenate([target.real, target.imag]))
+    start = np.concatenate([np.log(start_corners),
+                            np.log(np.maximum(start_resistance, 1e-2)), [0.0]])
+
+    def residual(p):
+        error = model(p) - target
+        return np.concatenate([error.real, error.imag])
+
+    p = least_squares(residual, start, xtol=1e-13, ftol=1e-13, gtol=1e-13).x
+    corners = np.exp(p[:SKIN_BRANCHES])
+    resistance = np.exp(p[SKIN_BRANCHES:2 * SKIN_BRANCHES])
+    return resistance, resistance / (2 * np.pi * corners), p[-1] * 1e-12
+
+
+def fit_dielectric():
+    """Series R-C branches across the shunt C that follow the Debye dielectric.
+
+    Returns the high-frequency capacitance and the branch capacitances and
+    resistances of the whole leg.
+    """
+    c_inf, _ = rlgc.debye_constants()
+    low, high = DIELECTRIC_FIT_BAND
+    f = np.logspace(np.log10(low), np.log10(high), 300)
+    target = 2j * np.pi * f * (rlgc.dielectric_capacitance(f) - c_inf)
+    weight = np.sqrt(f / 1e9) / np.abs(target)
+
+    # Start from fixed corners, one per Debye interval, then move them.
+    edges = np.logspace(np.log10(rlgc.DEBYE_LOW), np.log10(rlgc.DEBYE_HIGH),
+                        DIELECTRIC_BRANCHES + 1)
+    start_corners = np.sqrt(edges[:-1] * edges[1:])
+    basis = 2j * np.pi * f[:, None] / (1 + 1j * f[:, None] / start_corners) * weight[:, None]
+    start_capacitance, _ = nnls(np.vstack([basis.real, basis.imag]),
+                                np.concatenate([(target * weight).real, (target * weight).imag]))
+    start = np.concatenate([np.log(start_corners),
+                            np.log(np.maximum(start_capacitance, 1e-16))])
+
+    def residual(p):
+        corners = np.exp(p[:DIELECTRIC_BRANCHES])
+        capacitance = np.exp(p[DIELECTRIC_BRANCHES:])
+        model = (2j * np.pi * f[:, None] * capacitance / (1 + 1j * f[:, None] / corners)).sum(axis=1)
+        error = (model - target) * weight
+        return np.concatenate([error.real, error.imag])
+
+    p = least_squares(residual, start, xtol=1e-13, ftol=1e-13, gtol=1e-13).x
+    corners = np.exp(p[:DIELECTRIC_BRANCHES])
+    capacitance = np.exp(p[DIELECTRIC_BRANCHES:])
+    return c_inf, capacitance, 1 / (2 * np.pi * corners * capacitance)
+
+
+@functools.lru_cache(maxsize=None)
+def segment_values():
+    """Per-segment element values of one leg.
+
+    Each branch sits on every fifth segment only, scaled up fivefold, so a
+    segment carries one skin branch and one dielectric branch. The DC
+    resistance rides with the first skin branch. The period of 10 ps puts its
+    stop band near 50 GHz, well clear of the band we use.
+    """
+    skin_r, skin_l, extra_l = fit_skin()
+    c_inf, diel_c, diel_r = fit_dielectric()
+    n = SEGMENTS
+    series = []
+    for i in range(n):
+        k = i % SKIN_BRANCHES
+        share = n // SKIN_BRANCHES
+        series.append({
+            "l": (rlgc.external_inductance() + extra_l) / n,
+            "rdc": rlgc.DC_RESISTANCE / share if k == 0 else 0.0,
+            "rs": skin_r[k] / share,
+            "ls": skin_l[k] / share,
+        })
+
+    # Interior nodes 1..n-1 carry full shunts, the two end nodes half a C
+    # and no dielectric branch.
+    counts = np.zeros(DIELECTRIC_BRANCHES)
+    for j in range(1, n):
+        counts[(j - 1) % DIELECTRIC_BRANCHES] += 1
+    shunt = []
+    for j in range(n + 1):
+        if j in (0, n):
+            shunt.append({"c": c_inf / n / 2, "cd": 0.0, "rd": 0.0})
+            continue
+        k = (j - 1) % DIELECTRIC_BRANCHES
+        shunt.append({"c": c_inf / n, "cd": diel_c[k] / counts[k], "rd": diel_r[k] * counts[k]})
+    return series, shunt
+
+
+def _value(x):
+    return FORMAT % x
+
+
+def leg_lines(leg, first, last):
+    series, shunt = segment_values()
+    n = len(series)
+    node = [first] + ["%s%d" % (leg, j) for j in range(1, n)] + [last]
+    lines = []
+    for i, s in enumerate(series):
+        a, b = node[i], node[i + 1]
+        mid = "%s%da" % (leg, i)
+        lines.append("L%s%d %s %s %s" % (leg, i, a, mid, _value(s["l"])))
+        if s["rdc"]:
+            dc = "%s%db" % (leg, i)
+            lines.append("Rdc%s%d %s %s %s" % (leg, i, mid, dc, _value(s["rdc"])))
+            mid = dc
+        lines.append("Rsk%s%d %s %s %s" % (leg, i, mid, b, _value(s["rs"])))
+        lines.append("Lsk%s%d %s %s %s" % (leg, i, mid, b, _value(s["ls"])))
+    for j, s in enumerate(shunt):
+        lines.append("C%s%d %s 0 %s" % (leg, j, node[j], _value(s["c"])))
+        if s["cd"]:
+            inner = "%s%dg" % (leg, j)
+            lines.append("Rdi%s%d %s %s %s" % (leg, j, node[j], inner, _value(s["rd"])))
+            lines.append("Cdi%s%d %s 0 %s" % (leg, j, inner, _value(s["cd"])))
+    return lines
+
+
+def netlist():
+    loss = ladder_loss_db(np.array([8e9]))[0]
+    pad_value = "%gf" % (rlgc.PAD_CAPACITANCE * 1e15)
+    out = [
+        "* Generated by channel/gen_channel.py; do not edit by hand, run the generator.",
+        "* Board and package channel, two uncoupled 50-ohm legs of %d segments, %.0f ps delay."
+        % (SEGMENTS, rlgc.LINE_DELAY * 1e12),
+        "* Loss at 8 GHz pad to pad, 100-ohm ports, pads included: %.3f dB." % loss,
+        "* The pad capacitors belong to the dies and follow cap_scale, which the deck",
+        "* defines. The line and the coupling capacitors are board parts and do not scale.",
+        "* Each coupling capacitor sits between the TX pad and the line.",
+        ".subckt channel txp txn padp padn",
+    ]
+    for leg, tx, pad in (("p", "txp", "padp"), ("n", "txn", "padn")):
+        start = "%s0" % leg
+        out.append("")
+        out.append("* leg %s" % leg)
+        out.append("Cpad_%s %s 0 '%s*cap_scale'" % (tx, tx, pad_value))
+        out.append("Cac_%s %s %s %s" % (leg, tx, start, _value(rlgc.COUPLING_CAPACITANCE)))
+        out.extend(leg_lines(leg, start, pad))
+        out.append("Cpad_%s %s 0 '%s*cap_scale'" % (pad, pad, pad_value))
+    out.append(".ends channel")
+    return "\n".join(out) + "\n"
+
+
+def _multiply(a, b):
+    return np.einsum("ijf,jkf->ikf", a, b)
+
+
+def _series(z):
+    one = np.ones_like(z)
+    return np.array([[one, z], [0 * one, one]])
+
+
+def _shunt(y):
+    one = np.ones_like(y)
+    return np.array([[one, 0 * one], [y, one]])
+
+
+def ladder_sdd21(f, cap_scale=1.0):
+    """S21 of one leg of the ladder (equal to Sdd21 of the uncoupled pair)."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    series, shunt = segment_values()
+    pad = _shunt(s * rlgc.PAD_CAPACITANCE * cap_scale)
+    m = _multiply(pad, _series(1 / (s * rlgc.COUPLING_CAPACITANCE)))
+    for j, sh in enumerate(shunt):
+        y = s * sh["c"]
+        if sh["cd"]:
+            y = y + 1 / (sh["rd"] + 1 / (s * sh["cd"]))
+        m = _multiply(m, _shunt(y))
+        if j < len(series):
+            se = series[j]
+            z = s * se["l"] + se["rdc"] + se["rs"] * s * se["ls"] / (se["rs"] + s * se["ls"])
+            m = _multiply(m, _series(z))
+    m = _multiply(m, pad)
+    a, b, c, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
+    z0 = rlgc.PORT_Z0
+    return 2 / (a + b / z0 + c * z0 + d)
+
+
+def ladder_loss_db(f):
+    return -20 * np.log10(np.abs(ladder_sdd21(f)))
+
+
+AC_DECK = """channel ladder AC
+.param cap_scale={cap_scale}
+.include {channel}
+Vp sp 0 dc 0 ac 1
+Vn sn 0 dc 0 ac -1
+Rsp sp txp 50
+Rsn sn txn 50
+Xchannel txp txn padp padn channel
+Rlp padp 0 50
+Rln padn 0 50
+.ac lin {points} {start} {stop}
+.control
+run
+let sdd21 = v(padp) - v(padn)
+wrdata {out} sdd21
+.endc
+.end
+"""
+
+
+def run_ngspice_ac(f_start, f_stop, points, workdir, channel=CHANNEL_FILE, cap_scale=1.0):
+    """AC run of the ladder with 50-ohm sources and loads on each leg.
+
+    The legs are driven with +1 and -1, so v(padp) - v(padn) is Sdd21.
+    Raises RuntimeError when ngspice is missing or its run fails.
+    """
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not found")
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
+    out = workdir / "sdd21.txt"
+    if out.exists():
+        out.unlink()
+    deck = workdir / "ac.sp"
+    deck.write_text(AC_DECK.format(cap_scale=cap_scale, channel=pathlib.Path(channel).resolve(),
+                                   points=points, start=f_start, stop=f_stop, out=out.name))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                         capture_output=True, text=True, timeout=300)
+    (workdir / "ac.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not out.exists():
+        raise RuntimeError("ngspice AC run failed, see %s" % (workdir / "ac.log"))
+    data = np.loadtxt(out)
+    if data.ndim != 2 or data.shape[0] != points:
+        raise RuntimeError("ngspice AC run gave %s rows, expected %d" % (data.shape, points))
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def plot(path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with tempfile.TemporaryDirectory(prefix="channel_ac_") as workdir:
+        f, s = run_ngspice_ac(10e6, 20e9, 2000, workdir)
+    closed = rlgc.sdd21(f)
+    loss_8g = -20 * np.log10(abs(np.interp(8e9, f, np.abs(s))))
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
+    ax.plot(f / 1e9, 20 * np.log10(np.abs(s)), label="ladder, ngspice AC")
+    ax.plot(f / 1e9, 20 * np.log10(np.abs(closed)), "--", label="closed-form RLGC line")
+    ax.plot([8], [-loss_8g], "o", color="k")
+    ax.annotate("%.2f dB at 8 GHz" % loss_8g, (8, -loss_8g), xytext=(9, -loss_8g + 4))
+    ax.set_xlim(0, 20)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("|Sdd21| (dB)")
+    ax.set_title("channel.sp pad to pad, 100-ohm ports, from channel/gen_channel.py --plot %s"
+                 % path, fontsize=8)
+    ax.grid(True, alpha=0.4)
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    return loss_8g
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stdout", action="store_true", help="print the netlist only")
+    parser.add_argument("--plot", metavar="PNG", help="also run ngspice AC and plot |Sdd21|")
+    args = parser.parse_args()
+    text = netlist()
+    if args.stdout:
+        sys.stdout.write(text)
+        return 0
+    CHANNEL_FILE.write_text(text)
+    elements = sum(1 for line in text.splitlines() if line[:1] and line[0] in "RLC")
+    print("wrote %s: %d elements, ladder loss %.3f dB at 8 GHz, closed form %.3f dB"
+          % (CHANNEL_FILE.relative_to(ROOT), elements, ladder_loss_db(np.array([8e9]))[0],
+             rlgc.loss_db([8e9])[0]))
+    if args.plot:
+        loss = plot(args.plot)
+        print("wrote %s: ngspice loss %.3f dB at 8 GHz" % (args.plot, loss))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+Design review findings
+======================
+
+The plan was reviewed once before any design work, against ordinary operation, limits and mode
+changes, and budgets. Each finding below was worked by hand on a concrete case. The table keeps the
+failing case, its severity, the fix that the plan now carries and the test or run that covers it. A
+finding whose test belongs to a part that is not built yet is marked open, and the same item stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - With a causal channel and a 1-UI window h-1 is positive everywhere in the eye, so equal UP and
+       DN weights walk the loop early. A worked Gaussian case lost the eye from 45 to 26 mVppd 17 ps
+       early.
+     - blocker
+     - UP and DN carry programmable weights (pd_weight in gt_cdr, cp_up and cp_dn in cpump), chosen
+       with the model so that lock lies within 3 ps of the eye-height maximum at every corner.
+     - Model time-step CDR from a cold start, 1e6 UI at tt, ss and ff, then the logic bench on the
+       same model.
+     - open (model and logic not built)
+   * - R2
+     - The chain after the PI (varactor node, cml2cmos, clk_way, summer switch) is 40 to 90 ps at tt
+       and slower at ss, far more than the assist's reach, so a code found on a model that ignores it
+       samples far from the lock point.
+     - blocker
+     - The model's phase table is the measured delay from the bench I/Q crossing to each way's
+       integrate edge for all 128 codes at each corner, with the lane's loads.
+     - Lane prints lock_offset_codes at tt, ss and ff.
+     - open (model and margin runs not built)
+   * - R3
+     - Nine runs on whole codes know each eye edge only to one PI step, 12 to 25 % of the eye, and a
+       live assist pulls off-centre runs back.
+     - blocker
+     - Margin runs with the charge pump off, bench I/Q clocks delayed in steps around the predicted
+       edges, each edge the interpolated zero crossing of the inner eye height.
+     - Unit tests of the margin code, then the lane's margin_error_pct.
+     - open (margin runs not built)
+   * - R4
+     - The trim nulls CTLE, summer and slicer offsets together. With summer gain 3 to 4 the total
+       sigma at the slicer reaches 17 to 43 mV, so a 5-sigma StrongARM trim covers only 1.5 to 3.2
+       sigma of it.
+     - major
+     - Total sigma kept at or below 18 mV by sizing the summer and CTLE pairs, trim range at least
+       five times that at ff, steps of at most 3 mV, trims of sign and 6 bits.
+     - Slicer bench (offset_total_sigma_mv, trim_range_mv, offset_trimmed_max_mv).
+     - see the slicer bench status in the README
+   * - R5
+     - A direct tap driven by the way n-1 StrongARM weighs each bit by how fast it decided, 0.68 to
+       0.81 of full scale at ss, leaving 7 to 12 mV of residual ISI.
+     - major
+     - The tap tail is switched on by a clk_way strobe at a fixed time after the window opens, later
+       than the slowest in-eye decision.
+     - Summer bench with way n-1 inputs of 5, 20, 50 and 150 mV at each corner (tap weight spread at
+       most 2 %), then the lane's eye_error_pct.
+     - see the summer unit bench in the README; eye_error_pct open
+   * - R6
+     - Each sr_latch holds 4 UI and neighbours update 1 UI apart, so one vote in four paired bits of
+       different groups and the charge per vote followed overlaps of 1 to 3 UI.
+     - major
+     - A group latch presents one group's d and e and the next group's d0 together, and the charge
+       pump is gated by a fixed-width clk_way pulse.
+     - Assist bench on recorded model bits: vote_mismatches = 0, charge per group within 10 %,
+       latency_ps at most 1000.
+     - open (assist bench on model bits needs the model)
+   * - R7
+     - The obvious PI decoder flips the quadrant and 31 units together at 31/32, so a 10 to 20 ps
+       skew at ss points the mixer far off and a runt on clk2g can slip the divider.
+     - major
+     - Decoder in which every one-code step moves exactly one unit, thermometer direction alternating
+       by quadrant, codes retimed to the PI clock.
+     - PI bench steps the code with running clocks across every quadrant boundary and mid-quadrant,
+       both ways, at every corner (step_glitch_deg, clk2g edge count).
+     - see the PI bench status in the README
+   * - R8
+     - With d held at 0 the rule gives no votes and the self-synchronising checker counts no errors,
+       so a dead data path reads as locked and error-free.
+     - major
+     - gt_prbs synchronises only at a one density near 50 % and counts an all-zero stream as errors,
+       gt_seq needs a vote rate and a one density near 50 % on every way before lock.
+     - Logic bench cases with the data forced to all zeros and all ones after lock, and a gt_prbs test
+       on an all-zero stream.
+     - open (logic not built)
+   * - R9
+     - Every lane run pays about 30 UI of channel flight, and block runs repeat in three benches, so
+       the CPU budget was short by about three times.
+     - major
+     - Lane main and margin runs as parallel processes on short fixed bit windows, the PI table as one
+       stepped transient, faults aimed at block rows, each bench's minutes set from its measured CPU
+       seconds a bit.
+     - The lane prints cpu_s_per_bit, and a whole signoff run in a clean clone records each bench's
+       CPU time.
+     - partly covered: cpu_s_per_bit is printed, margin runs not built

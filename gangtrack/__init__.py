@@ -1,0 +1,1 @@
+"""Python side of gangtrack: channel, bench sources, measurements."""
