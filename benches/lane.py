@@ -227,7 +227,7 @@ def main():
         codes[key] = json.loads(value)
 
     if args.behavioural or args.corner:
-        folder = pathlib.Path(args.folder or ROOT / "build" / ("lane_behavioural" if args.behavioural else "lane"))
+        folder = pathlib.Path(args.folder or ROOT / "build" / ("lane_behavioural" if args.behavioural else "lane")).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header, vdd = corner_header(folder, args.corner or "tt")
         netlist = own_netlist(folder, args.behavioural, [cell for cell in args.swap.split(",") if cell])

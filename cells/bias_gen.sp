@@ -1,0 +1,29 @@
+* bias_gen: constant-gm reference with start-up
+.subckt bias_gen vbn vbp vdd vss
+
+* reference branch
+* vbn reference: 20 uA at 2.5 uA/fin keeps mirror vdsat near 0.12 V
+N1 vbn vbn vss vss nmos_lvt nfin=8 l=40n
+* 1:1 with N4 so both branches carry the reference current
+N4 vbn vbp vdd vdd pmos_lvt nfin=8 l=40n
+
+* gm-setting branch
+* 4x N1: the Vgs step across R1 sets 20 uA with R1 = 3.1k
+N2 vbp vbn ref vss nmos_lvt nfin=32 l=40n
+* vbp reference: 20 uA diode, same size as N4
+N3 vbp vbp vdd vdd pmos_lvt nfin=8 l=40n
+R1 ref vss '3.1k*res_scale'
+
+* start-up
+* Weak pull-up. It leaks 1 to 3 uA for good, so l is long.
+N5 kick vss vdd vdd pmos_rvt nfin=1 l=600n
+* releases kick once vbn has come up
+N6 kick vbn vss vss nmos_lvt nfin=4 l=40n
+* pulls vbp down and vbn up from the zero-current state
+N7 vbp kick vbn vss nmos_lvt nfin=2 l=20n
+
+Cw_vbn vbn vss '0.15f*cap_scale*wire_scale'
+Cw_vbp vbp vss '0.15f*cap_scale*wire_scale'
+Cw_ref ref vss '0.15f*cap_scale*wire_scale'
+Cw_kick kick vss '0.15f*cap_scale*wire_scale'
+.ends bias_gen
