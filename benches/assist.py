@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Assist bench: varactor range over the charge pump's compliance, then the pbpd, mfl and cpump chain."""
+
+import os
+import random
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+UI = 62.5e-12
+PERIOD = 250e-12
+SEED = 7
+
+
+def fail(message):
+    print(f"assist: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": os.environ["SIGNOFF_DIR"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except (KeyError, ValueError) as error:
+        fail(f"missing or bad environment: {error}")
+
+
+def run(env, name, body):
+    deck = f"{name}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n.end\n"
+    path = os.path.join(env["dir"], f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=env["dir"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(env["dir"], f"{name}.log"), "w") as handle:
+        handle.write(log)
+    # ngspice can exit 0 after an aborted analysis, so the log is read as well
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|aborted|timestep too small", log):
+        fail(f"{name} failed, see {name}.log")
+    return log
+
+
+def table(env, name, columns):
+    path = os.path.join(env["dir"], name)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"{name} unreadable: {error}")
+    if data.shape[0] < 3 or data.shape[1] != 2 * columns:
+        fail(f"{name} has the wrong shape {data.shape}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def bias_stand_in():
+    # bias_gen stand-in: diode references fed by ideal 20 uA, sized as in bias_gen
+    return """Nrefp vbp vbp vdd vdd pmos_lvt nfin=8 l=40n
+irefp vbp 0 dc 20u
+Nrefn vbn vbn vss vss nmos_lvt nfin=8 l=40n
+irefn vdd vbn dc 20u"""
+
+
+def statics(vdd, rdac_code=8, weights=(1, 1, 1), kp=(1, 1, 1, 1)):
+    lines = [f"vdd vdd 0 dc {vdd}", "vss vss 0 dc 0", f"ven en 0 dc {vdd}"]
+    lines += [f"vr{i} r{i} 0 dc {((rdac_code >> i) & 1) * vdd}" for i in range(4)]
+    lines += [f"vu{i} u{i} 0 dc {weights[i] * vdd}" for i in range(3)]
+    lines += [f"vw{i} w{i} 0 dc {weights[i] * vdd}" for i in range(3)]
+    lines += [f"vk{i} k{i} 0 dc {kp[i] * vdd}" for i in range(4)]
+    lines.append("Xrdac r0 r1 r2 r3 vrdac vdd vss rdac")
+    return "\n".join(lines)
+
+
+def pi_stand_in(pairs):
+    # CML PI output stand-in: ideal 500 ohm loads, nmos pair, tail mirrored from an ideal 0.6 mA,
+    # loaded by a cml2cmos input stand-in on every node
+    lines = ["Nrefc vbt vbt vss vss nmos_lvt nfin=64 l=20n", "iref vdd vbt dc 0.6m"]
+    for name, delay in pairs:
+        p, n = f"pi_{name}p", f"pi_{name}n"
+        lines += [
+            f"Rl{name}1 vdd {p} '500*res_scale'",
+            f"Rl{name}2 vdd {n} '500*res_scale'",
+            f"Nd{name}1 {n} c{name}p t{name} vss nmos_lvt nfin=32 l=20n",
+            f"Nd{name}2 {p} c{name}n t{name} vss nmos_lvt nfin=32 l=20n",
+            f"Nt{name} t{name} vbt vss vss nmos_lvt nfin=64 l=20n",
+            f"vc{name}p c{name}p 0 pulse(0.25 0.75 {delay} 40p 40p 85p 250p)",
+            f"vc{name}n c{name}n 0 pulse(0.75 0.25 {delay} 40p 40p 85p 250p)",
+        ]
+        for node in (p, n):
+            lines += [
+                f"Nl{node}p o{node} {node} vdd vdd pmos_lvt nfin=3 l=20n",
+                f"Nl{node}n o{node} {node} vss vss nmos_lvt nfin=3 l=20n",
+                f"Xbank{node} {node} vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank",
+            ]
+    return "\n".join(lines)
+
+
+def crossings(t, x, y):
+    s = x - y
+    k = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    return t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
+
+
+def compliance(env):
+    vdd = env["vdd"]
+    body = f"""{statics(vdd)}
+{bias_stand_in()}
+vup up 0 dc {vdd}
+vdn dn 0 dc 0
+vgate gate 0 dc {vdd}
+Xcp up dn gate en u0 u1 u2 w0 w1 w2 vbp vbn vrdac vctrl vdd vss cpump
+vctrl vctrl 0 dc 0.4
+.control
+dc vctrl 0 {vdd} 0.01
+wrdata up.txt i(vctrl)
+alter vup dc = 0
+alter vdn dc = {vdd}
+dc vctrl 0 {vdd} 0.01
+wrdata dn.txt i(vctrl)
+op
+print v(vrdac)
+.endc"""
+    log = run(env, "compliance", body)
+    match = re.search(r"v\(vrdac\)\s*=\s*([-+.\deE]+)", log)
+    if not match:
+        fail("vrdac missing")
+    vrdac = float(match.group(1))
+    v, (iup,) = table(env, "up.txt", 1)
+    _, (idn,) = table(env, "dn.txt", 1)
+    iup, idn = np.abs(iup), np.abs(idn)
+    # compliance: both currents within 20 % of their value at vrdac
+    good = (iup >= 0.8 * np.interp(vrdac, v, iup)) & (idn >= 0.8 * np.interp(vrdac, v, idn))
+    inside = v[good]
+    if len(inside) < 5 or not inside.min() < vrdac < inside.max():
+        fail("no compliance range around vrdac")
+    return inside.min(), inside.max(), vrdac
+
+
+def varactor_range(env, low, high):
+    vdd = env["vdd"]
+    points = np.linspace(low, high, 8)
+    steps = "\n".join(
+        f"""alter vctrl dc = {v:.4f}
+tran 0.5p 1.0n 0.5n 0.5p
+meas tran tx{k} when v(pi_ip)=v(pi_in) rise=1
+meas tran ti{k} when v(cip)=v(cin) rise=1
+let d{k} = tx{k} - ti{k}
+echo "delay{k} = $&d{k}"
+"""
+        for k, v in enumerate(points)
+    )
+    body = f"""{statics(vdd)}
+{pi_stand_in([("i", 0)])}
+vctrl vctrl 0 dc 0.4
+.control
+{steps}
+.endc"""
+    log = run(env, "varactor", body)
+    delays = []
+    for k in range(len(points)):
+        match = re.search(rf"delay{k} = ([-+.\deE]+)", log)
+        if not match:
+            fail(f"delay{k} missing")
+        delays.append(float(match.group(1)) * 1e12)
+    delays = np.array(delays)
+    slope = np.max(np.abs(np.diff(delays) / np.diff(points)))
+    return np.max(delays) - np.min(delays), slope
+
+
+def groups_under_test():
+    rng = random.Random(SEED)
+    idle = ([0, 0, 0, 0], [0, 0, 0, 0])
+    body = []
+    for _ in range(24):
+        d = [int(rng.random() < 0.75) for _ in range(4)]
+        e = [rng.randint(0, 1) for _ in range(4)]
+        body.append((d, e))
+    # a clean UP group first, so the latency is read on a known vote
+    return [idle] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0])] + body + [idle] * 4
+
+
+def expected_vote(groups, g):
+    d, e = groups[g]
+    nxt = groups[g + 1][0][0] if g + 1 < len(groups) else 0
+    dd = d + [nxt]
+    up = [d[n] & (e[n] ^ dd[n + 1]) for n in range(4)]
+    dn = [d[n] & (1 - (e[n] ^ dd[n + 1])) for n in range(4)]
+    up_all = (up[0] | up[1]) & (up[2] | up[3])
+    dn_all = (dn[0] | dn[1]) & (dn[2] | dn[3])
+    return up_all - dn_all
+
+
+def chain(env):
+    vdd = env["vdd"]
+    groups = groups_under_test()
+    start = 2 * PERIOD
+    settle, edge = 27e-12, 10e-12
+    sources = []
+    for n in range(4):
+        for kind, pick in (("d", 0), ("e", 1)):
+            points, level = [(0.0, 0.0)], 0
+            for g, bits in enumerate(groups):
+                value = bits[pick][n]
+                t = start + g * PERIOD + (n + 1) * UI + settle
+                if value != level:
+                    points += [(t, level * vdd), (t + edge, value * vdd)]
+                    level = value
+            text = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
+            sources.append(f"v{kind}{n} {kind}{n} 0 pwl({text})")
+    stop = start + (len(groups) + 3) * PERIOD
+    body = f"""{statics(vdd)}
+{bias_stand_in()}
+{pi_stand_in([("i", 0), ("q", 62.5e-12)])}
+* CMOS phase stand-ins, cpg of way 0 from clk_way
+vck0 ck0 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
+vck90 ck90 0 pulse(0 {vdd} 62.5p 15p 15p 110p 250p)
+vck180 ck180 0 pulse(0 {vdd} 125p 15p 15p 110p 250p)
+vck270 ck270 0 pulse(0 {vdd} 187.5p 15p 15p 110p 250p)
+Xcw ck0 ck90 ck180 ck270 int0 rstb0 sclk0 stb0 gate vdd vss clk_way
+* sr_latch stand-ins, 27 ps after each window end
+{chr(10).join(sources)}
+Xpd d0 d1 d2 d3 e0 e1 e2 e3 ck0 ck90 ck180 ck270 up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss pbpd
+Xmfl up0 up1 up2 up3 dn0 dn1 dn2 dn3 up dn vdd vss mfl
+Xcp up dn gate en u0 u1 u2 w0 w1 w2 vbp vbn vrdac vctrl vdd vss cpump
+.control
+tran 1p {stop * 1e12:.1f}p 0 1p
+wrdata chain.txt v(pi_ip) v(pi_in) v(cip) v(cin) v(vctrl)
+.endc"""
+    run(env, "chain", body)
+    t, (pip, pin, cip, cin, vctrl) = table(env, "chain.txt", 5)
+
+    # each group's votes reach the pump on ck90 of the group after next
+    def pump(g):
+        return start + (g + 2) * PERIOD + UI
+
+    steps, expected = [], []
+    for g in range(len(groups) - 1):
+        if pump(g) + 150e-12 > t[-1]:
+            break
+        steps.append(np.interp(pump(g) + 120e-12, t, vctrl) - np.interp(pump(g) - 15e-12, t, vctrl))
+        expected.append(expected_vote(groups, g))
+    steps, expected = np.array(steps), np.array(expected)
+    if not np.any(expected == 1) or not np.any(expected == -1):
+        fail("the pattern gives no UP or no DN vote")
+    typical = np.median(np.abs(steps[expected != 0]))
+    seen = np.where(steps > 0.3 * typical, 1, np.where(steps < -0.3 * typical, -1, 0))
+    mismatches = int(np.sum(seen != expected))
+    error = 0.0
+    for sign in (1, -1):
+        chosen = np.abs(steps[(expected == sign) & (seen == sign)])
+        if len(chosen):
+            error = max(error, 100 * np.max(np.abs(chosen - chosen.mean())) / chosen.mean())
+
+    # latency: last input of group 4 (the next group's d0) to the first PI crossing after the vctrl half step
+    first = 4
+    last_input = start + (first + 1) * PERIOD + UI + settle
+    before = np.interp(pump(first) - 15e-12, t, vctrl)
+    after = np.interp(pump(first) + 120e-12, t, vctrl)
+    moved = np.where((t > pump(first) - 50e-12) & (np.abs(vctrl - before) >= abs(after - before) / 2))[0]
+    if len(moved) == 0:
+        fail("no vctrl step on the first vote")
+    cross = crossings(t, pip, pin)
+    cross = cross[cross > t[moved[0]]]
+    if len(cross) == 0:
+        fail("no PI crossing after the first vote")
+    latency = (cross[0] - last_input) * 1e12
+
+    # phase per vote: delay of the PI crossing around the first vote
+    reference = crossings(t, cip, cin)
+
+    def delay_after(time):
+        x = crossings(t, pip, pin)
+        x = x[x > time][0]
+        return (x - reference[reference < x][-1]) * 1e12
+
+    phase = delay_after(pump(first) + 130e-12) - delay_after(pump(first) - 260e-12)
+    return mismatches, len(expected), error, latency, abs(phase)
+
+
+def main():
+    env = environment()
+    with open(os.path.join(env["dir"], ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    low, high, vrdac = compliance(env)
+    span, slope = varactor_range(env, low, high)
+    mismatches, checked, error, latency, phase = chain(env)
+    figures = {
+        "range_ps": span,
+        "vote_mismatches": mismatches,
+        "charge_error_pct": error,
+        "latency_ps": latency,
+        "votes_checked": checked,
+        "gain_ps_per_v": slope,
+        "phase_per_vote_ps": phase,
+        "vctrl_low_v": low,
+        "vctrl_high_v": high,
+        "vrdac_v": vrdac,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            fail(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+* cml2cmos: AC-coupled self-biased inverters with a cross-coupled stage
+.subckt cml2cmos inp inn out vdd vss
+
+* coupling and self-bias
+Ccp inp ap0 '8f*cap_scale' $ passes 4 GHz, blocks the PI common mode
+Ccn inn an0 '8f*cap_scale' $ passes 4 GHz, blocks the PI common mode
+Rbp ap1 ap0 '40k*res_scale' $ bias corner near 0.5 GHz with Cc
+Rbn an1 an0 '40k*res_scale' $ bias corner near 0.5 GHz with Cc
+
+* first stage, biased at its own trip point
+Np1p ap1 ap0 vdd vdd pmos_lvt nfin=3 l=20n $ 3 fins: near-balanced drive against the 2-fin nmos
+Nn1p ap1 ap0 vss vss nmos_lvt nfin=2 l=20n $ 2 fins: light load on the PI output through Cc
+Np1n an1 an0 vdd vdd pmos_lvt nfin=3 l=20n $ matched to the other side
+Nn1n an1 an0 vss vss nmos_lvt nfin=2 l=20n $ matched to the other side
+
+* second stage, same ratio so its trip point tracks the first
+Np2p ap2 ap1 vdd vdd pmos_lvt nfin=3 l=20n $ same ratio as the first stage
+Nn2p ap2 ap1 vss vss nmos_lvt nfin=2 l=20n $ same ratio as the first stage
+Np2n an2 an1 vdd vdd pmos_lvt nfin=3 l=20n $ same ratio as the first stage
+Nn2n an2 an1 vss vss nmos_lvt nfin=2 l=20n $ same ratio as the first stage
+
+* cross-coupled pair pulls the two sides to cross at mid rail
+Nxpp an2 ap2 vdd vdd pmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
+Nxnp an2 ap2 vss vss nmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
+Nxpn ap2 an2 vdd vdd pmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
+Nxnn ap2 an2 vss vss nmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
+
+* output and its balancing dummy
+* The dummy gives the other side the same load, so both sides cross at the same time.
+Np3n out an2 vdd vdd pmos_lvt nfin=6 l=20n $ 6 fins: rise matched to the 4-fin fall
+Nn3n out an2 vss vss nmos_lvt nfin=4 l=20n $ 4 fins: clk_way input and wire, about 4 fF
+Np3p dum ap2 vdd vdd pmos_lvt nfin=6 l=20n $ same load on the other side
+Nn3p dum ap2 vss vss nmos_lvt nfin=4 l=20n $ same load on the other side
+Cdum dum vss '2f*cap_scale' $ stands for the clk_way input on out
+
+* wire loads
+Cw_ap0 ap0 vss '0.15f*cap_scale*wire_scale'
+Cw_an0 an0 vss '0.15f*cap_scale*wire_scale'
+Cw_ap1 ap1 vss '0.15f*cap_scale*wire_scale'
+Cw_an1 an1 vss '0.15f*cap_scale*wire_scale'
+Cw_ap2 ap2 vss '0.15f*cap_scale*wire_scale'
+Cw_an2 an2 vss '0.15f*cap_scale*wire_scale'
+Cw_dum dum vss '0.15f*cap_scale*wire_scale'
+Cw_out out vss '0.15f*cap_scale*wire_scale'
+.ends
