@@ -26,10 +26,15 @@ MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "model
 OSDI = MODELS / "osdi" / "bsimcmg.osdi"
 
 # Bits ahead of the compared ones: channel flight, CTLE and clock start-up, demux and word alignment.
-LEAD_BITS = 48
+LEAD_BITS = 24
 COMPARED_BITS = 256
-IDLE = 1.0e-9
-STEP = 1e-12
+IDLE = 1.5e-9
+RAMP = 100e-12
+
+# A 1 ps step costs five times more CPU and stalled on the channel ladder; gear damps the ladder's ringing.
+STEP = 5e-12
+# rx_term sets the pad common mode at 15k / (6k + 15k) of the supply
+TERMINATION = 15 / 21
 CELLS = ["bias_gen", "rdac", "rx_term", "ctle_stage", "tap_dac", "summer", "strongarm", "strongarm_err", "sr_latch",
          "clk_way", "demux2", "pi_mixer", "cml2cmos", "varactor_bank", "cpump", "pbpd", "mfl"]
 
@@ -105,11 +110,16 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay):
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
     deck += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
     # The supply node is not named vdd: on an instance line this long ngspice takes vdd for the parameter.
-    deck += [f"vsup supply 0 {vdd}", ""]
-    deck += txsource.pwl_sources(bits, start=IDLE) + ["xch txp txn padp padn channel", ""]
+    # The run starts from zero with the supply ramping (uic), because the DC operating point of the
+    # whole lane, with its latches balanced, did not converge reliably.
+    deck += [f"vsup supply 0 pwl(0 0 {RAMP:.4e} {vdd})", ""]
+
+    # The TX idles at the termination voltage, so the coupling capacitors start at their steady charge.
+    deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd)
+    deck += ["xch txp txn padp padn channel", ""]
     deck += clock_lines(clock_delay) + [""] + control_lines(codes, vdd) + [""]
     deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
-    deck += ["", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g}",
+    deck += ["", ".options method=gear", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(deck) + "\n")

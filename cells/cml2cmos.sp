@@ -1,4 +1,4 @@
-* cml2cmos: AC-coupled self-biased inverters with a cross-coupled stage
+* cml2cmos: AC-coupled self-biased inverters
 .subckt cml2cmos inp inn out vdd vss
 
 * coupling and self-bias
@@ -18,12 +18,6 @@ Np2p ap2 ap1 vdd vdd pmos_lvt nfin=3 l=20n $ same ratio as the first stage
 Nn2p ap2 ap1 vss vss nmos_lvt nfin=2 l=20n $ same ratio as the first stage
 Np2n an2 an1 vdd vdd pmos_lvt nfin=3 l=20n $ same ratio as the first stage
 Nn2n an2 an1 vss vss nmos_lvt nfin=2 l=20n $ same ratio as the first stage
-
-* cross-coupled pair pulls the two sides to cross at mid rail
-Nxpp an2 ap2 vdd vdd pmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
-Nxnp an2 ap2 vss vss nmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
-Nxpn ap2 an2 vdd vdd pmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
-Nxnn ap2 an2 vss vss nmos_lvt nfin=1 l=20n $ weak: aligns edges without latching
 
 * output and its balancing dummy
 * The dummy gives the other side the same load, so both sides cross at the same time.

@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+"""PI bench: ck0 phase table over 128 codes, INL, DNL, I/Q spacing and code-step glitch."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+PERIOD = 250e-12
+SOURCE_DELAY = 100e-12
+REF_CROSS = SOURCE_DELAY + 20e-12
+# ck0 lags the I crossing by about this much at code 0 (72 ps at tt). It only places
+# the code changes, and the analysis checks that they landed clear of the edges.
+CHAIN_DELAY = 80e-12
+START_CYCLES = 8
+STEP_CYCLES = 3
+STEP_CODES = [31, 32, 33, 32, 31, 63, 63, 64, 63, 95, 95, 96, 95, 127, 127, 0, 127, 16, 16, 17, 16]
+STEP_DEG = 360.0 / 128
+CODE_TIME = PERIOD / 128
+TABLE_LEAD = 80e-12
+TABLE_SETTLE = 100e-12
+RETIME_MARGIN = 60e-12
+RDAC_CODE = 8
+
+
+def fail(message):
+    print(f"pi bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def decode(code):
+    """Ideal unit map: Q units, I polarity negative, Q polarity negative."""
+    k = code & 31
+    c5 = (code >> 5) & 1
+    c6 = code >> 6
+    q_units = (31 - k if c5 else k) + c5
+    return q_units, c6 ^ c5, c6
+
+
+def code_steps(codes):
+    """Signed code steps, wrapped to the shorter way round."""
+    return [0] + [(codes[k] - codes[k - 1] + 64) % 128 - 64 for k in range(1, len(codes))]
+
+
+def edge_times(codes, first, cycles):
+    """Change times that keep the same distance from the ck0 edge of the outgoing code."""
+    steps = code_steps(codes)
+    times = [0.0, first]
+    for k in range(2, len(codes) + 1):
+        times.append(times[-1] + cycles * PERIOD + steps[k - 1] * CODE_TIME)
+    return times
+
+
+def pwl(levels, times, vdd, edge):
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points.append((times[k] - edge / 2, levels[k - 1]))
+            points.append((times[k] + edge / 2, levels[k]))
+    return "PWL(" + " ".join(f"{t:.5e} {v * vdd:.4f}" for t, v in points) + ")"
+
+
+def common_lines(title, header, netlist, vdd):
+    lines = [title, f".include {header}", f".include {netlist}",
+             f"vpi vddpi 0 {vdd}", f"vc2c vddc 0 {vdd}", f"vbias vddb 0 {vdd}"]
+
+    # bench I/Q clocks, 50 ohm a leg
+    for name, delay in (("i", SOURCE_DELAY), ("q", SOURCE_DELAY + PERIOD / 4)):
+        lines.append(f"vs{name}p s{name}p 0 PULSE(0.35 0.65 {delay:.5e} 40p 40p 85p 250p)")
+        lines.append(f"vs{name}n s{name}n 0 PULSE(0.65 0.35 {delay:.5e} 40p 40p 85p 250p)")
+        lines.append(f"Rs{name}p s{name}p ck{name}p 50")
+        lines.append(f"Rs{name}n s{name}n ck{name}n 50")
+    lines.append("xbias vbn vbp vddb 0 bias_gen")
+
+    # lane load of one PI output pair, varactors at kp = 1111 with vctrl parked on vrdac
+    rdac_bits = " ".join("vddb" if (RDAC_CODE >> b) & 1 else "0" for b in range(4))
+    lines += [f"xrdac {rdac_bits} vrdac vddb 0 rdac",
+              "xvarp outp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
+              "xvarn outn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
+              "xc0 outp outn ck0 vddc 0 cml2cmos", "xc180 outn outp ck180 vddc 0 cml2cmos",
+              "Cl0 ck0 0 2f", "Cl180 ck180 0 2f"]
+    return lines
+
+
+def table_deck(header, netlist, vdd):
+    codes = list(range(128))
+    first = START_CYCLES * PERIOD + REF_CROSS + CHAIN_DELAY + TABLE_LEAD
+    times = edge_times(codes, first, 1)
+    stop = times[-1] + 20e-12
+    lines = common_lines("pi phase table on the mixer core", header, netlist, vdd)
+
+    # The table drives the core's unit selects from the ideal map, because the decoder
+    # is exercised by the step deck and the whole cell costs six times as much a time step.
+    # Each code holds for one period and is read on the first ck0 edge after its change.
+    names = [f"seli{j}" for j in range(32)] + [f"selq{j}" for j in range(32)]
+    names += ["polip", "polin", "polqp", "polqn"]
+    levels = {n: [] for n in names}
+    for code in codes:
+        q_units, i_neg, q_neg = decode(code)
+        for j in range(32):
+            levels[f"selq{j}"].append(1 if j < q_units else 0)
+            levels[f"seli{j}"].append(0 if j < q_units else 1)
+        levels["polin"].append(i_neg)
+        levels["polip"].append(1 - i_neg)
+        levels["polqn"].append(q_neg)
+        levels["polqp"].append(1 - q_neg)
+    for n in names:
+        lines.append(f"v{n} {n} 0 {pwl(levels[n], times, vdd, 15e-12)}")
+    lines.append("xpi ckip ckin ckqp ckqn " + " ".join(names) + " vbn outp outn vddpi 0 pi_mixer_core")
+    lines += ["Cw_outp outp 0 0.15f", "Cw_outn outn 0 0.15f"]
+
+    # ck0 also clocks the mixer's retiming in the lane
+    lines.append("xckr ck0 ckrb vddpi 0 pi_mixer_ckinv")
+    return lines, ["v(ck0)"], codes, times, stop
+
+
+def step_deck(header, netlist, vdd):
+    codes = STEP_CODES
+    falling = (REF_CROSS + CHAIN_DELAY + PERIOD / 2 + codes[0] * CODE_TIME) % PERIOD
+    times = edge_times(codes, START_CYCLES * PERIOD + falling, STEP_CYCLES)
+    stop = times[-1] + PERIOD / 4 + 20e-12
+    lines = common_lines("pi code steps on the whole cell", header, netlist, vdd)
+
+    # Codes change near ck0 falling of the outgoing code, as a logic clocked from the PI
+    # clocks delivers them, so the retiming flops never see a bit move at their edge.
+    for b in range(7):
+        lines.append(f"vc{b} c{b} 0 {pwl([(c >> b) & 1 for c in codes], times, vdd, 20e-12)}")
+
+    # ckr is the cell's own ck0, as in the lane
+    lines.append("xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck0 vbn outp outn vddpi 0 pi_mixer")
+    return lines, ["vod", "v(ck0)", "v(ck180)"], codes, times, stop
+
+
+def start(name, lines, vectors, stop, workdir):
+    rundir = os.path.join(workdir, name)
+    os.makedirs(rundir, exist_ok=True)
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+    wave = os.path.join(rundir, f"{name}.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    lines = lines + [".control", f"tran 0.5p {stop:.5e} 0 1p",
+                     "let vod = v(outp) - v(outn)",
+                     f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    deck = os.path.join(rundir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    log = open(os.path.join(rundir, f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
+    return name, process, log, rundir, stop
+
+
+def finish(job):
+    name, process, log, rundir, stop = job
+    code = process.wait()
+    log.close()
+    text = open(os.path.join(rundir, f"{name}.log")).read().lower()
+    for word in ("interrupted", "timestep too small", "error", "fatal", "aborted"):
+        if word in text:
+            fail(f"{name}: '{word}' in its log")
+    if code != 0:
+        fail(f"{name} simulation failed")
+    wave = os.path.join(rundir, f"{name}.txt")
+    if not os.path.exists(wave):
+        fail(f"{name} wrote no waveform")
+    data = np.loadtxt(wave)
+    if data.ndim != 2 or data[-1, 0] < 0.99 * stop:
+        fail(f"{name} stopped early")
+    return data
+
+
+def crossings(t, v, threshold, rising):
+    s = v - threshold
+    if rising:
+        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def phase_of(edge, falling):
+    ref = REF_CROSS + (PERIOD / 2 if falling else 0.0)
+    return ((edge - ref) % PERIOD) / PERIOD * 360.0
+
+
+def settled_phases(edges, codes, windows, falling, label):
+    phases = []
+    for code, (lo, hi) in zip(codes, windows):
+        found = edges[(edges >= lo) & (edges < hi)]
+        if len(found) != 1:
+            fail(f"{label}: {len(found)} edges for code {code}")
+        phases.append(phase_of(found[0], falling))
+    return np.array(phases)
+
+
+def wrap_near(value, centre):
+    return centre + ((value - centre + 180.0) % 360.0 - 180.0)
+
+
+def table_figures(data, codes, times, vdd):
+    t, ck0 = data[:, 0], data[:, 1]
+    rising = crossings(t, ck0, vdd / 2, True)
+    windows = [(times[k + 1] - PERIOD, times[k + 1]) for k in range(len(codes))]
+    raw = settled_phases(rising, codes, windows, False, "table")
+
+    # Each code is read on the first edge after its change, so that edge must come late enough.
+    for k in range(1, len(codes)):
+        edge = rising[(rising >= windows[k][0]) & (rising < windows[k][1])][0]
+        if edge - times[k] < TABLE_SETTLE:
+            fail(f"table: code {codes[k]} read {(edge - times[k]) * 1e12:.0f} ps after its change")
+
+    phases = np.degrees(np.unwrap(np.radians(raw)))
+    x = np.arange(128)
+    slope, offset = np.polyfit(x, phases, 1)
+    if abs(slope - STEP_DEG) > 0.5:
+        fail(f"phase moves {slope:.3f} deg a code")
+    inl = phases - (slope * x + offset)
+    steps = np.diff(np.append(phases, phases[0] + 360.0))
+    if abs(np.sum(steps) - 360.0) > 1e-6:
+        fail("phase table does not close over 360 deg")
+    dnl = steps - STEP_DEG
+    spacing = phases[(x + 32) % 128] + np.where(x + 32 >= 128, 360.0, 0.0) - phases
+    for code in range(0, 128, 16):
+        print(f"pi bench: code {code} ck0 at {raw[code]:.2f} deg, inl {inl[code]:+.2f}", file=sys.stderr)
+    return np.max(np.abs(inl)), np.max(np.abs(dnl)), np.max(np.abs(spacing - 90.0))
+
+
+def glitch_figure(data, codes, times, vdd):
+    t = data[:, 0]
+    steps = code_steps(codes)
+
+    # the cell's retiming flops must see every code change well away from ck0 rising
+    ck0_rising = crossings(t, data[:, 3], vdd / 2, True)
+    for k in range(1, len(codes)):
+        gap = np.min(np.abs(ck0_rising - times[k]))
+        if gap < RETIME_MARGIN:
+            fail(f"step to {codes[k]} comes {gap * 1e12:.0f} ps from a ck0 edge")
+
+    settled = [(times[k + 1] - 0.75 * PERIOD, times[k + 1] + 0.25 * PERIOD) for k in range(len(codes))]
+    worst = 0.0
+    for column, threshold in ((1, 0.0), (3, vdd / 2), (5, vdd / 2)):
+        for falling in (False, True):
+            edges = crossings(t, data[:, column], threshold, not falling)
+            phases = settled_phases(edges, codes, settled, falling, "step")
+            for k in range(1, len(codes)):
+                if abs(steps[k]) != 1:
+                    continue
+                old = phases[k - 1]
+                new = wrap_near(phases[k], old)
+                if abs(new - old - steps[k] * STEP_DEG) > 2 * STEP_DEG:
+                    fail(f"step {codes[k - 1]} to {codes[k]} moved {new - old:.2f} deg")
+
+                # every edge between the old code's settled edge and the new one's
+                lo, hi = min(old, new), max(old, new)
+                window = edges[(edges >= settled[k - 1][1]) & (edges < settled[k][0])]
+                if len(window) != STEP_CYCLES - 1:
+                    fail(f"step {codes[k - 1]} to {codes[k]}: {len(window)} edges in transit")
+                for edge in window:
+                    p = wrap_near(phase_of(edge, falling), old)
+                    worst = max(worst, lo - p, p - hi)
+    return worst
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    workdir = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and workdir and vdd):
+        fail("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    vdd = float(vdd)
+    text = open(netlist).read().lower()
+    for cell in ("bias_gen", "pi_mixer_core", "pi_mixer_ckinv", "pi_mixer", "cml2cmos", "varactor_bank", "rdac"):
+        if f".subckt {cell} " not in text:
+            fail(f"{cell} is not in the netlist")
+    os.makedirs(workdir, exist_ok=True)
+
+    # table and steps run side by side, one ngspice each
+    lines, vectors, table_codes, table_times, stop = table_deck(header, netlist, vdd)
+    table_job = start("pi_table", lines, vectors, stop, workdir)
+    lines, vectors, step_codes, step_times, stop = step_deck(header, netlist, vdd)
+    step_job = start("pi_steps", lines, vectors, stop, workdir)
+    for job in (table_job, step_job):
+        job[1].wait()
+    table_data = finish(table_job)
+    step_data = finish(step_job)
+
+    inl, dnl, quad = table_figures(table_data, table_codes, table_times, vdd)
+    glitch = glitch_figure(step_data, step_codes, step_times, vdd)
+
+    print(f"inl_deg = {inl:.3f}")
+    print(f"dnl_deg = {dnl:.3f}")
+    print(f"quad_error_deg = {quad:.3f}")
+    print(f"step_glitch_deg = {glitch:.3f}")
+
+
+if __name__ == "__main__":
+    main()

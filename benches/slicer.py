@@ -1,0 +1,369 @@
+#!/usr/bin/env python3
+"""Slicer bench: StrongARM offsets under device mismatch, in place behind the front end, and the trim.
+
+Mismatch is the delvtrand of gangtrack.mismatch, drawn from the seed and each device's instance path.
+Slicers in place carry the lane's paths (xrx.xsad0, xrx.xsae0, ...), so seed 1 is the lane's die.
+
+A slicer's own threshold is found by bisection on one-cycle transients. Every slicer under test sits in
+one deck with its own DC differential input at 0.55 V common mode behind 2 kohm and 5 fF a side (a held
+summer output) and its own clock buffer; each run decides once per slicer and halves its interval.
+
+The total offset of a slicer is the summer's differential output at its sampling instant, read in place
+with cal on and trims at zero, minus the slicer's own threshold with the same mismatch. The in-place deck
+is the lane's front end (rx_term, two CTLE stages, bias_gen, tap_dac at code 0, four clk_way, four
+summers, eight slicers and their sr_latches) with the four CMOS phases from bench inverters. The total
+offset sigma uses the seeds printed as seeds_total (6 dies, 48 slicers), fewer than the 64 of the raw
+figure to hold the CPU time. Note that a slicer's threshold in place (kicked by its neighbour, clocked by
+clk_way) can sit several mV from its threshold alone, which this difference does not see.
+
+The trimmed figure searches the eight trims of seed 1 in place on each slicer's ones density (sign, then
+six bits, all slicers in the same runs). One more run, one code past every result, confirms that each
+flip lies inside that last step in place. The residual of each slicer is then at most that step, whose
+size is measured on the slicer alone, and the figure is the largest step. A slicer left at full code
+has no such bracket and takes the difference above instead.
+"""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gangtrack import measure, mismatch, offset, waves  # noqa: E402
+
+OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+UI = 62.5e-12
+PERIOD = 4 * UI
+WORKERS = 4
+
+RAW_SEEDS = range(1, 65)
+TOTAL_SEEDS = range(1, 7)
+LANE_SEED = 1
+COMMON_MODE = 0.55
+RAW_SPAN = 0.064
+TRIMMED_SPAN = 0.15
+RANGE_SPAN = 0.3
+RESOLUTION = 0.5e-3
+CHUNK = 8
+
+# one-cycle run: slicer clock edge near 25 ps, decision read at DECIDE
+DECIDE = 100e-12
+BISECT_STOP = 105e-12
+
+# in-place run: the summer output settles to 0.2 mV by the third slicer clock of a way
+PHASE_START = 20e-12
+PHASE_EDGE = 20e-12
+INPLACE_STOP = 1.1e-9
+INPLACE_SETTLE = 0.7e-9
+DECISION_DELAY = 80e-12
+
+FRONT_CELLS = {"bias_gen", "rx_term", "ctle_stage", "tap_dac", "clk_way", "summer", "strongarm", "strongarm_err",
+               "sr_latch"}
+WAY_SLICERS = [(f"xsad{way}", way, "d") for way in range(4)] + [(f"xsae{way}", way, "e") for way in range(4)]
+
+
+class BenchError(RuntimeError):
+    """A run that failed or could not be measured."""
+
+
+class Slicer:
+    """One StrongARM under bisection: its die, instance path, trim code and search interval."""
+
+    def __init__(self, cell, seed, path, code, span):
+        self.cell = cell
+        self.seed = seed
+        self.path = path
+        self.code = code
+        self.low = -span
+        self.high = span
+        self.inputs = []
+        self.decisions = []
+
+    @property
+    def middle(self):
+        return 0.5 * (self.low + self.high)
+
+    def threshold(self):
+        return offset.flip_point(self.inputs, self.decisions)
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"missing or bad environment: {error}") from None
+        self.cells = self.netlist.read_text()
+        self.front = front_subckt()
+        (self.folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+    # ngspice
+
+    def run(self, folder, name, body, vectors, options=""):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+        deck = [f"* slicer bench {name}", f".include {self.header}", options, body, ".control",
+                "save " + " ".join(vectors), "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
+        (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        with open(folder / f"{name}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+        # ngspice can exit 0 after an aborted transient, so the log is read as well
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", text):
+            raise BenchError(f"ngspice failed in {folder / name}.log")
+        return waves.read_wrdata(folder / f"{name}.dat", vectors)
+
+    # slicers alone
+
+    def bisect_deck(self, slicers):
+        vdd = self.vdd
+        lines = ["vsup supply 0 {}".format(vdd),
+                 f"vck ckideal 0 pulse(0 {vdd} 10p 10p 10p 115p {PERIOD:g})",
+                 f".tran 1p {BISECT_STOP:g} 0 1p"]
+        for index, slicer in enumerate(slicers):
+            tag = f"u{index}"
+            half = slicer.middle / 2
+            trims = " ".join("supply" if bit else "0" for bit in offset.trim_word(slicer.code))
+            levels = " 0 0 0 0 0 0" if slicer.cell == "strongarm_err" else ""
+            lines += [
+                f"Nck{index}a ck{index} ckideal 0 0 nmos_lvt nfin=3 l=20n",
+                f"Nck{index}b ck{index} ckideal supply supply pmos_lvt nfin=3 l=20n",
+                f"Nck{index}c clk{index} ck{index} 0 0 nmos_lvt nfin=6 l=20n",
+                f"Nck{index}d clk{index} ck{index} supply supply pmos_lvt nfin=6 l=20n",
+                f"vin{index}p sp{index} 0 {COMMON_MODE + half:.7f}",
+                f"vin{index}n sn{index} 0 {COMMON_MODE - half:.7f}",
+                f"Rin{index}p sp{index} inp{index} 2k",
+                f"Rin{index}n sn{index} inn{index} 2k",
+                f"Cin{index}p inp{index} 0 5f",
+                f"Cin{index}n inn{index} 0 5f",
+            ]
+            instance = (f"{slicer.path} inp{index} inn{index} clk{index} {trims}{levels} "
+                        f"outp{index} outn{index} supply 0 {slicer.cell}")
+            flat = mismatch.flatten(self.cells + "\n" + instance, seed=slicer.seed, scope=[slicer.path], tag=tag)
+            lines.append(flat)
+        return "\n".join(lines)
+
+    def bisect_chunk(self, folder, slicers, steps):
+        vectors = [f"v(outp{index})" for index in range(len(slicers))]
+        vectors += [f"v(outn{index})" for index in range(len(slicers))]
+        for step in range(steps):
+            # Source stepping from the start: these decks otherwise fall into dynamic gmin stepping,
+            # which takes twice the CPU time of the short transient.
+            data = self.run(folder, f"step{step}", self.bisect_deck(slicers), vectors, ".option noopiter gminsteps=0")
+            if data.time[-1] < 0.99 * BISECT_STOP:
+                raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
+            for index, slicer in enumerate(slicers):
+                outp = measure.sample_at(data.time, data[f"v(outp{index})"], [DECIDE])[0]
+                outn = measure.sample_at(data.time, data[f"v(outn{index})"], [DECIDE])[0]
+
+                # A slicer still resolving at DECIDE sits within a fraction of a step of its flip, where
+                # the sign of its outputs is as good a decision as any.
+                decision = int(outp > outn)
+                slicer.inputs.append(slicer.middle)
+                slicer.decisions.append(decision)
+                slicer.low, slicer.high = offset.bisect(slicer.low, slicer.high, decision)
+        return [slicer.threshold() for slicer in slicers]
+
+    def thresholds(self, name, slicers):
+        """Flip points in volts, slicers of one search span sharing decks spread over the workers."""
+        jobs = []
+        for span in sorted({slicer.high for slicer in slicers}):
+            group = [slicer for slicer in slicers if slicer.high == span]
+            steps = math.ceil(math.log2(2 * span / RESOLUTION))
+            count = min(WORKERS, math.ceil(len(group) / CHUNK))
+            jobs += [(group[index::count], steps) for index in range(count)]
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            futures = [pool.submit(self.bisect_chunk, self.folder / name / f"w{index}", chunk, steps)
+                       for index, (chunk, steps) in enumerate(jobs)]
+            for future in futures:
+                future.result()
+        return [slicer.threshold() for slicer in slicers]
+
+    # slicers in place
+
+    def inplace_deck(self, seed, codes):
+        vdd = self.vdd
+        lines = [f"vsup supply 0 {vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
+                 f".tran 0.5p {INPLACE_STOP:g} 0 1p"]
+
+        # CMOS phases, each an ideal trapezoid through two bench inverters
+        # Every phase starts low: the operating point does not converge with ck180 and ck270 high, so the
+        # first cycles are not normal ones and the samples are taken after INPLACE_SETTLE.
+        for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+            rise = PHASE_START + index * UI
+            wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
+            lines += [
+                f"vph{index} ph{index} 0 {wave}",
+                f"Nph{index}a phb{index} ph{index} 0 0 nmos_lvt nfin=4 l=20n",
+                f"Nph{index}b phb{index} ph{index} supply supply pmos_lvt nfin=4 l=20n",
+                f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n",
+                f"Nph{index}d {phase} phb{index} supply supply pmos_lvt nfin=12 l=20n",
+            ]
+
+        nets = {"vdd": "supply", "vss": "0", "cal": "supply"}
+        for bit in range(6):
+            nets[f"tap{bit}"] = "0"
+            nets[f"lvl{bit}"] = "0"
+        for (name, way, kind), code in zip(WAY_SLICERS, codes):
+            for bit, value in enumerate(offset.trim_word(code)):
+                nets[f"tr{kind}{way}_{bit}"] = "supply" if value else "0"
+        ports = [nets.get(port, port) for port in self.front.ports]
+        text = self.front.text + "\n" + f"xrx {' '.join(ports)} rx_front"
+        lines.append(mismatch.flatten(self.cells + "\n" + text, seed=seed, scope=["xrx"]))
+        return "\n".join(lines)
+
+    def inplace(self, folder, seed, codes):
+        """Summer output at each way's sampling instants and each slicer's ones density."""
+        vectors = []
+        for way in range(4):
+            vectors += [f"v(xrx.s{way}p)", f"v(xrx.s{way}n)", f"v(xrx.sclk{way})"]
+            vectors += [f"v(xrx.dp{way})", f"v(xrx.dn{way})", f"v(xrx.ep{way})", f"v(xrx.en{way})"]
+        data = self.run(folder, "inplace", self.inplace_deck(seed, codes), vectors)
+        if data.time[-1] < 0.99 * INPLACE_STOP:
+            raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
+        summer = []
+        density = []
+        for way in range(4):
+            instants = measure.sampling_instants(data.time, data[f"v(xrx.sclk{way})"], self.vdd)
+            instants = instants[(instants > INPLACE_SETTLE) & (instants + DECISION_DELAY < data.time[-1])]
+            if not instants.size:
+                raise BenchError(f"{folder}: way {way} has {instants.size} slicer clocks after settling")
+            differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
+            summer.append(float(measure.sample_at(data.time, differential, instants[-1:])[0]))
+            for side in ("d", "e"):
+                outp = measure.sample_at(data.time, data[f"v(xrx.{side}p{way})"], instants + DECISION_DELAY)
+                outn = measure.sample_at(data.time, data[f"v(xrx.{side}n{way})"], instants + DECISION_DELAY)
+                density.append((way, side, float(np.mean(outp > outn))))
+        order = {(way, kind): index for index, (_, way, kind) in enumerate(WAY_SLICERS)}
+        ones = [0.0] * len(WAY_SLICERS)
+        for way, side, value in density:
+            ones[order[(way, side)]] = value
+        return summer, ones
+
+    def inplace_many(self, name, jobs):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            futures = [pool.submit(self.inplace, self.folder / name / f"s{seed}", seed, codes) for seed, codes in jobs]
+            return [future.result() for future in futures]
+
+
+def front_subckt():
+    """The lane's front end and slicers as rx_front: rx_slice's own lines for the cells it keeps."""
+    subckts, _, _ = mismatch.parse((ROOT / "cells" / "rx_slice.sp").read_text())
+    lane = subckts.get("rx_slice")
+    if lane is None:
+        raise BenchError("cells/rx_slice.sp defines no rx_slice")
+    kept = []
+    for _, line in lane.body:
+        parts = mismatch.tokens(line)
+        if parts[0].lower().startswith("x") and parts[-1].lower() in FRONT_CELLS:
+            kept.append(" ".join(parts))
+    found = {mismatch.tokens(line)[0].lower() for line in kept}
+    missing = {name for name, _, _ in WAY_SLICERS} - found
+    if missing:
+        raise BenchError(f"rx_slice lacks {sorted(missing)}")
+    ports = lane.ports + ["ck0", "ck90", "ck180", "ck270"]
+    text = "\n".join([".subckt rx_front " + " ".join(ports)] + kept + [".ends rx_front"])
+    front = type("Front", (), {})()
+    front.ports = ports
+    front.text = text
+    return front
+
+
+def lane_slicers(seed, codes, span):
+    return [Slicer("strongarm" if kind == "d" else "strongarm_err", seed, f"xrx.{name}", code, span)
+            for (name, _, kind), code in zip(WAY_SLICERS, codes)]
+
+
+def main():
+    bench = Bench()
+    figures = {}
+
+    # raw StrongARM and its trim range
+    raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in RAW_SEEDS]
+    ends = [Slicer("strongarm", None, "xsa", code, RANGE_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
+    found = bench.thresholds("raw", raw + ends)
+    figures["offset_raw_sigma_mv"] = offset.sigma(found[:len(raw)]) * 1e3
+    figures["trim_range_mv"] = min(abs(value) for value in found[len(raw):]) * 1e3
+    # The trim search takes a positive code as raising the ones density.
+    if not found[-2] < 0 < found[-1]:
+        raise BenchError(f"full trim codes give thresholds {found[-2]:g} and {found[-1]:g} V, not below and above zero")
+
+    # total offset in place, trims at zero
+    zero = [0] * len(WAY_SLICERS)
+    results = bench.inplace_many("total", [(seed, zero) for seed in TOTAL_SEEDS])
+    own = bench.thresholds("total_own", [slicer for seed in TOTAL_SEEDS for slicer in lane_slicers(seed, zero, RAW_SPAN)])
+    totals = []
+    for position, (summer, _) in enumerate(results):
+        for index, (_, way, _) in enumerate(WAY_SLICERS):
+            totals.append(summer[way] - own[position * len(WAY_SLICERS) + index])
+    figures["offset_total_sigma_mv"] = offset.sigma(totals) * 1e3
+    figures["seeds_total"] = len(TOTAL_SEEDS)
+
+    # foreground trim of the lane's die, whose run at code zero is already done
+    searches = [offset.TrimSearch() for _ in WAY_SLICERS]
+    for search, density in zip(searches, results[list(TOTAL_SEEDS).index(LANE_SEED)][1]):
+        search.record(density)
+    step = 1
+    while not searches[0].done:
+        codes = [search.trial() for search in searches]
+        _, ones = bench.inplace(bench.folder / "trim" / f"step{step}", LANE_SEED, codes)
+        for search, density in zip(searches, ones):
+            search.record(density)
+        step += 1
+    codes = [search.code for search in searches]
+
+    # The search leaves each flip between its code and the next one toward it, which a run one step
+    # past every code confirms in place. The residual is then at most that trim step, measured on the
+    # slicer alone, because the absolute threshold alone is several mV off its threshold in place.
+    beyond = [search.beyond if search.beyond is not None else search.code for search in searches]
+    summer, ones = bench.inplace(bench.folder / "trim" / "beyond", LANE_SEED, beyond)
+    for search, density, (name, _, _) in zip(searches, ones, WAY_SLICERS):
+        if search.beyond is not None and not search.bracketed(density):
+            raise BenchError(f"trim of {name} does not flip one step past code {search.code}")
+    own = bench.thresholds("trimmed_own", lane_slicers(LANE_SEED, codes, TRIMMED_SPAN)
+                           + lane_slicers(LANE_SEED, beyond, TRIMMED_SPAN))
+    count = len(WAY_SLICERS)
+    residual = []
+    for index, search in enumerate(searches):
+        if search.beyond is None:
+            residual.append(summer[WAY_SLICERS[index][1]] - own[index])
+        else:
+            residual.append(own[count + index] - own[index])
+    figures["offset_trimmed_max_mv"] = abs(offset.worst(residual)[1]) * 1e3
+    figures["trim_codes_at_limit"] = sum(abs(code) == offset.TRIM_FULL for code in codes)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
+
+    with open(bench.folder / "slicer_detail.txt", "w") as handle:
+        handle.write("raw_mv " + " ".join(f"{value * 1e3:.3f}" for value in found[:len(raw)]) + "\n")
+        handle.write("range_mv " + " ".join(f"{value * 1e3:.3f}" for value in found[len(raw):]) + "\n")
+        handle.write("total_mv " + " ".join(f"{value * 1e3:.3f}" for value in totals) + "\n")
+        handle.write("trim_codes " + " ".join(str(code) for code in codes) + "\n")
+        handle.write("trim_summer_mv " + " ".join(f"{value * 1e3:.3f}" for value in summer) + "\n")
+        handle.write("trim_residual_mv " + " ".join(f"{value * 1e3:.3f}" for value in residual) + "\n")
+        handle.write("difference_at_code_mv " + " ".join(
+            f"{(summer[way] - own[index]) * 1e3:.3f}" for index, (_, way, _) in enumerate(WAY_SLICERS)) + "\n")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, offset.OffsetError, mismatch.NetlistError, waves.WaveError, measure.MeasureError, OSError) as error:
+        print(f"slicer: {error}", file=sys.stderr)
+        sys.exit(1)

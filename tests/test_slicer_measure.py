@@ -1,0 +1,205 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from gangtrack import offset
+from gangtrack.offset import OffsetError, TrimSearch, bisect, flip_point, sigma, trim_word, worst
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def slicer(threshold):
+    """Synthetic StrongARM: outp wins where the input is above its threshold."""
+    return lambda value: int(value > threshold)
+
+
+# Flip point
+
+@pytest.mark.parametrize("threshold", [0.0123, -0.0123, 0.0004])
+def test_flip_point_on_a_ramp(threshold):
+    inputs = np.linspace(-0.05, 0.05, 201)
+    decisions = [slicer(threshold)(value) for value in inputs]
+    assert flip_point(inputs, decisions) == pytest.approx(threshold, abs=0.25e-3)
+
+
+@pytest.mark.parametrize("threshold", [0.0217, -0.0388])
+def test_flip_point_after_bisection(threshold):
+    decide = slicer(threshold)
+    low, high = -0.064, 0.064
+    inputs, decisions = [], []
+    for _ in range(9):
+        middle = 0.5 * (low + high)
+        decision = decide(middle)
+        inputs.append(middle)
+        decisions.append(decision)
+        low, high = bisect(low, high, decision)
+    assert flip_point(inputs, decisions) == pytest.approx(threshold, abs=0.26e-3)
+
+
+def test_flip_point_takes_any_order():
+    inputs = np.array([0.01, -0.02, 0.03, 0.0, -0.01])
+    decisions = [slicer(0.005)(value) for value in inputs]
+    assert flip_point(inputs, decisions) == pytest.approx(0.005)
+
+
+def test_flip_point_counts_a_lone_odd_decision():
+    inputs = np.arange(-10, 11) * 1e-3
+    decisions = (inputs > 0.0025).astype(int)
+    decisions[11] = 1
+    assert flip_point(inputs, decisions) == pytest.approx(0.0015)
+
+
+def test_swapped_outputs_raise():
+    inputs = np.linspace(-0.05, 0.05, 101)
+    decisions = [1 - slicer(0.01)(value) for value in inputs]
+    with pytest.raises(OffsetError, match="swapped"):
+        flip_point(inputs, decisions)
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    ([], []),
+    ([0.0, 0.01], [0]),
+    ([0.0, 0.01, 0.02], [0, 0, 0]),
+    ([0.0, 0.01, 0.02], [1, 1, 1]),
+    ([0.0, 0.01, 0.02], [0, 2, 1]),
+    ([0.0, np.nan, 0.02], [0, 1, 1]),
+    ([0.0, 0.0, 0.02], [0, 1, 1]),
+    (["a", "b"], [0, 1]),
+    (None, [0, 1]),
+])
+def test_missing_or_garbled_decisions_raise(inputs, decisions):
+    with pytest.raises(OffsetError):
+        flip_point(inputs, decisions)
+
+
+def test_bisect_moves_toward_the_flip():
+    assert bisect(-0.064, 0.064, 1) == (-0.064, 0.0)
+    assert bisect(-0.064, 0.064, 0) == (0.0, 0.064)
+    with pytest.raises(OffsetError):
+        bisect(0.01, 0.01, 1)
+    with pytest.raises(OffsetError):
+        bisect(-0.01, 0.01, 0.5)
+
+
+# Trim search
+
+def test_trim_word():
+    assert trim_word(5) == [1, 0, 1, 0, 0, 0, 1]
+    assert trim_word(-5) == [1, 0, 1, 0, 0, 0, 0]
+    assert trim_word(-63) == [1, 1, 1, 1, 1, 1, 0]
+    assert trim_word(0) == [0] * 7
+    for bad in (64, -64, 2.5):
+        with pytest.raises(OffsetError):
+            trim_word(bad)
+
+
+@pytest.mark.parametrize("total, step", [(-0.020, 0.0015), (0.020, 0.0015), (0.0031, 0.0015), (-0.080, 0.0015)])
+def test_trim_search_nulls_the_offset(total, step):
+    # A positive code moves the threshold down by one step a code, as the strongarm trim does.
+    def density(code):
+        return float(total + code * step > 0)
+
+    search = TrimSearch()
+    runs = 0
+    while not search.done:
+        search.record(density(search.trial()))
+        runs += 1
+    assert runs == 7
+    if abs(total) < offset.TRIM_FULL * step:
+        assert abs(total + search.code * step) <= step
+        assert np.sign(search.code) == -np.sign(total)
+    else:
+        assert search.code == -np.sign(total) * offset.TRIM_FULL
+
+
+@pytest.mark.parametrize("total", [-0.020, 0.020, -0.2])
+def test_trim_search_brackets_the_flip(total):
+    step = 0.0015
+
+    def density(code):
+        return float(total + code * step > 0)
+
+    search = TrimSearch()
+    with pytest.raises(OffsetError):
+        search.beyond
+    while not search.done:
+        search.record(density(search.trial()))
+    if search.beyond is None:
+        assert abs(search.code) == offset.TRIM_FULL
+        return
+    assert abs(search.beyond - search.code) == 1
+    assert not search.bracketed(density(search.code))
+    assert search.bracketed(density(search.beyond))
+    assert search.bracketed(0.5)
+
+
+def test_trim_search_rejects_bad_density():
+    search = TrimSearch()
+    with pytest.raises(OffsetError):
+        search.record(1.5)
+    with pytest.raises(OffsetError):
+        search.record(float("nan"))
+
+
+# Worst and sigma
+
+@pytest.mark.parametrize("values, index, value", [
+    ([0.004, -0.009, 0.007], 1, -0.009),
+    ([-0.009, 0.004, 0.007], 0, -0.009),
+    ([0.007, 0.004, -0.009], 2, -0.009),
+    ([0.011, -0.002], 0, 0.011),
+    ([-0.002, 0.011], 1, 0.011),
+])
+def test_worst_in_both_orders(values, index, value):
+    assert worst(values) == (index, pytest.approx(value))
+
+
+@pytest.mark.parametrize("values", [[], [0.1, np.nan], [[0.1, 0.2]], None])
+def test_worst_of_garbled_values_raises(values):
+    with pytest.raises(OffsetError):
+        worst(values)
+
+
+def test_sigma():
+    values = np.random.default_rng(4).normal(0.0, 0.011, 4000)
+    assert sigma(values) == pytest.approx(0.011, rel=0.05)
+    assert sigma([1, 2, 3, 4, 5, 6, 7, 8]) == pytest.approx(np.std(np.arange(1, 9), ddof=1))
+    with pytest.raises(OffsetError):
+        sigma([0.01, 0.02])
+
+
+# Bench input
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("slicer_bench", ROOT / "benches" / "slicer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_needs_its_environment(monkeypatch):
+    bench = load_bench()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.Bench()
+
+
+def test_bench_rejects_a_missing_netlist(monkeypatch, tmp_path):
+    bench = load_bench()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(OSError):
+        bench.Bench()
+
+
+def test_front_end_keeps_the_lane_paths():
+    front = load_bench().front_subckt()
+    for name in ("xterm", "xctle1", "xctle2", "xbias", "xtapdac", "xclk0", "xsum3", "xsad0", "xsae3", "xlatd2"):
+        assert f"\n{name} " in front.text
+    assert "pi_mixer" not in front.text and "demux2" not in front.text
+    assert front.ports[-4:] == ["ck0", "ck90", "ck180", "ck270"]
