@@ -25,14 +25,15 @@ CODES = ROOT / "benches" / "lane_codes.json"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 OSDI = MODELS / "osdi" / "bsimcmg.osdi"
 
-# Bits ahead of the compared ones: channel flight, CTLE and clock start-up, demux and word alignment.
+# Received bits left out ahead of the compared ones: the TX idle, then the channel flight, start-up and
+# the demux latency.
 LEAD_BITS = 24
 COMPARED_BITS = 256
 IDLE = 1.5e-9
 RAMP = 100e-12
 
-# A 1 ps step costs five times more CPU and stalled on the channel ladder; gear damps the ladder's ringing.
-STEP = 5e-12
+# A 1 ps step costs three times the CPU of 2 ps, and 5 ps steps lost Newton convergence at clock edges.
+STEP = 2e-12
 # rx_term sets the pad common mode at 15k / (6k + 15k) of the supply
 TERMINATION = 15 / 21
 CELLS = ["bias_gen", "rdac", "rx_term", "ctle_stage", "tap_dac", "summer", "strongarm", "strongarm_err", "sr_latch",
@@ -152,7 +153,7 @@ def measure_lane(folder, bits, vdd, stop, min_compared=254):
     # Bits after the channel flight and start-up are compared with the PRBS7 period.
     word = measure.demux_bits(time, data["v(clk2g)"], [data[f"v(d{i})"] for i in range(8)], vdd)
     pattern = prbs.prbs7(127)
-    skip = LEAD_BITS
+    skip = round(IDLE / UI) + LEAD_BITS
     usable = (word.bits.size - skip) // 8 * 8
     received = word.bits[:skip + usable]
     aligned = measure.align(received, pattern, skip=skip, min_compared=min_compared)
@@ -224,7 +225,7 @@ def main():
     parser.add_argument("--swap", default="", help="comma-separated cells taken as transistors in a behavioural lane")
     parser.add_argument("--codes", default=str(CODES))
     parser.add_argument("--set", action="append", default=[], help="override a code, e.g. pi_code_i=40")
-    parser.add_argument("--bits", type=int, default=LEAD_BITS + COMPARED_BITS + 16)
+    parser.add_argument("--bits", type=int, default=LEAD_BITS + COMPARED_BITS + 8)
     parser.add_argument("--min-compared", type=int, default=254, help="fewest bits that a run may compare")
     parser.add_argument("--clock-delay", type=float, default=0.0, help="bench I/Q clock delay in s")
     parser.add_argument("--folder", default=None)
@@ -262,6 +263,7 @@ def main():
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"cpu_s_per_bit = {cpu / len(bits):.3f}")
     print(f"error_ones_on_ones = {error_on_ones:.3f}")
+    print(f"eye_mean_one_mv = {eye.pooled.mean_one * 1e3:.2f}")
     with open(folder / "lane_detail.txt", "w") as detail:
         detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")
         for way, way_eye in enumerate(eye.ways):

@@ -19,8 +19,8 @@ clk_way) can sit several mV from its threshold alone, which this difference does
 The trimmed figure searches the eight trims of seed 1 in place on each slicer's ones density (sign, then
 six bits, all slicers in the same runs). One more run, one code past every result, confirms that each
 flip lies inside that last step in place. The residual of each slicer is then at most that step, whose
-size is measured on the slicer alone, and the figure is the largest step. A slicer left at full code
-has no such bracket and takes the difference above instead.
+size is measured on the slicer alone, and the figure is the largest step. A slicer left at full code,
+or one whose flip the run does not confirm (printed as trim_unbracketed), takes the difference above.
 """
 
 import concurrent.futures
@@ -329,19 +329,21 @@ def main():
     # past every code confirms in place. The residual is then at most that trim step, measured on the
     # slicer alone, because the absolute threshold alone is several mV off its threshold in place.
     beyond = [search.beyond if search.beyond is not None else search.code for search in searches]
+    # A slicer whose flip is not inside the step, because the trims of the others moved its summer
+    # output, also takes the difference, and is counted in trim_unbracketed.
     summer, ones = bench.inplace(bench.folder / "trim" / "beyond", LANE_SEED, beyond)
-    for search, density, (name, _, _) in zip(searches, ones, WAY_SLICERS):
-        if search.beyond is not None and not search.bracketed(density):
-            raise BenchError(f"trim of {name} does not flip one step past code {search.code}")
+    bracketed = [search.beyond is not None and search.bracketed(density) for search, density in zip(searches, ones)]
     own = bench.thresholds("trimmed_own", lane_slicers(LANE_SEED, codes, TRIMMED_SPAN)
                            + lane_slicers(LANE_SEED, beyond, TRIMMED_SPAN))
     count = len(WAY_SLICERS)
     residual = []
-    for index, search in enumerate(searches):
-        if search.beyond is None:
-            residual.append(summer[WAY_SLICERS[index][1]] - own[index])
-        else:
+    for index, inside in enumerate(bracketed):
+        if inside:
             residual.append(own[count + index] - own[index])
+        else:
+            residual.append(summer[WAY_SLICERS[index][1]] - own[index])
+    figures["trim_unbracketed"] = sum(1 for search, inside in zip(searches, bracketed)
+                                      if search.beyond is not None and not inside)
     figures["offset_trimmed_max_mv"] = abs(offset.worst(residual)[1]) * 1e3
     figures["trim_codes_at_limit"] = sum(abs(code) == offset.TRIM_FULL for code in codes)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -36,3 +36,120 @@ Voltage-controlled capacitor stalled the transient
    A behavioural capacitor written as ``c='expression'`` (and as ``i = C(v) * ddt(v)``) stopped the
    transient at the first clock edge. The varactor stand-in is now a fixed capacitor with a sensed
    current plus a controlled current in proportion to it.
+
+Front end
+---------
+
+Cal switch too weak
+   The first cal transmission gate (lvt, 32 fins) cut the pad differential by only 10 %, because at a
+   0.5 V common mode neither device has overdrive. It is now slvt with 1000 fins a device, which
+   gives 16 to 20 dB of attenuation.
+
+CTLE tails dominated the offset
+   With 400-fin tails mirrored straight from vbn, the tails ran in weak inversion and gave two thirds
+   of a 0.21 sigma1 output offset. The tails now use a local reference copy, 1600 fins and 40 mV of
+   source degeneration, which brings the offset to 0.113 sigma1.
+
+CTLE over-equalised the channel
+   The first sizing peaked at 23 GHz and left h1 at -22 % of the main cursor with 34 mV of tail
+   headroom at ss. The zero was raised (320 ohm, 160 fF), 5 fF output caps were added and the loads
+   were lowered to 180 ohm with a 360-fin pair. The sampled h1 stays negative, about -6 % when
+   averaged over the 1-UI window at tt.
+
+Summer and tap DAC
+------------------
+
+Gain too low for ss
+   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair is now 32
+   fins with a 35 uA tail, which gives 3.07 at tt and 2.19 at ss.
+
+OSDI instance names
+   Cell devices named M failed in hand decks with "incorrect model type", because ngspice needs OSDI
+   instances to start with N. Every cell names its devices N.
+
+Slicers
+-------
+
+Trim by long-channel injection worked backwards
+   Trim devices with l of 640 nm to 1 um acted mainly as capacitance on the integrating node, so the
+   trim moved the wrong way and saturated. The trim is now binary resistors to the tail, each
+   switched below its resistor.
+
+Trim sign asymmetric by up to two times
+   A weak sign inverter on a shared foot device was pulled down by the tail step at each clock edge.
+   Each branch now has its own NAND and inverter enable, which made the two signs agree within
+   0.05 mV.
+
+Non-monotonic trim carries
+   Switch losses and the concave offset curve under-weighted the top bits at 31 to 32 and 62 to 63.
+   Bits 4 and 5 were made 3 % and 6 % stronger (9 % for the level's bit 5).
+
+Clocking and demux
+------------------
+
+Window 72 ps wide
+   The window-end path through the loaded ckb inverter had one stage more than the start path. The
+   start path now has two inverters as well, sized to trim the window to 62.4 ps.
+
+Tap strobe lost at ss with doubled wire load
+   Minimum-fin stacked delay stages were dominated by the 0.15 fF wire loads, so the strobe started
+   after the window closed. The delay stages are now 3 to 4 fins and the strobe gate 4 to 6 fins.
+
+Divider stopped at ss with doubled wire load
+   Retiming from one phase to the next in 62.5 ps failed once a minimum flop's clock-to-q reached
+   60 ps. Every retiming flop now samples an input at least 125 ps old.
+
+Phase interpolator
+------------------
+
+Phase jumped 45 degrees within a quadrant
+   The bench's 40 ps edges did not overlap across the 62.5 ps I to Q spacing. An RC low-pass on each
+   input (3 kohm, 22 fF) and 30 fF on each output made the blend linear.
+
+Starved unit tails
+   A 48-fin polarity switch and the unit switch dropped 140 mV and left the unit sources in triode.
+   Polarity switches of 128 fins, 96-fin pairs and 4-fin unit switches leave about 150 mV.
+
+Cross-coupled pair in cml2cmos stalled the lane
+   A weak cross-coupled inverter pair between the two sides of cml2cmos made ngspice's Newton
+   iteration fail at 5 ps steps, first in the whole lane and then in the cell alone. Without it the
+   duty cycle moved from 49.3 % to 49.2 %, so it was removed.
+
+Assist
+------
+
+Varactor range 3 ps
+   The first varactors (lvt, l of 20 or 60 nm, 2-fin plate switches) rode on the switch resistance
+   and had their C-V step below the pump's range. They are now slvt at l = 100 nm with 8-fin
+   switches a weight, which gives 5.9 ps at tt.
+
+Pump current 87 uA instead of 140 uA
+   Weight switches in the source legs degenerated the mirrors by about 33 mV. The weights are now
+   switched on the mirror gates, parked at the rail.
+
+Pump mirrors sized for another reference
+   The pump was sized for 5 uA a fin at l = 60 nm, while bias_gen's reference gives 2.5 uA a fin at
+   l = 40 nm. The pump now re-mirrors locally from 4-fin devices into its own diodes.
+
+Charge per vote 35 % high with the real cpg pulse
+   clk_way's cpg is 57 ps wide, more than the 30 to 60 ps first assumed for the pump. The loop
+   capacitor went from 300 to 900 fF and the leak resistor to 120 kohm, keeping a 120 ns time
+   constant.
+
+Group vote wired to the wrong pulse
+   rx_slice first gated the pump with cpg of way 1, which ends on the ck270 edge where the group
+   latch changes its votes. It now uses cpg of way 0, which sits in the middle of the votes' hold.
+
+Transistor lane
+---------------
+
+Operating point of the whole lane
+   With every latch balanced, the DC operating point needed several minutes of gmin stepping and at
+   times failed into source stepping. The lane now starts from zero with the supply ramped in 100 ps
+   (uic), and the TX idles at the termination voltage so the coupling capacitors start at their
+   steady charge.
+
+Newton failures at 5 ps steps
+   With a 5 ps maximum step the transient stopped with "timestep too small" near the first clock
+   edges, with either integration method and with looser tolerances. A 2 ps maximum step runs
+   through, at about 7.5 CPU seconds a bit.
