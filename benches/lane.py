@@ -29,6 +29,9 @@ OSDI = MODELS / "osdi" / "bsimcmg.osdi"
 # the demux latency.
 LEAD_BITS = 24
 COMPARED_BITS = 256
+
+# Slicer samples left out after the TX idle: the channel flight and the summer's first windows
+EYE_LEAD_BITS = 12
 IDLE = 1.5e-9
 RAMP = 100e-12
 
@@ -174,7 +177,7 @@ def measure_lane(folder, bits, vdd, stop, min_compared=254):
     ways = []
     for way in range(WAYS):
         instants = measure.sampling_instants(time, data[f"v(xrx.sclk{way})"], vdd)
-        instants = instants[instants > IDLE + LEAD_BITS * UI]
+        instants = instants[instants > IDLE + EYE_LEAD_BITS * UI]
         differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
         samples = measure.sample_at(time, differential, instants)
         offset = measure.best_offset(samples, sent, way)
@@ -230,6 +233,7 @@ def main():
     parser.add_argument("--clock-delay", type=float, default=0.0, help="bench I/Q clock delay in s")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--corner", default=None, help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--measure-only", action="store_true", help="measure the finished run in the folder again")
     args = parser.parse_args()
 
     codes = load_codes(args.codes)
@@ -253,8 +257,12 @@ def main():
             raise BenchError(f"{missing} is not set: run the lane through signoff") from None
 
     bits = prbs.prbs7(args.bits)
-    stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay)
-    cpu = run_ngspice(folder)
+    if args.measure_only:
+        stop = IDLE + (len(bits) + 8) * UI
+        cpu = float("nan")
+    else:
+        stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay)
+        cpu = run_ngspice(folder)
     aligned, unknown, energy, eye, error_on_ones = measure_lane(folder, bits, vdd, stop, args.min_compared)
 
     print(f"bit_errors = {aligned.errors}")

@@ -23,10 +23,13 @@ class SearchError(RuntimeError):
 
 
 def lane_run(work, name, corner, codes, bits, extra=()):
-    """One lane transient in its own folder; returns its figures."""
+    """One lane transient in its own folder; returns its figures. A finished run with the same codes is measured again."""
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "codes.json").write_text(json.dumps(codes))
+    done = folder / "codes.json"
+    if (folder / "lane.dat").is_file() and done.is_file() and json.loads(done.read_text()) == codes:
+        extra = [*extra, "--measure-only"]
+    done.write_text(json.dumps(codes))
     command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--codes", str(folder / "codes.json"),
                "--bits", str(bits), "--min-compared", "8", "--corner", corner, "--folder", str(folder), *extra]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -64,12 +67,13 @@ def main():
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--out", default=str(CODES))
     parser.add_argument("--behavioural", action="store_true", help="search the behavioural lane")
+    parser.add_argument("--resume", action="store_true", help="measure finished runs again instead of repeating them")
     args = parser.parse_args()
 
     work = ROOT / "build" / "lane_codes" / (args.corner + ("_behavioural" if args.behavioural else ""))
-    if work.exists():
+    if work.exists() and not args.resume:
         shutil.rmtree(work)
-    work.mkdir(parents=True)
+    work.mkdir(parents=True, exist_ok=True)
     codes = json.loads(pathlib.Path(args.start).read_text())
     codes.pop("run", None)
     off = dict(codes, assist_en=0)

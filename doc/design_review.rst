@@ -52,7 +52,8 @@ in ``signoff/pending``.
      - Total sigma kept at or below 18 mV by sizing the summer and CTLE pairs, trim range at least
        five times that at ff, steps of at most 3 mV, trims of sign and 6 bits.
      - Slicer bench (offset_total_sigma_mv, trim_range_mv, offset_trimmed_max_mv).
-     - see the slicer bench status in the README
+     - partly covered: the slicer bench runs at every corner, but its total sigma (19 to 28 mV on 6
+       seeds, not 64) is over the 18 mV target
    * - R5
      - A direct tap driven by the way n-1 StrongARM weighs each bit by how fast it decided, 0.68 to
        0.81 of full scale at ss, leaving 7 to 12 mV of residual ISI.
@@ -61,7 +62,8 @@ in ``signoff/pending``.
        than the slowest in-eye decision.
      - Summer bench with way n-1 inputs of 5, 20, 50 and 150 mV at each corner (tap weight spread at
        most 2 %), then the lane's eye_error_pct.
-     - see the summer unit bench in the README; eye_error_pct open
+     - partly covered: the summer unit deck gives a spread of at most 0.22 % with ideal tap edges; the
+       bench with real way n-1 slicers and eye_error_pct are open
    * - R6
      - Each sr_latch holds 4 UI and neighbours update 1 UI apart, so one vote in four paired bits of
        different groups and the charge per vote followed overlaps of 1 to 3 UI.
@@ -79,7 +81,8 @@ in ``signoff/pending``.
        by quadrant, codes retimed to the PI clock.
      - PI bench steps the code with running clocks across every quadrant boundary and mid-quadrant,
        both ways, at every corner (step_glitch_deg, clk2g edge count).
-     - see the PI bench status in the README
+     - partly covered: the pi bench gives step_glitch_deg of 0.3 to 0.85 at tt, ss and ff; the clk2g
+       edge count during steps is not checked yet
    * - R8
      - With d held at 0 the rule gives no votes and the self-synchronising checker counts no errors,
        so a dead data path reads as locked and error-free.

@@ -140,6 +140,16 @@ Group vote wired to the wrong pulse
    rx_slice first gated the pump with cpg of way 1, which ends on the ck270 edge where the group
    latch changes its votes. It now uses cpg of way 0, which sits in the middle of the votes' hold.
 
+Swaps into the behavioural lane
+-------------------------------
+
+Each group of cells was swapped into the behavioural lane at tt in turn. The front end (bias_gen,
+rx_term, ctle_stage) and then the summers with the tap DAC carried PRBS7 without errors over 96 bits.
+Swapping in the StrongARMs and SR latches next to the behavioural summer and clocks stopped the
+transient with "timestep too small", because the StrongARM kickback landed on the behavioural summer's
+ideal current sources. The remaining cells were taken straight into the whole transistor lane rather
+than mixed with stand-ins.
+
 Transistor lane
 ---------------
 

@@ -27,7 +27,73 @@ over corners, and every local net carries 0.15 fF of estimated wire load.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation in ngspice 45 on the kit's BSIM-CMG cards, with
+the channel as the project's own RLGC ladder. The run that made each one is named. Corners are those of
+the specification: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +15 %) and ff (0.735 V, 0 °C,
+passives -15 %). Rows of the specification that are not met or not built yet stand in
+`signoff/pending`, and `SIGNOFF OPEN` is the present verdict.
+
+LANE_TABLE
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Channel loss at 8 GHz, pad to pad (dB) | 15.24 | 15.42 | 15.08 | 15.0 to 15.5 at tt | `signoff sim ... channel` |
+| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 14.29 | 15.26 | 11.49 | at least 12 at ss | `signoff sim ... ctle` |
+| CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
+| Assist phase range, kp = 1111 (ps) | 5.91 | 4.71 | 7.02 | at least 3.9 | `signoff sim ... assist` |
+| PI INL over 128 codes (deg) | 4.52 | 4.53 | 10.35 | at most 15 | `signoff sim ... pi` |
+| Raw StrongARM offset sigma, 64 seeds (mV) | 10.99 | 12.06 | 10.36 | 9 to 13 at tt | `slicer` bench |
+| Worst slicer offset after trim, seed 1 (mV) | 3.52 | 4.41 | 3.96 | at most 12 | `slicer` bench |
+| Total offset sigma at the slicer, 6 seeds (mV) | 22.96 | 18.76 | 28.03 | design target 18 | `slicer` bench |
+
+The assist range comes from the assist bench, which drives the varactor bank from a CML stand-in with
+ideal 500-ohm loads rather than from the real PI mixer. The PI figures were taken with the cml2cmos
+that still had its cross-coupled pair (see `doc/failures.rst`). The slicer figures at ss and ff were
+read back from runs that stopped at their last step, and the trimmed figure at tt was recomputed on
+the codes of the full run with the final residual method. SLICER_NOTE
+
+## How the lane works
+
+Way n integrates bit n for one UI (62.5 ps) between the rising edges of two adjacent quarter phases,
+holds, and is read by its data and error StrongARMs when the window closes. The DFE tap pair of way n
+is driven by the data StrongARM of way n-1, but its tail is switched on by a strobe from clk_way about
+half a UI after the window opens, so the tap weight is set by the clock and not by how fast way n-1
+decided. Each decision is held for 4 UI in an SR latch, and demux2 retimes the eight latches to a
+2 GHz clock that it divides from the phases. Either start state of the divider gives words of eight
+consecutive bits with d0 first; only the word boundary moves by four bits.
+
+The two PI mixers share the bench's 4 GHz I and Q clocks. The Q mixer gets the I code plus 32. Each
+mixer's decoder moves exactly one of its 32 current units for every one-code step, including the
+quadrant boundaries, and its code is retimed to its own output clock. The four PI output nodes carry
+the varactor banks and feed cml2cmos converters, whose CMOS phases drive the four clk_way blocks.
+
+The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
+together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
+mfl keeps a vote only where both halves of the group agree, and cpump turns each surviving vote into
+one fixed packet of charge on vctrl during the cpg pulse of way 0. A 120 kohm leak returns vctrl to
+the rdac voltage, so the digital CDR keeps the average phase and the assist only follows the fast part.
+
+| Rule | Vote |
+|---|---|
+| d(n) = 1 and e(n) XNOR d(n+1) | DN (late) |
+| d(n) = 1 and e(n) XOR d(n+1) | UP (early) |
+| d(n) = 0 | none |
+
+## Ports of rx_slice
+
+| Port | Direction | Function |
+|---|---|---|
+| padp, padn | in | pads, after the channel's 200 fF pad capacitance |
+| ckip, ckin, ckqp, ckqn | in | bench I and Q clocks at 4 GHz |
+| cal | in | foreground trim, shorts the first CTLE stage's inputs |
+| pii0..6, piq0..6 | in | PI codes, 2.8125 degrees a step, q = i + 32 |
+| tap0..5 | in | DFE tap weight |
+| lvl0..5 | in | error slicer level |
+| trd{0..3}_0..6, tre{0..3}_0..6 | in | slicer trims, bit 6 is the sign |
+| kp0..3, assist_en, rd0..3 | in | assist units, charge pump enable, vrdac code |
+| cpu0..2, cpd0..2 | in | charge pump UP and DN weights |
+| d0..7, e0..7, clk2g | out | data and error bits at 2 GHz, d0 first in time |
+| vdd, vss | supply | 0.7 V |
 
 ## Tools
 
@@ -50,3 +116,23 @@ last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending
 Until the logic and the model exist, the lane's codes come from `make lane-codes`, a search on the
 transistor lane at tt. The file `benches/lane_codes.json` names the run that wrote it. The open item
 `lane-codes-from-logic` in `signoff/pending` stays until the logic finds them on the model.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one leaf block a file, plus the lane top `rx_slice.sp` (not a leaf, included by the benches) |
+| `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`), the behavioural lane library, the code search and `unit/` decks used while sizing the cells |
+| `channel/` | the channel generator and the ladder it writes |
+| `gangtrack/` | Python: PRBS7, TX source, RLGC line, waveform reader, lane measurements, mismatch |
+| `tests/` | pytest for the measurement code, the channel, PRBS, TX source and mismatch |
+| `doc/` | design review table, design failures, plots |
+| `signoff/` | the signoff configuration, the locked limits and the open items |
+
+## Limits of this version
+
+The lane has transistors in every block, but it is the first cut. Its codes come from the search
+above, not from the logic, which is not written yet, nor is the link model. The lane runs without
+device mismatch, and the cells set no source and drain junction geometry, so the kit's cards add no
+junction capacitance. CPU time is well above the plan's one second a bit, which is why a whole
+signoff run takes LANE_CPU_NOTE. All of this stands in `signoff/pending`.
