@@ -78,7 +78,10 @@ def common_lines(title, header, netlist, vdd):
               "xvarp outp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xvarn outn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xc0 outp outn ck0 vddc 0 cml2cmos", "xc180 outn outp ck180 vddc 0 cml2cmos",
-              "Cl0 ck0 0 2f", "Cl180 ck180 0 2f"]
+              "Cl0 ck0 0 2f", "Cl180 ck180 0 2f",
+              # The operating point puts the self-biased cml2cmos at mid-rail, and with the code flops clocked
+              # from ck0 at mid-rail the first time step failed at ff. The phases start at the rails instead.
+              f".ic v(ck0)=0 v(ck180)={vdd}"]
     return lines
 
 
