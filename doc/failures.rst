@@ -163,3 +163,10 @@ Newton failures at 5 ps steps
    With a 5 ps maximum step the transient stopped with "timestep too small" near the first clock
    edges, with either integration method and with looser tolerances. A 2 ps maximum step runs
    through, at about 7.5 CPU seconds a bit.
+
+Codes searched at tt fail at ss
+   The search picked PI code 3 and tap 24 from 40-bit runs at tt, where the tap sweep compared eyes
+   over 16 to 24 bits and the differences were within that short window's scatter. At ss, where the
+   clock chain is about 25 ps slower, the lane with these codes gave 15 errors in 264 bits and an eye
+   of -51.7 mVppd, while PI 4 and tap 0 had given 0 errors and 30.3 mVppd. Not fixed yet: the codes
+   need longer search runs and a search at each corner, and finally the logic on the model.

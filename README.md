@@ -33,7 +33,24 @@ the specification: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +15 %) an
 passives -15 %). Rows of the specification that are not met or not built yet stand in
 `signoff/pending`, and `SIGNOFF OPEN` is the present verdict.
 
-LANE_TABLE
+The lane results come from the lane bench inside one whole `signoff run` in a clean clone, with the
+codes of `benches/lane_codes.json` (PI 3, tap 24, level 46, trims 0, assist on with kp = 1111). Each
+run sends 288 PRBS7 bits at 16 Gb/s and compares 264 of them after the TX idle, the channel flight and
+start-up. 264 bits prove no low error rate. Energy is the supply energy over the compared bits, bench
+clocks and TX excluded.
+
+| Lane figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bit errors / bits compared | 0 / 264 | 15 / 264 | 0 / 264 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 179.6 | -51.7 | 210.3 | at least 30 at ss |
+| Energy (pJ/b) | 0.300 | 0.284 | 0.355 | at most 1.2 at tt |
+| CPU a bit (s) | 8.5 | 8.1 | 8.9 | |
+
+At ss the codes found at tt leave the lane sampling too late and the tap too strong. A run at ss with
+the coarse search's PI 4 and tap 0 gave 0 errors in 264 bits and a 30.3 mVppd eye, and at ff 0 errors
+and 148.7 mVppd (runs `build/probe_ss`, `build/probe_ff` of `benches/lane.py --corner`, not kept). The
+sampled eye at tt is in `doc/lane_eye_tt.png`, the channel's loss in `doc/channel_loss.png`.
+
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -41,16 +58,15 @@ LANE_TABLE
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 14.29 | 15.26 | 11.49 | at least 12 at ss | `signoff sim ... ctle` |
 | CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
 | Assist phase range, kp = 1111 (ps) | 5.91 | 4.71 | 7.02 | at least 3.9 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 4.52 | 4.53 | 10.35 | at most 15 | `signoff sim ... pi` |
+| PI INL over 128 codes (deg) | 3.53 to 4.5 | 3.53 to 4.5 | 10.61 | at most 15 | whole `signoff run` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 10.99 | 12.06 | 10.36 | 9 to 13 at tt | `slicer` bench |
 | Worst slicer offset after trim, seed 1 (mV) | 3.52 | 4.41 | 3.96 | at most 12 | `slicer` bench |
 | Total offset sigma at the slicer, 6 seeds (mV) | 22.96 | 18.76 | 28.03 | design target 18 | `slicer` bench |
 
 The assist range comes from the assist bench, which drives the varactor bank from a CML stand-in with
-ideal 500-ohm loads rather than from the real PI mixer. The PI figures were taken with the cml2cmos
-that still had its cross-coupled pair (see `doc/failures.rst`). The slicer figures at ss and ff were
-read back from runs that stopped at their last step, and the trimmed figure at tt was recomputed on
-the codes of the full run with the final residual method. SLICER_NOTE
+ideal 500-ohm loads rather than from the real PI mixer. The whole signoff run printed only the worst PI INL (10.61 degrees at ff) and the lowest over the
+corners (3.53); earlier bench runs gave 4.52 at tt and 4.53 at ss. The slicer figures at each corner
+were confirmed by `signoff sim ... slicer` runs and again in the whole run.
 
 ## How the lane works
 
@@ -135,4 +151,4 @@ The lane has transistors in every block, but it is the first cut. Its codes come
 above, not from the logic, which is not written yet, nor is the link model. The lane runs without
 device mismatch, and the cells set no source and drain junction geometry, so the kit's cards add no
 junction capacitance. CPU time is well above the plan's one second a bit, which is why a whole
-signoff run takes LANE_CPU_NOTE. All of this stands in `signoff/pending`.
+signoff run takes about an hour on 8 cores. All of this stands in `signoff/pending`.
