@@ -5,7 +5,8 @@ The plan was reviewed once before any design work, against ordinary operation, l
 changes, and budgets. Each finding below was worked by hand on a concrete case. The table keeps the
 failing case, its severity, the fix that the plan now carries and the test or run that covers it. A
 finding whose test belongs to a part that is not built yet is marked open, and the same item stands
-in ``signoff/pending``.
+in ``signoff/pending``. Figures in the status column are from schematic simulations by the
+benches named there.
 
 .. list-table::
    :header-rows: 1

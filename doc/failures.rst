@@ -2,6 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while building the lane, with its cause and the fix that stands now.
+Every figure here is from a schematic simulation in ngspice 45: the block's unit deck in
+``benches/unit/`` at tt unless a corner is named, the signoff bench named in the entry, or lane runs
+of ``benches/lane.py``. The channel figures compare the generated ladder with the closed-form line of
+``gangtrack/rlgc.py``.
 
 Channel model
 -------------
@@ -170,3 +174,14 @@ Codes searched at tt fail at ss
    clock chain is about 25 ps slower, the lane with these codes gave 15 errors in 264 bits and an eye
    of -51.7 mVppd, while PI 4 and tap 0 had given 0 errors and 30.3 mVppd. Not fixed yet: the codes
    need longer search runs and a search at each corner, and finally the logic on the model.
+
+Lane compared bits from before the data arrived
+   The first transistor lane run showed 7 errors in 64 bits with a 322 mVppd eye, because the bench
+   skipped its lead bits counted from the first TX bit while the received stream starts at time zero,
+   so the TX idle was compared with the pattern. The bench now skips the idle as well, after which
+   the same run had no errors.
+
+Search runs measured no eye
+   The 40-bit search runs left too few slicer samples after a skip of 24 UI past the idle, so every
+   run of the first PI sweep failed its measurement. The eye now leaves out 12 UI after the idle, and
+   the search measures finished runs again instead of repeating them (``--resume``).
