@@ -9,9 +9,16 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from gangtrack import cputime  # noqa: E402
+
 UI = 62.5e-12
 PERIOD = 250e-12
 SEED = 7
+CLOCK_DELAY = 100e-12
+# a quadrant's end (one mixer leg alone) and its middle (both legs, the smallest swing)
+RANGE_CODES = (0, 16)
+VCTRL_POINTS = 5
 
 
 def fail(message):
@@ -57,14 +64,6 @@ def table(env, name, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def bias_stand_in():
-    # bias_gen stand-in: diode references fed by ideal 20 uA, sized as in bias_gen
-    return """Nrefp vbp vbp vdd vdd pmos_lvt nfin=8 l=40n
-irefp vbp 0 dc 20u
-Nrefn vbn vbn vss vss nmos_lvt nfin=8 l=40n
-irefn vdd vbn dc 20u"""
-
-
 def statics(vdd, rdac_code=8, weights=(1, 1, 1), kp=(1, 1, 1, 1)):
     lines = [f"vdd vdd 0 dc {vdd}", "vss vss 0 dc 0", f"ven en 0 dc {vdd}"]
     lines += [f"vr{i} r{i} 0 dc {((rdac_code >> i) & 1) * vdd}" for i in range(4)]
@@ -72,30 +71,6 @@ def statics(vdd, rdac_code=8, weights=(1, 1, 1), kp=(1, 1, 1, 1)):
     lines += [f"vw{i} w{i} 0 dc {weights[i] * vdd}" for i in range(3)]
     lines += [f"vk{i} k{i} 0 dc {kp[i] * vdd}" for i in range(4)]
     lines.append("Xrdac r0 r1 r2 r3 vrdac vdd vss rdac")
-    return "\n".join(lines)
-
-
-def pi_stand_in(pairs):
-    # CML PI output stand-in: ideal 500 ohm loads, nmos pair, tail mirrored from an ideal 0.6 mA,
-    # loaded by a cml2cmos input stand-in on every node
-    lines = ["Nrefc vbt vbt vss vss nmos_lvt nfin=64 l=20n", "iref vdd vbt dc 0.6m"]
-    for name, delay in pairs:
-        p, n = f"pi_{name}p", f"pi_{name}n"
-        lines += [
-            f"Rl{name}1 vdd {p} '500*res_scale'",
-            f"Rl{name}2 vdd {n} '500*res_scale'",
-            f"Nd{name}1 {n} c{name}p t{name} vss nmos_lvt nfin=32 l=20n",
-            f"Nd{name}2 {p} c{name}n t{name} vss nmos_lvt nfin=32 l=20n",
-            f"Nt{name} t{name} vbt vss vss nmos_lvt nfin=64 l=20n",
-            f"vc{name}p c{name}p 0 pulse(0.25 0.75 {delay} 40p 40p 85p 250p)",
-            f"vc{name}n c{name}n 0 pulse(0.75 0.25 {delay} 40p 40p 85p 250p)",
-        ]
-        for node in (p, n):
-            lines += [
-                f"Nl{node}p o{node} {node} vdd vdd pmos_lvt nfin=3 l=20n",
-                f"Nl{node}n o{node} {node} vss vss nmos_lvt nfin=3 l=20n",
-                f"Xbank{node} {node} vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank",
-            ]
     return "\n".join(lines)
 
 
@@ -108,7 +83,7 @@ def crossings(t, x, y):
 def compliance(env):
     vdd = env["vdd"]
     body = f"""{statics(vdd)}
-{bias_stand_in()}
+xbias vbn vbp vdd vss bias_gen
 vup up 0 dc {vdd}
 vdn dn 0 dc 0
 vgate gate 0 dc {vdd}
@@ -140,35 +115,57 @@ print v(vrdac)
     return inside.min(), inside.max(), vrdac
 
 
+def pi_with_banks(vdd, code):
+    """I mixer at a static code with its two varactor banks and cml2cmos loads, fed by the bench I/Q clocks."""
+    lines = ["xbias vbn vbp vdd vss bias_gen"]
+    for name, delay in (("i", CLOCK_DELAY), ("q", CLOCK_DELAY + PERIOD / 4)):
+        lines.append(f"vs{name}p s{name}p 0 pulse(0.35 0.65 {delay:.5e} 40p 40p 85p 250p)")
+        lines.append(f"vs{name}n s{name}n 0 pulse(0.65 0.35 {delay:.5e} 40p 40p 85p 250p)")
+        lines.append(f"Rs{name}p s{name}p ck{name}p 50")
+        lines.append(f"Rs{name}n s{name}n ck{name}n 50")
+    lines += [f"vc{bit} c{bit} 0 dc {((code >> bit) & 1) * vdd}" for bit in range(7)]
+    lines += ["xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 pck0 vbn pi_ip pi_in vdd vss pi_mixer",
+              "xbankp pi_ip vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank",
+              "xbankn pi_in vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank",
+              "xc0 pi_ip pi_in pck0 vdd vss cml2cmos", "xc180 pi_in pi_ip pck180 vdd vss cml2cmos",
+              # The self-biased converters start at the rails, as in the pi bench, so the code flops clock cleanly.
+              f".ic v(pck0)=0 v(pck180)={vdd}"]
+    return "\n".join(lines)
+
+
 def varactor_range(env, low, high):
+    """Delay of the real PI output crossing over vctrl, worst code of a quadrant's end and middle."""
     vdd = env["vdd"]
-    points = np.linspace(low, high, 8)
-    steps = "\n".join(
-        f"""alter vctrl dc = {v:.4f}
+    points = np.linspace(low, high, VCTRL_POINTS)
+    spans, slopes = [], []
+    for code in RANGE_CODES:
+        steps = "\n".join(
+            f"""alter vctrl dc = {v:.4f}
 tran 0.5p 1.0n 0.5n 0.5p
 meas tran tx{k} when v(pi_ip)=v(pi_in) rise=1
-meas tran ti{k} when v(cip)=v(cin) rise=1
+meas tran ti{k} when v(ckip)=v(ckin) rise=1
 let d{k} = tx{k} - ti{k}
 echo "delay{k} = $&d{k}"
 """
-        for k, v in enumerate(points)
-    )
-    body = f"""{statics(vdd)}
-{pi_stand_in([("i", 0)])}
+            for k, v in enumerate(points)
+        )
+        body = f"""{statics(vdd)}
+{pi_with_banks(vdd, code)}
 vctrl vctrl 0 dc 0.4
 .control
 {steps}
 .endc"""
-    log = run(env, "varactor", body)
-    delays = []
-    for k in range(len(points)):
-        match = re.search(rf"delay{k} = ([-+.\deE]+)", log)
-        if not match:
-            fail(f"delay{k} missing")
-        delays.append(float(match.group(1)) * 1e12)
-    delays = np.array(delays)
-    slope = np.max(np.abs(np.diff(delays) / np.diff(points)))
-    return np.max(delays) - np.min(delays), slope
+        log = run(env, f"varactor_code{code}", body)
+        delays = []
+        for k in range(len(points)):
+            match = re.search(rf"delay{k} = ([-+.\deE]+)", log)
+            if not match:
+                fail(f"delay{k} missing at code {code}")
+            delays.append(float(match.group(1)) * 1e12)
+        delays = np.array(delays)
+        spans.append(np.max(delays) - np.min(delays))
+        slopes.append(np.max(np.abs(np.diff(delays) / np.diff(points))))
+    return min(spans), max(slopes)
 
 
 def groups_under_test():
@@ -213,8 +210,7 @@ def chain(env):
             sources.append(f"v{kind}{n} {kind}{n} 0 pwl({text})")
     stop = start + (len(groups) + 3) * PERIOD
     body = f"""{statics(vdd)}
-{bias_stand_in()}
-{pi_stand_in([("i", 0), ("q", 62.5e-12)])}
+{pi_with_banks(vdd, 0)}
 * CMOS phase stand-ins, cpg of way 0 from clk_way
 vck0 ck0 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
 vck90 ck90 0 pulse(0 {vdd} 62.5p 15p 15p 110p 250p)
@@ -228,7 +224,7 @@ Xmfl up0 up1 up2 up3 dn0 dn1 dn2 dn3 up dn vdd vss mfl
 Xcp up dn gate en u0 u1 u2 w0 w1 w2 vbp vbn vrdac vctrl vdd vss cpump
 .control
 tran 1p {stop * 1e12:.1f}p 0 1p
-wrdata chain.txt v(pi_ip) v(pi_in) v(cip) v(cin) v(vctrl)
+wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
 .endc"""
     run(env, "chain", body)
     t, (pip, pin, cip, cin, vctrl) = table(env, "chain.txt", 5)
@@ -283,8 +279,10 @@ wrdata chain.txt v(pi_ip) v(pi_in) v(cip) v(cin) v(vctrl)
 
 def main():
     env = environment()
+    cputime.record_at_exit(env["dir"], "assist")
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
     with open(os.path.join(env["dir"], ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+        handle.write(f"set num_threads=1\nosdi {osdi}\n")
     low, high, vrdac = compliance(env)
     span, slope = varactor_range(env, low, high)
     mismatches, checked, error, latency, phase = chain(env)

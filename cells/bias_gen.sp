@@ -3,24 +3,24 @@
 
 * reference branch
 * vbn reference: 20 uA at 2.5 uA/fin keeps mirror vdsat near 0.12 V
-N1 vbn vbn vss vss nmos_lvt nfin=8 l=40n
+N1 vbn vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 * 1:1 with N4 so both branches carry the reference current
-N4 vbn vbp vdd vdd pmos_lvt nfin=8 l=40n
+N4 vbn vbp vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 
 * gm-setting branch
 * 4x N1: the Vgs step across R1 sets 20 uA with R1 = 3.1k
-N2 vbp vbn ref vss nmos_lvt nfin=32 l=40n
+N2 vbp vbn ref vss nmos_lvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
 * vbp reference: 20 uA diode, same size as N4
-N3 vbp vbp vdd vdd pmos_lvt nfin=8 l=40n
+N3 vbp vbp vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 R1 ref vss '3.1k*res_scale'
 
 * start-up
 * Weak pull-up. It leaks 1 to 3 uA for good, so l is long.
-N5 kick vss vdd vdd pmos_rvt nfin=1 l=600n
+N5 kick vss vdd vdd pmos_rvt nfin=1 l=600n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n
 * releases kick once vbn has come up
-N6 kick vbn vss vss nmos_lvt nfin=4 l=40n
+N6 kick vbn vss vss nmos_lvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
 * pulls vbp down and vbn up from the zero-current state
-N7 vbp kick vbn vss nmos_lvt nfin=2 l=20n
+N7 vbp kick vbn vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
 Cw_vbn vbn vss '0.15f*cap_scale*wire_scale'
 Cw_vbp vbp vss '0.15f*cap_scale*wire_scale'

@@ -3,22 +3,22 @@
 
 * input pair
 * slvt keeps the sources near 0.2 V so that the tails stay saturated at ss
-N1 outn inp sp vss nmos_slvt nfin=360 l=20n $ 2.8 uA/fin for gm/Id near 19, offset 0.075 sigma of one fin
-N2 outp inn sn vss nmos_slvt nfin=360 l=20n $ matches N1
+N1 outn inp sp vss nmos_slvt nfin=360 l=20n asej=3.305e-13 adej=3.305e-13 psej=19508n pdej=19508n $ 2.8 uA/fin for gm/Id near 19, offset 0.075 sigma of one fin
+N2 outp inn sn vss nmos_slvt nfin=360 l=20n asej=3.305e-13 adej=3.305e-13 psej=19508n pdej=19508n $ matches N1
 
 * tail bias
 * The tails are re-referenced locally so that they can run at low density with 40 mV of
 * source degeneration, which cuts their share of the offset by more than half. Both tails
 * see the same copy, so its own mismatch is common mode.
-N5 copy vbn vss vss nmos_lvt nfin=8 l=40n $ one vbn reference, 20 uA
-N7 copy copy vdd vdd pmos_lvt nfin=8 l=40n $ 20 uA diode
-N8 tailref copy vdd vdd pmos_lvt nfin=8 l=40n $ mirrors N7
-N6 tailref tailref refdeg vss nmos_lvt nfin=32 l=40n $ 1/50 of a tail, same density
+N5 copy vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ one vbn reference, 20 uA
+N7 copy copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 20 uA diode
+N8 tailref copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ mirrors N7
+N6 tailref tailref refdeg vss nmos_lvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ 1/50 of a tail, same density
 R6 refdeg vss '2k*res_scale'
 
 * split tails
-N3 sp tailref degp vss nmos_lvt nfin=1600 l=40n $ 0.6 uA/fin keeps vdsat near 0.11 V at ss
-N4 sn tailref degn vss nmos_lvt nfin=1600 l=40n $ matches N3
+N3 sp tailref degp vss nmos_lvt nfin=1600 l=40n asej=1.469e-12 adej=1.469e-12 psej=86468n pdej=86468n $ 0.6 uA/fin keeps vdsat near 0.11 V at ss
+N4 sn tailref degn vss nmos_lvt nfin=1600 l=40n asej=1.469e-12 adej=1.469e-12 psej=86468n pdej=86468n $ matches N3
 R4 degp vss '40*res_scale'
 R5 degn vss '40*res_scale'
 

@@ -37,10 +37,71 @@ def test_ngspice_present():
 
 # Generated file
 
+# The fit behind the ladder moves in the sixth digit between x86 hosts, so values are compared within
+# a relative tolerance while names, nodes and line structure must match exactly.
+VALUE_TOLERANCE = 1e-4
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?$", re.IGNORECASE)
+
+
+def ladder_differences(expected, actual, tolerance=VALUE_TOLERANCE):
+    """Lines where two ladder texts differ beyond the tolerance, as (line number, expected, actual)."""
+    expected_lines = expected.splitlines()
+    actual_lines = actual.splitlines()
+    if len(expected_lines) != len(actual_lines):
+        return [(0, f"{len(expected_lines)} lines", f"{len(actual_lines)} lines")]
+    differences = []
+    for number, (want, got) in enumerate(zip(expected_lines, actual_lines), start=1):
+        want_tokens, got_tokens = want.split(), got.split()
+        same = len(want_tokens) == len(got_tokens)
+        for a, b in zip(want_tokens, got_tokens) if same else ():
+            if NUMBER.match(a) and NUMBER.match(b):
+                scale = max(abs(float(a)), abs(float(b)))
+                same = scale == 0 or abs(float(a) - float(b)) <= tolerance * scale
+            else:
+                same = a == b
+            if not same:
+                break
+        if not same:
+            differences.append((number, want, got))
+    return differences
+
+
 def test_channel_file_is_current():
     run = subprocess.run([sys.executable, str(GENERATOR), "--stdout"],
                          capture_output=True, text=True, timeout=120, check=True)
-    assert run.stdout == CHANNEL.read_text(), "channel/channel.sp differs from the generator's output"
+    differences = ladder_differences(CHANNEL.read_text(), run.stdout)
+    assert not differences, f"channel/channel.sp differs from the generator's output: {differences[:3]}"
+
+
+def moved_copy(text, name, factor):
+    """The ladder with one element's value multiplied by factor."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0] == name:
+            tokens[-1] = f"{float(tokens[-1]) * factor:g}"
+            lines[index] = " ".join(tokens)
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no element {name}")
+
+
+def test_ladder_comparison_catches_one_percent():
+    text = CHANNEL.read_text()
+    assert ladder_differences(text, moved_copy(text, "Rdcp5", 1.01))
+    assert ladder_differences(moved_copy(text, "Lp3", 0.99), text)
+
+
+def test_ladder_comparison_takes_sixth_digit():
+    text = CHANNEL.read_text()
+    assert not ladder_differences(text, moved_copy(text, "Rskp4", 1 + 4e-6))
+
+
+def test_ladder_comparison_catches_names_and_lines():
+    text = CHANNEL.read_text()
+    assert ladder_differences(text, text.replace("Rdcp5 p5a p5b", "Rdcp5 p5a p5c", 1))
+    assert ladder_differences(text, text.replace("Lp3 ", "Lq3 ", 1))
+    assert ladder_differences(text, text + "Rextra a b 1\n")
+    assert ladder_differences(text, "")
 
 
 def test_channel_file_rules():

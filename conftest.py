@@ -1,0 +1,5 @@
+from gangtrack import cputime
+
+
+def pytest_sessionfinish(session):
+    cputime.write("build/cpu/pytest", "pytest", "none")

@@ -1,0 +1,66 @@
+import json
+import subprocess
+import sys
+
+import pytest
+
+from gangtrack import cpu_report, cputime
+
+
+def put(folder, bench, corner, seconds):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / cputime.RECORD).write_text(json.dumps({"bench": bench, "corner": corner, "seconds": seconds}))
+
+
+def test_records_sum_over_corners(tmp_path):
+    put(tmp_path / "lane" / "tt", "lane", "tt", 120.0)
+    put(tmp_path / "lane" / "ss", "lane", "ss", 30.0)
+    put(tmp_path / "pi" / "tt", "pi", "tt", 45.0)
+    shares = cpu_report.read_records([tmp_path])
+    assert shares == pytest.approx({"lane": 150.0, "pi": 45.0})
+
+
+def test_table_orders_and_keeps_the_rest(tmp_path):
+    lines = cpu_report.table(600.0, {"pi": 60.0, "lane": 300.0})
+    assert lines[1].split()[0] == "lane" and lines[2].split()[0] == "pi"
+    assert float(lines[1].split()[1]) == pytest.approx(5.0)
+    assert lines[3].split()[-1] == "40.0"
+    assert float(lines[-1].split()[1]) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("text", ["{", '{"bench": "lane"}', '{"bench": "lane", "seconds": "x"}',
+                                  '{"bench": "lane", "seconds": -1}'])
+def test_garbled_record_fails(tmp_path, text):
+    (tmp_path / cputime.RECORD).write_text(text)
+    with pytest.raises(cpu_report.ReportError):
+        cpu_report.read_records([tmp_path])
+
+
+def test_write_then_read(tmp_path):
+    cputime.write(tmp_path / "run", "model", "ff")
+    shares = cpu_report.read_records([tmp_path])
+    assert list(shares) == ["model"] and shares["model"] > 0
+
+
+def run_report(tmp_path, budget, seconds=0.3, records=True):
+    if records:
+        put(tmp_path / "records", "spin", "tt", seconds)
+    spin = f"import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass"
+    command = [sys.executable, "-m", "gangtrack.cpu_report", "--budget-minutes", str(budget),
+               "--records", str(tmp_path / "records"), "--", sys.executable, "-c", spin]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def test_report_measures_the_command(tmp_path):
+    result = run_report(tmp_path, budget=10)
+    assert result.returncode == 0, result.stderr
+    total = [line for line in result.stdout.splitlines() if line.strip().startswith("total")][0]
+    assert 0.25 / 60 < float(total.split()[1]) < 3.0 / 60
+
+
+def test_report_fails_over_budget(tmp_path):
+    assert run_report(tmp_path, budget=0.001).returncode == 1
+
+
+def test_report_fails_without_records(tmp_path):
+    assert run_report(tmp_path, budget=10, records=False).returncode == 1
