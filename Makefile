@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes channel clean
+.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes channel crossed clean
 
 all: test
 
@@ -48,6 +48,10 @@ lane-behavioural: deps
 # Search of PI, tap, level and trim codes on the transistor lane at tt
 lane-codes: deps
 	python benches/lane_codes.py --corner tt
+
+# Block benches at the crossed corners, outside CI
+crossed: deps
+	python benches/crossed.py
 
 # Channel ladder from its generator
 channel: deps

@@ -19,6 +19,8 @@ CLOCK_DELAY = 100e-12
 # a quadrant's end (one mixer leg alone) and its middle (both legs, the smallest swing)
 RANGE_CODES = (0, 16)
 VCTRL_POINTS = 5
+SETTLE_PERIODS = 2
+HOLD_PERIODS = 2
 
 
 def fail(message):
@@ -137,31 +139,38 @@ def varactor_range(env, low, high):
     """Delay of the real PI output crossing over vctrl, worst code of a quadrant's end and middle."""
     vdd = env["vdd"]
     points = np.linspace(low, high, VCTRL_POINTS)
+    # vctrl steps once a hold, each step just after a PI crossing so that the next one has settled
+    hold = HOLD_PERIODS * PERIOD
+    first = SETTLE_PERIODS * PERIOD
+    stop = first + len(points) * hold
+    pwl = [(0.0, points[0])]
+    for k in range(1, len(points)):
+        change = first + k * hold - PERIOD / 2
+        pwl += [(change, points[k - 1]), (change + 10e-12, points[k])]
+    wave = " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in pwl)
     spans, slopes = [], []
     for code in RANGE_CODES:
-        steps = "\n".join(
-            f"""alter vctrl dc = {v:.4f}
-tran 0.5p 1.0n 0.5n 0.5p
-meas tran tx{k} when v(pi_ip)=v(pi_in) rise=1
-meas tran ti{k} when v(ckip)=v(ckin) rise=1
-let d{k} = tx{k} - ti{k}
-echo "delay{k} = $&d{k}"
-"""
-            for k, v in enumerate(points)
-        )
         body = f"""{statics(vdd)}
 {pi_with_banks(vdd, code)}
-vctrl vctrl 0 dc 0.4
+vctrl vctrl 0 pwl({wave})
 .control
-{steps}
+tran 1p {stop * 1e12:.1f}p 0 1p
+wrdata varactor_code{code}.txt v(pi_ip) v(pi_in) v(ckip) v(ckin)
 .endc"""
-        log = run(env, f"varactor_code{code}", body)
+        run(env, f"varactor_code{code}", body)
+        t, (pip, pin, cip, cin) = table(env, f"varactor_code{code}.txt", 4)
+        output, reference = crossings(t, pip, pin), crossings(t, cip, cin)
         delays = []
         for k in range(len(points)):
-            match = re.search(rf"delay{k} = ([-+.\deE]+)", log)
-            if not match:
-                fail(f"delay{k} missing at code {code}")
-            delays.append(float(match.group(1)) * 1e12)
+            # the last crossing of each hold
+            end = first + (k + 1) * hold - PERIOD / 2
+            late = output[(output < end) & (output > end - PERIOD)]
+            if len(late) != 1:
+                fail(f"no single PI crossing at the end of hold {k}, code {code}")
+            before = reference[reference < late[0]]
+            if len(before) == 0:
+                fail(f"no I clock crossing before hold {k}, code {code}")
+            delays.append((late[0] - before[-1]) * 1e12)
         delays = np.array(delays)
         spans.append(np.max(delays) - np.min(delays))
         slopes.append(np.max(np.abs(np.diff(delays) / np.diff(points))))
