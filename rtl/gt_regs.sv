@@ -131,8 +131,8 @@ module gt_regs (
       override_codes <= '0;
       override_trim_d <= '0;
       override_trim_e <= '0;
-      assist <= 32'h0000_448F;
-      cdr <= 32'h0088_0210;
+      assist <= 32'h0000_358F;
+      cdr <= 32'h006A_0210;
       adapt <= 32'h1400_1010;
       trim <= 32'h0000_0043;
       lock <= 32'h4422_2336;

@@ -88,22 +88,21 @@ module gt_trim (
         code[slicer] <= '0;
       end
     end else begin
-      case (phase)
-        IDLE: begin
-          if (start) begin
-            phase <= SETTLE;
-            step <= '0;
-            settle_count <= '0;
-            busy <= 1'b1;
-            done <= 1'b0;
-            out_of_range <= '0;
-            for (int slicer = 0; slicer < 8; slicer++) begin
-              low[slicer] <= -7'sd63;
-              high[slicer] <= 7'sd63;
-              code[slicer] <= -7'sd63;
-            end
-          end
+      // a start begins a new search from any phase
+      if (start) begin
+        phase <= SETTLE;
+        step <= '0;
+        settle_count <= '0;
+        busy <= 1'b1;
+        done <= 1'b0;
+        out_of_range <= '0;
+        for (int slicer = 0; slicer < 8; slicer++) begin
+          low[slicer] <= -7'sd63;
+          high[slicer] <= 7'sd63;
+          code[slicer] <= -7'sd63;
         end
+      end else case (phase)
+        IDLE: ;
 
         SETTLE: begin
           settle_count <= settle_count + 4'd1;
@@ -164,7 +163,7 @@ module gt_trim (
       endcase
 
       // next bisection point
-      if (phase == DECIDE && step >= 4'd2 && step != 4'(STEPS - 1)) begin
+      if (!start && phase == DECIDE && step >= 4'd2 && step != 4'(STEPS - 1)) begin
         for (int slicer = 0; slicer < 8; slicer++) begin
           if (out_of_range[slicer])
             code[slicer] <= code[slicer];
@@ -176,7 +175,7 @@ module gt_trim (
       end
 
       // final choice, nearer end to 50 %
-      if (phase == DECIDE && step == 4'(STEPS - 1)) begin
+      if (!start && phase == DECIDE && step == 4'(STEPS - 1)) begin
         for (int slicer = 0; slicer < 8; slicer++) begin
           if (out_of_range[slicer]) begin
             code[slicer] <= code[slicer];
