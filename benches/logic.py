@@ -293,7 +293,11 @@ async def case_phase_step(dut, lane, figures):
     model.phase_step(step)
     await words(dut, 1024)
     waited = await wait_state(dut, (LOCKED, FAILED), 4000)
-    expect(waited is not None and int(dut.seq_state.value) == LOCKED, "no lock after the phase step")
+    relocks = await apb(dut, RELOCKS)
+    figures["phase_step_relocks"] = relocks
+    expect(waited is not None and int(dut.seq_state.value) == LOCKED,
+           "no lock after the phase step (state %d, fail %d, %d relocks)"
+           % (int(dut.seq_state.value), int(dut.seq_fail.value), relocks))
     await words(dut, 256)
     after = int(dut.pi_code_i.value)
     moved = (after - before + 64) % 128 - 64
@@ -314,7 +318,11 @@ async def case_frequency(dut, lane, figures):
     model.frequency_offset(ppm)
     await words(dut, 3000)
     waited = await wait_state(dut, (LOCKED, FAILED), 4000)
-    expect(waited is not None and int(dut.seq_state.value) == LOCKED, "no lock with the frequency offset")
+    relocks = await apb(dut, RELOCKS)
+    figures["frequency_relocks"] = relocks
+    expect(waited is not None and int(dut.seq_state.value) == LOCKED,
+           "no lock with the frequency offset (state %d, fail %d, %d relocks)"
+           % (int(dut.seq_state.value), int(dut.seq_fail.value), relocks))
     integral = await apb(dut, CDR_INTEGRAL)
     integral = integral - (1 << 32) if integral & (1 << 31) else integral
     codes_per_word = ppm * 1e-6 * WORD_UI * 128 / 4

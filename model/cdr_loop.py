@@ -32,7 +32,7 @@ class CdrLoop:
         "pd_up_weight": 10,
         "pd_dn_weight": 6,
         "prop_gain": 16,
-        "int_gain": 2,
+        "int_gain": 4,
         "cdr_invert": 0,
         "enable": 1,
     }

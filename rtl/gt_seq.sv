@@ -53,11 +53,10 @@ module gt_seq (
   localparam logic [3:0] FAIL_DENSITY = 4'd3;
   localparam logic [3:0] FAIL_VOTES = 4'd4;
   localparam logic [3:0] FAIL_BALANCE = 4'd5;
-  localparam logic [3:0] FAIL_ASSIST = 4'd6;
   localparam logic [3:0] FAIL_NO_WINDOW = 4'd7;
 
   state_t state;
-  logic [15:0] timer;
+  logic [15:0] timer, acquire_timer;
 
   // lock check windows
   logic [3:0]  window_shift;
@@ -166,6 +165,7 @@ module gt_seq (
     if (!rst_n) begin
       state <= IDLE;
       timer <= '0;
+      acquire_timer <= '0;
       fail_code <= FAIL_NONE;
       relock_count <= '0;
       good_run <= '0;
@@ -178,6 +178,7 @@ module gt_seq (
       cdr_clear <= 1'b0;
       adapt_load <= 1'b0;
       timer <= (timer == 16'hFFFF) ? timer : timer + 16'd1;
+      acquire_timer <= (acquire_timer == 16'hFFFF) ? acquire_timer : acquire_timer + 16'd1;
 
       if (window_seen) begin
         good_run <= window_good ? ((good_run == 4'hF) ? good_run : good_run + 4'd1) : 4'd0;
@@ -209,7 +210,7 @@ module gt_seq (
                 cdr_clear <= 1'b1;
                 adapt_load <= 1'b1;
                 good_run <= '0;
-                timer <= '0;
+                acquire_timer <= '0;
               end
             end else if (timer >= trim_timeout) begin
               state <= FAILED;
@@ -225,16 +226,18 @@ module gt_seq (
                 state <= LOCKED;
               bad_run <= '0;
               timer <= '0;
-            end else if (timer >= acquire_timeout) begin
+            end else if (acquire_timer >= acquire_timeout) begin
               state <= FAILED;
               fail_code <= last_fault;
             end
           end
 
+          // a bad window here goes back to acquisition, whose time-out keeps running
           ASSIST: begin
             if (window_seen && !window_good) begin
-              state <= FAILED;
-              fail_code <= FAIL_ASSIST;
+              state <= ACQUIRE;
+              relock_count <= (relock_count == 16'hFFFF) ? relock_count : relock_count + 16'd1;
+              good_run <= '0;
             end else if (timer >= assist_timeout) begin
               state <= LOCKED;
               bad_run <= '0;
@@ -246,7 +249,7 @@ module gt_seq (
               state <= ACQUIRE;
               relock_count <= (relock_count == 16'hFFFF) ? relock_count : relock_count + 16'd1;
               good_run <= '0;
-              timer <= '0;
+              acquire_timer <= '0;
             end
           end
 
