@@ -18,12 +18,16 @@ SOURCES = ["gt_deser.sv", "gt_cdr.sv", "gt_trim.sv", "gt_adapt.sv", "gt_prbs.sv"
            "gt_regs.sv", "gt_logic.sv"]
 CLK2G_PS = 500
 WORD_UI = 32
+LOCK_OFFSET_PS = 3.0
+TRIM_RESIDUAL_STEPS = 2.0
 
 # register addresses (rtl/registers.md)
 CONTROL = 0x00
 COMMAND = 0x04
 TIMEOUT_ACQUIRE = 0x30
 STATUS = 0x40
+TRIM_D = 0x48
+TRIM_E = 0x4C
 CDR_INTEGRAL = 0x50
 PRBS_ERRORS = 0x54
 RELOCKS = 0x58
@@ -88,6 +92,7 @@ class Lane:
         self.sent_errors = 0
         self.compared = 0
         self.compare = False
+        self.phases = []
         self.locked_seen = False
         self.handles = {name: getattr(dut, name) for name in CONTROL_PORTS}
 
@@ -116,6 +121,7 @@ class Lane:
             if self.compare:
                 self.sent_errors += int(np.count_nonzero(d != self.model.sent_bits))
                 self.compared += WORD_UI
+                self.phases.append(self.model.sampling_phase_s)
             d_beats = np.packbits(d.reshape(4, 8), axis=1, bitorder="little")[:, 0]
             e_beats = np.packbits(e.reshape(4, 8), axis=1, bitorder="little")[:, 0]
             locked = int(dut.locked.value)
@@ -200,6 +206,7 @@ async def prbs_window(dut, lane, count):
     """PRBS errors of the checker and of the bench's own comparison over count words."""
     await apb(dut, COMMAND, 0x2)
     lane.sent_errors = lane.compared = 0
+    lane.phases = []
     lane.compare = True
     await words(dut, count)
     lane.compare = False
@@ -238,6 +245,23 @@ async def case_cold(dut, lane, corner, figures):
     figures["lock_words_%s" % corner] = waited
     figures["prbs_bits_%s" % corner] = compared
     expect((status >> 16) & 0xFF == 0, "slicers flagged out of trim range: %02x" % ((status >> 16) & 0xFF))
+
+    # residual offset after trim, in trim steps
+    step = model.params["slicer"]["trim_step_v"]
+    words_d = await apb(dut, TRIM_D)
+    words_e = await apb(dut, TRIM_E)
+    residual = []
+    for way in range(4):
+        residual.append(model.offset_d[way] / step - signed_trim((words_d >> (8 * way)) & 0x7F))
+        residual.append(model.offset_e[way] / step - signed_trim((words_e >> (8 * way)) & 0x7F))
+    figures["trim_residual_steps_%s" % corner] = round(max(abs(x) for x in residual), 2)
+    expect(max(abs(x) for x in residual) <= TRIM_RESIDUAL_STEPS,
+           "trim residual up to %.1f steps" % max(abs(x) for x in residual))
+
+    # lock point against the model's eye centre at the adapted tap
+    offset_ps = (sum(lane.phases) / len(lane.phases) - model.eye_centre_phase_s) * 1e12
+    figures["lock_offset_ps_%s" % corner] = round(offset_ps, 2)
+    expect(abs(offset_ps) <= LOCK_OFFSET_PS, "lock point %.1f ps from the eye centre" % offset_ps)
     expect(sync == 1 and errors == 0 and sent_errors == 0,
            "PRBS sync %d, %d errors counted by gt_prbs, %d of %d decisions differ from the bits sent"
            % (sync, errors, sent_errors, compared))
