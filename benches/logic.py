@@ -62,12 +62,21 @@ def unknown_bits(handle):
     return sum(text.lower().count(letter) for letter in "xzuwl-") if not text.isdigit() else 0
 
 
-def code_direction(model):
-    """cdr_invert for the model's phase table: 0 when a higher code samples later."""
-    delay = model.delay
-    ui4 = 4 * model.ui
-    steps = (delay[1:] - delay[:-1] + ui4 / 2) % ui4 - ui4 / 2
-    return 0 if float(steps.mean()) > 0 else 1
+def corner_params(corner):
+    return json.loads((ROOT / "model" / "params" / ("%s.json" % corner)).read_text())
+
+
+def code_direction(params):
+    """cdr_invert for a phase table: 0 when a higher code samples later."""
+    delay = params["pi"]["delay_s"]
+    turn = 4 * params["ui_s"]
+    steps = [(b - a + turn / 2) % turn - turn / 2 for a, b in zip(delay, delay[1:])]
+    return 0 if sum(steps) > 0 else 1
+
+
+def new_model(corner):
+    from model.lane_model import LaneModel
+    return LaneModel.for_corner(corner), corner_params(corner)
 
 
 # cocotb side
@@ -174,7 +183,7 @@ def hold_inputs(dut):
     dut.pwdata.value = 0
 
 
-async def reset(dut, lane, model):
+async def reset(dut, lane, model, params):
     lane.hold = True
     lane.model = None
     hold_inputs(dut)
@@ -187,7 +196,7 @@ async def reset(dut, lane, model):
     dut.rst_n.value = 1
     lane.hold = False
     await words(dut, 4)
-    direction = code_direction(model)
+    direction = code_direction(params)
     if direction:
         control = await apb(dut, CONTROL)
         await apb(dut, CONTROL, control | 0x4)
@@ -223,8 +232,8 @@ def expect(condition, text):
         raise Miss(text)
 
 
-async def lock_from_cold(dut, lane, model, limit=6000):
-    await reset(dut, lane, model)
+async def lock_from_cold(dut, lane, model, params, limit=6000):
+    await reset(dut, lane, model, params)
     waited = await wait_state(dut, (LOCKED, FAILED), limit)
     state = int(dut.seq_state.value)
     expect(waited is not None and state == LOCKED,
@@ -233,11 +242,10 @@ async def lock_from_cold(dut, lane, model, limit=6000):
 
 
 async def case_cold(dut, lane, corner, figures):
-    from model.lane_model import LaneModel
-    model = LaneModel.for_corner(corner)
+    model, params = new_model(corner)
     lane.record = corner == "tt"
     lane.trace = []
-    waited = await lock_from_cold(dut, lane, model)
+    waited = await lock_from_cold(dut, lane, model, params)
     await words(dut, 256)
     errors, sent_errors, compared, sync = await prbs_window(dut, lane, 1024)
     lane.record = False
@@ -247,13 +255,13 @@ async def case_cold(dut, lane, corner, figures):
     expect((status >> 16) & 0xFF == 0, "slicers flagged out of trim range: %02x" % ((status >> 16) & 0xFF))
 
     # residual offset after trim, in trim steps
-    step = model.params["slicer"]["trim_step_v"]
+    step = params["slicer"]["trim_step_v"]
     words_d = await apb(dut, TRIM_D)
     words_e = await apb(dut, TRIM_E)
     residual = []
     for way in range(4):
-        residual.append(model.offset_d[way] / step - signed_trim((words_d >> (8 * way)) & 0x7F))
-        residual.append(model.offset_e[way] / step - signed_trim((words_e >> (8 * way)) & 0x7F))
+        residual.append(params["slicer"]["offset_d_v"][way] / step - signed_trim((words_d >> (8 * way)) & 0x7F))
+        residual.append(params["slicer"]["offset_e_v"][way] / step - signed_trim((words_e >> (8 * way)) & 0x7F))
     figures["trim_residual_steps_%s" % corner] = round(max(abs(x) for x in residual), 2)
     expect(max(abs(x) for x in residual) <= TRIM_RESIDUAL_STEPS,
            "trim residual up to %.1f steps" % max(abs(x) for x in residual))
@@ -269,11 +277,10 @@ async def case_cold(dut, lane, corner, figures):
 
 
 async def case_trim_range(dut, lane, figures):
-    from model.lane_model import LaneModel
-    model = LaneModel.for_corner("tt")
-    beyond = 1.5 * model.params["slicer"]["trim_range_v"]
+    model, params = new_model("tt")
+    beyond = 1.5 * params["slicer"]["trim_range_v"]
     model.add_offset("d", 2, beyond)
-    await reset(dut, lane, model)
+    await reset(dut, lane, model, params)
     waited = await wait_state(dut, (FAILED, LOCKED), 2000)
     await words(dut, 256)
     status = await apb(dut, STATUS)
@@ -285,9 +292,8 @@ async def case_trim_range(dut, lane, figures):
 
 
 async def case_forced(dut, lane, value, figures):
-    from model.lane_model import LaneModel
-    model = LaneModel.for_corner("tt")
-    await lock_from_cold(dut, lane, model)
+    model, params = new_model("tt")
+    await lock_from_cold(dut, lane, model, params)
     await words(dut, 256)
     lock = await apb(dut, LOCK)
     window = 1 << (lock & 0xF)
@@ -308,12 +314,11 @@ async def case_forced(dut, lane, value, figures):
 
 
 async def case_phase_step(dut, lane, figures):
-    from model.lane_model import LaneModel
-    model = LaneModel.for_corner("tt")
-    await lock_from_cold(dut, lane, model)
+    model, params = new_model("tt")
+    await lock_from_cold(dut, lane, model, params)
     await words(dut, 512)
     before = int(dut.pi_code_i.value)
-    step = 0.4 * model.ui
+    step = 0.4 * params["ui_s"]
     model.phase_step(step)
     await words(dut, 1024)
     waited = await wait_state(dut, (LOCKED, FAILED), 4000)
@@ -325,7 +330,7 @@ async def case_phase_step(dut, lane, figures):
     await words(dut, 256)
     after = int(dut.pi_code_i.value)
     moved = (after - before + 64) % 128 - 64
-    expected = -step / (model.ui * 4 / 128) * (1 if code_direction(model) == 0 else -1)
+    expected = -step / (params["ui_s"] * 4 / 128) * (1 if code_direction(params) == 0 else -1)
     figures["phase_step_codes"] = moved
     expect(abs(moved - expected) <= 4, "code moved %d for a step of %.1f codes" % (moved, expected))
     errors, sent_errors, compared, sync = await prbs_window(dut, lane, 1024)
@@ -334,10 +339,9 @@ async def case_phase_step(dut, lane, figures):
 
 
 async def case_frequency(dut, lane, figures):
-    from model.lane_model import LaneModel
-    model = LaneModel.for_corner("tt")
+    model, params = new_model("tt")
     ppm = 200.0
-    await lock_from_cold(dut, lane, model)
+    await lock_from_cold(dut, lane, model, params)
     await words(dut, 256)
     model.frequency_offset(ppm)
     await words(dut, 3000)
@@ -350,7 +354,7 @@ async def case_frequency(dut, lane, figures):
     integral = await apb(dut, CDR_INTEGRAL)
     integral = integral - (1 << 32) if integral & (1 << 31) else integral
     codes_per_word = ppm * 1e-6 * WORD_UI * 128 / 4
-    expected = codes_per_word * 4096 * 256 * (1 if code_direction(model) == 0 else -1)
+    expected = codes_per_word * 4096 * 256 * (1 if code_direction(params) == 0 else -1)
     figures["frequency_integral_ratio"] = integral / expected
     expect(0.6 < integral / expected < 1.4, "integral %d against %.0f for %.0f ppm" % (integral, expected, ppm))
     errors, sent_errors, compared, sync = await prbs_window(dut, lane, 1024)
@@ -359,10 +363,9 @@ async def case_frequency(dut, lane, figures):
 
 
 async def case_timeout(dut, lane, figures):
-    from model.lane_model import LaneModel
-    model = LaneModel.for_corner("tt")
+    model, params = new_model("tt")
     limit = 32
-    await reset(dut, lane, model)
+    await reset(dut, lane, model, params)
     await apb(dut, TIMEOUT_ACQUIRE, limit)
     lock = await apb(dut, LOCK)
     window = 1 << (lock & 0xF)
@@ -458,6 +461,12 @@ def main():
         print("cocotb is not installed", file=sys.stderr)
         return 2
     from cocotb_tools.runner import get_runner
+    try:
+        for corner in ("tt", "ss", "ff"):
+            new_model(corner)
+    except Exception as error:
+        print("the lane model can't be built: %s" % error, file=sys.stderr)
+        return 2
 
     results_path = folder / "logic_results.json"
     if results_path.exists():
@@ -491,9 +500,8 @@ def main():
     for name, value in sorted(results["figures"].items()):
         print("%s: %s" % (name, value))
     if "cold_start_tt" in results["traces"]:
-        from model.lane_model import LaneModel
         path = folder / "logic_training_tt.png"
-        plot_trace(results["traces"]["cold_start_tt"], path, LaneModel.for_corner("tt").ui)
+        plot_trace(results["traces"]["cold_start_tt"], path, corner_params("tt")["ui_s"])
         print("training trace: %s" % path)
     print("cpu_s = %.1f" % cpu_s)
     print("failures = %d" % len(misses))
