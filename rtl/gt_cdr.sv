@@ -6,7 +6,6 @@
 // at clock edge k is voted at k+2 (its bit 31 needs the next word's d[0]), summed at k+3, and moves
 // pi_code_i at k+4, so LATENCY_WORDS = 4 word clocks from the edge that takes the word in.
 module gt_cdr #(
-  parameter int LATENCY_WORDS = 4,
   parameter int INT_SHIFT = 8,
   parameter int INTEGRAL_WIDTH = 20,
   parameter int ACC_FRAC = 12,
@@ -33,6 +32,9 @@ module gt_cdr #(
   output logic signed [INTEGRAL_WIDTH-1:0] integral,
   output logic signed [ACC_WIDTH-1:0] acc
 );
+
+  // word clocks from taking a word in to the code step it causes (CdrLoop.LATENCY_WORDS)
+  localparam int LATENCY_WORDS = 4;
 
   localparam int ONE = 1 << ACC_FRAC;
   localparam int HALF = 1 << (ACC_FRAC - 1);

@@ -151,7 +151,6 @@ module gt_logic (
   );
 
   // CDR
-  logic [5:0]         vote_up, vote_dn;
   logic signed [10:0] vote_sum;
   logic signed [13:0] cdr_acc;
 

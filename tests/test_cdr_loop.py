@@ -1,4 +1,5 @@
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -148,3 +149,10 @@ def test_bad_fields_fail():
         CdrLoop(prop=3)
     with pytest.raises(ValueError):
         CdrLoop(pd_up_weight=16)
+
+
+def test_latency_stated_in_rtl_matches_twin():
+    text = (ROOT / "rtl" / "gt_cdr.sv").read_text()
+    stated = [int(x) for x in re.findall(r"localparam int LATENCY_WORDS = (\d+);", text)]
+    assert stated == [CdrLoop.LATENCY_WORDS]
+    assert CdrLoop.LATENCY_WORDS <= 8
