@@ -34,8 +34,8 @@ force a control or read the status.
 | 0x14 OVERRIDE_TRIM_E | trim_e0..3 | 6:0, 14:8, 22:16, 30:24 | 0 | rw | forced error slicer trims |
 | 0x18 ASSIST | kp | 3:0 | 0xF | rw | assist varactor units |
 | | rdac | 7:4 | 8 | rw | vrdac code |
-| | cp_up | 10:8 | 5 | rw | charge pump UP weight, matched to pd_up_weight |
-| | cp_dn | 14:12 | 3 | rw | charge pump DN weight, matched to pd_dn_weight |
+| | cp_up | 10:8 | 4 | rw | charge pump UP weight |
+| | cp_dn | 14:12 | 1 | rw | charge pump DN weight |
 
 ## Loops, trim and lock
 
@@ -82,6 +82,12 @@ force a control or read the status.
 | 0x54 PRBS_ERRORS | errors | 31:0 | 0 | r | PRBS error count, saturating |
 | 0x58 RELOCKS | count | 15:0 | 0 | r | acquisitions started after a loss of lock |
 | 0x5C PRBS_PATTERN | pattern | 31:0 | 0 | r | latest 32 bits of the PRBS7 generator, bit 0 first |
+
+The charge pump weights differ from the PD weights because the assist votes on whole groups after
+the misinformation filter, whose UP and DN rates depend on the phase differently from the per-bit
+votes of gt_cdr. Both pairs were chosen on the lane model with its hand-made example parameters, so
+that each loop on its own settles at the eye centre, and may need new values once the parameters
+come from block runs.
 
 The fail code says why the sequencer stopped. A trim that runs out of range gives 1 and a trim
 time-out 2. An acquisition time-out gives the fault of the last lock check window: 3 when a way's
