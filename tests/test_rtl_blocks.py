@@ -198,3 +198,73 @@ def test_trim_flags_offsets_beyond_range(tmp_path):
     # flagged slicers keep the end nearer to 50 %, the others are trimmed
     assert found[0] == 63 and found[5] == -63
     assert abs(found[2] - 40) <= 2 and abs(found[7] - 55) <= 2
+
+
+# sign-sign adaptation
+ADAPT = """
+`timescale 1ps/1ps
+module adapt_bench;
+  logic clk = 0, rst_n, load = 0;
+  logic [31:0] d_word = 0, e_word = 0;
+  logic [5:0] tap, level;
+  logic last = 0, earlier;
+  int mode, seed = 3;
+  gt_adapt dut (.clk, .rst_n, .d_word, .e_word, .tap_enable(1'b1), .level_enable(1'b1), .load,
+                .tap_start(6'd30), .level_start(6'd30), .tap_threshold(8'd16), .level_threshold(8'd16),
+                .tap, .level);
+  always #1000 clk = ~clk;
+
+  // e follows the previous decision (mode 0), its opposite (1), or is held at 1 (2) or 0 (3)
+  always @(negedge clk) begin
+    d_word = $random(seed);
+    for (int n = 0; n < 32; n++) begin
+      earlier = (n == 0) ? last : d_word[n - 1];
+      case (mode)
+        0: e_word[n] = earlier;
+        1: e_word[n] = ~earlier;
+        2: e_word[n] = 1'b1;
+        default: e_word[n] = 1'b0;
+      endcase
+    end
+    last = d_word[31];
+  end
+
+  initial begin
+    void'($value$plusargs("mode=%d", mode));
+    rst_n = 0;
+    #500 rst_n = 1;
+    @(negedge clk) load = 1;
+    @(negedge clk) load = 0;
+    repeat (10) @(negedge clk);
+    $display("early tap=%0d level=%0d", tap, level);
+    repeat (100) @(negedge clk);
+    $display("late tap=%0d level=%0d", tap, level);
+    $finish;
+  end
+endmodule
+"""
+
+
+def adapt_run(tmp_path, mode):
+    text = simulate(tmp_path, ADAPT, ["gt_adapt.sv"], ["+mode=%d" % mode])
+    early = tuple(int(x) for x in re.search(r"early tap=(\d+) level=(\d+)", text).groups())
+    late = tuple(int(x) for x in re.search(r"late tap=(\d+) level=(\d+)", text).groups())
+    return early, late
+
+
+def test_tap_rises_when_error_follows_previous_bit(tmp_path):
+    early, late = adapt_run(tmp_path, 0)
+    # about sixteen votes a word against a threshold of 16: one step a word, then the limit
+    assert 33 <= early[0] <= 40 and late[0] == 63
+    assert abs(late[1] - 30) <= 8
+
+
+def test_tap_falls_when_error_opposes_previous_bit(tmp_path):
+    early, late = adapt_run(tmp_path, 1)
+    assert 20 <= early[0] <= 27 and late[0] == 0
+
+
+def test_level_follows_error_sign(tmp_path):
+    _, high = adapt_run(tmp_path, 2)
+    _, low = adapt_run(tmp_path, 3)
+    assert high[1] == 63 and low[1] == 0
