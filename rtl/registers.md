@@ -60,7 +60,7 @@ force a control or read the status.
 | | prbs_window_log2 | 27:24 | 4 | rw | words in each PRBS sync window, as a power of 2 (at most 8) |
 | | prbs_tolerance_shift | 31:28 | 4 | rw | ones in a sync window within half the bits plus or minus bits >> prbs_tolerance_shift |
 | 0x2C TIMEOUT_TRIM | limit | 15:0 | 1024 | rw | words allowed for the trim |
-| 0x30 TIMEOUT_ACQUIRE | limit | 15:0 | 8192 | rw | words allowed from the start of an acquisition to the end of assist settling |
+| 0x30 TIMEOUT_ACQUIRE | limit | 15:0 | 8192 | rw | words allowed for an acquisition, still counting after a return from assist settling |
 | 0x34 TIMEOUT_ASSIST | limit | 15:0 | 512 | rw | words of assist settling before LOCKED |
 
 ## Status and counters
