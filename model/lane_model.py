@@ -337,8 +337,10 @@ class LaneModel:
 
     @property
     def sampling_phase_s(self):
-        """Time from the decided bit's launch to the sampling instant of way 0."""
-        t = self._sample_time(self.ui_count - self.ui_count % WAYS) + self.assist_phase_s
+        """Time from the decided bit's launch to the sampling instant, way skew left out."""
+        m = self.ui_count - self.ui_count % WAYS
+        t = (m * self.ui + self.base_phase_s + self.drift_per_ui * (m - self.drift_origin)
+             + self.assist_phase_s)
         return t - self._cursor_bit(t) * self.ui
 
     @property
