@@ -1,0 +1,352 @@
+"""Time-step CDR around the lane model: lock, adaptation and jitter tolerance."""
+
+import collections
+import copy
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.lane_model import CODES, QUADRATURE_OFFSET, WAYS, LaneModel
+from model.stateye import TARGET_BER, StatEye
+
+WORD_BITS = 32
+CODE_LIMIT = 63
+WEIGHT_LIMIT = 15
+CP_WEIGHT_LIMIT = 7
+BIT_WEIGHTS = 1 << np.arange(WORD_BITS, dtype=np.int64)
+
+# sign-sign adaptation as the logic's reset values: net votes that move a code, first level
+ADAPT_THRESHOLD = 16
+START_LEVEL = 20
+JTOL_FREQUENCY = 40e6
+# the deserialiser hands a word to the loop about one word clock after its last bit
+DESERIALISER_WORDS = 1
+
+
+def default_loop_class():
+    from model.cdr_loop import CdrLoop
+    return CdrLoop
+
+
+def pack(bits):
+    return int(np.dot(np.asarray(bits, dtype=np.int64), BIT_WEIGHTS))
+
+
+def pd_votes(d, e, following):
+    """UP and DN counts of the pattern rule on one word; following is the next word's d[0]."""
+    d = np.asarray(d, dtype=np.uint8)
+    e = np.asarray(e, dtype=np.uint8)
+    next_d = np.concatenate([d[1:], [following]])
+    differ = e ^ next_d
+    return int((d & differ).sum()), int((d & (1 - differ)).sum())
+
+
+def group_votes(d, e, following):
+    """UP and DN group counts after the misinformation filter, groups of four from bit 0."""
+    d = np.asarray(d, dtype=bool)
+    e = np.asarray(e, dtype=bool)
+    next_d = np.concatenate([d[1:], [bool(following)]])
+    up = (d & (e ^ next_d)).reshape(-1, WAYS)
+    down = (d & ~(e ^ next_d)).reshape(-1, WAYS)
+    up_group = (up[:, 0] | up[:, 1]) & (up[:, 2] | up[:, 3])
+    down_group = (down[:, 0] | down[:, 1]) & (down[:, 2] | down[:, 3])
+    return int(up_group.sum()), int(down_group.sum())
+
+
+class SignSignAdapt:
+    """Sign-sign LMS of the DFE tap and the error level on samples with d = 1.
+
+    The level rises when e = 1. The tap rises when e agrees with the previous decision, since a
+    positive h1 left over then pushes the sample the way the previous bit went.
+    """
+
+    def __init__(self, tap=0, level=START_LEVEL, threshold=ADAPT_THRESHOLD):
+        self.tap = tap
+        self.level = level
+        self.threshold = threshold
+        self.tap_votes = 0
+        self.level_votes = 0
+        self.previous_d = 0
+
+    def update(self, d, e):
+        d = np.asarray(d, dtype=np.int64)
+        e = np.asarray(e, dtype=np.int64)
+        previous = np.concatenate([[self.previous_d], d[:-1]])
+        self.previous_d = int(d[-1])
+        ones = d == 1
+        self.level_votes += int((2 * e[ones] - 1).sum())
+        self.tap_votes += int(np.where(e[ones] == previous[ones], 1, -1).sum())
+        if abs(self.level_votes) >= self.threshold:
+            self.level = min(max(self.level + int(np.sign(self.level_votes)), 0), CODE_LIMIT)
+            self.level_votes = 0
+        if abs(self.tap_votes) >= self.threshold:
+            self.tap = min(max(self.tap + int(np.sign(self.tap_votes)), 0), CODE_LIMIT)
+            self.tap_votes = 0
+
+
+def phase_table_inverted(params):
+    """True when a higher code moves the sampling instant earlier."""
+    delay = np.asarray(params["pi"]["delay_s"], dtype=float)
+    ui = params["ui_s"]
+    steps = (np.diff(np.concatenate([delay, [delay[0] + WAYS * ui]])) + 2 * ui) % (WAYS * ui) - 2 * ui
+    return bool(steps.mean() < 0)
+
+
+class TimeStepCdr:
+    """The logic's CDR loop (its bit-exact twin) closed around the lane model, one word a step.
+
+    The twin's own pipeline holds the loop's LATENCY_WORDS; a code it presents after word w is
+    in force from word w + 1 + DESERIALISER_WORDS.
+    """
+
+    def __init__(self, params, registers, seed=1, assist=False, kp=0b1111, cp_up=7, cp_dn=7,
+                 tap=0, level=START_LEVEL, adapt=True, loop_class=None):
+        loop_class = loop_class or default_loop_class()
+        registers = dict(registers)
+        registers.setdefault("cdr_invert", int(phase_table_inverted(params)))
+        self.loop = loop_class(**registers)
+        self.latency_words = int(loop_class.LATENCY_WORDS) + DESERIALISER_WORDS
+        self.lane = LaneModel(params, seed=seed)
+        self.adapt = SignSignAdapt(tap=tap, level=level) if adapt else None
+        self.tap = tap
+        self.level = level
+        start = int(getattr(self.loop, "code", 0)) % CODES
+        self.pending = collections.deque([start] * DESERIALISER_WORDS)
+        self.code = start
+        self.words = 0
+        self.lane.set_controls({
+            "pi_code_i": start, "pi_code_q": (start + QUADRATURE_OFFSET) % CODES,
+            "tap": tap, "level": level, "kp": kp, "assist_en": int(assist),
+            "cp_up": cp_up, "cp_dn": cp_dn})
+
+    def set_assist(self, on, kp=None):
+        controls = {"assist_en": int(on)}
+        if kp is not None:
+            controls["kp"] = kp
+        self.lane.set_controls(controls)
+
+    def step(self):
+        d, e = self.lane.run(WORD_BITS)
+        presented = self.loop.step(pack(d), pack(e))
+        self.pending.append(int(presented) % CODES)
+        self.code = self.pending.popleft()
+        controls = {"pi_code_i": self.code, "pi_code_q": (self.code + QUADRATURE_OFFSET) % CODES}
+        if self.adapt is not None:
+            self.adapt.update(d, e)
+            self.tap, self.level = self.adapt.tap, self.adapt.level
+            controls.update(tap=self.tap, level=self.level)
+        self.lane.set_controls(controls)
+        self.words += 1
+        return d, e
+
+    def run(self, words):
+        """Steps words; returns code, way-0 sampling phase, tap and level after every word."""
+        trace = np.zeros((words, 4))
+        for w in range(words):
+            self.step()
+            trace[w] = (self.code, self.lane.sampling_phase_s, self.tap, self.level)
+        return trace
+
+
+@dataclass
+class LockResult:
+    lock_code: int
+    lock_phase_s: float
+    eye_centre_s: float
+    error_s: float
+    drift_s: float
+    tap: int
+    level: int
+    words: int
+
+
+def circular_mode(codes):
+    values, counts = np.unique(np.asarray(codes, dtype=int) % CODES, return_counts=True)
+    return int(values[np.argmax(counts)])
+
+
+def cold_start_lock(params, registers, words=31250, seed=1, eye=None, loop_class=None,
+                    assist=False, cp_up=7, cp_dn=7, kp=0b1111):
+    """Lock from reset with tap and level adapting; figures over the second half."""
+    cdr = TimeStepCdr(params, registers, seed=seed, assist=assist, cp_up=cp_up, cp_dn=cp_dn,
+                      kp=kp, loop_class=loop_class)
+    trace = cdr.run(words)
+    half = trace[words // 2:]
+    quarter = len(half) // 2
+    eye = eye or StatEye(params)
+    tap_weight = tap_weight_of(params, cdr.tap)
+    centre = eye.evaluate(tap_weight=tap_weight).best_phase_s
+    phase = float(half[:, 1].mean())
+    result = LockResult(
+        lock_code=circular_mode(half[:, 0]), lock_phase_s=phase, eye_centre_s=centre,
+        error_s=phase - centre, drift_s=float(half[quarter:, 1].mean() - half[:quarter, 1].mean()),
+        tap=cdr.tap, level=cdr.level, words=words)
+    return result, cdr
+
+
+def tap_weight_of(params, tap):
+    summer = params["summer"]
+    return summer["tap_offset_v"] + summer["tap_v_per_code"] * tap
+
+
+def vote_curves(params, codes, words=400, settle=200, seed=1, tap=0, level=START_LEVEL):
+    """Open-loop vote rates at fixed codes with tap and level adapting.
+
+    Returns the way-0 phase of each code, the PD's UP and DN counts a UI and the misinformation
+    filter's UP and DN counts a group.
+    """
+    rows = []
+    for code in codes:
+        lane = LaneModel(params, seed=seed)
+        adapt = SignSignAdapt(tap=tap, level=level)
+        lane.set_controls({"pi_code_i": code, "pi_code_q": (code + QUADRATURE_OFFSET) % CODES,
+                           "tap": tap, "level": level})
+        counts = np.zeros(4)
+        previous = None
+        for w in range(settle + words):
+            d, e = lane.run(WORD_BITS)
+            if previous is not None and w > settle:
+                counts += pd_votes(*previous, d[0]) + group_votes(*previous, d[0])
+            previous = (d, e)
+            adapt.update(d, e)
+            lane.set_controls({"tap": adapt.tap, "level": adapt.level})
+        rows.append([lane.sampling_phase_s, *(counts / (words - 1)), adapt.tap, adapt.level])
+    rows = np.array(rows)
+    ui_rates = rows[:, 1:3] / WORD_BITS
+    group_rates = rows[:, 3:5] / (WORD_BITS // WAYS)
+    return rows[:, 0], ui_rates, group_rates, rows[:, 5], rows[:, 6]
+
+
+def balance_phase(phases, up, down, up_weight, down_weight, target):
+    """Phase where weighted UP and DN balance, falling from UP to DN, nearest the target."""
+    order = np.argsort(phases)
+    phases, net = phases[order], (up_weight * up - down_weight * down)[order]
+    best = math.nan
+    for k in range(len(phases) - 1):
+        if net[k] > 0 >= net[k + 1]:
+            crossing = phases[k] + (phases[k + 1] - phases[k]) * net[k] / (net[k] - net[k + 1])
+            if math.isnan(best) or abs(crossing - target) < abs(best - target):
+                best = crossing
+    return best
+
+
+def choose_weights(params, eye=None, span_codes=12, seed=1):
+    """UP and DN weights of the digital PD and of the charge pump that put lock on the eye centre."""
+    eye = eye or StatEye(params)
+    centre_result = eye.evaluate()
+    delay = np.asarray(params["pi"]["delay_s"], dtype=float)
+    probe = LaneModel(params, seed=seed)
+    phases = []
+    for code in range(CODES):
+        probe.set_controls({"pi_code_i": code})
+        phases.append(probe.sampling_phase_s)
+    phases = np.array(phases)
+    distance = np.abs(phases - centre_result.best_phase_s)
+    centre_code = int(np.argmin(distance))
+    codes = [(centre_code + k) % CODES for k in range(-span_codes, span_codes + 1)]
+    phase, ui_rates, group_rates, taps, levels = vote_curves(params, codes, seed=seed)
+
+    tap = int(taps[span_codes])
+    centre = eye.evaluate(tap_weight=tap_weight_of(params, tap)).best_phase_s
+    pick = lambda rates, limit: min(
+        ((abs(balance_phase(phase, rates[:, 0], rates[:, 1], u, v, centre) - centre), -(u + v), u, v)
+         for u in range(1, limit + 1) for v in range(1, limit + 1)
+         if not math.isnan(balance_phase(phase, rates[:, 0], rates[:, 1], u, v, centre))),
+        default=(math.nan, 0, 0, 0))
+    digital = pick(ui_rates, WEIGHT_LIMIT)
+    analog = pick(group_rates, CP_WEIGHT_LIMIT)
+    return {
+        "pd_up_weight": digital[2], "pd_dn_weight": digital[3],
+        "cp_up": analog[2], "cp_dn": analog[3],
+        "predicted_error_s": digital[0], "eye_centre_s": centre, "tap": tap,
+        "curve": (phase, ui_rates, group_rates), "delay_span_s": float(np.ptp(delay)),
+    }
+
+
+def way_phases(cdr, words):
+    """Runs words and returns each way's sampling phases (noise-free instants)."""
+    collected = [[] for _ in range(WAYS)]
+    for _ in range(words):
+        cdr.step()
+        phases = cdr.lane.last_phase_s.reshape(-1, WAYS)
+        for w in range(WAYS):
+            collected[w].append(phases[:, w])
+    return [np.concatenate(x) for x in collected]
+
+
+def tracked_ber_log10(locked, eye_result, eye, amplitude_uipp, frequency=JTOL_FREQUENCY,
+                      settle_periods=4, measure_periods=10):
+    """Estimated BER with sinusoidal jitter, from the statistical eye at the tracked phases."""
+    cdr = copy.deepcopy(locked)
+    cdr.lane.sinusoidal_jitter(amplitude_uipp, frequency)
+    word_time = WORD_BITS * cdr.lane.ui
+    settle = int(math.ceil(settle_periods / frequency / word_time))
+    measure = int(math.ceil(measure_periods / frequency / word_time))
+    cdr.run(settle)
+    return eye.ber_log10_over(eye_result, way_phases(cdr, measure))
+
+
+def jitter_tolerance(locked, eye_result, eye, frequency=JTOL_FREQUENCY, high=1.0, steps=10,
+                     target=TARGET_BER):
+    """Largest sinusoidal jitter (UIpp) whose estimated BER stays at or below target, by bisection."""
+    level = math.log10(target)
+    passes = lambda a: tracked_ber_log10(locked, eye_result, eye, a, frequency) <= level
+    if not passes(0.0):
+        return 0.0
+    while passes(high):
+        high *= 2
+        if high > 8:
+            raise RuntimeError("jitter tolerance above 8 UIpp: the loop tracks everything")
+    low = 0.0
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def corner_figures(params, lock_words=31250, assist_settle_words=500, seed=1, loop_class=None):
+    """Eye, lock and jitter tolerance of one corner.
+
+    Rates and tolerances are estimates with the random jitter and input noise of the parameter
+    file (300 fs rms and 0.5 mV rms as the specification assumes).
+    """
+    eye = StatEye(params)
+    weights = choose_weights(params, eye, seed=seed)
+    if weights["pd_up_weight"] == 0:
+        raise RuntimeError("no PD weights give a lock point inside the scanned codes")
+    registers = {"pd_up_weight": weights["pd_up_weight"], "pd_dn_weight": weights["pd_dn_weight"]}
+    lock, locked = cold_start_lock(params, registers, words=lock_words, seed=seed, eye=eye,
+                                   loop_class=loop_class, cp_up=weights["cp_up"] or 7,
+                                   cp_dn=weights["cp_dn"] or 7)
+    result = eye.evaluate(tap_weight=tap_weight_of(params, lock.tap))
+    jtol_off = jitter_tolerance(locked, result, eye)
+    assisted = copy.deepcopy(locked)
+    assisted.set_assist(True, kp=0b1111)
+    assisted.run(assist_settle_words)
+    jtol_on = jitter_tolerance(assisted, result, eye)
+
+    figures = {
+        "eye_height_mv": result.eye_height_v * 1e3,
+        "margin_ui": result.margin_ui,
+        "ber_log10": result.ber_log10_best,
+        "jtol_on_uipp": jtol_on,
+        "jtol_off_uipp": jtol_off,
+        "jtol_gain_uipp": jtol_on - jtol_off,
+        "lock_code": lock.lock_code,
+        "lock_error_ps": lock.error_s * 1e12,
+        "lock_drift_ps": lock.drift_s * 1e12,
+        "pd_up_weight": weights["pd_up_weight"],
+        "pd_dn_weight": weights["pd_dn_weight"],
+        "cp_up": weights["cp_up"],
+        "cp_dn": weights["cp_dn"],
+        "tap_code": lock.tap,
+        "level_code": lock.level,
+    }
+    names = {-1: "h_minus1_mv", 0: "h0_mv", 1: "h1_mv", 2: "h2_mv", 3: "h3_mv"}
+    for offset, value in result.cursors_v.items():
+        figures[names[offset]] = value * 1e3
+    return figures

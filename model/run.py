@@ -1,0 +1,38 @@
+"""Model figures of one corner from its parameter file."""
+
+import argparse
+import sys
+import time
+
+from model.cdr import corner_figures
+from model.lane_model import ParameterError, load_params
+
+INTEGERS = {"lock_code", "pd_up_weight", "pd_dn_weight", "cp_up", "cp_dn", "tap_code", "level_code"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", required=True, help="parameter file of one corner (JSON)")
+    parser.add_argument("--lock-words", type=int, default=31250,
+                        help="words of the cold-start lock run (32 UI each)")
+    args = parser.parse_args(argv)
+    start = time.process_time()
+    try:
+        params = load_params(args.params)
+    except ParameterError as error:
+        print("error: %s" % error, file=sys.stderr)
+        return 2
+
+    figures = corner_figures(params, lock_words=args.lock_words)
+    print("# corner %s, %s" % (params["corner"], params.get("generated_by", "source not stated")))
+    print("# BER and jitter tolerance are model estimates with %.0f fs rms random jitter and "
+          "%.2f mV rms input noise; BER below 1e-20 is printed as -20"
+          % (params["noise"]["rj_rms_s"] * 1e15, params["noise"]["input_noise_rms_v"] * 1e3))
+    for name, value in figures.items():
+        print("%s = %d" % (name, value) if name in INTEGERS else "%s = %.4g" % (name, value))
+    print("model_cpu_s = %.1f" % (time.process_time() - start))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
