@@ -148,8 +148,7 @@ def minimum_phase_pulse(params, dt=0.5e-12, length=8192):
     """
     channel = params["channel"]
     f = np.fft.fftfreq(length, dt)
-    magnitude_db = np.interp(np.abs(f), channel["freq_hz"], channel["s21_db"],
-                             left=channel["s21_db"][0], right=-200.0)
+    magnitude_db = np.interp(np.abs(f), channel["freq_hz"], channel["s21_db"])
     log_magnitude = np.maximum(magnitude_db, -200.0) * math.log(10) / 20
     cepstrum = np.fft.ifft(log_magnitude).real
     fold = np.zeros(length)

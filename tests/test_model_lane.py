@@ -1,0 +1,165 @@
+import itertools
+
+import numpy as np
+import pytest
+from scipy.special import ndtr
+
+from model.lane_model import LaneModel, load_params, resolve_decisions
+from model.stateye import StatEye
+from test_model_params import EXAMPLE, UI, synthetic_params
+
+
+def centre_code(params):
+    """Code whose sampling phase lies nearest the statistical eye's centre."""
+    centre = StatEye(params).evaluate().best_phase_s
+    lane = LaneModel(params)
+    distance = []
+    for code in range(128):
+        lane.set_controls({"pi_code_i": code})
+        distance.append(abs(lane.sampling_phase_s - centre))
+    return int(np.argmin(distance)), centre
+
+
+def test_resolve_decisions_matches_a_sequential_loop():
+    rng = np.random.default_rng(3)
+    for _ in range(200):
+        count = int(rng.integers(1, 40))
+        if_one = rng.integers(0, 2, count).astype(np.uint8)
+        if_zero = rng.integers(0, 2, count).astype(np.uint8)
+        previous = int(rng.integers(0, 2))
+        expected, last = [], previous
+        for a, b in zip(if_one, if_zero):
+            last = int(a if last else b)
+            expected.append(last)
+        assert resolve_decisions(if_one, if_zero, previous).tolist() == expected
+
+
+def test_clean_lane_makes_no_errors_at_the_eye_centre():
+    params = synthetic_params(main=0.05, post=0.02, noise_rms=1e-3)
+    code, centre = centre_code(params)
+    lane = LaneModel(params)
+    lane.set_controls({"pi_code_i": code, "tap": 20, "level": 25})
+    lane.run(64)
+    d, e = lane.run(2000)
+    assert np.array_equal(d, lane.sent_bits)
+    assert abs(lane.sampling_phase_s - centre) <= UI / 64
+
+
+def test_tap_sign_in_the_lane():
+    # h1 = 30 mV against 50 mV: the right tap cancels it, the wrong sign doubles it.
+    params = synthetic_params(main=0.05, post=0.03, noise_rms=1e-3)
+    params["summer"]["tap_v_per_code"] = -1e-3
+    code, _ = centre_code(params)
+    lane = LaneModel(params)
+    lane.set_controls({"pi_code_i": code, "tap": 30})
+    lane.run(64)
+    d, _ = lane.run(2000)
+    assert (d != lane.sent_bits).sum() > 100
+    params["summer"]["tap_v_per_code"] = 1e-3
+    lane = LaneModel(params)
+    lane.set_controls({"pi_code_i": code, "tap": 30})
+    lane.run(64)
+    d, _ = lane.run(2000)
+    assert np.array_equal(d, lane.sent_bits)
+
+
+def test_level_reads_the_main_cursor():
+    params = synthetic_params(main=0.05, noise_rms=1e-3)
+    code, _ = centre_code(params)
+    lane = LaneModel(params)
+    for level, expected in ((20, 1.0), (30, 0.0)):
+        lane.set_controls({"pi_code_i": code, "level": level})
+        d, e = lane.run(2000)
+        assert e[d == 1].mean() == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_cal_sees_offset_and_noise_only(offset):
+    sigma = 2e-3
+    params = synthetic_params(main=0.05, noise_rms=sigma, offsets_d=(offset, 0.0, 0.0, 0.0))
+    lane = LaneModel(params)
+    lane.set_controls({"cal": 1})
+    d, _ = lane.run(40000)
+    density = d.reshape(-1, 4).mean(axis=0)
+    assert density[0] == pytest.approx(ndtr(offset / sigma), abs=0.01)
+    assert density[1] == pytest.approx(0.5, abs=0.02)
+    trim = int(round(offset / params["slicer"]["trim_step_v"]))
+    lane.set_controls({"trim_d": [trim, 0, 0, 0]})
+    d, _ = lane.run(40000)
+    assert d.reshape(-1, 4).mean(axis=0)[0] == pytest.approx(0.5, abs=0.02)
+    lane.add_offset("d", 0, offset)
+    d, _ = lane.run(40000)
+    assert d.reshape(-1, 4).mean(axis=0)[0] == pytest.approx(ndtr(offset / sigma), abs=0.01)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_forced_data(value):
+    lane = LaneModel(load_params(EXAMPLE))
+    lane.set_controls({"pi_code_i": 16, "level": 50})
+    lane.force_data(value)
+    lane.run(64)
+    d, _ = lane.run(256)
+    assert np.all(d == value)
+    lane.force_data(None)
+    lane.run(64)
+    d, _ = lane.run(256)
+    assert 0.3 < d.mean() < 0.7
+
+
+def test_phase_step_frequency_offset_and_code_wrap():
+    lane = LaneModel(load_params(EXAMPLE))
+    lane.set_controls({"pi_code_i": 16})
+    lane.run(32)
+    before = lane.sampling_phase_s
+    lane.phase_step(5e-12)
+    assert lane.sampling_phase_s - before == pytest.approx(5e-12, abs=1e-15)
+    lane.frequency_offset(-100)
+    lane.run(3200)
+    drift = lane.sampling_phase_s - before - 5e-12
+    assert drift == pytest.approx(100e-6 * UI * 3200, abs=1e-15)
+
+    lane = LaneModel(load_params(EXAMPLE))
+    phases = []
+    for code in itertools.chain(range(120, 128), range(0, 8)):
+        lane.set_controls({"pi_code_i": code})
+        lane.run(4)
+        phases.append(lane.base_phase_s)
+    steps = np.diff(phases)
+    assert np.all(steps > 1.5e-12) and np.all(steps < 2.5e-12)
+
+
+def test_assist_moves_sampling_later_when_early():
+    params = load_params(EXAMPLE)
+    lane = LaneModel(params)
+    centre = StatEye(params).evaluate().best_phase_s
+    # sample 12 ps early: the UP-weighted votes must pull the assist later
+    lane.set_controls({"pi_code_i": 0})
+    code = min(range(128), key=lambda c: abs(_phase(lane, c) - (centre - 12e-12)))
+    lane.set_controls({"pi_code_i": code, "level": 50, "assist_en": 1, "kp": 15,
+                       "cp_up": 7, "cp_dn": 1})
+    lane.run(4000)
+    assert lane.assist_phase_s > 1e-12
+    assert lane.assist_phase_s <= 0.5 * params["assist"]["range_s"] + 1e-15
+    lane.set_controls({"assist_en": 0})
+    lane.run(8)
+    assert lane.assist_phase_s == 0.0
+
+
+def _phase(lane, code):
+    lane.set_controls({"pi_code_i": code})
+    return lane.sampling_phase_s
+
+
+def test_calls_of_eight_and_thirty_two_agree_on_errors():
+    params = load_params(EXAMPLE)
+    results = []
+    for size in (8, 32):
+        lane = LaneModel(params, seed=5)
+        lane.set_controls({"pi_code_i": 16, "level": 50, "assist_en": 1, "kp": 15})
+        errors = 0
+        for _ in range(4096 // size):
+            d, _ = lane.run(size)
+            errors += int((d != lane.sent_bits).sum())
+        results.append(errors)
+        assert len(lane.sent_bits) == size
+    assert results == [0, 0]
