@@ -61,8 +61,9 @@ class SignSignAdapt:
     positive h1 left over then pushes the sample the way the previous bit went.
     """
 
-    def __init__(self, tap=0, level=START_LEVEL, threshold=ADAPT_THRESHOLD):
+    def __init__(self, tap=0, level=START_LEVEL, threshold=ADAPT_THRESHOLD, tap_enable=True):
         self.tap = tap
+        self.tap_enable = tap_enable
         self.level = level
         self.threshold = threshold
         self.tap_votes = 0
@@ -80,7 +81,7 @@ class SignSignAdapt:
         if abs(self.level_votes) >= self.threshold:
             self.level = min(max(self.level + int(np.sign(self.level_votes)), 0), CODE_LIMIT)
             self.level_votes = 0
-        if abs(self.tap_votes) >= self.threshold:
+        if self.tap_enable and abs(self.tap_votes) >= self.threshold:
             self.tap = min(max(self.tap + int(np.sign(self.tap_votes)), 0), CODE_LIMIT)
             self.tap_votes = 0
 
@@ -101,14 +102,14 @@ class TimeStepCdr:
     """
 
     def __init__(self, params, registers, seed=1, assist=False, kp=0b1111, cp_up=7, cp_dn=7,
-                 tap=0, level=START_LEVEL, adapt=True, loop_class=None):
+                 tap=0, level=START_LEVEL, adapt=True, adapt_tap=True, loop_class=None):
         loop_class = loop_class or default_loop_class()
         registers = dict(registers)
         registers.setdefault("cdr_invert", int(phase_table_inverted(params)))
         self.loop = loop_class(**registers)
         self.latency_words = int(loop_class.LATENCY_WORDS) + DESERIALISER_WORDS
         self.lane = LaneModel(params, seed=seed)
-        self.adapt = SignSignAdapt(tap=tap, level=level) if adapt else None
+        self.adapt = SignSignAdapt(tap=tap, level=level, tap_enable=adapt_tap) if adapt else None
         self.tap = tap
         self.level = level
         start = int(getattr(self.loop, "code", 0)) % CODES
@@ -167,10 +168,10 @@ def circular_mode(codes):
 
 
 def cold_start_lock(params, registers, words=31250, seed=1, eye=None, loop_class=None,
-                    assist=False, cp_up=7, cp_dn=7, kp=0b1111):
+                    assist=False, cp_up=7, cp_dn=7, kp=0b1111, adapt_tap=True):
     """Lock from reset with tap and level adapting; figures over the second half."""
     cdr = TimeStepCdr(params, registers, seed=seed, assist=assist, cp_up=cp_up, cp_dn=cp_dn,
-                      kp=kp, loop_class=loop_class)
+                      kp=kp, loop_class=loop_class, adapt_tap=adapt_tap)
     trace = cdr.run(words)
     half = trace[words // 2:]
     quarter = len(half) // 2
@@ -190,7 +191,8 @@ def tap_weight_of(params, tap):
     return summer["tap_offset_v"] + summer["tap_v_per_code"] * tap
 
 
-def vote_curves(params, codes, words=400, settle=200, seed=1, tap=0, level=START_LEVEL):
+def vote_curves(params, codes, words=400, settle=200, seed=1, tap=0, level=START_LEVEL,
+                adapt_tap=True):
     """Open-loop vote rates at fixed codes with tap and level adapting.
 
     Returns the way-0 phase of each code, the PD's UP and DN counts a UI and the misinformation
@@ -199,7 +201,7 @@ def vote_curves(params, codes, words=400, settle=200, seed=1, tap=0, level=START
     rows = []
     for code in codes:
         lane = LaneModel(params, seed=seed)
-        adapt = SignSignAdapt(tap=tap, level=level)
+        adapt = SignSignAdapt(tap=tap, level=level, tap_enable=adapt_tap)
         lane.set_controls({"pi_code_i": code, "pi_code_q": (code + QUADRATURE_OFFSET) % CODES,
                            "tap": tap, "level": level})
         counts = np.zeros(4)
@@ -231,7 +233,7 @@ def balance_phase(phases, up, down, up_weight, down_weight, target):
     return best
 
 
-def choose_weights(params, eye=None, span_codes=12, seed=1):
+def choose_weights(params, eye=None, span_codes=12, seed=1, adapt_tap=True):
     """UP and DN weights of the digital PD and of the charge pump that put lock on the eye centre."""
     eye = eye or StatEye(params)
     centre_result = eye.evaluate()
@@ -245,7 +247,8 @@ def choose_weights(params, eye=None, span_codes=12, seed=1):
     distance = np.abs(phases - centre_result.best_phase_s)
     centre_code = int(np.argmin(distance))
     codes = [(centre_code + k) % CODES for k in range(-span_codes, span_codes + 1)]
-    phase, ui_rates, group_rates, taps, levels = vote_curves(params, codes, seed=seed)
+    phase, ui_rates, group_rates, taps, levels = vote_curves(params, codes, seed=seed,
+                                                             adapt_tap=adapt_tap)
 
     tap = int(taps[span_codes])
     centre = eye.evaluate(tap_weight=tap_weight_of(params, tap)).best_phase_s

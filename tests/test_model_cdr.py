@@ -1,0 +1,86 @@
+import copy
+
+import numpy as np
+import pytest
+
+from model import cdr
+from model.cdr_loop import CdrLoop, votes
+from model.lane_model import load_params
+from model.stateye import StatEye
+from test_model_params import EXAMPLE, STEP, UI, synthetic_params
+
+JTOL_STEP = 1 / 1024
+
+
+def symmetric_params():
+    """Raised-cosine CTLE bit three UI wide: the eye centre lies at its middle plus half a window."""
+    width = 3 * UI
+    t = np.arange(int(round(width / STEP)) + 1) * STEP
+    shape = 0.08 * (1 - np.cos(2 * np.pi * t / width)) / 2
+    return synthetic_params(main=0.06, noise_rms=1e-3, shape=shape), 400e-12 + width / 2 + UI / 2
+
+
+def test_pd_rule_matches_the_logic_twin():
+    rng = np.random.default_rng(7)
+    for _ in range(300):
+        d = rng.integers(0, 2, 32)
+        e = rng.integers(0, 2, 32)
+        following = int(rng.integers(0, 2))
+        expected = votes(cdr.pack(d), cdr.pack(e), following)
+        assert cdr.pd_votes(d, e, following) == expected
+
+
+def test_group_votes_follow_the_filter():
+    d = np.array([1, 1, 1, 0] + [1, 0, 0, 0])
+    e = np.array([0, 1, 0, 0] + [1, 0, 0, 0])
+    # group 0: up0 (e0^d1=1), dn1 (e1^d2=0), up2 (e2^d3=0 -> dn2); group 1: up4 from e4^d5=1
+    up, down = cdr.group_votes(d, e, 0)
+    assert (up, down) == (0, 1)
+    up, down = cdr.group_votes(np.array([1, 0, 1, 0]), np.array([1, 0, 1, 0]), 0)
+    assert (up, down) == (1, 0)
+
+
+def test_symmetric_pulse_eye_centre():
+    params, centre = symmetric_params()
+    eye = StatEye(params)
+    assert eye.evaluate().best_phase_s == pytest.approx(centre, abs=0.5e-12)
+    cursors = eye.cursors(centre)
+    assert cursors[-1] == pytest.approx(cursors[1], abs=0.05e-3)
+    assert cursors[1] > 0.1 * cursors[0]
+
+
+def test_cdr_locks_to_the_centre_of_a_symmetric_pulse():
+    params, centre = symmetric_params()
+    eye = StatEye(params)
+    weights = cdr.choose_weights(params, eye, adapt_tap=False)
+    assert weights["pd_up_weight"] > weights["pd_dn_weight"]
+    registers = {"pd_up_weight": weights["pd_up_weight"], "pd_dn_weight": weights["pd_dn_weight"]}
+    lock, _ = cdr.cold_start_lock(params, registers, words=4000, eye=eye, adapt_tap=False)
+    assert lock.eye_centre_s == pytest.approx(centre, abs=0.5e-12)
+    assert abs(lock.lock_phase_s - centre) <= 3e-12
+    assert abs(lock.drift_s) <= 1e-12
+
+
+def test_equal_weights_lock_early_on_a_causal_pulse():
+    params = load_params(EXAMPLE)
+    eye = StatEye(params)
+    lock, _ = cdr.cold_start_lock(params, {"pd_up_weight": 8, "pd_dn_weight": 8}, words=3000,
+                                  eye=eye)
+    assert lock.error_s < -5e-12
+
+
+def test_jitter_tolerance_rises_with_assist_gain():
+    params = load_params(EXAMPLE)
+    eye = StatEye(params)
+    lock, locked = cdr.cold_start_lock(params, {"pd_up_weight": 13, "pd_dn_weight": 7},
+                                       words=3000, eye=eye, cp_up=4, cp_dn=1)
+    result = eye.evaluate(tap_weight=cdr.tap_weight_of(params, lock.tap))
+    tolerances = [cdr.jitter_tolerance(locked, result, eye)]
+    for kp in (0b0001, 0b0011, 0b0111, 0b1111):
+        assisted = copy.deepcopy(locked)
+        assisted.set_assist(True, kp)
+        assisted.run(500)
+        tolerances.append(cdr.jitter_tolerance(assisted, result, eye))
+    assert all(b >= a - 2 * JTOL_STEP for a, b in zip(tolerances, tolerances[1:])), tolerances
+    assert tolerances[-1] > tolerances[0]
+    assert 0.3 < tolerances[0] < 0.8
