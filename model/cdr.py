@@ -279,7 +279,7 @@ def way_phases(cdr, words):
 
 
 def tracked_ber_log10(locked, eye_result, eye, amplitude_uipp, frequency=JTOL_FREQUENCY,
-                      settle_periods=4, measure_periods=10):
+                      settle_periods=4, measure_periods=20):
     """Estimated BER with sinusoidal jitter, from the statistical eye at the tracked phases."""
     cdr = copy.deepcopy(locked)
     cdr.lane.sinusoidal_jitter(amplitude_uipp, frequency)
