@@ -14,6 +14,7 @@ CODES = 128
 QUADRATURE_OFFSET = 32
 TRIM_LIMIT = 63
 CP_FULL_WEIGHT = 7
+BIT_HISTORY = 1024
 
 # keys and lengths every parameter file must carry
 REQUIRED = {
@@ -203,6 +204,11 @@ class LaneModel:
     way 0 is taken to coincide with it. The sampling instant of UI m is
     m * UI + pi delay(code) + window + way skew + assist phase + steps and drift + jitter,
     that is the end of the summer's integration window.
+
+    The model takes pi_code_q as the I code plus 32 and reads no quadrature error from it. rdac
+    sets vrdac, the voltage that vctrl is measured from, so it moves no phase here. Under cal
+    the summer still applies the DFE tap, as the transistor summer does, so a trim search
+    should run with the tap at zero.
     """
 
     def __init__(self, params, seed=1):
@@ -356,6 +362,11 @@ class LaneModel:
         return np.floor((t - self.pulse.t_peak) / self.ui + 0.5).astype(np.int64)
 
     def _bits(self, k):
+        oldest = int(k.min())
+        if oldest - self.bit_first > 2 * BIT_HISTORY:
+            drop = oldest - self.bit_first - BIT_HISTORY
+            self.bits = self.bits[drop:]
+            self.bit_first += drop
         top = int(k.max()) - self.bit_first + 1
         if top > len(self.bits):
             new = np.arange(self.bit_first + len(self.bits), self.bit_first + top)

@@ -163,3 +163,12 @@ def test_calls_of_eight_and_thirty_two_agree_on_errors():
         results.append(errors)
         assert len(lane.sent_bits) == size
     assert results == [0, 0]
+
+
+def test_eye_centre_follows_the_tap():
+    params = synthetic_params(main=0.05, post=0.01, noise_rms=1e-3)
+    lane = LaneModel(params)
+    eye = StatEye(params)
+    assert lane.eye_centre_phase_s == pytest.approx(eye.best_phase(tap_weight=0.0), abs=1e-15)
+    lane.set_controls({"tap": 10})
+    assert lane.eye_centre_phase_s == pytest.approx(eye.best_phase(tap_weight=0.01), abs=1e-15)
