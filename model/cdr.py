@@ -233,37 +233,40 @@ def balance_phase(phases, up, down, up_weight, down_weight, target):
     return best
 
 
+def best_weights(phases, rates, limit, centre):
+    """Weight pair whose balance lies nearest centre; larger weights win a tie for finer steps."""
+    best = (math.inf, 0, 0, 0)
+    for up in range(1, limit + 1):
+        for down in range(1, limit + 1):
+            phase = balance_phase(phases, rates[:, 0], rates[:, 1], up, down, centre)
+            if not math.isnan(phase):
+                best = min(best, (abs(phase - centre), -(up + down), up, down))
+    return best[2], best[3], best[0]
+
+
 def choose_weights(params, eye=None, span_codes=12, seed=1, adapt_tap=True):
     """UP and DN weights of the digital PD and of the charge pump that put lock on the eye centre."""
     eye = eye or StatEye(params)
-    centre_result = eye.evaluate()
-    delay = np.asarray(params["pi"]["delay_s"], dtype=float)
+    first_centre = eye.evaluate().best_phase_s
     probe = LaneModel(params, seed=seed)
     phases = []
     for code in range(CODES):
         probe.set_controls({"pi_code_i": code})
         phases.append(probe.sampling_phase_s)
-    phases = np.array(phases)
-    distance = np.abs(phases - centre_result.best_phase_s)
-    centre_code = int(np.argmin(distance))
+    centre_code = int(np.argmin(np.abs(np.array(phases) - first_centre)))
     codes = [(centre_code + k) % CODES for k in range(-span_codes, span_codes + 1)]
-    phase, ui_rates, group_rates, taps, levels = vote_curves(params, codes, seed=seed,
-                                                             adapt_tap=adapt_tap)
+    phase, ui_rates, group_rates, taps, _ = vote_curves(params, codes, seed=seed,
+                                                        adapt_tap=adapt_tap)
 
+    # the eye centre at the tap that adapts there
     tap = int(taps[span_codes])
     centre = eye.evaluate(tap_weight=tap_weight_of(params, tap)).best_phase_s
-    pick = lambda rates, limit: min(
-        ((abs(balance_phase(phase, rates[:, 0], rates[:, 1], u, v, centre) - centre), -(u + v), u, v)
-         for u in range(1, limit + 1) for v in range(1, limit + 1)
-         if not math.isnan(balance_phase(phase, rates[:, 0], rates[:, 1], u, v, centre))),
-        default=(math.nan, 0, 0, 0))
-    digital = pick(ui_rates, WEIGHT_LIMIT)
-    analog = pick(group_rates, CP_WEIGHT_LIMIT)
+    pd_up, pd_dn, error = best_weights(phase, ui_rates, WEIGHT_LIMIT, centre)
+    cp_up, cp_dn, _ = best_weights(phase, group_rates, CP_WEIGHT_LIMIT, centre)
     return {
-        "pd_up_weight": digital[2], "pd_dn_weight": digital[3],
-        "cp_up": analog[2], "cp_dn": analog[3],
-        "predicted_error_s": digital[0], "eye_centre_s": centre, "tap": tap,
-        "curve": (phase, ui_rates, group_rates), "delay_span_s": float(np.ptp(delay)),
+        "pd_up_weight": pd_up, "pd_dn_weight": pd_dn, "cp_up": cp_up, "cp_dn": cp_dn,
+        "predicted_error_s": error, "eye_centre_s": centre, "tap": tap,
+        "curve": (phase, ui_rates, group_rates),
     }
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import cdr
-from model.cdr_loop import CdrLoop, votes
+from model.cdr_loop import votes
 from model.lane_model import load_params
 from model.stateye import StatEye
 from test_model_params import EXAMPLE, STEP, UI, synthetic_params
