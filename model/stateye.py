@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.ndimage import convolve1d
+from scipy.signal import fftconvolve
 from scipy.special import ndtr
 
 from model.lane_model import WAYS, SummerPulse, check_params, noise_gain, signed_trim
@@ -14,6 +15,8 @@ TARGET_BER = 1e-12
 NOISE_SIGMAS = 10
 JITTER_SIGMAS = 8
 BER_FLOOR_LOG10 = -20.0
+# Longer noise kernels go through an FFT, whose round-off only matters far below such noise.
+DIRECT_KERNEL = 400
 
 
 @dataclass
@@ -141,7 +144,9 @@ class StatEye:
             for i, w in enumerate(jitter):
                 mixed += w * padded[i:i + len(phases)]
             pmf = mixed
-        if noise_half:
+        if noise_half > DIRECT_KERNEL:
+            pmf = np.clip(fftconvolve(pmf, noise[None, :], mode="same", axes=1), 0.0, None)
+        elif noise_half:
             pmf = convolve1d(pmf, noise, axis=1, mode="constant")
         return voltages, np.cumsum(pmf, axis=1), main
 

@@ -172,3 +172,19 @@ def test_eye_centre_follows_the_tap():
     assert lane.eye_centre_phase_s == pytest.approx(eye.best_phase(tap_weight=0.0), abs=1e-15)
     lane.set_controls({"tap": 10})
     assert lane.eye_centre_phase_s == pytest.approx(eye.best_phase(tap_weight=0.01), abs=1e-15)
+
+
+def test_error_count_agrees_with_the_statistical_eye():
+    # Q(2.5) = 6.2e-3: about 250 errors in 40000 bits
+    params = synthetic_params(main=0.05, noise_rms=0.02)
+    code, _ = centre_code(params)
+    lane = LaneModel(params, seed=11)
+    lane.set_controls({"pi_code_i": code})
+    d, _ = lane.run(40000)
+    measured = (d != lane.sent_bits).mean()
+    eye = StatEye(params)
+    result = eye.evaluate()
+    phases = lane.last_phase_s.reshape(-1, 4)
+    expected = 10 ** eye.ber_log10_over(result, [phases[:, w] for w in range(4)])
+    assert expected == pytest.approx(ndtr(-2.5), rel=0.1)
+    assert measured == pytest.approx(expected, rel=0.2)
