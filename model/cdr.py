@@ -244,6 +244,23 @@ def best_weights(phases, rates, limit, centre):
     return best[2], best[3], best[0]
 
 
+def common_weights(corners, limit=WEIGHT_LIMIT):
+    """One UP and DN weight pair for several corners, least worst lock error.
+
+    corners holds (phases, rates, centre) of each corner as vote_curves and the eye give them.
+    Returns the pair and each corner's predicted lock error (nan where it has no lock point).
+    """
+    best = None
+    for up in range(1, limit + 1):
+        for down in range(1, limit + 1):
+            errors = [balance_phase(phases, rates[:, 0], rates[:, 1], up, down, centre) - centre
+                      for phases, rates, centre in corners]
+            worst = max(abs(x) if not math.isnan(x) else math.inf for x in errors)
+            if best is None or (worst, -(up + down)) < (best[0], -(best[1] + best[2])):
+                best = (worst, up, down, errors)
+    return best[1], best[2], best[3]
+
+
 def choose_weights(params, eye=None, span_codes=12, seed=1, adapt_tap=True):
     """UP and DN weights of the digital PD and of the charge pump that put lock on the eye centre."""
     eye = eye or StatEye(params)

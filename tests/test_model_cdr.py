@@ -1,4 +1,5 @@
 import copy
+import math
 
 import numpy as np
 import pytest
@@ -84,3 +85,34 @@ def test_jitter_tolerance_rises_with_assist_gain():
     assert all(b >= a - 2 * JTOL_STEP for a, b in zip(tolerances, tolerances[1:])), tolerances
     assert tolerances[-1] > tolerances[0]
     assert 0.3 < tolerances[0] < 0.8
+
+
+def linear_votes(centre, ratio):
+    """Vote rates whose weighted balance lies at centre for DN/UP weights equal to ratio."""
+    phases = centre + np.arange(-10, 11) * 2e-12
+    down = 0.25 + (phases - centre) / 80e-12
+    up = ratio * 0.25 - (phases - centre) / 80e-12
+    return phases, np.stack([up, down], axis=1), centre
+
+
+def test_balance_of_known_vote_curves():
+    phases, rates, centre = linear_votes(480e-12, 1.5)
+    balance = cdr.balance_phase(phases, rates[:, 0], rates[:, 1], 2, 3, centre)
+    assert balance == pytest.approx(centre, abs=1e-15)
+    # UP and DN swapped: the crossing pushes away from itself, so there is no lock point
+    assert math.isnan(cdr.balance_phase(phases, rates[:, 1], rates[:, 0], 3, 2, centre))
+    up, down, error = cdr.best_weights(phases, rates, 15, centre)
+    assert down / up == pytest.approx(1.5)
+    assert abs(error) < 1e-15
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_common_weights_take_the_worst_corner(order):
+    corners = [linear_votes(480e-12, 1.5), linear_votes(470e-12, 1.0)]
+    if order:
+        corners = corners[::-1]
+    up, down, errors = cdr.common_weights(corners)
+    assert len(errors) == 2
+    # one pair cannot suit both ratios: the pick splits the difference
+    assert 1.0 < down / up < 1.5
+    assert max(abs(x) for x in errors) < 3e-12
