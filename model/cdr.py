@@ -331,14 +331,15 @@ def jitter_tolerance(locked, eye_result, eye, frequency=JTOL_FREQUENCY, high=1.0
     return low
 
 
-def corner_figures(params, lock_words=31250, assist_settle_words=500, seed=1, loop_class=None):
+def corner_figures(params, lock_words=31250, assist_settle_words=500, seed=1, loop_class=None,
+                   eye=None, weights=None):
     """Eye, lock and jitter tolerance of one corner.
 
     Rates and tolerances are estimates with the random jitter and input noise of the parameter
     file (300 fs rms and 0.5 mV rms as the specification assumes).
     """
-    eye = StatEye(params)
-    weights = choose_weights(params, eye, seed=seed)
+    eye = eye or StatEye(params)
+    weights = weights or choose_weights(params, eye, seed=seed)
     if weights["pd_up_weight"] == 0:
         raise RuntimeError("no PD weights give a lock point inside the scanned codes")
     registers = {"pd_up_weight": weights["pd_up_weight"], "pd_dn_weight": weights["pd_dn_weight"]}

@@ -4,10 +4,12 @@ import argparse
 import sys
 import time
 
-from model.cdr import corner_figures
+from model.cdr import choose_weights, common_weights, corner_figures
 from model.lane_model import ParameterError, load_params
+from model.stateye import StatEye
 
-INTEGERS = {"lock_code", "pd_up_weight", "pd_dn_weight", "cp_up", "cp_dn", "tap_code", "level_code"}
+INTEGERS = {"lock_code", "pd_up_weight", "pd_dn_weight", "cp_up", "cp_dn", "tap_code", "level_code",
+            "common_pd_up_weight", "common_pd_dn_weight"}
 
 
 def main(argv=None):
@@ -15,15 +17,29 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="parameter file of one corner (JSON)")
     parser.add_argument("--lock-words", type=int, default=31250,
                         help="words of the cold-start lock run (32 UI each)")
+    parser.add_argument("--also", nargs="+", default=[], metavar="FILE",
+                        help="parameter files of other corners for one common pair of PD weights")
     args = parser.parse_args(argv)
     start = time.process_time()
     try:
         params = load_params(args.params)
+        others = [load_params(path) for path in args.also]
     except ParameterError as error:
         print("error: %s" % error, file=sys.stderr)
         return 2
 
-    figures = corner_figures(params, lock_words=args.lock_words)
+    eye = StatEye(params)
+    weights = choose_weights(params, eye)
+    figures = corner_figures(params, lock_words=args.lock_words, eye=eye, weights=weights)
+    if others:
+        corners = [(weights["curve"][0], weights["curve"][1], weights["eye_centre_s"])]
+        for other in others:
+            chosen = choose_weights(other, StatEye(other))
+            corners.append((chosen["curve"][0], chosen["curve"][1], chosen["eye_centre_s"]))
+        up, down, errors = common_weights(corners)
+        figures["common_pd_up_weight"] = up
+        figures["common_pd_dn_weight"] = down
+        figures["common_predicted_lock_error_worst_ps"] = max(abs(x) for x in errors) * 1e12
     print("# corner %s, %s" % (params["corner"], params.get("generated_by", "source not stated")))
     print("# BER and jitter tolerance are model estimates with %.0f fs rms random jitter and "
           "%.2f mV rms input noise; BER below 1e-20 is printed as -20"
