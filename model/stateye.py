@@ -116,8 +116,10 @@ class StatEye:
 
         noise, noise_half = _gaussian_weights(self.noise_rms, dv, NOISE_SIGMAS)
         reach = np.abs(isi).sum(axis=1).max()
-        low = min(main.min(), 0.0) - reach - (noise_half + 4) * dv
-        high = max(main.max(), 0.0) + reach + (noise_half + 4) * dv
+        # room for the noise kernel and for every cursor rounded up by half a bin
+        pad = (noise_half + len(offsets) + 4) * dv
+        low = min(main.min(), 0.0) - reach - pad
+        high = max(main.max(), 0.0) + reach + pad
         bins = int(math.ceil((high - low) / dv)) + 1
         voltages = low + dv * np.arange(bins)
 
