@@ -87,6 +87,8 @@ def check_params(params):
             raise ParameterError("%s must be positive" % ".".join(path))
     if len(params["ctle_pulse"]["v"]) < 8:
         raise ParameterError("ctle_pulse.v is too short")
+    if max(params["ctle_pulse"]["v"]) <= 0:
+        raise ParameterError("ctle_pulse.v has no positive main cursor")
     if len(params["channel"]["freq_hz"]) != len(params["channel"]["s21_db"]):
         raise ParameterError("channel.freq_hz and channel.s21_db differ in length")
     if params["summer"]["window_s"] > 2 * params["ui_s"]:

@@ -76,6 +76,7 @@ def test_synthetic_params_pass_the_check():
     lambda p: p["slicer"]["offset_d_v"].append(0.0),
     lambda p: p["noise"].__setitem__("rj_rms_s", "300 fs"),
     lambda p: p["ctle_pulse"].__setitem__("v", []),
+    lambda p: p["ctle_pulse"].__setitem__("v", [-x for x in p["ctle_pulse"]["v"]]),
     lambda p: p["ctle_pulse"].__setitem__("dt_s", -1e-12),
     lambda p: p["summer"].__setitem__("gain", float("nan")),
     lambda p: p["channel"]["s21_db"].pop(),
