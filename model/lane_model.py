@@ -290,6 +290,7 @@ class LaneModel:
             self.turns -= 1
         self.code = code
 
+        # tap_offset_v is the tap's weight at code zero
         self.tap_weight = self.params["summer"]["tap_offset_v"] + \
             self.params["summer"]["tap_v_per_code"] * int(c["tap"])
         slicer = self.params["slicer"]
