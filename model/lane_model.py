@@ -207,6 +207,11 @@ class LaneModel:
     m * UI + pi delay(code) + window + way skew + assist phase + steps and drift + jitter,
     that is the end of the summer's integration window.
 
+    An UP group raises vctrl by vctrl_step_per_vote_v * cp_up / 7 and a DN group lowers it by
+    the same with cp_dn, 4 * UI * ceil(latency_s / (4 * UI)) after the group's votes are formed.
+    The assist phase is phase_per_volt_s (signed, later per volt at kp = 1111) times the kp
+    units' share times vctrl - vrdac, which is held within half of range_s either side.
+
     The model takes pi_code_q as the I code plus 32 and reads no quadrature error from it. rdac
     sets vrdac, the voltage that vctrl is measured from, so it moves no phase here. Under cal
     the summer still applies the DFE tap, as the transistor summer does, so a trim search
