@@ -91,6 +91,8 @@ def check_params(params):
         raise ParameterError("ctle_pulse.v has no positive main cursor")
     if len(params["channel"]["freq_hz"]) != len(params["channel"]["s21_db"]):
         raise ParameterError("channel.freq_hz and channel.s21_db differ in length")
+    if "clock_offset_s" in params and not _number(params["clock_offset_s"]):
+        raise ParameterError("clock_offset_s must be a finite number")
     if params["summer"]["window_s"] > 2 * params["ui_s"]:
         raise ParameterError("summer.window_s is longer than two UI")
     return params
@@ -202,9 +204,12 @@ def signed_trim(value):
 class LaneModel:
     """One lane at one corner.
 
-    Sampling instants are counted from the TX launch of bit 0, and the bench I/Q crossing of
-    way 0 is taken to coincide with it. The sampling instant of UI m is
-    m * UI + pi delay(code) + window + way skew + assist phase + steps and drift + jitter,
+    Sampling instants are counted from the TX launch of bit 0. The bench I crossing that way 0's
+    delay is measured from lies clock_offset_s after it, an optional key of the parameter file
+    (zero when absent), which a comparison with the transistor lane sets from its bench's TX and
+    clock timing. The sampling instant of UI m is
+    m * UI + clock offset + pi delay(code) + window + way skew + assist phase + steps and drift
+    + jitter,
     that is the end of the summer's integration window.
 
     An UP group raises vctrl by vctrl_step_per_vote_v * cp_up / 7 and a DN group lowers it by
@@ -232,6 +237,7 @@ class LaneModel:
         assist = params["assist"]
         noise = params["noise"]
         self.window = summer["window_s"]
+        self.clock_offset = float(params.get("clock_offset_s", 0.0))
         self.delay = np.asarray(params["pi"]["delay_s"], dtype=float)
         self.way_skew = np.asarray(params["pi"]["way_skew_s"], dtype=float)
         self.offset_d = np.asarray(slicer["offset_d_v"], dtype=float).copy()
@@ -340,7 +346,8 @@ class LaneModel:
     # read-only state
     @property
     def base_phase_s(self):
-        return self.delay[self.code] + self.turns * WAYS * self.ui + self.window + self.phase_offset
+        return (self.clock_offset + self.delay[self.code] + self.turns * WAYS * self.ui
+                + self.window + self.phase_offset)
 
     @property
     def assist_phase_s(self):

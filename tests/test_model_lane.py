@@ -188,3 +188,15 @@ def test_error_count_agrees_with_the_statistical_eye():
     expected = 10 ** eye.ber_log10_over(result, [phases[:, w] for w in range(4)])
     assert expected == pytest.approx(ndtr(-2.5), rel=0.1)
     assert measured == pytest.approx(expected, rel=0.2)
+
+
+def test_clock_offset_moves_every_code_alike():
+    params = load_params(EXAMPLE)
+    plain = LaneModel(params)
+    shifted = LaneModel(dict(params, clock_offset_s=10e-12))
+    for code in (0, 40, 100):
+        plain.set_controls({"pi_code_i": code})
+        shifted.set_controls({"pi_code_i": code})
+        assert shifted.base_phase_s - plain.base_phase_s == pytest.approx(10e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        LaneModel(dict(params, clock_offset_s="late"))
