@@ -299,15 +299,23 @@ def way_phases(cdr, words):
 
 
 def tracked_ber_log10(locked, eye_result, eye, amplitude_uipp, frequency=JTOL_FREQUENCY,
-                      settle_periods=4, measure_periods=20):
-    """Estimated BER with sinusoidal jitter, from the statistical eye at the tracked phases."""
-    cdr = copy.deepcopy(locked)
-    cdr.lane.sinusoidal_jitter(amplitude_uipp, frequency)
-    word_time = WORD_BITS * cdr.lane.ui
+                      settle_periods=4, measure_periods=12, starts=3):
+    """Estimated BER with sinusoidal jitter, from the statistical eye at the tracked phases.
+
+    The jitter starts at several phases of its cycle, each from the same locked state, and the
+    tracked phases of all runs are pooled, so a single start's transient weighs less.
+    """
+    word_time = WORD_BITS * locked.lane.ui
     settle = int(math.ceil(settle_periods / frequency / word_time))
     measure = int(math.ceil(measure_periods / frequency / word_time))
-    cdr.run(settle)
-    return eye.ber_log10_over(eye_result, way_phases(cdr, measure))
+    pooled = [[] for _ in range(WAYS)]
+    for start in range(starts):
+        cdr = copy.deepcopy(locked)
+        cdr.lane.sinusoidal_jitter(amplitude_uipp, frequency, phase=2 * math.pi * start / starts)
+        cdr.run(settle)
+        for w, phases in enumerate(way_phases(cdr, measure)):
+            pooled[w].append(phases)
+    return eye.ber_log10_over(eye_result, [np.concatenate(x) for x in pooled])
 
 
 def jitter_tolerance(locked, eye_result, eye, frequency=JTOL_FREQUENCY, high=1.0, steps=10,
