@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""PI bench: ck0 phase table over 128 codes, INL, DNL, I/Q spacing and code-step glitch."""
+"""PI bench: ck0 phase table over 128 codes, INL, DNL, I/Q spacing, code-step glitch and four-phase spacing."""
 import os
 import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from gangtrack.measure import MeasureError  # noqa: E402
+from gangtrack.phases import phase_edges, spacing_error  # noqa: E402
 
 PERIOD = 250e-12
 SOURCE_DELAY = 100e-12
@@ -35,6 +39,52 @@ def decode(code):
     c6 = code >> 6
     q_units = (31 - k if c5 else k) + c5
     return q_units, c6 ^ c5, c6
+
+
+def gray_to_binary(gray):
+    value = gray
+    for shift in (1, 2, 4):
+        value ^= value >> shift
+    return value
+
+
+def core_levels(code):
+    """Steering lines of pi_mixer_core for one code, as the cell's decoder drives them."""
+    gray = code ^ (code >> 1)
+    column = gray_to_binary(gray & 7)
+    position = gray_to_binary(gray & 31)
+    levels = {}
+    for k in range(7):
+        levels[f"l{k}"] = int(column > k)
+        levels[f"lb{k}"] = 1 - levels[f"l{k}"]
+    for row in (8, 16, 24):
+        levels[f"r{row}"] = int(position >= row)
+        levels[f"rb{row}"] = 1 - levels[f"r{row}"]
+    quadrant = code >> 5
+    for name, q in (("uqip", 0), ("uqqp", 1), ("uqin", 2), ("uqqn", 3)):
+        levels[name] = int(quadrant == q)
+    levels["polin"] = (gray >> 5) & 1
+    levels["polip"] = 1 - levels["polin"]
+    levels["polqn"] = gray >> 6
+    levels["polqp"] = 1 - levels["polqn"]
+    return levels
+
+
+def core_units_on_q(levels):
+    """Units that pi_mixer_core puts on the Q pairs for these steering lines."""
+    node_on_q = {"nq": 1, "ni": 0, "n8": levels["r8"], "n16": levels["r16"], "n24": levels["r24"]}
+    rows = (("nq", "n8"), ("n16", "n8"), ("n16", "n24"), ("ni", "n24"))
+    count = levels["uqqp"] + levels["uqqn"]
+    for row, (upper, lower) in enumerate(rows):
+        for column in range(8):
+            if (row, column) == (3, 0):
+                continue
+            if row % 2 == 0:
+                node = lower if column == 7 else (upper if levels[f"l{column}"] else lower)
+            else:
+                node = upper if column == 0 else (upper if levels[f"l{column - 1}"] else lower)
+            count += node_on_q[node]
+    return count
 
 
 def code_steps(codes):
@@ -92,21 +142,20 @@ def table_deck(header, netlist, vdd):
     stop = times[-1] + 20e-12
     lines = common_lines("pi phase table on the mixer core", header, netlist, vdd)
 
-    # The table drives the core's unit selects from the ideal map, because the decoder
-    # is exercised by the step deck and the whole cell costs six times as much a time step.
+    # The table drives the core's steering lines from the ideal map, because the decoder
+    # is exercised by the step deck and the whole cell costs more a time step.
     # Each code holds for one period and is read on the first ck0 edge after its change.
-    names = [f"seli{j}" for j in range(32)] + [f"selq{j}" for j in range(32)]
+    names = [f"l{k}" for k in range(7)] + [f"lb{k}" for k in range(7)]
+    names += ["r8", "r16", "r24", "rb8", "rb16", "rb24", "uqip", "uqin", "uqqp", "uqqn"]
     names += ["polip", "polin", "polqp", "polqn"]
     levels = {n: [] for n in names}
     for code in codes:
+        wanted = core_levels(code)
         q_units, i_neg, q_neg = decode(code)
-        for j in range(32):
-            levels[f"selq{j}"].append(1 if j < q_units else 0)
-            levels[f"seli{j}"].append(0 if j < q_units else 1)
-        levels["polin"].append(i_neg)
-        levels["polip"].append(1 - i_neg)
-        levels["polqn"].append(q_neg)
-        levels["polqp"].append(1 - q_neg)
+        if core_units_on_q(wanted) != q_units or wanted["polin"] != i_neg or wanted["polqn"] != q_neg:
+            fail(f"steering map disagrees with the ideal map at code {code}")
+        for n in names:
+            levels[n].append(wanted[n])
     for n in names:
         lines.append(f"v{n} {n} 0 {pwl(levels[n], times, vdd, 15e-12)}")
     lines.append("xpi ckip ckin ckqp ckqn " + " ".join(names) + " vbn outp outn vddpi 0 pi_mixer_core")
@@ -131,7 +180,16 @@ def step_deck(header, netlist, vdd):
 
     # ckr is the cell's own ck0, as in the lane
     lines.append("xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck0 vbn outp outn vddpi 0 pi_mixer")
-    return lines, ["vod", "v(ck0)", "v(ck180)"], codes, times, stop
+
+    # the Q mixer at the code plus 32 with the lane's loads, for the spacing of the four phases
+    for b in (5, 6):
+        lines.append(f"vq{b} cq{b} 0 {pwl([((c + 32) % 128 >> b) & 1 for c in codes], times, vdd, 20e-12)}")
+    lines += ["xpiq ckip ckin ckqp ckqn c0 c1 c2 c3 c4 cq5 cq6 ck90 vbn outqp outqn vddpi 0 pi_mixer",
+              "xvarqp outqp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
+              "xvarqn outqn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
+              "xc90 outqp outqn ck90 vddc 0 cml2cmos", "xc270 outqn outqp ck270 vddc 0 cml2cmos",
+              "Cl90 ck90 0 2f", "Cl270 ck270 0 2f", f".ic v(ck90)=0 v(ck270)={vdd}"]
+    return lines, ["vod", "v(ck0)", "v(ck180)", "v(ck90)", "v(ck270)"], codes, times, stop
 
 
 def start(name, lines, vectors, stop, workdir):
@@ -264,6 +322,27 @@ def glitch_figure(data, codes, times, vdd):
     return worst
 
 
+def spacing_figure(data, codes, times, vdd):
+    """Worst spacing error of the four CMOS phases over the settled cycle of every code."""
+    t = data[:, 0]
+    waves = {"ck0": data[:, 3], "ck180": data[:, 5], "ck90": data[:, 7], "ck270": data[:, 9]}
+    edges = phase_edges(t, waves, vdd / 2)
+    worst, worst_code = 0.0, None
+    for k, code in enumerate(codes[:-1]):
+        # the last ck0 edge of each code opens a cycle that ends before either mixer moves
+        lo, hi = times[k + 1] - 0.75 * PERIOD, times[k + 1] + 0.25 * PERIOD
+        try:
+            result = spacing_error(edges, PERIOD, start=lo, stop=hi)
+        except MeasureError as error:
+            fail(f"spacing at code {code}: {error}")
+        if result.spacings.shape[0] != 1:
+            fail(f"spacing at code {code}: {result.spacings.shape[0]} cycles in its window")
+        if result.worst > worst:
+            worst, worst_code = result.worst, code
+    print(f"pi bench: worst phase spacing at code {worst_code}", file=sys.stderr)
+    return worst
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -290,11 +369,13 @@ def main():
 
     inl, dnl, quad = table_figures(table_data, table_codes, table_times, vdd)
     glitch = glitch_figure(step_data, step_codes, step_times, vdd)
+    spacing = spacing_figure(step_data, step_codes, step_times, vdd)
 
     print(f"inl_deg = {inl:.3f}")
     print(f"dnl_deg = {dnl:.3f}")
     print(f"quad_error_deg = {quad:.3f}")
     print(f"step_glitch_deg = {glitch:.3f}")
+    print(f"phase_spacing_error_ps = {spacing * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -8,23 +8,23 @@ Rbp ap1 ap0 '40k*res_scale' $ bias corner near 0.5 GHz with Cc
 Rbn an1 an0 '40k*res_scale' $ bias corner near 0.5 GHz with Cc
 
 * first stage, biased at its own trip point
-Np1p ap1 ap0 vdd vdd pmos_lvt nfin=3 l=20n $ 3 fins: near-balanced drive against the 2-fin nmos
-Nn1p ap1 ap0 vss vss nmos_lvt nfin=2 l=20n $ 2 fins: light load on the PI output through Cc
-Np1n an1 an0 vdd vdd pmos_lvt nfin=3 l=20n $ matched to the other side
-Nn1n an1 an0 vss vss nmos_lvt nfin=2 l=20n $ matched to the other side
+Np1p ap1 ap0 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 3 fins: near-balanced drive against the 2-fin nmos
+Nn1p ap1 ap0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ 2 fins: light load on the PI output through Cc
+Np1n an1 an0 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ matched to the other side
+Nn1n an1 an0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ matched to the other side
 
 * second stage, same ratio so its trip point tracks the first
-Np2p ap2 ap1 vdd vdd pmos_lvt nfin=3 l=20n $ same ratio as the first stage
-Nn2p ap2 ap1 vss vss nmos_lvt nfin=2 l=20n $ same ratio as the first stage
-Np2n an2 an1 vdd vdd pmos_lvt nfin=3 l=20n $ same ratio as the first stage
-Nn2n an2 an1 vss vss nmos_lvt nfin=2 l=20n $ same ratio as the first stage
+Np2p ap2 ap1 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ same ratio as the first stage
+Nn2p ap2 ap1 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ same ratio as the first stage
+Np2n an2 an1 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ same ratio as the first stage
+Nn2n an2 an1 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ same ratio as the first stage
 
 * output and its balancing dummy
 * The dummy gives the other side the same load, so both sides cross at the same time.
-Np3n out an2 vdd vdd pmos_lvt nfin=6 l=20n $ 6 fins: rise matched to the 4-fin fall
-Nn3n out an2 vss vss nmos_lvt nfin=4 l=20n $ 4 fins: clk_way input and wire, about 4 fF
-Np3p dum ap2 vdd vdd pmos_lvt nfin=6 l=20n $ same load on the other side
-Nn3p dum ap2 vss vss nmos_lvt nfin=4 l=20n $ same load on the other side
+Np3n out an2 vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ 6 fins: rise matched to the 4-fin fall
+Nn3n out an2 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: clk_way input and wire, about 4 fF
+Np3p dum ap2 vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ same load on the other side
+Nn3p dum ap2 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ same load on the other side
 Cdum dum vss '2f*cap_scale' $ stands for the clk_way input on out
 
 * wire loads
