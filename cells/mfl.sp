@@ -1,45 +1,39 @@
 * mfl: misinformation filter across the four ways
 .subckt mfl up0 up1 up2 up3 dn0 dn1 dn2 dn3 up dn vdd vss
 
-* up = (up0 | up1) & (up2 | up3)
-Nuplona upa up0 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Nuplonb upa up1 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Nuplopa uplos up0 vdd vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Nuplopb upa up1 uplos vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Nuphina upb up2 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Nuphinb upb up3 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Nuphipa uphis up2 vdd vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Nuphipb upb up3 uphis vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Nupoutna up upa vss vss nmos_lvt nfin=2 l=20n $ drives the cpump NAND3
-Nupoutnb up upb vss vss nmos_lvt nfin=2 l=20n $ drives the cpump NAND3
-Nupoutpa upouts upa vdd vdd pmos_lvt nfin=4 l=20n $ stacked pmos doubled
-Nupoutpb up upb upouts vdd pmos_lvt nfin=4 l=20n $ stacked pmos doubled
+* upb = not ((up0 | up1) & (up2 | up3))
+Nupna upm up0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Nupnb upm up1 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Nupnc upb up2 upm vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Nupnd upb up3 upm vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Nuppa upp01 up0 vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Nuppb upb up1 upp01 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Nuppc upp23 up2 vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Nuppd upb up3 upp23 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Nupon up upb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ drives the cpump NAND3
+Nupop up upb vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ drives the cpump NAND3
 
-* dn = (dn0 | dn1) & (dn2 | dn3)
-Ndnlona dna dn0 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Ndnlonb dna dn1 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Ndnlopa dnlos dn0 vdd vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Ndnlopb dna dn1 dnlos vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Ndnhina dnb dn2 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Ndnhinb dnb dn3 vss vss nmos_lvt nfin=1 l=20n $ minimum, one load
-Ndnhipa dnhis dn2 vdd vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Ndnhipb dnb dn3 dnhis vdd pmos_lvt nfin=2 l=20n $ stacked pmos doubled
-Ndnoutna dn dna vss vss nmos_lvt nfin=2 l=20n $ drives the cpump NAND3
-Ndnoutnb dn dnb vss vss nmos_lvt nfin=2 l=20n $ drives the cpump NAND3
-Ndnoutpa dnouts dna vdd vdd pmos_lvt nfin=4 l=20n $ stacked pmos doubled
-Ndnoutpb dn dnb dnouts vdd pmos_lvt nfin=4 l=20n $ stacked pmos doubled
+* dnb = not ((dn0 | dn1) & (dn2 | dn3))
+Ndnna dnm dn0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Ndnnb dnm dn1 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Ndnnc dnb dn2 dnm vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Ndnnd dnb dn3 dnm vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked nmos doubled
+Ndnpa dnp01 dn0 vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Ndnpb dnb dn1 dnp01 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Ndnpc dnp23 dn2 vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Ndnpd dnb dn3 dnp23 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+Ndnon dn dnb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ drives the cpump NAND3
+Ndnop dn dnb vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ drives the cpump NAND3
 
 * wire loads
-Cw_upa upa vss '0.15f*cap_scale*wire_scale'
+Cw_upm upm vss '0.15f*cap_scale*wire_scale'
+Cw_upp01 upp01 vss '0.15f*cap_scale*wire_scale'
+Cw_upp23 upp23 vss '0.15f*cap_scale*wire_scale'
 Cw_upb upb vss '0.15f*cap_scale*wire_scale'
-Cw_uplos uplos vss '0.15f*cap_scale*wire_scale'
-Cw_uphis uphis vss '0.15f*cap_scale*wire_scale'
-Cw_upouts upouts vss '0.15f*cap_scale*wire_scale'
 Cw_up up vss '0.15f*cap_scale*wire_scale'
-Cw_dna dna vss '0.15f*cap_scale*wire_scale'
+Cw_dnm dnm vss '0.15f*cap_scale*wire_scale'
+Cw_dnp01 dnp01 vss '0.15f*cap_scale*wire_scale'
+Cw_dnp23 dnp23 vss '0.15f*cap_scale*wire_scale'
 Cw_dnb dnb vss '0.15f*cap_scale*wire_scale'
-Cw_dnlos dnlos vss '0.15f*cap_scale*wire_scale'
-Cw_dnhis dnhis vss '0.15f*cap_scale*wire_scale'
-Cw_dnouts dnouts vss '0.15f*cap_scale*wire_scale'
 Cw_dn dn vss '0.15f*cap_scale*wire_scale'
 .ends mfl
