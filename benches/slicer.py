@@ -21,6 +21,11 @@ six bits, all slicers in the same runs). One more run, one code past every resul
 flip lies inside that last step in place. The residual of each slicer is then at most that step, whose
 size is measured on the slicer alone, and the figure is the largest step. A slicer left at full code,
 or one whose flip the run does not confirm (printed as trim_unbracketed), takes the difference above.
+
+The tap weight runs hold the way n-1 data slicer at each of TAP_INPUTS and read the next way's summer at its
+sampling instant with its own input at zero (cal on) and the tap at full code. Each amplitude has its own
+clk_way pair, so every block carries its lane load, and the two polarities are two decks. The weight is half
+the difference of the two, and tap_weight_spread_pct is their spread in percent of the largest.
 """
 
 import concurrent.futures
@@ -42,7 +47,8 @@ from gangtrack import measure, mismatch, offset, waves  # noqa: E402
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 UI = 62.5e-12
 PERIOD = 4 * UI
-WORKERS = 4
+# ngspice processes at once; a shared machine sets fewer
+WORKERS = int(os.environ.get("SLICER_WORKERS", "4"))
 
 RAW_SEEDS = range(1, 65)
 TOTAL_SEEDS = range(1, 7)
@@ -53,6 +59,7 @@ TRIMMED_SPAN = 0.15
 RANGE_SPAN = 0.3
 RESOLUTION = 0.5e-3
 CHUNK = 8
+TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 
 # one-cycle run: slicer clock edge near 25 ps, decision read at DECIDE
 DECIDE = 100e-12
@@ -194,14 +201,14 @@ class Bench:
 
     # slicers in place
 
-    def inplace_deck(self, seed, codes):
-        vdd = self.vdd
-        lines = [f"vsup supply 0 {vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
-                 f".tran 0.5p {INPLACE_STOP:g} 0 1p"]
+    def phases(self):
+        """CMOS phases, each an ideal trapezoid through two bench inverters.
 
-        # CMOS phases, each an ideal trapezoid through two bench inverters
-        # Every phase starts low: the operating point does not converge with ck180 and ck270 high, so the
-        # first cycles are not normal ones and the samples are taken after INPLACE_SETTLE.
+        Every phase starts low: the operating point does not converge with ck180 and ck270 high, so the
+        first cycles are not normal ones and the samples are taken after INPLACE_SETTLE.
+        """
+        vdd = self.vdd
+        lines = []
         for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
             rise = PHASE_START + index * UI
             wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
@@ -212,6 +219,12 @@ class Bench:
                 f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n",
                 f"Nph{index}d {phase} phb{index} supply supply pmos_lvt nfin=12 l=20n",
             ]
+        return lines
+
+    def inplace_deck(self, seed, codes):
+        vdd = self.vdd
+        lines = [f"vsup supply 0 {vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
+                 f".tran 0.5p {INPLACE_STOP:g} 0 1p"] + self.phases()
 
         nets = {"vdd": "supply", "vss": "0", "cal": "supply"}
         for bit in range(6):
@@ -257,6 +270,73 @@ class Bench:
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             futures = [pool.submit(self.inplace, self.folder / name / f"s{seed}", seed, codes) for seed, codes in jobs]
             return [future.result() for future in futures]
+
+
+    # tap weight against the way n-1 decision
+
+    def tap_deck(self, sign):
+        """Four copies of way n-1's data slicer driving way n's summer, one a way n-1 input, one polarity."""
+        zero7 = " ".join(["0"] * 7)
+        zero6 = " ".join(["0"] * 6)
+        full = " ".join(["supply"] * 6)
+        text = ["xbias vbn vbp supply 0 bias_gen",
+                "xterm padp padn supply supply 0 rx_term",
+                "xctle1 padp padn vbn c1p c1n supply 0 ctle_stage",
+                "xctle2 c1p c1n vbn c2p c2n supply 0 ctle_stage",
+                f"xtapdac {full} vbn vtap supply 0 tap_dac"]
+        lines = [f"vsup supply 0 {self.vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
+                 f".tran 0.5p {INPLACE_STOP:g} 0 1p"] + self.phases()
+        for index, amplitude in enumerate(TAP_INPUTS):
+            half = sign * amplitude / 2
+            lines += [f"vin{index}p sp{index} 0 {COMMON_MODE + half:.7f}",
+                      f"vin{index}n sn{index} 0 {COMMON_MODE - half:.7f}",
+                      f"Rin{index}p sp{index} inp{index} 2k", f"Rin{index}n sn{index} inn{index} 2k",
+                      f"Cin{index}p inp{index} 0 5f", f"Cin{index}n inn{index} 0 5f"]
+            text += [
+                f"xclkp{index} ck270 ck0 ck90 ck180 intp{index} rstbp{index} sclkp{index} stbp{index} cpgp{index} "
+                "supply 0 clk_way",
+                f"xsadp{index} inp{index} inn{index} sclkp{index} {zero7} dp{index} dn{index} supply 0 strongarm",
+                f"xsaep{index} inp{index} inn{index} sclkp{index} {zero7} {zero6} ep{index} en{index} supply 0 "
+                "strongarm_err",
+                f"xlatdp{index} dp{index} dn{index} dq{index} dqb{index} supply 0 sr_latch",
+                f"xlatep{index} ep{index} en{index} errq{index} errqb{index} supply 0 sr_latch",
+                f"xclk{index} ck0 ck90 ck180 ck270 int{index} rstb{index} sclk{index} stb{index} cpg{index} "
+                "supply 0 clk_way",
+                f"xsum{index} c2p c2n dp{index} dn{index} int{index} rstb{index} stb{index} vbn vtap s{index}p s{index}n "
+                "supply 0 summer",
+                f"xsad{index} s{index}p s{index}n sclk{index} {zero7} od{index}p od{index}n supply 0 strongarm",
+                f"xsae{index} s{index}p s{index}n sclk{index} {zero7} {zero6} oe{index}p oe{index}n supply 0 "
+                "strongarm_err",
+                f"xlatd{index} od{index}p od{index}n odq{index} odqb{index} supply 0 sr_latch",
+                f"xlate{index} oe{index}p oe{index}n oeq{index} oeqb{index} supply 0 sr_latch",
+            ]
+        lines.append(mismatch.flatten(self.cells + "\n" + "\n".join(text)))
+        return "\n".join(lines)
+
+    def tap_run(self, folder, sign):
+        """Summer differential of each copy at its last sampling instant after settling."""
+        vectors = []
+        for index in range(len(TAP_INPUTS)):
+            vectors += [f"v(s{index}p)", f"v(s{index}n)", f"v(sclk{index})"]
+        data = self.run(folder, "tap", self.tap_deck(sign), vectors)
+        if data.time[-1] < 0.99 * INPLACE_STOP:
+            raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
+        values = []
+        for index in range(len(TAP_INPUTS)):
+            instants = measure.sampling_instants(data.time, data[f"v(sclk{index})"], self.vdd)
+            instants = instants[instants > INPLACE_SETTLE]
+            if not instants.size:
+                raise BenchError(f"{folder}: copy {index} has no slicer clock after settling")
+            differential = data[f"v(s{index}p)"] - data[f"v(s{index}n)"]
+            values.append(float(measure.sample_at(data.time, differential, instants[-1:])[0]))
+        return values
+
+    def tap_weights(self):
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            futures = [pool.submit(self.tap_run, self.folder / "tap" / name, sign)
+                       for name, sign in (("high", 1), ("low", -1))]
+            high, low = (future.result() for future in futures)
+        return [(up - down) / 2 for up, down in zip(high, low)]
 
 
 def front_subckt():
@@ -346,6 +426,10 @@ def main():
                                       if search.beyond is not None and not inside)
     figures["offset_trimmed_max_mv"] = abs(offset.worst(residual)[1]) * 1e3
     figures["trim_codes_at_limit"] = sum(abs(code) == offset.TRIM_FULL for code in codes)
+    # tap weight against the way n-1 input
+    weights = bench.tap_weights()
+    figures["tap_weight_spread_pct"] = offset.spread_pct(weights)
+    figures["tap_weight_full_mv"] = max(abs(value) for value in weights) * 1e3
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
 
@@ -356,6 +440,7 @@ def main():
         handle.write("trim_codes " + " ".join(str(code) for code in codes) + "\n")
         handle.write("trim_summer_mv " + " ".join(f"{value * 1e3:.3f}" for value in summer) + "\n")
         handle.write("trim_residual_mv " + " ".join(f"{value * 1e3:.3f}" for value in residual) + "\n")
+        handle.write("tap_weight_mv " + " ".join(f"{value * 1e3:.3f}" for value in weights) + "\n")
         handle.write("difference_at_code_mv " + " ".join(
             f"{(summer[way] - own[index]) * 1e3:.3f}" for index, (_, way, _) in enumerate(WAY_SLICERS)) + "\n")
 

@@ -26,112 +26,70 @@ Nbufnn outn latn vss vss nmos_slvt nfin=2 l=20n $ matches Nbufnp
 Nbufpn outn latn vdd vdd pmos_slvt nfin=4 l=20n $ matches Nbufpp
 
 * trim side select
-Nsignbn signb t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nsignbp signb t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-
-* trim enables, one per bit and side
-Nnandp0a nandp0 t0 midp0 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp0b midp0 t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp0c nandp0 t0 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandp0d nandp0 t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninp0 enp0 nandp0 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipp0 enp0 nandp0 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandp1a nandp1 t1 midp1 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp1b midp1 t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp1c nandp1 t1 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandp1d nandp1 t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninp1 enp1 nandp1 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipp1 enp1 nandp1 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandp2a nandp2 t2 midp2 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp2b midp2 t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp2c nandp2 t2 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandp2d nandp2 t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninp2 enp2 nandp2 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipp2 enp2 nandp2 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandp3a nandp3 t3 midp3 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp3b midp3 t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp3c nandp3 t3 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandp3d nandp3 t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninp3 enp3 nandp3 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipp3 enp3 nandp3 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandp4a nandp4 t4 midp4 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp4b midp4 t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp4c nandp4 t4 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandp4d nandp4 t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninp4 enp4 nandp4 vss vss nmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nenipp4 enp4 nandp4 vdd vdd pmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nnandp5a nandp5 t5 midp5 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp5b midp5 t6 vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandp5c nandp5 t5 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandp5d nandp5 t6 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninp5 enp5 nandp5 vss vss nmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nenipp5 enp5 nandp5 vdd vdd pmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nnandn0a nandn0 t0 midn0 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn0b midn0 signb vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn0c nandn0 t0 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandn0d nandn0 signb vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninn0 enn0 nandn0 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipn0 enn0 nandn0 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandn1a nandn1 t1 midn1 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn1b midn1 signb vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn1c nandn1 t1 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandn1d nandn1 signb vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninn1 enn1 nandn1 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipn1 enn1 nandn1 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandn2a nandn2 t2 midn2 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn2b midn2 signb vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn2c nandn2 t2 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandn2d nandn2 signb vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninn2 enn2 nandn2 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipn2 enn2 nandn2 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandn3a nandn3 t3 midn3 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn3b midn3 signb vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn3c nandn3 t3 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandn3d nandn3 signb vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninn3 enn3 nandn3 vss vss nmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nenipn3 enn3 nandn3 vdd vdd pmos_slvt nfin=1 l=20n $ keeps the switch gate steady when the tail falls
-Nnandn4a nandn4 t4 midn4 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn4b midn4 signb vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn4c nandn4 t4 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandn4d nandn4 signb vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninn4 enn4 nandn4 vss vss nmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nenipn4 enn4 nandn4 vdd vdd pmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nnandn5a nandn5 t5 midn5 vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn5b midn5 signb vss vss nmos_slvt nfin=1 l=20n $ static logic
-Nnandn5c nandn5 t5 vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Nnandn5d nandn5 signb vdd vdd pmos_slvt nfin=1 l=20n $ static logic
-Neninn5 enn5 nandn5 vss vss nmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
-Nenipn5 enn5 nandn5 vdd vdd pmos_slvt nfin=2 l=20n $ keeps the switch gate steady when the tail falls
+Nsignbn signb t6 vss vss nmos_slvt nfin=2 l=20n $ static
+Nsignbp signb t6 vdd vdd pmos_slvt nfin=4 l=20n $ holds signb high against the tail step
+Nsignn sign signb vss vss nmos_slvt nfin=2 l=20n $ static
+Nsignp sign signb vdd vdd pmos_slvt nfin=4 l=20n $ matches Nsignbp
+Cdec_signb signb vss '2f*cap_scale'
+Cdec_sign sign vss '2f*cap_scale'
 
 * trim banks
-* Each branch is a resistor to the integrating node with its switch below it, so a closed branch
-* adds no capacitance there. The tail is the return, so no current flows while the clock is low.
-* The resistor is the binary weight less the switch on-resistance, and bits 4 and 5 are made
-* a few percent stronger to hold the 31 to 32 carry monotonic.
-Rtrimp0 intp trimp0 '354.7k*res_scale'
-Nswp0 trimp0 enp0 tail vss nmos_slvt nfin=1 l=20n $ on-resistance 1 % of the branch
-Rtrimp1 intp trimp1 '174.7k*res_scale'
-Nswp1 trimp1 enp1 tail vss nmos_slvt nfin=1 l=20n $ on-resistance 3 % of the branch
-Rtrimp2 intp trimp2 '87.35k*res_scale'
-Nswp2 trimp2 enp2 tail vss nmos_slvt nfin=2 l=20n $ on-resistance 3 % of the branch
-Rtrimp3 intp trimp3 '43.67k*res_scale'
-Nswp3 trimp3 enp3 tail vss nmos_slvt nfin=4 l=20n $ on-resistance 3 % of the branch
-Rtrimp4 intp trimp4 '21.16k*res_scale'
-Nswp4 trimp4 enp4 tail vss nmos_slvt nfin=8 l=20n $ on-resistance 3 % of the branch
-Rtrimp5 intp trimp5 '10.24k*res_scale'
-Nswp5 trimp5 enp5 tail vss nmos_slvt nfin=16 l=20n $ on-resistance 3 % of the branch
-Rtrimn0 intn trimn0 '354.7k*res_scale'
-Nswn0 trimn0 enn0 tail vss nmos_slvt nfin=1 l=20n $ on-resistance 1 % of the branch
-Rtrimn1 intn trimn1 '174.7k*res_scale'
-Nswn1 trimn1 enn1 tail vss nmos_slvt nfin=1 l=20n $ on-resistance 3 % of the branch
-Rtrimn2 intn trimn2 '87.35k*res_scale'
-Nswn2 trimn2 enn2 tail vss nmos_slvt nfin=2 l=20n $ on-resistance 3 % of the branch
-Rtrimn3 intn trimn3 '43.67k*res_scale'
-Nswn3 trimn3 enn3 tail vss nmos_slvt nfin=4 l=20n $ on-resistance 3 % of the branch
-Rtrimn4 intn trimn4 '21.16k*res_scale'
-Nswn4 trimn4 enn4 tail vss nmos_slvt nfin=8 l=20n $ on-resistance 3 % of the branch
-Rtrimn5 intn trimn5 '10.24k*res_scale'
-Nswn5 trimn5 enn5 tail vss nmos_slvt nfin=16 l=20n $ on-resistance 3 % of the branch
+* Each branch is a resistor from the integrating node, a bit switch gated by the magnitude bit and
+* a side switch to the tail. The bit switch sits above the side switch, so both sides see the same
+* load whatever the sign, and the tail is the return, so no current flows while the clock is low.
+* Both sides are driven by inverters of one size to keep the two signs equal. Every branch has
+* its own side switch because a shared one gave a trim that saturated with the code.
+* The resistors are set for equal weight a code at tt, switch resistance included.
+Rtrimp0 intp trimp0 '199.8k*res_scale'
+Nbitp0 trimp0 t0 midp0 vss nmos_slvt nfin=4 l=20n $ 4 fins so the wire load does not slow the branch
+Nsidep0 midp0 sign tail vss nmos_slvt nfin=4 l=20n $ matches Nbitp0
+Rtrimp1 intp trimp1 '93.43k*res_scale'
+Nbitp1 trimp1 t1 midp1 vss nmos_slvt nfin=4 l=20n $ as bit 0
+Nsidep1 midp1 sign tail vss nmos_slvt nfin=4 l=20n $ matches Nbitp1
+Rtrimp2 intp trimp2 '41.66k*res_scale'
+Nbitp2 trimp2 t2 midp2 vss nmos_slvt nfin=4 l=20n $ as bit 0
+Nsidep2 midp2 sign tail vss nmos_slvt nfin=4 l=20n $ matches Nbitp2
+Rtrimp3 intp trimp3 '17.4k*res_scale'
+Nbitp3 trimp3 t3 midp3 vss nmos_slvt nfin=4 l=20n $ as bit 0
+Nsidep3 midp3 sign tail vss nmos_slvt nfin=4 l=20n $ matches Nbitp3
+Rtrimp4 intp trimp4 '10.93k*res_scale'
+Nbitp4 trimp4 t4 midp4 vss nmos_slvt nfin=8 l=20n $ on-resistance about 10 % of the branch
+Nsidep4 midp4 sign tail vss nmos_slvt nfin=8 l=20n $ matches Nbitp4
+Rtrimp5 intp trimp5 '6.126k*res_scale'
+Nbitp5 trimp5 t5 midp5 vss nmos_slvt nfin=16 l=20n $ on-resistance about 10 % of the branch
+Nsidep5 midp5 sign tail vss nmos_slvt nfin=16 l=20n $ matches Nbitp5
+Rtrimn0 intn trimn0 '199.8k*res_scale'
+Nbitn0 trimn0 t0 midn0 vss nmos_slvt nfin=4 l=20n $ 4 fins so the wire load does not slow the branch
+Nsiden0 midn0 signb tail vss nmos_slvt nfin=4 l=20n $ matches Nbitn0
+Rtrimn1 intn trimn1 '93.43k*res_scale'
+Nbitn1 trimn1 t1 midn1 vss nmos_slvt nfin=4 l=20n $ as bit 0
+Nsiden1 midn1 signb tail vss nmos_slvt nfin=4 l=20n $ matches Nbitn1
+Rtrimn2 intn trimn2 '41.66k*res_scale'
+Nbitn2 trimn2 t2 midn2 vss nmos_slvt nfin=4 l=20n $ as bit 0
+Nsiden2 midn2 signb tail vss nmos_slvt nfin=4 l=20n $ matches Nbitn2
+Rtrimn3 intn trimn3 '17.4k*res_scale'
+Nbitn3 trimn3 t3 midn3 vss nmos_slvt nfin=4 l=20n $ as bit 0
+Nsiden3 midn3 signb tail vss nmos_slvt nfin=4 l=20n $ matches Nbitn3
+Rtrimn4 intn trimn4 '10.93k*res_scale'
+Nbitn4 trimn4 t4 midn4 vss nmos_slvt nfin=8 l=20n $ on-resistance about 10 % of the branch
+Nsiden4 midn4 signb tail vss nmos_slvt nfin=8 l=20n $ matches Nbitn4
+Rtrimn5 intn trimn5 '6.126k*res_scale'
+Nbitn5 trimn5 t5 midn5 vss nmos_slvt nfin=16 l=20n $ on-resistance about 10 % of the branch
+Nsiden5 midn5 signb tail vss nmos_slvt nfin=16 l=20n $ matches Nbitn5
+
+* A leak keeps each stack node defined when both of its switches are off; 35 nA at most.
+Rkeepp0 midp0 tail '20meg*res_scale'
+Rkeepp1 midp1 tail '20meg*res_scale'
+Rkeepp2 midp2 tail '20meg*res_scale'
+Rkeepp3 midp3 tail '20meg*res_scale'
+Rkeepp4 midp4 tail '20meg*res_scale'
+Rkeepp5 midp5 tail '20meg*res_scale'
+Rkeepn0 midn0 tail '20meg*res_scale'
+Rkeepn1 midn1 tail '20meg*res_scale'
+Rkeepn2 midn2 tail '20meg*res_scale'
+Rkeepn3 midn3 tail '20meg*res_scale'
+Rkeepn4 midn4 tail '20meg*res_scale'
+Rkeepn5 midn5 tail '20meg*res_scale'
 
 * wire load
 Cw_tail tail vss '0.15f*cap_scale*wire_scale'
@@ -142,42 +100,7 @@ Cw_latn latn vss '0.15f*cap_scale*wire_scale'
 Cw_outp outp vss '0.15f*cap_scale*wire_scale'
 Cw_outn outn vss '0.15f*cap_scale*wire_scale'
 Cw_signb signb vss '0.15f*cap_scale*wire_scale'
-Cw_nandp0 nandp0 vss '0.15f*cap_scale*wire_scale'
-Cw_midp0 midp0 vss '0.15f*cap_scale*wire_scale'
-Cw_enp0 enp0 vss '0.15f*cap_scale*wire_scale'
-Cw_nandp1 nandp1 vss '0.15f*cap_scale*wire_scale'
-Cw_midp1 midp1 vss '0.15f*cap_scale*wire_scale'
-Cw_enp1 enp1 vss '0.15f*cap_scale*wire_scale'
-Cw_nandp2 nandp2 vss '0.15f*cap_scale*wire_scale'
-Cw_midp2 midp2 vss '0.15f*cap_scale*wire_scale'
-Cw_enp2 enp2 vss '0.15f*cap_scale*wire_scale'
-Cw_nandp3 nandp3 vss '0.15f*cap_scale*wire_scale'
-Cw_midp3 midp3 vss '0.15f*cap_scale*wire_scale'
-Cw_enp3 enp3 vss '0.15f*cap_scale*wire_scale'
-Cw_nandp4 nandp4 vss '0.15f*cap_scale*wire_scale'
-Cw_midp4 midp4 vss '0.15f*cap_scale*wire_scale'
-Cw_enp4 enp4 vss '0.15f*cap_scale*wire_scale'
-Cw_nandp5 nandp5 vss '0.15f*cap_scale*wire_scale'
-Cw_midp5 midp5 vss '0.15f*cap_scale*wire_scale'
-Cw_enp5 enp5 vss '0.15f*cap_scale*wire_scale'
-Cw_nandn0 nandn0 vss '0.15f*cap_scale*wire_scale'
-Cw_midn0 midn0 vss '0.15f*cap_scale*wire_scale'
-Cw_enn0 enn0 vss '0.15f*cap_scale*wire_scale'
-Cw_nandn1 nandn1 vss '0.15f*cap_scale*wire_scale'
-Cw_midn1 midn1 vss '0.15f*cap_scale*wire_scale'
-Cw_enn1 enn1 vss '0.15f*cap_scale*wire_scale'
-Cw_nandn2 nandn2 vss '0.15f*cap_scale*wire_scale'
-Cw_midn2 midn2 vss '0.15f*cap_scale*wire_scale'
-Cw_enn2 enn2 vss '0.15f*cap_scale*wire_scale'
-Cw_nandn3 nandn3 vss '0.15f*cap_scale*wire_scale'
-Cw_midn3 midn3 vss '0.15f*cap_scale*wire_scale'
-Cw_enn3 enn3 vss '0.15f*cap_scale*wire_scale'
-Cw_nandn4 nandn4 vss '0.15f*cap_scale*wire_scale'
-Cw_midn4 midn4 vss '0.15f*cap_scale*wire_scale'
-Cw_enn4 enn4 vss '0.15f*cap_scale*wire_scale'
-Cw_nandn5 nandn5 vss '0.15f*cap_scale*wire_scale'
-Cw_midn5 midn5 vss '0.15f*cap_scale*wire_scale'
-Cw_enn5 enn5 vss '0.15f*cap_scale*wire_scale'
+Cw_sign sign vss '0.15f*cap_scale*wire_scale'
 Cw_trimp0 trimp0 vss '0.15f*cap_scale*wire_scale'
 Cw_trimp1 trimp1 vss '0.15f*cap_scale*wire_scale'
 Cw_trimp2 trimp2 vss '0.15f*cap_scale*wire_scale'
@@ -190,4 +113,16 @@ Cw_trimn2 trimn2 vss '0.15f*cap_scale*wire_scale'
 Cw_trimn3 trimn3 vss '0.15f*cap_scale*wire_scale'
 Cw_trimn4 trimn4 vss '0.15f*cap_scale*wire_scale'
 Cw_trimn5 trimn5 vss '0.15f*cap_scale*wire_scale'
+Cw_midp0 midp0 vss '0.15f*cap_scale*wire_scale'
+Cw_midp1 midp1 vss '0.15f*cap_scale*wire_scale'
+Cw_midp2 midp2 vss '0.15f*cap_scale*wire_scale'
+Cw_midp3 midp3 vss '0.15f*cap_scale*wire_scale'
+Cw_midp4 midp4 vss '0.15f*cap_scale*wire_scale'
+Cw_midp5 midp5 vss '0.15f*cap_scale*wire_scale'
+Cw_midn0 midn0 vss '0.15f*cap_scale*wire_scale'
+Cw_midn1 midn1 vss '0.15f*cap_scale*wire_scale'
+Cw_midn2 midn2 vss '0.15f*cap_scale*wire_scale'
+Cw_midn3 midn3 vss '0.15f*cap_scale*wire_scale'
+Cw_midn4 midn4 vss '0.15f*cap_scale*wire_scale'
+Cw_midn5 midn5 vss '0.15f*cap_scale*wire_scale'
 .ends

@@ -144,3 +144,14 @@ def sigma(values, minimum=8):
     if values.size < minimum:
         raise OffsetError(f"{values.size} values, at least {minimum} needed")
     return float(np.std(values, ddof=1))
+
+
+def spread_pct(weights):
+    """Spread of tap weights (largest less smallest) in percent of the largest magnitude."""
+    weights = _vector(weights, "weights")
+    if weights.size < 2:
+        raise OffsetError(f"{weights.size} weights, at least 2 needed")
+    full = float(np.max(np.abs(weights)))
+    if full == 0.0:
+        raise OffsetError("every weight is zero")
+    return float(np.ptp(weights)) / full * 100.0

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from gangtrack import offset
-from gangtrack.offset import OffsetError, TrimSearch, bisect, flip_point, sigma, trim_word, worst
+from gangtrack.offset import OffsetError, TrimSearch, bisect, flip_point, sigma, spread_pct, trim_word, worst
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -168,6 +168,46 @@ def test_sigma():
     assert sigma([1, 2, 3, 4, 5, 6, 7, 8]) == pytest.approx(np.std(np.arange(1, 9), ddof=1))
     with pytest.raises(OffsetError):
         sigma([0.01, 0.02])
+
+
+# Tap weight spread
+
+@pytest.mark.parametrize("weights", [[0.020, 0.0196, 0.0199, 0.0200], [0.0200, 0.0199, 0.0196, 0.020]])
+def test_spread_in_both_orders(weights):
+    assert spread_pct(weights) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_spread_of_negative_weights():
+    # A tap that pushes the other way gives negative weights; the spread is still of the magnitude.
+    assert spread_pct([-0.010, -0.0095]) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_halved_weight_is_a_spread_of_half():
+    assert spread_pct([0.02, 0.01, 0.02, 0.02]) == pytest.approx(50.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("weights", [[], [0.02], [0.02, np.nan], [0.0, 0.0], None])
+def test_spread_of_garbled_weights_raises(weights):
+    with pytest.raises(OffsetError):
+        spread_pct(weights)
+
+
+def test_tap_deck_has_one_copy_an_input(monkeypatch, tmp_path):
+    bench = load_bench()
+    (tmp_path / "cells.spice").write_text("\n".join(
+        (ROOT / "cells" / f"{cell}.sp").read_text() for cell in
+        ("bias_gen", "rx_term", "ctle_stage", "tap_dac", "summer", "strongarm", "strongarm_err", "sr_latch", "clk_way")))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    high = bench.Bench().tap_deck(1)
+    low = bench.Bench().tap_deck(-1)
+    for index, amplitude in enumerate(bench.TAP_INPUTS):
+        assert f"n.xsum{index}.ntap_p " in high
+        plus = float(next(line.split()[3] for line in high.splitlines() if line.startswith(f"vin{index}p ")))
+        minus = float(next(line.split()[3] for line in low.splitlines() if line.startswith(f"vin{index}p ")))
+        assert plus - minus == pytest.approx(amplitude, abs=1e-9)
 
 
 # Bench input
