@@ -35,8 +35,14 @@ EYE_LEAD_BITS = 12
 IDLE = 1.5e-9
 RAMP = 100e-12
 
-# A 1 ps step costs three times the CPU of 2 ps, and 5 ps steps lost Newton convergence at clock edges.
+# Maximum step. At 2.5 ps the ff lane stopped at a clock edge, as tt did at 3 ps, 4 ps and with no
+# maximum: the solver finds the matrix singular (at a different node each time, mostly inside a device),
+# and ngspice cuts the step by 8 again and again down to 1e-23 s ("timestep too small"). itl4, rshunt,
+# trtol and the default solver do not change that. A 1 ps step takes 1.6 times the Newton iterations.
 STEP = 2e-12
+# KLU is safe here because uic skips the operating point. abstol and vntol sit well below the lane's
+# bias currents and eye.
+SOLVER = "method=gear klu abstol=1e-10 vntol=1e-5"
 # rx_term sets the pad common mode at 15k / (6k + 15k) of the supply
 TERMINATION = 15 / 21
 CELLS = ["bias_gen", "rdac", "rx_term", "ctle_stage", "tap_dac", "summer", "strongarm", "strongarm_err", "sr_latch",
@@ -123,7 +129,7 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay):
     deck += ["xch txp txn padp padn channel", ""]
     deck += clock_lines(clock_delay) + [""] + control_lines(codes, vdd) + [""]
     deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
-    deck += ["", ".options method=gear", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
+    deck += ["", f".options {SOLVER}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(deck) + "\n")
@@ -142,6 +148,24 @@ def run_ngspice(folder):
     if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", text):
         raise BenchError(f"ngspice failed in {folder}: see lane.log")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def solver_counts(log_text):
+    """Time points and Newton iterations of the transient, from the rusage lines of an ngspice log."""
+    counts = []
+    for label in ("Transient timepoints", "Transient iterations"):
+        found = re.findall(rf"(?m)^[ \t]*{label}[ \t]*=[ \t]*(\S*)[ \t]*$", log_text)
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} '{label} = N' lines in the log, not one")
+        if not re.fullmatch(r"\d+", found[0]) or int(found[0]) == 0:
+            raise BenchError(f"{label}: {found[0]!r} is not a positive count")
+        counts.append(int(found[0]))
+    points, iterations = counts
+
+    # Every time point, rejected ones included, takes at least one Newton iteration.
+    if iterations < points:
+        raise BenchError(f"{iterations} iterations for {points} time points")
+    return points, iterations
 
 
 def measure_lane(folder, bits, vdd, stop, min_compared=254):
@@ -263,6 +287,11 @@ def main():
     else:
         stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay)
         cpu = run_ngspice(folder)
+    try:
+        log_text = (folder / "lane.log").read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"no ngspice log in {folder} ({error.strerror})") from None
+    points, iterations = solver_counts(log_text)
     aligned, unknown, energy, eye, error_on_ones = measure_lane(folder, bits, vdd, stop, args.min_compared)
 
     print(f"bit_errors = {aligned.errors}")
@@ -270,6 +299,8 @@ def main():
     print(f"eye_height_mvpp = {eye.height * 1e3:.2f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"cpu_s_per_bit = {cpu / len(bits):.3f}")
+    print(f"time_points = {points}")
+    print(f"newton_iterations = {iterations}")
     print(f"error_ones_on_ones = {error_on_ones:.3f}")
     print(f"eye_mean_one_mv = {eye.pooled.mean_one * 1e3:.2f}")
     with open(folder / "lane_detail.txt", "w") as detail:
