@@ -1,0 +1,234 @@
+"""Block parameters from the waveforms and sweeps of the block runs."""
+
+import numpy as np
+import skrf
+
+UI = 62.5e-12
+
+
+class ExtractError(ValueError):
+    """Input from which a block parameter cannot be taken."""
+
+
+def _series(time, values, name="signal"):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape or time.size < 3:
+        raise ExtractError(f"{name}: time and values must be equal 1-D arrays of three points or more")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise ExtractError(f"{name}: NaN or infinite value")
+    if np.any(np.diff(time) <= 0):
+        raise ExtractError(f"{name}: time must rise")
+    return time, values
+
+
+# Channel
+
+def network(freq, s21):
+    """Two-port of a matched, reciprocal channel with this insertion gain."""
+    freq = np.asarray(freq, dtype=float)
+    s21 = np.asarray(s21, dtype=complex)
+    if freq.ndim != 1 or s21.shape != freq.shape or freq.size < 2:
+        raise ExtractError("frequency and S21 must be equal 1-D arrays")
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ExtractError("frequencies must be positive and rising")
+    if not np.isfinite(s21).all() or np.any(s21 == 0):
+        raise ExtractError("S21 holds zero or non-finite values")
+    s = np.zeros((freq.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s21
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=100.0)
+
+
+def loss_at(net, frequency):
+    """Insertion loss in dB at one frequency inside the band, interpolated on the complex S21."""
+    if not net.f[0] <= frequency <= net.f[-1]:
+        raise ExtractError(f"{frequency:g} Hz is outside {net.f[0]:g} to {net.f[-1]:g} Hz")
+    point = net.interpolate(skrf.Frequency.from_f([frequency], unit="Hz"), kind="linear")
+    return float(-20 * np.log10(np.abs(point.s[0, 1, 0])))
+
+
+def s21_db(net):
+    return 20 * np.log10(np.abs(net.s[:, 1, 0]))
+
+
+def s21_difference_db(net, reference, band):
+    """Largest |S21| difference in dB between two networks over a band of the first one's points."""
+    low, high = band
+    chosen = (net.f >= low) & (net.f <= high)
+    if not chosen.any():
+        raise ExtractError("no frequency point in the band")
+    other = reference.interpolate(skrf.Frequency.from_f(net.f[chosen], unit="Hz"), kind="linear")
+    return float(np.max(np.abs(s21_db(net)[chosen] - s21_db(other))))
+
+
+# CTLE pulse
+
+def pulse_response(time, output, launch, dt=UI / 32, lead=4 * UI, quiet=0.02, tail=0.1):
+    """Pulse of an isolated bit: the output less its steady value at time zero, on a uniform grid.
+
+    The run starts from the steady state of all-zero data, so the first sample is that state. The pulse
+    is kept from lead before it first leaves the steady value by quiet of its peak; the tail at the end
+    of the run must have fallen below tail of the peak, and the output must be steady before the bit.
+    Returns (t0 from the launch, dt, samples).
+    """
+    time, output = _series(time, output, "CTLE output")
+    if not time[0] <= launch < time[-1]:
+        raise ExtractError("the bit is launched outside the run")
+    pulse = output - output[0]
+    before = time <= launch
+    peak_index = int(np.argmax(np.abs(pulse)))
+    peak = pulse[peak_index]
+    if peak <= 0:
+        raise ExtractError("the pulse of a +1 bit is negative: output pins swapped")
+    if np.max(np.abs(pulse[before])) > 1e-3 * peak:
+        raise ExtractError("the output moves before the bit is launched: the run did not start steady")
+    leaving = np.flatnonzero(np.abs(pulse) > quiet * peak)
+    start = max(time[leaving[0]] - lead, launch)
+    if abs(pulse[-1]) > tail * peak:
+        raise ExtractError(f"the pulse ends at {pulse[-1] / peak:.0%} of its peak: the run is too short")
+    t0 = launch + np.ceil((start - launch) / dt) * dt
+    grid = np.arange(t0, time[-1], dt)
+    return t0 - launch, dt, np.interp(grid, time, pulse)
+
+
+def window_means(t0, dt, samples, window):
+    """Mean of the pulse over a window ending at each sample time, for ends a whole window in."""
+    samples = np.asarray(samples, dtype=float)
+    width = int(round(window / dt))
+    if width < 2 or width >= samples.size:
+        raise ExtractError(f"a window of {window:g} s does not fit the pulse")
+    # trapezoid over each window, from the cumulative integral
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (samples[1:] + samples[:-1]) * dt)])
+    means = (cumulative[width:] - cumulative[:-width]) / (width * dt)
+    ends = t0 + dt * np.arange(width, samples.size)
+    return ends, means
+
+
+def cursors(t0, dt, samples, window, gain, taps=(-1, 0, 1, 2, 3), ui=UI):
+    """Cursors at the summer output for a +-1 symbol, the main one at its largest, and its sampling time.
+
+    The pulse is that of a 0 to 1 step and back, so a +-1 symbol carries half of it.
+    """
+    if not gain > 0:
+        raise ExtractError(f"summer gain {gain!r} must be positive")
+    ends, means = window_means(t0, dt, samples, window)
+    summer = 0.5 * gain * means
+    main = int(np.argmax(summer))
+    instant = ends[main]
+    values = {}
+    for tap in taps:
+        moment = instant + tap * ui
+        if not ends[0] <= moment <= ends[-1]:
+            raise ExtractError(f"cursor {tap} lies outside the pulse")
+        values[tap] = float(np.interp(moment, ends, summer))
+    return instant, values
+
+
+# Summer
+
+def summer_figures(output_plus, output_minus, input_plus, input_minus, input_zero, tap_outputs, tap_codes):
+    """Gain, and tap weight per code with its offset, from the summer outputs at their sampling instants.
+
+    The tap ways sit on a zero input with the previous decision a one, which pulls outp down, so the
+    weight is the drop from the output that the untapped ways give at that input.
+    """
+    values = [output_plus, output_minus, input_plus, input_minus, input_zero]
+    if not np.isfinite(values).all():
+        raise ExtractError("a summer reading is not finite")
+    swing = input_plus - input_minus
+    if not swing > 0:
+        raise ExtractError("the positive input way is not above the negative one")
+    gain = (output_plus - output_minus) / swing
+    if not gain > 0:
+        raise ExtractError(f"summer gain {gain:.3g} is not positive: outputs swapped")
+    codes = np.asarray(tap_codes, dtype=float)
+    outputs = np.asarray(tap_outputs, dtype=float)
+    if codes.size < 3 or outputs.shape != codes.shape or len(set(codes)) != codes.size:
+        raise ExtractError("need three or more distinct tap codes with one output each")
+    centre = 0.5 * (output_plus + output_minus) - gain * 0.5 * (input_plus + input_minus)
+    untapped = centre + gain * input_zero
+    weights = untapped - outputs
+    per_code, offset = np.polyfit(codes, weights, 1)
+    if not per_code > 0:
+        raise ExtractError(f"tap weight falls with the code ({per_code:.3g} V a code): tap sign or pins swapped")
+    residual = float(np.max(np.abs(weights - (offset + per_code * codes))))
+    return {"gain": float(gain), "tap_v_per_code": float(per_code), "tap_offset_v": float(offset),
+            "tap_weights_v": weights.tolist(), "tap_fit_residual_v": residual}
+
+
+def window_mean(time, signal, start, end):
+    """Mean of a signal between two instants inside its run."""
+    time, signal = _series(time, signal, "window")
+    if not time[0] <= start < end <= time[-1]:
+        raise ExtractError("the window lies outside the run")
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, signal)
+    return float(np.trapezoid(values, points) / (end - start))
+
+
+# Slicer
+
+def linear_fit(codes, thresholds, minimum=3):
+    """Offset and step of thresholds that move linearly with a code."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.size < minimum or thresholds.shape != codes.shape or len(set(codes)) != codes.size:
+        raise ExtractError(f"need {minimum} or more distinct codes with one threshold each")
+    if not np.isfinite(thresholds).all():
+        raise ExtractError("a threshold is not finite")
+    step, offset = np.polyfit(codes, thresholds, 1)
+    return float(offset), float(step)
+
+
+def trim_figures(threshold_full_positive, threshold_full_negative, full_code):
+    """Trim step (threshold fall per code) and range from the thresholds at both full codes."""
+    if not threshold_full_negative > 0 > threshold_full_positive:
+        raise ExtractError("full positive trim must give a threshold below zero and full negative one above")
+    step = (threshold_full_negative - threshold_full_positive) / (2 * full_code)
+    return step, min(abs(threshold_full_positive), abs(threshold_full_negative))
+
+
+# Assist
+
+def vote_steps(time, vctrl, pump_times, votes, before=15e-12, after=120e-12):
+    """Mean vctrl step of the UP votes and of the DN votes, each a positive number of volts."""
+    time, vctrl = _series(time, vctrl, "vctrl")
+    votes = np.asarray(votes)
+    pump_times = np.asarray(pump_times, dtype=float)
+    if votes.shape != pump_times.shape:
+        raise ExtractError("one vote a pump time")
+    if pump_times.min() - before < time[0] or pump_times.max() + after > time[-1]:
+        raise ExtractError("a pump time lies outside the run")
+    steps = np.interp(pump_times + after, time, vctrl) - np.interp(pump_times - before, time, vctrl)
+    up = steps[votes == 1]
+    down = steps[votes == -1]
+    if not up.size or not down.size:
+        raise ExtractError("need UP and DN votes")
+    if not (up.mean() > 0 > down.mean()):
+        raise ExtractError("UP votes do not raise vctrl or DN votes do not lower it")
+    return float(up.mean()), float(-down.mean())
+
+
+def delay_slope(control, delays):
+    """Least-squares slope of delay against a control voltage, in s/V."""
+    control = np.asarray(control, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if control.size < 3 or control.shape != delays.shape:
+        raise ExtractError("need three or more points")
+    if np.ptp(control) <= 0:
+        raise ExtractError("the control voltage does not move")
+    return float(np.polyfit(control, delays, 1)[0])
+
+
+def leak_time_constant(time, vctrl, rest):
+    """Time constant of vctrl returning to its rest voltage, from the log of its distance."""
+    time, vctrl = _series(time, vctrl, "vctrl")
+    distance = vctrl - rest
+    if np.any(distance <= 0) and np.any(distance >= 0):
+        raise ExtractError("vctrl crosses its rest voltage")
+    slope = np.polyfit(time, np.log(np.abs(distance)), 1)[0]
+    if not slope < 0:
+        raise ExtractError("vctrl does not return toward its rest voltage")
+    return float(-1 / slope)

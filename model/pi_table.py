@@ -1,0 +1,285 @@
+"""Phase table of the clock chain: bench I crossing to way 0's integrate edge at every PI code.
+
+The two mixer cores run in the lane's arrangement (Q at I + 32) with the lane's loads, and each code of a
+short sweep is read on all four ways. Way k at I code c shows way 0's table at code c + 32k plus way k's
+own skew, which the overlap codes of neighbouring ways give. A sweep of 34 codes so covers the 128 in
+less than half the CPU time of stepping every code through way 0.
+"""
+
+import re
+
+import numpy as np
+
+from gangtrack import measure, waves
+from model import spice
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+CODES = 128
+CODE_TIME = PERIOD / CODES
+SWEEP = 34
+OVERLAP = SWEEP - 32
+# Way k's clk_way takes the phases in this order, as in the lane, and is driven by this mixer edge.
+WAY_PHASES = [("ck0", "ck90", "ck180", "ck270"), ("ck90", "ck180", "ck270", "ck0"),
+              ("ck180", "ck270", "ck0", "ck90"), ("ck270", "ck0", "ck90", "ck180")]
+WAY_SOURCES = [("i", "rising"), ("q", "rising"), ("i", "falling"), ("q", "falling")]
+# The bench I clock of lane.clock_lines crosses zero half its 40 ps edge after each period starts.
+SOURCE_CROSSING = 20e-12
+# The I mixer's output crosses about this long after the bench I crossing at code 0 (61 ps at tt).
+# Codes change CHANGE_AFTER later, clear of the mixer's edges, every one and a half periods, so that each
+# code sees a rising and a falling mixer edge SETTLE or more after its change: an edge read 110 ps after
+# a step lags by 0.8 ps, and one read 235 ps after it by less than 0.05 ps.
+MIXER_DELAY = 60e-12
+CHANGE_AFTER = 25e-12
+CODE_PERIODS = 1.5
+SETTLE = 200e-12
+GUARD = 12e-12
+CHAIN_WINDOW = (-40e-12, 100e-12)
+LEAD_PERIODS = 4
+CONTROL_EDGE = 20e-12
+STEP = 2e-12
+CLOSURE_LIMIT = 1.0e-12
+# Gate fins on each phase besides way 0's clk_way: the three other clk_ways (43 fins a phase in all,
+# of which way 0 takes 20 on ck0, 8 on ck90, 9 on ck180 and 6 on ck270), a demux2 flop (6) and pbpd's
+# local inverter (2 on ck0 and ck90, 6 on ck270)
+PHASE_LOADS = {"ck0": 31, "ck90": 43, "ck180": 40, "ck270": 49}
+
+
+class TableError(ValueError):
+    """Edges from which no phase table can be read."""
+
+
+def sweep_codes():
+    return list(range(SWEEP))
+
+
+def change_times(codes):
+    """Time at which each code of the I mixer is applied; the first is there from the start."""
+    times = [0.0]
+    for index in range(1, len(codes)):
+        start = (LEAD_PERIODS + (index - 1) * CODE_PERIODS) * PERIOD
+        times.append(start + SOURCE_CROSSING + MIXER_DELAY + CHANGE_AFTER + codes[index - 1] * CODE_TIME)
+    return np.array(times)
+
+
+def stop_time(codes):
+    return change_times(codes)[-1] + CODE_PERIODS * PERIOD + UI + CHAIN_WINDOW[1]
+
+
+# Deck
+
+def control_source(name, node, levels, times, vdd, shift=0.0):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            moment = times[index] + shift
+            points += [(moment - CONTROL_EDGE / 2, levels[index - 1]), (moment + CONTROL_EDGE / 2, levels[index])]
+    text = " ".join(f"{moment:.5e} {level * vdd:.4f}" for moment, level in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def core_ports(netlist_text):
+    """Ports of pi_mixer_core, which must be the ones of the bench's unit map."""
+    match = re.search(r"(?ims)^\.subckt\s+pi_mixer_core\s+(.*?)\n(?!\+)", netlist_text)
+    if not match:
+        raise spice.SimulationError("pi_mixer_core is not in the netlist")
+    ports = match.group(1).replace("\n+", " ").lower().split()
+    expected = {f"sel{side}{unit}" for side in "iq" for unit in range(32)}
+    expected |= {"polip", "polin", "polqp", "polqn", "ckip", "ckin", "ckqp", "ckqn", "vbn", "outp", "outn", "vdd", "vss"}
+    if set(ports) != expected:
+        raise spice.SimulationError(f"pi_mixer_core ports differ from the unit map: {sorted(set(ports) ^ expected)}")
+    return ports
+
+
+def deck(corner, codes, controls):
+    """Both mixer cores with the lane's loads: varactors, converters, four clk_ways and the phase loads."""
+    lane = spice.bench_module("lane")
+    pi = spice.bench_module("pi")
+    vdd = corner.vdd
+    times = change_times(codes)
+    stop = stop_time(codes)
+    lines = ["* pi phase table", f".include {corner.header}", f".include {corner.netlist}", f"vsup supply 0 {vdd}"]
+    lines += lane.clock_lines(0.0)
+    lines += ["xbias vbn vbp supply 0 bias_gen"]
+    lines += [f"vrd{bit} rd{bit} 0 {vdd if (controls['rdac'] >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [f"vkp{bit} kp{bit} 0 {vdd if (controls['kp'] >> bit) & 1 else 0}" for bit in range(4)]
+    lines += ["xrdac rd0 rd1 rd2 rd3 vrdac supply 0 rdac"]
+
+    # Unit selects of both cores from the pi bench's ideal unit map, with real edges. The decoder and its
+    # retiming cost six times the core a time step, so only their clock load is kept.
+    ports = core_ports(corner.netlist.read_text())
+    for mixer, offset, shift in (("i", 0, 0.0), ("q", 32, UI)):
+        levels = {port: [] for port in ports if port.startswith(("sel", "pol"))}
+        for code in codes:
+            q_units, i_negative, q_negative = pi.decode((code + offset) % CODES)
+            for unit in range(32):
+                levels[f"selq{unit}"].append(1 if unit < q_units else 0)
+                levels[f"seli{unit}"].append(0 if unit < q_units else 1)
+            levels["polin"].append(i_negative)
+            levels["polip"].append(1 - i_negative)
+            levels["polqn"].append(q_negative)
+            levels["polqp"].append(1 - q_negative)
+        for port, values in levels.items():
+            lines.append(control_source(f"v{mixer}{port}", f"{mixer}{port}", values, times, vdd, shift))
+        nets = {"ckip": "ckip", "ckin": "ckin", "ckqp": "ckqp", "ckqn": "ckqn", "vbn": "vbn",
+                "outp": f"pi_{mixer}p", "outn": f"pi_{mixer}n", "vdd": "supply", "vss": "0"}
+        nets.update({port: f"{mixer}{port}" for port in levels})
+        lines.append(f"xpi{mixer} " + " ".join(nets[port] for port in ports) + " pi_mixer_core")
+        lines.append(f"xckr{mixer} {'ck0' if mixer == 'i' else 'ck90'} ckr{mixer} supply 0 pi_mixer_ckinv")
+
+    kp = "kp0 kp1 kp2 kp3"
+    lines += [
+        # assist off: the charge pump parks vctrl, with its loop capacitor, at vrdac
+        "xcp 0 0 0 0 0 0 0 0 0 0 vbp vbn vrdac vctrl supply 0 cpump",
+        f"xvar_ip pi_ip vctrl vrdac {kp} supply 0 varactor_bank",
+        f"xvar_in pi_in vctrl vrdac {kp} supply 0 varactor_bank",
+        f"xvar_qp pi_qp vctrl vrdac {kp} supply 0 varactor_bank",
+        f"xvar_qn pi_qn vctrl vrdac {kp} supply 0 varactor_bank",
+        "xc2c0 pi_ip pi_in ck0 supply 0 cml2cmos",
+        "xc2c90 pi_qp pi_qn ck90 supply 0 cml2cmos",
+        "xc2c180 pi_in pi_ip ck180 supply 0 cml2cmos",
+        "xc2c270 pi_qn pi_qp ck270 supply 0 cml2cmos",
+    ]
+    # Way 0's clk_way; the other ways are read on their phases, because clk_way is one cell a way and
+    # way 0 gives its delay from a phase to the integrate edge.
+    lines.append(f"xclk0 {' '.join(WAY_PHASES[0])} int0 rstb0 sclk0 stb0 cpg0 supply 0 clk_way")
+
+    # the phases' other gates, as one inverter each
+    for phase, fins in PHASE_LOADS.items():
+        lines.append(f"Nload{phase}n load{phase} {phase} 0 0 nmos_lvt nfin={fins // 2} l=20n")
+        lines.append(f"Nload{phase}p load{phase} {phase} supply supply pmos_lvt nfin={fins - fins // 2} l=20n")
+        lines.append(f"Cload{phase} load{phase} 0 '2f*cap_scale'")
+
+    # The phases start at the rails: a self-biased cml2cmos at mid-rail clocks its loads badly.
+    lines.append(f".ic v(ck0)=0 v(ck90)=0 v(ck180)={vdd} v(ck270)={vdd}")
+    vectors = ["v(ckip_s)", "v(ckin_s)", "v(pi_ip)", "v(pi_in)", "v(pi_qp)", "v(pi_qn)"]
+    vectors += ["v(int0)"] + [f"v({phases[0]})" for phases in WAY_PHASES]
+    lines += [".options method=gear", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata pi.dat " + " ".join(vectors),
+              ".endc", ".end"]
+    return lines, vectors, times, stop
+
+
+# Measures
+
+def settled_readings(times, crossings_same, crossings_any, edges, stop, settle=SETTLE, window=CHAIN_WINDOW):
+    """Edge time of each code: the integrate edge that follows the last settled mixer crossing of the code.
+
+    times are the code change times (the first code from the start), crossings_same the mixer crossings of
+    the polarity that drives this way and crossings_any those of both polarities.
+    """
+    times = np.asarray(times, dtype=float)
+    same = np.asarray(crossings_same, dtype=float)
+    every = np.asarray(crossings_any, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if times.ndim != 1 or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise TableError("code change times must rise")
+    for moment in times[1:]:
+        if every.size and np.min(np.abs(every - moment)) < GUARD:
+            raise TableError(f"a code change at {moment:.4e} s lands on a mixer edge")
+    ends = np.append(times[1:], stop)
+    readings = []
+    for index, (start, end) in enumerate(zip(times, ends)):
+        found = same[(same >= start + settle) & (same < end)]
+        if not found.size:
+            raise TableError(f"code index {index}: no mixer edge {settle * 1e12:.0f} ps after its change")
+        crossing = found[-1]
+        following = edges[(edges > crossing + window[0]) & (edges < crossing + window[1])]
+        if following.size != 1:
+            raise TableError(f"code index {index}: {following.size} integrate edges after its mixer edge")
+        readings.append(following[0])
+    return np.array(readings)
+
+
+def wrap(value, period=PERIOD):
+    """Into (-period/2, period/2]."""
+    return -((-np.asarray(value, dtype=float) + period / 2) % period - period / 2)
+
+
+def phase_delays(edges, references, period=PERIOD):
+    """Each edge less the latest reference crossing before it, into [0, period)."""
+    edges = np.asarray(edges, dtype=float)
+    references = np.asarray(references, dtype=float)
+    if not references.size or edges.min() <= references.min():
+        raise TableError("an edge comes before the first reference crossing")
+    latest = references[np.searchsorted(references, edges, side="right") - 1]
+    return (edges - latest) % period
+
+
+def assemble(readings, sweep_start=0, period=PERIOD, closure_limit=CLOSURE_LIMIT):
+    """Way 0's delay at all codes, and each way's skew, from the four ways' readings over the sweep.
+
+    readings[k][j] is way k's delay (bench I crossing to its integrate edge, modulo the period) with the
+    I mixer at code sweep_start + j. Way k then shows way 0's delay at code + 32k, plus its own skew; the
+    codes read by two neighbouring ways give each skew, and the four skews must close.
+    """
+    readings = np.asarray(readings, dtype=float)
+    if readings.ndim != 2 or readings.shape[0] != 4 or readings.shape[1] < 33:
+        raise TableError(f"need four ways of at least 33 codes, got {readings.shape}")
+    if not np.isfinite(readings).all():
+        raise TableError("a reading is not finite")
+    overlap = readings.shape[1] - 32
+    shifted = list(readings)
+
+    # skew chain around the four ways, through the overlap codes
+    skews = [0.0]
+    for way in range(1, 5):
+        here = shifted[way % 4][:overlap]
+        there = shifted[way - 1][32:32 + overlap]
+        skews.append(skews[-1] + float(np.mean(wrap(here - there, period))))
+    closure = skews[4]
+    if abs(closure) > closure_limit:
+        raise TableError(f"way skews do not close: {closure * 1e12:.2f} ps around the four ways")
+
+    table = np.empty(CODES)
+    for code in range(CODES):
+        offset = (code - sweep_start) % CODES
+        way = min(offset // 32, 3)
+        if offset < readings.shape[1]:
+            way = 0
+        column = offset - 32 * way
+        table[code] = (shifted[way][column] - skews[way]) % period
+
+    # unwrapped along the codes, code 0 within the first period
+    unwrapped = np.concatenate([[table[0]], table[0] + np.cumsum(wrap(np.diff(table), period))])
+    span = unwrapped[-1] - unwrapped[0]
+    if abs(abs(span) - period * (CODES - 1) / CODES) > 0.1 * period:
+        raise TableError(f"the table spans {span * 1e12:.1f} ps over the codes, not a period")
+    return unwrapped, np.array(skews[:4]), closure
+
+
+def inl_degrees(delays, period=PERIOD):
+    codes = np.arange(len(delays))
+    fit = np.polyval(np.polyfit(codes, delays, 1), codes)
+    return float(np.max(np.abs(delays - fit)) / period * 360.0)
+
+
+def measure_run(path, times, stop, vdd):
+    data = waves.read_wrdata(path, ["v(ckip_s)", "v(ckin_s)", "v(pi_ip)", "v(pi_in)", "v(pi_qp)", "v(pi_qn)",
+                                    "v(int0)"] + [f"v({phases[0]})" for phases in WAY_PHASES])
+    if data.time[-1] < 0.999 * stop:
+        raise TableError(f"the transient ended at {data.time[-1]:g} s, short of {stop:g} s")
+    t = data.time
+    references = measure.crossings(t, data["v(ckip_s)"] - data["v(ckin_s)"], 0.0, "rising")
+    mixers = {}
+    for mixer in ("i", "q"):
+        differential = data[f"v(pi_{mixer}p)"] - data[f"v(pi_{mixer}n)"]
+        rising = measure.crossings(t, differential, 0.0, "rising")
+        falling = measure.crossings(t, differential, 0.0, "falling")
+        mixers[mixer] = {"rising": rising, "falling": falling, "any": np.sort(np.concatenate([rising, falling]))}
+    readings = []
+    for way, (mixer, edge) in enumerate(WAY_SOURCES):
+        shift = 0.0 if mixer == "i" else UI
+        edges = measure.crossings(t, data[f"v({WAY_PHASES[way][0]})"], vdd / 2, "rising")
+        found = settled_readings(np.asarray(times) + np.where(np.arange(len(times)) > 0, shift, 0.0),
+                                 mixers[mixer][edge], mixers[mixer]["any"], edges, stop - CHAIN_WINDOW[1])
+        readings.append(found)
+
+    # phase to integrate edge of way 0, which every way's clk_way adds
+    phase = np.array(readings[0])
+    integrate = measure.crossings(t, data["v(int0)"], vdd / 2, "rising")
+    following = [integrate[(integrate > edge) & (integrate < edge + PERIOD / 2)] for edge in phase]
+    if any(found.size != 1 for found in following):
+        raise TableError("way 0's integrate edge does not follow each of its phase edges once")
+    clock_delay = np.array([found[0] for found in following]) - phase
+    return np.array([phase_delays(np.array(found) + clock_delay, references) for found in readings]), clock_delay

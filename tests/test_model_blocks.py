@@ -1,0 +1,339 @@
+import numpy as np
+import pytest
+
+from gangtrack import txsource
+from model import blocks, extract, pi_table
+from model.extract import ExtractError
+from model.pi_table import TableError
+
+UI = 62.5e-12
+PERIOD = 4 * UI
+
+
+# PI table: readings on synthetic edges
+
+def synthetic_mixer(times, stop, delays, chain=50e-12, first=61e-12):
+    """Mixer edges every half period and integrate edges a chain delay after the rising ones.
+
+    delays[j] moves the mixer edges of code j, which holds from times[j].
+    """
+    crossings, rising, edges = [], [], []
+    moment, index = first, 0
+    while moment < stop:
+        while index + 1 < len(times) and moment >= times[index + 1]:
+            index += 1
+        crossings.append(moment + delays[index])
+        if len(crossings) % 2:
+            rising.append(moment + delays[index])
+            edges.append(moment + delays[index] + chain)
+        moment += PERIOD / 2
+    return np.array(rising), np.array(crossings), np.array(edges)
+
+
+def test_settled_readings_take_the_last_settled_edge():
+    times = np.array([0.0, 1.1e-9, 1.475e-9, 1.85e-9])
+    stop = 2.3e-9
+    delays = [0.0, 2e-12, 4e-12, 6e-12]
+    rising, every, edges = synthetic_mixer(times, stop, delays)
+    found = pi_table.settled_readings(times, rising, every, edges, stop)
+    # the reading of each code carries its own delay, not the one before or after it
+    offsets = (found - 50e-12 - 61e-12) % (PERIOD / 2)
+    assert offsets == pytest.approx(np.array(delays), abs=1e-15)
+
+
+def test_settled_readings_reject_the_wrong_polarity():
+    times = np.array([0.0, 1.1e-9, 1.475e-9])
+    stop = 1.9e-9
+    rising, every, edges = synthetic_mixer(times, stop, [0.0, 0.0, 0.0])
+    falling = np.setdiff1d(every, rising)
+    with pytest.raises(TableError):
+        pi_table.settled_readings(times, falling, every, edges, stop)
+
+
+def test_settled_readings_reject_a_change_on_an_edge():
+    times = np.array([0.0, 1.061e-9 + 3e-12, 1.5e-9])
+    stop = 1.9e-9
+    rising, every, edges = synthetic_mixer(times, stop, [0.0, 0.0, 0.0])
+    with pytest.raises(TableError, match="lands on a mixer edge"):
+        pi_table.settled_readings(times, rising, every, edges, stop)
+
+
+def test_settled_readings_need_edges():
+    times = np.array([0.0, 1.1e-9, 1.475e-9])
+    with pytest.raises(TableError):
+        pi_table.settled_readings(times, [], [], [], 1.9e-9)
+    rising, every, edges = synthetic_mixer(times, 1.9e-9, [0.0, 0.0, 0.0])
+    with pytest.raises(TableError):
+        pi_table.settled_readings(times[::-1], rising, every, edges, 1.9e-9)
+
+
+def test_phase_delays_are_from_the_latest_crossing():
+    references = 20e-12 + PERIOD * np.arange(10)
+    edges = np.array([90e-12, 20e-12 + PERIOD + 230e-12, 20e-12 + 3 * PERIOD + 5e-12])
+    assert pi_table.phase_delays(edges, references) == pytest.approx([70e-12, 230e-12, 5e-12], abs=1e-16)
+    with pytest.raises(TableError):
+        pi_table.phase_delays([10e-12], references)
+
+
+# PI table: assembly from four ways
+
+def true_table(direction=1):
+    codes = np.arange(128)
+    return 72e-12 + direction * codes * PERIOD / 128 + 1.5e-12 * np.sin(2 * np.pi * codes / 32)
+
+
+def way_readings(table, skews, sweep=34):
+    readings = np.empty((4, sweep))
+    for way in range(4):
+        for column in range(sweep):
+            readings[way, column] = (table[(column + 32 * way) % 128] + skews[way]) % PERIOD
+    return readings
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_assemble_recovers_table_and_skews(direction):
+    table = true_table(direction)
+    skews = [0.0, 1.7e-12, -0.9e-12, 2.4e-12]
+    delays, found, closure = pi_table.assemble(way_readings(table, [0.0] + [s for s in skews[1:]]))
+    assert delays == pytest.approx(table, abs=1e-16)
+    assert found == pytest.approx(skews, abs=1e-16)
+    assert closure == pytest.approx(0.0, abs=1e-16)
+
+
+def test_assemble_unwraps_across_the_period():
+    table = true_table() + 200e-12
+    delays, _, _ = pi_table.assemble(way_readings(table % PERIOD, [0.0] * 4))
+    assert np.all(np.abs(np.diff(delays)) < 10e-12)
+    assert delays[0] == pytest.approx(table[0] % PERIOD, abs=1e-16)
+
+
+def test_assemble_fails_when_the_skews_do_not_close():
+    readings = way_readings(true_table(), [0.0] * 4)
+    readings[0, :2] += 3e-12
+    with pytest.raises(TableError, match="do not close"):
+        pi_table.assemble(readings)
+
+
+def test_assemble_fails_on_garbled_readings():
+    with pytest.raises(TableError):
+        pi_table.assemble(np.zeros((3, 34)))
+    readings = way_readings(true_table(), [0.0] * 4)
+    readings[2, 5] = np.nan
+    with pytest.raises(TableError):
+        pi_table.assemble(readings)
+    # a table that does not turn through a period over the codes
+    flat = way_readings(np.full(128, 80e-12), [0.0] * 4)
+    with pytest.raises(TableError, match="spans"):
+        pi_table.assemble(flat)
+
+
+def test_inl_of_one_displaced_code():
+    codes = np.arange(128)
+    delays = codes * PERIOD / 128 + 1e-12 * (codes == 64)
+    assert pi_table.inl_degrees(delays) == pytest.approx(1e-12 / PERIOD * 360, rel=0.05)
+
+
+def test_change_times_follow_the_code():
+    codes = pi_table.sweep_codes()
+    times = pi_table.change_times(codes)
+    steps = np.diff(times[1:])
+    assert steps == pytest.approx(pi_table.CODE_PERIODS * PERIOD + PERIOD / 128, abs=1e-16)
+    assert pi_table.stop_time(codes) > times[-1] + PERIOD
+
+
+# CTLE pulse
+
+def pulse_run(height=0.2, steady=0.013, delay=400e-12, launch=100e-12):
+    time = np.linspace(0, 3e-9, 6001)
+    centre = launch + delay + UI
+    shape = height * np.exp(-0.5 * ((time - centre) / 20e-12) ** 2)
+    return time, steady + shape, launch
+
+
+def test_pulse_response_removes_the_steady_state():
+    time, output, launch = pulse_run()
+    t0, dt, samples = extract.pulse_response(time, output, launch)
+    assert dt == pytest.approx(UI / 32)
+    assert np.max(samples) == pytest.approx(0.2, rel=1e-3)
+    peak = t0 + dt * np.argmax(samples)
+    assert peak == pytest.approx(400e-12 + UI, abs=dt)
+    assert samples[0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pulse_response_rejects_bad_runs():
+    time, output, launch = pulse_run()
+    with pytest.raises(ExtractError, match="swapped"):
+        extract.pulse_response(time, -output, launch)
+    moving = output + np.where(time < 50e-12, 0.0, 0.01)
+    with pytest.raises(ExtractError, match="before the bit"):
+        extract.pulse_response(time, moving, launch)
+    with pytest.raises(ExtractError, match="too short"):
+        extract.pulse_response(time[:1100], output[:1100], launch)
+    broken = output.copy()
+    broken[100] = np.nan
+    with pytest.raises(ExtractError):
+        extract.pulse_response(time, broken, launch)
+
+
+def test_cursors_of_a_two_level_pulse():
+    dt = UI / 32
+    samples = np.zeros(32 * 12)
+    samples[32 * 4:32 * 5] = 0.3
+    samples[32 * 5:32 * 6] = 0.1
+    samples[32 * 3:32 * 4] = 0.04
+    instant, values = extract.cursors(0.0, dt, samples, UI, gain=2.5)
+    assert instant == pytest.approx(5 * UI, abs=dt)
+    # A +-1 symbol carries half the 0 to 1 pulse. Each window takes a share of one sample across the steps.
+    share = 0.5 * 2.5 * 0.3 / 32
+    assert values[0] == pytest.approx(0.5 * 2.5 * 0.3, abs=share)
+    assert values[1] == pytest.approx(0.5 * 2.5 * 0.1, abs=share)
+    assert values[-1] == pytest.approx(0.5 * 2.5 * 0.04, abs=share)
+    assert values[2] == pytest.approx(0.0, abs=share)
+    with pytest.raises(ExtractError):
+        extract.cursors(0.0, dt, samples, UI, gain=-1.0)
+    with pytest.raises(ExtractError):
+        extract.cursors(0.0, dt, samples[:32 * 6], UI, gain=1.0)
+
+
+# Summer
+
+def test_summer_figures_known_answer():
+    gain, per_code, offset, centre = 2.4, 2.0e-3, 5e-3, 0.01
+    codes = [0, 21, 42, 63]
+    taps = [centre + gain * 0.001 - (offset + per_code * code) for code in codes]
+    found = extract.summer_figures(centre + gain * 0.07, centre - gain * 0.07, 0.07, -0.07, 0.001, taps, codes)
+    assert found["gain"] == pytest.approx(gain)
+    assert found["tap_v_per_code"] == pytest.approx(per_code)
+    assert found["tap_offset_v"] == pytest.approx(offset)
+    assert found["tap_fit_residual_v"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_summer_figures_reject_swaps():
+    codes = [0, 21, 42, 63]
+    taps = [-(2e-3 * code) for code in codes]
+    with pytest.raises(ExtractError, match="swapped"):
+        extract.summer_figures(-0.1, 0.1, 0.05, -0.05, 0.0, taps, codes)
+    with pytest.raises(ExtractError, match="tap sign"):
+        extract.summer_figures(0.1, -0.1, 0.05, -0.05, 0.0, [-value for value in taps], codes)
+    with pytest.raises(ExtractError):
+        extract.summer_figures(0.1, -0.1, 0.05, -0.05, 0.0, taps[:2], codes[:2])
+    with pytest.raises(ExtractError):
+        extract.summer_figures(np.nan, -0.1, 0.05, -0.05, 0.0, taps, codes)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1e-9, 101)
+    assert extract.window_mean(time, time * 1e9, 0.2e-9, 0.55e-9) == pytest.approx(0.375)
+    with pytest.raises(ExtractError):
+        extract.window_mean(time, time, 0.5e-9, 2e-9)
+
+
+def test_last_window_of_a_way():
+    time = np.linspace(0, 1e-9, 2001)
+    vdd = 0.7
+    integrate = np.where(((time - 30e-12) % PERIOD) < 60e-12, vdd, 0.0)
+    clock = np.where(((time - 95e-12) % PERIOD) < 100e-12, vdd, 0.0)
+    start, end, instant = blocks.last_window(time, integrate, clock, vdd)
+    assert start == pytest.approx(30e-12 + 3 * PERIOD, abs=1e-12)
+    assert end - start == pytest.approx(60e-12, abs=1e-12)
+    assert instant == pytest.approx(95e-12 + 3 * PERIOD, abs=1e-12)
+    with pytest.raises(ExtractError):
+        blocks.last_window(time, integrate, np.zeros_like(time), vdd)
+
+
+# Slicer
+
+def test_trim_and_level_fits():
+    step, span = extract.trim_figures(-0.09, 0.1, 63)
+    assert step == pytest.approx(0.19 / 126)
+    assert span == pytest.approx(0.09)
+    with pytest.raises(ExtractError):
+        extract.trim_figures(0.1, -0.09, 63)
+    offset, step = extract.linear_fit([0, 31, 63], [0.004 + 0.002 * code for code in (0, 31, 63)])
+    assert (offset, step) == pytest.approx((0.004, 0.002))
+    with pytest.raises(ExtractError):
+        extract.linear_fit([0, 63], [0.0, 0.1])
+
+
+# Assist
+
+def test_vote_steps_and_gain():
+    time = np.linspace(0, 3e-9, 3001)
+    pumps = np.array([0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9])
+    votes = np.array([1, -1, 0, 1])
+    vctrl = 0.4 + 0.006 * (time > 0.55e-9) - 0.004 * (time > 1.05e-9) + 0.006 * (time > 2.05e-9)
+    up, down = extract.vote_steps(time, vctrl, pumps, votes)
+    assert (up, down) == pytest.approx((0.006, 0.004))
+    with pytest.raises(ExtractError):
+        extract.vote_steps(time, vctrl, pumps, -votes)
+    assert extract.delay_slope([0.38, 0.40, 0.42], [1e-12, 1.4e-12, 1.8e-12]) == pytest.approx(20e-12)
+    with pytest.raises(ExtractError):
+        extract.delay_slope([0.4, 0.4, 0.4], [1e-12, 2e-12, 3e-12])
+
+
+def test_leak_time_constant():
+    time = np.linspace(0, 2e-9, 201)
+    vctrl = 0.4 + 0.05 * np.exp(-time / 110e-9)
+    assert extract.leak_time_constant(time, vctrl, 0.4) == pytest.approx(110e-9, rel=1e-6)
+    with pytest.raises(ExtractError):
+        extract.leak_time_constant(time, 0.4 + 0.05 * np.exp(time / 110e-9), 0.4)
+
+
+# Channel
+
+def test_channel_loss_through_scikit_rf():
+    freq = np.linspace(50e6, 32e9, 640)
+    s21 = 10 ** (-15 * freq / 8e9 / 20) * np.exp(-2j * np.pi * freq * 400e-12)
+    net = extract.network(freq, s21)
+    assert extract.loss_at(net, 8e9) == pytest.approx(15.0, abs=0.01)
+    other = extract.network(freq, 0.5 * s21)
+    assert extract.s21_difference_db(net, other, (50e6, 16e9)) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(ExtractError):
+        extract.loss_at(net, 40e9)
+    with pytest.raises(ExtractError):
+        extract.network(freq, np.zeros_like(s21))
+
+
+# Bench TX
+
+def test_tx_starts_at_the_zero_level():
+    lines = blocks.tx_lines(0.5)
+    source = [line for line in lines if line.startswith("vtxp")][0]
+    values = [float(value) for value in source[source.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert levels[0] == pytest.approx(0.5 - txsource.SWING)
+    high = times[np.argmax(levels)]
+    assert high == pytest.approx(blocks.LAUNCH + txsource.EDGE, abs=1e-15)
+    assert levels[-1] == pytest.approx(0.5 - txsource.SWING)
+    assert np.max(levels) == pytest.approx(0.5 + txsource.SWING)
+
+
+# Model bench
+
+def model_bench():
+    import importlib.util
+    import pathlib
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_link_model_figures_are_read():
+    bench = model_bench()
+    text = "# corner tt, generated\njtol_on_uipp = 0.31\nber_log10 = -17.2\nlock_code = 12\nmargin_ui = 4.5e-1\n"
+    assert bench.parse_figures(text) == {"jtol_on_uipp": 0.31, "ber_log10": -17.2, "lock_code": 12.0,
+                                         "margin_ui": 0.45}
+
+
+def test_link_model_output_garbled_or_missing():
+    bench = model_bench()
+    with pytest.raises(bench.spice.SimulationError):
+        bench.parse_figures("# nothing here\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.parse_figures("jtol_on_uipp = 0.31\njtol_on_uipp = 0.2\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.parse_figures("jtol_on_uipp = nan\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.parse_figures("Traceback (most recent call last):\n")
