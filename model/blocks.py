@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from gangtrack import rlgc, txsource, waves
+from gangtrack import measure, offset, rlgc, txsource, waves
 from model import extract, pi_table, spice
 
 ROOT = spice.ROOT
@@ -32,7 +32,7 @@ def supply_lines(corner):
             f"vsup supply 0 {corner.vdd}"]
 
 
-def control_lines(corner):
+def control_lines():
     return [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
@@ -52,7 +52,7 @@ def channel_block(corner, folder):
                   f"xch{tag} tx{tag}p tx{tag}n pad{tag}p pad{tag}n channel"]
     # legs driven +1 and -1 behind 50 ohm, so the pad difference is Sdd21
     lines += ["rlp padportp 0 50", "rln padportn 0 50", "xterm padtermp padtermn cal supply 0 rx_term"]
-    lines += control_lines(corner) + [
+    lines += control_lines() + [
         f"ac lin {count} {low:g} {high:g}",
         "let port_re = real(v(padportp) - v(padportn))", "let port_im = imag(v(padportp) - v(padportn))",
         "let term_re = real(v(padtermp) - v(padtermn))", "let term_im = imag(v(padtermp) - v(padtermn))",
@@ -109,7 +109,7 @@ def ctle_block(corner, folder):
               "croutep c2p 0 '1f*cap_scale*wire_scale'", "crouten c2n 0 '1f*cap_scale*wire_scale'"]
     # each summer held at the start of its window, as the ctle bench loads them
     lines += [f"xsum{way} c2p c2n 0 0 supply 0 0 vbn 0 s{way}p s{way}n supply 0 summer" for way in range(4)]
-    lines += control_lines(corner) + ["save v(c2p) v(c2n) v(padp) v(padn)", f"tran 1p {stop:.5e} 0 {STEP:g}",
+    lines += control_lines() + ["save v(c2p) v(c2n) v(padp) v(padn)", f"tran 1p {stop:.5e} 0 {STEP:g}",
                                       "wrdata ctle.dat v(c2p) v(c2n) v(padp) v(padn)", ".endc", ".end"]
     cpu = spice.run(folder, "ctle", lines)
     data = waves.read_wrdata(folder / "ctle.dat", ["v(c2p)", "v(c2n)", "v(padp)", "v(padn)"])
@@ -179,7 +179,7 @@ def summer_block(corner, folder):
     for name, front, _, _ in ways:
         vectors += [f"v(o{name}p)", f"v(o{name}n)", f"v(int{name})", f"v(sclk{name})"]
     vectors += [f"v(cp{front})" for front in ("plus", "minus", "zero")] + [f"v(cn{front})" for front in ("plus", "minus", "zero")]
-    lines += control_lines(corner) + ["save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+    lines += control_lines() + ["save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
                                       "wrdata summer.dat " + " ".join(vectors), ".endc", ".end"]
     cpu = spice.run(folder, "summer", lines)
 
@@ -205,7 +205,6 @@ def summer_block(corner, folder):
 
 def last_window(time, integrate, slicer_clock, vdd):
     """Start, end and sampling instant of the last whole integrate window of a way."""
-    from gangtrack import measure
     rises = measure.crossings(time, integrate, vdd / 2, "rising")
     falls = measure.crossings(time, integrate, vdd / 2, "falling")
     clocks = measure.crossings(time, slicer_clock, vdd / 2, "rising")
@@ -226,7 +225,6 @@ LEVEL_SPAN = 0.3
 
 def slicer_block(corner, folder):
     """Offsets of the slicer bench's fixed seed at the summer output, trim step and range, level DAC."""
-    from gangtrack import offset
     os.environ.update(corner.environment(folder))
     folder.mkdir(parents=True, exist_ok=True)
     slicer = spice.bench_module("slicer")
@@ -326,7 +324,7 @@ def leak(corner, folder, assist, vrdac):
     lines += [f"xbank{index} pim vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank" for index in range(4)]
     lines += ["xcp zero zero zero en u0 u1 u2 w0 w1 w2 vbp vbn vrdac vctrl vdd vss cpump",
               f".ic v(vctrl)={vrdac + LEAK_KICK:.4f}"]
-    lines += control_lines(corner) + ["save v(vctrl) v(vrdac)", f"tran 10p {LEAK_STOP:g} 0 20p",
+    lines += control_lines() + ["save v(vctrl) v(vrdac)", f"tran 10p {LEAK_STOP:g} 0 20p",
                                       "wrdata leak.dat v(vctrl) v(vrdac)", ".endc", ".end"]
     spice.run(folder, "leak", lines)
     data = waves.read_wrdata(folder / "leak.dat", ["v(vctrl)", "v(vrdac)"])

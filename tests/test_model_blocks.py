@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from gangtrack import txsource
+from gangtrack.waves import WaveError
 from model import blocks, extract, pi_table
 from model.extract import ExtractError
 from model.pi_table import TableError
@@ -337,3 +338,81 @@ def test_link_model_output_garbled_or_missing():
         bench.parse_figures("jtol_on_uipp = nan\n")
     with pytest.raises(bench.spice.SimulationError):
         bench.parse_figures("Traceback (most recent call last):\n")
+
+
+# PI table: the whole measure on a synthetic run
+
+def synthetic_pi_run(path, skews, inl, converter=30e-12, clock_way=17e-12, vdd=0.7):
+    """Waveforms of the table deck with known mixer edges, written as ngspice's wrdata would."""
+    codes = pi_table.sweep_codes()
+    changes = pi_table.change_times(codes)
+    stop = pi_table.stop_time(codes)
+
+    def mixer_phase(code):
+        # mixer edge after the bench I crossing, over two turns of the code
+        return 60e-12 + code * PERIOD / 128 + inl[code % 128]
+
+    def active(moment, shift):
+        index = np.searchsorted(changes[1:] + shift, moment, side="right")
+        return codes[index]
+
+    edges = {name: [] for name in ("ip", "in", "qp", "qn")}
+    for period in range(int(stop / PERIOD) + 2):
+        start = 20e-12 + period * PERIOD
+        for name, offset, shift in (("ip", 0, 0.0), ("in", 64, 0.0), ("qp", 32, UI), ("qn", 96, UI)):
+            guess = start + mixer_phase(offset) - (PERIOD / 2 if name.endswith("n") else 0.0)
+            code = active(guess, shift) + offset
+            edges[name].append(start + mixer_phase(code) - (PERIOD / 2 if name.endswith("n") else 0.0))
+    time = np.arange(0.0, stop, 0.25e-12)
+
+    def square(rises, low, high, edge=8e-12):
+        points = []
+        for rise in sorted(rises):
+            points += [(rise - edge / 2, low), (rise + edge / 2, high),
+                       (rise + PERIOD / 2 - edge / 2, high), (rise + PERIOD / 2 + edge / 2, low)]
+        points = [(t, v) for t, v in points if 0 <= t <= stop]
+        return np.interp(time, [t for t, _ in points], [v for _, v in points])
+
+    reference = square(20e-12 + PERIOD * np.arange(int(stop / PERIOD) + 2), -0.15, 0.15, edge=40e-12)
+    i_mixer = square(edges["ip"], -0.2, 0.2)
+    q_mixer = square(edges["qp"], -0.2, 0.2)
+    phases = {"ck0": np.array(edges["ip"]) + converter + skews[0],
+              "ck90": np.array(edges["qp"]) + converter + skews[1],
+              "ck180": np.array(edges["in"]) + PERIOD / 2 + converter + skews[2],
+              "ck270": np.array(edges["qn"]) + PERIOD / 2 + converter + skews[3]}
+    columns = {"v(ckip_s)": 0.5 + reference / 2, "v(ckin_s)": 0.5 - reference / 2,
+               "v(pi_ip)": 0.4 + i_mixer / 2, "v(pi_in)": 0.4 - i_mixer / 2,
+               "v(pi_qp)": 0.4 + q_mixer / 2, "v(pi_qn)": 0.4 - q_mixer / 2,
+               "v(int0)": square(phases["ck0"] + clock_way, 0.0, vdd)}
+    columns.update({f"v({name})": square(rises, 0.0, vdd) for name, rises in phases.items()})
+    header = "time " + " ".join(columns)
+    table = np.column_stack([time] + list(columns.values()))
+    np.savetxt(path, table, header=header, comments="", fmt="%.9e")
+    expected = np.array([mixer_phase(code) + converter + clock_way for code in range(128)])
+    return changes, stop, expected
+
+
+def test_measure_run_on_a_synthetic_table(tmp_path):
+    inl = 1.2e-12 * np.sin(2 * np.pi * np.arange(128) / 32 + 0.3)
+    skews = [0.0, 0.4e-12, -1.5e-12, -1.1e-12]
+    changes, stop, expected = synthetic_pi_run(tmp_path / "pi.dat", skews, inl)
+    readings, clock_way = pi_table.measure_run(tmp_path / "pi.dat", changes, stop, 0.7)
+    assert clock_way == pytest.approx(17e-12, abs=0.05e-12)
+    table, found, closure = pi_table.assemble(readings)
+    assert table == pytest.approx(expected, abs=0.05e-12)
+    assert found == pytest.approx(skews, abs=0.05e-12)
+    assert abs(closure) < 0.05e-12
+
+
+def test_measure_run_fails_on_a_short_or_garbled_run(tmp_path):
+    inl = np.zeros(128)
+    changes, stop, _ = synthetic_pi_run(tmp_path / "pi.dat", [0.0] * 4, inl)
+    with pytest.raises(TableError):
+        pi_table.measure_run(tmp_path / "pi.dat", changes, 2 * stop, 0.7)
+    text = (tmp_path / "pi.dat").read_text().splitlines()
+    (tmp_path / "cut.dat").write_text("\n".join(text[:1] + text[1:][::2] + ["1e-9 x"]) + "\n")
+    with pytest.raises(WaveError):
+        pi_table.measure_run(tmp_path / "cut.dat", changes, stop, 0.7)
+    (tmp_path / "missing.dat").write_text(text[0].replace("v(int0)", "v(other)") + "\n" + "\n".join(text[1:]) + "\n")
+    with pytest.raises(WaveError, match="missing"):
+        pi_table.measure_run(tmp_path / "missing.dat", changes, stop, 0.7)
