@@ -138,10 +138,10 @@ def phase_lines(vdd):
         rise = PHASE_START + index * UI
         wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
         lines += [f"vph{index} ph{index} 0 {wave}",
-                  f"Nph{index}a phb{index} ph{index} 0 0 nmos_lvt nfin=4 l=20n",
-                  f"Nph{index}b phb{index} ph{index} supply supply pmos_lvt nfin=4 l=20n",
-                  f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n",
-                  f"Nph{index}d {phase} phb{index} supply supply pmos_lvt nfin=12 l=20n"]
+                  spice.fet(f"Nph{index}a", f"phb{index}", f"ph{index}", "0", "0", "nmos_lvt", 4),
+                  spice.fet(f"Nph{index}b", f"phb{index}", f"ph{index}", "supply", "supply", "pmos_lvt", 4),
+                  spice.fet(f"Nph{index}c", phase, f"phb{index}", "0", "0", "nmos_lvt", 12),
+                  spice.fet(f"Nph{index}d", phase, f"phb{index}", "supply", "supply", "pmos_lvt", 12)]
     return lines
 
 

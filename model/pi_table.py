@@ -28,7 +28,7 @@ SOURCE_CROSSING = 20e-12
 # The I mixer's output crosses about this long after the bench I crossing at code 0 (61 ps at tt).
 # Codes change CHANGE_AFTER later, clear of the mixer's edges, every one and a half periods, so that each
 # code sees a rising and a falling mixer edge SETTLE or more after its change: an edge read 110 ps after
-# a step lags by 0.8 ps, and one read 235 ps after it by less than 0.05 ps.
+# a unit step lags by 0.8 ps, and one read 235 ps after it by less than 0.05 ps.
 MIXER_DELAY = 60e-12
 CHANGE_AFTER = 25e-12
 CODE_PERIODS = 1.5
@@ -79,20 +79,26 @@ def control_source(name, node, levels, times, vdd, shift=0.0):
 
 
 def core_ports(netlist_text):
-    """Ports of pi_mixer_core, which must be the ones of the bench's unit map."""
+    """Ports of pi_mixer_core in the netlist, in order."""
     match = re.search(r"(?ims)^\.subckt\s+pi_mixer_core\s+(.*?)\n(?!\+)", netlist_text)
     if not match:
         raise spice.SimulationError("pi_mixer_core is not in the netlist")
-    ports = match.group(1).replace("\n+", " ").lower().split()
-    expected = {f"sel{side}{unit}" for side in "iq" for unit in range(32)}
-    expected |= {"polip", "polin", "polqp", "polqn", "ckip", "ckin", "ckqp", "ckqn", "vbn", "outp", "outn", "vdd", "vss"}
-    if set(ports) != expected:
-        raise spice.SimulationError(f"pi_mixer_core ports differ from the unit map: {sorted(set(ports) ^ expected)}")
-    return ports
+    return match.group(1).replace("\n+", " ").lower().split()
+
+
+def core_levels(pi, code):
+    """Levels of pi_mixer_core's steering pins at a code, from the pi bench's own map of the cell."""
+    if hasattr(pi, "core_levels"):
+        return dict(pi.core_levels(code))
+    q_units, i_negative, q_negative = pi.decode(code)
+    levels = {f"selq{unit}": int(unit < q_units) for unit in range(32)}
+    levels.update({f"seli{unit}": int(unit >= q_units) for unit in range(32)})
+    levels.update({"polin": i_negative, "polip": 1 - i_negative, "polqn": q_negative, "polqp": 1 - q_negative})
+    return levels
 
 
 def deck(corner, codes, controls):
-    """Both mixer cores with the lane's loads: varactors, converters, four clk_ways and the phase loads."""
+    """Both PI mixer cores with the lane's loads: varactors, converters, way 0's clk_way and the phase loads."""
     lane = spice.bench_module("lane")
     pi = spice.bench_module("pi")
     vdd = corner.vdd
@@ -105,25 +111,22 @@ def deck(corner, codes, controls):
     lines += [f"vkp{bit} kp{bit} 0 {vdd if (controls['kp'] >> bit) & 1 else 0}" for bit in range(4)]
     lines += ["xrdac rd0 rd1 rd2 rd3 vrdac supply 0 rdac"]
 
-    # Unit selects of both cores from the pi bench's ideal unit map, with real edges. The decoder and its
-    # retiming cost six times the core a time step, so only their clock load is kept.
+    # The steering pins of both cores follow the pi bench's map of the cell, with real edges. The
+    # decoder and its retiming cost three times the core a time point, so only their clock load is kept.
     ports = core_ports(corner.netlist.read_text())
+    fixed = {"ckip", "ckin", "ckqp", "ckqn", "vbn", "outp", "outn", "vdd", "vss"}
     for mixer, offset, shift in (("i", 0, 0.0), ("q", 32, UI)):
-        levels = {port: [] for port in ports if port.startswith(("sel", "pol"))}
-        for code in codes:
-            q_units, i_negative, q_negative = pi.decode((code + offset) % CODES)
-            for unit in range(32):
-                levels[f"selq{unit}"].append(1 if unit < q_units else 0)
-                levels[f"seli{unit}"].append(0 if unit < q_units else 1)
-            levels["polin"].append(i_negative)
-            levels["polip"].append(1 - i_negative)
-            levels["polqn"].append(q_negative)
-            levels["polqp"].append(1 - q_negative)
-        for port, values in levels.items():
-            lines.append(control_source(f"v{mixer}{port}", f"{mixer}{port}", values, times, vdd, shift))
+        maps = [core_levels(pi, (code + offset) % CODES) for code in codes]
+        steering = [port for port in ports if port not in fixed]
+        missing = [port for port in steering if any(port not in levels for levels in maps)]
+        if missing or not steering:
+            raise spice.SimulationError(f"the pi bench's map gives no level for pi_mixer_core pins {missing}")
+        for port in steering:
+            lines.append(control_source(f"v{mixer}{port}", f"{mixer}{port}", [levels[port] for levels in maps],
+                                        times, vdd, shift))
         nets = {"ckip": "ckip", "ckin": "ckin", "ckqp": "ckqp", "ckqn": "ckqn", "vbn": "vbn",
                 "outp": f"pi_{mixer}p", "outn": f"pi_{mixer}n", "vdd": "supply", "vss": "0"}
-        nets.update({port: f"{mixer}{port}" for port in levels})
+        nets.update({port: f"{mixer}{port}" for port in steering})
         lines.append(f"xpi{mixer} " + " ".join(nets[port] for port in ports) + " pi_mixer_core")
         lines.append(f"xckr{mixer} {'ck0' if mixer == 'i' else 'ck90'} ckr{mixer} supply 0 pi_mixer_ckinv")
 
@@ -146,17 +149,19 @@ def deck(corner, codes, controls):
 
     # the phases' other gates, as one inverter each
     for phase, fins in PHASE_LOADS.items():
-        lines.append(f"Nload{phase}n load{phase} {phase} 0 0 nmos_lvt nfin={fins // 2} l=20n")
-        lines.append(f"Nload{phase}p load{phase} {phase} supply supply pmos_lvt nfin={fins - fins // 2} l=20n")
+        lines.append(spice.fet(f"Nload{phase}n", f"load{phase}", phase, "0", "0", "nmos_lvt", fins // 2))
+        lines.append(spice.fet(f"Nload{phase}p", f"load{phase}", phase, "supply", "supply", "pmos_lvt", fins - fins // 2))
         lines.append(f"Cload{phase} load{phase} 0 '2f*cap_scale'")
 
     # The phases start at the rails: a self-biased cml2cmos at mid-rail clocks its loads badly.
     lines.append(f".ic v(ck0)=0 v(ck90)=0 v(ck180)={vdd} v(ck270)={vdd}")
     vectors = ["v(ckip_s)", "v(ckin_s)", "v(pi_ip)", "v(pi_in)", "v(pi_qp)", "v(pi_qn)"]
     vectors += ["v(int0)"] + [f"v({phases[0]})" for phases in WAY_PHASES]
-    lines += [".options method=gear", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+    # Source stepping from the start: the full mixers' flops otherwise send the operating point into a
+    # long dynamic gmin stepping.
+    lines += [".options method=gear noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata pi.dat " + " ".join(vectors),
-              ".endc", ".end"]
+              "rusage all", ".endc", ".end"]
     return lines, vectors, times, stop
 
 

@@ -74,6 +74,14 @@ class Corner:
                 "SIGNOFF_NETLIST": str(self.netlist), "SIGNOFF_VDD": repr(self.vdd), "SIGNOFF_DIR": str(folder)}
 
 
+def fet(name, drain, gate, source, bulk, model, nfin, length="20n"):
+    """A bench FinFET line with the junction geometry of the kit's fin and gate pitch (27 nm x 34 nm a fin)."""
+    area = nfin * 918e-18
+    perimeter = 2 * (nfin * 27 + 34)
+    return (f"{name} {drain} {gate} {source} {bulk} {model} nfin={nfin} l={length} "
+            f"asej={area:.4g} adej={area:.4g} psej={perimeter}n pdej={perimeter}n")
+
+
 def corner_scales(name):
     limits = tomllib.loads((ROOT / "signoff" / "gangtrack.limits.toml").read_text())
     found = [entry for entry in limits["corner"] if entry["name"] == name]
