@@ -80,7 +80,6 @@ def channel_block(corner, folder):
 
 LAUNCH = 100e-12
 PULSE_UI = 44
-PULSE_AMPLITUDE = txsource.SWING
 
 
 def tx_lines(common_mode):
@@ -110,13 +109,13 @@ def ctle_block(corner, folder):
     # each summer held at the start of its window, as the ctle bench loads them
     lines += [f"xsum{way} c2p c2n 0 0 supply 0 0 vbn 0 s{way}p s{way}n supply 0 summer" for way in range(4)]
     lines += control_lines() + ["save v(c2p) v(c2n) v(padp) v(padn)", f"tran 1p {stop:.5e} 0 {STEP:g}",
-                                      "wrdata ctle.dat v(c2p) v(c2n) v(padp) v(padn)", ".endc", ".end"]
+                                "wrdata ctle.dat v(c2p) v(c2n) v(padp) v(padn)", ".endc", ".end"]
     cpu = spice.run(folder, "ctle", lines)
     data = waves.read_wrdata(folder / "ctle.dat", ["v(c2p)", "v(c2n)", "v(padp)", "v(padn)"])
     if data.time[-1] < 0.999 * stop:
         raise spice.SimulationError(f"the CTLE transient ended at {data.time[-1]:g} s")
     t0, dt, samples = extract.pulse_response(data.time, data["v(c2p)"] - data["v(c2n)"], LAUNCH)
-    pad_t0, _, pad = extract.pulse_response(data.time, data["v(padp)"] - data["v(padn)"], LAUNCH)
+    _, _, pad = extract.pulse_response(data.time, data["v(padp)"] - data["v(padn)"], LAUNCH)
     figures = {"pulse_peak_v": float(np.max(samples)), "pad_pulse_peak_v": float(np.max(pad)),
                "pulse_peak_time_s": t0 + dt * int(np.argmax(samples))}
     return {"dt_s": dt, "t0_s": t0, "v": samples.tolist()}, figures, cpu
@@ -180,7 +179,7 @@ def summer_block(corner, folder):
         vectors += [f"v(o{name}p)", f"v(o{name}n)", f"v(int{name})", f"v(sclk{name})"]
     vectors += [f"v(cp{front})" for front in ("plus", "minus", "zero")] + [f"v(cn{front})" for front in ("plus", "minus", "zero")]
     lines += control_lines() + ["save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
-                                      "wrdata summer.dat " + " ".join(vectors), ".endc", ".end"]
+                                "wrdata summer.dat " + " ".join(vectors), ".endc", ".end"]
     cpu = spice.run(folder, "summer", lines)
 
     data = waves.read_wrdata(folder / "summer.dat", vectors)
@@ -221,6 +220,8 @@ def last_window(time, integrate, slicer_clock, vdd):
 
 LEVEL_CODES = (0, 31, 63)
 LEVEL_SPAN = 0.3
+# trim ends and level codes to 1 mV, one bisection run fewer than the slicer bench's 0.5 mV
+LEVEL_RESOLUTION = 1e-3
 
 
 def slicer_block(corner, folder):
@@ -243,7 +244,12 @@ def slicer_block(corner, folder):
     own = bench.thresholds("own", slicer.lane_slicers(slicer.LANE_SEED, zero, slicer.RAW_SPAN))
     ends = [slicer.Slicer("strongarm", None, "xsa", code, LEVEL_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
     levels = [slicer.Slicer(f"model_level{code}", None, "xsa", 0, LEVEL_SPAN) for code in LEVEL_CODES]
-    found = bench.thresholds("ends", ends + levels)
+    resolution = slicer.RESOLUTION
+    slicer.RESOLUTION = LEVEL_RESOLUTION
+    try:
+        found = bench.thresholds("ends", ends + levels)
+    finally:
+        slicer.RESOLUTION = resolution
     summer, _ = bench.inplace(folder / "inplace", slicer.LANE_SEED, zero)
 
     step, span = extract.trim_figures(found[0], found[1], offset.TRIM_FULL)
@@ -271,7 +277,7 @@ def slicer_block(corner, folder):
 # A short vote pattern for the assist bench's chain: the idle groups and the clean UP group at index 4
 # that its latency measure reads, then one DN group.
 IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
-VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), ([1, 1, 1, 1], [1, 1, 1, 1])] + [IDLE] * 2
+VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
 
@@ -325,7 +331,7 @@ def leak(corner, folder, assist, vrdac):
     lines += ["xcp zero zero zero en u0 u1 u2 w0 w1 w2 vbp vbn vrdac vctrl vdd vss cpump",
               f".ic v(vctrl)={vrdac + LEAK_KICK:.4f}"]
     lines += control_lines() + ["save v(vctrl) v(vrdac)", f"tran 10p {LEAK_STOP:g} 0 20p",
-                                      "wrdata leak.dat v(vctrl) v(vrdac)", ".endc", ".end"]
+                                "wrdata leak.dat v(vctrl) v(vrdac)", ".endc", ".end"]
     spice.run(folder, "leak", lines)
     data = waves.read_wrdata(folder / "leak.dat", ["v(vctrl)", "v(vrdac)"])
     late = data.time > 0.2 * LEAK_STOP
