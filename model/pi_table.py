@@ -1,10 +1,4 @@
-"""Phase table of the clock chain: bench I crossing to way 0's integrate edge at every PI code.
-
-The two mixer cores run in the lane's arrangement (Q at I + 32) with the lane's loads, and each code of a
-short sweep is read on all four ways. Way k at I code c shows way 0's table at code c + 32k plus way k's
-own skew, which the overlap codes of neighbouring ways give. A sweep of 34 codes so covers the 128 in
-less than half the CPU time of stepping every code through way 0.
-"""
+"""Phase table of the clock chain: bench I crossing to way 0's integrate edge at every PI code."""
 
 import re
 
@@ -17,8 +11,10 @@ UI = 62.5e-12
 PERIOD = 4 * UI
 CODES = 128
 CODE_TIME = PERIOD / CODES
+# Each code of the sweep is read on all four ways, and way k at I code c stands for way 0 at c + 32k,
+# so 34 codes cover the 128 with two to spare for the skews, in less than half the CPU time of
+# stepping every code through way 0.
 SWEEP = 34
-OVERLAP = SWEEP - 32
 # Way k's clk_way takes the phases in this order, as in the lane, and is driven by this mixer edge.
 WAY_PHASES = [("ck0", "ck90", "ck180", "ck270"), ("ck90", "ck180", "ck270", "ck0"),
               ("ck180", "ck270", "ck0", "ck90"), ("ck270", "ck0", "ck90", "ck180")]

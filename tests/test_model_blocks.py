@@ -267,6 +267,10 @@ def test_vote_steps_and_gain():
     assert (up, down) == pytest.approx((0.006, 0.004))
     with pytest.raises(ExtractError):
         extract.vote_steps(time, vctrl, pumps, -votes)
+    with pytest.raises(ExtractError):
+        extract.vote_steps(time, vctrl, pumps + 1e-9, votes)
+    with pytest.raises(ExtractError):
+        extract.vote_steps(time, vctrl, pumps, votes[:3])
     assert extract.delay_slope([0.38, 0.40, 0.42], [1e-12, 1.4e-12, 1.8e-12]) == pytest.approx(20e-12)
     with pytest.raises(ExtractError):
         extract.delay_slope([0.4, 0.4, 0.4], [1e-12, 2e-12, 3e-12])
@@ -293,6 +297,8 @@ def test_channel_loss_through_scikit_rf():
         extract.loss_at(net, 40e9)
     with pytest.raises(ExtractError):
         extract.network(freq, np.zeros_like(s21))
+    with pytest.raises(ExtractError):
+        extract.network(freq[::-1], s21)
 
 
 # Bench TX
