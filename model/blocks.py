@@ -275,9 +275,10 @@ def slicer_block(corner, folder):
 # Assist
 
 # A short vote pattern for the assist bench's chain: the idle groups and the clean UP group at index 4
-# that its latency measure reads, then one DN group.
+# that its latency measure reads, then one DN group. An idle group after each vote lets the clock
+# settle before the next one.
 IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
-VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
+VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), IDLE, ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
 
@@ -312,7 +313,7 @@ def assist_block(corner, folder):
     reference = assist.crossings(t, cip, cin)
     mixer = mixer[mixer > reference[0]]
     delays = mixer - reference[np.searchsorted(reference, mixer) - 1]
-    gain = extract.delay_slope(np.interp(mixer, t, vctrl), delays)
+    gain = extract.vote_gain(mixer, delays, t, vctrl, pumps[usable], votes[usable])
 
     tau = leak(corner, folder, assist, vrdac)
     params = {"phase_per_volt_s": gain, "vctrl_step_per_vote_v": 0.5 * (up + down), "latency_s": latency * 1e-12,

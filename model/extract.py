@@ -211,15 +211,40 @@ def vote_steps(time, vctrl, pump_times, votes, before=15e-12, after=120e-12):
     return float(up.mean()), float(-down.mean())
 
 
-def delay_slope(control, delays):
-    """Least-squares slope of delay against a control voltage, in s/V."""
-    control = np.asarray(control, dtype=float)
+def vote_gain(edges, delays, time, vctrl, pump_times, votes, before=15e-12, after=120e-12):
+    """Delay change over vctrl change across each vote, averaged over the votes, in s/V.
+
+    Each vote compares the last clock edge before its pump with the last one before the next vote's
+    pump (or the end of the run), so the edges of the start-up, which a fit over the whole run would
+    take as gain, do not enter.
+    """
+    time, vctrl = _series(time, vctrl, "vctrl")
+    edges = np.asarray(edges, dtype=float)
     delays = np.asarray(delays, dtype=float)
-    if control.size < 3 or control.shape != delays.shape:
-        raise ExtractError("need three or more points")
-    if np.ptp(control) <= 0:
-        raise ExtractError("the control voltage does not move")
-    return float(np.polyfit(control, delays, 1)[0])
+    pump_times = np.asarray(pump_times, dtype=float)
+    votes = np.asarray(votes)
+    if edges.shape != delays.shape or edges.size < 2:
+        raise ExtractError("one delay an edge, two edges or more")
+    if votes.shape != pump_times.shape:
+        raise ExtractError("one vote a pump time")
+    active = pump_times[votes != 0]
+    ratios = []
+    for index, pump in enumerate(active):
+        finish = active[index + 1] - before if index + 1 < active.size else time[-1]
+        early = np.flatnonzero(edges < pump - before)
+        late = np.flatnonzero((edges > pump + after) & (edges < finish))
+        if not early.size or not late.size:
+            raise ExtractError(f"no settled clock edge on both sides of the pump at {pump:g} s")
+        first, last = edges[early[-1]], edges[late[-1]]
+        step = np.interp(last, time, vctrl) - np.interp(first, time, vctrl)
+        if abs(step) < 1e-4:
+            raise ExtractError(f"vctrl does not move at the pump at {pump:g} s")
+        ratios.append((delays[late[-1]] - delays[early[-1]]) / step)
+    if len(ratios) < 2:
+        raise ExtractError("need two votes or more")
+    if min(ratios) * max(ratios) <= 0:
+        raise ExtractError("the votes disagree on the sign of the phase gain")
+    return float(np.mean(ratios))
 
 
 def leak_time_constant(time, vctrl, rest):

@@ -271,9 +271,27 @@ def test_vote_steps_and_gain():
         extract.vote_steps(time, vctrl, pumps + 1e-9, votes)
     with pytest.raises(ExtractError):
         extract.vote_steps(time, vctrl, pumps, votes[:3])
-    assert extract.delay_slope([0.38, 0.40, 0.42], [1e-12, 1.4e-12, 1.8e-12]) == pytest.approx(20e-12)
+
+
+def test_vote_gain_ignores_the_start_up():
+    time = np.linspace(0, 3e-9, 3001)
+    pumps = np.array([0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9])
+    votes = np.array([1, -1, 0, 1])
+    vctrl = 0.4 + 0.006 * (time > 0.55e-9) - 0.004 * (time > 1.05e-9) + 0.006 * (time > 2.05e-9)
+    edges = 0.1e-9 + 0.25e-9 * np.arange(12)
+    # -20 ps/V of vctrl; the first edge comes from a clock still starting, as in a real mixer
+    delays = 59e-12 - 20e-12 * np.interp(edges, time, vctrl)
+    delays[0] = 180e-12
+    gain = extract.vote_gain(edges, delays, time, vctrl, pumps, votes)
+    assert gain == pytest.approx(-20e-12, rel=0.02)
     with pytest.raises(ExtractError):
-        extract.delay_slope([0.4, 0.4, 0.4], [1e-12, 2e-12, 3e-12])
+        extract.vote_gain(edges, delays, time, vctrl, pumps, np.zeros(4))
+    with pytest.raises(ExtractError):
+        extract.vote_gain(edges[:1], delays[:1], time, vctrl, pumps, votes)
+    flipped = delays.copy()
+    flipped[edges > 1.0e-9] = 2 * 59e-12 - flipped[edges > 1.0e-9]
+    with pytest.raises(ExtractError):
+        extract.vote_gain(edges, flipped, time, vctrl, pumps, votes)
 
 
 def test_leak_time_constant():
