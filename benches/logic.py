@@ -260,8 +260,8 @@ async def case_cold(dut, lane, corner, figures):
     words_e = await apb(dut, TRIM_E)
     residual = []
     for way in range(4):
-        residual.append(params["slicer"]["offset_d_v"][way] / step - signed_trim((words_d >> (8 * way)) & 0x7F))
-        residual.append(params["slicer"]["offset_e_v"][way] / step - signed_trim((words_e >> (8 * way)) & 0x7F))
+        residual.append(params["slicer"]["offset_d_v"][way] / step + signed_trim((words_d >> (8 * way)) & 0x7F))
+        residual.append(params["slicer"]["offset_e_v"][way] / step + signed_trim((words_e >> (8 * way)) & 0x7F))
     figures["trim_residual_steps_%s" % corner] = round(max(abs(x) for x in residual), 2)
     expect(max(abs(x) for x in residual) <= TRIM_RESIDUAL_STEPS,
            "trim residual up to %.1f steps" % max(abs(x) for x in residual))

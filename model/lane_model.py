@@ -465,8 +465,9 @@ class LaneModel:
 
         # slicers
         step = self.params["slicer"]["trim_step_v"]
-        data_in = signal + self.offset_d[way] - self.trim_d[way] * step
-        error_in = signal + self.offset_e[way] - self.trim_e[way] * step - self.level_v
+        # a positive trim code lowers the slicer's threshold, as on the transistors
+        data_in = signal + self.offset_d[way] + self.trim_d[way] * step
+        error_in = signal + self.offset_e[way] + self.trim_e[way] * step - self.level_v
         tap = self.tap_weight
         d = resolve_decisions((data_in - tap > 0).astype(np.uint8),
                               (data_in + tap > 0).astype(np.uint8), self.previous_d)

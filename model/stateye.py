@@ -34,7 +34,7 @@ class EyeResult:
 
 
 def ideal_trims(offsets, step):
-    return [signed_trim(int(round(x / step))) for x in offsets]
+    return [signed_trim(int(round(-x / step))) for x in offsets]
 
 
 def _gaussian_weights(sigma, step, sigmas):
@@ -96,7 +96,7 @@ class StatEye:
         step = slicer["trim_step_v"]
         offsets = np.asarray(slicer["offset_d_v"], dtype=float)
         trims = ideal_trims(offsets, step) if trims is None else [signed_trim(x) for x in trims]
-        return offsets - np.asarray(trims, dtype=float) * step
+        return offsets + np.asarray(trims, dtype=float) * step
 
     def cursors(self, phase_s, first=-1, last=3):
         return self.pulse.cursors(phase_s, first, last)

@@ -83,7 +83,8 @@ def test_cal_sees_offset_and_noise_only(offset):
     density = d.reshape(-1, 4).mean(axis=0)
     assert density[0] == pytest.approx(ndtr(offset / sigma), abs=0.01)
     assert density[1] == pytest.approx(0.5, abs=0.02)
-    trim = int(round(offset / params["slicer"]["trim_step_v"]))
+    # a positive code lowers the threshold, so the trim that nulls the offset has the other sign
+    trim = int(round(-offset / params["slicer"]["trim_step_v"]))
     lane.set_controls({"trim_d": [trim, 0, 0, 0]})
     d, _ = lane.run(40000)
     assert d.reshape(-1, 4).mean(axis=0)[0] == pytest.approx(0.5, abs=0.02)
@@ -200,3 +201,11 @@ def test_clock_offset_moves_every_code_alike():
         assert shifted.base_phase_s - plain.base_phase_s == pytest.approx(10e-12, abs=1e-18)
     with pytest.raises(ValueError):
         LaneModel(dict(params, clock_offset_s="late"))
+
+
+def test_positive_trim_raises_ones_density():
+    params = synthetic_params(main=0.05, noise_rms=2e-3)
+    lane = LaneModel(params)
+    lane.set_controls({"cal": 1, "trim_d": [3, -3, 0, 0]})
+    density = lane.run(40000)[0].reshape(-1, 4).mean(axis=0)
+    assert density[0] > 0.9 and density[1] < 0.1
