@@ -230,7 +230,8 @@ Xcw ck0 ck90 ck180 ck270 int0 rstb0 sclk0 stb0 gate vdd vss clk_way
 {chr(10).join(sources)}
 Xpd d0 d1 d2 d3 e0 e1 e2 e3 ck0 ck90 ck180 ck270 up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss pbpd
 Xmfl up0 up1 up2 up3 dn0 dn1 dn2 dn3 up dn vdd vss mfl
-Xcp up dn gate en u0 u1 u2 w0 w1 w2 vbp vbn vrdac vctrl vdd vss cpump
+* pump wired as in rx_slice: an UP vote lowers vctrl
+Xcp dn up gate en w0 w1 w2 u0 u1 u2 vbp vbn vrdac vctrl vdd vss cpump
 .control
 tran 1p {stop * 1e12:.1f}p 0 1p
 wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
@@ -252,7 +253,7 @@ wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
     if not np.any(expected == 1) or not np.any(expected == -1):
         fail("the pattern gives no UP or no DN vote")
     typical = np.median(np.abs(steps[expected != 0]))
-    seen = np.where(steps > 0.3 * typical, 1, np.where(steps < -0.3 * typical, -1, 0))
+    seen = np.where(steps < -0.3 * typical, 1, np.where(steps > 0.3 * typical, -1, 0))
     mismatches = int(np.sum(seen != expected))
     error = 0.0
     for sign in (1, -1):

@@ -84,5 +84,7 @@ xc2c270 pi_qn pi_qp ck270 vdd vss cml2cmos
 xpd dq0 dq1 dq2 dq3 eq0 eq1 eq2 eq3 ck0 ck90 ck180 ck270
 + upv0 upv1 upv2 upv3 dnv0 dnv1 dnv2 dnv3 vdd vss pbpd
 xmfl upv0 upv1 upv2 upv3 dnv0 dnv1 dnv2 dnv3 up dn vdd vss mfl
-xcp up dn cpg0 assist_en cpu0 cpu1 cpu2 cpd0 cpd1 cpd2 vbp vbn vrdac vctrl vdd vss cpump
+* A higher vctrl shrinks the varactors and makes the clock edges earlier, so an early (UP) vote
+* drives the pump's discharging side, with its cp_up weight, and a late (DN) vote the charging side.
+xcp dn up cpg0 assist_en cpd0 cpd1 cpd2 cpu0 cpu1 cpu2 vbp vbn vrdac vctrl vdd vss cpump
 .ends rx_slice

@@ -316,7 +316,7 @@ def assist_block(corner, folder):
     gain = extract.vote_gain(mixer, delays, t, vctrl, pumps[usable], votes[usable])
 
     tau = leak(corner, folder, assist, vrdac)
-    params = {"phase_per_volt_s": gain, "vctrl_step_per_vote_v": 0.5 * (up + down), "latency_s": latency * 1e-12,
+    params = {"phase_per_volt_s": gain, "vctrl_step_per_vote_v": 0.5 * (up - down), "latency_s": latency * 1e-12,
               "range_s": span * 1e-12, "leak_tau_s": tau, "kp_units": KP_UNITS}
     figures = {"vctrl_step_up_v": up, "vctrl_step_dn_v": down, "charge_error_pct": charge_error,
                "vctrl_low_v": low, "vctrl_high_v": high, "vrdac_v": vrdac}

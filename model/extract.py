@@ -193,7 +193,7 @@ def trim_figures(threshold_full_positive, threshold_full_negative, full_code):
 # Assist
 
 def vote_steps(time, vctrl, pump_times, votes, before=15e-12, after=120e-12):
-    """Mean vctrl step of the UP votes and of the DN votes, each a positive number of volts."""
+    """Mean signed vctrl step of the UP votes and of the DN votes, in volts; the two must have opposite signs."""
     time, vctrl = _series(time, vctrl, "vctrl")
     votes = np.asarray(votes)
     pump_times = np.asarray(pump_times, dtype=float)
@@ -206,9 +206,9 @@ def vote_steps(time, vctrl, pump_times, votes, before=15e-12, after=120e-12):
     down = steps[votes == -1]
     if not up.size or not down.size:
         raise ExtractError("need UP and DN votes")
-    if not (up.mean() > 0 > down.mean()):
-        raise ExtractError("UP votes do not raise vctrl or DN votes do not lower it")
-    return float(up.mean()), float(-down.mean())
+    if not up.mean() * down.mean() < 0:
+        raise ExtractError("UP and DN votes do not move vctrl in opposite directions")
+    return float(up.mean()), float(down.mean())
 
 
 def vote_gain(edges, delays, time, vctrl, pump_times, votes, before=15e-12, after=120e-12):

@@ -212,8 +212,9 @@ class LaneModel:
     + jitter,
     that is the end of the summer's integration window.
 
-    An UP group raises vctrl by vctrl_step_per_vote_v * cp_up / 7 and a DN group lowers it by
-    the same with cp_dn, 4 * UI * ceil(latency_s / (4 * UI)) after the group's votes are formed.
+    An UP group moves vctrl by vctrl_step_per_vote_v * cp_up / 7 and a DN group by the same with
+    cp_dn and the other sign, 4 * UI * ceil(latency_s / (4 * UI)) after the group's votes are formed.
+    The step is signed as measured on the lane's wiring, where an UP vote lowers vctrl.
     The assist phase is phase_per_volt_s (signed, later per volt at kp = 1111) times the kp
     units' share times vctrl - vrdac, which is held within half of range_s either side.
 

@@ -264,9 +264,11 @@ def test_vote_steps_and_gain():
     votes = np.array([1, -1, 0, 1])
     vctrl = 0.4 + 0.006 * (time > 0.55e-9) - 0.004 * (time > 1.05e-9) + 0.006 * (time > 2.05e-9)
     up, down = extract.vote_steps(time, vctrl, pumps, votes)
-    assert (up, down) == pytest.approx((0.006, 0.004))
+    assert (up, down) == pytest.approx((0.006, -0.004))
+    # the lane's wiring, where an UP vote lowers vctrl
+    assert extract.vote_steps(time, vctrl, pumps, -votes) == pytest.approx((-0.004, 0.006))
     with pytest.raises(ExtractError):
-        extract.vote_steps(time, vctrl, pumps, -votes)
+        extract.vote_steps(time, 0.4 + 0.006 * (time > 0.55e-9) + 0.004 * (time > 1.05e-9), pumps, votes)
     with pytest.raises(ExtractError):
         extract.vote_steps(time, vctrl, pumps + 1e-9, votes)
     with pytest.raises(ExtractError):
