@@ -40,9 +40,11 @@ RAMP = 100e-12
 # and ngspice cuts the step by 8 again and again down to 1e-23 s ("timestep too small"). itl4, rshunt,
 # trtol and the default solver do not change that. A 1 ps step takes 1.6 times the Newton iterations.
 STEP = 2e-12
-# KLU is safe here because uic skips the operating point. abstol and vntol sit well below the lane's
-# bias currents and eye.
+# KLU is safe on the transistor lane because uic skips the operating point, but a lane with
+# behavioural stand-ins stops at about 230 ps under KLU ("timestep too small"). abstol and vntol sit
+# well below the lane's bias currents and eye.
 SOLVER = "method=gear klu abstol=1e-10 vntol=1e-5"
+BEHAVIOURAL_SOLVER = "method=gear abstol=1e-10 vntol=1e-5"
 # rx_term sets the pad common mode at 15k / (6k + 15k) of the supply
 TERMINATION = 15 / 21
 CELLS = ["bias_gen", "rdac", "rx_term", "ctle_stage", "tap_dac", "summer", "strongarm", "strongarm_err", "sr_latch",
@@ -115,7 +117,7 @@ def saved_vectors():
     return [f"v({name})" for name in names] + ["i(vsup)"]
 
 
-def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay):
+def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER):
     stop = IDLE + (len(bits) + 8) * UI
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
     deck += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
@@ -129,7 +131,7 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay):
     deck += ["xch txp txn padp padn channel", ""]
     deck += clock_lines(clock_delay) + [""] + control_lines(codes, vdd) + [""]
     deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
-    deck += ["", f".options {SOLVER}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
+    deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(deck) + "\n")
@@ -285,7 +287,8 @@ def main():
         stop = IDLE + (len(bits) + 8) * UI
         cpu = float("nan")
     else:
-        stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay)
+        solver = BEHAVIOURAL_SOLVER if args.behavioural else SOLVER
+        stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay, solver)
         cpu = run_ngspice(folder)
     try:
         log_text = (folder / "lane.log").read_text(errors="replace")
