@@ -35,10 +35,11 @@ EYE_LEAD_BITS = 12
 IDLE = 1.5e-9
 RAMP = 100e-12
 
-# Maximum step. At 2.5 ps the ff lane stopped at a clock edge, as tt did at 3 ps, 4 ps and with no
-# maximum: the solver finds the matrix singular (at a different node each time, mostly inside a device),
-# and ngspice cuts the step by 8 again and again down to 1e-23 s ("timestep too small"). itl4, rshunt,
-# trtol and the default solver do not change that. A 1 ps step takes 1.6 times the Newton iterations.
+# Maximum step. At 2.25 and 2.5 ps the ff lane stopped at a clock edge, as tt did at 3 ps, 4 ps and
+# with no maximum: the solver finds the matrix singular (at a different node each time, mostly inside
+# a device), and ngspice cuts the step by 8 again and again down to 1e-23 s ("timestep too small").
+# itl4, rshunt, trtol and the default solver do not change that. A 1 ps step takes 1.6 times the
+# Newton iterations.
 STEP = 2e-12
 # KLU is safe on the transistor lane because uic skips the operating point, but a lane with
 # behavioural stand-ins stops at about 230 ps under KLU ("timestep too small"). abstol and vntol sit
