@@ -77,6 +77,13 @@ FRONT_CELLS = {"bias_gen", "rx_term", "ctle_stage", "tap_dac", "clk_way", "summe
 WAY_SLICERS = [(f"xsad{way}", way, "d") for way in range(4)] + [(f"xsae{way}", way, "e") for way in range(4)]
 
 
+def junction(fins):
+    """Source and drain junction geometry of a device of that many fins: a 27 nm by 34 nm box a fin."""
+    area = fins * 27 * 34 * 1e-18
+    perimeter = 2 * (fins * 27 + 34)
+    return f"asej={area:.4g} adej={area:.4g} psej={perimeter}n pdej={perimeter}n"
+
+
 class BenchError(RuntimeError):
     """A run that failed or could not be measured."""
 
@@ -146,10 +153,10 @@ class Bench:
             trims = " ".join("supply" if bit else "0" for bit in offset.trim_word(slicer.code))
             levels = " 0 0 0 0 0 0" if slicer.cell == "strongarm_err" else ""
             lines += [
-                f"Nck{index}a ck{index} ckideal 0 0 nmos_lvt nfin=3 l=20n",
-                f"Nck{index}b ck{index} ckideal supply supply pmos_lvt nfin=3 l=20n",
-                f"Nck{index}c clk{index} ck{index} 0 0 nmos_lvt nfin=6 l=20n",
-                f"Nck{index}d clk{index} ck{index} supply supply pmos_lvt nfin=6 l=20n",
+                f"Nck{index}a ck{index} ckideal 0 0 nmos_lvt nfin=3 l=20n {junction(3)}",
+                f"Nck{index}b ck{index} ckideal supply supply pmos_lvt nfin=3 l=20n {junction(3)}",
+                f"Nck{index}c clk{index} ck{index} 0 0 nmos_lvt nfin=6 l=20n {junction(6)}",
+                f"Nck{index}d clk{index} ck{index} supply supply pmos_lvt nfin=6 l=20n {junction(6)}",
                 f"vin{index}p sp{index} 0 {COMMON_MODE + half:.7f}",
                 f"vin{index}n sn{index} 0 {COMMON_MODE - half:.7f}",
                 f"Rin{index}p sp{index} inp{index} 2k",
@@ -214,10 +221,10 @@ class Bench:
             wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
             lines += [
                 f"vph{index} ph{index} 0 {wave}",
-                f"Nph{index}a phb{index} ph{index} 0 0 nmos_lvt nfin=4 l=20n",
-                f"Nph{index}b phb{index} ph{index} supply supply pmos_lvt nfin=4 l=20n",
-                f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n",
-                f"Nph{index}d {phase} phb{index} supply supply pmos_lvt nfin=12 l=20n",
+                f"Nph{index}a phb{index} ph{index} 0 0 nmos_lvt nfin=4 l=20n {junction(4)}",
+                f"Nph{index}b phb{index} ph{index} supply supply pmos_lvt nfin=4 l=20n {junction(4)}",
+                f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n {junction(12)}",
+                f"Nph{index}d {phase} phb{index} supply supply pmos_lvt nfin=12 l=20n {junction(12)}",
             ]
         return lines
 

@@ -16,10 +16,10 @@ Vp3 p3 0 pulse(0 'vsup' 187.5p 20p 20p 105p 250p)
 
 * bench phase chains, two inverters each
 .subckt benchbuf a y vdd
-N1p m a vdd vdd pmos_lvt nfin=3 l=20n
-N1n m a 0 0 nmos_lvt nfin=2 l=20n
-N2p y m vdd vdd pmos_lvt nfin=10 l=20n
-N2n y m 0 0 nmos_lvt nfin=8 l=20n
+N1p m a vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+N1n m a 0 0 nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+N2p y m vdd vdd pmos_lvt nfin=10 l=20n asej=9.18e-15 adej=9.18e-15 psej=608n pdej=608n
+N2n y m 0 0 nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
 Cm m 0 0.15f
 Cy y 0 1f
 .ends
@@ -36,13 +36,13 @@ Xway3 ck270 ck0 ck90 ck180 int3 rstb3 sclk3 stb3 cpg3 vddw 0 clk_way
 
 * loads of one way: tail switch, precharge pair, two slicer clocks, tap switch, charge pump gate
 .subckt wayload int rstb sclk stb cpg vdd
-Nint 0 int 0 0 nmos_lvt nfin=16 l=20n
-Npre1 vdd rstb vdd vdd pmos_lvt nfin=4 l=20n
-Npre2 vdd rstb vdd vdd pmos_lvt nfin=4 l=20n
-Nsan 0 sclk 0 0 nmos_lvt nfin=12 l=20n
-Nsap vdd sclk vdd vdd pmos_lvt nfin=12 l=20n
-Nstb 0 stb 0 0 nmos_lvt nfin=8 l=20n
-Ncpn 0 cpg 0 0 nmos_lvt nfin=4 l=20n
+Nint 0 int 0 0 nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n
+Npre1 vdd rstb vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Npre2 vdd rstb vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Nsan 0 sclk 0 0 nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nsap vdd sclk vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n
+Nstb 0 stb 0 0 nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Ncpn 0 cpg 0 0 nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
 Cint int 0 0.5f
 Crst rstb 0 0.3f
 Cscl sclk 0 0.5f

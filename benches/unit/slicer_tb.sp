@@ -11,10 +11,10 @@ vlatch vlatch 0 0.7
 
 * clock from two inverters, about 10 ps edges
 vck ck0 0 pulse(0 0.7 100p 10p 10p 115p 250p)
-Nck1n ck1 ck0 0 0 nmos_lvt nfin=3 l=20n
-Nck1p ck1 ck0 vdd vdd pmos_lvt nfin=3 l=20n
-Nck2n clk ck1 0 0 nmos_lvt nfin=6 l=20n
-Nck2p clk ck1 vdd vdd pmos_lvt nfin=6 l=20n
+Nck1n ck1 ck0 0 0 nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+Nck1p ck1 ck0 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n
+Nck2n clk ck1 0 0 nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Nck2p clk ck1 vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 
 * summer output stand-in, 100 ohm a leg
 * The sign flips during each reset so that q and qb toggle every cycle.
@@ -31,15 +31,15 @@ vsign sign 0 0
 Xslicer inp inn clk trim0 trim0 trim0 trim0 trim0 trim0 sign outp outn vslicer 0 strongarm
 
 * next way tap pair gates and wire
-Ntapp tapx outp tapx 0 nmos_lvt nfin=6 l=20n
-Ntapn tapx outn tapx 0 nmos_lvt nfin=6 l=20n
+Ntapp tapx outp tapx 0 nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Ntapn tapx outn tapx 0 nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
 vtap tapx 0 0.3
 Cwp outp 0 0.5f
 Cwn outn 0 0.5f
 
 Xlatch outp outn q qb vlatch 0 sr_latch
-Nloadq1 qx q 0 0 nmos_lvt nfin=2 l=20n
-Nloadq2 qx q vdd vdd pmos_lvt nfin=2 l=20n
+Nloadq1 qx q 0 0 nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nloadq2 qx q vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 Cwq q 0 0.5f
 
 .control

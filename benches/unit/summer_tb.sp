@@ -10,8 +10,8 @@ summer and tap_dac unit bench, tt
 
 * bench inverter
 .subckt tb_inv a y vdd vss
-Nn y a vss vss nmos_lvt nfin=4 l=20n
-Np y a vdd vdd pmos_lvt nfin=5 l=20n
+Nn y a vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Np y a vdd vdd pmos_lvt nfin=5 l=20n asej=4.59e-15 adej=4.59e-15 psej=338n pdej=338n
 .ends tb_inv
 
 * Ideal pulses pass two inverters so that every control edge has a CMOS shape.
@@ -24,17 +24,17 @@ Cy y vss 0.5f
 
 * StrongARM load with the slicer's nfin=6 input pair
 .subckt tb_sa inp inn clk outp outn vdd vss
-Nt s clk vss vss nmos_lvt nfin=8 l=20n
-Nip xn inp s vss nmos_lvt nfin=6 l=20n
-Nin xp inn s vss nmos_lvt nfin=6 l=20n
-Nln on op xn vss nmos_lvt nfin=4 l=20n
-Nlp op on xp vss nmos_lvt nfin=4 l=20n
-Npn on op vdd vdd pmos_lvt nfin=4 l=20n
-Npp op on vdd vdd pmos_lvt nfin=4 l=20n
-Nr1 on clk vdd vdd pmos_lvt nfin=2 l=20n
-Nr2 op clk vdd vdd pmos_lvt nfin=2 l=20n
-Nr3 xn clk vdd vdd pmos_lvt nfin=2 l=20n
-Nr4 xp clk vdd vdd pmos_lvt nfin=2 l=20n
+Nt s clk vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+Nip xn inp s vss nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Nin xp inn s vss nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n
+Nln on op xn vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Nlp op on xp vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Npn on op vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Npp op on vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n
+Nr1 on clk vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nr2 op clk vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nr3 xn clk vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
+Nr4 xp clk vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 X1 on outp vdd vss tb_inv
 X2 op outn vdd vss tb_inv
 .ends tb_sa
@@ -63,7 +63,7 @@ Vstn vstn 0 'vdd'
 
 * Stand-in for bias_gen: 10 uA into a diode-connected nmos_lvt nfin=2 l=20n.
 Iref vdda vbn 10u
-Nref vbn vbn 0 0 nmos_lvt nfin=2 l=20n
+Nref vbn vbn 0 0 nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n
 
 * full tap code
 Xdac vdd vdd vdd vdd vdd vdd vbn vtap vdda 0 tap_dac
