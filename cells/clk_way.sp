@@ -43,10 +43,8 @@ Nd2_pa dl2a dl1 vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej
 Nd2_pb dl2 dl1 dl2a vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
 Nd2_na dl2 dl1 dl2b vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
 Nd2_nb dl2b dl1 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
-Nd3_pa dl3a dl2 vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
-Nd3_pb dl3 dl2 dl3a vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
-Nd3_na dl3 dl2 dl3b vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
-Nd3_nb dl3b dl2 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ stacked for delay, 4 fins against wire
+Nd3_p dl3 dl2 vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ plain stage: junction load took the place of the stack
+Nd3_n dl3 dl2 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ plain stage: junction load took the place of the stack
 Nd4_p dl4 dl3 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ plain stage, 3 fins against wire
 Nd4_n dl4 dl3 vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ plain stage, 3 fins against wire
 Nd5_p dl5 dl4 vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ plain stage, sets the fine step
@@ -90,8 +88,6 @@ Cw_dl1 dl1 vss '0.15f*cap_scale*wire_scale'
 Cw_dl2a dl2a vss '0.15f*cap_scale*wire_scale'
 Cw_dl2b dl2b vss '0.15f*cap_scale*wire_scale'
 Cw_dl2 dl2 vss '0.15f*cap_scale*wire_scale'
-Cw_dl3a dl3a vss '0.15f*cap_scale*wire_scale'
-Cw_dl3b dl3b vss '0.15f*cap_scale*wire_scale'
 Cw_dl3 dl3 vss '0.15f*cap_scale*wire_scale'
 Cw_dl4 dl4 vss '0.15f*cap_scale*wire_scale'
 Cw_dl5 dl5 vss '0.15f*cap_scale*wire_scale'
