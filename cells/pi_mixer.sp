@@ -12,9 +12,9 @@ Npp y a vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pd
 Nnn y a vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ slow fall, trip point well above mid-rail
 .ends
 
-.subckt pi_mixer_rowhi a y vdd vss
-Npp y a vdd vdd pmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ fast rise into a 96-fin row switch gate
-Nnn y a vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ slow fall, trip point well above mid-rail
+.subckt pi_mixer_rowbuf a y vdd vss
+Npp y a vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ a 256-fin row switch gate in about 20 ps
+Nnn y a vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ a 256-fin row switch gate in about 20 ps
 .ends
 
 .subckt pi_mixer_ckinv a y vdd vss
@@ -23,8 +23,8 @@ Nnn y a vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pd
 .ends
 
 .subckt pi_mixer_polbuf a y vdd vss
-Npp y a vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ a 96 or 128-fin switch gate in about 20 ps
-Nnn y a vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ a 96 or 128-fin switch gate in about 20 ps
+Npp y a vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ a 128-fin polarity switch gate in about 20 ps
+Nnn y a vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ a 128-fin polarity switch gate in about 20 ps
 .ends
 
 .subckt pi_mixer_nor2 a0 a1 y vdd vss
@@ -225,12 +225,12 @@ Na37 ni l6 u37 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284
 Nb37 n24 lb6 u37 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
 
 * row switches, up to 15 units a node
-Nrq8 busq r8 n8 vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: under 25 mV at 15 units
-Nri8 busi rb8 n8 vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: under 25 mV at 15 units
-Nrq16 busq r16 n16 vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: under 25 mV at 15 units
-Nri16 busi rb16 n16 vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: under 25 mV at 15 units
-Nrq24 busq r24 n24 vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: under 25 mV at 15 units
-Nri24 busi rb24 n24 vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: under 25 mV at 15 units
+Nrq8 busq r8 n8 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
+Nri8 busi rb8 n8 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
+Nrq16 busq r16 n16 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
+Nri16 busi rb16 n16 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
+Nrq24 busq r24 n24 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
+Nri24 busi rb24 n24 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
 Nrq0 busq vdd nq vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: same drop as a row switch
 Nri32 busi vdd ni vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: same drop as a row switch
 
@@ -366,19 +366,21 @@ Xi5 lb5 l5 vdd vss pi_mixer_invhi
 Xi6 lb6 l6 vdd vss pi_mixer_invhi
 
 * row thresholds at 8, 16 and 24
-Xr8 g4 g3 rb8 vdd vss pi_mixer_nor2
-Xr8i rb8 r8 vdd vss pi_mixer_rowhi
-Xr24 g4 gb3 rb24 vdd vss pi_mixer_nand2
-Xr24i rb24 r24 vdd vss pi_mixer_rowhi
+* A row switch moves only while its node carries the one moving unit, so it needs no overlap.
+Xr8 g4 g3 x8 vdd vss pi_mixer_nor2
+Xr8a x8 r8 vdd vss pi_mixer_rowbuf
+Xr8b r8 rb8 vdd vss pi_mixer_rowbuf
+Xr16a gb4 r16 vdd vss pi_mixer_rowbuf
+Xr16b r16 rb16 vdd vss pi_mixer_rowbuf
+Xr24 g4 gb3 x24 vdd vss pi_mixer_nand2
+Xr24a x24 r24 vdd vss pi_mixer_rowbuf
+Xr24b r24 rb24 vdd vss pi_mixer_rowbuf
 
 * quadrant unit, one switch a quadrant
 Xqip g6 g5 uqip vdd vss pi_mixer_nor2
 Xqqp g6 gb5 uqqp vdd vss pi_mixer_nor2
 Xqin gb6 gb5 uqin vdd vss pi_mixer_nor2
 Xqqn gb6 g5 uqqn vdd vss pi_mixer_nor2
-
-Xr16 g4 rb16 vdd vss pi_mixer_polbuf
-Xr16i rb16 r16 vdd vss pi_mixer_rowhi
 
 * bus polarities
 Xpip g5 polip vdd vss pi_mixer_polbuf
@@ -434,6 +436,8 @@ Cw_lb5 lb5 vss '0.15f*cap_scale*wire_scale'
 Cw_lb6 lb6 vss '0.15f*cap_scale*wire_scale'
 Cw_r16 r16 vss '0.15f*cap_scale*wire_scale'
 Cw_rb16 rb16 vss '0.15f*cap_scale*wire_scale'
+Cw_x8 x8 vss '0.15f*cap_scale*wire_scale'
+Cw_x24 x24 vss '0.15f*cap_scale*wire_scale'
 Cw_r8 r8 vss '0.15f*cap_scale*wire_scale'
 Cw_rb8 rb8 vss '0.15f*cap_scale*wire_scale'
 Cw_r24 r24 vss '0.15f*cap_scale*wire_scale'
