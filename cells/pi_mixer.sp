@@ -231,8 +231,8 @@ Nrq16 busq r16 n16 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej
 Nri16 busi rb16 n16 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
 Nrq24 busq r24 n24 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
 Nri24 busi rb24 n24 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
-Nrq0 busq vdd nq vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: same drop as a row switch
-Nri32 busi vdd ni vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: same drop as a row switch
+Nrq0 busq vdd nq vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: about 12 mV at its 7 units, near a row switch drop
+Nri32 busi vdd ni vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: about 12 mV at its 7 units, near a row switch drop
 
 * polarity switches, flipped only while their bus carries no unit
 Npip tip polip busi vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: 40 mV drop at the full tail
