@@ -120,12 +120,17 @@ foreach lagvalue 30p 60p 90p
     alterparam start = $startvalue
     reset
     tran 2p 10n 0 2p uic
+    * A failed meas keeps its old value, so each one starts from a value that it can't return.
+    let supply = -1
     meas tran supply find v(vdd) at=1n
     let half = supply/2
 
     * phase check: ck90 to way 0's latch edge
+    let phase = -1
+    let edge = -1
     meas tran phase when v(ck90)=$&half rise=6
     meas tran edge when v(dq0)=$&half cross=1 td=1000p
+    let missing = (supply lt 0) + (phase lt 0) + (edge lt 0)
     let slicer = (edge - phase + 4*250e-12)*1e12
     let slicer = slicer - 250*floor(slicer/250)
 
@@ -135,34 +140,52 @@ foreach lagvalue 30p 60p 90p
     let ones = 0
     let words = 0
     let rise = 6
+    let previous = 0
+    let opening = -1
     meas tran opening when v(clk2g)=$&half rise=6
+    let missing = missing + (opening lt 0)
     while rise < 18
+      let tick = -1
       meas tran tick when v(clk2g)=$&half rise=$&rise
+      let missing = missing + (tick le previous)
+      let previous = tick
       let instant = tick + 250e-12
       foreach n 0 1 2 3
         let earlier = instant - 650e-12 + $n*62.5e-12
         let later = instant - 400e-12 + $n*62.5e-12
         let m = $n + 4
+        let wanted = -1
+        let seen = -1
         meas tran wanted find v(dq$n) at=$&earlier
         meas tran seen find v(d$n) at=$&instant
+        let missing = missing + (wanted lt -0.1) + (seen lt -0.1)
         if (abs(seen - half) < 0.2*supply) | ((wanted gt half) ne (seen gt half))
           let errors = errors + 1
         end
         let ones = ones + (wanted gt half)
+        let wanted = -1
+        let seen = -1
         meas tran wanted find v(dq$n) at=$&later
         meas tran seen find v(d$&m) at=$&instant
+        let missing = missing + (wanted lt -0.1) + (seen lt -0.1)
         if (abs(seen - half) < 0.2*supply) | ((wanted gt half) ne (seen gt half))
           let errors = errors + 1
         end
         let ones = ones + (wanted gt half)
+        let wanted = -1
+        let seen = -1
         meas tran wanted find v(eq$n) at=$&earlier
         meas tran seen find v(e$n) at=$&instant
+        let missing = missing + (wanted lt -0.1) + (seen lt -0.1)
         if (abs(seen - half) < 0.2*supply) | ((wanted gt half) ne (seen gt half))
           let errors = errors + 1
         end
         let ones = ones + (wanted gt half)
+        let wanted = -1
+        let seen = -1
         meas tran wanted find v(eq$n) at=$&later
         meas tran seen find v(e$&m) at=$&instant
+        let missing = missing + (wanted lt -0.1) + (seen lt -0.1)
         if (abs(seen - half) < 0.2*supply) | ((wanted gt half) ne (seen gt half))
           let errors = errors + 1
         end
@@ -172,9 +195,22 @@ foreach lagvalue 30p 60p 90p
       let rise = rise + 1
     end
     let firstps = (opening*1e12) - 500*floor(opening*1e12/500)
-    echo "lag $lagvalue start $startvalue: slicer_ps = $&slicer clk2g_rise_ps_mod_500 = $&firstps words = $&words bits = $&ones ones errors = $&errors"
-    if (errors > 0) | (words < 12) | (ones < 30) | (ones > 162)
+    echo "lag $lagvalue start $startvalue: slicer_ps = $&slicer clk2g_rise_ps_mod_500 = $&firstps words = $&words bits = $&ones ones errors = $&errors missing = $&missing"
+    if (errors > 0) | (missing > 0) | (words < 12) | (ones < 30) | (ones > 162)
       let failed = failed + 1
+    end
+
+    * the two start values must leave the divider in opposite states, which moves clk2g by 250 ps
+    let startlevel = $startvalue
+    if startlevel eq 0
+      set phasezero = "$&firstps"
+    else
+      let apart = 0
+      let apart = abs(firstps - $phasezero)
+      if abs(apart - 250) > 50
+        echo "lag $lagvalue: both start values gave the same divider state"
+        let failed = failed + 1
+      end
     end
   end
 end
