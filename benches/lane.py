@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import measure, prbs, txsource, waves  # noqa: E402
+from gangtrack import cputime, measure, prbs, txsource, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -275,6 +275,7 @@ def main():
         netlist = own_netlist(folder, args.behavioural, [cell for cell in args.swap.split(",") if cell])
     else:
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "lane")
+        cputime.record_at_exit(folder, "lane")
         folder.mkdir(parents=True, exist_ok=True)
         try:
             header = pathlib.Path(os.environ["SIGNOFF_HEADER"])

@@ -14,6 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from gangtrack import cputime  # noqa: E402
+
 SOURCES = ["gt_deser.sv", "gt_cdr.sv", "gt_trim.sv", "gt_adapt.sv", "gt_prbs.sv", "gt_seq.sv",
            "gt_regs.sv", "gt_logic.sv"]
 CLK2G_PS = 500
@@ -457,6 +459,7 @@ def plot_trace(trace, path, ui_s):
 
 def main():
     folder = output_folder()
+    cputime.record_at_exit(folder, "logic")
     if cocotb is None:
         print("cocotb is not installed", file=sys.stderr)
         return 2

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import waves  # noqa: E402
+from gangtrack import cputime, waves  # noqa: E402
 from model import blocks, extract, pi_table, spice  # noqa: E402
 
 JOBS = 4
@@ -49,6 +49,7 @@ def parse_figures(text):
 def main():
     corner = spice.Corner.from_signoff()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    cputime.record_at_exit(corner.folder, "model")
     results = blocks.measure_blocks(corner, JOBS)
     params = blocks.parameters(corner, results, "python3 benches/model.py under signoff")
     params_file = corner.folder / "params.json"

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from gangtrack import cputime  # noqa: E402
 from gangtrack.measure import MeasureError  # noqa: E402
 from gangtrack.phases import phase_edges, spacing_error  # noqa: E402
 
@@ -17,6 +18,9 @@ REF_CROSS = SOURCE_DELAY + 20e-12
 # the code changes, and the analysis checks that they landed clear of the edges.
 CHAIN_DELAY = 80e-12
 START_CYCLES = 8
+# Maximum time steps: the table's settled edges at 2 ps, the step deck's glitches at 1 ps.
+TABLE_STEP = 2e-12
+STEP_STEP = 1e-12
 STEP_CYCLES = 3
 STEP_CODES = [31, 32, 33, 32, 31, 63, 63, 64, 63, 95, 95, 96, 95, 127, 127, 0, 127, 16, 16, 17, 16]
 STEP_DEG = 360.0 / 128
@@ -192,15 +196,16 @@ def step_deck(header, netlist, vdd):
     return lines, ["vod", "v(ck0)", "v(ck180)", "v(ck90)", "v(ck270)"], codes, times, stop
 
 
-def start(name, lines, vectors, stop, workdir):
+def start(name, lines, vectors, stop, workdir, step):
     rundir = os.path.join(workdir, name)
     os.makedirs(rundir, exist_ok=True)
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
     with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+        handle.write(f"set num_threads=1\nosdi {osdi}\n")
     wave = os.path.join(rundir, f"{name}.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    lines = lines + [".control", f"tran 0.5p {stop:.5e} 0 1p",
+    lines = lines + [".options klu", ".control", f"tran 0.5p {stop:.5e} 0 {step:g}",
                      "let vod = v(outp) - v(outn)",
                      f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     deck = os.path.join(rundir, f"{name}.sp")
@@ -350,6 +355,7 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD")
     if not (header and netlist and workdir and vdd):
         fail("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    cputime.record_at_exit(workdir, "pi")
     vdd = float(vdd)
     text = open(netlist).read().lower()
     for cell in ("bias_gen", "pi_mixer_core", "pi_mixer_ckinv", "pi_mixer", "cml2cmos", "varactor_bank", "rdac"):
@@ -359,9 +365,9 @@ def main():
 
     # table and steps run side by side, one ngspice each
     lines, vectors, table_codes, table_times, stop = table_deck(header, netlist, vdd)
-    table_job = start("pi_table", lines, vectors, stop, workdir)
+    table_job = start("pi_table", lines, vectors, stop, workdir, TABLE_STEP)
     lines, vectors, step_codes, step_times, stop = step_deck(header, netlist, vdd)
-    step_job = start("pi_steps", lines, vectors, stop, workdir)
+    step_job = start("pi_steps", lines, vectors, stop, workdir, STEP_STEP)
     for job in (table_job, step_job):
         job[1].wait()
     table_data = finish(table_job)

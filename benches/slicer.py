@@ -42,7 +42,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import measure, mismatch, offset, waves  # noqa: E402
+from gangtrack import cputime, measure, mismatch, offset, waves  # noqa: E402
 
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 UI = 62.5e-12
@@ -376,13 +376,17 @@ def lane_slicers(seed, codes, span):
 
 def main():
     bench = Bench()
+    cputime.record_at_exit(bench.folder, "slicer")
     figures = {}
 
     # raw StrongARM and its trim range
-    raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in RAW_SEEDS]
+    # The raw sigma sizes the mismatch once, at tt, so the other corners skip its 64 seeds.
+    raw_seeds = RAW_SEEDS if os.environ.get("SIGNOFF_CORNER", "tt") == "tt" else ()
+    raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in raw_seeds]
     ends = [Slicer("strongarm", None, "xsa", code, RANGE_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
     found = bench.thresholds("raw", raw + ends)
-    figures["offset_raw_sigma_mv"] = offset.sigma(found[:len(raw)]) * 1e3
+    if raw:
+        figures["offset_raw_sigma_mv"] = offset.sigma(found[:len(raw)]) * 1e3
     figures["trim_range_mv"] = min(abs(value) for value in found[len(raw):]) * 1e3
     # The trim search takes a positive code as raising the ones density.
     if not found[-2] < 0 < found[-1]:
