@@ -20,6 +20,7 @@ from gangtrack import cputime, measure, prbs, txsource, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
+CLOCK_EDGE = 40e-12
 WAYS = 4
 CODES = ROOT / "benches" / "lane_codes.json"
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
@@ -82,9 +83,14 @@ def control_lines(codes, vdd):
     return lines
 
 
+def clock_offset(delay=0.0):
+    """Time from the TX launch of bit 0 to the next rising bench I crossing, as the model counts it."""
+    return (CLOCK_EDGE / 2 + delay - IDLE) % CLOCK_PERIOD
+
+
 def clock_lines(delay):
     """Bench I/Q clocks: 4 GHz trapezoids, 0.35 to 0.65 V a leg, 40 ps edges, 50 ohm a leg, Q 90 deg late."""
-    edge = 40e-12
+    edge = CLOCK_EDGE
     width = CLOCK_PERIOD / 2 - edge
     lines = []
     for name, shift in (("cki", 0.0), ("ckq", UI)):
@@ -213,8 +219,13 @@ def measure_lane(folder, bits, vdd, stop, min_compared=254):
     return aligned, word.unknown, energy, eye, error_on_ones
 
 
-def load_codes(path):
+def load_codes(path, corner=None):
+    """Codes of a run; a file with codes for each corner gives those of the corner."""
     codes = json.loads(pathlib.Path(path).read_text())
+    if "corners" in codes:
+        if corner not in codes["corners"]:
+            raise BenchError(f"{path} has no codes for corner {corner}")
+        codes = codes["corners"][corner]
     missing = {"pi_code_i", "tap", "level", "trim_d", "trim_e", "kp", "assist_en", "rdac", "cp_up", "cp_dn"} - set(codes)
     if missing:
         raise BenchError(f"{path} lacks {sorted(missing)}")
@@ -263,7 +274,8 @@ def main():
     parser.add_argument("--measure-only", action="store_true", help="measure the finished run in the folder again")
     args = parser.parse_args()
 
-    codes = load_codes(args.codes)
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
+    codes = load_codes(args.codes, corner)
     for item in args.set:
         key, value = item.split("=", 1)
         codes[key] = json.loads(value)

@@ -21,9 +21,12 @@ SOURCES = ["gt_deser.sv", "gt_cdr.sv", "gt_trim.sv", "gt_adapt.sv", "gt_prbs.sv"
 CLK2G_PS = 500
 WORD_UI = 32
 LOCK_OFFSET_PS = 3.0
-TRIM_RESIDUAL_STEPS = 2.0
+# The specification's worst slicer offset after trim. On the model the search lands within about two
+# steps, because the tap pair's coupling of way n-1's decision (tap_offset_v) smears the density
+# under cal.
+TRIM_RESIDUAL_V = 12e-3
 
-# register addresses (rtl/registers.md)
+# register addresses (README, Registers)
 CONTROL = 0x00
 COMMAND = 0x04
 TIMEOUT_ACQUIRE = 0x30
@@ -263,10 +266,13 @@ async def case_cold(dut, lane, corner, figures):
     residual = []
     for way in range(4):
         residual.append(params["slicer"]["offset_d_v"][way] / step + signed_trim((words_d >> (8 * way)) & 0x7F))
-        residual.append(params["slicer"]["offset_e_v"][way] / step + signed_trim((words_e >> (8 * way)) & 0x7F))
-    figures["trim_residual_steps_%s" % corner] = round(max(abs(x) for x in residual), 2)
-    expect(max(abs(x) for x in residual) <= TRIM_RESIDUAL_STEPS,
-           "trim residual up to %.1f steps" % max(abs(x) for x in residual))
+        # the error slicers are trimmed at level code 0, whose threshold is the level DAC's offset
+        residual.append((params["slicer"]["offset_e_v"][way] - params["slicer"]["level_offset_v"]) / step
+                        + signed_trim((words_e >> (8 * way)) & 0x7F))
+    worst = max(abs(x) for x in residual)
+    figures["trim_residual_steps_%s" % corner] = round(worst, 2)
+    figures["trim_residual_mv_%s" % corner] = round(worst * step * 1e3, 2)
+    expect(worst * step <= TRIM_RESIDUAL_V, "trim residual up to %.1f mV" % (worst * step * 1e3))
 
     # lock point against the model's eye centre at the adapted tap
     offset_ps = (sum(lane.phases) / len(lane.phases) - model.eye_centre_phase_s) * 1e12

@@ -380,13 +380,10 @@ def main():
     figures = {}
 
     # raw StrongARM and its trim range
-    # The raw sigma sizes the mismatch once, at tt, so the other corners skip its 64 seeds.
-    raw_seeds = RAW_SEEDS if os.environ.get("SIGNOFF_CORNER", "tt") == "tt" else ()
-    raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in raw_seeds]
+    raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in RAW_SEEDS]
     ends = [Slicer("strongarm", None, "xsa", code, RANGE_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
     found = bench.thresholds("raw", raw + ends)
-    if raw:
-        figures["offset_raw_sigma_mv"] = offset.sigma(found[:len(raw)]) * 1e3
+    figures["offset_raw_sigma_mv"] = offset.sigma(found[:len(raw)]) * 1e3
     figures["trim_range_mv"] = min(abs(value) for value in found[len(raw):]) * 1e3
     # The trim search takes a positive code as raising the ones density.
     if not found[-2] < 0 < found[-1]:

@@ -27,7 +27,10 @@ benches named there.
        with the model so that lock lies within 3 ps of the eye-height maximum at every corner.
      - Model time-step CDR from a cold start, 1e6 UI at tt, ss and ff, then the logic bench on the
        same model.
-     - open (model and logic not built)
+     - partly covered: the model's cold start at tt locks 0.34 ps from the eye maximum with weights
+       15 and 1 (``python3 -m model.run`` on the tt block runs), and the logic bench locks every corner
+       on the committed parameter files; one weight pair for every corner is not found, so the weights
+       are set at each corner, and the lane does not run on the logic's codes yet
    * - R2
      - The chain after the PI (varactor node, cml2cmos, clk_way, summer switch) is 40 to 90 ps at tt
        and slower at ss, far more than the assist's reach, so a code found on a model that ignores it
@@ -53,8 +56,8 @@ benches named there.
      - Total sigma kept at or below 18 mV by sizing the summer and CTLE pairs, trim range at least
        five times that at ff, steps of at most 3 mV, trims of sign and 6 bits.
      - Slicer bench (offset_total_sigma_mv, trim_range_mv, offset_trimmed_max_mv).
-     - partly covered: the slicer bench runs at every corner, but its total sigma (19 to 28 mV on 6
-       seeds, not 64) is over the 18 mV target
+     - partly covered: the slicer bench runs at every corner, but its total sigma (15.7 to 23.7 mV on
+       6 seeds, not 64) is over the 18 mV target at tt and ff
    * - R5
      - A direct tap driven by the way n-1 StrongARM weighs each bit by how fast it decided, 0.68 to
        0.81 of full scale at ss, leaving 7 to 12 mV of residual ISI.
@@ -63,8 +66,8 @@ benches named there.
        than the slowest in-eye decision.
      - Summer bench with way n-1 inputs of 5, 20, 50 and 150 mV at each corner (tap weight spread at
        most 2 %), then the lane's eye_error_pct.
-     - partly covered: the summer unit deck gives a spread of at most 0.22 % with ideal tap edges; the
-       bench with real way n-1 slicers and eye_error_pct are open
+     - partly covered: the slicer bench prints tap_weight_spread_pct with way n-1 inputs of 5, 20, 50
+       and 150 mV at full tap code, 0.49, 1.04 and 0.34 % at tt, ss and ff; eye_error_pct is open
    * - R6
      - Each sr_latch holds 4 UI and neighbours update 1 UI apart, so one vote in four paired bits of
        different groups and the charge per vote followed overlaps of 1 to 3 UI.
@@ -92,7 +95,8 @@ benches named there.
        gt_seq needs a vote rate and a one density near 50 % on every way before lock.
      - Logic bench cases with the data forced to all zeros and all ones after lock, and a gt_prbs test
        on an all-zero stream.
-     - open (logic not built)
+     - covered: the logic bench's cases data_all_zeros and data_all_ones end in fail code 3 within
+       their time-outs, and a gt_prbs test counts every bit of an all-zero stream as an error
    * - R9
      - Every lane run pays about 30 UI of channel flight, and block runs repeat in three benches, so
        the CPU budget was short by about three times.
@@ -102,4 +106,72 @@ benches named there.
        seconds a bit.
      - The lane prints cpu_s_per_bit, and a whole signoff run in a clean clone records each bench's
        CPU time.
-     - partly covered: cpu_s_per_bit is printed, margin runs not built
+     - partly covered: cpu_s_per_bit is printed, ``.ci/run`` prints each bench's CPU minutes and the
+       total, margin runs not built
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read again as netlists and rerun on a second host. Its findings take
+the same form, and the same rule holds for figures: each names its bench and is a schematic
+simulation unless it says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The channel test compared the regenerated ladder with the committed one as text, and on another
+       x86 host the fit moved in the sixth digit, so ``make test`` stopped before signoff.
+     - blocker
+     - Element values compared within a relative tolerance of 1e-4, names and nodes exactly.
+     - ``tests/test_channel.py``: the committed ladder passes, a copy with one element moved by 1 %
+       fails, a sixth-digit move passes.
+     - covered
+   * - L2
+     - The lane cost 8.5 to 10.4 CPU s a bit, with 4,612 devices, 600 time points a ns and 4 Newton
+       iterations a point, so corners, margin runs and faults could not fit CI.
+     - blocker
+     - PI mixers (1,022 to 332 devices each, Gray-coded code with one retiming rank), demux2 (894 to
+       259), pbpd (324 to 152) and slicer trim decoding (856 to 568 for eight) cut the lane to about
+       1,400 devices; KLU with abstol 1e-10 and vntol 1e-5 at the 2 ps step.
+     - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
+       time_points and newton_iterations.
+     - partly covered: the lane is at 3.3 to 4.6 CPU s a bit on a loaded host, over the 3 s target
+   * - L3
+     - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
+       main cursor was left as ISI after the tap.
+     - blocker
+     - Cursor table at the summer output from the model's block runs, codes from the logic at each
+       corner, CTLE, summer and tap sized for 45 mVppd at ss.
+     - The model bench prints the cursors at each corner; ``prbs_errors`` and ``eye_height_slow`` at
+       ss.
+     - open: the cursor table exists (README), the lane does not run on the logic's codes yet
+   * - L4
+     - Mismatch and junction capacitance were absent from the lane.
+     - major
+     - Junction geometry on every device by one rule from the kit's design rules; the lane at the
+       slicer bench's seed with gt_trim's codes.
+     - Every cell carries asej, adej, psej and pdej; the lane with mismatch is open.
+     - partly covered: junctions in every cell, mismatch in the lane open
+   * - L5
+     - The assist range was measured on a CML stand-in with ideal 500-ohm loads.
+     - major
+     - Range measured on the real pi_mixer outputs, with bias_gen and cml2cmos loads.
+     - ``assist_range`` at each corner: 4.16, 1.64 and 6.10 ps at tt, ss and ff.
+     - open: the range misses at ss on the real load (see the design failures)
+   * - L6
+     - cml2cmos takes each phase from one leg of the PI pair, so the four phases' spacing follows two
+       separate self-biased chains.
+     - minor
+     - Measure the spacing error of all four phases at each corner; a differential converter if it
+       exceeds one PI step.
+     - The pi bench prints phase_spacing_error_ps: 1.21, 1.44 and 0.88 ps at tt, ss and ff, under the
+       1.95 ps step.
+     - covered

@@ -23,6 +23,13 @@ Generated ladder not reproducible
    The fitter stopped at its default tolerance, so a rerun moved values in the fifth digit and the
    generated file no longer matched its generator. The tolerance is now 1e-13.
 
+Ladder compared digit by digit
+   The test of the committed ladder compared it with the generator's output as text, and on another
+   x86 host (and on this one under load) the fit moved in the sixth digit (Rdip8 2739.22 against
+   2739.21), so ``make test`` stopped before signoff. Element values are now compared within a
+   relative tolerance of 1e-4, names and nodes exactly, and a copy with one element moved by 1 %
+   fails the comparison.
+
 Behavioural lane
 ----------------
 
@@ -88,6 +95,21 @@ Non-monotonic trim carries
    Switch losses and the concave offset curve under-weighted the top bits at 31 to 32 and 62 to 63.
    Bits 4 and 5 were made 3 % and 6 % stronger (9 % for the level's bit 5).
 
+Shared side switch under each trim bank
+   One switch driven by the sign under each side's binary bank (three devices for the sign) let the
+   shared node lag the tail, more so the more bits were on. The trim saturated at 74 to 87 mV, the
+   LSB reversed above code 32 and the two signs differed by 20 %. Each branch keeps its own switch.
+
+Stacked bit and side switches slowed the slicer
+   A bit switch stacked on a side switch in each branch (43 and 55 devices) was linear and symmetric,
+   but the selected side's stack nodes loaded the tail, so at ss it resolved about 2 ps slower, and
+   with junction geometry the raw sigma fell to 8.25 mV, below the 9 mV floor. Each enable is now a
+   transmission gate from its magnitude bit plus one clear device (65 and 77 devices).
+
+Trim enable held weakly by a single pass device
+   A pass device plus a clear device per enable held one output level weakly, which left a
+   sign-dependent jump of 2 to 3.5 mV at code 0. The full transmission gate removed it.
+
 Clocking and demux
 ------------------
 
@@ -102,6 +124,17 @@ Tap strobe lost at ss with doubled wire load
 Divider stopped at ss with doubled wire load
    Retiming from one phase to the next in 62.5 ps failed once a minimum flop's clock-to-q reached
    60 ps. Every retiming flop now samples an input at least 125 ps old.
+
+Tap strobe lost at ss with junction geometry
+   With junction capacitance on every device the stacked strobe delay stage slowed by 8.8 ps at ss,
+   the strobe became an 11 ps runt and the full-code tap weight fell to 1.7 mV. Stage 3 is no longer
+   stacked, which gives strobe delays of 22.5, 31.1 and 17.8 ps at tt, ss and ff (clk_way unit deck).
+
+Demux latches floated at the assist bench's operating point
+   The first pbpd on clocked-inverter latches left one half of every latch off with all phases low,
+   so the operating point of the assist bench failed. pbpd now uses pass-gate and inverter latches,
+   one half of which conducts whenever the clocks are equal. demux2 keeps clocked-inverter latches,
+   so its unit deck starts with uic, as the lane does.
 
 Phase interpolator
 ------------------
@@ -118,6 +151,21 @@ Cross-coupled pair in cml2cmos stalled the lane
    A weak cross-coupled inverter pair between the two sides of cml2cmos made ngspice's Newton
    iteration fail at 5 ps steps, first in the whole lane and then in the cell alone. Without it the
    duty cycle moved from 49.3 % to 49.2 %, so it was removed.
+
+Mixer flops floating at the first operating point
+   The smaller mixer's flops had no keeper, so with ck0 held at 0 their outputs floated and the pi
+   bench's operating point failed. Each flop output now has one weak keeper.
+
+Wrong phase at code 32
+   Flop bit 4 could not drive the 96-fin row switches directly against its keeper. That bit and
+   column line 3 now have buffers.
+
+Step glitch of 2.80 degrees at ss
+   A column change moved units between row nodes of one bus that sat up to 25 mV apart, and at ss,
+   short of tail headroom, the output common mode stepped by 3 to 9 mV, which the single-ended
+   cml2cmos turned into edge shifts. Row switches of 256 fins with strong drivers bring the glitch to
+   1.99 degrees at ss (pi bench). The table's DNL rose from 1.77 to 2.01 degrees at tt and is 3.96
+   at ss, because the first unit into an empty pair now charges more bus capacitance.
 
 Assist
 ------
@@ -143,6 +191,22 @@ Charge per vote 35 % high with the real cpg pulse
 Group vote wired to the wrong pulse
    rx_slice first gated the pump with cpg of way 1, which ends on the ck270 edge where the group
    latch changes its votes. It now uses cpg of way 0, which sits in the middle of the votes' hold.
+
+Assist pushed the clocks the wrong way
+   The pump raised vctrl on an early (UP) vote, and a higher vctrl shrinks the varactors, so the
+   clock edges moved earlier still: positive feedback, which a lane run cannot show because the
+   assist then simply sits at one end of its range. The model's block runs gave +11.8 mV a vote and
+   -21 ps/V. rx_slice now feeds UP votes to the pump's discharging side with the cp_up weight and DN
+   votes to its charging side, and the assist bench drives the pump the same way (an UP vote now
+   moves vctrl by -11.4 mV at tt, model block run).
+
+Assist range on the real mixer load
+   Measured on the real pi_mixer outputs instead of the CML stand-in with 500-ohm loads, the range is
+   4.16, 1.64 and 6.10 ps at tt, ss and ff (assist bench). At ss the PI output common mode is 0.40
+   to 0.43 V, so the steep part of the slvt varactors' C-V lies at vctrl below 0.26 V, under the
+   pump's compliance of 0.18 to 0.49 V. Units 1.4 times larger gave 2.18 ps at ss and were not kept.
+   Not fixed yet: the varactors need a bias that does not follow the PI common mode, or the pump a
+   compliance that reaches lower.
 
 Swaps into the behavioural lane
 -------------------------------
@@ -185,3 +249,51 @@ Search runs measured no eye
    The 40-bit search runs left too few slicer samples after a skip of 24 UI past the idle, so every
    run of the first PI sweep failed its measurement. The eye now leaves out 12 UI after the idle, and
    the search measures finished runs again instead of repeating them (``--resume``).
+
+Larger time steps stop the lane at clock ramps
+   Every maximum step above 2 ps stopped some corner (2.25 ps at ff, 2.5 ps at ff, 3 ps and 4 ps at
+   tt), always inside a 40 ps bench clock ramp: a few singular-matrix warnings at device internal
+   nodes, then the step halved down to 1e-23 s. More Newton iterations (itl4), a shunt resistance or
+   looser truncation did not help. The lane keeps 2 ps and gains 1.24 times from KLU with abstol
+   1e-10 and vntol 1e-5, with identical bits and eyes at tt, ss and ff on 48-bit runs. The
+   behavioural lane stopped at 230 ps under KLU and keeps the default solver.
+
+Logic
+-----
+
+Equal PD weights walked the lock early
+   On the model's hand-made example parameters, UP and DN weights of 8 let the loop settle 12 ps
+   from the eye-height maximum with the tap run away to 53, and the logic bench on the same
+   parameters made 2,717 wrong decisions in 32,768. The weights are registers, chosen on the model
+   at each corner (15 and 1 at tt on the present block runs).
+
+Frequency offset ended in a fail state
+   A bad lock-check window during assist settling went straight to FAILED. It now returns to
+   acquisition, whose time-out keeps running, so retries stay bounded. The integral gain was raised
+   from 2 to 4, because at 2 the integral had reached only 64 % of a 200 ppm drift after 3,000
+   words.
+
+Model
+-----
+
+Minimum-phase pad pulse overshot
+   The pulse rebuilt from the channel's magnitude overshot by 4 % because |S21| fell to -200 dB
+   above the table. The magnitude now holds its last value beyond the table.
+
+PI table read before the edge settled
+   Codes held for one period read the clock edge 0.8 ps before it settled. The table now holds each
+   code for 1.5 periods and changes it 25 ps after a mixer edge, which leaves less than 0.05 ps.
+
+Whole mixers too dear for the table
+   Driving both whole pi_mixer cells through their code pins cost 23 CPU s per simulated ns. The
+   table drives the mixer cores through the pi bench's map of the cell, with real edges, and reads
+   each code on all four ways, so 34 codes cover the 128.
+
+Assist gain taken from start-up edges
+   A fit of delay against vctrl over the whole chain run gave -1094 ps/V, because it took the
+   start-up edges of the real mixer. The gain is now measured on the settled edges on either side of
+   each vote, with an idle group after each vote.
+
+JTOL scattered between runs
+   One start phase of the sinusoidal jitter moved the 40 MHz tolerance by about 0.02 UIpp from run
+   to run. Each point is now pooled over three start phases.

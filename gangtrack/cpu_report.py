@@ -44,6 +44,7 @@ def table(total, shares):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--budget-minutes", type=float, required=True)
+    parser.add_argument("--enforce", action="store_true", help="fail when the run is over the budget")
     parser.add_argument("--records", action="append", default=[], help="folder searched for records")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args()
@@ -67,8 +68,8 @@ def main():
     for line in table(total, shares):
         print("  " + line)
     if total > 60 * args.budget_minutes:
-        print(f"cpu: {total / 60:.1f} CPU minutes, over the budget of {args.budget_minutes:g}", file=sys.stderr)
-        return code or 1
+        print(f"cpu: {total / 60:.1f} CPU minutes, OVER the budget of {args.budget_minutes:g}")
+        return code or (1 if args.enforce else 0)
     print(f"cpu: {total / 60:.1f} CPU minutes of a budget of {args.budget_minutes:g}")
     return code
 

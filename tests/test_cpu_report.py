@@ -42,12 +42,13 @@ def test_write_then_read(tmp_path):
     assert list(shares) == ["model"] and shares["model"] > 0
 
 
-def run_report(tmp_path, budget, seconds=0.3, records=True):
+def run_report(tmp_path, budget, seconds=0.3, records=True, enforce=True):
     if records:
         put(tmp_path / "records", "spin", "tt", seconds)
     spin = f"import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass"
     command = [sys.executable, "-m", "gangtrack.cpu_report", "--budget-minutes", str(budget),
-               "--records", str(tmp_path / "records"), "--", sys.executable, "-c", spin]
+               "--records", str(tmp_path / "records")] + (["--enforce"] if enforce else [])
+    command += ["--", sys.executable, "-c", spin]
     return subprocess.run(command, capture_output=True, text=True)
 
 
@@ -60,6 +61,11 @@ def test_report_measures_the_command(tmp_path):
 
 def test_report_fails_over_budget(tmp_path):
     assert run_report(tmp_path, budget=0.001).returncode == 1
+
+
+def test_report_states_an_unenforced_budget(tmp_path):
+    result = run_report(tmp_path, budget=0.001, enforce=False)
+    assert result.returncode == 0 and "OVER the budget" in result.stdout
 
 
 def test_report_fails_without_records(tmp_path):

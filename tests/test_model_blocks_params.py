@@ -53,7 +53,9 @@ def test_parameter_file_form(corner):
 
     assist = params["assist"]
     assert assist["range_s"] > 1e-12
-    assert assist["vctrl_step_per_vote_v"] > 0
+    # an UP (early) vote lowers vctrl, and the clocks move later with it
+    assert assist["vctrl_step_per_vote_v"] < 0
+    assert assist["vctrl_step_per_vote_v"] * assist["phase_per_volt_s"] > 0
     assert 0 < assist["latency_s"] < 2e-9
     assert assist["kp_units"] == [1, 2, 2, 4]
 

@@ -60,7 +60,10 @@ def table_fields():
     """(address, field, low bit, width, reset) of every rw field in the register table."""
     fields = []
     address = None
-    for line in (ROOT / "rtl" / "registers.md").read_text().splitlines():
+    text = (ROOT / "README.md").read_text()
+    section = text[text.index("\n## Registers\n"):]
+    section = section[:section.index("\n## ", 1)]
+    for line in section.splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if len(cells) != 6 or cells[0] == "Address" or cells[0].startswith("---"):
             continue

@@ -2,7 +2,7 @@
 
 gangtrack is a 16 Gb/s NRZ baud-rate receiver slice on ASAP7 FinFETs at 0.7 V. It takes the
 differential signal at the pads, after a 15 dB board and package channel, and hands 8 data and 8
-error bits at 2 GHz to the logic, which will make 32-bit words at 500 MHz. The clock is recovered by
+error bits at 2 GHz to the logic, which makes 32-bit words at 500 MHz. The clock is recovered by
 a phase-interpolator CDR whose interpolator carries an analog proportional path: a pattern-based
 phase detector on data and error samples, a misinformation filter, a gated charge pump and MOS
 varactors on the four PI outputs. The technique follows "A 37.3-fJ/b/dB 32-Gb/s Baud-Rate Receiver
@@ -11,7 +11,14 @@ and III.
 
 The lane is hand-written SPICE, one block a file in `cells/`, simulated with ngspice on the kit's
 BSIM-CMG models. It is a pre-layout design: resistors and capacitors are ideal with a ±15 % spread
-over corners, and every local net carries 0.15 fF of estimated wire load.
+over corners, every local net carries 0.15 fF of estimated wire load, and every device carries its
+source and drain junction geometry. The logic is SystemVerilog in `rtl/`, and the link model, which
+the logic is trained on, is Python in `model/`.
+
+Each device's junctions follow one rule from the kit's design rule manual (fin pitch 27 nm, gate
+pitch 54 nm, gate width 20 nm): a fin's source or drain is a 27 nm by 34 nm box, so a device of nfin
+fins has asej = adej = nfin x 918e-18 m^2 and psej = pdej = 2 (nfin x 27 + 34) nm. The kit's cards
+set no junction parameters, so BSIM-CMG's defaults give the capacitance, mostly from the perimeter.
 
 ## Block diagram
 
@@ -27,46 +34,77 @@ over corners, and every local net carries 0.15 fF of estimated wire load.
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 on the kit's BSIM-CMG cards, with
-the channel as the project's own RLGC ladder. The run that made each one is named. Corners are those of
-the specification: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C, passives +15 %) and ff (0.735 V, 0 °C,
-passives -15 %). Rows of the specification that are not met or not built yet stand in
-`signoff/pending`, and `SIGNOFF OPEN` is the present verdict.
+Every figure below names the run that made it and is a schematic simulation in ngspice 45 on the
+kit's BSIM-CMG cards, with junction geometry on every device and the channel as the project's own
+RLGC ladder, unless it says model. Model figures come from `python3 -m model.run` on the parameter
+file of the corner, which `python3 -m model.blocks` wrote from block runs of the present cells
+(`model/params/`). Corners are those of the specification: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C,
+passives +15 %) and ff (0.735 V, 0 °C, passives -15 %). Rows that are not met, and parts not built
+yet, stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
-The lane results come from the lane bench inside one whole `signoff run` in a clean clone, with the
-codes of `benches/lane_codes.json` (PI 3, tap 24, level 46, trims 0, assist on with kp = 1111). Each
-run sends 288 PRBS7 bits at 16 Gb/s and compares 264 of them after the TX idle, the channel flight and
-start-up. 264 bits prove no low error rate. Energy is the supply energy over the compared bits, bench
-clocks and TX excluded.
+### Lane
 
-| Lane figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Bit errors / bits compared | 0 / 264 | 15 / 264 | 0 / 264 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 179.6 | -51.7 | 210.3 | at least 30 at ss |
-| Energy (pJ/b) | 0.300 | 0.284 | 0.355 | at most 1.2 at tt |
-| CPU a bit (s) | 8.5 | 8.1 | 8.9 | |
+@@LANE@@
 
-At ss the codes found at tt leave the lane sampling too late and the tap too strong. A run at ss with
-the coarse search's PI 4 and tap 0 gave 0 errors in 264 bits and a 30.3 mVppd eye, and at ff 0 errors
-and 148.7 mVppd (runs `build/probe_ss`, `build/probe_ff` of `benches/lane.py --corner`, not kept). The
-sampled eye at tt is in `doc/lane_eye_tt.png`, the channel's loss in `doc/channel_loss.png`.
-
+### Blocks
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Channel loss at 8 GHz, pad to pad (dB) | 15.24 | 15.42 | 15.08 | 15.0 to 15.5 at tt | `signoff sim ... channel` |
-| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 14.29 | 15.26 | 11.49 | at least 12 at ss | `signoff sim ... ctle` |
+| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
 | CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
-| Assist phase range, kp = 1111 (ps) | 5.91 | 4.71 | 7.02 | at least 3.9 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 3.53 to 4.5 | 3.53 to 4.5 | 10.61 | at most 15 | whole `signoff run` |
-| Raw StrongARM offset sigma, 64 seeds (mV) | 10.99 | 12.06 | 10.36 | 9 to 13 at tt | `slicer` bench |
-| Worst slicer offset after trim, seed 1 (mV) | 3.52 | 4.41 | 3.96 | at most 12 | `slicer` bench |
-| Total offset sigma at the slicer, 6 seeds (mV) | 22.96 | 18.76 | 28.03 | design target 18 | `slicer` bench |
+| Assist phase range on the real PI mixer, kp = 1111 (ps) | 4.16 | 1.64 | 6.10 | at least 3.9 | `signoff sim ... assist` |
+| PI INL over 128 codes (deg) | 2.72 | 5.46 | 8.01 | at most 15 | `signoff sim ... pi` |
+| PI step glitch (deg) | 1.02 | 1.99 | 0.81 | at most 2.8 (design review R7) | `signoff sim ... pi` |
+| Worst spacing error of the four phases (ps) | 1.21 | 1.44 | 0.88 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| Raw StrongARM offset sigma, 64 seeds (mV) | 9.32 | 10.31 | 8.74 | 9 to 13 at tt | `signoff sim ... slicer` |
+| Worst slicer offset after trim, seed 1 (mV) | 3.58 | 3.52 | 2.93 | at most 12 | `signoff sim ... slicer` |
+| Total offset sigma at the slicer, 6 seeds (mV) | 18.26 | 15.74 | 23.72 | design target 18 | `signoff sim ... slicer` |
+| Trim range (mV) | 135.8 | 146.0 | 137.8 | 5 times the total sigma at ff | `signoff sim ... slicer` |
+| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.48 | 1.04 | 0.34 | 2 (design review R5) | `signoff sim ... slicer` at tt, the bench's tap decks at ss and ff |
 
-The assist range comes from the assist bench, which drives the varactor bank from a CML stand-in with
-ideal 500-ohm loads rather than from the real PI mixer. The whole signoff run printed only the worst PI INL (10.61 degrees at ff) and the lowest over the
-corners (3.53); earlier bench runs gave 4.52 at tt and 4.53 at ss. The slicer figures at each corner
-were confirmed by `signoff sim ... slicer` runs and again in the whole run.
+The ss and ff slicer offsets were printed by `signoff sim ... slicer` before the last clk_way change,
+which moved the tap strobe only; the tt row is from the bench after it. The pi bench's ss row is from
+its run on KLU with a 2 ps table step, tt and ff from runs with a 1 ps step, which gave the same
+figures at ss within 0.04 degrees.
+
+### Model
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Eye height at 1e-12, data slicers (mV) | 192.6 | 98.1 | 208.5 | |
+| Sampling margin at 1e-12 (UI) | 0.461 | 0.428 | 0.507 | |
+| Estimated BER at the lock point (log10) | below -20 | below -20 | below -20 | below -15 at ss (stretch) |
+| JTOL at 40 MHz, assist on (UIpp) | 0.225 | 0.177 | 0.279 | at least 0.25 |
+| JTOL at 40 MHz, assist off (UIpp) | 0.228 | 0.174 | 0.266 | |
+| Lock error from the eye-height maximum (ps) | 0.25 | 0.70 | 1.31 | 3 (design review R1) |
+| PD weights UP / DN, pump weights UP / DN | 15/1, 7/1 | 15/1, 7/1 | 13/2, 7/1 | |
+
+The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
+pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
+of the transistors.
+
+Cursors at the summer output for a ±1 symbol, at the model's best phase, from the block runs:
+
+| Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
+|---|---|---|---|---|---|
+| tt | 35.2 | 230.1 | 30.8 | -8.1 | 15.0 |
+| ss | 38.7 | 174.0 | 30.6 | -21.3 | 7.6 |
+| ff | 39.4 | 291.1 | 39.4 | 21.3 | 22.0 |
+
+h1 keeps its sign and stays within 30 to 40 mV at every corner, so one unipolar tap covers it. The
+residue that limits the eye is h-1 and h2 to h3, which no tap removes.
+
+### Logic
+
+The logic bench (`signoff sim ... logic`, cocotb on Icarus with the loops closed around the lane
+model on each corner's parameter file) ran 9 cases with no failure and no unknown output bit after
+reset, in about 80 CPU s. From a cold start the lane model locked at every corner in 768 words with no PRBS
+error in 32,768 bits, 0.13 to 0.75 ps from the eye centre, with trims within 4.8 mV of each slicer's
+offset. An offset beyond the trim range ends in fail code 1 with only that slicer flagged and no lock;
+data forced to all zeros or all ones after lock ends in fail code 3 within 8,312 words; a 0.4 UI phase
+step and a 200 ppm frequency offset re-lock without error; a 32-word acquisition limit ends in FAILED.
+The training trace of the tt case is `doc/training_trace.png`.
 
 ## How the lane works
 
@@ -86,8 +124,10 @@ the varactor banks and feed cml2cmos converters, whose CMOS phases drive the fou
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
 together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
 mfl keeps a vote only where both halves of the group agree, and cpump turns each surviving vote into
-one fixed packet of charge on vctrl during the cpg pulse of way 0. A 120 kohm leak returns vctrl to
-the rdac voltage, so the digital CDR keeps the average phase and the assist only follows the fast part.
+one fixed packet of charge on vctrl during the cpg pulse of way 0. A higher vctrl shrinks the
+varactors and moves the clock edges earlier, so an UP (early) vote discharges vctrl, weighted by
+cp_up, and a DN vote charges it, weighted by cp_dn. A 120 kohm leak returns vctrl to the rdac
+voltage, so the digital CDR keeps the average phase and the assist only follows the fast part.
 
 | Rule | Vote |
 |---|---|
@@ -111,6 +151,127 @@ the rdac voltage, so the digital CDR keeps the average phase and the assist only
 | d0..7, e0..7, clk2g | out | data and error bits at 2 GHz, d0 first in time |
 | vdd, vss | supply | 0.7 V |
 
+## Logic
+
+The logic runs on the 2 GHz clk2g from demux2 and on the 500 MHz word clock that gt_deser divides
+from it. After reset the sequencer brings the lane up on its own: foreground trim with `cal` set,
+then acquisition with the CDR, tap and level adapting together, then the assist, then lock. Every wait
+has a time-out, and a failure stops in FAILED with a code in the status register.
+
+| Module | Clock | Function |
+|---|---|---|
+| gt_deser | clk2g | 1:4 deserialiser of d and e to 32 + 32 bits, divide-by-4 word clock |
+| gt_seq | word | bring-up, lock check (vote rate, weighted vote balance and a one density near 50 % on every way), re-acquisition on loss of lock |
+| gt_trim | word | search of the eight trim codes on ones density, all slicers at once; a slicer whose density does not cross 50 % is flagged, never claimed trimmed |
+| gt_cdr | word | weighted PD rule on 32 samples, proportional and integral paths, first-order delta-sigma to pi_code_i (at most one code a word), q = i + 32 |
+| gt_adapt | word | sign-sign tap and level adaptation |
+| gt_prbs | word | PRBS7 generator and self-synchronising checker, synchronised only at a one density near 50 % |
+| gt_regs | word | APB registers below |
+| gt_logic | both | top; its lane outputs are exactly rx_slice's control ports |
+
+The loop latency from a sample to a new PI code is 4 word clocks in gt_cdr (votes at k+2, sum at k+3,
+code at k+4) plus under one word in gt_deser, so at most 5 word clocks (10 ns) against the 8 of the
+budget. The model's time-step CDR uses the same count, and its loop filter and delta-sigma
+(`model/cdr_loop.py`) are checked against the RTL word by word on a recorded vote stream
+(`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`) gives 14,396 cells
+with no latch, multiple driver or unknown module.
+
+## Registers
+
+gt_regs is an APB slave on the word clock (`word_clk`, 500 MHz) with 32-bit registers at word
+addresses and no wait states (`pready` is always 1, `pslverr` always 0). Writes to read-only
+addresses are ignored, and unused bits read as 0. After reset the sequencer starts on its own, so
+a lane comes up with no register access, and software only needs the registers to change a gain,
+force a control or read the status.
+
+### Control and overrides
+
+| Address | Field | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x00 CONTROL | seq_enable | 0 | 1 | rw | start the bring-up from IDLE |
+| | assist_allowed | 1 | 1 | rw | turn the assist on once the digital loop is locked |
+| | cdr_invert | 2 | 0 | rw | flip the sign of every PI code step (set when a higher code samples earlier) |
+| | prbs_loopback | 3 | 0 | rw | check the own PRBS7 generator instead of the received data |
+| | tap_adapt_enable | 4 | 1 | rw | adapt the DFE tap |
+| | level_adapt_enable | 5 | 1 | rw | adapt the error slicer level |
+| 0x04 COMMAND | restart | 0 | 0 | w, pulse | back to IDLE, clears the fail code and the relock count |
+| | prbs_clear | 1 | 0 | w, pulse | clear the PRBS error counter |
+| | prbs_inject | 2 | 0 | w, pulse | flip one received bit ahead of the checker |
+| 0x08 OVERRIDE | pi | 0 | 0 | rw | load the forced PI code into the CDR every word (the CDR goes on from it when released) |
+| | tap | 1 | 0 | rw | drive the forced tap |
+| | level | 2 | 0 | rw | drive the forced level |
+| | trim | 3 | 0 | rw | drive the forced trims |
+| | assist_en | 4 | 0 | rw | drive the forced assist_en |
+| | cal | 5 | 0 | rw | drive the forced cal |
+| 0x0C OVERRIDE_CODES | pi_code | 6:0 | 0 | rw | forced pi_code_i (pi_code_q is always pi_code_i + 32) |
+| | tap | 13:8 | 0 | rw | forced tap |
+| | level | 21:16 | 0 | rw | forced level |
+| | assist_en | 24 | 0 | rw | forced assist_en |
+| | cal | 25 | 0 | rw | forced cal |
+| 0x10 OVERRIDE_TRIM_D | trim_d0..3 | 6:0, 14:8, 22:16, 30:24 | 0 | rw | forced data slicer trims (bit 6 sign, 1 = negative) |
+| 0x14 OVERRIDE_TRIM_E | trim_e0..3 | 6:0, 14:8, 22:16, 30:24 | 0 | rw | forced error slicer trims |
+| 0x18 ASSIST | kp | 3:0 | 0xF | rw | assist varactor units |
+| | rdac | 7:4 | 8 | rw | vrdac code |
+| | cp_up | 10:8 | 4 | rw | charge pump UP weight |
+| | cp_dn | 14:12 | 1 | rw | charge pump DN weight |
+
+### Loops, trim and lock
+
+| Address | Field | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x1C CDR | prop_gain | 5:0 | 16 | rw | proportional gain on the weighted vote sum |
+| | int_gain | 11:8 | 4 | rw | integral gain on the weighted vote sum |
+| | pd_up_weight | 19:16 | 10 | rw | weight of an UP (early) vote |
+| | pd_dn_weight | 23:20 | 6 | rw | weight of a DN (late) vote |
+| 0x20 ADAPT | tap_threshold | 7:0 | 16 | rw | net tap votes for one tap step |
+| | level_threshold | 15:8 | 16 | rw | net level votes for one level step |
+| | tap_start | 21:16 | 0 | rw | tap loaded when acquisition starts after trim |
+| | level_start | 29:24 | 20 | rw | level loaded when acquisition starts after trim |
+| 0x24 TRIM | trim_window_log2 | 3:0 | 3 | rw | words in each density measurement, as a power of 2 (at most 8) |
+| | trim_settle_words | 7:4 | 4 | rw | words waited after each trim change |
+| 0x28 LOCK | window_log2 | 3:0 | 6 | rw | words in each lock check window, as a power of 2 (at most 8) |
+| | density_shift | 7:4 | 3 | rw | ones of every way within half the samples plus or minus samples >> density_shift |
+| | vote_shift | 11:8 | 3 | rw | votes in a window at least bits >> vote_shift |
+| | balance_shift | 15:12 | 2 | rw | weighted vote sum at most the weighted vote total >> balance_shift |
+| | lock_windows | 19:16 | 2 | rw | good windows in a row to leave acquisition |
+| | loss_windows | 23:20 | 2 | rw | bad windows in a row that start a new acquisition |
+| | prbs_window_log2 | 27:24 | 4 | rw | words in each PRBS sync window, as a power of 2 (at most 8) |
+| | prbs_tolerance_shift | 31:28 | 4 | rw | ones in a sync window within half the bits plus or minus bits >> prbs_tolerance_shift |
+| 0x2C TIMEOUT_TRIM | limit | 15:0 | 1024 | rw | words allowed for the trim |
+| 0x30 TIMEOUT_ACQUIRE | limit | 15:0 | 8192 | rw | words allowed for an acquisition, still counting after a return from assist settling |
+| 0x34 TIMEOUT_ASSIST | limit | 15:0 | 512 | rw | words of assist settling before LOCKED |
+
+### Status and counters
+
+| Address | Field | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0x40 STATUS | state | 3:0 | 0 | r | 0 IDLE, 1 TRIM, 2 ACQUIRE, 3 ASSIST, 4 LOCKED, 15 FAILED |
+| | fail_code | 7:4 | 0 | r | see below |
+| | locked | 8 | 0 | r | state is LOCKED |
+| | prbs_sync | 9 | 0 | r | PRBS checker in sync |
+| | trim_busy | 10 | 0 | r | trim search running |
+| | window_good | 11 | 0 | r | last lock check window passed |
+| | window_faults | 14:12 | 0 | r | last window: density (12), votes (13), balance (14) out of limits |
+| | trim_out_of_range | 23:16 | 0 | r | slicers whose density did not cross 50 % (d0..d3, then e0..e3) |
+| 0x44 CODES | pi_code_i, pi_code_q, tap, level | 6:0, 14:8, 21:16, 29:24 | 0 | r | codes as driven to the lane |
+| 0x48 TRIM_D | trim_d0..3 | 6:0, 14:8, 22:16, 30:24 | 0 | r | data slicer trims as driven |
+| 0x4C TRIM_E | trim_e0..3 | 6:0, 14:8, 22:16, 30:24 | 0 | r | error slicer trims as driven |
+| 0x50 CDR_INTEGRAL | integral | 31:0 | 0 | r | CDR integral path, 20 bits sign-extended |
+| 0x54 PRBS_ERRORS | errors | 31:0 | 0 | r | PRBS error count, saturating |
+| 0x58 RELOCKS | count | 15:0 | 0 | r | acquisitions started after a loss of lock |
+| 0x5C PRBS_PATTERN | pattern | 31:0 | 0 | r | latest 32 bits of the PRBS7 generator, bit 0 first |
+
+The charge pump weights differ from the PD weights because the assist votes on whole groups after
+the misinformation filter, whose UP and DN rates depend on the phase differently from the per-bit
+votes of gt_cdr. Both pairs were chosen on the lane model with its hand-made example parameters, so
+that each loop on its own settles at the eye centre, and may need new values once the parameters
+come from block runs.
+
+The fail code says why the sequencer stopped. A trim that runs out of range gives 1 and a trim
+time-out 2. An acquisition time-out gives the fault of the last lock check window: 3 when a way's
+ones density was off 50 %, 4 when there were too few votes, 5 when the weighted votes were out of
+balance, and 7 when no window had ended. A dead or stuck data path therefore ends in code 3.
+
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and
@@ -123,32 +284,41 @@ last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages into `build/venv`, runs pytest, then `signoff run` on each configuration in `signoff/` (this is what `.ci/run` calls) |
-| `make lane` | installs the same packages and runs the transistor lane at tt through `signoff sim` |
+| `make test` | installs the Python packages into `build/venv`, runs pytest, then `signoff run` on each configuration in `signoff/` (this is what `.ci/run` calls, with the CPU minutes of every bench counted and printed) |
+| `make lane` | runs the transistor lane at tt through `signoff sim` |
 | `make lane-behavioural` | runs the lane on the behavioural stand-ins of `benches/behavioural.lib` |
-| `make lane-codes` | searches the PI, tap and level codes on the transistor lane at tt and writes `benches/lane_codes.json` |
+| `make lane-codes` | searches the PI, tap and level codes on the transistor lane at tt |
+| `make lane-codes-model` | writes `build/lane_codes_model.json`, codes for each corner from the model's cold-start lock on `model/params/` |
+| `make params` | regenerates `model/params/{tt,ss,ff}.json` from block runs of the present cells |
+| `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/corners.rst`) |
 | `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` |
 
-Until the logic and the model exist, the lane's codes come from `make lane-codes`, a search on the
-transistor lane at tt. The file `benches/lane_codes.json` names the run that wrote it. The open item
-`lane-codes-from-logic` in `signoff/pending` stays until the logic finds them on the model.
+The lane's codes are in `benches/lane_codes.json`, one set for each corner, and the file names the
+runs that chose them. They do not come from the logic yet: the logic finds its codes on the model,
+but the model's code-to-phase map and the lane's disagree by about 8 codes (see the limits below).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf block a file, plus the lane top `rx_slice.sp` (not a leaf, included by the benches) |
-| `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`), the behavioural lane library, the code search and `unit/` decks used while sizing the cells |
+| `rtl/` | the logic, one module a file, and its synthesis check |
+| `model/` | the link model (lane model, statistical eye, CDR, JTOL), the block runs that feed it and the parameter files they wrote |
+| `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
 | `channel/` | the channel generator and the ladder it writes |
-| `gangtrack/` | Python: PRBS7, TX source, RLGC line, waveform reader, lane measurements, mismatch |
-| `tests/` | pytest for the measurement code, the channel, PRBS, TX source and mismatch |
-| `doc/` | design review table, design failures, plots |
+| `gangtrack/` | Python: PRBS7, TX source, RLGC line, waveform reader, lane and phase measurements, mismatch, CPU account |
+| `tests/` | pytest for the measurement code, the channel, the model, the logic against its Python twin, synthesis and reset; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
+| `doc/` | design review table, design failures, crossed corners, plots |
 | `signoff/` | the signoff configuration, the locked limits and the open items |
 
 ## Limits of this version
 
-The lane has transistors in every block, but it is the first cut. Its codes come from the search
-above, not from the logic, which is not written yet, nor is the link model. The lane runs without
-device mismatch, and the cells set no source and drain junction geometry, so the kit's cards add no
-junction capacitance. CPU time is well above the plan's one second a bit, which is why a whole
-signoff run takes about an hour on 8 cores. All of this stands in `signoff/pending`.
+Every block is transistors, with junction geometry, but the lane still runs without device mismatch
+and with its trims at zero, and on codes chosen by lane runs rather than by the logic. The model
+predicts the lock code about 8 codes away from the lane's best code at tt, and in the other direction
+at ss, so its phase reference (the chain from the bench clocks through the PI to the integrate edge,
+against the channel and front-end delay) needs the margin runs of design review R3 to be checked. The
+assist range misses at ss on the real mixer load, JTOL at 40 MHz misses its limit on the model, and
+the eye at ss sits at its limit. The lane costs about 3 CPU s a bit on a loaded machine. The flow for
+the logic, the faults other than the logic's, the JTOL sweep, the doubled wire loads and the datasheet
+are not built. All of this stands in `signoff/pending`.
