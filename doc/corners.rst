@@ -36,12 +36,12 @@ simulation in ngspice 45 with junction geometry on every device; the logs are un
      - 2.53
      - **bench stopped**: the step from 31 to 32 moved 10.2 degrees
      - 4.11
-     - @@PI_FF_P@@
+     - 3.26
    * - slicer, worst offset after trim (mV, at most 12)
      - **15.54**
      - 2.34
-     - @@SL_SS_P@@
-     - @@SL_FF_P@@
+     - 3.81
+     - 5.34
 
 Figures in bold miss their row or stopped the bench. None of them is mended yet, and each stands in
 ``signoff/pending`` under a key that starts with ``crossed-``.

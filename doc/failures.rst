@@ -297,3 +297,12 @@ Assist gain taken from start-up edges
 JTOL scattered between runs
    One start phase of the sinusoidal jitter moved the 40 MHz tolerance by about 0.02 UIpp from run
    to run. Each point is now pooled over three start phases.
+
+Codes of the first lane failed at tt after the cell changes
+   With the smaller cells and junction geometry the searched codes (PI 3, tap 24, level 46) gave 51
+   errors in 280 bits at tt and a negative eye, while ss and ff stayed error-free. The model's lock
+   on the new block runs (PI 2, tap 14, level 52, with the lane bench's 20 ps clock offset) gave 5
+   errors. A PI sweep of 72-bit runs at tt found eyes of 204 to 237 mVppd at codes 118 to 126, and
+   PI 122 with the model's tap and level gave 0 errors in 280 bits and 201 mVppd. At ss the model's
+   PI 124 gave 40 errors and PI 6 with its tap and level 0 errors and 88 mVppd. Not fixed yet: the
+   model's code-to-phase map is 8 to 10 codes off the lane's, in opposite directions at tt and ss.

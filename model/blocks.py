@@ -344,7 +344,7 @@ def leak(corner, folder, assist, vrdac):
 
 def pi_block(corner, folder):
     """Way 0's delay at every code and the skew of the ways, from one stepped transient."""
-    controls = lane_controls()
+    controls = lane_controls(corner)
     codes = pi_table.sweep_codes()
     lines, _, times, stop = pi_table.deck(corner, codes, controls)
     cpu = spice.run(folder, "pi", lines)
@@ -357,12 +357,12 @@ def pi_block(corner, folder):
     return params, figures, cpu
 
 
-def lane_controls():
-    codes = json.loads(CODES_FILE.read_text())
-    missing = {"rdac", "kp"} - set(codes)
-    if missing:
-        raise spice.SimulationError(f"{CODES_FILE} lacks {sorted(missing)}")
-    return codes
+def lane_controls(corner):
+    lane = spice.bench_module("lane")
+    try:
+        return lane.load_codes(CODES_FILE, corner.name)
+    except (lane.BenchError, OSError, ValueError) as error:
+        raise spice.SimulationError(f"{CODES_FILE}: {error}") from None
 
 
 # Runs

@@ -44,7 +44,26 @@ yet, stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`, which is not 
 
 ### Lane
 
-@@LANE@@
+The lane bench sends 288 PRBS7 bits at 16 Gb/s and compares those after the TX idle, the channel
+flight and start-up with the pattern. A run this short proves no low error rate. Energy is the supply
+energy over the compared bits, bench clocks and TX excluded. The codes of each corner are in
+`benches/lane_codes.json`: PI 122, tap 14, level 52 at tt; PI 6, tap 23, level 39 at ss; PI 3, tap 24,
+level 46 at ff; assist on with kp = 1111; trims at zero, since the lane has no mismatch yet. The
+figures are from `python3 benches/lane.py --corner X` runs with those codes (folders
+`build/lane_tt_122`, `build/lane_ss_6` and, for ff, the `signoff sim ... lane` run of the same codes).
+
+| Lane figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bit errors / bits compared | 0 / 280 | 0 / 272 | 0 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 201.2 | 88.0 | 180.2 | at least 30 at ss |
+| Energy (pJ/b) | 0.304 | 0.288 | 0.361 | at most 1.2 at tt |
+| CPU a bit (s), with 3 to 9 other runs on 8 cores | 3.14 | 3.01 | 3.35 | |
+| Time points, Newton iterations | 12,146, 45,453 | 12,147, 42,640 | 12,150, 47,248 | |
+
+The lane has about 1,400 devices, against 4,800 in the first lane, and runs on KLU at a 2 ps step.
+The model and the lane disagree on the lock code: the model's cold start at tt lands on PI 2 and at
+ss on PI 124, where the lane gave 5 and 40 errors, while the lane's best codes lie 8 codes below at tt
+and 10 above at ss. The sampled eyes are in `doc/lane_eye_tt.png` and `doc/lane_eye_ss.png` (`benches/plot_eye.py`).
 
 ### Blocks
 
