@@ -11,8 +11,9 @@ import time
 import traceback
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# The project's root goes first, ahead of benches/, whose model_bench.py must not be taken for the
+# model package whatever PYTHONPATH holds.
+sys.path.insert(0, str(ROOT))
 
 from gangtrack import cputime  # noqa: E402
 

@@ -143,7 +143,7 @@ simulation unless it says model.
        1,400 devices; KLU with abstol 1e-10 and vntol 1e-5 at the 2 ps step.
      - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
        time_points and newton_iterations.
-     - partly covered: the lane is at 3.3 to 4.6 CPU s a bit on a loaded host, over the 3 s target
+     - partly covered: the lane is at 3.0 to 3.4 CPU s a bit in 288-bit runs on a loaded host, at or over the 3 s target
    * - L3
      - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
        main cursor was left as ISI after the tap.

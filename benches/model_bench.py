@@ -51,7 +51,7 @@ def main():
     corner.folder.mkdir(parents=True, exist_ok=True)
     cputime.record_at_exit(corner.folder, "model")
     results = blocks.measure_blocks(corner, JOBS)
-    params = blocks.parameters(corner, results, "python3 benches/model.py under signoff")
+    params = blocks.parameters(corner, results, "python3 benches/model_bench.py under signoff")
     params_file = corner.folder / "params.json"
     params_file.write_text(blocks.json.dumps(params, indent=1) + "\n")
     (corner.folder / "cursors.txt").write_text("\n".join(blocks.cursor_lines(params)) + "\n")

@@ -38,7 +38,7 @@ Every figure below names the run that made it and is a schematic simulation in n
 kit's BSIM-CMG cards, with junction geometry on every device and the channel as the project's own
 RLGC ladder, unless it says model. Model figures come from `python3 -m model.run` on the parameter
 file of the corner, which `python3 -m model.blocks` wrote from block runs of the present cells
-(`model/params/`). Corners are those of the specification: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C,
+(`model/params/`), with the lane bench's clock offset of 20 ps added so that its codes are the lane's. Corners are those of the specification: tt (0.70 V, 25 °C), ss (0.665 V, 105 °C,
 passives +15 %) and ff (0.735 V, 0 °C, passives -15 %). Rows that are not met, and parts not built
 yet, stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
@@ -323,7 +323,7 @@ but the model's code-to-phase map and the lane's disagree by about 8 codes (see 
 | `cells/` | one leaf block a file, plus the lane top `rx_slice.sp` (not a leaf, included by the benches) |
 | `rtl/` | the logic, one module a file, and its synthesis check |
 | `model/` | the link model (lane model, statistical eye, CDR, JTOL), the block runs that feed it and the parameter files they wrote |
-| `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
+| `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model_bench.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
 | `channel/` | the channel generator and the ladder it writes |
 | `gangtrack/` | Python: PRBS7, TX source, RLGC line, waveform reader, lane and phase measurements, mismatch, CPU account |
 | `tests/` | pytest for the measurement code, the channel, the model, the logic against its Python twin, synthesis and reset; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
