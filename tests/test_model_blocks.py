@@ -340,7 +340,7 @@ def test_tx_starts_at_the_zero_level():
 def model_bench():
     import importlib.util
     import pathlib
-    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    path = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model_bench.py"
     spec = importlib.util.spec_from_file_location("model_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
