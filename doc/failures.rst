@@ -306,3 +306,9 @@ Codes of the first lane failed at tt after the cell changes
    PI 122 with the model's tap and level gave 0 errors in 280 bits and 201 mVppd. At ss the model's
    PI 124 gave 40 errors and PI 6 with its tap and level 0 errors and 88 mVppd. Not fixed yet: the
    model's code-to-phase map is 8 to 10 codes off the lane's, in opposite directions at tt and ss.
+
+Logic bench could not import the model in CI
+   In the first clean-clone CI run the logic bench exited with "cannot import name 'blocks' from
+   'model'": with PYTHONPATH set by make, the project root came after the script's own folder, so
+   ``benches/model.py`` was taken for the model package. The model bench script is now
+   ``benches/model_bench.py``, and the logic bench puts the project root first on its path.

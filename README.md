@@ -65,6 +65,10 @@ The model and the lane disagree on the lock code: the model's cold start at tt l
 ss on PI 124, where the lane gave 5 and 40 errors, while the lane's best codes lie 8 codes below at tt
 and 10 above at ss. The sampled eyes are in `doc/lane_eye_tt.png` and `doc/lane_eye_ss.png` (`benches/plot_eye.py`).
 
+A whole `.ci/run` in a clean clone, with nothing beside it, ended `SIGNOFF OPEN` in 25 minutes on 8
+cores and 164.4 CPU minutes (lane 47, slicer 42, pi 29, model 24, assist 16, logic 3, pytest 2),
+over the plan's 150; `.ci/run` prints this account at its end.
+
 ### Blocks
 
 | Figure | tt | ss | ff | Limit | Run |
