@@ -103,6 +103,10 @@ figures at ss within 0.04 degrees.
 | Lock error from the eye-height maximum (ps) | 0.25 | 0.70 | 1.31 | 3 (design review R1) |
 | PD weights UP / DN, pump weights UP / DN | 15/1, 7/1 | 15/1, 7/1 | 13/2, 7/1 | |
 
+The model bench in the clean-clone CI run, which builds its own parameter file at each corner and
+runs the model without the lane's clock offset, printed JTOL with the assist on of 0.158 UIpp at ss,
+up to 0.266 UIpp over the corners, and an assist gain of -0.031 to -0.007 UIpp.
+
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
 of the transistors.
