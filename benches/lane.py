@@ -2,7 +2,9 @@
 """Lane bench: PRBS7 at 16 Gb/s from the bench TX through the channel into rx_slice."""
 
 import argparse
+import concurrent.futures
 import json
+import math
 import os
 import pathlib
 import re
@@ -16,7 +18,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import cputime, measure, prbs, txsource, waves  # noqa: E402
+from gangtrack import cputime, margin, measure, mismatch, prbs, txsource, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -31,10 +33,17 @@ OSDI = MODELS / "osdi" / "bsimcmg.osdi"
 LEAD_BITS = 24
 COMPARED_BITS = 256
 
+# Margin runs: each clock delay holds for a window of slicer samples after a ramp and a guard
+MARGIN_RAMP_UI = 2
+MARGIN_GUARD_UI = 6
+MARGIN_WINDOW_UI = 24
+MARGIN_SEGMENT_UI = MARGIN_RAMP_UI + MARGIN_GUARD_UI + MARGIN_WINDOW_UI
+
 # Slicer samples left out after the TX idle: the channel flight and the summer's first windows
 EYE_LEAD_BITS = 12
 IDLE = 1.5e-9
 RAMP = 100e-12
+MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
 
 # Maximum step. At 2.25 and 2.5 ps the ff lane stopped at a clock edge, as tt did at 3 ps, 4 ps and
 # with no maximum: the solver finds the matrix singular (at a different node each time, mostly inside
@@ -88,18 +97,57 @@ def clock_offset(delay=0.0):
     return (CLOCK_EDGE / 2 + delay - IDLE) % CLOCK_PERIOD
 
 
-def clock_lines(delay):
-    """Bench I/Q clocks: 4 GHz trapezoids, 0.35 to 0.65 V a leg, 40 ps edges, 50 ohm a leg, Q 90 deg late."""
+def clock_lines(delay, schedule=None, stop=None):
+    """Bench I/Q clocks: 4 GHz trapezoids, 0.35 to 0.65 V a leg, 40 ps edges, 50 ohm a leg, Q 90 deg late.
+
+    With a schedule of (time, delay) points the clocks are piecewise-linear sources whose every corner
+    moves by the delay interpolated at its own time, so a margin run steps the sampling phase in one
+    transient.
+    """
     edge = CLOCK_EDGE
     width = CLOCK_PERIOD / 2 - edge
     lines = []
     for name, shift in (("cki", 0.0), ("ckq", UI)):
-        start = delay + shift
-        lines.append(f"v{name}p {name}p_s 0 pulse(0.35 0.65 {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})")
-        lines.append(f"v{name}n {name}n_s 0 pulse(0.65 0.35 {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})")
+        if schedule is None:
+            start = delay + shift
+            positive = f"pulse(0.35 0.65 {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
+            negative = f"pulse(0.65 0.35 {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
+        else:
+            times, levels = scheduled_clock(delay + shift, schedule, stop)
+            positive = "pwl(" + " ".join(f"{t:.5e} {v:.3f}" for t, v in zip(times, levels)) + ")"
+            negative = "pwl(" + " ".join(f"{t:.5e} {1.0 - v:.3f}" for t, v in zip(times, levels)) + ")"
+        lines.append(f"v{name}p {name}p_s 0 {positive}")
+        lines.append(f"v{name}n {name}n_s 0 {negative}")
         lines.append(f"r{name}p {name}p_s {name}p 50")
         lines.append(f"r{name}n {name}n_s {name}n 50")
     return lines
+
+
+def scheduled_clock(start, schedule, stop):
+    """Corners of one clock leg whose delay follows a schedule of (time, delay) points."""
+    if stop is None or stop <= 0:
+        raise BenchError("a scheduled clock needs the run's stop time")
+    moments = np.array([point[0] for point in schedule], dtype=float)
+    delays = np.array([point[1] for point in schedule], dtype=float)
+    if moments.size == 0 or np.any(np.diff(moments) <= 0):
+        raise BenchError("clock schedule times must rise")
+    if np.any(np.abs(np.diff(delays)) > CLOCK_PERIOD / 4):
+        raise BenchError("a clock schedule step of more than a quarter of a period")
+
+    # corners of the nominal trapezoid, from one period ahead of the run to its end
+    first = math.floor((-start - CLOCK_PERIOD) / CLOCK_PERIOD)
+    periods = np.arange(first, math.ceil((stop - start) / CLOCK_PERIOD) + 2)
+    shape = np.array([0.0, CLOCK_EDGE, CLOCK_PERIOD / 2, CLOCK_PERIOD / 2 + CLOCK_EDGE])
+    levels = np.tile([0.35, 0.65, 0.65, 0.35], periods.size)
+    nominal = (start + periods[:, None] * CLOCK_PERIOD + shape[None, :]).ravel()
+    times = nominal + np.interp(nominal, moments, delays)
+    if np.any(np.diff(times) <= 0):
+        raise BenchError("the clock schedule folds the clock's corners")
+
+    # the value at time zero opens the source
+    inside = times > 0
+    opening = float(np.interp(0.0, times, levels))
+    return np.concatenate([[0.0], times[inside]]), np.concatenate([[opening], levels[inside]])
 
 
 def rx_ports():
@@ -119,12 +167,12 @@ def rx_ports():
 def saved_vectors():
     names = [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)] + ["clk2g"]
     for way in range(WAYS):
-        names += [f"xrx.s{way}p", f"xrx.s{way}n", f"xrx.sclk{way}"]
-    names += ["xrx.vctrl"]
+        names += [f"xrx.s{way}p", f"xrx.s{way}n", f"xrx.sclk{way}", f"xrx.int{way}"]
+    names += ["xrx.vctrl", "xrx.c2p", "xrx.c2n"]
     return [f"v({name})" for name in names] + ["i(vsup)"]
 
 
-def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER):
+def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER, schedule=None, seed=None):
     stop = IDLE + (len(bits) + 8) * UI
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
     deck += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
@@ -136,14 +184,27 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     # The TX idles at the termination voltage, so the coupling capacitors start at their steady charge.
     deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd)
     deck += ["xch txp txn padp padn channel", ""]
-    deck += clock_lines(clock_delay) + [""] + control_lines(codes, vdd) + [""]
-    deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
+    deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd) + [""]
+    if seed is None:
+        deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
+    else:
+        deck.append(mismatched_lane(netlist, seed))
     deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(deck) + "\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     return stop
+
+
+def mismatched_lane(netlist, seed):
+    """rx_slice flattened with the delvtrand of the die of the seed on every device, named as in the slicer
+    bench, so that the slicers and their front end carry the offsets that the slicer runs measured."""
+    text = pathlib.Path(netlist).read_text() + "\n" + (ROOT / "cells" / "rx_slice.sp").read_text()
+    text = re.sub(r"(?im)^m", "N", text)
+    flat = mismatch.flatten(text + "\nxrx " + " ".join(rx_ports()) + " rx_slice\n", seed=seed, scope=["xrx"])
+    lines = [line for line in flat.splitlines() if line.strip() and not line.lstrip().startswith(".")]
+    return "\n".join(lines)
 
 
 def run_ngspice(folder):
@@ -219,6 +280,64 @@ def measure_lane(folder, bits, vdd, stop, min_compared=254):
     return aligned, word.unknown, energy, eye, error_on_ones
 
 
+def margin_plan(delays):
+    """Clock schedule, sampling windows and bit count of a margin run over the given clock delays.
+
+    Each delay holds for a window of MARGIN_WINDOW_UI after a ramp of MARGIN_RAMP_UI and a guard of
+    MARGIN_GUARD_UI, which covers the PI and clock chain between the bench clock and the slicer clock.
+    """
+    delays = [float(delay) for delay in delays]
+    if len(delays) < 3:
+        raise BenchError(f"{len(delays)} clock delays, a margin run needs three or more")
+    schedule, windows = [], []
+    for index, delay in enumerate(delays):
+        start = IDLE + (MARGIN_FIRST_UI + index * MARGIN_SEGMENT_UI) * UI
+        if index:
+            schedule += [(start - (MARGIN_GUARD_UI + MARGIN_RAMP_UI) * UI, delays[index - 1]),
+                         (start - MARGIN_GUARD_UI * UI, delay)]
+        else:
+            schedule.append((0.0, delay))
+        windows.append((start, start + MARGIN_WINDOW_UI * UI))
+    bits = MARGIN_FIRST_UI + len(delays) * MARGIN_SEGMENT_UI - MARGIN_RAMP_UI - MARGIN_GUARD_UI
+    return schedule, windows, bits
+
+
+def way_samples(folder, bits, vdd, stop):
+    """Each way's summer output at its slicer clocks after the lead, with the sent bit index of each."""
+    names = []
+    for way in range(WAYS):
+        names += [f"v(xrx.s{way}p)", f"v(xrx.s{way}n)", f"v(xrx.sclk{way})"]
+    data = waves.read_wrdata(folder / "lane.dat", names)
+    if data.time[-1] < 0.99 * stop:
+        raise BenchError(f"the transient ended at {data.time[-1]:g} s, short of {stop:g} s")
+    sent = prbs.prbs7(len(bits))
+    ways = []
+    for way in range(WAYS):
+        instants = measure.sampling_instants(data.time, data[f"v(xrx.sclk{way})"], vdd)
+        instants = instants[instants > IDLE + EYE_LEAD_BITS * UI]
+        differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
+        samples = measure.sample_at(data.time, differential, instants)
+        offset = measure.best_offset(samples, sent, way)
+        index = measure.bit_indices(way, samples.size, offset)
+        keep = (index >= 1) & (index < sent.size)
+        ways.append((instants[keep], samples[keep], index[keep]))
+    return sent, ways
+
+
+def window_eyes(sent, ways, windows):
+    """Worst way's inner eye in each window, and the (instant, index) pairs of each way in it."""
+    heights, picks = [], []
+    for start, end in windows:
+        eyes, chosen = [], []
+        for instants, samples, index in ways:
+            inside = (instants >= start) & (instants <= end)
+            eyes.append(measure.eye(samples[inside], sent[index[inside]]).height)
+            chosen.append((instants[inside], index[inside]))
+        heights.append(min(eyes))
+        picks.append(chosen)
+    return np.array(heights), picks
+
+
 def load_codes(path, corner=None):
     """Codes of a run; a file with codes for each corner gives those of the corner."""
     codes = json.loads(pathlib.Path(path).read_text())
@@ -260,6 +379,150 @@ def own_netlist(folder, behavioural, swap):
     return netlist
 
 
+# Trained lane under signoff
+
+# the slicer bench's fixed mismatch seed, whose in-place offsets the model's slicer block measures
+LANE_SEED = 1
+BLOCK_JOBS = 4
+# Model phases scanned for its own eye edges, either side of the code's sampling phase
+EDGE_SEARCH = np.arange(-60, 60.25, 0.25) * 1e-12
+# Margin run delays: the centre of the eye that the model predicts for the code, and a point either
+# side of each predicted edge, so that a lane edge within MARGIN_STEP of the prediction lies inside
+MARGIN_STEP = 6e-12
+
+
+def code_phase(params, code):
+    """Model's sampling phase of a PI code with the assist parked: time from a bit's launch to the end of
+    way 0's window, brought to within half a UI of the summer pulse's peak."""
+    from model.lane_model import SummerPulse
+    pulse = SummerPulse(params)
+    ui = params["ui_s"]
+    phase = params.get("clock_offset_s", 0.0) + params["pi"]["delay_s"][code % 128] + params["summer"]["window_s"]
+    return phase - ui * math.floor((phase - pulse.t_peak) / ui + 0.5)
+
+
+def tap_weight(params, tap):
+    return params["summer"]["tap_offset_v"] + params["summer"]["tap_v_per_code"] * tap
+
+
+def model_heights(params, sent, picks, phase, delays, weight):
+    """Worst way's noise-free inner eye of the model on the lane's own samples, at each delay."""
+    from model.stateye import summer_samples
+    ui = params["ui_s"]
+    skew = params["pi"]["way_skew_s"]
+    heights = []
+    for delay, chosen in zip(delays, picks):
+        eyes = []
+        for way, (_, index) in enumerate(chosen):
+            times = index * ui + phase + skew[way] + delay
+            values = summer_samples(params, sent, index, times, weight)
+            eyes.append(measure.eye(values, sent[index]).height)
+        heights.append(min(eyes))
+    return np.array(heights)
+
+
+def predicted_edges(params, bits, phase, weight):
+    """Model's eye edges about the code's phase, as delays, on the margin run's bits."""
+    from model.stateye import deterministic_eye
+    heights = deterministic_eye(params, bits, phase + EDGE_SEARCH, weight, skip=EYE_LEAD_BITS + MARGIN_GUARD_UI)
+    try:
+        return margin.edges(EDGE_SEARCH, heights.min(axis=1))
+    except margin.MarginError as error:
+        raise BenchError(f"the model's own eye about the code: {error}") from None
+
+
+def trained_lane(folder, header, netlist, vdd):
+    """Block runs, the model, the logic trained on it, then the transistor lane and its margin run."""
+    import logic
+    from model import blocks, spice
+
+    corner = spice.Corner.from_signoff()
+    started = spice.children_cpu()
+    results = blocks.measure_blocks(corner, BLOCK_JOBS)
+    params = blocks.parameters(corner, results, "python3 benches/lane.py under signoff")
+    params["clock_offset_s"] = clock_offset()
+    params_file = folder / "params.json"
+    params_file.write_text(json.dumps(params, indent=1) + "\n")
+    block_cpu = spice.children_cpu() - started
+
+    trained = logic.train(folder / "logic", params_file)
+    (folder / "codes.json").write_text(json.dumps(trained, indent=1) + "\n")
+    figures = transistor_lane(folder, header, netlist, vdd, params, trained)
+    figures["block_cpu_s"] = block_cpu
+    return figures
+
+
+def transistor_lane(folder, header, netlist, vdd, params, trained):
+    """Main and margin runs of the transistor lane on the trained codes, and the model on their bits."""
+    codes = trained["codes"]
+
+    # margin run about the edges that the model predicts for the code
+    weight = tap_weight(params, codes["tap"])
+    phase = code_phase(params, codes["pi_code_i"])
+    _, _, count = margin_plan([0.0] * 5)
+    expected = predicted_edges(params, prbs.prbs7(count), phase, weight)
+    delays = [expected.left_s - MARGIN_STEP, expected.left_s + MARGIN_STEP, expected.centre_s,
+              expected.right_s - MARGIN_STEP, expected.right_s + MARGIN_STEP]
+    schedule, windows, count = margin_plan(delays)
+    margin_codes = dict(codes, assist_en=0)
+
+    main_bits = prbs.prbs7(LEAD_BITS + COMPARED_BITS + 8)
+    margin_bits = prbs.prbs7(count)
+    runs = {"main": (codes, main_bits, None), "margin": (margin_codes, margin_bits, schedule)}
+    stops = {}
+    for name, (run_codes, bits, run_schedule) in runs.items():
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        stops[name] = write_deck(folder / name, header, netlist, run_codes, vdd, bits, 0.0, schedule=run_schedule,
+                                 seed=LANE_SEED)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        cpu = dict(zip(runs, pool.map(run_ngspice, [folder / name for name in runs])))
+
+    # main run: bits, eye and energy, and the model's eye on the same samples at its locked phase
+    log_text = (folder / "main" / "lane.log").read_text(errors="replace")
+    points, iterations = solver_counts(log_text)
+    aligned, unknown, energy, eye, error_on_ones = measure_lane(folder / "main", main_bits, vdd, stops["main"])
+    sent, ways = way_samples(folder / "main", main_bits, vdd, stops["main"])
+    whole = [(instants[0] - UI, instants[-1] + UI) for instants, _, _ in ways]
+    window = [(min(start for start, _ in whole), max(end for _, end in whole))]
+    lane_height, main_picks = window_eyes(sent, ways, window)
+    model_height = model_heights(params, sent, main_picks, trained["sampling_phase_s"], [0.0], weight)
+
+    # margin run: the lane's edges and the model's on the same samples
+    sent, ways = way_samples(folder / "margin", margin_bits, vdd, stops["margin"])
+    heights, picks = window_eyes(sent, ways, windows)
+    predicted = model_heights(params, sent, picks, phase, delays, weight)
+    with open(folder / "margin_scan.txt", "w") as scan:
+        scan.write("delay_ps lane_mv model_mv\n")
+        for delay, lane_value, model_value in zip(delays, heights, predicted):
+            scan.write(f"{delay * 1e12:.2f} {lane_value * 1e3:.2f} {model_value * 1e3:.2f}\n")
+    lane_margin = margin.edges(delays, heights)
+    model_margin = margin.edges(delays, predicted)
+    step = (params["pi"]["delay_s"][-1] - params["pi"]["delay_s"][0]) / 127
+
+    figures = {
+        "bit_errors": aligned.errors, "bits_compared": aligned.compared, "eye_height_mvpp": eye.height * 1e3,
+        "energy_pj_per_bit": energy,
+        "eye_error_pct": margin.error_pct(float(model_height[0]), float(lane_height[0])),
+        "margin_error_pct": margin.error_pct(model_margin.width_s, lane_margin.width_s),
+        "lock_offset_codes": -lane_margin.centre_s / step,
+        "lane_margin_ps": lane_margin.width_s * 1e12, "model_margin_ps": model_margin.width_s * 1e12,
+        "lane_margin_centre_ps": lane_margin.centre_s * 1e12, "model_margin_centre_ps": model_margin.centre_s * 1e12,
+        "model_eye_mvpp": float(model_height[0]) * 1e3,
+        "pi_code": codes["pi_code_i"], "tap_code": codes["tap"], "level_code": codes["level"],
+        "trim_codes_nonzero": sum(1 for value in codes["trim_d"] + codes["trim_e"] if value),
+        "mismatch_seed": LANE_SEED,
+        "cpu_s_per_bit": cpu["main"] / len(main_bits), "margin_run_cpu_s": cpu["margin"],
+        "time_points": points, "newton_iterations": iterations, "error_ones_on_ones": error_on_ones,
+    }
+    with open(folder / "lane_detail.txt", "w") as detail:
+        detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")
+        detail.write(f"codes {json.dumps(codes)}\n")
+        for way, way_eye in enumerate(eye.ways):
+            detail.write(f"way {way} eye_mv {way_eye.height * 1e3:.2f} one_mv {way_eye.mean_one * 1e3:.2f} "
+                         f"zero_mv {way_eye.mean_zero * 1e3:.2f} samples {way_eye.samples}\n")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="behavioural cells in place of transistors")
@@ -295,6 +558,10 @@ def main():
             vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run the lane through signoff") from None
+        figures = trained_lane(folder, header, netlist, vdd)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        return
 
     bits = prbs.prbs7(args.bits)
     if args.measure_only:
@@ -330,6 +597,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, waves.WaveError) as failure:
+    except (BenchError, measure.MeasureError, waves.WaveError, margin.MarginError, mismatch.NetlistError,
+            RuntimeError, ValueError, OSError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -386,6 +386,35 @@ async def case_timeout(dut, lane, figures):
     expect(not lane.locked_seen, "lock claimed before the time-out")
 
 
+async def case_train(dut, lane, figures):
+    """Cold start on the model of LOGIC_PARAMS, then the controls that the logic holds, for the lane."""
+    from model.cdr import circular_mode
+    from model.lane_model import LaneModel, load_params
+    params = load_params(os.environ["LOGIC_PARAMS"])
+    model = LaneModel(params)
+    waited = await lock_from_cold(dut, lane, model, params)
+    await words(dut, 256)
+    seen = []
+    lane.phases = []
+    lane.compare = True
+    for _ in range(TRAIN_WORDS):
+        await words(dut, 1)
+        seen.append(lane.controls())
+    lane.compare = False
+    expect(int(dut.seq_state.value) == LOCKED, "lock lost while the controls were read")
+    codes = dict(seen[-1])
+    for name in ("pi_code_i", "tap", "level"):
+        codes[name] = int(circular_mode([controls[name] for controls in seen])) if name == "pi_code_i" else \
+            int(round(sum(controls[name] for controls in seen) / len(seen)))
+    codes.pop("pi_code_q")
+    codes.pop("cal")
+    figures["train"] = {"codes": codes, "lock_words": waited,
+                        "pi_codes_seen": sorted({controls["pi_code_i"] for controls in seen}),
+                        "sampling_phase_s": sum(lane.phases) / len(lane.phases),
+                        "eye_centre_phase_s": model.eye_centre_phase_s,
+                        "errors": lane.sent_errors, "compared": lane.compared}
+
+
 CASES = [
     ("cold_start_tt", lambda dut, lane, figures: case_cold(dut, lane, "tt", figures)),
     ("cold_start_ss", lambda dut, lane, figures: case_cold(dut, lane, "ss", figures)),
@@ -397,6 +426,9 @@ CASES = [
     ("frequency_offset", case_frequency),
     ("acquire_timeout", case_timeout),
 ]
+# Asked for by name only: the lane bench's training on its own block runs
+TRAIN = ("train", case_train)
+TRAIN_WORDS = 256
 
 
 if cocotb is not None:
@@ -420,8 +452,8 @@ if cocotb is not None:
         lane = Lane(dut)
         cocotb.start_soon(lane.feed())
         only = os.environ.get("LOGIC_CASES")
-        for name, case in CASES:
-            if only and name not in only.split(","):
+        for name, case in CASES + [TRAIN]:
+            if (only and name not in only.split(",")) or (name == TRAIN[0] and not only):
                 continue
             started = time.process_time()
             try:
@@ -464,24 +496,18 @@ def plot_trace(trace, path, ui_s):
     plt.close(figure)
 
 
-def main():
-    folder = output_folder()
-    cputime.record_at_exit(folder, "logic")
-    if cocotb is None:
-        print("cocotb is not installed", file=sys.stderr)
-        return 2
+def simulate(folder, cases=None, params=None):
+    """gt_logic in Icarus on the lane model; the results the cocotb side wrote, or None."""
     from cocotb_tools.runner import get_runner
-    try:
-        for corner in ("tt", "ss", "ff"):
-            new_model(corner)
-    except Exception as error:
-        print("the lane model can't be built: %s" % error, file=sys.stderr)
-        return 2
-
     results_path = folder / "logic_results.json"
     if results_path.exists():
         results_path.unlink()
     os.environ["LOGIC_RESULTS"] = str(results_path)
+    os.environ.pop("LOGIC_PARAMS", None)
+    if cases:
+        os.environ["LOGIC_CASES"] = ",".join(cases)
+    if params:
+        os.environ["LOGIC_PARAMS"] = str(params)
     os.environ["PYTHONPATH"] = os.pathsep.join(
         [str(ROOT), str(ROOT / "benches")] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])
 
@@ -490,14 +516,43 @@ def main():
                  build_args=["-g2012"], build_dir=folder / "sim_build", always=True, timescale=("1ps", "1ps"))
     runner.test(hdl_toplevel="gt_logic", test_module="logic", test_dir=folder, build_dir=folder / "sim_build",
                 results_xml=str(folder / "results.xml"))
+    if not results_path.exists():
+        return None
+    return json.loads(results_path.read_text())
+
+
+def train(folder, params):
+    """Controls that the logic holds after a cold start on the model of a parameter file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    results = simulate(folder, ["train"], params)
+    if results is None:
+        raise RuntimeError(f"the logic wrote no results in {folder}")
+    outcome = results["cases"].get("train")
+    if outcome != "pass":
+        raise RuntimeError(f"the logic's training on the model did not lock: {outcome}")
+    return results["figures"]["train"]
+
+
+def main():
+    folder = output_folder()
+    cputime.record_at_exit(folder, "logic")
+    if cocotb is None:
+        print("cocotb is not installed", file=sys.stderr)
+        return 2
+    try:
+        for corner in ("tt", "ss", "ff"):
+            new_model(corner)
+    except Exception as error:
+        print("the lane model can't be built: %s" % error, file=sys.stderr)
+        return 2
+
+    results = simulate(folder)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu_s = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-
-    if not results_path.exists():
+    if results is None:
         print("the simulation wrote no results", file=sys.stderr)
         return 1
-    results = json.loads(results_path.read_text())
     cases = results["cases"]
     if not cases:
         print("no case ran", file=sys.stderr)

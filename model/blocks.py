@@ -195,8 +195,14 @@ def summer_block(corner, folder):
     figures = extract.summer_figures(readings["plus"], readings["minus"], inputs["plus"], inputs["minus"],
                                      inputs[f"tap{TAP_CODES[0]}"], [readings[f"tap{code}"] for code in TAP_CODES],
                                      TAP_CODES)
+    # integration kernel from the rate of the plus way less the minus way, about the plus way's window
+    start, _, instant = last_window(data.time, data["v(intplus)"], data["v(sclkplus)"], vdd)
+    swing = (data["v(oplusp)"] - data["v(oplusn)"]) - (data["v(ominusp)"] - data["v(ominusn)"])
+    kernel_t0, kernel_dt, kernel = extract.integration_kernel(data.time, swing, start, instant)
     params = {"gain": figures["gain"], "window_s": float(np.mean(windows)),
-              "tap_v_per_code": figures["tap_v_per_code"], "tap_offset_v": figures["tap_offset_v"]}
+              "tap_v_per_code": figures["tap_v_per_code"], "tap_offset_v": figures["tap_offset_v"],
+              "kernel_t0_s": kernel_t0, "kernel_dt_s": kernel_dt, "kernel": kernel.tolist()}
+    figures["kernel_centre_after_edge_s"] = float(np.sum((kernel_t0 + kernel_dt * np.arange(kernel.size)) * kernel))
     figures["window_spread_s"] = float(np.ptp(windows))
     figures["input_swing_v"] = inputs["plus"] - inputs["minus"]
     return params, figures, cpu

@@ -95,6 +95,17 @@ def check_params(params):
         raise ParameterError("clock_offset_s must be a finite number")
     if params["summer"]["window_s"] > 2 * params["ui_s"]:
         raise ParameterError("summer.window_s is longer than two UI")
+    summer = params["summer"]
+    if "kernel" in summer:
+        kernel = summer["kernel"]
+        if not isinstance(kernel, list) or len(kernel) < 4 or not all(_number(x) and x >= 0 for x in kernel):
+            raise ParameterError("summer.kernel must be four or more weights of zero or more")
+        if abs(sum(kernel) - 1) > 1e-6:
+            raise ParameterError("summer.kernel must sum to one")
+        if not (_number(summer.get("kernel_dt_s")) and summer["kernel_dt_s"] > 0 and _number(summer.get("kernel_t0_s"))):
+            raise ParameterError("summer.kernel needs a positive kernel_dt_s and a kernel_t0_s")
+        if len(kernel) * summer["kernel_dt_s"] > 2 * params["ui_s"]:
+            raise ParameterError("summer.kernel is longer than two UI")
     return params
 
 
@@ -110,7 +121,8 @@ def load_params(path):
 
 
 class SummerPulse:
-    """Pulse at the summer output: gain times the CTLE output's mean over the window ending at t."""
+    """Pulse at the summer output: gain times the CTLE output's mean over the window ending at t, weighted
+    by the measured integration kernel where the parameter file has one."""
 
     def __init__(self, params):
         pulse = params["ctle_pulse"]
@@ -120,13 +132,23 @@ class SummerPulse:
         v = np.asarray(pulse["v"], dtype=float)
         t = pulse["t0_s"] + self.dt * np.arange(len(v))
 
-        # running integral, then the window difference
-        integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1])) * self.dt])
         window = summer["window_s"]
         self.t = np.concatenate([t, t[-1] + window + self.dt * np.arange(1, 3)])
-        before = np.interp(self.t - window, t, integral, left=0.0, right=integral[-1])
-        after = np.interp(self.t, t, integral, left=0.0, right=integral[-1])
-        self.q = summer["gain"] * (after - before) / window
+        if "kernel" in summer:
+            # measured weights from kernel_t0_s after the integrate edge, which lies a window before t
+            kernel = np.asarray(summer["kernel"], dtype=float)
+            moments = summer["kernel_t0_s"] + summer["kernel_dt_s"] * np.arange(kernel.size) - window
+            self.t = np.concatenate([t, t[-1] + np.arange(1, int(np.ceil(-moments.min() / self.dt)) + 3) * self.dt])
+            mean = np.zeros(self.t.size)
+            for moment, weight in zip(moments, kernel):
+                mean += weight * np.interp(self.t + moment, t, v, left=0.0, right=0.0)
+            self.q = summer["gain"] * mean
+        else:
+            # running integral, then the window difference
+            integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1])) * self.dt])
+            before = np.interp(self.t - window, t, integral, left=0.0, right=integral[-1])
+            after = np.interp(self.t, t, integral, left=0.0, right=integral[-1])
+            self.q = summer["gain"] * (after - before) / window
         self.t_first = self.t[0]
         self.t_last = self.t[-1]
         self.t_peak = float(self.t[np.argmax(self.q)])

@@ -243,6 +243,29 @@ def deterministic_eye(params, bits, phases_s, tap_weight=0.0, skip=40):
     return heights
 
 
+def summer_samples(params, bits, indices, times_s, tap_weight=0.0):
+    """Noise-free summer output for bits[indices], each sampled at its time from the launch of bit 0.
+
+    bits[k] is launched at k * UI, and the DFE tap is driven by the bit before the sampled one.
+    """
+    check_params(params)
+    bits = np.asarray(bits)
+    indices = np.asarray(indices, dtype=np.int64)
+    times_s = np.asarray(times_s, dtype=float)
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+        raise ValueError("bits must be a sequence of 0 and 1")
+    if indices.shape != times_s.shape or indices.ndim != 1 or not indices.size:
+        raise ValueError("one sampling time for each bit index is needed")
+    if indices.min() < 1 or indices.max() >= bits.size or not np.isfinite(times_s).all():
+        raise ValueError("bit indices must lie inside the sequence, after its first bit")
+    pulse = SummerPulse(params)
+    ui = params["ui_s"]
+    symbols = 2.0 * bits - 1.0
+    k = np.arange(bits.size)
+    signal = 0.5 * (symbols[None, :] * pulse(times_s[:, None] - k[None, :] * ui)).sum(axis=1)
+    return signal - tap_weight * symbols[indices - 1]
+
+
 def eye_edges(phases_s, heights):
     """Phases where the worst way's inner eye height crosses zero on either side of its maximum."""
     phases_s = np.asarray(phases_s, dtype=float)

@@ -229,6 +229,27 @@ def test_window_mean_of_a_ramp():
         extract.window_mean(time, time, 0.5e-9, 2e-9)
 
 
+def test_integration_kernel_of_a_late_window():
+    # output ramps at a steady rate from 12 ps after the edge until 70 ps, then holds
+    time = np.linspace(0, 400e-12, 4001)
+    edge = 100e-12
+    ramp = np.clip((time - edge - 12e-12) / 58e-12, 0, 1) * 0.2
+    u0, dt, weights = extract.integration_kernel(time, ramp, edge, edge + 75e-12)
+    moments = u0 + dt * np.arange(weights.size)
+    assert weights.sum() == pytest.approx(1.0)
+    assert np.sum(moments * weights) == pytest.approx(41e-12, abs=0.5e-12)
+    # a falling output (pins the other way) gives the same kernel, and a doubled swing too
+    _, _, falling = extract.integration_kernel(time, -2 * ramp, edge, edge + 75e-12)
+    assert np.allclose(falling, weights)
+    with pytest.raises(ExtractError):
+        extract.integration_kernel(time, np.zeros_like(time), edge, edge + 75e-12)
+    with pytest.raises(ExtractError):
+        extract.integration_kernel(time, ramp, edge, 500e-12)
+    with pytest.raises(ExtractError):
+        extract.integration_kernel(time, ramp - 0.5 * np.clip((time - edge - 40e-12) / 10e-12, 0, 1) * 0.2,
+                                   edge, edge + 75e-12)
+
+
 def test_last_window_of_a_way():
     time = np.linspace(0, 1e-9, 2001)
     vdd = 0.7

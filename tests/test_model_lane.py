@@ -209,3 +209,19 @@ def test_positive_trim_raises_ones_density():
     lane.set_controls({"cal": 1, "trim_d": [3, -3, 0, 0]})
     density = lane.run(40000)[0].reshape(-1, 4).mean(axis=0)
     assert density[0] > 0.9 and density[1] < 0.1
+
+
+def test_kernel_moves_the_pulse_as_the_window_would():
+    from model.lane_model import SummerPulse
+    params = synthetic_params(main=0.05)
+    window = params["summer"]["window_s"]
+    plain = SummerPulse(params)
+    # a flat kernel over the window gives the plain pulse, and the same kernel 10 ps later a later pulse
+    dt = 0.5e-12
+    count = int(round(window / dt))
+    flat = dict(params, summer=dict(params["summer"], kernel_t0_s=dt / 2, kernel_dt_s=dt, kernel=[1 / count] * count))
+    kernelled = SummerPulse(flat)
+    assert kernelled.t_peak == pytest.approx(plain.t_peak, abs=1e-12)
+    assert kernelled.q.max() == pytest.approx(plain.q.max(), rel=0.02)
+    later = dict(flat, summer=dict(flat["summer"], kernel_t0_s=dt / 2 + 10e-12))
+    assert SummerPulse(later).t_peak == pytest.approx(plain.t_peak - 10e-12, abs=1e-12)

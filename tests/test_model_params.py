@@ -80,6 +80,10 @@ def test_synthetic_params_pass_the_check():
     lambda p: p["ctle_pulse"].__setitem__("dt_s", -1e-12),
     lambda p: p["summer"].__setitem__("gain", float("nan")),
     lambda p: p["channel"]["s21_db"].pop(),
+    lambda p: p["summer"].update(kernel=[0.5, 0.5, 0.5, 0.5], kernel_t0_s=0.0, kernel_dt_s=1e-12),
+    lambda p: p["summer"].update(kernel=[0.25, 0.25, 0.75, -0.25], kernel_t0_s=0.0, kernel_dt_s=1e-12),
+    lambda p: p["summer"].update(kernel=[0.25] * 4, kernel_t0_s=0.0),
+    lambda p: p["summer"].update(kernel=[0.25] * 4, kernel_t0_s=0.0, kernel_dt_s=-1e-12),
 ])
 def test_damaged_params_fail(damage):
     params = copy.deepcopy(synthetic_params())

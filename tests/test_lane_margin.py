@@ -1,0 +1,124 @@
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from gangtrack import measure, prbs  # noqa: E402
+from model.stateye import deterministic_eye, summer_samples  # noqa: E402
+
+PS = 1e-12
+
+
+def crossings(times, levels, rising=True):
+    found = []
+    for k in range(len(times) - 1):
+        a, b = levels[k] - 0.5, levels[k + 1] - 0.5
+        if a * b < 0 and (b > a) == rising:
+            found.append(times[k] + (times[k + 1] - times[k]) * a / (a - b))
+    return np.array(found)
+
+
+def test_scheduled_clock_follows_its_delay():
+    schedule = [(0.0, 0.0), (1e-9, 0.0), (1.25e-9, 6 * PS), (2e-9, 6 * PS), (2.25e-9, -3 * PS)]
+    times, levels = lane.scheduled_clock(0.0, schedule, 3e-9)
+    rises = crossings(times, levels)
+    # crossings half the 40 ps edge after each period starts, then 6 ps later, then 3 ps early
+    assert rises[0] == pytest.approx(20 * PS, abs=0.01 * PS)
+    assert rises[1] - rises[0] == pytest.approx(lane.CLOCK_PERIOD, abs=0.01 * PS)
+    assert rises[6] == pytest.approx(6 * lane.CLOCK_PERIOD + 20 * PS + 6 * PS, abs=0.01 * PS)
+    assert rises[10] == pytest.approx(10 * lane.CLOCK_PERIOD + 20 * PS - 3 * PS, abs=0.01 * PS)
+    assert times[0] == 0.0 and np.all(np.diff(times) > 0)
+
+
+def test_scheduled_clock_matches_the_pulse_source_at_a_fixed_delay():
+    times, levels = lane.scheduled_clock(lane.UI + 5 * PS, [(0.0, 0.0)], 2e-9)
+    rises = crossings(times, levels)
+    assert rises[0] == pytest.approx(lane.UI + 5 * PS + 20 * PS, abs=0.01 * PS)
+    falls = crossings(times, levels, rising=False)
+    assert falls[0] - rises[0] == pytest.approx(lane.CLOCK_PERIOD / 2, abs=0.01 * PS)
+
+
+def test_scheduled_clock_refuses_bad_schedules():
+    with pytest.raises(lane.BenchError):
+        lane.scheduled_clock(0.0, [(1e-9, 0.0), (0.5e-9, 1 * PS)], 2e-9)
+    with pytest.raises(lane.BenchError):
+        lane.scheduled_clock(0.0, [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 70 * PS)], 2e-9)
+    with pytest.raises(lane.BenchError):
+        lane.scheduled_clock(0.0, [(0.0, 0.0)], None)
+
+
+def test_margin_plan_windows_and_ramps():
+    delays = [-12 * PS, -4 * PS, 9 * PS, 17 * PS]
+    schedule, windows, bits = lane.margin_plan(delays)
+    assert len(windows) == 4
+    for (start, end), following in zip(windows, windows[1:]):
+        assert end - start == pytest.approx(lane.MARGIN_WINDOW_UI * lane.UI)
+        assert following[0] - start == pytest.approx(lane.MARGIN_SEGMENT_UI * lane.UI)
+    # every window lies where its own delay holds, a guard after the ramp
+    moments = np.array([point[0] for point in schedule])
+    values = np.array([point[1] for point in schedule])
+    for (start, end), delay in zip(windows, delays):
+        probe = np.linspace(start - lane.MARGIN_GUARD_UI * lane.UI, end, 50)
+        assert np.allclose(np.interp(probe, moments, values), delay)
+    assert lane.IDLE + bits * lane.UI >= windows[-1][1]
+    with pytest.raises(lane.BenchError):
+        lane.margin_plan([0.0, 1 * PS])
+
+
+def test_code_phase_lies_within_half_a_ui_of_the_peak():
+    params = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
+    from model.lane_model import SummerPulse
+    peak = SummerPulse(params).t_peak
+    for code in (0, 31, 64, 100, 127):
+        phase = lane.code_phase(params, code)
+        assert abs(phase - peak) <= lane.UI / 2 + 1e-15
+    # a later clock moves every code's phase by as much
+    later = dict(params, clock_offset_s=params.get("clock_offset_s", 0.0) + 5 * PS)
+    assert (lane.code_phase(later, 40) - lane.code_phase(params, 40)) % lane.UI == pytest.approx(5 * PS, abs=1e-15)
+
+
+def test_model_heights_agree_with_the_deterministic_eye():
+    params = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
+    bits = prbs.prbs7(300)
+    phase = lane.code_phase(params, 20)
+    weight = lane.tap_weight(params, 14)
+    # samples of each way as the lane bench pairs them, bit n on way n mod 4
+    index = np.arange(40, 300)
+    picks = [[(None, index[index % 4 == way]) for way in range(4)]]
+    height = lane.model_heights(params, bits, picks, phase, [3 * PS], weight)[0]
+    reference = deterministic_eye(params, bits, [phase + 3 * PS], weight, skip=40).min()
+    assert height == pytest.approx(reference, abs=1e-6)
+
+
+def test_summer_samples_refuse_bad_indices():
+    params = json.loads((ROOT / "model" / "params" / "tt.json").read_text())
+    bits = prbs.prbs7(64)
+    with pytest.raises(ValueError):
+        summer_samples(params, bits, np.array([0, 5]), np.array([0.0, 1e-10]))
+    with pytest.raises(ValueError):
+        summer_samples(params, bits, np.array([5, 64]), np.array([0.0, 1e-10]))
+    with pytest.raises(ValueError):
+        summer_samples(params, bits, np.array([5]), np.array([0.0, 1e-10]))
+
+
+def test_window_eyes_take_the_worst_way():
+    sent = prbs.prbs7(80)
+    index = np.arange(1, 80)
+    instants = index * lane.UI
+    ways = []
+    for way in range(4):
+        mine = index % 4 == way
+        values = np.where(sent[index[mine]] == 1, 0.1 + 0.01 * way, -0.1)
+        ways.append((instants[mine], values, index[mine]))
+    heights, _ = lane.window_eyes(sent, ways, [(0.0, 100 * lane.UI)])
+    assert heights[0] == pytest.approx(0.2)
+    reordered, _ = lane.window_eyes(sent, ways[::-1], [(0.0, 100 * lane.UI)])
+    assert reordered[0] == pytest.approx(0.2)
+    with pytest.raises(measure.MeasureError):
+        lane.window_eyes(sent, ways, [(200 * lane.UI, 300 * lane.UI)])
