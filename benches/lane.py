@@ -325,15 +325,17 @@ def way_samples(folder, bits, vdd, stop):
 
 
 def window_eyes(sent, ways, windows):
-    """Worst way's inner eye in each window, and the (instant, index) pairs of each way in it."""
+    """Inner eye of each window over the samples of all four ways, and the (instant, index) pairs of each
+    way in it. The ways are pooled because a way's few samples in a window can all carry one symbol."""
     heights, picks = [], []
     for start, end in windows:
-        eyes, chosen = [], []
-        for instants, samples, index in ways:
+        samples, labels, chosen = [], [], []
+        for instants, values, index in ways:
             inside = (instants >= start) & (instants <= end)
-            eyes.append(measure.eye(samples[inside], sent[index[inside]]).height)
+            samples.append(values[inside])
+            labels.append(sent[index[inside]])
             chosen.append((instants[inside], index[inside]))
-        heights.append(min(eyes))
+        heights.append(measure.eye(np.concatenate(samples), np.concatenate(labels)).height)
         picks.append(chosen)
     return np.array(heights), picks
 
@@ -386,9 +388,10 @@ LANE_SEED = 1
 BLOCK_JOBS = 4
 # Model phases scanned for its own eye edges, either side of the code's sampling phase
 EDGE_SEARCH = np.arange(-60, 60.25, 0.25) * 1e-12
-# Margin run delays: the centre of the eye that the model predicts for the code, and a point either
-# side of each predicted edge, so that a lane edge within MARGIN_STEP of the prediction lies inside
-MARGIN_STEP = 6e-12
+# Margin run delays: either side of each edge that the model predicts for the code, one pair close and
+# one pair far, so that a lane edge up to MARGIN_STEPS[-1] outside or MARGIN_STEPS[0] inside the
+# prediction still lies between two points of the scan
+MARGIN_STEPS = (5e-12, 14e-12)
 
 
 def code_phase(params, code):
@@ -406,19 +409,29 @@ def tap_weight(params, tap):
 
 
 def model_heights(params, sent, picks, phase, delays, weight):
-    """Worst way's noise-free inner eye of the model on the lane's own samples, at each delay."""
+    """Noise-free inner eye of the model over the lane's own samples of all ways, at each delay."""
     from model.stateye import summer_samples
     ui = params["ui_s"]
     skew = params["pi"]["way_skew_s"]
     heights = []
     for delay, chosen in zip(delays, picks):
-        eyes = []
+        values, labels = [], []
         for way, (_, index) in enumerate(chosen):
             times = index * ui + phase + skew[way] + delay
-            values = summer_samples(params, sent, index, times, weight)
-            eyes.append(measure.eye(values, sent[index]).height)
-        heights.append(min(eyes))
+            values.append(summer_samples(params, sent, index, times, weight))
+            labels.append(sent[index])
+        heights.append(measure.eye(np.concatenate(values), np.concatenate(labels)).height)
     return np.array(heights)
+
+
+def model_way_eye(params, sent, ways, phase, weight):
+    """Model's noise-free inner eye of the worst way on the lane's own samples of each way."""
+    from model.stateye import summer_samples
+    pairs = []
+    for way, (_, _, index) in enumerate(ways):
+        times = index * params["ui_s"] + phase + params["pi"]["way_skew_s"][way]
+        pairs.append((summer_samples(params, sent, index, times, weight), sent[index]))
+    return measure.lane_eye(pairs).height
 
 
 def predicted_edges(params, bits, phase, weight):
@@ -452,17 +465,18 @@ def trained_lane(folder, header, netlist, vdd):
     return figures
 
 
-def transistor_lane(folder, header, netlist, vdd, params, trained):
-    """Main and margin runs of the transistor lane on the trained codes, and the model on their bits."""
+def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True):
+    """Main and margin runs of the transistor lane on the trained codes, and the model on their bits.
+    Without simulate the runs already in the folder are measured again."""
     codes = trained["codes"]
 
     # margin run about the edges that the model predicts for the code
     weight = tap_weight(params, codes["tap"])
     phase = code_phase(params, codes["pi_code_i"])
-    _, _, count = margin_plan([0.0] * 5)
+    _, _, count = margin_plan([0.0] * (2 * len(MARGIN_STEPS) + 2))
     expected = predicted_edges(params, prbs.prbs7(count), phase, weight)
-    delays = [expected.left_s - MARGIN_STEP, expected.left_s + MARGIN_STEP, expected.centre_s,
-              expected.right_s - MARGIN_STEP, expected.right_s + MARGIN_STEP]
+    delays = sorted([expected.left_s - step for step in MARGIN_STEPS] + [expected.left_s + MARGIN_STEPS[0]]
+                    + [expected.right_s - MARGIN_STEPS[0]] + [expected.right_s + step for step in MARGIN_STEPS])
     schedule, windows, count = margin_plan(delays)
     margin_codes = dict(codes, assist_en=0)
 
@@ -474,18 +488,19 @@ def transistor_lane(folder, header, netlist, vdd, params, trained):
         (folder / name).mkdir(parents=True, exist_ok=True)
         stops[name] = write_deck(folder / name, header, netlist, run_codes, vdd, bits, 0.0, schedule=run_schedule,
                                  seed=LANE_SEED)
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        cpu = dict(zip(runs, pool.map(run_ngspice, [folder / name for name in runs])))
+    if simulate:
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            cpu = dict(zip(runs, pool.map(run_ngspice, [folder / name for name in runs])))
+    else:
+        cpu = {name: float("nan") for name in runs}
 
     # main run: bits, eye and energy, and the model's eye on the same samples at its locked phase
     log_text = (folder / "main" / "lane.log").read_text(errors="replace")
     points, iterations = solver_counts(log_text)
     aligned, unknown, energy, eye, error_on_ones = measure_lane(folder / "main", main_bits, vdd, stops["main"])
     sent, ways = way_samples(folder / "main", main_bits, vdd, stops["main"])
-    whole = [(instants[0] - UI, instants[-1] + UI) for instants, _, _ in ways]
-    window = [(min(start for start, _ in whole), max(end for _, end in whole))]
-    lane_height, main_picks = window_eyes(sent, ways, window)
-    model_height = model_heights(params, sent, main_picks, trained["sampling_phase_s"], [0.0], weight)
+    lane_height = measure.lane_eye([(values, sent[index]) for _, values, index in ways]).height
+    model_height = model_way_eye(params, sent, ways, trained["sampling_phase_s"], weight)
 
     # margin run: the lane's edges and the model's on the same samples
     sent, ways = way_samples(folder / "margin", margin_bits, vdd, stops["margin"])
@@ -502,12 +517,12 @@ def transistor_lane(folder, header, netlist, vdd, params, trained):
     figures = {
         "bit_errors": aligned.errors, "bits_compared": aligned.compared, "eye_height_mvpp": eye.height * 1e3,
         "energy_pj_per_bit": energy,
-        "eye_error_pct": margin.error_pct(float(model_height[0]), float(lane_height[0])),
+        "eye_error_pct": margin.error_pct(model_height, lane_height),
         "margin_error_pct": margin.error_pct(model_margin.width_s, lane_margin.width_s),
         "lock_offset_codes": -lane_margin.centre_s / step,
         "lane_margin_ps": lane_margin.width_s * 1e12, "model_margin_ps": model_margin.width_s * 1e12,
         "lane_margin_centre_ps": lane_margin.centre_s * 1e12, "model_margin_centre_ps": model_margin.centre_s * 1e12,
-        "model_eye_mvpp": float(model_height[0]) * 1e3,
+        "model_eye_mvpp": model_height * 1e3, "lane_eye_same_samples_mvpp": lane_height * 1e3,
         "pi_code": codes["pi_code_i"], "tap_code": codes["tap"], "level_code": codes["level"],
         "trim_codes_nonzero": sum(1 for value in codes["trim_d"] + codes["trim_e"] if value),
         "mismatch_seed": LANE_SEED,
