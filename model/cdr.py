@@ -20,6 +20,16 @@ BIT_WEIGHTS = 1 << np.arange(WORD_BITS, dtype=np.int64)
 ADAPT_THRESHOLD = 16
 START_LEVEL = 20
 JTOL_FREQUENCY = 40e6
+
+# PD weight pairs tried by choose_weights, the gt_cdr reset pair first (it wins a tie)
+PD_CANDIDATES = ((4, 2), (6, 2), (5, 2), (5, 3), (4, 3))
+# pump pairs from the strongest UP to the strongest DN charge, one weight at full scale
+CP_CANDIDATES = tuple((CP_WEIGHT_LIMIT, k) for k in range(1, CP_WEIGHT_LIMIT + 1)) + \
+    tuple((k, CP_WEIGHT_LIMIT) for k in range(CP_WEIGHT_LIMIT - 1, 0, -1))
+LOCK_ERROR_LIMIT = 2e-12
+PROBE_UIPP = (0.3, 0.4, 0.5)
+SCAN_WORDS = 3000
+CP_SCAN_WORDS = 400
 # the deserialiser hands a word to the loop about one word clock after its last bit
 DESERIALISER_WORDS = 1
 
@@ -191,100 +201,100 @@ def tap_weight_of(params, tap):
     return summer["tap_offset_v"] + summer["tap_v_per_code"] * tap
 
 
-def vote_curves(params, codes, words=400, settle=200, seed=1, tap=0, level=START_LEVEL,
-                adapt_tap=True):
-    """Open-loop vote rates at fixed codes with tap and level adapting.
+def probe_score(locked, eye_result, eye, amplitudes=PROBE_UIPP, frequency=JTOL_FREQUENCY):
+    """Mean log10 of the estimated BER over probe jitter amplitudes at 40 MHz, one start each."""
+    return float(np.mean([tracked_ber_log10(locked, eye_result, eye, a, frequency, starts=1)
+                          for a in amplitudes]))
 
-    Returns the way-0 phase of each code, the PD's UP and DN counts a UI and the misinformation
-    filter's UP and DN counts a group.
+
+def pump_share(locked, cp_up, cp_dn, words=CP_SCAN_WORDS):
+    """Mean vctrl as a share of its limit over the second half of words with the assist on."""
+    assisted = copy.deepcopy(locked)
+    assisted.lane.set_controls({"cp_up": cp_up, "cp_dn": cp_dn})
+    assisted.set_assist(True, kp=0b1111)
+    share = []
+    for w in range(words):
+        assisted.step()
+        if w >= words // 2:
+            share.append(assisted.lane.vctrl / assisted.lane.vctrl_limit)
+    return float(np.mean(share))
+
+
+def centred_pump(locked, pairs=CP_CANDIDATES, words=CP_SCAN_WORDS):
+    """Charge pump weights whose assist settles nearest the middle of its range at the lock.
+
+    pairs run from the strongest UP to the strongest DN charge, so vctrl rises along them and a
+    bisection finds the sign change.
     """
-    rows = []
-    for code in codes:
-        lane = LaneModel(params, seed=seed)
-        adapt = SignSignAdapt(tap=tap, level=level, tap_enable=adapt_tap)
-        lane.set_controls({"pi_code_i": code, "pi_code_q": (code + QUADRATURE_OFFSET) % CODES,
-                           "tap": tap, "level": level})
-        counts = np.zeros(4)
-        previous = None
-        for w in range(settle + words):
-            d, e = lane.run(WORD_BITS)
-            if previous is not None and w > settle:
-                counts += pd_votes(*previous, d[0]) + group_votes(*previous, d[0])
-            previous = (d, e)
-            adapt.update(d, e)
-            lane.set_controls({"tap": adapt.tap, "level": adapt.level})
-        rows.append([lane.sampling_phase_s, *(counts / (words - 1)), adapt.tap, adapt.level])
-    rows = np.array(rows)
-    ui_rates = rows[:, 1:3] / WORD_BITS
-    group_rates = rows[:, 3:5] / (WORD_BITS // WAYS)
-    return rows[:, 0], ui_rates, group_rates, rows[:, 5], rows[:, 6]
+    low, high = 0, len(pairs) - 1
+    shares = {low: pump_share(locked, *pairs[low], words), high: pump_share(locked, *pairs[high], words)}
+    if shares[low] >= 0 or shares[high] <= 0:
+        best = low if abs(shares[low]) <= abs(shares[high]) else high
+    else:
+        while high - low > 1:
+            middle = (low + high) // 2
+            shares[middle] = pump_share(locked, *pairs[middle], words)
+            if shares[middle] < 0:
+                low = middle
+            else:
+                high = middle
+        best = low if abs(shares[low]) <= abs(shares[high]) else high
+    return pairs[best][0], pairs[best][1], shares[best]
 
 
-def balance_phase(phases, up, down, up_weight, down_weight, target):
-    """Phase where weighted UP and DN balance, falling from UP to DN, nearest the target."""
-    order = np.argsort(phases)
-    phases, net = phases[order], (up_weight * up - down_weight * down)[order]
-    best = math.nan
-    for k in range(len(phases) - 1):
-        if net[k] > 0 >= net[k + 1]:
-            crossing = phases[k] + (phases[k + 1] - phases[k]) * net[k] / (net[k] - net[k + 1])
-            if math.isnan(best) or abs(crossing - target) < abs(best - target):
-                best = crossing
-    return best
+def choose_weights(params, eye=None, seed=1, adapt_tap=True, candidates=PD_CANDIDATES,
+                   scan_words=SCAN_WORDS):
+    """UP and DN weights of the digital PD and of the charge pump for one corner.
+
+    Every candidate pair locks from cold with the tap and level adapting. Because the tap follows
+    the lock phase, each pair lands close to the eye-height maximum of its own tap, so pairs
+    within LOCK_ERROR_LIMIT of it are ranked by their estimated BER under probe jitter at 40 MHz.
+    The weighted PD saturates unequally on the two sides of its lock, so a large jitter shifts the
+    mean phase towards the side with the weaker drive, and only a jittered run shows that.
+    The pump weights are then those that centre vctrl at the lock.
+    """
+    eye = eye or StatEye(params)
+    scores = {}
+    best = None
+    for up, down in candidates:
+        lock, locked = cold_start_lock(params, {"pd_up_weight": up, "pd_dn_weight": down},
+                                       words=scan_words, seed=seed, eye=eye, adapt_tap=adapt_tap)
+        if abs(lock.error_s) > LOCK_ERROR_LIMIT:
+            scores[(up, down)] = math.nan
+            continue
+        result = eye.evaluate(tap_weight=tap_weight_of(params, lock.tap))
+        scores[(up, down)] = probe_score(locked, result, eye)
+        if best is None or scores[(up, down)] < best[0]:
+            best = (scores[(up, down)], up, down, lock, locked)
+    if best is None:
+        return {"pd_up_weight": 0, "pd_dn_weight": 0, "cp_up": 0, "cp_dn": 0,
+                "predicted_error_s": math.nan, "eye_centre_s": math.nan, "tap": 0,
+                "scores": scores}
+    _, up, down, lock, locked = best
+    cp_up, cp_dn, _ = centred_pump(locked)
+    return {
+        "pd_up_weight": up, "pd_dn_weight": down, "cp_up": cp_up, "cp_dn": cp_dn,
+        "predicted_error_s": lock.error_s, "eye_centre_s": lock.eye_centre_s, "tap": lock.tap,
+        "scores": scores,
+    }
 
 
-def best_weights(phases, rates, limit, centre):
-    """Weight pair whose balance lies nearest centre; larger weights win a tie for finer steps."""
-    best = (math.inf, 0, 0, 0)
-    for up in range(1, limit + 1):
-        for down in range(1, limit + 1):
-            phase = balance_phase(phases, rates[:, 0], rates[:, 1], up, down, centre)
-            if not math.isnan(phase):
-                best = min(best, (abs(phase - centre), -(up + down), up, down))
-    return best[2], best[3], best[0]
+def common_weights(corner_scores):
+    """One PD weight pair for several corners: the best worst probe score.
 
-
-def common_weights(corners, limit=WEIGHT_LIMIT):
-    """One UP and DN weight pair for several corners, least worst lock error.
-
-    corners holds (phases, rates, centre) of each corner as vote_curves and the eye give them.
-    Returns the pair and each corner's predicted lock error (nan where it has no lock point).
+    corner_scores holds each corner's scores from choose_weights; a pair that misses the lock
+    bound at any corner (nan) is left out. Returns the pair and its score at each corner.
     """
     best = None
-    for up in range(1, limit + 1):
-        for down in range(1, limit + 1):
-            errors = [balance_phase(phases, rates[:, 0], rates[:, 1], up, down, centre) - centre
-                      for phases, rates, centre in corners]
-            worst = max(abs(x) if not math.isnan(x) else math.inf for x in errors)
-            if best is None or (worst, -(up + down)) < (best[0], -(best[1] + best[2])):
-                best = (worst, up, down, errors)
-    return best[1], best[2], best[3]
-
-
-def choose_weights(params, eye=None, span_codes=12, seed=1, adapt_tap=True):
-    """UP and DN weights of the digital PD and of the charge pump that put lock on the eye centre."""
-    eye = eye or StatEye(params)
-    first_centre = eye.evaluate().best_phase_s
-    probe = LaneModel(params, seed=seed)
-    phases = []
-    for code in range(CODES):
-        probe.set_controls({"pi_code_i": code})
-        phases.append(probe.sampling_phase_s)
-    centre_code = int(np.argmin(np.abs(np.array(phases) - first_centre)))
-    codes = [(centre_code + k) % CODES for k in range(-span_codes, span_codes + 1)]
-    phase, ui_rates, group_rates, taps, _ = vote_curves(params, codes, seed=seed,
-                                                        adapt_tap=adapt_tap)
-
-    # the eye centre at the tap that adapts there
-    tap = int(taps[span_codes])
-    centre = eye.evaluate(tap_weight=tap_weight_of(params, tap)).best_phase_s
-    pd_up, pd_dn, error = best_weights(phase, ui_rates, WEIGHT_LIMIT, centre)
-    cp_up, cp_dn, _ = best_weights(phase, group_rates, CP_WEIGHT_LIMIT, centre)
-    return {
-        "pd_up_weight": pd_up, "pd_dn_weight": pd_dn, "cp_up": cp_up, "cp_dn": cp_dn,
-        "predicted_error_s": error, "eye_centre_s": centre, "tap": tap,
-        "curve": (phase, ui_rates, group_rates),
-    }
+    for pair in corner_scores[0]:
+        values = [scores.get(pair, math.nan) for scores in corner_scores]
+        if any(math.isnan(x) for x in values):
+            continue
+        if best is None or max(values) < max(best[1]):
+            best = (pair, values)
+    if best is None:
+        raise RuntimeError("no PD weight pair locks within the bound at every corner")
+    return best[0][0], best[0][1], best[1]
 
 
 def way_phases(cdr, words):

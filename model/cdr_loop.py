@@ -29,8 +29,8 @@ class CdrLoop:
 
     # reset values of the gt_cdr register fields in gt_regs
     DEFAULTS = {
-        "pd_up_weight": 10,
-        "pd_dn_weight": 6,
+        "pd_up_weight": 4,
+        "pd_dn_weight": 2,
         "prop_gain": 16,
         "int_gain": 4,
         "cdr_invert": 0,

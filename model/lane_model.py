@@ -307,10 +307,11 @@ class LaneModel:
             self.params["summer"]["tap_v_per_code"] * int(c["tap"])
         slicer = self.params["slicer"]
         self.level_v = slicer["level_offset_v"] + slicer["level_step_v"] * int(c["level"])
-        self.trim_d = np.array([signed_trim(x) for x in c["trim_d"]], dtype=float)
-        self.trim_e = np.array([signed_trim(x) for x in c["trim_e"]], dtype=float)
-        if len(self.trim_d) != WAYS or len(self.trim_e) != WAYS:
-            raise ValueError("trim_d and trim_e need one code a way")
+        if "trim_d" in controls or "trim_e" in controls or not hasattr(self, "trim_d"):
+            self.trim_d = np.array([signed_trim(x) for x in c["trim_d"]], dtype=float)
+            self.trim_e = np.array([signed_trim(x) for x in c["trim_e"]], dtype=float)
+            if len(self.trim_d) != WAYS or len(self.trim_e) != WAYS:
+                raise ValueError("trim_d and trim_e need one code a way")
         kp = int(c["kp"])
         self.kp_fraction = sum(self.kp_units[k] for k in range(4) if kp >> k & 1) / self.kp_units.sum()
         self.assist_on = bool(c["assist_en"])

@@ -32,14 +32,12 @@ def main(argv=None):
     weights = choose_weights(params, eye)
     figures = corner_figures(params, lock_words=args.lock_words, eye=eye, weights=weights)
     if others:
-        corners = [(weights["curve"][0], weights["curve"][1], weights["eye_centre_s"])]
-        for other in others:
-            chosen = choose_weights(other, StatEye(other))
-            corners.append((chosen["curve"][0], chosen["curve"][1], chosen["eye_centre_s"]))
-        up, down, errors = common_weights(corners)
+        corner_scores = [weights["scores"]] + [choose_weights(other, StatEye(other))["scores"]
+                                               for other in others]
+        up, down, scores = common_weights(corner_scores)
         figures["common_pd_up_weight"] = up
         figures["common_pd_dn_weight"] = down
-        figures["common_predicted_lock_error_worst_ps"] = max(abs(x) for x in errors) * 1e12
+        figures["common_probe_ber_log10_worst"] = max(scores)
     print("# corner %s, %s" % (params["corner"], params.get("generated_by", "source not stated")))
     print("# BER and jitter tolerance are model estimates with %.0f fs rms random jitter and "
           "%.2f mV rms input noise; BER below 1e-20 is printed as -20"

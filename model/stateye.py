@@ -90,6 +90,8 @@ class StatEye:
         self.rj_rms = params["noise"]["rj_rms_s"]
         self.way_skew = np.asarray(params["pi"]["way_skew_s"], dtype=float)
         self.first_offset, self.last_offset = self.pulse.span()
+        # the CDR asks again for the eye at a tap it has seen, so results are kept
+        self._results = {}
 
     def residual_offsets(self, trims=None):
         slicer = self.params["slicer"]
@@ -154,6 +156,13 @@ class StatEye:
 
     def evaluate(self, tap_weight=0.0, trims=None, span_ui=0.8):
         """Eye of the present tap weight and trims (ideal trims when None)."""
+        key = (float(tap_weight), None if trims is None else tuple(int(x) for x in trims),
+               float(span_ui))
+        if key not in self._results:
+            self._results[key] = self._evaluate(tap_weight, trims, span_ui)
+        return self._results[key]
+
+    def _evaluate(self, tap_weight, trims, span_ui):
         centre = self.pulse.t_peak
         count = int(round(span_ui * self.ui / self.phase_step))
         phases = centre + self.phase_step * np.arange(-count, count + 1)

@@ -248,8 +248,8 @@ force a control or read the status.
 |---|---|---|---|---|---|
 | 0x1C CDR | prop_gain | 5:0 | 16 | rw | proportional gain on the weighted vote sum |
 | | int_gain | 11:8 | 4 | rw | integral gain on the weighted vote sum |
-| | pd_up_weight | 19:16 | 10 | rw | weight of an UP (early) vote |
-| | pd_dn_weight | 23:20 | 6 | rw | weight of a DN (late) vote |
+| | pd_up_weight | 19:16 | 4 | rw | weight of an UP (early) vote |
+| | pd_dn_weight | 23:20 | 2 | rw | weight of a DN (late) vote |
 | 0x20 ADAPT | tap_threshold | 7:0 | 16 | rw | net tap votes for one tap step |
 | | level_threshold | 15:8 | 16 | rw | net level votes for one level step |
 | | tap_start | 21:16 | 0 | rw | tap loaded when acquisition starts after trim |
