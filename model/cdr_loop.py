@@ -32,7 +32,7 @@ class CdrLoop:
         "pd_up_weight": 4,
         "pd_dn_weight": 2,
         "prop_gain": 16,
-        "int_gain": 4,
+        "int_gain": 10,
         "cdr_invert": 0,
         "enable": 1,
     }

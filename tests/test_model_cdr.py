@@ -103,32 +103,47 @@ def test_jitter_tolerance_rises_with_assist_gain(locked_example):
     assert tolerances[-1] > tolerances[0]
 
 
-def linear_votes(centre, ratio):
-    """Vote rates whose weighted balance lies at centre for DN/UP weights equal to ratio."""
-    phases = centre + np.arange(-10, 11) * 2e-12
-    down = 0.25 + (phases - centre) / 80e-12
-    up = ratio * 0.25 - (phases - centre) / 80e-12
-    return phases, np.stack([up, down], axis=1), centre
-
-
-def test_balance_of_known_vote_curves():
-    phases, rates, centre = linear_votes(480e-12, 1.5)
-    balance = cdr.balance_phase(phases, rates[:, 0], rates[:, 1], 2, 3, centre)
-    assert balance == pytest.approx(centre, abs=1e-15)
-    # UP and DN swapped: the crossing pushes away from itself, so there is no lock point
-    assert math.isnan(cdr.balance_phase(phases, rates[:, 1], rates[:, 0], 3, 2, centre))
-    up, down, error = cdr.best_weights(phases, rates, 15, centre)
-    assert down / up == pytest.approx(1.5)
-    assert abs(error) < 1e-15
+def test_choose_weights_refuses_pairs_that_miss_the_lock_bound():
+    # equal weights lock far early on the causal example, so no pair is left
+    params = load_params(EXAMPLE)
+    chosen = cdr.choose_weights(params, StatEye(params), candidates=((8, 8),))
+    assert chosen["pd_up_weight"] == 0
+    assert math.isnan(chosen["scores"][(8, 8)])
+    with pytest.raises(RuntimeError):
+        cdr.corner_figures(params, eye=StatEye(params), weights=chosen)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_common_weights_take_the_worst_corner(order):
-    corners = [linear_votes(480e-12, 1.5), linear_votes(470e-12, 1.0)]
+def test_common_weights_take_the_best_worst_corner(order):
+    corners = [{(4, 2): -15.0, (6, 2): -9.0, (5, 3): -20.0},
+               {(4, 2): -12.0, (6, 2): -20.0, (5, 3): -8.0}]
     if order:
         corners = corners[::-1]
-    up, down, errors = cdr.common_weights(corners)
-    assert len(errors) == 2
-    # one pair cannot suit both ratios: the pick splits the difference
-    assert 1.0 < down / up < 1.5
-    assert max(abs(x) for x in errors) < 3e-12
+    up, down, scores = cdr.common_weights(corners)
+    assert (up, down) == (4, 2)
+    assert sorted(scores) == [-15.0, -12.0]
+
+
+def test_common_weights_skip_a_pair_without_lock():
+    corners = [{(4, 2): -15.0, (6, 2): -20.0}, {(4, 2): -14.0, (6, 2): math.nan}]
+    assert cdr.common_weights(corners)[:2] == (4, 2)
+    with pytest.raises(RuntimeError):
+        cdr.common_weights([{(4, 2): math.nan}, {(4, 2): -14.0}])
+
+
+@pytest.mark.parametrize("zero", [0.3, 4.3, 4.7, 11.6])
+def test_centred_pump_finds_the_sign_change(monkeypatch, zero):
+    # vctrl rises along the pairs; the pair nearest zero wins
+    pairs = cdr.CP_CANDIDATES
+    monkeypatch.setattr(cdr, "pump_share", lambda locked, up, down, words: pairs.index((up, down)) - zero)
+    up, down, share = cdr.centred_pump(None)
+    assert pairs.index((up, down)) == round(zero)
+    assert abs(share) <= 0.5
+
+
+def test_centred_pump_at_either_end(monkeypatch):
+    pairs = cdr.CP_CANDIDATES
+    monkeypatch.setattr(cdr, "pump_share", lambda locked, up, down, words: 0.1 + pairs.index((up, down)))
+    assert cdr.centred_pump(None)[:2] == pairs[0]
+    monkeypatch.setattr(cdr, "pump_share", lambda locked, up, down, words: pairs.index((up, down)) - 40)
+    assert cdr.centred_pump(None)[:2] == pairs[-1]
