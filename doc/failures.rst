@@ -312,3 +312,28 @@ Logic bench could not import the model in CI
    'model'": with PYTHONPATH set by make, the project root came after the script's own folder, so
    ``benches/model.py`` was taken for the model package. The model bench script is now
    ``benches/model_bench.py``, and the logic bench puts the project root first on its path.
+
+JTOL at 40 MHz held back by the PD weights
+   With PD weights of 15 and 1 the model bench gave 0.158 to 0.266 UIpp with the assist on. The
+   digital loop barely follows 40 MHz at any setting, so the loss came from where it sat. At ss the
+   lock lay 8.2 ps from the late 1e-12 edge and 18.6 ps from the early one, and the weighted PD
+   drives about six times harder on its early side than on its late side, so a 0.2 UIpp sinusoid
+   moved the mean phase 3 ps later (1.2 ps at 0.1, 6 ps at 0.3). With the loop frozen the same lock
+   gave 0.27 UIpp. A quarter of the proportional gain did not help (0.195 UIpp), but a lower UP to
+   DN ratio did: the lock moves earlier, the tap adapts to the larger h1 there, and the lock stays
+   within about 1 ps of the eye-height maximum of its own tap. At ss, 15/1, 5/1, 3/1, 2/1 and 3/2
+   gave 0.19, 0.26, 0.34, 0.41 and 0.35 UIpp with the assist off. The vote curves that chose the
+   weights before were taken at a tap that had not settled, and the eye-height maximum does not
+   pick one pair, so the model now locks each candidate pair from cold and ranks it by the BER
+   under probe jitter. The reset pair is now 4 and 2, with the integral gain raised from 4 to 10,
+   because at 4 a 200 ppm offset took six relocks in the logic bench.
+
+Assist railed by the pump weights
+   With 7/1 pump weights the misinformation filter left almost no UP groups near the lock, so vctrl
+   sat at its limit (0.345 V of 0.346 at ss) and the assist took 0.01 to 0.03 UIpp off the
+   tolerance. The model now picks the pump pair that centres vctrl at the lock (7/2 at tt and ss,
+   7/3 at ff on the present block runs). The assist still adds little, because its measured reach
+   is small: half of 1.64 ps at ss, and 0.018 ps a group vote there against the 0.8 ps a group of a
+   0.4 UIpp sinusoid at 40 MHz. At ss the pump pairs from 7/1 to 7/3 gave 0.33 to 0.44 UIpp with
+   no order in the share of vctrl, which is the scatter of the estimate near the 5.3 ps PI step
+   between codes 127 and 0, where the ss lock lies.
