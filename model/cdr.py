@@ -12,7 +12,6 @@ from model.stateye import TARGET_BER, StatEye
 
 WORD_BITS = 32
 CODE_LIMIT = 63
-WEIGHT_LIMIT = 15
 CP_WEIGHT_LIMIT = 7
 BIT_WEIGHTS = 1 << np.arange(WORD_BITS, dtype=np.int64)
 
