@@ -325,8 +325,10 @@ JTOL at 40 MHz held back by the PD weights
    gave 0.19, 0.26, 0.34, 0.41 and 0.35 UIpp with the assist off. The vote curves that chose the
    weights before were taken at a tap that had not settled, and the eye-height maximum does not
    pick one pair, so the model now locks each candidate pair from cold and ranks it by the BER
-   under probe jitter. The reset pair is now 4 and 2, with the integral gain raised from 4 to 10,
-   because at 4 a 200 ppm offset took six relocks in the logic bench.
+   under probe jitter. The reset pair is now 4 and 2. Its lower vote sum cut the loop bandwidth
+   to about 1.8 MHz at tt (0.1 UIpp) and a 200 ppm offset took six relocks in the logic bench, so
+   the proportional gain went from 16 to 24 (about 2.5 MHz) and the integral gain from 4 to 10
+   (two relocks, one before).
 
 Assist railed by the pump weights
    With 7/1 pump weights the misinformation filter left almost no UP groups near the lock, so vctrl

@@ -31,7 +31,7 @@ class CdrLoop:
     DEFAULTS = {
         "pd_up_weight": 4,
         "pd_dn_weight": 2,
-        "prop_gain": 16,
+        "prop_gain": 24,
         "int_gain": 10,
         "cdr_invert": 0,
         "enable": 1,

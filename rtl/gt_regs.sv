@@ -132,7 +132,7 @@ module gt_regs (
       override_trim_d <= '0;
       override_trim_e <= '0;
       assist <= 32'h0000_148F;
-      cdr <= 32'h0024_0A10;
+      cdr <= 32'h0024_0A18;
       adapt <= 32'h1400_1010;
       trim <= 32'h0000_0043;
       lock <= 32'h4422_2336;

@@ -246,7 +246,7 @@ force a control or read the status.
 
 | Address | Field | Bits | Reset | Access | Function |
 |---|---|---|---|---|---|
-| 0x1C CDR | prop_gain | 5:0 | 16 | rw | proportional gain on the weighted vote sum |
+| 0x1C CDR | prop_gain | 5:0 | 24 | rw | proportional gain on the weighted vote sum |
 | | int_gain | 11:8 | 10 | rw | integral gain on the weighted vote sum |
 | | pd_up_weight | 19:16 | 4 | rw | weight of an UP (early) vote |
 | | pd_dn_weight | 23:20 | 2 | rw | weight of a DN (late) vote |
