@@ -307,6 +307,25 @@ Codes of the first lane failed at tt after the cell changes
    PI 124 gave 40 errors and PI 6 with its tap and level 0 errors and 88 mVppd. Not fixed yet: the
    model's code-to-phase map is 8 to 10 codes off the lane's, in opposite directions at tt and ss.
 
+Model sampled 20 ps early against the lane
+   Margin runs of the lane at tt (PI 122, tap 14, assist parked, bench clocks stepped from -24 to
+   +30 ps) put the eye's late edge near +14 ps, where the model's deterministic eye on the same bits
+   put it at +35 ps. The model took the summer output as a flat mean over the integrate window, but
+   the summer block's own output rate shows the tail current rising 15 to 25 ps after the integrate
+   edge and running on until the slicer clock, 6 ps after the window closes. The summer block now
+   records that rate as the summer's integration kernel, and the model weights the CTLE pulse with
+   it, which moved the model's eye 10 ps earlier. A lane run also showed way 0's integrate edge 5.3 ps
+   later than the PI table's at the same code, with a window 2.1 ps wider, because the table's
+   clk_way drove no loads. The table now loads it with the gates of its summer, slicers and pump.
+
+Model eye far above the lane's
+   On the lane's own samples the model's noise-free eye is several times the lane's (308 against
+   75 mVppd at tt on the trained codes with mismatch). The summer's input pair works in weak
+   inversion and saturates: the lane's summer outputs stay within about 150 mV where the linear
+   model reaches 420 mV. A hyperbolic tangent on the summer input inside the measured kernel, and one
+   on the summer output, each fitted to the tt margin run, left 46 and 41 mV rms between model and
+   lane samples, so neither was adopted. Not mended: the model's eye agreement row stays open.
+
 Logic bench could not import the model in CI
    In the first clean-clone CI run the logic bench exited with "cannot import name 'blocks' from
    'model'": with PYTHONPATH set by make, the project root came after the script's own folder, so
