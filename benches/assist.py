@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Assist bench: varactor range over the charge pump's compliance, then the pbpd, mfl and cpump chain."""
 
+import importlib.util
 import os
 import random
 import re
@@ -19,8 +20,12 @@ CLOCK_DELAY = 100e-12
 # a quadrant's end (one mixer leg alone) and its middle (both legs, the smallest swing)
 RANGE_CODES = (0, 16)
 VCTRL_POINTS = 5
-SETTLE_PERIODS = 2
+# The AC-coupled varactor gates and the converters' input bias settle with about 0.4 ns, so the
+# first vctrl point waits six periods; two gave 0.5 ps too much delay at ss.
+SETTLE_PERIODS = 6
 HOLD_PERIODS = 2
+# 2 ps and 1 ps steps gave the same delays within 0.005 ps in the range runs, at half the CPU
+MAX_STEP = 2e-12
 
 
 def fail(message):
@@ -66,13 +71,17 @@ def table(env, name, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def statics(vdd, rdac_code=8, weights=(1, 1, 1), kp=(1, 1, 1, 1)):
+def statics(vdd, rdac_code=8, weights=(1, 1, 1), kp=(1, 1, 1, 1), vrdac=None):
+    """Supplies and static controls; vrdac given in volts replaces the rdac with a source."""
     lines = [f"vdd vdd 0 dc {vdd}", "vss vss 0 dc 0", f"ven en 0 dc {vdd}"]
-    lines += [f"vr{i} r{i} 0 dc {((rdac_code >> i) & 1) * vdd}" for i in range(4)]
     lines += [f"vu{i} u{i} 0 dc {weights[i] * vdd}" for i in range(3)]
     lines += [f"vw{i} w{i} 0 dc {weights[i] * vdd}" for i in range(3)]
     lines += [f"vk{i} k{i} 0 dc {kp[i] * vdd}" for i in range(4)]
-    lines.append("Xrdac r0 r1 r2 r3 vrdac vdd vss rdac")
+    if vrdac is None:
+        lines += [f"vr{i} r{i} 0 dc {((rdac_code >> i) & 1) * vdd}" for i in range(4)]
+        lines.append("Xrdac r0 r1 r2 r3 vrdac vdd vss rdac")
+    else:
+        lines.append(f"vrdac vrdac 0 dc {vrdac:.5f}")
     return "\n".join(lines)
 
 
@@ -117,25 +126,90 @@ print v(vrdac)
     return inside.min(), inside.max(), vrdac
 
 
-def pi_with_banks(vdd, code):
-    """I mixer at a static code with its two varactor banks and cml2cmos loads, fed by the bench I/Q clocks."""
+def pi_bench():
+    """The pi bench as a module, for its map of the mixer core's steering lines."""
+    key = "gangtrack_bench_pi"
+    if key not in sys.modules:
+        path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "pi.py")
+        spec = importlib.util.spec_from_file_location(key, path)
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[key] = module
+        spec.loader.exec_module(module)
+    return sys.modules[key]
+
+
+def core_ports(netlist):
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        fail(f"netlist unreadable: {error}")
+    match = re.search(r"(?ims)^\.subckt\s+pi_mixer_core\s+(.*?)\n(?!\+)", text)
+    if not match:
+        fail("pi_mixer_core is not in the netlist")
+    return match.group(1).replace("\n+", " ").lower().split()
+
+
+def clock_source(name, node, delay, start, end):
+    """A bench clock of 40 ps edges that sits at mid-level until its first edge."""
+    middle = (start + end) / 2
+    points = [(0.0, middle), (delay + 20e-12, middle), (delay + 40e-12, end), (delay + 125e-12, end),
+              (delay + 165e-12, start), (delay + 250e-12, start), (delay + 290e-12, end)]
+    text = " ".join(f"{time * 1e12:.2f}p {value:.3f}" for time, value in points)
+    return f"{name} {node} 0 pwl({text} r={(delay + 40e-12) * 1e12:.2f}p)"
+
+
+def pi_with_banks(vdd, code, netlist):
+    """I mixer core at a static code with its two varactor banks and cml2cmos loads, fed by the bench I/Q clocks.
+
+    The core's steering lines are held at the levels that the cell's decoder gives for the code, as in
+    the pi bench's table, because the decoder and retiming are static here and cost more than the core.
+    The clocks start at mid-level, so the operating point puts both PI outputs near their running
+    common mode and the AC-coupled varactor gates start near their bias.
+    """
     lines = ["xbias vbn vbp vdd vss bias_gen"]
     for name, delay in (("i", CLOCK_DELAY), ("q", CLOCK_DELAY + PERIOD / 4)):
-        lines.append(f"vs{name}p s{name}p 0 pulse(0.35 0.65 {delay:.5e} 40p 40p 85p 250p)")
-        lines.append(f"vs{name}n s{name}n 0 pulse(0.65 0.35 {delay:.5e} 40p 40p 85p 250p)")
+        lines.append(clock_source(f"vs{name}p", f"s{name}p", delay, 0.35, 0.65))
+        lines.append(clock_source(f"vs{name}n", f"s{name}n", delay, 0.65, 0.35))
         lines.append(f"Rs{name}p s{name}p ck{name}p 50")
         lines.append(f"Rs{name}n s{name}n ck{name}n 50")
-    lines += [f"vc{bit} c{bit} 0 dc {((code >> bit) & 1) * vdd}" for bit in range(7)]
-    lines += ["xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 pck0 vbn pi_ip pi_in vdd vss pi_mixer",
+    levels = pi_bench().core_levels(code)
+    nodes = {"outp": "pi_ip", "outn": "pi_in"}
+    pins = []
+    for port in core_ports(netlist):
+        if port in levels:
+            lines.append(f"vl{port} {port} 0 dc {levels[port] * vdd}")
+        elif port not in ("ckip", "ckin", "ckqp", "ckqn", "vbn", "outp", "outn", "vdd", "vss"):
+            fail(f"pi_mixer_core port {port} has no level at code {code}")
+        pins.append(nodes.get(port, port))
+    lines += ["xpi " + " ".join(pins) + " pi_mixer_core",
+              "Cw_pi_ip pi_ip vss '0.15f*cap_scale*wire_scale'", "Cw_pi_in pi_in vss '0.15f*cap_scale*wire_scale'",
               "xbankp pi_ip vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank",
               "xbankn pi_in vctrl vrdac k0 k1 k2 k3 vdd vss varactor_bank",
               "xc0 pi_ip pi_in pck0 vdd vss cml2cmos", "xc180 pi_in pi_ip pck180 vdd vss cml2cmos",
-              # The self-biased converters start at the rails, as in the pi bench, so the code flops clock cleanly.
+              # The self-biased converters start at the rails, as in the pi bench.
               f".ic v(pck0)=0 v(pck180)={vdd}"]
     return "\n".join(lines)
 
 
-def varactor_range(env, low, high):
+def hold_delays(output, reference, holds, label):
+    """Delay in ps from the I clock crossing to the last PI crossing of each vctrl hold."""
+    first = SETTLE_PERIODS * PERIOD
+    hold = HOLD_PERIODS * PERIOD
+    delays = []
+    for k in range(holds):
+        end = first + (k + 1) * hold - PERIOD / 2
+        late = output[(output < end) & (output > end - PERIOD)]
+        if len(late) != 1:
+            fail(f"no single PI crossing at the end of hold {k}, {label}")
+        before = reference[reference < late[0]]
+        if len(before) == 0:
+            fail(f"no I clock crossing before hold {k}, {label}")
+        delays.append((late[0] - before[-1]) * 1e12)
+    return np.array(delays)
+
+
+def varactor_range(env, low, high, vrdac):
     """Delay of the real PI output crossing over vctrl, worst code of a quadrant's end and middle."""
     vdd = env["vdd"]
     points = np.linspace(low, high, VCTRL_POINTS)
@@ -150,28 +224,17 @@ def varactor_range(env, low, high):
     wave = " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in pwl)
     spans, slopes = [], []
     for code in RANGE_CODES:
-        body = f"""{statics(vdd)}
-{pi_with_banks(vdd, code)}
+        # every unit is on, so vrdac reaches the banks only through open switches and a source stands in
+        body = f"""{statics(vdd, vrdac=vrdac)}
+{pi_with_banks(vdd, code, env["netlist"])}
 vctrl vctrl 0 pwl({wave})
 .control
-tran 1p {stop * 1e12:.1f}p 0 1p
+tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 wrdata varactor_code{code}.txt v(pi_ip) v(pi_in) v(ckip) v(ckin)
 .endc"""
         run(env, f"varactor_code{code}", body)
         t, (pip, pin, cip, cin) = table(env, f"varactor_code{code}.txt", 4)
-        output, reference = crossings(t, pip, pin), crossings(t, cip, cin)
-        delays = []
-        for k in range(len(points)):
-            # the last crossing of each hold
-            end = first + (k + 1) * hold - PERIOD / 2
-            late = output[(output < end) & (output > end - PERIOD)]
-            if len(late) != 1:
-                fail(f"no single PI crossing at the end of hold {k}, code {code}")
-            before = reference[reference < late[0]]
-            if len(before) == 0:
-                fail(f"no I clock crossing before hold {k}, code {code}")
-            delays.append((late[0] - before[-1]) * 1e12)
-        delays = np.array(delays)
+        delays = hold_delays(crossings(t, pip, pin), crossings(t, cip, cin), len(points), f"code {code}")
         spans.append(np.max(delays) - np.min(delays))
         slopes.append(np.max(np.abs(np.diff(delays) / np.diff(points))))
     return min(spans), max(slopes)
@@ -200,7 +263,7 @@ def expected_vote(groups, g):
     return up_all - dn_all
 
 
-def chain(env):
+def chain(env, vrdac):
     vdd = env["vdd"]
     groups = groups_under_test()
     start = 2 * PERIOD
@@ -218,8 +281,9 @@ def chain(env):
             text = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
             sources.append(f"v{kind}{n} {kind}{n} 0 pwl({text})")
     stop = start + (len(groups) + 3) * PERIOD
-    body = f"""{statics(vdd)}
-{pi_with_banks(vdd, 0)}
+    # With the pump enabled vrdac only feeds the leak of a 120 ns time constant, so a source stands in.
+    body = f"""{statics(vdd, vrdac=vrdac)}
+{pi_with_banks(vdd, 0, env["netlist"])}
 * CMOS phase stand-ins, cpg of way 0 from clk_way
 vck0 ck0 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
 vck90 ck90 0 pulse(0 {vdd} 62.5p 15p 15p 110p 250p)
@@ -233,7 +297,7 @@ Xmfl up0 up1 up2 up3 dn0 dn1 dn2 dn3 up dn vdd vss mfl
 * pump wired as in rx_slice: an UP vote lowers vctrl
 Xcp dn up gate en w0 w1 w2 u0 u1 u2 vbp vbn vrdac vctrl vdd vss cpump
 .control
-tran 1p {stop * 1e12:.1f}p 0 1p
+tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
 .endc"""
     run(env, "chain", body)
@@ -294,8 +358,8 @@ def main():
     with open(os.path.join(env["dir"], ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {osdi}\n")
     low, high, vrdac = compliance(env)
-    span, slope = varactor_range(env, low, high)
-    mismatches, checked, error, latency, phase = chain(env)
+    span, slope = varactor_range(env, low, high, vrdac)
+    mismatches, checked, error, latency, phase = chain(env, vrdac)
     figures = {
         "range_ps": span,
         "vote_mismatches": mismatches,

@@ -292,9 +292,9 @@ def assist_block(corner, folder):
     environment = {"header": str(corner.header), "netlist": str(corner.netlist), "dir": str(folder), "vdd": corner.vdd}
     try:
         low, high, vrdac = assist.compliance(environment)
-        span, _ = assist.varactor_range(environment, low, high)
+        span, _ = assist.varactor_range(environment, low, high, vrdac)
         assist.groups_under_test = lambda: list(VOTE_GROUPS)
-        mismatches, checked, charge_error, latency, _ = assist.chain(environment)
+        mismatches, checked, charge_error, latency, _ = assist.chain(environment, vrdac)
     except SystemExit:
         raise spice.SimulationError(f"the assist bench functions failed in {folder}") from None
     if mismatches:
