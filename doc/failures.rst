@@ -208,6 +208,37 @@ Assist range on the real mixer load
    Not fixed yet: the varactors need a bias that does not follow the PI common mode, or the pump a
    compliance that reaches lower.
 
+Varactor gates followed the PI common mode
+   The entry above has this fix. With the varactor gate on the PI output, its C-V moves with the
+   output common mode (0.40 V at ss, 0.48 V at tt) while the pump's compliance moves with vdd. Each
+   gate is now AC-coupled to the output through a capacitor of 28 fF a weight and held at vdd by a
+   resistor of 12 kohm over the weight, so the varactor sees vdd - vctrl at every corner. The
+   varactors are rvt at l = 200 nm, 14 fins a weight, whose steepest C-V lies near vdd - vrdac. The
+   attempts, as range at ss on the bench's code-16 range deck with settled gates: lvt at l = 100 nm
+   with 10 fins, 10 fF and 40 kohm gave 1.91 ps (4.38 ps before the gates had settled, see below);
+   rvt at l = 100 nm gave 2.09 ps; rvt at l = 200 nm with 10 fins and 20 fF gave 3.86 ps with
+   13 kohm and 3.66 ps with 8 kohm; 14 fins with 28 fF gave 5.06 ps, and 16 fins 5.60 ps. Plate
+   switches of 14 fins a weight added only 3.5 %, so they stay at 8. The assist bench now gives
+   8.93, 4.96 and 11.67 ps at tt, ss and ff. The steeper C-V also raises the phase of one vote to
+   0.82, 0.43 and 1.10 ps (chain runs of the same bench), above the 0.5 ps planned for the pump at
+   kp = 1111 at tt and ff, and the charge error to 3.6, 3.1 and 4.8 %.
+
+Range read before the mixer had settled
+   The range deck read its first vctrl point 3.5 periods after the start, while the PI output and
+   the converters' input bias were still settling, so the old cell's range at tt read 4.16 ps
+   where the settled figure is 3.95 ps. The AC-coupled gates made it worse (0.5 ps too much delay at
+   ss). The bench clocks now sit at mid-level until their first edge, so the operating point starts
+   both outputs near their running common mode, and the first point is read after 6.5 periods.
+
+Assist bench too dear for the CI
+   The bench took 9.5 CPU minutes at tt on a loaded machine, almost all of it in device evaluation
+   at a 1 ps step: two range runs of 487 devices and the chain of 771. The range and chain runs now
+   hold the mixer core's steering lines at the code's levels, as the pi bench's table does, replace
+   the static rdac by a source at its own vrdac, and take 2 ps steps. With the old cell at tt the chain
+   gave the same figures (charge error 2.619 against 2.631 %, latency 343.4 ps both, phase per vote
+   0.147 against 0.149 ps, 32 votes without a mismatch) and the range its settled 3.949 ps, in 2.7
+   CPU minutes.
+
 Swaps into the behavioural lane
 -------------------------------
 
