@@ -15,7 +15,7 @@ Nkinv3n kb3 k3 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=12
 * Each varactor gate is AC-coupled to the node and held at vdd, so its C-V depends on vdd - vctrl
 * alone. Tied straight to the node it followed the PI output common mode, which at ss put the
 * steep part of the C-V below the pump's compliance.
-Cc0 node gate0 '28f*cap_scale' $ 5 times the varactor's largest C, so the series loss stays under a sixth
+Cc0 node gate0 '28f*cap_scale' $ 5 times the varactor's largest C at tt, so the series loss stays near a sixth
 Rb0 gate0 vdd '12k*res_scale' $ 0.4 ns with Cc: settles in a few ns and shunts off a few % of the range
 Cc1 node gate1 '56f*cap_scale' $ weight 2
 Rb1 gate1 vdd '6k*res_scale' $ weight 2
