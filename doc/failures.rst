@@ -237,7 +237,8 @@ Assist bench too dear for the CI
    the static rdac by a source at its own vrdac, and take 2 ps steps. With the old cell at tt the chain
    gave the same figures (charge error 2.619 against 2.631 %, latency 343.4 ps both, phase per vote
    0.147 against 0.149 ps, 32 votes without a mismatch) and the range its settled 3.949 ps, in 2.7
-   CPU minutes.
+   CPU minutes. With the new cell the bench took 2.9, 2.6 and 3.6 CPU minutes at tt, ss and ff on
+   the same loaded machine, and the model's assist block 1.7 minutes at tt against 4.9 before.
 
 Swaps into the behavioural lane
 -------------------------------
