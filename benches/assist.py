@@ -21,7 +21,7 @@ CLOCK_DELAY = 100e-12
 RANGE_CODES = (0, 16)
 VCTRL_POINTS = 5
 # The AC-coupled varactor gates and the converters' input bias settle with about 0.4 ns, so the
-# first vctrl point waits six periods; two gave 0.5 ps too much delay at ss.
+# first vctrl point waits six periods. Two periods gave 0.5 ps too much delay at ss.
 SETTLE_PERIODS = 6
 HOLD_PERIODS = 2
 # 2 ps and 1 ps steps gave the same delays within 0.005 ps in the range runs, at half the CPU
