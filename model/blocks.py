@@ -16,7 +16,8 @@ from model import extract, pi_table, spice
 ROOT = spice.ROOT
 UI = 62.5e-12
 PERIOD = 4 * UI
-CODES_FILE = ROOT / "benches" / "lane_codes.json"
+# kp and rdac as gt_regs resets them (README, Registers)
+RESET_ASSIST = {"kp": 0xF, "rdac": 8}
 CHANNEL = ROOT / "channel" / "channel.sp"
 NOISE = {"rj_rms_s": 300e-15, "input_noise_rms_v": 0.5e-3}
 KP_UNITS = [1, 2, 2, 4]
@@ -364,11 +365,8 @@ def pi_block(corner, folder):
 
 
 def lane_controls(corner):
-    lane = spice.bench_module("lane")
-    try:
-        return lane.load_codes(CODES_FILE, corner.name)
-    except (lane.BenchError, OSError, ValueError) as error:
-        raise spice.SimulationError(f"{CODES_FILE}: {error}") from None
+    """Assist settings of the PI table: gt_regs' reset values (ASSIST register), which the lane keeps."""
+    return dict(RESET_ASSIST)
 
 
 # Runs

@@ -1,3 +1,6 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -6,6 +9,8 @@ from gangtrack.waves import WaveError
 from model import blocks, extract, pi_table
 from model.extract import ExtractError
 from model.pi_table import TableError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 UI = 62.5e-12
 PERIOD = 4 * UI
@@ -463,3 +468,14 @@ def test_measure_run_fails_on_a_short_or_garbled_run(tmp_path):
     (tmp_path / "missing.dat").write_text(text[0].replace("v(int0)", "v(other)") + "\n" + "\n".join(text[1:]) + "\n")
     with pytest.raises(WaveError, match="missing"):
         pi_table.measure_run(tmp_path / "missing.dat", changes, stop, 0.7)
+
+
+def test_pi_table_assist_settings_are_the_register_resets():
+    # kp and rdac rows of the README's ASSIST register
+    text = (ROOT / "README.md").read_text()
+    resets = {}
+    for field in ("kp", "rdac"):
+        match = re.search(rf"^\|[^|]*\| {field} \| [0-9:]+ \| (0x[0-9A-Fa-f]+|\d+) \|", text, re.M)
+        assert match, f"no {field} row in the README's register table"
+        resets[field] = int(match.group(1), 0)
+    assert blocks.lane_controls(None) == resets
