@@ -143,14 +143,6 @@ def deck(corner, codes, controls):
     # way 0 gives its delay from a phase to the integrate edge.
     lines.append(f"xclk0 {' '.join(WAY_PHASES[0])} int0 rstb0 sclk0 stb0 cpg0 supply 0 clk_way")
 
-    # Way 0's own gate loads: the summer's integrate and tap strobe switches, the two StrongARM clocks
-    # and the pump gate. Unloaded, int0 rose 5 ps earlier than in the lane at tt.
-    for name, net, model, fins in (("int", "int0", "nmos_lvt", 8), ("stb", "stb0", "nmos_lvt", 8),
-                                   ("sclkn", "sclk0", "nmos_slvt", 40), ("sclkp", "sclk0", "pmos_slvt", 16),
-                                   ("cpgn", "cpg0", "nmos_lvt", 8), ("cpgp", "cpg0", "pmos_lvt", 5)):
-        rail = "supply" if model.startswith("pmos") else "0"
-        lines.append(spice.fet(f"Nway{name}", rail, net, rail, rail, model, fins))
-
     # the phases' other gates, as one inverter each
     for phase, fins in PHASE_LOADS.items():
         lines.append(spice.fet(f"Nload{phase}n", f"load{phase}", phase, "0", "0", "nmos_lvt", fins // 2))
