@@ -345,9 +345,14 @@ def leak(corner, folder, assist, vrdac):
 def pi_block(corner, folder):
     """Way 0's delay at every code and the skew of the ways, from one stepped transient."""
     controls = lane_controls(corner)
+    cpu = spice.run(folder, "rdac", pi_table.rdac_deck(corner, controls["rdac"]))
+    try:
+        vrdac = pi_table.rdac_level((folder / "rdac.log").read_text(errors="replace"), corner.vdd)
+    except pi_table.TableError as error:
+        raise spice.SimulationError(f"{folder / 'rdac.log'}: {error}") from None
     codes = pi_table.sweep_codes()
-    lines, _, times, stop = pi_table.deck(corner, codes, controls)
-    cpu = spice.run(folder, "pi", lines)
+    lines, _, times, stop = pi_table.deck(corner, codes, controls, vrdac)
+    cpu += spice.run(folder, "pi", lines)
     readings, clock_delay = pi_table.measure_run(folder / "pi.dat", times, stop, corner.vdd)
     table, skews, closure = pi_table.assemble(readings)
     params = {"delay_s": table.tolist(), "way_skew_s": skews.tolist()}

@@ -93,7 +93,19 @@ def core_levels(pi, code):
     return levels
 
 
-def deck(corner, codes, controls):
+def rdac_deck(corner, code):
+    """Operating point of the rdac alone at the lane's code, as the pi bench runs it."""
+    return spice.bench_module("pi").rdac_deck(corner.header, corner.netlist, corner.vdd, code)
+
+
+def rdac_level(log_text, vdd):
+    try:
+        return spice.bench_module("pi").rdac_level(log_text, vdd)
+    except ValueError as error:
+        raise TableError(str(error)) from None
+
+
+def deck(corner, codes, controls, vrdac):
     """Both PI mixer cores with the lane's loads: varactors, converters, way 0's clk_way and the phase loads."""
     lane = spice.bench_module("lane")
     pi = spice.bench_module("pi")
@@ -103,9 +115,12 @@ def deck(corner, codes, controls):
     lines = ["* pi phase table", f".include {corner.header}", f".include {corner.netlist}", f"vsup supply 0 {vdd}"]
     lines += lane.clock_lines(0.0)
     lines += ["xbias vbn vbp supply 0 bias_gen"]
-    lines += [f"vrd{bit} rd{bit} 0 {vdd if (controls['rdac'] >> bit) & 1 else 0}" for bit in range(4)]
     lines += [f"vkp{bit} kp{bit} 0 {vdd if (controls['kp'] >> bit) & 1 else 0}" for bit in range(4)]
-    lines += ["xrdac rd0 rd1 rd2 rd3 vrdac supply 0 rdac"]
+
+    # With the assist off the charge pump parks vctrl on vrdac, and the rdac and the pump carry no signal.
+    # Their 128 devices would cost a fifth of every time point, so a source holds both nets at the rdac's
+    # own operating point.
+    lines += [f"vrdac vrdac 0 {vrdac:.6f}", "vvctrl vctrl vrdac 0"]
 
     # The steering pins of both cores follow the pi bench's map of the cell, with real edges. The
     # decoder and its retiming cost three times the core a time point, so only their clock load is kept.
@@ -128,8 +143,6 @@ def deck(corner, codes, controls):
 
     kp = "kp0 kp1 kp2 kp3"
     lines += [
-        # assist off: the charge pump parks vctrl, with its loop capacitor, at vrdac
-        "xcp 0 0 0 0 0 0 0 0 0 0 vbp vbn vrdac vctrl supply 0 cpump",
         f"xvar_ip pi_ip vctrl vrdac {kp} supply 0 varactor_bank",
         f"xvar_in pi_in vctrl vrdac {kp} supply 0 varactor_bank",
         f"xvar_qp pi_qp vctrl vrdac {kp} supply 0 varactor_bank",
