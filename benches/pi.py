@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """PI bench: ck0 phase table over 128 codes, INL, DNL, I/Q spacing, code-step glitch and four-phase spacing."""
 import os
+import re
 import subprocess
 import sys
 
@@ -17,10 +18,12 @@ REF_CROSS = SOURCE_DELAY + 20e-12
 # ck0 lags the I crossing by about this much at code 0 (72 ps at tt). It only places
 # the code changes, and the analysis checks that they landed clear of the edges.
 CHAIN_DELAY = 80e-12
-START_CYCLES = 8
+# The converters' AC coupling settles to 0.02 deg within five cycles of the operating point.
+START_CYCLES = 5
 # Maximum time steps: the table's settled edges at 2 ps, the step deck's glitches at 1 ps.
 TABLE_STEP = 2e-12
 STEP_STEP = 1e-12
+SOLVER = "klu"
 STEP_CYCLES = 3
 STEP_CODES = [31, 32, 33, 32, 31, 63, 63, 64, 63, 95, 95, 96, 95, 127, 127, 0, 127, 16, 16, 17, 16]
 STEP_DEG = 360.0 / 128
@@ -28,6 +31,8 @@ CODE_TIME = PERIOD / 128
 TABLE_LEAD = 80e-12
 TABLE_SETTLE = 100e-12
 RETIME_MARGIN = 60e-12
+# The I mixer's steering moves about this long after the ck0 edge that retimes its code.
+DECODER_DELAY = 50e-12
 RDAC_CODE = 8
 
 
@@ -114,7 +119,28 @@ def pwl(levels, times, vdd, edge):
     return "PWL(" + " ".join(f"{t:.5e} {v * vdd:.4f}" for t, v in points) + ")"
 
 
-def common_lines(title, header, netlist, vdd):
+def rdac_deck(header, netlist, vdd, code):
+    """Operating point of the rdac alone at a code."""
+    bits = " ".join("vddb" if (code >> b) & 1 else "0" for b in range(4))
+    return ["pi bench rdac level", f".include {header}", f".include {netlist}", f"vbias vddb 0 {vdd}",
+            f"xrdac {bits} vrdac vddb 0 rdac", ".control", "op", "print v(vrdac)", ".endc", ".end"]
+
+
+def rdac_level(text, vdd):
+    """v(vrdac) printed by the rdac deck; ValueError unless the log holds exactly one level inside the supply."""
+    found = re.findall(r"(?im)^\s*v\(vrdac\)\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} values of v(vrdac) in the rdac log")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise ValueError(f"unreadable v(vrdac) '{found[0]}' in the rdac log") from None
+    if not 0.0 < level < vdd:
+        raise ValueError(f"v(vrdac) of {level:g} V lies outside the supply")
+    return level
+
+
+def common_lines(title, header, netlist, vdd, vrdac):
     lines = [title, f".include {header}", f".include {netlist}",
              f"vpi vddpi 0 {vdd}", f"vc2c vddc 0 {vdd}", f"vbias vddb 0 {vdd}"]
 
@@ -127,8 +153,9 @@ def common_lines(title, header, netlist, vdd):
     lines.append("xbias vbn vbp vddb 0 bias_gen")
 
     # lane load of one PI output pair, varactors at kp = 1111 with vctrl parked on vrdac
-    rdac_bits = " ".join("vddb" if (RDAC_CODE >> b) & 1 else "0" for b in range(4))
-    lines += [f"xrdac {rdac_bits} vrdac vddb 0 rdac",
+    # The rdac carries no signal here, so a source holds vrdac at the rdac's own operating point
+    # and its 68 devices stay out of every time point.
+    lines += [f"vrdac vrdac 0 {vrdac:.6f}",
               "xvarp outp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xvarn outn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xc0 outp outn ck0 vddc 0 cml2cmos", "xc180 outn outp ck180 vddc 0 cml2cmos",
@@ -139,16 +166,8 @@ def common_lines(title, header, netlist, vdd):
     return lines
 
 
-def table_deck(header, netlist, vdd):
-    codes = list(range(128))
-    first = START_CYCLES * PERIOD + REF_CROSS + CHAIN_DELAY + TABLE_LEAD
-    times = edge_times(codes, first, 1)
-    stop = times[-1] + 20e-12
-    lines = common_lines("pi phase table on the mixer core", header, netlist, vdd)
-
-    # The table drives the core's steering lines from the ideal map, because the decoder
-    # is exercised by the step deck and the whole cell costs more a time step.
-    # Each code holds for one period and is read on the first ck0 edge after its change.
+def steered_core(prefix, outp, outn, codes, times, vdd):
+    """pi_mixer_core with its steering lines driven from the ideal map, one code after another."""
     names = [f"l{k}" for k in range(7)] + [f"lb{k}" for k in range(7)]
     names += ["r8", "r16", "r24", "rb8", "rb16", "rb24", "uqip", "uqin", "uqqp", "uqqn"]
     names += ["polip", "polin", "polqp", "polqn"]
@@ -160,9 +179,23 @@ def table_deck(header, netlist, vdd):
             fail(f"steering map disagrees with the ideal map at code {code}")
         for n in names:
             levels[n].append(wanted[n])
-    for n in names:
-        lines.append(f"v{n} {n} 0 {pwl(levels[n], times, vdd, 15e-12)}")
-    lines.append("xpi ckip ckin ckqp ckqn " + " ".join(names) + " vbn outp outn vddpi 0 pi_mixer_core")
+    lines = [f"v{prefix}{n} {prefix}{n} 0 {pwl(levels[n], times, vdd, 15e-12)}" for n in names]
+    pins = " ".join(prefix + n for n in names)
+    lines.append(f"x{prefix}pi ckip ckin ckqp ckqn {pins} vbn {outp} {outn} vddpi 0 pi_mixer_core")
+    return lines
+
+
+def table_deck(header, netlist, vdd, vrdac):
+    codes = list(range(128))
+    first = START_CYCLES * PERIOD + REF_CROSS + CHAIN_DELAY + TABLE_LEAD
+    times = edge_times(codes, first, 1)
+    stop = times[-1] + 20e-12
+    lines = common_lines("pi phase table on the mixer core", header, netlist, vdd, vrdac)
+
+    # The table drives the core's steering lines from the ideal map, because the decoder
+    # is exercised by the step deck and the whole cell costs more a time step.
+    # Each code holds for one period and is read on the first ck0 edge after its change.
+    lines += steered_core("", "outp", "outn", codes, times, vdd)
     lines += ["Cw_outp outp 0 0.15f", "Cw_outn outn 0 0.15f"]
 
     # ck0 also clocks the mixer's retiming in the lane
@@ -170,12 +203,12 @@ def table_deck(header, netlist, vdd):
     return lines, ["v(ck0)"], codes, times, stop
 
 
-def step_deck(header, netlist, vdd):
+def step_deck(header, netlist, vdd, vrdac):
     codes = STEP_CODES
     falling = (REF_CROSS + CHAIN_DELAY + PERIOD / 2 + codes[0] * CODE_TIME) % PERIOD
     times = edge_times(codes, START_CYCLES * PERIOD + falling, STEP_CYCLES)
     stop = times[-1] + PERIOD / 4 + 20e-12
-    lines = common_lines("pi code steps on the whole cell", header, netlist, vdd)
+    lines = common_lines("pi code steps on the whole cell", header, netlist, vdd, vrdac)
 
     # Codes change near ck0 falling of the outgoing code, as a logic clocked from the PI
     # clocks delivers them, so the retiming flops never see a bit move at their edge.
@@ -185,10 +218,12 @@ def step_deck(header, netlist, vdd):
     # ckr is the cell's own ck0, as in the lane
     lines.append("xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck0 vbn outp outn vddpi 0 pi_mixer")
 
-    # the Q mixer at the code plus 32 with the lane's loads, for the spacing of the four phases
-    for b in (5, 6):
-        lines.append(f"vq{b} cq{b} 0 {pwl([((c + 32) % 128 >> b) & 1 for c in codes], times, vdd, 20e-12)}")
-    lines += ["xpiq ckip ckin ckqp ckqn c0 c1 c2 c3 c4 cq5 cq6 ck90 vbn outqp outqn vddpi 0 pi_mixer",
+    # The Q mixer at the code plus 32 with the lane's loads, for the spacing of the four phases.
+    # Only its settled cycles are read, so its core is steered from the ideal map at the time its
+    # own decoder would move after ck90, and ck90 keeps the load of that decoder's clock.
+    moves = [0.0] + [t + PERIOD / 2 + PERIOD / 4 + DECODER_DELAY for t in times[1:]]
+    lines += steered_core("q", "outqp", "outqn", [(c + 32) % 128 for c in codes], moves, vdd)
+    lines += ["xckrq ck90 ckrqb vddpi 0 pi_mixer_ckinv",
               "xvarqp outqp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xvarqn outqn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xc90 outqp outqn ck90 vddc 0 cml2cmos", "xc270 outqn outqp ck270 vddc 0 cml2cmos",
@@ -205,9 +240,9 @@ def start(name, lines, vectors, stop, workdir, step):
     wave = os.path.join(rundir, f"{name}.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    lines = lines + [".options klu", ".control", f"tran 0.5p {stop:.5e} 0 {step:g}",
+    lines = lines + [f".options {SOLVER}", ".control", f"tran 0.5p {stop:.5e} 0 {step:g}",
                      "let vod = v(outp) - v(outn)",
-                     f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+                     f"wrdata {name}.txt " + " ".join(vectors), "rusage all", ".endc", ".end"]
     deck = os.path.join(rundir, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -216,10 +251,30 @@ def start(name, lines, vectors, stop, workdir, step):
     return name, process, log, rundir, stop
 
 
+def run_rdac(header, netlist, vdd, workdir):
+    rundir = os.path.join(workdir, "pi_rdac")
+    os.makedirs(rundir, exist_ok=True)
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write(f"set num_threads=1\nosdi {osdi}\n")
+    deck = os.path.join(rundir, "pi_rdac.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(rdac_deck(header, netlist, vdd, RDAC_CODE)) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(os.path.join(rundir, "pi_rdac.log"), "w") as handle:
+        handle.write(text)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|aborted", text):
+        fail("the rdac operating point failed")
+    return text
+
+
 def finish(job):
     name, process, log, rundir, stop = job
-    code = process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
     log.close()
+    print(f"pi bench: {name} took {usage.ru_utime + usage.ru_stime:.1f} CPU s", file=sys.stderr)
     text = open(os.path.join(rundir, f"{name}.log")).read().lower()
     for word in ("interrupted", "timestep too small", "error", "fatal", "aborted"):
         if word in text:
@@ -362,14 +417,16 @@ def main():
         if f".subckt {cell} " not in text:
             fail(f"{cell} is not in the netlist")
     os.makedirs(workdir, exist_ok=True)
+    try:
+        vrdac = rdac_level(run_rdac(header, netlist, vdd, workdir), vdd)
+    except ValueError as error:
+        fail(str(error))
 
     # table and steps run side by side, one ngspice each
-    lines, vectors, table_codes, table_times, stop = table_deck(header, netlist, vdd)
+    lines, vectors, table_codes, table_times, stop = table_deck(header, netlist, vdd, vrdac)
     table_job = start("pi_table", lines, vectors, stop, workdir, TABLE_STEP)
-    lines, vectors, step_codes, step_times, stop = step_deck(header, netlist, vdd)
+    lines, vectors, step_codes, step_times, stop = step_deck(header, netlist, vdd, vrdac)
     step_job = start("pi_steps", lines, vectors, stop, workdir, STEP_STEP)
-    for job in (table_job, step_job):
-        job[1].wait()
     table_data = finish(table_job)
     step_data = finish(step_job)
 
