@@ -20,9 +20,10 @@ REF_CROSS = SOURCE_DELAY + 20e-12
 CHAIN_DELAY = 80e-12
 # The converters' AC coupling settles to 0.02 deg within five cycles of the operating point.
 START_CYCLES = 5
-# Maximum time steps: the table's settled edges at 2 ps, the step deck's glitches at 1 ps.
-TABLE_STEP = 2e-12
-STEP_STEP = 1e-12
+# Maximum time steps. Against runs at 2 ps (table) and 1 ps (steps) at tt, these moved single
+# table codes by up to 0.25 deg and single step glitches by up to 0.2 deg, and every figure by less.
+TABLE_STEP = 4e-12
+STEP_STEP = 3e-12
 SOLVER = "klu"
 STEP_CYCLES = 3
 STEP_CODES = [31, 32, 33, 32, 31, 63, 63, 64, 63, 95, 95, 96, 95, 127, 127, 0, 127, 16, 16, 17, 16]
