@@ -32,8 +32,6 @@ CODE_TIME = PERIOD / 128
 TABLE_LEAD = 80e-12
 TABLE_SETTLE = 100e-12
 RETIME_MARGIN = 60e-12
-# The I mixer's steering moves about this long after the ck0 edge that retimes its code.
-DECODER_DELAY = 50e-12
 RDAC_CODE = 8
 
 
@@ -219,12 +217,10 @@ def step_deck(header, netlist, vdd, vrdac):
     # ckr is the cell's own ck0, as in the lane
     lines.append("xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck0 vbn outp outn vddpi 0 pi_mixer")
 
-    # The Q mixer at the code plus 32 with the lane's loads, for the spacing of the four phases.
-    # Only its settled cycles are read, so its core is steered from the ideal map at the time its
-    # own decoder would move after ck90, and ck90 keeps the load of that decoder's clock.
-    moves = [0.0] + [t + PERIOD / 2 + PERIOD / 4 + DECODER_DELAY for t in times[1:]]
-    lines += steered_core("q", "outqp", "outqn", [(c + 32) % 128 for c in codes], moves, vdd)
-    lines += ["xckrq ck90 ckrqb vddpi 0 pi_mixer_ckinv",
+    # the Q mixer at the code plus 32 with the lane's loads, for the spacing of the four phases
+    for b in (5, 6):
+        lines.append(f"vq{b} cq{b} 0 {pwl([((c + 32) % 128 >> b) & 1 for c in codes], times, vdd, 20e-12)}")
+    lines += ["xpiq ckip ckin ckqp ckqn c0 c1 c2 c3 c4 cq5 cq6 ck90 vbn outqp outqn vddpi 0 pi_mixer",
               "xvarqp outqp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xvarqn outqn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
               "xc90 outqp outqn ck90 vddc 0 cml2cmos", "xc270 outqn outqp ck270 vddc 0 cml2cmos",
@@ -270,12 +266,17 @@ def run_rdac(header, netlist, vdd, workdir):
     return text
 
 
-def finish(job):
+def wait(job):
     name, process, log, rundir, stop = job
     _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = code = os.waitstatus_to_exitcode(status)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log.close()
     print(f"pi bench: {name} took {usage.ru_utime + usage.ru_stime:.1f} CPU s", file=sys.stderr)
+
+
+def finish(job):
+    name, process, log, rundir, stop = job
+    code = process.returncode
     text = open(os.path.join(rundir, f"{name}.log")).read().lower()
     for word in ("interrupted", "timestep too small", "error", "fatal", "aborted"):
         if word in text:
@@ -428,6 +429,8 @@ def main():
     table_job = start("pi_table", lines, vectors, stop, workdir, TABLE_STEP)
     lines, vectors, step_codes, step_times, stop = step_deck(header, netlist, vdd, vrdac)
     step_job = start("pi_steps", lines, vectors, stop, workdir, STEP_STEP)
+    for job in (table_job, step_job):
+        wait(job)
     table_data = finish(table_job)
     step_data = finish(step_job)
 
