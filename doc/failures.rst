@@ -312,3 +312,49 @@ Logic bench could not import the model in CI
    'model'": with PYTHONPATH set by make, the project root came after the script's own folder, so
    ``benches/model.py`` was taken for the model package. The model bench script is now
    ``benches/model_bench.py``, and the logic bench puts the project root first on its path.
+
+CPU time
+--------
+
+pi bench over its share of the CI budget
+   In the clean-clone CI run the pi bench took 29 of the 150 CPU minutes of ``make test``. At tt on
+   a loaded 8-core host it took 15.5 CPU minutes: 3.5 in the table deck (273 devices, 21,099 time
+   points at a 2 ps maximum step) and about 12 in the step deck (899 devices, 19,069 time points at
+   1 ps), and device evaluation is nearly all of each. The rdac only holds vrdac in both decks, so
+   a source now holds vrdac at the rdac's own operating point (68 devices fewer a deck, table codes
+   within 0.013 deg). The start is five cycles instead of eight, since the converters' AC coupling
+   settles to 0.02 deg in five, and the maximum steps are 4 ps in the table and 3 ps in the steps.
+   On the same host the bench went from 15.5, 14.2 and 13.2 CPU minutes at tt, ss and ff to 5.5,
+   5.4 and 5.5, or about 3.7 a corner on the CI run's scale, against a target of 3. Every figure
+   stayed within 0.1 deg or 0.1 ps of the old bench's (INL 2.80, 5.41 and 8.09 deg, step glitch
+   1.00, 1.99 and 0.79 deg, spacing 1.16, 1.42 and 0.86 ps).
+
+   A Q mixer driven as a core from the map, at the time its decoder would move, saved another 1.1
+   CPU minutes a corner and gave the same figures at tt. At ss it gave a spacing of 2.26 ps against
+   1.44 ps, because the worst spacing is read in the cycle after a 32-code jump, where both
+   decoders' transients still show, and a glitch of 1.86 deg against 1.99 deg, since the Q mixer
+   also loads the bench clocks that both mixers share. The Q mixer stays whole.
+
+Hold after each jump of the step deck kept
+   The edges still drift by up to 0.8 deg three cycles after a 32-code jump (0.3 deg at code 16 even
+   after the hold), so a step read right after a jump would count that drift as glitch. Each jump
+   keeps its hold of three cycles, and the 32 to 33 step, which gives the worst glitch at tt (ck180
+   falling), stays in the sequence.
+
+pi bench table read before its edges settle
+   The table holds each code for one period and reads the ck0 edge 170 ps after the change. Against
+   the step deck's edges three cycles after a step at tt, with code 31 as the reference, code 33
+   differs by 1.5 deg and codes 16 and 17 by 1.0 to 2.0 deg (the step deck's edges at 16 were
+   still drifting after the jump), while codes 32, 63 and 64 agree within 0.1 deg. The model's
+   table holds each code for 1.5 periods for this reason. Not fixed yet: the bench's INL, DNL and
+   quadrature error still come from the one-period table.
+
+PI table block stopped under KLU
+   With KLU and gear, and the default tolerances, the model's PI table block stopped at 4.5 ns with a
+   time step of 2.5e-24 s at the bench clock node. With the lane's abstol and vntol it ran, but
+   with the same Newton iterations and a few percent less CPU time, so the block keeps the default
+   solver. A 4 ps maximum step moved the table by up to 0.66 ps a code and a 3 ps step by 0.28 ps
+   after a mean shift of 0.34 ps, so the block keeps 2 ps. The rdac and the idle charge pump, which
+   carry no signal with the assist off, are now a source at the rdac's operating point: 252 against
+   185 CPU s at tt, 216 against 177 at ss and 203 against 160 at ff, with the table within 0.07 ps
+   a code and the way skews within 0.05 ps of the parameter files.
