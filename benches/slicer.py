@@ -48,7 +48,7 @@ OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 UI = 62.5e-12
 PERIOD = 4 * UI
 # ngspice processes at once; a shared machine sets fewer
-WORKERS = int(os.environ.get("SLICER_WORKERS", "4"))
+WORKERS = int(os.environ.get("SLICER_WORKERS", "2"))
 
 RAW_SEEDS = range(1, 65)
 TOTAL_SEEDS = range(1, 7)
@@ -61,16 +61,29 @@ RESOLUTION = 0.5e-3
 CHUNK = 8
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 
-# one-cycle run: slicer clock edge near 25 ps, decision read at DECIDE
-DECIDE = 100e-12
-BISECT_STOP = 105e-12
+# One-cycle run: slicer clock edge near 25 ps, decision read at DECIDE. At tt every slicer of the last
+# bisection step had resolved by 65 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
+# one resolution step (4 ps moved them by up to 4 mV).
+DECIDE = 80e-12
+BISECT_STOP = 85e-12
+BISECT_STEP = "2p"
 
-# in-place run: the summer output settles to 0.2 mV by the third slicer clock of a way
+# In-place run, read at the last sampling instant of each way after INPLACE_SETTLE. Note that the summer
+# output there is not fully settled: on seed 1 at tt it moved by up to 0.9 mV more over a further 1 ns.
 PHASE_START = 20e-12
 PHASE_EDGE = 20e-12
 INPLACE_STOP = 1.1e-9
 INPLACE_SETTLE = 0.7e-9
 DECISION_DELAY = 80e-12
+# The front end's operating point takes about 90 iterations in source stepping from the start, against
+# about 350 in the dynamic gmin stepping it otherwise falls into.
+SOURCE_STEPPING = ".option noopiter gminsteps=0"
+# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV. The tap
+# decks need 2 ps, which moved the weights by 1.3 mV where 4 ps moved them by 7 mV.
+INPLACE_STEP = "4p"
+TAP_STEP = "2p"
+# The last sampling instant after settling in the tap decks comes near 0.88 ns.
+TAP_STOP = 1.0e-9
 
 FRONT_CELLS = {"bias_gen", "rx_term", "ctle_stage", "tap_dac", "clk_way", "summer", "strongarm", "strongarm_err",
                "sr_latch"}
@@ -120,15 +133,24 @@ class Bench:
             raise BenchError(f"missing or bad environment: {error}") from None
         self.cells = self.netlist.read_text()
         self.front = front_subckt()
+        self.flat = {}
         (self.folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
     # ngspice
 
-    def run(self, folder, name, body, vectors, options=""):
+    def run(self, folder, name, body, vectors, options="", control=()):
+        """Waveforms of a deck on KLU, or on the default solver where KLU fails its operating point."""
+        try:
+            return self.run_once(folder, name, body, vectors, options + "\n.options klu", control)
+        except BenchError:
+            (folder / f"{name}.log").replace(folder / f"{name}.klu.log")
+        return self.run_once(folder, name, body, vectors, options, control)
+
+    def run_once(self, folder, name, body, vectors, options, control):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
         deck = [f"* slicer bench {name}", f".include {self.header}", options, body, ".control",
-                "save " + " ".join(vectors), "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                "save " + " ".join(vectors), *control, "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                 f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
         (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
         with open(folder / f"{name}.log", "w") as log:
@@ -146,7 +168,7 @@ class Bench:
         vdd = self.vdd
         lines = ["vsup supply 0 {}".format(vdd),
                  f"vck ckideal 0 pulse(0 {vdd} 10p 10p 10p 115p {PERIOD:g})",
-                 f".tran 1p {BISECT_STOP:g} 0 1p"]
+                 f".tran 1p {BISECT_STOP:g} 0 {BISECT_STEP}"]
         for index, slicer in enumerate(slicers):
             tag = f"u{index}"
             half = slicer.middle / 2
@@ -166,17 +188,29 @@ class Bench:
             ]
             instance = (f"{slicer.path} inp{index} inn{index} clk{index} {trims}{levels} "
                         f"outp{index} outn{index} supply 0 {slicer.cell}")
-            flat = mismatch.flatten(self.cells + "\n" + instance, seed=slicer.seed, scope=[slicer.path], tag=tag)
-            lines.append(flat)
+            # only the inputs change from step to step
+            key = (self.cells, instance, slicer.seed, tag)
+            if key not in self.flat:
+                self.flat[key] = mismatch.flatten(self.cells + "\n" + instance, seed=slicer.seed, scope=[slicer.path],
+                                                  tag=tag)
+            lines.append(self.flat[key])
         return "\n".join(lines)
 
     def bisect_chunk(self, folder, slicers, steps):
         vectors = [f"v(outp{index})" for index in range(len(slicers))]
         vectors += [f"v(outn{index})" for index in range(len(slicers))]
+        nodeset = folder / "operating.nodeset"
         for step in range(steps):
             # Source stepping from the start: these decks otherwise fall into dynamic gmin stepping,
-            # which takes twice the CPU time of the short transient.
-            data = self.run(folder, f"step{step}", self.bisect_deck(slicers), vectors, ".option noopiter gminsteps=0")
+            # which takes twice the CPU time of the short transient. Later steps start their operating
+            # point from the first one's, which takes a few iterations instead of about sixty.
+            if step == 0:
+                data = self.run(folder, "step0", self.bisect_deck(slicers), vectors, ".option noopiter gminsteps=0",
+                                ["op", "wrnodev operating.ic"])
+                nodeset.write_text(nodesets(folder / "operating.ic"))
+            else:
+                data = self.run(folder, f"step{step}", self.bisect_deck(slicers), vectors,
+                                f".option gminsteps=0\n.include {nodeset}")
             if data.time[-1] < 0.99 * BISECT_STOP:
                 raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
             for index, slicer in enumerate(slicers):
@@ -231,7 +265,7 @@ class Bench:
     def inplace_deck(self, seed, codes):
         vdd = self.vdd
         lines = [f"vsup supply 0 {vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
-                 f".tran 0.5p {INPLACE_STOP:g} 0 1p"] + self.phases()
+                 f".tran 0.5p {INPLACE_STOP:g} 0 {INPLACE_STEP}"] + self.phases()
 
         nets = {"vdd": "supply", "vss": "0", "cal": "supply"}
         for bit in range(6):
@@ -251,7 +285,7 @@ class Bench:
         for way in range(4):
             vectors += [f"v(xrx.s{way}p)", f"v(xrx.s{way}n)", f"v(xrx.sclk{way})"]
             vectors += [f"v(xrx.dp{way})", f"v(xrx.dn{way})", f"v(xrx.ep{way})", f"v(xrx.en{way})"]
-        data = self.run(folder, "inplace", self.inplace_deck(seed, codes), vectors)
+        data = self.run(folder, "inplace", self.inplace_deck(seed, codes), vectors, SOURCE_STEPPING)
         if data.time[-1] < 0.99 * INPLACE_STOP:
             raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
         summer = []
@@ -292,7 +326,7 @@ class Bench:
                 "xctle2 c1p c1n vbn c2p c2n supply 0 ctle_stage",
                 f"xtapdac {full} vbn vtap supply 0 tap_dac"]
         lines = [f"vsup supply 0 {self.vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
-                 f".tran 0.5p {INPLACE_STOP:g} 0 1p"] + self.phases()
+                 f".tran 0.5p {TAP_STOP:g} 0 {TAP_STEP}"] + self.phases()
         for index, amplitude in enumerate(TAP_INPUTS):
             half = sign * amplitude / 2
             lines += [f"vin{index}p sp{index} 0 {COMMON_MODE + half:.7f}",
@@ -325,8 +359,8 @@ class Bench:
         vectors = []
         for index in range(len(TAP_INPUTS)):
             vectors += [f"v(s{index}p)", f"v(s{index}n)", f"v(sclk{index})"]
-        data = self.run(folder, "tap", self.tap_deck(sign), vectors)
-        if data.time[-1] < 0.99 * INPLACE_STOP:
+        data = self.run(folder, "tap", self.tap_deck(sign), vectors, SOURCE_STEPPING)
+        if data.time[-1] < 0.99 * TAP_STOP:
             raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
         values = []
         for index in range(len(TAP_INPUTS)):
@@ -344,6 +378,17 @@ class Bench:
                        for name, sign in (("high", 1), ("low", -1))]
             high, low = (future.result() for future in futures)
         return [(up - down) / 2 for up, down in zip(high, low)]
+
+
+def nodesets(path):
+    """The .ic lines of an ngspice wrnodev file as .nodeset lines."""
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+    except OSError as error:
+        raise BenchError(f"no operating point written: {error}") from None
+    if not lines:
+        raise BenchError(f"{path} holds no node voltages")
+    return "\n".join(".nodeset " + line[4:] for line in lines) + "\n"
 
 
 def front_subckt():
@@ -378,21 +423,33 @@ def main():
     bench = Bench()
     cputime.record_at_exit(bench.folder, "slicer")
     figures = {}
+    phases = {}
+    mark = [cputime.used_seconds()]
 
-    # raw StrongARM and its trim range
+    def account(name):
+        now = cputime.used_seconds()
+        phases[name] = now - mark[0]
+        mark[0] = now
+
+    # raw StrongARM, its trim range and the lane slicers of the total offset, alone
+    zero = [0] * len(WAY_SLICERS)
     raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in RAW_SEEDS]
     ends = [Slicer("strongarm", None, "xsa", code, RANGE_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
-    found = bench.thresholds("raw", raw + ends)
+    lane = [slicer for seed in TOTAL_SEEDS for slicer in lane_slicers(seed, zero, RAW_SPAN)]
+    found = bench.thresholds("alone", raw + ends + lane)
+    own = found[len(raw) + len(ends):]
+    high, low = found[len(raw):len(raw) + len(ends)]
+    found = found[:len(raw) + len(ends)]
+    account("alone")
     figures["offset_raw_sigma_mv"] = offset.sigma(found[:len(raw)]) * 1e3
-    figures["trim_range_mv"] = min(abs(value) for value in found[len(raw):]) * 1e3
+    figures["trim_range_mv"] = min(abs(high), abs(low)) * 1e3
     # The trim search takes a positive code as raising the ones density.
-    if not found[-2] < 0 < found[-1]:
-        raise BenchError(f"full trim codes give thresholds {found[-2]:g} and {found[-1]:g} V, not below and above zero")
+    if not high < 0 < low:
+        raise BenchError(f"full trim codes give thresholds {high:g} and {low:g} V, not below and above zero")
 
     # total offset in place, trims at zero
-    zero = [0] * len(WAY_SLICERS)
     results = bench.inplace_many("total", [(seed, zero) for seed in TOTAL_SEEDS])
-    own = bench.thresholds("total_own", [slicer for seed in TOTAL_SEEDS for slicer in lane_slicers(seed, zero, RAW_SPAN)])
+    account("total_inplace")
     totals = []
     for position, (summer, _) in enumerate(results):
         for index, (_, way, _) in enumerate(WAY_SLICERS):
@@ -412,6 +469,7 @@ def main():
             search.record(density)
         step += 1
     codes = [search.code for search in searches]
+    account("trim_search")
 
     # The search leaves each flip between its code and the next one toward it, which a run one step
     # past every code confirms in place. The residual is then at most that trim step, measured on the
@@ -420,9 +478,11 @@ def main():
     # A slicer whose flip is not inside the step, because the trims of the others moved its summer
     # output, also takes the difference, and is counted in trim_unbracketed.
     summer, ones = bench.inplace(bench.folder / "trim" / "beyond", LANE_SEED, beyond)
+    account("trim_beyond")
     bracketed = [search.beyond is not None and search.bracketed(density) for search, density in zip(searches, ones)]
     own = bench.thresholds("trimmed_own", lane_slicers(LANE_SEED, codes, TRIMMED_SPAN)
                            + lane_slicers(LANE_SEED, beyond, TRIMMED_SPAN))
+    account("trimmed_own")
     count = len(WAY_SLICERS)
     residual = []
     for index, inside in enumerate(bracketed):
@@ -436,6 +496,7 @@ def main():
     figures["trim_codes_at_limit"] = sum(abs(code) == offset.TRIM_FULL for code in codes)
     # tap weight against the way n-1 input
     weights = bench.tap_weights()
+    account("tap")
     figures["tap_weight_spread_pct"] = offset.spread_pct(weights)
     figures["tap_weight_full_mv"] = max(abs(value) for value in weights) * 1e3
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -451,6 +512,8 @@ def main():
         handle.write("tap_weight_mv " + " ".join(f"{value * 1e3:.3f}" for value in weights) + "\n")
         handle.write("difference_at_code_mv " + " ".join(
             f"{(summer[way] - own[index]) * 1e3:.3f}" for index, (_, way, _) in enumerate(WAY_SLICERS)) + "\n")
+
+        handle.write("cpu_seconds " + " ".join(f"{name}={value:.1f}" for name, value in phases.items()) + "\n")
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

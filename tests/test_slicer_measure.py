@@ -243,3 +243,33 @@ def test_front_end_keeps_the_lane_paths():
         assert f"\n{name} " in front.text
     assert "pi_mixer" not in front.text and "demux2" not in front.text
     assert front.ports[-4:] == ["ck0", "ck90", "ck180", "ck270"]
+
+
+def test_nodesets_from_wrnodev(tmp_path):
+    bench = load_bench()
+    path = tmp_path / "operating.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(supply) = 0.7\n.ic v(u0.intp) = 0.69\n")
+    assert bench.nodesets(path) == ".nodeset v(supply) = 0.7\n.nodeset v(u0.intp) = 0.69\n"
+    path.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(bench.BenchError):
+        bench.nodesets(path)
+    with pytest.raises(bench.BenchError):
+        bench.nodesets(tmp_path / "none.ic")
+
+
+def test_bisection_steps_share_the_flattened_slicers(monkeypatch, tmp_path):
+    bench = load_bench()
+    (tmp_path / "cells.spice").write_text((ROOT / "cells" / "strongarm.sp").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    run = bench.Bench()
+    slicers = [bench.Slicer("strongarm", seed, "xsa", 0, bench.RAW_SPAN) for seed in (1, 2)]
+    first = run.bisect_deck(slicers)
+    slicers[0].low, slicers[0].high = bench.offset.bisect(slicers[0].low, slicers[0].high, 1)
+    second = run.bisect_deck(slicers)
+    assert len(run.flat) == 2
+    changed = [(a, b) for a, b in zip(first.splitlines(), second.splitlines()) if a != b]
+    assert [a.split()[0] for a, _ in changed] == ["vin0p", "vin0n"]
+    assert float(changed[0][1].split()[3]) == pytest.approx(bench.COMMON_MODE - bench.RAW_SPAN / 4)
