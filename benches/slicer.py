@@ -60,6 +60,9 @@ RANGE_SPAN = 0.3
 RESOLUTION = 0.5e-3
 CHUNK = 8
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
+# Trim codes between a slicer's threshold alone and in place: the two differed by up to 12 mV, about
+# 6 codes, at tt.
+TRIM_MARGIN = 12
 
 # One-cycle run: slicer clock edge near 25 ps, decision read at DECIDE. At tt every slicer of the last
 # bisection step had resolved by 65 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
@@ -67,6 +70,8 @@ TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 DECIDE = 80e-12
 BISECT_STOP = 85e-12
 BISECT_STEP = "2p"
+# output difference, in parts of the supply, at which a slicer has decided
+RESOLVED = 0.6
 
 # In-place run, read at the last sampling instant of each way after INPLACE_SETTLE. Note that the summer
 # output there is not fully settled: on seed 1 at tt it moved by up to 0.9 mV more over a further 1 ns.
@@ -194,28 +199,39 @@ class Bench:
                 self.flat[key] = mismatch.flatten(self.cells + "\n" + instance, seed=slicer.seed, scope=[slicer.path],
                                                   tag=tag)
             lines.append(self.flat[key])
+
+        # smallest output difference of the deck
+        terms = [f"abs(v(outp{index})-v(outn{index}))" for index in range(len(slicers))]
+        while len(terms) > 1:
+            terms = [f"min({terms[index]},{terms[index + 1]})" if index + 1 < len(terms) else terms[index]
+                     for index in range(0, len(terms), 2)]
+        lines.append(f"Bresolved resolved 0 v={terms[0]}")
         return "\n".join(lines)
 
     def bisect_chunk(self, folder, slicers, steps):
-        vectors = [f"v(outp{index})" for index in range(len(slicers))]
+        vectors = ["v(resolved)"] + [f"v(outp{index})" for index in range(len(slicers))]
         vectors += [f"v(outn{index})" for index in range(len(slicers))]
         nodeset = folder / "operating.nodeset"
+        resolved = RESOLVED * self.vdd
+        # The run stops once every slicer of the deck has decided.
+        stop = [f"stop when v(resolved) > {resolved:g}"]
         for step in range(steps):
             # Source stepping from the start: these decks otherwise fall into dynamic gmin stepping,
             # which takes twice the CPU time of the short transient. Later steps start their operating
             # point from the first one's, which takes a few iterations instead of about sixty.
             if step == 0:
                 data = self.run(folder, "step0", self.bisect_deck(slicers), vectors, ".option noopiter gminsteps=0",
-                                ["op", "wrnodev operating.ic"])
+                                ["op", "wrnodev operating.ic"] + stop)
                 nodeset.write_text(nodesets(folder / "operating.ic"))
             else:
                 data = self.run(folder, f"step{step}", self.bisect_deck(slicers), vectors,
-                                f".option gminsteps=0\n.include {nodeset}")
-            if data.time[-1] < 0.99 * BISECT_STOP:
+                                f".option gminsteps=0\n.include {nodeset}", stop)
+            if data.time[-1] < 0.99 * BISECT_STOP and not data["v(resolved)"][-1] > resolved:
                 raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
+            decide = min(DECIDE, data.time[-1])
             for index, slicer in enumerate(slicers):
-                outp = measure.sample_at(data.time, data[f"v(outp{index})"], [DECIDE])[0]
-                outn = measure.sample_at(data.time, data[f"v(outn{index})"], [DECIDE])[0]
+                outp = measure.sample_at(data.time, data[f"v(outp{index})"], [decide])[0]
+                outn = measure.sample_at(data.time, data[f"v(outn{index})"], [decide])[0]
 
                 # A slicer still resolving at DECIDE sits within a fraction of a step of its flip, where
                 # the sign of its outputs is as good a decision as any.
@@ -459,8 +475,21 @@ def main():
 
     # foreground trim of the lane's die, whose run at code zero is already done
     searches = [offset.TrimSearch() for _ in WAY_SLICERS]
-    for search, density in zip(searches, results[list(TOTAL_SEEDS).index(LANE_SEED)][1]):
+    position = list(TOTAL_SEEDS).index(LANE_SEED)
+    for search, density in zip(searches, results[position][1]):
         search.record(density)
+
+    # The top bits are left out where every slicer's code from its total offset and the mean trim step,
+    # with TRIM_MARGIN, lies below them. Those runs would find every flip below the bit, so the search
+    # goes on exactly as it would have; the run past the codes checks it.
+    trim_step = (low - high) / (2 * offset.TRIM_FULL)
+    lane_totals = totals[position * len(WAY_SLICERS):(position + 1) * len(WAY_SLICERS)]
+    reach = max(abs(total) for total in lane_totals) / trim_step + TRIM_MARGIN
+    skipped = 0
+    while 2 ** searches[0].bit > reach:
+        for search in searches:
+            search.skip()
+        skipped += 1
     step = 1
     while not searches[0].done:
         codes = [search.trial() for search in searches]
@@ -507,6 +536,7 @@ def main():
         handle.write("range_mv " + " ".join(f"{value * 1e3:.3f}" for value in found[len(raw):]) + "\n")
         handle.write("total_mv " + " ".join(f"{value * 1e3:.3f}" for value in totals) + "\n")
         handle.write("trim_codes " + " ".join(str(code) for code in codes) + "\n")
+        handle.write(f"trim_runs {step - 1} after code zero, {skipped} top bits left out\n")
         handle.write("trim_summer_mv " + " ".join(f"{value * 1e3:.3f}" for value in summer) + "\n")
         handle.write("trim_residual_mv " + " ".join(f"{value * 1e3:.3f}" for value in residual) + "\n")
         handle.write("tap_weight_mv " + " ".join(f"{value * 1e3:.3f}" for value in weights) + "\n")

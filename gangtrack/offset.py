@@ -113,6 +113,12 @@ class TrimSearch:
             return 0
         return self.sign * (self.magnitude | (1 << self.bit))
 
+    def skip(self):
+        """Drop the next magnitude bit without a run, for a flip known to lie below it."""
+        if self.done or self.sign is None:
+            raise OffsetError("no bit to skip before the side is known or after the search")
+        self.bit -= 1
+
     def record(self, density):
         """Take the ones density of the run at trial()."""
         if self.done:

@@ -273,3 +273,37 @@ def test_bisection_steps_share_the_flattened_slicers(monkeypatch, tmp_path):
     changed = [(a, b) for a, b in zip(first.splitlines(), second.splitlines()) if a != b]
     assert [a.split()[0] for a, _ in changed] == ["vin0p", "vin0n"]
     assert float(changed[0][1].split()[3]) == pytest.approx(bench.COMMON_MODE - bench.RAW_SPAN / 4)
+
+
+@pytest.mark.parametrize("total", [-0.020, 0.0031])
+def test_skipped_top_bit_takes_the_same_path(total):
+    step = 0.0015
+
+    def density(code):
+        return float(total + code * step > 0)
+
+    full, short = TrimSearch(), TrimSearch()
+    full.record(density(0))
+    short.record(density(0))
+    short.skip()
+    trials = []
+    while not full.done:
+        code = full.trial()
+        trials.append(code)
+        full.record(density(code))
+    while not short.done:
+        short.record(density(short.trial()))
+    assert abs(trials[0]) == 32
+    assert short.code == full.code and short.beyond == full.beyond
+
+
+def test_skip_needs_a_side_and_an_open_search():
+    search = TrimSearch()
+    with pytest.raises(OffsetError):
+        search.skip()
+    search.record(1.0)
+    for _ in range(offset.TRIM_BITS):
+        search.skip()
+    assert search.done and search.code == 0
+    with pytest.raises(OffsetError):
+        search.skip()
