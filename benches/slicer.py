@@ -6,7 +6,8 @@ Slicers in place carry the lane's paths (xrx.xsad0, xrx.xsae0, ...), so seed 1 i
 
 A slicer's own threshold is found by bisection on one-cycle transients. Every slicer under test sits in
 one deck with its own DC differential input at 0.55 V common mode behind 2 kohm and 5 fF a side (a held
-summer output) and its own clock buffer; each run decides once per slicer and halves its interval.
+summer output) and its own clock buffer; each run decides once per slicer and halves its interval. A
+run ends when every slicer in it has decided, and its operating point starts from the deck's first one.
 
 The total offset of a slicer is the summer's differential output at its sampling instant, read in place
 with cal on and trims at zero, minus the slicer's own threshold with the same mismatch. The in-place deck
@@ -17,7 +18,8 @@ figure to hold the CPU time. Note that a slicer's threshold in place (kicked by 
 clk_way) can sit several mV from its threshold alone, which this difference does not see.
 
 The trimmed figure searches the eight trims of seed 1 in place on each slicer's ones density (sign, then
-six bits, all slicers in the same runs). One more run, one code past every result, confirms that each
+six bits, all slicers in the same runs). Top bits are left out when every slicer's code, predicted from
+its total offset and the mean trim step, lies well below them. One more run, one code past every result, confirms that each
 flip lies inside that last step in place. The residual of each slicer is then at most that step, whose
 size is measured on the slicer alone, and the figure is the largest step. A slicer left at full code,
 or one whose flip the run does not confirm (printed as trim_unbracketed), takes the difference above.
