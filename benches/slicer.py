@@ -399,9 +399,14 @@ class Bench:
 
 
 def nodesets(path):
-    """The .ic lines of an ngspice wrnodev file as .nodeset lines."""
+    """The .ic lines of an ngspice wrnodev file as .nodeset lines.
+
+    The node of the resolved source is left out, because KLU cannot take a nodeset on a node that only
+    a voltage source drives and ngspice then fails the run.
+    """
     try:
-        lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+        lines = [line for line in path.read_text().splitlines()
+                 if line.startswith(".ic ") and not line.startswith(".ic v(resolved)")]
     except OSError as error:
         raise BenchError(f"no operating point written: {error}") from None
     if not lines:

@@ -248,7 +248,8 @@ def test_front_end_keeps_the_lane_paths():
 def test_nodesets_from_wrnodev(tmp_path):
     bench = load_bench()
     path = tmp_path / "operating.ic"
-    path.write_text("* Intermediate Transient Solution\n.ic v(supply) = 0.7\n.ic v(u0.intp) = 0.69\n")
+    path.write_text("* Intermediate Transient Solution\n.ic v(supply) = 0.7\n.ic v(resolved) = 1e-06\n"
+                    ".ic v(u0.intp) = 0.69\n")
     assert bench.nodesets(path) == ".nodeset v(supply) = 0.7\n.nodeset v(u0.intp) = 0.69\n"
     path.write_text("* Intermediate Transient Solution\n")
     with pytest.raises(bench.BenchError):
