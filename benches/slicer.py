@@ -62,9 +62,9 @@ RANGE_SPAN = 0.3
 RESOLUTION = 0.5e-3
 CHUNK = 8
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
-# Trim codes between a slicer's threshold alone and in place: the two differed by up to 12 mV, about
-# 6 codes, at tt.
-TRIM_MARGIN = 12
+# Margin in trim codes for the top bits left out of the trim search. A slicer's threshold in place sat up
+# to 22 mV, about 10 codes, from its threshold alone (ss).
+TRIM_MARGIN = 16
 
 # One-cycle run: slicer clock edge near 25 ps, decision read at DECIDE. At tt every slicer of the last
 # bisection step had resolved by 65 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
@@ -549,7 +549,6 @@ def main():
         handle.write("tap_weight_mv " + " ".join(f"{value * 1e3:.3f}" for value in weights) + "\n")
         handle.write("difference_at_code_mv " + " ".join(
             f"{(summer[way] - own[index]) * 1e3:.3f}" for index, (_, way, _) in enumerate(WAY_SLICERS)) + "\n")
-
         handle.write("cpu_seconds " + " ".join(f"{name}={value:.1f}" for name, value in phases.items()) + "\n")
 
     for name, value in figures.items():
