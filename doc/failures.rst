@@ -348,7 +348,8 @@ Model sampled 20 ps early against the lane
    records that rate as the summer's integration kernel, and the model weights the CTLE pulse with
    it, which moved the model's eye 10 ps earlier. A lane run also showed way 0's integrate edge 5.3 ps
    later than the PI table's at the same code, with a window 2.1 ps wider, because the table's
-   clk_way drove no loads. The table now loads it with the gates of its summer, slicers and pump.
+   clk_way drove no loads. Loading it with the gates of its summer, slicers and pump moved the table's
+   edge by only 1 ps, so the loads were left out; the remaining 4 ps are not explained yet.
 
 Model eye far above the lane's
    On the lane's own samples the model's noise-free eye is several times the lane's (308 against
@@ -357,6 +358,12 @@ Model eye far above the lane's
    model reaches 420 mV. A hyperbolic tangent on the summer input inside the measured kernel, and one
    on the summer output, each fitted to the tt margin run, left 46 and 41 mV rms between model and
    lane samples, so neither was adopted. Not mended: the model's eye agreement row stays open.
+
+PI table skews did not close at ss after the varactor change
+   With the varactor gates AC-coupled through 12 kohm, the PI table block at ss stopped with its four
+   way skews 1.03 ps from closing (limit 1.0 ps), with or without extra loads on way 0. Each code is
+   now held for two periods instead of one and a half, which closed the skews to 0.04 ps at ss and
+   costs about a fifth more CPU time in the block.
 
 Logic bench could not import the model in CI
    In the first clean-clone CI run the logic bench exited with "cannot import name 'blocks' from

@@ -22,12 +22,13 @@ WAY_SOURCES = [("i", "rising"), ("q", "rising"), ("i", "falling"), ("q", "fallin
 # The bench I clock of lane.clock_lines crosses zero half its 40 ps edge after each period starts.
 SOURCE_CROSSING = 20e-12
 # The I mixer's output crosses about this long after the bench I crossing at code 0 (61 ps at tt).
-# Codes change CHANGE_AFTER later, clear of the mixer's edges, every one and a half periods, so that each
-# code sees a rising and a falling mixer edge SETTLE or more after its change: an edge read 110 ps after
-# a unit step lags by 0.8 ps, and one read 235 ps after it by less than 0.05 ps.
+# Codes change CHANGE_AFTER later, clear of the mixer's edges, every two periods, so that each code
+# sees a rising and a falling mixer edge SETTLE or more after its change. With the varactors'
+# AC-coupled gates the edges settle more slowly, and at ss a code held for one and a half periods left
+# the way skews 1.03 ps from closing, against 0.04 ps when held for two.
 MIXER_DELAY = 60e-12
 CHANGE_AFTER = 25e-12
-CODE_PERIODS = 1.5
+CODE_PERIODS = 2.0
 SETTLE = 200e-12
 GUARD = 12e-12
 CHAIN_WINDOW = (-40e-12, 100e-12)
