@@ -9,7 +9,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes lane-codes-model params channel crossed clean
+.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes params channel crossed clean
 
 all: test
 
@@ -48,10 +48,6 @@ lane-behavioural: deps
 # Search of PI, tap, level and trim codes on the transistor lane at tt
 lane-codes: deps
 	python benches/lane_codes.py --corner tt
-
-# Lane codes of each corner from the model's lock on the parameter files
-lane-codes-model: deps
-	python benches/lane_codes_model.py
 
 # Model parameter files from block runs at each corner
 params: deps

@@ -315,7 +315,6 @@ last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending
 | `make lane` | runs the transistor lane at tt through `signoff sim` |
 | `make lane-behavioural` | runs the lane on the behavioural stand-ins of `benches/behavioural.lib` |
 | `make lane-codes` | searches the PI, tap and level codes on the transistor lane at tt |
-| `make lane-codes-model` | writes `build/lane_codes_model.json`, codes for each corner from the model's cold-start lock on `model/params/` |
 | `make params` | regenerates `model/params/{tt,ss,ff}.json` from block runs of the present cells |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/corners.rst`) |
 | `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` |
