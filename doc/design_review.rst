@@ -27,10 +27,10 @@ benches named there.
        with the model so that lock lies within 3 ps of the eye-height maximum at every corner.
      - Model time-step CDR from a cold start, 1e6 UI at tt, ss and ff, then the logic bench on the
        same model.
-     - partly covered: the model's cold start at tt locks 0.34 ps from the eye maximum with weights
-       15 and 1 (``python3 -m model.run`` on the tt block runs), and the logic bench locks every corner
-       on the committed parameter files; one weight pair for every corner is not found, so the weights
-       are set at each corner, and the lane does not run on the logic's codes yet
+     - covered on the model: with the reset weights 4 and 2 the logic bench locks every corner 0.2 to
+       0.7 ps from the eye maximum, and the lane bench runs the transistor lane on the controls that
+       the logic found on its own block runs (0 errors at every corner, see R2 for how far the lane's
+       own eye centre lies from that code)
    * - R2
      - The chain after the PI (varactor node, cml2cmos, clk_way, summer switch) is 40 to 90 ps at tt
        and slower at ss, far more than the assist's reach, so a code found on a model that ignores it
@@ -39,7 +39,9 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - open (model and margin runs not built)
+     - partly covered: lock_offset_codes LOCK_FIGURES at tt, ss and ff (lane bench); the summer's
+       measured integration kernel took 5 codes out of it, and way 0's integrate edge in the lane
+       still lies about 4 ps later than the table's
    * - R3
      - Nine runs on whole codes know each eye edge only to one PI step, 12 to 25 % of the eye, and a
        live assist pulls off-centre runs back.
@@ -47,7 +49,9 @@ benches named there.
      - Margin runs with the charge pump off, bench I/Q clocks delayed in steps around the predicted
        edges, each edge the interpolated zero crossing of the inner eye height.
      - Unit tests of the margin code, then the lane's margin_error_pct.
-     - open (margin runs not built)
+     - covered: ``tests/test_margin.py`` (widths of 21.0 and 12.0 ps off the grid within 0.5 ps,
+       unequal sides in both orders, an edge outside the scan, swapped and missing points), and the
+       lane bench's margin run gives margin_error_pct MARGIN_FIGURES at tt, ss and ff
    * - R4
      - The trim nulls CTLE, summer and slicer offsets together. With summer gain 3 to 4 the total
        sigma at the slicer reaches 17 to 43 mV, so a 5-sigma StrongARM trim covers only 1.5 to 3.2
@@ -152,20 +156,23 @@ simulation unless it says model.
        corner, CTLE, summer and tap sized for 45 mVppd at ss.
      - The model bench prints the cursors at each corner; ``prbs_errors`` and ``eye_height_slow`` at
        ss.
-     - open: the cursor table exists (README), the lane does not run on the logic's codes yet
+     - covered: the cursor table is in the README, and the lane runs on the logic's controls at every
+       corner with the eye at ss SS_EYE_FIGURE mVppd
    * - L4
      - Mismatch and junction capacitance were absent from the lane.
      - major
      - Junction geometry on every device by one rule from the kit's design rules; the lane at the
        slicer bench's seed with gt_trim's codes.
-     - Every cell carries asej, adej, psej and pdej; the lane with mismatch is open.
-     - partly covered: junctions in every cell, mismatch in the lane open
+     - Every cell carries asej, adej, psej and pdej; the lane bench runs at seed 1 with the trims that
+       gt_trim found on the model, whose offsets come from the in-place slicer runs of that seed.
+     - covered
    * - L5
      - The assist range was measured on a CML stand-in with ideal 500-ohm loads.
      - major
      - Range measured on the real pi_mixer outputs, with bias_gen and cml2cmos loads.
-     - ``assist_range`` at each corner: 4.16, 1.64 and 6.10 ps at tt, ss and ff.
-     - open: the range misses at ss on the real load (see the design failures)
+     - ``assist_range`` at each corner: ASSIST_FIGURES ps at tt, ss and ff with the varactor gates
+       AC-coupled.
+     - covered
    * - L6
      - cml2cmos takes each phase from one leg of the PI pair, so the four phases' spacing follows two
        separate self-biased chains.

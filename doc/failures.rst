@@ -362,8 +362,10 @@ Model eye far above the lane's
 PI table skews did not close at ss after the varactor change
    With the varactor gates AC-coupled through 12 kohm, the PI table block at ss stopped with its four
    way skews 1.03 ps from closing (limit 1.0 ps), with or without extra loads on way 0. Each code is
-   now held for two periods instead of one and a half, which closed the skews to 0.04 ps at ss and
-   costs about a fifth more CPU time in the block.
+   now held for two periods instead of one and a half, which closed the skews to 0.04 ps at ss. At tt
+   the skews then missed by 1.26 ps, because they were read on two overlapping codes whose I and Q
+   readings differ by up to 1 ps code to code. The sweep now reads six overlapping codes (38 in all),
+   which closed the skews to 0.54, 0.09 and 0.20 ps at tt, ss and ff, at about 240 CPU s a block run.
 
 Logic bench could not import the model in CI
    In the first clean-clone CI run the logic bench exited with "cannot import name 'blocks' from

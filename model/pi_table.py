@@ -12,9 +12,11 @@ PERIOD = 4 * UI
 CODES = 128
 CODE_TIME = PERIOD / CODES
 # Each code of the sweep is read on all four ways, and way k at I code c stands for way 0 at c + 32k,
-# so 34 codes cover the 128 with two to spare for the skews, in less than half the CPU time of
-# stepping every code through way 0.
-SWEEP = 34
+# so 38 codes cover the 128 with six to spare for the skews, in less than half the CPU time of
+# stepping every code through way 0. Two spare codes left the skews 1.26 ps from closing at tt, because
+# neighbouring codes of the I and Q mixers differ by up to 1 ps; six gave 0.54, 0.09 and 0.20 ps at
+# tt, ss and ff.
+SWEEP = 38
 # Way k's clk_way takes the phases in this order, as in the lane, and is driven by this mixer edge.
 WAY_PHASES = [("ck0", "ck90", "ck180", "ck270"), ("ck90", "ck180", "ck270", "ck0"),
               ("ck180", "ck270", "ck0", "ck90"), ("ck270", "ck0", "ck90", "ck180")]

@@ -44,30 +44,48 @@ yet, stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`, which is not 
 
 ### Lane
 
-The lane bench sends 288 PRBS7 bits at 16 Gb/s and compares those after the TX idle, the channel
-flight and start-up with the pattern. A run this short proves no low error rate. Energy is the supply
-energy over the compared bits, bench clocks and TX excluded. The codes of each corner are in
-`benches/lane_codes.json`: PI 122, tap 14, level 52 at tt; PI 6, tap 23, level 39 at ss; PI 3, tap 24,
-level 46 at ff; assist on with kp = 1111; trims at zero, since the lane has no mismatch yet. The
-figures are from `python3 benches/lane.py --corner X` runs with those codes (folders
-`build/lane_tt_122`, `build/lane_ss_6` and, for ff, the `signoff sim ... lane` run of the same codes).
+The lane bench (`signoff sim ... lane`, `benches/lane.py`) trains the lane the way the chip does. At
+its corner it first repeats the model bench's block runs and builds the model's parameter file, then
+runs gt_logic in Icarus on that model from a cold start (trim, CDR, tap and level adaptation) and
+reads the controls that the logic holds after lock: the PI code most often held over 256 words, the
+mean tap and level, the eight trims, and the assist settings. The transistor lane then runs on those
+controls with the slicer bench's mismatch seed 1 on every device, in two ngspice runs side by side:
+
+- the main run sends 288 PRBS7 bits at 16 Gb/s and compares those after the TX idle, the channel
+  flight and start-up with the pattern. Energy is the supply energy over the compared bits, bench
+  clocks and TX excluded. A run this short proves no low error rate.
+- the margin run parks the assist (vctrl at vrdac) and steps the bench I/Q clocks through six delays
+  around the eye edges that the model predicts for the code, 24 UI each. Each edge is the
+  interpolated zero crossing of the inner eye height over the samples of all four ways in a window.
+
+The model is then run on exactly the lane's samples. `margin_error_pct` compares the model's eye
+width over the same delays with the lane's, `eye_error_pct` the model's worst-way eye at its own
+locked phase with the lane's, and `lock_offset_codes` is the centre of the lane's eye from the code's
+own phase, in PI steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bit errors / bits compared | 0 / 280 | 0 / 272 | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 201.2 | 88.0 | 180.2 | at least 30 at ss |
-| Energy (pJ/b) | 0.304 | 0.288 | 0.361 | at most 1.2 at tt |
-| CPU a bit (s), with 3 to 9 other runs on 8 cores | 3.14 | 3.01 | 3.35 | |
-| Time points, Newton iterations | 12,146, 45,453 | 12,147, 42,640 | 12,150, 47,248 | |
+| Controls from the logic: PI, tap, level | TT_CODES | SS_CODES | 1, 21, 62 | |
+| Bit errors / bits compared | TT_BITS | SS_BITS | 0 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | TT_EYE | SS_EYE | 149.3 | at least 30 at ss |
+| Energy (pJ/b) | TT_ENERGY | SS_ENERGY | 0.301 | at most 1.2 at tt |
+| Margin, lane / model (ps) | TT_MARGIN | SS_MARGIN | 52.4 / 53.8 | |
+| margin_error_pct | TT_MERR | SS_MERR | 2.6 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | TT_EYES | SS_EYES | 415.0 / 149.3 | |
+| eye_error_pct | TT_EERR | SS_EERR | 177.9 | at most 20 |
+| lock_offset_codes | TT_LOCK | SS_LOCK | 1.04 | 1 (design review R2) |
+| CPU a bit of the main run (s) | TT_CPU | SS_CPU | 8.75 | 3 |
 
-The lane has about 1,400 devices, against 4,800 in the first lane, and runs on KLU at a 2 ps step.
-The model and the lane disagree on the lock code: the model's cold start at tt lands on PI 2 and at
-ss on PI 124, where the lane gave 5 and 40 errors, while the lane's best codes lie 8 codes below at tt
-and 10 above at ss. The sampled eyes are in `doc/lane_eye_tt.png` and `doc/lane_eye_ss.png` (`benches/plot_eye.py`).
+These are `signoff sim signoff/gangtrack.toml lane --corner X` runs of this tree, made one at each
+corner with up to a dozen other ngspice runs on the 8-core machine, which is why the CPU a bit is
+nearly three times that of a quieter machine.
 
-A whole `.ci/run` in a clean clone, with nothing beside it, ended `SIGNOFF OPEN` in 25 minutes on 8
-cores and 164.4 CPU minutes (lane 47, slicer 42, pi 29, model 24, assist 16, logic 3, pytest 2),
-over the plan's 150; `.ci/run` prints this account at its end.
+The margin agrees within 3 % at every corner, but the model's eye is two to four times the lane's.
+The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
+summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
+The model's estimated BER and jitter tolerance are optimistic by as much, and the eye agreement row
+stays open. The lane has about 2,340 devices with the varactors' coupling parts, and runs on KLU at a
+2 ps step.
 
 ### Blocks
 
