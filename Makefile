@@ -8,6 +8,9 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+# Runs that signoff starts at once. Each bench starts up to four ngspice runs of its own, and on a
+# crowded machine every run's CPU time grows, so the CPU account stays lower with fewer at once.
+SIGNOFF_CORES ?= 4
 
 .PHONY: all deps test pytest signoff lane lane-behavioural lane-codes params channel crossed clean
 
@@ -35,7 +38,7 @@ signoff: deps
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 # Lane at one corner through signoff

@@ -65,16 +65,16 @@ own phase, in PI steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | TT_CODES | SS_CODES | 1, 21, 62 | |
-| Bit errors / bits compared | TT_BITS | SS_BITS | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | TT_EYE | SS_EYE | 149.3 | at least 30 at ss |
-| Energy (pJ/b) | TT_ENERGY | SS_ENERGY | 0.301 | at most 1.2 at tt |
-| Margin, lane / model (ps) | TT_MARGIN | SS_MARGIN | 52.4 / 53.8 | |
-| margin_error_pct | TT_MERR | SS_MERR | 2.6 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | TT_EYES | SS_EYES | 415.0 / 149.3 | |
-| eye_error_pct | TT_EERR | SS_EERR | 177.9 | at most 20 |
-| lock_offset_codes | TT_LOCK | SS_LOCK | 1.04 | 1 (design review R2) |
-| CPU a bit of the main run (s) | TT_CPU | SS_CPU | 8.75 | 3 |
+| Controls from the logic: PI, tap, level | 120, 32, 51 | SS_CODES | 1, 21, 62 | |
+| Bit errors / bits compared | 0 / 272 | SS_BITS | 0 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 93.5 | SS_EYE | 149.3 | at least 30 at ss |
+| Energy (pJ/b) | 0.261 | SS_ENERGY | 0.301 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 46.1 / 46.9 | SS_MARGIN | 52.4 / 53.8 | |
+| margin_error_pct | 1.8 | SS_MERR | 2.6 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 93.5S | SS_EYES | 415.0 / 149.3 | |
+| eye_error_pct | 236.1 | SS_EERR | 177.9 | at most 20 |
+| lock_offset_codes | 2.95 | SS_LOCK | 1.04 | 1 (design review R2) |
+| CPU a bit of the main run (s) | 8.42 | SS_CPU | 8.75 | 3 |
 
 These are `signoff sim signoff/gangtrack.toml lane --corner X` runs of this tree, made one at each
 corner with up to a dozen other ngspice runs on the 8-core machine, which is why the CPU a bit is
