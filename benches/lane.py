@@ -33,6 +33,9 @@ OSDI = MODELS / "osdi" / "bsimcmg.osdi"
 LEAD_BITS = 24
 COMPARED_BITS = 256
 
+# The slicer clock rises about this long after the integrate window closes (summer block, every corner)
+SCLK_AFTER_WINDOW = 6e-12
+
 # Margin runs: each clock delay holds for a window of slicer samples after a ramp and a guard
 MARGIN_RAMP_UI = 2
 MARGIN_GUARD_UI = 6
@@ -302,8 +305,9 @@ def margin_plan(delays):
     return schedule, windows, bits
 
 
-def way_samples(folder, bits, vdd, stop):
-    """Each way's summer output at its slicer clocks after the lead, with the sent bit index of each."""
+def way_samples(folder, bits, vdd, stop, pair=True):
+    """Each way's summer output at its slicer clocks after the lead, with the sent bit index of each
+    from the way's best correlation with the sent bits (all zero without pair)."""
     names = []
     for way in range(WAYS):
         names += [f"v(xrx.s{way}p)", f"v(xrx.s{way}n)", f"v(xrx.sclk{way})"]
@@ -317,21 +321,32 @@ def way_samples(folder, bits, vdd, stop):
         instants = instants[instants > IDLE + EYE_LEAD_BITS * UI]
         differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
         samples = measure.sample_at(data.time, differential, instants)
-        offset = measure.best_offset(samples, sent, way)
-        index = measure.bit_indices(way, samples.size, offset)
-        keep = (index >= 1) & (index < sent.size)
-        ways.append((instants[keep], samples[keep], index[keep]))
+        if pair:
+            offset = measure.best_offset(samples, sent, way)
+            index = measure.bit_indices(way, samples.size, offset)
+            keep = (index >= 1) & (index < sent.size)
+            ways.append((instants[keep], samples[keep], index[keep]))
+        else:
+            ways.append((instants, samples, np.zeros(instants.size, dtype=np.int64)))
     return sent, ways
 
 
-def window_eyes(sent, ways, windows):
+def window_eyes(sent, ways, windows, phase=None, delays=None):
     """Inner eye of each window over the samples of all four ways, and the (instant, index) pairs of each
-    way in it. The ways are pooled because a way's few samples in a window can all carry one symbol."""
+    way in it. The ways are pooled because a way's few samples in a window can all carry one symbol.
+
+    With a phase, each sample's bit is the one launched a whole number of UI before its instant less
+    the phase and the window's delay, rather than the way's pairing over the whole run: a scan across
+    an eye moves some samples far from the centre, where a pairing by correlation can slip a bit.
+    """
     heights, picks = [], []
-    for start, end in windows:
+    for number, (start, end) in enumerate(windows):
         samples, labels, chosen = [], [], []
         for instants, values, index in ways:
             inside = (instants >= start) & (instants <= end)
+            if phase is not None:
+                index = np.rint((instants - IDLE - phase - delays[number]) / UI).astype(np.int64)
+                inside &= (index >= 1) & (index < sent.size)
             samples.append(values[inside])
             labels.append(sent[index[inside]])
             chosen.append((instants[inside], index[inside]))
@@ -503,8 +518,8 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
     model_height = model_way_eye(params, sent, ways, trained["sampling_phase_s"], weight)
 
     # margin run: the lane's edges and the model's on the same samples
-    sent, ways = way_samples(folder / "margin", margin_bits, vdd, stops["margin"])
-    heights, picks = window_eyes(sent, ways, windows)
+    sent, ways = way_samples(folder / "margin", margin_bits, vdd, stops["margin"], pair=False)
+    heights, picks = window_eyes(sent, ways, windows, phase + SCLK_AFTER_WINDOW, delays)
     predicted = model_heights(params, sent, picks, phase, delays, weight)
     with open(folder / "margin_scan.txt", "w") as scan:
         scan.write("delay_ps lane_mv model_mv\n")

@@ -107,7 +107,7 @@ def test_summer_samples_refuse_bad_indices():
         summer_samples(params, bits, np.array([5]), np.array([0.0, 1e-10]))
 
 
-def test_window_eyes_take_the_worst_way():
+def test_window_eyes_pool_the_ways():
     sent = prbs.prbs7(80)
     index = np.arange(1, 80)
     instants = index * lane.UI
@@ -122,3 +122,25 @@ def test_window_eyes_take_the_worst_way():
     assert reordered[0] == pytest.approx(0.2)
     with pytest.raises(measure.MeasureError):
         lane.window_eyes(sent, ways, [(200 * lane.UI, 300 * lane.UI)])
+
+
+def test_window_eyes_pair_samples_by_time_in_a_scan():
+    # each way samples bit n at IDLE + n UI + phase + delay; the sample is +-0.1 by the bit
+    sent = prbs.prbs7(200)
+    phase = 480 * PS
+    delays = [-20 * PS, 25 * PS]
+    windows = [(lane.IDLE + 40 * lane.UI, lane.IDLE + 90 * lane.UI), (lane.IDLE + 110 * lane.UI, lane.IDLE + 160 * lane.UI)]
+    ways = []
+    for way in range(4):
+        index = np.arange(way + 4, 196, 4)
+        delay = np.where(index < 100, delays[0], delays[1])
+        instants = lane.IDLE + index * lane.UI + phase + delay
+        values = np.where(sent[index] == 1, 0.1, -0.1)
+        # a pairing by correlation one bit off, as a slipped scan would give
+        ways.append((instants, values, index + 1))
+    slipped, _ = lane.window_eyes(sent, ways, windows)
+    assert np.all(slipped < 0)
+    heights, picks = lane.window_eyes(sent, ways, windows, phase, delays)
+    assert heights == pytest.approx([0.2, 0.2])
+    assert all(np.array_equal(index % 4, np.full(index.size, way))
+               for chosen in picks for way, (_, index) in enumerate(chosen))
