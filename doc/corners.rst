@@ -28,10 +28,10 @@ simulation in ngspice 45 with junction geometry on every device; the logs are un
      - **10.74**
      - 17.96
    * - assist, range (ps, at least 3.9)
-     - 4.05
-     - **1.49**
-     - **1.32**
-     - 7.54
+     - 7.45
+     - 5.50
+     - 4.24
+     - 12.52
    * - pi, INL (deg, at most 15)
      - 2.53
      - **bench stopped**: the step from 31 to 32 moved 10.2 degrees
@@ -43,16 +43,18 @@ simulation in ngspice 45 with junction geometry on every device; the logs are un
      - 3.81
      - 5.34
 
-Figures in bold miss their row or stopped the bench. None of them is mended yet, and each stands in
-``signoff/pending`` under a key that starts with ``crossed-``.
+Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
+that starts with ``crossed-``. The assist row was run again after the varactor change and is met at
+every crossing; the other rows are from the cells before that change.
 
 The CTLE loses peaking both where fast transistors run hot at the low supply (11.86 dB) and where
 slow transistors meet low passives (10.74 dB); the causes have not been analysed yet. A peaking code
 on the degeneration, adapted with the tap, is the fix we expect to try first.
 
-The assist's range falls wherever the PI output common mode is low for the varactors, as at the
-locked slow corner, where the steep part of their C-V lies below the pump's compliance (see the
-design failures). The crossings were not analysed further.
+The assist's range fell to 1.49 and 1.32 ps wherever the PI output common mode was low for the
+varactors, as at the locked slow corner. With the varactor gates AC-coupled and held at the supply
+the C-V no longer follows that common mode, and the range is 4.24 ps at the worst crossing (ss with
+passives at -15 %, ``make crossed`` with ``--benches assist``).
 
 At ff, 105 °C and 0.665 V the PI mixer's code step from 31 to 32, across a quadrant boundary, moved
 the phase by 10.2 degrees, and the bench stopped on that check. This has not been analysed yet.

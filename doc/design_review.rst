@@ -39,7 +39,7 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - partly covered: lock_offset_codes LOCK_FIGURES at tt, ss and ff (lane bench); the summer's
+     - partly covered: lock_offset_codes 2.95, 5.28 and 1.04 at tt, ss and ff (lane bench); the summer's
        measured integration kernel took 5 codes out of it, and way 0's integrate edge in the lane
        still lies about 4 ps later than the table's
    * - R3
@@ -51,7 +51,7 @@ benches named there.
      - Unit tests of the margin code, then the lane's margin_error_pct.
      - covered: ``tests/test_margin.py`` (widths of 21.0 and 12.0 ps off the grid within 0.5 ps,
        unequal sides in both orders, an edge outside the scan, swapped and missing points), and the
-       lane bench's margin run gives margin_error_pct MARGIN_FIGURES at tt, ss and ff
+       lane bench's margin run gives margin_error_pct 1.8, 0.9 and 2.6 % at tt, ss and ff
    * - R4
      - The trim nulls CTLE, summer and slicer offsets together. With summer gain 3 to 4 the total
        sigma at the slicer reaches 17 to 43 mV, so a 5-sigma StrongARM trim covers only 1.5 to 3.2
@@ -157,7 +157,7 @@ simulation unless it says model.
      - The model bench prints the cursors at each corner; ``prbs_errors`` and ``eye_height_slow`` at
        ss.
      - covered: the cursor table is in the README, and the lane runs on the logic's controls at every
-       corner with the eye at ss SS_EYE_FIGURE mVppd
+       corner with the eye at ss 71.2 mVppd
    * - L4
      - Mismatch and junction capacitance were absent from the lane.
      - major
@@ -170,7 +170,7 @@ simulation unless it says model.
      - The assist range was measured on a CML stand-in with ideal 500-ohm loads.
      - major
      - Range measured on the real pi_mixer outputs, with bias_gen and cml2cmos loads.
-     - ``assist_range`` at each corner: ASSIST_FIGURES ps at tt, ss and ff with the varactor gates
+     - ``assist_range`` at each corner: 8.93, 4.96 and 11.67 ps at tt, ss and ff with the varactor gates
        AC-coupled.
      - covered
    * - L6

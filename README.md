@@ -65,22 +65,24 @@ own phase, in PI steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 120, 32, 51 | SS_CODES | 1, 21, 62 | |
-| Bit errors / bits compared | 0 / 272 | SS_BITS | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 93.5 | SS_EYE | 149.3 | at least 30 at ss |
-| Energy (pJ/b) | 0.261 | SS_ENERGY | 0.301 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 46.1 / 46.9 | SS_MARGIN | 52.4 / 53.8 | |
-| margin_error_pct | 1.8 | SS_MERR | 2.6 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 93.5S | SS_EYES | 415.0 / 149.3 | |
-| eye_error_pct | 236.1 | SS_EERR | 177.9 | at most 20 |
-| lock_offset_codes | 2.95 | SS_LOCK | 1.04 | 1 (design review R2) |
-| CPU a bit of the main run (s) | 8.42 | SS_CPU | 8.75 | 3 |
+| Controls from the logic: PI, tap, level | 120, 32, 51 | 15, 42, 38 | 1, 21, 62 | |
+| Bit errors / bits compared | 0 / 272 | 0 / 264 | 0 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 93.5 | 71.2 | 149.3 | at least 30 at ss |
+| Energy (pJ/b) | 0.261 | 0.267 | 0.301 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 46.1 / 46.9 | 49.1 / 49.5 | 52.4 / 53.8 | |
+| margin_error_pct | 1.8 | 0.9 | 2.6 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 93.5S | 71.2S | 415.0 / 149.3 | |
+| eye_error_pct | 236.1 | 188.9 | 177.9 | at most 20 |
+| lock_offset_codes | 2.95 | 5.28 | 1.04 | 1 (design review R2) |
+| CPU a bit of the main run (s) | 8.42 | not printed | 8.75 | 3 |
 
 These are `signoff sim signoff/gangtrack.toml lane --corner X` runs of this tree, made one at each
 corner with up to a dozen other ngspice runs on the 8-core machine, which is why the CPU a bit is
-nearly three times that of a quieter machine.
+nearly three times that of a quieter machine. The ss run stopped at its margin measure, whose bit
+pairing then slipped on way 3, so its margin and model figures come from the same runs measured
+again with the pairing by time that the bench now uses, and its CPU a bit was not printed.
 
-The margin agrees within 3 % at every corner, but the model's eye is two to four times the lane's.
+The margin agrees within 3 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
 The model's estimated BER and jitter tolerance are optimistic by as much, and the eye agreement row
