@@ -60,7 +60,7 @@ benches named there.
      - Total sigma kept at or below 18 mV by sizing the summer and CTLE pairs, trim range at least
        five times that at ff, steps of at most 3 mV, trims of sign and 6 bits.
      - Slicer bench (offset_total_sigma_mv, trim_range_mv, offset_trimmed_max_mv).
-     - partly covered: the slicer bench runs at every corner, but its total sigma (15.7 to 23.7 mV on
+     - partly covered: the slicer bench runs at every corner, but its total sigma (15.7 to 23.6 mV on
        6 seeds, not 64) is over the 18 mV target at tt and ff
    * - R5
      - A direct tap driven by the way n-1 StrongARM weighs each bit by how fast it decided, 0.68 to
@@ -71,7 +71,8 @@ benches named there.
      - Summer bench with way n-1 inputs of 5, 20, 50 and 150 mV at each corner (tap weight spread at
        most 2 %), then the lane's eye_error_pct.
      - partly covered: the slicer bench prints tap_weight_spread_pct with way n-1 inputs of 5, 20, 50
-       and 150 mV at full tap code, 0.49, 1.04 and 0.34 % at tt, ss and ff; eye_error_pct is open
+       and 150 mV at full tap code, 0.46, 1.01 and 0.32 % at tt, ss and ff; the lane's eye_error_pct
+       is printed and misses (178 to 236 %), from the summer's saturation, which the model leaves out
    * - R6
      - Each sr_latch holds 4 UI and neighbours update 1 UI apart, so one vote in four paired bits of
        different groups and the charge per vote followed overlaps of 1 to 3 UI.
@@ -80,7 +81,8 @@ benches named there.
        pump is gated by a fixed-width clk_way pulse.
      - Assist bench on recorded model bits: vote_mismatches = 0, charge per group within 10 %,
        latency_ps at most 1000.
-     - open (assist bench on model bits needs the model)
+     - open: the model exists, but the assist bench still drives random vote groups rather than bits
+       recorded from it
    * - R7
      - The obvious PI decoder flips the quadrant and 31 units together at 31/32, so a 10 to 20 ps
        skew at ss points the mixer far off and a runt on clk2g can slip the divider.
@@ -110,8 +112,9 @@ benches named there.
        seconds a bit.
      - The lane prints cpu_s_per_bit, and a whole signoff run in a clean clone records each bench's
        CPU time.
-     - partly covered: cpu_s_per_bit is printed, ``.ci/run`` prints each bench's CPU minutes and the
-       total, margin runs not built
+     - partly covered: the lane's main and margin runs go side by side on fixed bit windows, the PI
+       table is one stepped transient, cpu_s_per_bit is printed and ``.ci/run`` prints each bench's
+       CPU minutes and the total, but the whole run is over the 150 CPU minutes (see the README)
 
 Review of the first lane
 ------------------------
@@ -147,7 +150,9 @@ simulation unless it says model.
        1,400 devices; KLU with abstol 1e-10 and vntol 1e-5 at the 2 ps step.
      - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
        time_points and newton_iterations.
-     - partly covered: the lane is at 3.0 to 3.4 CPU s a bit in 288-bit runs on a loaded host, at or over the 3 s target
+     - partly covered: the lane (about 2,340 devices with the varactors' coupling parts and mismatch)
+       took 3.0 to 3.4 CPU s a bit in 288-bit runs with 3 to 9 other runs on the machine, and 8.4 to
+       8.8 with a dozen, against the 3 s target
    * - L3
      - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
        main cursor was left as ISI after the tap.

@@ -367,6 +367,20 @@ PI table skews did not close at ss after the varactor change
    readings differ by up to 1 ps code to code. The sweep now reads six overlapping codes (38 in all),
    which closed the skews to 0.54, 0.09 and 0.20 ps at tt, ss and ff, at about 240 CPU s a block run.
 
+Margin run paired way 3 with the wrong bits at ss
+   The first trained lane at ss stopped with "the eye is closed at every delay" in its margin run,
+   while its main run had 0 errors and a 71.2 mVppd eye. The margin run paired each way's samples
+   with the sent bits by the best correlation over the whole run, and with delays spanning 72 ps,
+   more than a UI, way 3 took a pairing one bit off. Each margin sample is now paired with the bit
+   launched a whole number of UI before its instant less the code's phase and the window's delay,
+   which gave lane edges at -34.7 and 14.4 ps and a margin within 0.9 % of the model's on the same
+   runs.
+
+Margin scan around the model's edges
+   The first margin run put one point either side of each edge that the model predicted, and at tt
+   the lane's early edge lay 8 ps beyond the model's, outside the scan. The run now takes a close and
+   a far point on the outside of each edge (5 and 14 ps) and a close one inside, six delays of 24 UI.
+
 Logic bench could not import the model in CI
    In the first clean-clone CI run the logic bench exited with "cannot import name 'blocks' from
    'model'": with PYTHONPATH set by make, the project root came after the script's own folder, so

@@ -100,16 +100,14 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts,
 | PI INL over 128 codes (deg) | 2.72 | 5.46 | 8.01 | at most 15 | `signoff sim ... pi` |
 | PI step glitch (deg) | 1.02 | 1.99 | 0.81 | at most 2.8 (design review R7) | `signoff sim ... pi` |
 | Worst spacing error of the four phases (ps) | 1.21 | 1.44 | 0.88 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
-| Raw StrongARM offset sigma, 64 seeds (mV) | 9.32 | 10.31 | 8.74 | 9 to 13 at tt | `signoff sim ... slicer` |
-| Worst slicer offset after trim, seed 1 (mV) | 3.58 | 3.52 | 2.93 | at most 12 | `signoff sim ... slicer` |
-| Total offset sigma at the slicer, 6 seeds (mV) | 18.26 | 15.74 | 23.72 | design target 18 | `signoff sim ... slicer` |
-| Trim range (mV) | 135.8 | 146.0 | 137.8 | 5 times the total sigma at ff | `signoff sim ... slicer` |
-| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.48 | 1.04 | 0.34 | 2 (design review R5) | `signoff sim ... slicer` at tt, the bench's tap decks at ss and ff |
+| Raw StrongARM offset sigma, 64 seeds (mV) | 9.37 | 10.38 | 8.92 | 9 to 13 at tt | `signoff sim ... slicer` |
+| Worst slicer offset after trim, seed 1 (mV) | 3.71 | 3.22 | 3.15 | at most 12 | `signoff sim ... slicer` |
+| Total offset sigma at the slicer, 6 seeds (mV) | 18.06 | 15.69 | 23.58 | design target 18 | `signoff sim ... slicer` |
+| Trim range (mV) | 136.1 | 146.3 | 137.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
+| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.46 | 1.01 | 0.32 | 2 (design review R5) | `signoff sim ... slicer` |
 
-The ss and ff slicer offsets were printed by `signoff sim ... slicer` before the last clk_way change,
-which moved the tap strobe only; the tt row is from the bench after it. The pi bench's ss row is from
-its run on KLU with a 2 ps table step, tt and ff from runs with a 1 ps step, which gave the same
-figures at ss within 0.04 degrees.
+The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
+its benches at tt, ss and ff).
 
 ### Model
 
@@ -144,14 +142,16 @@ residue that limits the eye is h-1 and h2 to h3, which no tap removes.
 
 ### Logic
 
-The logic bench (`signoff sim ... logic`, cocotb on Icarus with the loops closed around the lane
-model on each corner's parameter file) ran 9 cases with no failure and no unknown output bit after
-reset, in about 80 CPU s. From a cold start the lane model locked at every corner in 768 words with no PRBS
-error in 32,768 bits, 0.13 to 0.75 ps from the eye centre, with trims within 4.8 mV of each slicer's
-offset. An offset beyond the trim range ends in fail code 1 with only that slicer flagged and no lock;
-data forced to all zeros or all ones after lock ends in fail code 3 within 8,312 words; a 0.4 UI phase
-step and a 200 ppm frequency offset re-lock without error; a 32-word acquisition limit ends in FAILED.
-The training trace of the tt case is `doc/training_trace.png`.
+The logic bench (`python3 benches/logic.py`, the same command that signoff runs: cocotb on Icarus
+with the loops closed around the lane model on each corner's parameter file in `model/params/`) ran
+9 cases with no failure and no unknown output bit after reset, in about 200 CPU s. With the reset PD
+weights (UP 4, DN 2) the lane model locked from a cold start in 768 words at tt and ss and 960 at ff,
+with no PRBS error in 32,768 bits, -0.14, 0.62 and -0.18 ps from the eye centre, and trims within
+5 mV of each slicer's offset. An offset beyond the trim range ends in fail code 1 with only that
+slicer flagged and no lock; data forced to all zeros or all ones after lock ends in fail code 3
+within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 200 ppm frequency offset
+after two, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
+case is `doc/training_trace.png`.
 
 ## How the lane works
 
@@ -359,12 +359,13 @@ but the model's code-to-phase map and the lane's disagree by about 8 codes (see 
 
 ## Limits of this version
 
-Every block is transistors, with junction geometry, but the lane still runs without device mismatch
-and with its trims at zero, and on codes chosen by lane runs rather than by the logic. The model
-predicts the lock code about 8 codes away from the lane's best code at tt, and in the other direction
-at ss, so its phase reference (the chain from the bench clocks through the PI to the integrate edge,
-against the channel and front-end delay) needs the margin runs of design review R3 to be checked. The
-assist range misses at ss on the real mixer load, JTOL at 40 MHz misses its limit on the model, and
-the eye at ss sits at its limit. The lane costs about 3 CPU s a bit on a loaded machine. The flow for
-the logic, the faults other than the logic's, the JTOL sweep, the doubled wire loads and the datasheet
-are not built. All of this stands in `signoff/pending`.
+The lane trains itself: the logic finds its controls on a model built from block runs at the corner,
+and the transistor lane, with device mismatch at the slicer bench's seed and the logic's trims,
+carries PRBS7 on them at every corner. The model's sampling margin agrees with the lane's within 3 %,
+but its eye height is about three times the lane's, because the summer's weak-inversion input pair
+saturates and the model is linear, so the model's BER and jitter tolerance are optimistic. The lane's
+eye centre lies 1 to 5 PI codes from the code the logic holds. The assist, now strong enough in range,
+lowers the model's JTOL at 40 MHz at tt. The whole `make test` is well over its CPU budget, mostly in
+the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
+sweep, the doubled wire loads and the datasheet are not built. All of this stands in
+`signoff/pending`.
