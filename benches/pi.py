@@ -18,8 +18,9 @@ REF_CROSS = SOURCE_DELAY + 20e-12
 # ck0 lags the I crossing by about this much at code 0 (72 ps at tt). It only places
 # the code changes, and the analysis checks that they landed clear of the edges.
 CHAIN_DELAY = 80e-12
-# The converters' AC coupling settles to 0.02 deg within five cycles of the operating point.
-START_CYCLES = 5
+# The converters' AC coupling settles to 0.02 deg within five cycles of the operating point, but the
+# varactors' AC-coupled gates take longer: at ss the first step (31 to 32) read 8.96 deg after five.
+START_CYCLES = 8
 # Maximum time steps. Against runs at 2 ps (table) and 1 ps (steps) at tt, these moved single
 # table codes by up to 0.25 deg and single step glitches by up to 0.2 deg, and every figure by less.
 TABLE_STEP = 4e-12

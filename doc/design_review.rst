@@ -39,7 +39,7 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - partly covered: lock_offset_codes 2.95, 5.28 and 1.04 at tt, ss and ff (lane bench); the summer's
+     - partly covered: lock_offset_codes 2.95, 5.19 and 2.24 at tt, ss and ff (lane bench); the summer's
        measured integration kernel took 5 codes out of it, and way 0's integrate edge in the lane
        still lies about 4 ps later than the table's
    * - R3
@@ -51,7 +51,7 @@ benches named there.
      - Unit tests of the margin code, then the lane's margin_error_pct.
      - covered: ``tests/test_margin.py`` (widths of 21.0 and 12.0 ps off the grid within 0.5 ps,
        unequal sides in both orders, an edge outside the scan, swapped and missing points), and the
-       lane bench's margin run gives margin_error_pct 1.8, 0.9 and 2.6 % at tt, ss and ff
+       lane bench's margin run gives margin_error_pct 0.08, 0.24 and 1.9 % at tt, ss and ff
    * - R4
      - The trim nulls CTLE, summer and slicer offsets together. With summer gain 3 to 4 the total
        sigma at the slicer reaches 17 to 43 mV, so a 5-sigma StrongARM trim covers only 1.5 to 3.2

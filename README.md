@@ -65,24 +65,24 @@ own phase, in PI steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 120, 32, 51 | 15, 42, 38 | 1, 21, 62 | |
+| Controls from the logic: PI, tap, level | 120, 32, 51 | 15, 42, 38 | 3, 21, 62 | |
 | Bit errors / bits compared | 0 / 272 | 0 / 264 | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 93.5 | 71.2 | 149.3 | at least 30 at ss |
-| Energy (pJ/b) | 0.261 | 0.267 | 0.301 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 46.1 / 46.9 | 49.1 / 49.5 | 52.4 / 53.8 | |
-| margin_error_pct | 1.8 | 0.9 | 2.6 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 93.5S | 71.2S | 415.0 / 149.3 | |
-| eye_error_pct | 236.1 | 188.9 | 177.9 | at most 20 |
-| lock_offset_codes | 2.95 | 5.28 | 1.04 | 1 (design review R2) |
-| CPU a bit of the main run (s) | 8.42 | not printed | 8.75 | 3 |
+| Inner eye at the data slicers, worst way (mVppd) | 93.5 | 71.2 | 144.5 | at least 30 at ss |
+| Energy (pJ/b) | 0.261 | 0.267 | 0.302 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 46.4 / 46.5 | 49.4 / 49.5 | 52.5 / 53.5 | |
+| margin_error_pct | 0.08 | 0.24 | 1.9 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 315.4 / 93.5 | 207.4 / 71.2 | 406.0 / 144.5 | |
+| eye_error_pct | 237.1 | 191.4 | 181.0 | at most 20 |
+| lock_offset_codes | 2.95 | 5.19 | 2.24 | 1 (design review R2) |
+| CPU a bit of the main run (s) | 8.65 | 8.30 | 8.88 | 3 |
+| CPU of the margin run, of the block runs (s) | 1,096, 427 | 1,056, 413 | 1,118, 449 | |
 
-These are `signoff sim signoff/gangtrack.toml lane --corner X` runs of this tree, made one at each
-corner with up to a dozen other ngspice runs on the 8-core machine, which is why the CPU a bit is
-nearly three times that of a quieter machine. The ss run stopped at its margin measure, whose bit
-pairing then slipped on way 3, so its margin and model figures come from the same runs measured
-again with the pairing by time that the bench now uses, and its CPU a bit was not printed.
+These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). Time points
+and Newton iterations of the main run (12,146 and 45,506 at tt) are those of the lane before
+mismatch and the varactor change, but each iteration now costs about two and a half times as much
+CPU time.
 
-The margin agrees within 3 % at every corner, but the model's eye is about three times the lane's.
+The margin agrees within 2 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
 The model's estimated BER and jitter tolerance are optimistic by as much, and the eye agreement row
@@ -96,49 +96,61 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts,
 | Channel loss at 8 GHz, pad to pad (dB) | 15.24 | 15.42 | 15.08 | 15.0 to 15.5 at tt | `signoff sim ... channel` |
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
 | CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
-| Assist phase range on the real PI mixer, kp = 1111 (ps) | 4.16 | 1.64 | 6.10 | at least 3.9 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 2.72 | 5.46 | 8.01 | at most 15 | `signoff sim ... pi` |
-| PI step glitch (deg) | 1.02 | 1.99 | 0.81 | at most 2.8 (design review R7) | `signoff sim ... pi` |
-| Worst spacing error of the four phases (ps) | 1.21 | 1.44 | 0.88 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.93 | 4.96 | 11.67 | at least 3.9 | `signoff sim ... assist` |
+| PI INL over 128 codes (deg) | 2.75 | 5.18 | 8.03 | at most 15 | `signoff sim ... pi` |
+| PI step glitch (deg) | 0.86 | 1.66 | 0.43 | at most 2.8 (design review R7) | `signoff sim ... pi` |
+| Worst spacing error of the four phases (ps) | 1.35 | 1.13 | 1.22 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.37 | 10.38 | 8.92 | 9 to 13 at tt | `signoff sim ... slicer` |
 | Worst slicer offset after trim, seed 1 (mV) | 3.71 | 3.22 | 3.15 | at most 12 | `signoff sim ... slicer` |
 | Total offset sigma at the slicer, 6 seeds (mV) | 18.06 | 15.69 | 23.58 | design target 18 | `signoff sim ... slicer` |
 | Trim range (mV) | 136.1 | 146.3 | 137.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.46 | 1.01 | 0.32 | 2 (design review R5) | `signoff sim ... slicer` |
 
-The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
-its benches at tt, ss and ff).
+The block figures are those of a clean-clone CI run of this tree (`.ci/run`, `signoff run` with its
+benches at tt, ss and ff), except the pi bench at ss: there that run stopped because the first code
+step (31 to 32) read 8.96 degrees five cycles after the operating point, before the varactors'
+AC-coupled gates had settled. The bench now starts with eight cycles, and its ss row is from
+`signoff sim ... pi --corner ss` after that change.
 
 ### Model
 
+The model bench (`signoff sim ... model`, `benches/model_bench.py`) repeats the block runs at its
+corner, builds the parameter file and runs `python3 -m model.run` on it. These are its figures in
+the clean-clone CI run of this tree:
+
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, data slicers (mV) | 192.6 | 98.1 | 208.5 | |
-| Sampling margin at 1e-12 (UI) | 0.461 | 0.428 | 0.507 | |
+| Eye height at 1e-12, data slicers (mV) | 204.4 | 134.1 | 250.7 | |
+| Sampling margin at 1e-12 (UI) | 0.461 | 0.459 | 0.500 | |
 | Estimated BER at the lock point (log10) | below -20 | below -20 | below -20 | below -15 at ss (stretch) |
-| JTOL at 40 MHz, assist on (UIpp) | 0.225 | 0.177 | 0.279 | at least 0.25 |
-| JTOL at 40 MHz, assist off (UIpp) | 0.228 | 0.174 | 0.266 | |
-| Lock error from the eye-height maximum (ps) | 0.25 | 0.70 | 1.31 | 3 (design review R1) |
-| PD weights UP / DN, pump weights UP / DN | 15/1, 7/1 | 15/1, 7/1 | 13/2, 7/1 | |
+| JTOL at 40 MHz, assist on (UIpp) | 0.291 | 0.386 | 0.390 | at least 0.25 |
+| JTOL at 40 MHz, assist off (UIpp) | 0.375 | 0.398 | 0.409 | |
+| Lock error from the eye-height maximum (ps) | -0.77 | -0.16 | -0.94 | 3 (design review R1) |
+| PD weights UP / DN, pump weights UP / DN | 5/3, 7/3 | 5/3, 7/2 | 5/3, 7/3 | |
+| Block runs, link model (CPU s) | 420, 110 | 435, 100 | 444, 113 | |
 
-The model bench in the clean-clone CI run, which builds its own parameter file at each corner and
-runs the model without the lane's clock offset, printed JTOL with the assist on of 0.158 UIpp at ss,
-up to 0.266 UIpp over the corners, and an assist gain of -0.031 to -0.007 UIpp.
+The model's eye is about three times the transistor lane's on the same bits (see the lane table),
+because the summer's weak-inversion input pair saturates near 150 mV and the model is linear, so
+these rates and tolerances are optimistic. The assist lowers the 40 MHz tolerance at every corner,
+by 0.084 UIpp at tt: with the AC-coupled varactors one vote moves the phase 0.4 to 1.1 ps, and the
+model's pump weights do not yet tame it.
 
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
 of the transistors.
 
-Cursors at the summer output for a ±1 symbol, at the model's best phase, from the block runs:
+Cursors at the summer output for a ±1 symbol, at the model's best phase, from the same block runs:
 
 | Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
 |---|---|---|---|---|---|
-| tt | 35.2 | 230.1 | 30.8 | -8.1 | 15.0 |
-| ss | 38.7 | 174.0 | 30.6 | -21.3 | 7.6 |
-| ff | 39.4 | 291.1 | 39.4 | 21.3 | 22.0 |
+| tt | 37.9 | 230.2 | 26.7 | -7.0 | 15.0 |
+| ss | 28.9 | 175.3 | 42.7 | -24.2 | 7.1 |
+| ff | 46.6 | 292.2 | 29.0 | 22.6 | 21.7 |
 
-h1 keeps its sign and stays within 30 to 40 mV at every corner, so one unipolar tap covers it. The
-residue that limits the eye is h-1 and h2 to h3, which no tap removes.
+h1 keeps its sign and stays within 27 to 43 mV at every corner, so one unipolar tap covers it. The
+residue that limits the eye is h-1 and h2 to h3, which no tap removes. The summer's measured
+integration kernel has its centre 38 to 41 ps after the integrate edge, against 29 ps for a flat
+window.
 
 ### Logic
 
@@ -152,6 +164,15 @@ slicer flagged and no lock; data forced to all zeros or all ones after lock ends
 within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 200 ppm frequency offset
 after two, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
 case is `doc/training_trace.png`.
+
+### CPU
+
+The clean-clone CI run (`.ci/run`, 48 minutes on 8 cores, signoff running four benches at once)
+took 243.8 CPU minutes: lane 147.0, slicer 30.3, model 27.2, pi 17.9, assist 8.9, logic 6.7, pytest
+4.5 and signoff with its decks 1.3. That is far over the plan's 150. Each lane corner costs about 49
+CPU minutes: about 7 in its block runs, 18 in the margin run and 24 in the main run, whose Newton
+iterations cost two and a half times what they did on a quieter machine. `.ci/run` prints this
+account at its end and does not fail on it while `signoff/pending` holds `ci-cpu-budget`.
 
 ## How the lane works
 
@@ -364,7 +385,7 @@ and the transistor lane, with device mismatch at the slicer bench's seed and the
 carries PRBS7 on them at every corner. The model's sampling margin agrees with the lane's within 3 %,
 but its eye height is about three times the lane's, because the summer's weak-inversion input pair
 saturates and the model is linear, so the model's BER and jitter tolerance are optimistic. The lane's
-eye centre lies 1 to 5 PI codes from the code the logic holds. The assist, now strong enough in range,
+eye centre lies 2 to 5 PI codes from the code the logic holds. The assist, now strong enough in range,
 lowers the model's JTOL at 40 MHz at tt. The whole `make test` is well over its CPU budget, mostly in
 the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
 sweep, the doubled wire loads and the datasheet are not built. All of this stands in
