@@ -352,12 +352,14 @@ Model sampled 20 ps early against the lane
    edge by only 1 ps, so the loads were left out; the remaining 4 ps are not explained yet.
 
 Model eye far above the lane's
-   On the lane's own samples the model's noise-free eye is several times the lane's (308 against
-   75 mVppd at tt on the trained codes with mismatch). The summer's input pair works in weak
+   On the lane's own samples the model's noise-free eye is about three times the lane's (315 against
+   94 mVppd at tt on the trained controls with mismatch). The summer's input pair works in weak
    inversion and saturates: the lane's summer outputs stay within about 150 mV where the linear
-   model reaches 420 mV. A hyperbolic tangent on the summer input inside the measured kernel, and one
-   on the summer output, each fitted to the tt margin run, left 46 and 41 mV rms between model and
-   lane samples, so neither was adopted. Not mended: the model's eye agreement row stays open.
+   model reaches 420 mV. Three attempts on the tt margin run, none adopted: a hyperbolic tangent on
+   the summer input under a flat window (limit 50 to 100 mV) brought the model's largest eye down to
+   196 to 235 mVppd but left its edges 20 ps late; the same inside the measured kernel left 46 mV rms
+   between model and lane samples; and one on the summer output left 41 mV rms. Not mended: the
+   model's eye agreement row stays open.
 
 PI table skews did not close at ss after the varactor change
    With the varactor gates AC-coupled through 12 kohm, the PI table block at ss stopped with its four

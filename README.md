@@ -77,15 +77,15 @@ own phase, in PI steps.
 | CPU a bit of the main run (s) | 8.65 | 8.30 | 8.88 | 3 |
 | CPU of the margin run, of the block runs (s) | 1,096, 427 | 1,056, 413 | 1,118, 449 | |
 
-These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). Time points
-and Newton iterations of the main run (12,146 and 45,506 at tt) are those of the lane before
-mismatch and the varactor change, but each iteration now costs about two and a half times as much
-CPU time.
+These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). The main run
+takes 12,146 time points and 45,506 Newton iterations at tt, as the lane did before mismatch and the
+varactor change, but each iteration cost about two and a half times as much CPU time in this run.
+Mismatch is not the cause: a 16-bit run at tt cost 207 CPU s without it and 210 s with it.
 
 The margin agrees within 2 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
-The model's estimated BER and jitter tolerance are optimistic by as much, and the eye agreement row
+The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
 stays open. The lane has about 2,340 devices with the varactors' coupling parts, and runs on KLU at a
 2 ps step.
 
