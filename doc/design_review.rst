@@ -91,7 +91,7 @@ benches named there.
        by quadrant, codes retimed to the PI clock.
      - PI bench steps the code with running clocks across every quadrant boundary and mid-quadrant,
        both ways, at every corner (step_glitch_deg, clk2g edge count).
-     - partly covered: the pi bench gives step_glitch_deg of 0.3 to 0.85 at tt, ss and ff; the clk2g
+     - partly covered: the pi bench gives step_glitch_deg of 0.86, 1.66 and 0.43 at tt, ss and ff; the clk2g
        edge count during steps is not checked yet
    * - R8
      - With d held at 0 the rule gives no votes and the self-synchronising checker counts no errors,
@@ -184,6 +184,6 @@ simulation unless it says model.
      - minor
      - Measure the spacing error of all four phases at each corner; a differential converter if it
        exceeds one PI step.
-     - The pi bench prints phase_spacing_error_ps: 1.21, 1.44 and 0.88 ps at tt, ss and ff, under the
+     - The pi bench prints phase_spacing_error_ps: 1.35, 1.13 and 1.22 ps at tt, ss and ff, under the
        1.95 ps step.
      - covered
