@@ -91,7 +91,7 @@ benches named there.
        by quadrant, codes retimed to the PI clock.
      - PI bench steps the code with running clocks across every quadrant boundary and mid-quadrant,
        both ways, at every corner (step_glitch_deg, clk2g edge count).
-     - partly covered: the pi bench gives step_glitch_deg of 0.86, 1.66 and 0.43 at tt, ss and ff; the clk2g
+     - partly covered: the pi bench gives step_glitch_deg of 0.83, 1.66 and 0.43 at tt, ss and ff; the clk2g
        edge count during steps is not checked yet
    * - R8
      - With d held at 0 the rule gives no votes and the self-synchronising checker counts no errors,
@@ -151,8 +151,8 @@ simulation unless it says model.
      - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
        time_points and newton_iterations.
      - partly covered: the lane (about 2,340 devices with the varactors' coupling parts and mismatch)
-       took 3.0 to 3.4 CPU s a bit in 288-bit runs with 3 to 9 other runs on the machine, and 8.4 to
-       8.8 with a dozen, against the 3 s target
+       took 3.0 to 3.4 CPU s a bit in 288-bit runs with 3 to 9 other runs on the machine, and 7.0 to
+       7.7 in the last clean-clone CI run, against the 3 s target
    * - L3
      - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
        main cursor was left as ISI after the tap.

@@ -74,12 +74,12 @@ own phase, in PI steps.
 | Eye on the same samples, model / lane (mVppd) | 315.4 / 93.5 | 207.4 / 71.2 | 406.0 / 144.5 | |
 | eye_error_pct | 237.1 | 191.4 | 181.0 | at most 20 |
 | lock_offset_codes | 2.95 | 5.19 | 2.24 | 1 (design review R2) |
-| CPU a bit of the main run (s) | 8.65 | 8.30 | 8.88 | 3 |
-| CPU of the margin run, of the block runs (s) | 1,096, 427 | 1,056, 413 | 1,118, 449 | |
+| CPU a bit of the main run (s) | 7.41 | 6.99 | 7.71 | 3 |
+| CPU of the margin run, of the block runs (s) | 891, 394 | 846, 369 | 928, 415 | |
 
 These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). The main run
 takes 12,146 time points and 45,506 Newton iterations at tt, as the lane did before mismatch and the
-varactor change, but each iteration cost about two and a half times as much CPU time in this run.
+varactor change, but each iteration cost about twice as much CPU time in this run.
 Mismatch is not the cause: a 16-bit run at tt cost 207 CPU s without it and 210 s with it.
 
 The margin agrees within 2 % at every corner, but the model's eye is about three times the lane's.
@@ -97,8 +97,8 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts,
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
 | CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
 | Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.93 | 4.96 | 11.67 | at least 3.9 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 2.75 | 5.18 | 8.03 | at most 15 | `signoff sim ... pi` |
-| PI step glitch (deg) | 0.86 | 1.66 | 0.43 | at most 2.8 (design review R7) | `signoff sim ... pi` |
+| PI INL over 128 codes (deg) | 2.72 | 5.18 | 8.03 | at most 15 | `signoff sim ... pi` |
+| PI step glitch (deg) | 0.83 | 1.66 | 0.43 | at most 2.8 (design review R7) | `signoff sim ... pi` |
 | Worst spacing error of the four phases (ps) | 1.35 | 1.13 | 1.22 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.37 | 10.38 | 8.92 | 9 to 13 at tt | `signoff sim ... slicer` |
 | Worst slicer offset after trim, seed 1 (mV) | 3.71 | 3.22 | 3.15 | at most 12 | `signoff sim ... slicer` |
@@ -106,11 +106,10 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts,
 | Trim range (mV) | 136.1 | 146.3 | 137.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.46 | 1.01 | 0.32 | 2 (design review R5) | `signoff sim ... slicer` |
 
-The block figures are those of a clean-clone CI run of this tree (`.ci/run`, `signoff run` with its
-benches at tt, ss and ff), except the pi bench at ss: there that run stopped because the first code
+The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
+its benches at tt, ss and ff). A first such run stopped in the pi bench at ss, because the first code
 step (31 to 32) read 8.96 degrees five cycles after the operating point, before the varactors'
-AC-coupled gates had settled. The bench now starts with eight cycles, and its ss row is from
-`signoff sim ... pi --corner ss` after that change.
+AC-coupled gates had settled. The bench now starts with eight cycles.
 
 ### Model
 
@@ -168,10 +167,11 @@ case is `doc/training_trace.png`.
 ### CPU
 
 The clean-clone CI run (`.ci/run`, 48 minutes on 8 cores, signoff running four benches at once)
-took 243.8 CPU minutes: lane 147.0, slicer 30.3, model 27.2, pi 17.9, assist 8.9, logic 6.7, pytest
-4.5 and signoff with its decks 1.3. That is far over the plan's 150. Each lane corner costs about 49
-CPU minutes: about 7 in its block runs, 18 in the margin run and 24 in the main run, whose Newton
-iterations cost two and a half times what they did on a quieter machine. `.ci/run` prints this
+ended `SIGNOFF OPEN` with 16 of 22 items of the specification passed and the logic fault caught, and
+took 222.5 CPU minutes: lane 127.3, model 28.4, slicer 25.2, pi 19.4, assist 9.3, logic 7.2, pytest
+4.4 and signoff with its decks 1.4. That is far over the plan's 150. Each lane corner costs about
+42 CPU minutes: about 6.5 in its block runs, 15 in the margin run and 21 in the main run, whose
+Newton iterations cost about twice what they did in the previous CI run. `.ci/run` prints this
 account at its end and does not fail on it while `signoff/pending` holds `ci-cpu-budget`.
 
 ## How the lane works
