@@ -306,7 +306,7 @@ def margin_plan(delays):
 
 
 def way_samples(folder, bits, vdd, stop, pair=True):
-    """Each way's summer output at its slicer clocks after the lead, with the sent bit index of each
+    """Each way's summer output at its slicer clocks after the first EYE_LEAD_BITS, with the sent bit index of each
     from the way's best correlation with the sent bits (all zero without pair)."""
     names = []
     for way in range(WAYS):
@@ -423,29 +423,27 @@ def tap_weight(params, tap):
     return params["summer"]["tap_offset_v"] + params["summer"]["tap_v_per_code"] * tap
 
 
+def model_samples(params, sent, way, index, phase, weight, delay=0.0):
+    """The model's noise-free summer output for the bits one way sampled, at the code's phase."""
+    from model.stateye import summer_samples
+    times = index * params["ui_s"] + phase + params["pi"]["way_skew_s"][way] + delay
+    return summer_samples(params, sent, index, times, weight)
+
+
 def model_heights(params, sent, picks, phase, delays, weight):
     """Noise-free inner eye of the model over the lane's own samples of all ways, at each delay."""
-    from model.stateye import summer_samples
-    ui = params["ui_s"]
-    skew = params["pi"]["way_skew_s"]
     heights = []
     for delay, chosen in zip(delays, picks):
-        values, labels = [], []
-        for way, (_, index) in enumerate(chosen):
-            times = index * ui + phase + skew[way] + delay
-            values.append(summer_samples(params, sent, index, times, weight))
-            labels.append(sent[index])
+        values = [model_samples(params, sent, way, index, phase, weight, delay) for way, (_, index) in enumerate(chosen)]
+        labels = [sent[index] for _, index in chosen]
         heights.append(measure.eye(np.concatenate(values), np.concatenate(labels)).height)
     return np.array(heights)
 
 
 def model_way_eye(params, sent, ways, phase, weight):
     """Model's noise-free inner eye of the worst way on the lane's own samples of each way."""
-    from model.stateye import summer_samples
-    pairs = []
-    for way, (_, _, index) in enumerate(ways):
-        times = index * params["ui_s"] + phase + params["pi"]["way_skew_s"][way]
-        pairs.append((summer_samples(params, sent, index, times, weight), sent[index]))
+    pairs = [(model_samples(params, sent, way, index, phase, weight), sent[index])
+             for way, (_, _, index) in enumerate(ways)]
     return measure.lane_eye(pairs).height
 
 

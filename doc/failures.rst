@@ -353,7 +353,7 @@ Model sampled 20 ps early against the lane
 
 Model eye far above the lane's
    On the lane's own samples the model's noise-free eye is about three times the lane's (315 against
-   94 mVppd at tt on the trained controls with mismatch). The summer's input pair works in weak
+   94 mVppd at tt on the trained controls with mismatch, lane bench in the clean-clone CI run). The summer's input pair works in weak
    inversion and saturates: the lane's summer outputs stay within about 150 mV where the linear
    model reaches 420 mV. Three attempts on the tt margin run, none adopted: a hyperbolic tangent on
    the summer input under a flat window (limit 50 to 100 mV) brought the model's largest eye down to
@@ -382,6 +382,19 @@ Margin scan around the model's edges
    The first margin run put one point either side of each edge that the model predicted, and at tt
    the lane's early edge lay 8 ps beyond the model's, outside the scan. The run now takes a close and
    a far point on the outside of each edge (5 and 14 ps) and a close one inside, six delays of 24 UI.
+
+PI bench read its first step before the varactors settled
+   The first clean-clone CI run with the AC-coupled varactors stopped the pi bench at ss: the step
+   from 31 to 32, the first of the step deck, moved 8.96 degrees against 2.8, because the varactors'
+   coupled gates were still settling five cycles after the operating point. The deck now starts with
+   eight cycles, and the second CI run gave a step glitch of 1.66 degrees and INL of 5.18 degrees at
+   ss.
+
+Margin run clock schedule refused its own delays
+   The first trained lane at tt stopped before its margin run because the bench refused a schedule
+   step of more than an eighth of a clock period, while the jump between the delays about the early
+   and the late edge is near 40 ps. The steps ramp over two UI, so a quarter of a period is now
+   allowed, and the corners of the clock are checked never to fold.
 
 Logic bench could not import the model in CI
    In the first clean-clone CI run the logic bench exited with "cannot import name 'blocks' from

@@ -157,14 +157,14 @@ def summer_figures(output_plus, output_minus, input_plus, input_minus, input_zer
             "tap_weights_v": weights.tolist(), "tap_fit_residual_v": residual}
 
 
-def integration_kernel(time, output, start, instant, lead=10e-12, dt=1e-12):
+def integration_kernel(time, output, start, instant, before=10e-12, dt=1e-12):
     """Weight of the summer input at each moment of a window, from the rate of its differential output
     under a steady input: the tail current rises some picoseconds after the integrate edge and goes on
     until the slicer clock. Returns (u0 from the integrate edge, dt, weights summing to one)."""
     time, output = _series(time, output, "summer output")
-    if not time[0] <= start - lead < instant <= time[-1]:
+    if not time[0] <= start - before < instant <= time[-1]:
         raise ExtractError("the window and its slicer clock lie outside the run")
-    grid = np.arange(start - lead, instant + dt / 2, dt)
+    grid = np.arange(start - before, instant + dt / 2, dt)
     level = np.interp(grid, time, output)
     rate = np.diff(level) / dt
     total = level[-1] - level[0]
@@ -174,7 +174,7 @@ def integration_kernel(time, output, start, instant, lead=10e-12, dt=1e-12):
     if np.min(rate) < -0.2 * np.max(rate):
         raise ExtractError("the summer output runs against its input in the window")
     weights = np.clip(rate, 0, None)
-    return -lead + dt / 2, dt, weights / weights.sum()
+    return -before + dt / 2, dt, weights / weights.sum()
 
 
 def window_mean(time, signal, start, end):
