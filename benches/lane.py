@@ -565,13 +565,12 @@ def main():
     parser.add_argument("--measure-only", action="store_true", help="measure the finished run in the folder again")
     args = parser.parse_args()
 
-    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
-    codes = load_codes(args.codes, corner)
-    for item in args.set:
-        key, value = item.split("=", 1)
-        codes[key] = json.loads(value)
-
     if args.behavioural or args.corner:
+        # a hand run takes its codes from the file; under signoff the logic finds them
+        codes = load_codes(args.codes, args.corner or "tt")
+        for item in args.set:
+            key, value = item.split("=", 1)
+            codes[key] = json.loads(value)
         folder = pathlib.Path(args.folder or ROOT / "build" / ("lane_behavioural" if args.behavioural else "lane")).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header, vdd = corner_header(folder, args.corner or "tt")
