@@ -8,8 +8,6 @@ import math
 import os
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 import tomllib
 
@@ -211,16 +209,14 @@ def mismatched_lane(netlist, seed):
 
 
 def run_ngspice(folder):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "lane.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        code, cpu = cputime.run_child(["ngspice", "-b", "lane.sp"], folder, log)
     text = (folder / "lane.log").read_text(errors="replace")
 
     # ngspice can exit 0 after an aborted transient, so the log is read too.
-    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", text):
+    if code != 0 or re.search(r"(?im)^\s*(error|fatal)|timestep too small|simulation\(s\) aborted", text):
         raise BenchError(f"ngspice failed in {folder}: see lane.log")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return cpu
 
 
 def solver_counts(log_text):

@@ -29,3 +29,15 @@ def write(folder, bench, corner=None):
 def record_at_exit(folder, bench, corner=None):
     """Write the record when the process ends, whatever the way it ends."""
     atexit.register(write, folder, bench, corner)
+
+
+def run_child(command, cwd, log):
+    """Run command in cwd with its output into the open file log; return its exit code and the user plus system
+    seconds of that child alone. Reading RUSAGE_CHILDREN around the call would also count any other child that
+    ended meanwhile, as one run in a thread of a pool does."""
+    import subprocess
+
+    process = subprocess.Popen(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime

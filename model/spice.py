@@ -5,9 +5,10 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 import tomllib
+
+from gangtrack import cputime
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -100,16 +101,14 @@ def run(folder, name, lines, stop=None):
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
     for old in folder.glob(f"{name}*.dat"):
         old.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        code, cpu = cputime.run_child(["ngspice", "-b", f"{name}.sp"], folder, log)
 
     # ngspice can exit 0 after an aborted analysis, so the log is read as well
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or FAILURE.search(text):
+    if code != 0 or FAILURE.search(text):
         raise SimulationError(f"ngspice failed in {folder / name}.log")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return cpu
 
 
 def children_cpu():

@@ -70,3 +70,29 @@ def test_report_states_an_unenforced_budget(tmp_path):
 
 def test_report_fails_without_records(tmp_path):
     assert run_report(tmp_path, budget=10, records=False).returncode == 1
+
+
+def burn(seconds):
+    return [sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                                  "while time.process_time() < end: pass"]
+
+
+def test_child_time_is_its_own_with_another_child_ending_meanwhile(tmp_path):
+    """Two children in threads, the short one ending first: each is charged its own time only, within 0.15 s."""
+    import concurrent.futures
+
+    def run(seconds):
+        with open(tmp_path / f"{seconds}.log", "w") as log:
+            return cputime.run_child(burn(seconds), tmp_path, log)
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        (long_code, long_cpu), (short_code, short_cpu) = pool.map(run, [1.2, 0.4])
+    assert long_code == 0 and short_code == 0
+    assert long_cpu == pytest.approx(1.2, abs=0.15)
+    assert short_cpu == pytest.approx(0.4, abs=0.15)
+
+
+def test_child_exit_code_is_kept(tmp_path):
+    with open(tmp_path / "log", "w") as log:
+        code, cpu = cputime.run_child([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, log)
+    assert code == 3 and cpu >= 0.0
