@@ -37,7 +37,7 @@ SCLK_AFTER_WINDOW = 6e-12
 # Margin runs: each clock delay holds for a window of slicer samples after a ramp and a guard
 MARGIN_RAMP_UI = 2
 MARGIN_GUARD_UI = 6
-MARGIN_WINDOW_UI = 24
+MARGIN_WINDOW_UI = 16
 MARGIN_SEGMENT_UI = MARGIN_RAMP_UI + MARGIN_GUARD_UI + MARGIN_WINDOW_UI
 
 # Slicer samples left out after the TX idle: the channel flight and the summer's first windows
@@ -46,12 +46,11 @@ IDLE = 1.5e-9
 RAMP = 100e-12
 MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
 
-# Maximum step. At 2.25 and 2.5 ps the ff lane stopped at a clock edge, as tt did at 3 ps, 4 ps and
-# with no maximum: the solver finds the matrix singular (at a different node each time, mostly inside
-# a device), and ngspice cuts the step by 8 again and again down to 1e-23 s ("timestep too small").
-# itl4, rshunt, trtol and the default solver do not change that. A 1 ps step takes 1.6 times the
-# Newton iterations.
-STEP = 2e-12
+# Maximum step. With pulse and PWL sources the ff lane stopped at 2.25 and 2.5 ps, and tt at 3 and 4 ps
+# ("timestep too small", the matrix singular at a different node each time). With the smooth clocks and the
+# behavioural TX there are no breakpoints to restart from, and 4 ps ran at tt, ss and ff; 6 and 8 ps
+# stopped in the channel during the idle.
+STEP = 4e-12
 # KLU is safe on the transistor lane because uic skips the operating point, but a lane with
 # behavioural stand-ins stops at about 230 ps under KLU ("timestep too small"). abstol and vntol sit
 # well below the lane's bias currents and eye.
@@ -98,34 +97,47 @@ def clock_offset(delay=0.0):
     return (CLOCK_EDGE / 2 + delay - IDLE) % CLOCK_PERIOD
 
 
-def clock_lines(delay, schedule=None, stop=None):
-    """Bench I/Q clocks: 4 GHz trapezoids, 0.35 to 0.65 V a leg, 40 ps edges, 50 ohm a leg, Q 90 deg late.
+def clock_sharpness(edge=CLOCK_EDGE, period=CLOCK_PERIOD):
+    """k of the smooth clock 0.5 + 0.15 tanh(k sin(2 pi t / period)) / tanh(k), whose slope at the crossing is
+    that of a linear edge of 0.3 V in edge: k / tanh(k) = period / (pi edge)."""
+    target = period / (math.pi * edge)
+    if target <= 1.0:
+        raise BenchError("a clock edge longer than period / pi has no smooth equivalent")
+    sharpness = target
+    for _ in range(60):
+        sharpness = target * math.tanh(sharpness)
+    return sharpness
 
-    With a schedule of (time, delay) points the clocks are piecewise-linear sources whose every corner
-    moves by the delay interpolated at its own time, so a margin run steps the sampling phase in one
+
+def clock_lines(delay, schedule=None, stop=None):
+    """Bench I/Q clocks: 4 GHz, 0.35 to 0.65 V a leg, 50 ohm a leg, Q 90 deg late, each crossing with the
+    slope of a 40 ps linear edge half that edge after its period starts.
+
+    The legs are smooth (a tanh of a sine), not trapezoids: every corner of a pulse or PWL source is a
+    breakpoint, after which ngspice restarts at a tenth of the step and at first order, and the clocks'
+    corners every 31 ps set most of the lane's time points. With a schedule of (time, delay) points the
+    phase follows the delay interpolated at each instant, so a margin run steps the sampling phase in one
     transient.
     """
-    edge = CLOCK_EDGE
-    width = CLOCK_PERIOD / 2 - edge
+    sharpness = clock_sharpness()
+    if schedule is None:
+        moved = f"{delay:.5e}"
+    else:
+        moved = schedule_expression(schedule, stop)
     lines = []
     for name, shift in (("cki", 0.0), ("ckq", UI)):
-        if schedule is None:
-            start = delay + shift
-            positive = f"pulse(0.35 0.65 {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
-            negative = f"pulse(0.65 0.35 {start:.4e} {edge:.4e} {edge:.4e} {width:.4e} {CLOCK_PERIOD:.4e})"
-        else:
-            times, levels = scheduled_clock(delay + shift, schedule, stop)
-            positive = "pwl(" + " ".join(f"{t:.5e} {v:.3f}" for t, v in zip(times, levels)) + ")"
-            negative = "pwl(" + " ".join(f"{t:.5e} {1.0 - v:.3f}" for t, v in zip(times, levels)) + ")"
-        lines.append(f"v{name}p {name}p_s 0 {positive}")
-        lines.append(f"v{name}n {name}n_s 0 {negative}")
+        crossing = shift + CLOCK_EDGE / 2
+        swing = (f"0.15*tanh({sharpness:.6f}*sin({2 * math.pi / CLOCK_PERIOD:.6e}*(time-{crossing:.5e}-{moved})))"
+                 f"/{math.tanh(sharpness):.6f}")
+        lines.append(f"b{name}p {name}p_s 0 v=0.5+{swing}")
+        lines.append(f"b{name}n {name}n_s 0 v=0.5-{swing}")
         lines.append(f"r{name}p {name}p_s {name}p 50")
         lines.append(f"r{name}n {name}n_s {name}n 50")
     return lines
 
 
-def scheduled_clock(start, schedule, stop):
-    """Corners of one clock leg whose delay follows a schedule of (time, delay) points."""
+def schedule_expression(schedule, stop):
+    """The clock delay of a schedule of (time, delay) points as an expression of time, held at its ends."""
     if stop is None or stop <= 0:
         raise BenchError("a scheduled clock needs the run's stop time")
     moments = np.array([point[0] for point in schedule], dtype=float)
@@ -134,21 +146,12 @@ def scheduled_clock(start, schedule, stop):
         raise BenchError("clock schedule times must rise")
     if np.any(np.abs(np.diff(delays)) > CLOCK_PERIOD / 4):
         raise BenchError("a clock schedule step of more than a quarter of a period")
-
-    # corners of the nominal trapezoid, from one period ahead of the run to its end
-    first = math.floor((-start - CLOCK_PERIOD) / CLOCK_PERIOD)
-    periods = np.arange(first, math.ceil((stop - start) / CLOCK_PERIOD) + 2)
-    shape = np.array([0.0, CLOCK_EDGE, CLOCK_PERIOD / 2, CLOCK_PERIOD / 2 + CLOCK_EDGE])
-    levels = np.tile([0.35, 0.65, 0.65, 0.35], periods.size)
-    nominal = (start + periods[:, None] * CLOCK_PERIOD + shape[None, :]).ravel()
-    times = nominal + np.interp(nominal, moments, delays)
-    if np.any(np.diff(times) <= 0):
-        raise BenchError("the clock schedule folds the clock's corners")
-
-    # the value at time zero opens the source
-    inside = times > 0
-    opening = float(np.interp(0.0, times, levels))
-    return np.concatenate([[0.0], times[inside]]), np.concatenate([[opening], levels[inside]])
+    # a change faster than the clock would fold its edges
+    if np.any(np.abs(np.diff(delays)) >= 0.5 * np.diff(moments)):
+        raise BenchError("the clock schedule moves faster than half the time it takes")
+    moments = np.concatenate([[min(0.0, moments[0] - 1e-12)], moments, [max(stop, moments[-1]) + 1e-9]])
+    delays = np.concatenate([[delays[0]], delays, [delays[-1]]])
+    return "pwl(time," + ",".join(f"{t:.5e},{d:.5e}" for t, d in zip(moments, delays)) + ")"
 
 
 def rx_ports():
@@ -183,7 +186,7 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     deck += [f"vsup supply 0 pwl(0 0 {RAMP:.4e} {vdd})", ""]
 
     # The TX idles at the termination voltage, so the coupling capacitors start at their steady charge.
-    deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd)
+    deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd, breakpoints=False)
     deck += ["xch txp txn padp padn channel", ""]
     deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd) + [""]
     if seed is None:

@@ -73,15 +73,32 @@ def _pwl(name, node, times, values):
     return lines
 
 
+def _behavioural_pwl(name, node, times, values):
+    # pwl() of a behavioural source carries its last slope on, so the last level is held to a far point
+    times = np.append(times, times[-1] + 1e-6)
+    values = np.append(values, values[-1])
+    pairs = ["%.8gp,%.6g" % (t * 1e12, v) for t, v in zip(times, values)]
+    lines = ["B%s %s 0 v=pwl(time," % (name, node)]
+    for i in range(0, len(pairs), 6):
+        lines.append("+ " + ",".join(pairs[i:i + 6]) + ("," if i + 6 < len(pairs) else ""))
+    lines.append("+ )")
+    return lines
+
+
 def pwl_sources(bits, start, delay=0.0, positive="txp", negative="txn", name="tx",
-                swing=SWING, common_mode=COMMON_MODE):
-    """ngspice lines of both legs, each a PWL source and its 50-ohm resistor."""
+                swing=SWING, common_mode=COMMON_MODE, breakpoints=True):
+    """ngspice lines of both legs, each a PWL source and its 50-ohm resistor.
+
+    Without breakpoints each leg is a behavioural source on the same corners. ngspice restarts at a tenth
+    of the step after every breakpoint of a PWL source, which costs a long lane run many time points.
+    """
     bits = _clean_bits(bits)
     times, vp, vn = waveform(bits, start, delay, swing, common_mode)
     out = ["* %s: %d bits at %.4g Gb/s from %.4g ps, %.0f mVppd into 100 ohm"
            % (name, len(bits), 1e-9 / UI, (start + delay) * 1e12, 2 * swing * 1e3)]
     for leg, node, values in (("p", positive, vp), ("n", negative, vn)):
         source = "%s_%s_oc" % (name, leg)
-        out.extend(_pwl("%s%s" % (name, leg), source, times, values))
+        writer = _pwl if breakpoints else _behavioural_pwl
+        out.extend(writer("%s%s" % (name, leg), source, times, values))
         out.append("R%s%s %s %s %g" % (name, leg, source, node, SOURCE_RESISTANCE))
     return out

@@ -1,5 +1,6 @@
 import json
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -24,33 +25,64 @@ def crossings(times, levels, rising=True):
     return np.array(found)
 
 
-def test_scheduled_clock_follows_its_delay():
+def clock_run(tmp_path, delay, schedule, stop):
+    """The open-circuit bench clock legs, simulated with a fine fixed step."""
+    lines = ["bench clocks"] + lane.clock_lines(delay, schedule, stop)
+    lines += [f".tran 0.1p {stop:.4e} 0 0.1p", ".control", "run", "wrdata clocks.txt v(ckip_s) v(ckin_s) v(ckqp_s)",
+              ".endc", ".end"]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "clocks.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "clocks.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0 and (tmp_path / "clocks.txt").exists(), run.stdout + run.stderr
+    data = np.loadtxt(tmp_path / "clocks.txt")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def test_clock_crosses_where_the_linear_edge_did(tmp_path):
+    times, positive, negative, quadrature = clock_run(tmp_path, lane.UI + 5 * PS, None, 2e-9)
+    rises = crossings(times, positive)
+    assert rises[0] == pytest.approx(lane.UI + 5 * PS + 20 * PS, abs=0.05 * PS)
+    assert np.diff(rises) == pytest.approx(lane.CLOCK_PERIOD, abs=0.05 * PS)
+    falls = crossings(times, positive, rising=False)
+    assert falls[falls > rises[0]][0] - rises[0] == pytest.approx(lane.CLOCK_PERIOD / 2, abs=0.05 * PS)
+    assert crossings(times, quadrature)[0] - rises[0] == pytest.approx(lane.UI, abs=0.05 * PS)
+    assert np.allclose(positive + negative, 1.0, atol=1e-6)
+    assert positive.max() == pytest.approx(0.65, abs=1e-3) and positive.min() == pytest.approx(0.35, abs=1e-3)
+
+    # the slope at the crossing is that of 0.3 V in 40 ps, within 2 %
+    at = np.searchsorted(times, rises[2])
+    slope = (positive[at + 2] - positive[at - 2]) / (times[at + 2] - times[at - 2])
+    assert slope == pytest.approx(0.3 / lane.CLOCK_EDGE, rel=0.02)
+
+
+def test_scheduled_clock_follows_its_delay(tmp_path):
     schedule = [(0.0, 0.0), (1e-9, 0.0), (1.25e-9, 6 * PS), (2e-9, 6 * PS), (2.25e-9, -3 * PS)]
-    times, levels = lane.scheduled_clock(0.0, schedule, 3e-9)
-    rises = crossings(times, levels)
+    times, positive, _, _ = clock_run(tmp_path, 0.0, schedule, 3e-9)
+    rises = crossings(times, positive)
     # crossings half the 40 ps edge after each period starts, then 6 ps later, then 3 ps early
-    assert rises[0] == pytest.approx(20 * PS, abs=0.01 * PS)
-    assert rises[1] - rises[0] == pytest.approx(lane.CLOCK_PERIOD, abs=0.01 * PS)
-    assert rises[6] == pytest.approx(6 * lane.CLOCK_PERIOD + 20 * PS + 6 * PS, abs=0.01 * PS)
-    assert rises[10] == pytest.approx(10 * lane.CLOCK_PERIOD + 20 * PS - 3 * PS, abs=0.01 * PS)
-    assert times[0] == 0.0 and np.all(np.diff(times) > 0)
-
-
-def test_scheduled_clock_matches_the_pulse_source_at_a_fixed_delay():
-    times, levels = lane.scheduled_clock(lane.UI + 5 * PS, [(0.0, 0.0)], 2e-9)
-    rises = crossings(times, levels)
-    assert rises[0] == pytest.approx(lane.UI + 5 * PS + 20 * PS, abs=0.01 * PS)
-    falls = crossings(times, levels, rising=False)
-    assert falls[0] - rises[0] == pytest.approx(lane.CLOCK_PERIOD / 2, abs=0.01 * PS)
+    assert rises[0] == pytest.approx(20 * PS, abs=0.05 * PS)
+    assert rises[1] - rises[0] == pytest.approx(lane.CLOCK_PERIOD, abs=0.05 * PS)
+    assert rises[6] == pytest.approx(6 * lane.CLOCK_PERIOD + 20 * PS + 6 * PS, abs=0.05 * PS)
+    assert rises[10] == pytest.approx(10 * lane.CLOCK_PERIOD + 20 * PS - 3 * PS, abs=0.05 * PS)
 
 
 def test_scheduled_clock_refuses_bad_schedules():
     with pytest.raises(lane.BenchError):
-        lane.scheduled_clock(0.0, [(1e-9, 0.0), (0.5e-9, 1 * PS)], 2e-9)
+        lane.clock_lines(0.0, [(1e-9, 0.0), (0.5e-9, 1 * PS)], 2e-9)
     with pytest.raises(lane.BenchError):
-        lane.scheduled_clock(0.0, [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 70 * PS)], 2e-9)
+        lane.clock_lines(0.0, [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 70 * PS)], 2e-9)
     with pytest.raises(lane.BenchError):
-        lane.scheduled_clock(0.0, [(0.0, 0.0)], None)
+        lane.clock_lines(0.0, [(0.0, 0.0), (1e-9, 0.0), (1.01e-9, 10 * PS)], 2e-9)
+    with pytest.raises(lane.BenchError):
+        lane.clock_lines(0.0, [(0.0, 0.0)], None)
+
+
+def test_clock_sharpness_matches_the_edge():
+    sharpness = lane.clock_sharpness()
+    slope = 0.15 * sharpness * 2 * np.pi / lane.CLOCK_PERIOD / np.tanh(sharpness)
+    assert slope == pytest.approx(0.3 / lane.CLOCK_EDGE, rel=1e-6)
+    with pytest.raises(lane.BenchError):
+        lane.clock_sharpness(edge=lane.CLOCK_PERIOD / 3)
 
 
 def test_margin_plan_windows_and_ramps():
@@ -66,7 +98,7 @@ def test_margin_plan_windows_and_ramps():
     for (start, end), delay in zip(windows, delays):
         probe = np.linspace(start - lane.MARGIN_GUARD_UI * lane.UI, end, 50)
         assert np.allclose(np.interp(probe, moments, values), delay)
-    assert lane.IDLE + bits * lane.UI >= windows[-1][1]
+    assert lane.IDLE + bits * lane.UI >= windows[-1][1] - 1e-15
     with pytest.raises(lane.BenchError):
         lane.margin_plan([0.0, 1 * PS])
 

@@ -181,3 +181,17 @@ def test_text_has_both_legs_behind_50_ohm():
     assert "Rtxp tx_p_oc txp 50" in lines
     assert "Rtxn tx_n_oc txn 50" in lines
     assert sum(x.startswith("Vtxp ") or x.startswith("Vtxn ") for x in lines) == 2
+
+
+def test_behavioural_legs_draw_the_same_waveform(tmp_path):
+    text = source_text(BITS, START, breakpoints=False)
+    assert "PWL(" not in text and text.count("v=pwl(time,") == 2
+    t, vd = simulate(tmp_path, text, START + (len(BITS) + 2) * UI)
+    assert check(t, vd, BITS, START) == []
+    assert check(t, vd, BITS[::-1], START) != []
+
+
+def test_behavioural_halved_swing_is_caught(tmp_path):
+    text = source_text(BITS, START, swing=txsource.SWING / 2, breakpoints=False)
+    t, vd = simulate(tmp_path, text, START + (len(BITS) + 2) * UI)
+    assert check(t, vd, BITS, START) != []
