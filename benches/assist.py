@@ -3,7 +3,6 @@
 
 import importlib.util
 import os
-import random
 import re
 import subprocess
 import sys
@@ -12,10 +11,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from gangtrack import cputime  # noqa: E402
+from model import record_groups  # noqa: E402
+from model.cdr import group_votes  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "assist_groups.txt")
 
 UI = 62.5e-12
 PERIOD = 250e-12
-SEED = 7
 CLOCK_DELAY = 100e-12
 # a quadrant's end (one mixer leg alone) and its middle (both legs, the smallest swing)
 RANGE_CODES = (0, 16)
@@ -240,27 +242,48 @@ wrdata varactor_code{code}.txt v(pi_ip) v(pi_in) v(ckip) v(ckin)
     return min(spans), max(slopes)
 
 
-def groups_under_test():
-    rng = random.Random(SEED)
+def groups_under_test(path=CASE):
+    """Idle groups and a clean UP group for the latency, then the groups recorded from the model, then idle."""
+    try:
+        recorded = record_groups.read(path)
+    except record_groups.RecordError as error:
+        fail(str(error))
     idle = ([0, 0, 0, 0], [0, 0, 0, 0])
-    body = []
-    for _ in range(24):
-        d = [int(rng.random() < 0.75) for _ in range(4)]
-        e = [rng.randint(0, 1) for _ in range(4)]
-        body.append((d, e))
-    # a clean UP group first, so the latency is read on a known vote
+    body = [(d, e) for _, d, e, _ in recorded]
     return [idle] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0])] + body + [idle] * 4
 
 
 def expected_vote(groups, g):
+    """+1 for an UP group, -1 for DN, 0 for none or both, by the model's rule on the bits as driven.
+
+    At the end of a recorded segment the next d0 driven is the next segment's first, not the model's.
+    """
     d, e = groups[g]
-    nxt = groups[g + 1][0][0] if g + 1 < len(groups) else 0
-    dd = d + [nxt]
-    up = [d[n] & (e[n] ^ dd[n + 1]) for n in range(4)]
-    dn = [d[n] & (1 - (e[n] ^ dd[n + 1])) for n in range(4)]
-    up_all = (up[0] | up[1]) & (up[2] | up[3])
-    dn_all = (dn[0] | dn[1]) & (dn[2] | dn[3])
-    return up_all - dn_all
+    following = groups[g + 1][0][0] if g + 1 < len(groups) else 0
+    up, down = group_votes(d, e, following)
+    return up - down
+
+
+def read_votes(steps, expected):
+    """Votes seen in the vctrl steps, a threshold of 0.3 of the median voting step, and the charge spread in %.
+
+    An UP vote lowers vctrl. The spread is the largest departure from the mean step among the groups
+    of one sign seen as expected, over the mean, and not a number when a sign has no such group.
+    """
+    steps, expected = np.asarray(steps, dtype=float), np.asarray(expected)
+    if len(steps) != len(expected) or not np.any(expected == 1) or not np.any(expected == -1):
+        fail("the pattern gives no UP or no DN vote")
+    typical = np.median(np.abs(steps[expected != 0]))
+    if not typical > 0:
+        fail("no vctrl step on the voting groups")
+    seen = np.where(steps < -0.3 * typical, 1, np.where(steps > 0.3 * typical, -1, 0))
+    spread = 0.0
+    for sign in (1, -1):
+        chosen = np.abs(steps[(expected == sign) & (seen == sign)])
+        if len(chosen) == 0:
+            return seen, float("nan")
+        spread = max(spread, 100 * np.max(np.abs(chosen - chosen.mean())) / chosen.mean())
+    return seen, spread
 
 
 def chain(env, vrdac):
@@ -313,17 +336,10 @@ wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
             break
         steps.append(np.interp(pump(g) + 120e-12, t, vctrl) - np.interp(pump(g) - 15e-12, t, vctrl))
         expected.append(expected_vote(groups, g))
-    steps, expected = np.array(steps), np.array(expected)
-    if not np.any(expected == 1) or not np.any(expected == -1):
-        fail("the pattern gives no UP or no DN vote")
-    typical = np.median(np.abs(steps[expected != 0]))
-    seen = np.where(steps < -0.3 * typical, 1, np.where(steps > 0.3 * typical, -1, 0))
+    seen, error = read_votes(steps, expected)
+    expected = np.array(expected)
     mismatches = int(np.sum(seen != expected))
-    error = 0.0
-    for sign in (1, -1):
-        chosen = np.abs(steps[(expected == sign) & (seen == sign)])
-        if len(chosen):
-            error = max(error, 100 * np.max(np.abs(chosen - chosen.mean())) / chosen.mean())
+    counts = (int(np.sum(seen == 1)), int(np.sum(seen == -1)))
 
     # latency: last input of group 4 (the next group's d0) to the first PI crossing after the vctrl half step
     first = 4
@@ -348,7 +364,7 @@ wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
         return (x - reference[reference < x][-1]) * 1e12
 
     phase = delay_after(pump(first) + 130e-12) - delay_after(pump(first) - 260e-12)
-    return mismatches, len(expected), error, latency, abs(phase)
+    return mismatches, len(expected), counts, error, latency, abs(phase)
 
 
 def main():
@@ -359,13 +375,15 @@ def main():
         handle.write(f"set num_threads=1\nosdi {osdi}\n")
     low, high, vrdac = compliance(env)
     span, slope = varactor_range(env, low, high, vrdac)
-    mismatches, checked, error, latency, phase = chain(env, vrdac)
+    mismatches, checked, (up, down), error, latency, phase = chain(env, vrdac)
     figures = {
         "range_ps": span,
         "vote_mismatches": mismatches,
         "charge_error_pct": error,
         "latency_ps": latency,
         "votes_checked": checked,
+        "up_votes": up,
+        "dn_votes": down,
         "gain_ps_per_v": slope,
         "phase_per_vote_ps": phase,
         "vctrl_low_v": low,
