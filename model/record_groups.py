@@ -38,11 +38,11 @@ def wrapped(seconds, ui):
 
 
 def record(lane, lock_phase_s, offsets_ui=OFFSETS_UI, groups=GROUPS):
-    """d and e of groups whole groups at each offset, with the PI code held at the lane's present code.
+    """d and e of a number of whole groups at each offset, with the PI code held at the lane's present code.
 
     Each offset starts from a copy of the lane, so every segment begins from the same state. The
     assist must be off, because its phase would move the sampling instant away from the offset.
-    Returns one segment a offset with its sampling phase, decisions and bit errors against the sent bits.
+    Returns one segment per offset with its sampling phase, decisions and bit errors against the sent bits.
     """
     if lane.assist_on:
         raise RecordError("the assist is on, so the phase is not known")
