@@ -28,6 +28,9 @@ SETTLE_PERIODS = 6
 HOLD_PERIODS = 2
 # 2 ps and 1 ps steps gave the same delays within 0.005 ps in the range runs, at half the CPU
 MAX_STEP = 2e-12
+# design review R6: every vote as the rule gives it, one charge per group, a vote within a nanosecond
+CHARGE_SPREAD_PCT = 10.0
+LATENCY_PS = 1000.0
 
 
 def fail(message):
@@ -394,6 +397,17 @@ def main():
         if not np.isfinite(value):
             fail(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
+
+    # the assist path's own checks of the design review (R6), after every figure is printed
+    missed = []
+    if mismatches != 0:
+        missed.append(f"{mismatches} votes differ from the rule")
+    if error > CHARGE_SPREAD_PCT:
+        missed.append(f"charge per group spreads {error:.3g} % (at most {CHARGE_SPREAD_PCT})")
+    if latency > LATENCY_PS:
+        missed.append(f"latency {latency:.4g} ps (at most {LATENCY_PS})")
+    if missed:
+        fail("; ".join(missed))
 
 
 if __name__ == "__main__":
