@@ -474,3 +474,25 @@ PI table block stopped under KLU
    carry no signal with the assist off, are now a source at the rdac's operating point: 252 against
    185 CPU s at tt, 216 against 177 at ss and 203 against 160 at ff, with the table within 0.07 ps
    a code and the way skews within 0.05 ps of the parameter files.
+
+Lane's main run charged with the margin run's CPU time
+   The lane runs its main and margin transients in two threads, and each read the CPU time of all
+   finished children before and after its own run. The margin run ended first, so its time was
+   counted again in the main run's: cpu_s_per_bit read 7.4 at tt in the clean-clone CI run where
+   the main run itself took about 4.4 CPU s a bit. The block runs in their pool had the same fault
+   in their per-block figures (their sum was right). Each ngspice run is now waited for with
+   os.wait4, which gives the time of that child alone, and a test runs two children in threads with
+   the shorter ending first.
+
+Breakpoints set the lane's time step
+   The bench clocks were pulse sources and the TX a PWL source, so a corner came every 20 ps or so.
+   After each breakpoint ngspice restarts the step at a tenth of the gap to the next one, at first
+   order, and most of the lane's 600 time points a nanosecond came from these restarts: a 4 ps
+   maximum step alone took only 28 % off. The clock legs are now smooth (0.5 V plus 0.15 V times
+   tanh(k sin), with the slope of the 40 ps edge at each crossing, which falls where it did) and the
+   TX legs are behavioural sources on the same corners, which set no breakpoints. At tt the main run
+   went from 12,146 time points and 45,506 iterations to 5,045 and 24,232 (2.4 CPU s a bit), and
+   the margin run from 34,288 iterations to 13,985 with its windows cut from 24 to 16 UI. A
+   behavioural pwl() carries its last slope on, which a test caught, so each TX leg ends on a held
+   point. A 6 ps maximum stopped in the channel during the idle and 8 ps at the TX node, so the
+   lane keeps 4 ps.
