@@ -81,8 +81,11 @@ benches named there.
        pump is gated by a fixed-width clk_way pulse.
      - Assist bench on recorded model bits: vote_mismatches = 0, charge per group within 10 %,
        latency_ps at most 1000.
-     - open: the model exists, but the assist bench still drives random vote groups rather than bits
-       recorded from it
+     - covered: the assist bench drives pbpd, mfl and cpump with 24 groups of d and e recorded from
+       the lane model at tt on PRBS7 (8 each at -0.25, 0 and +0.25 UI from its lock, in
+       ``tests/cases/assist_groups.txt`` with its generator) and fails on any miss of the three
+       checks; vote_mismatches 0, charge spread 0.57, 0.76 and 0.65 %, latency 344, 347 and 339 ps
+       at tt, ss and ff (assist bench, schematic); the groups hold 4 UP and 4 DN votes
    * - R7
      - The obvious PI decoder flips the quadrant and 31 units together at 31/32, so a 10 to 20 ps
        skew at ss points the mixer far off and a runt on clk2g can slip the divider.
