@@ -85,7 +85,8 @@ benches named there.
        the lane model at tt on PRBS7 (8 each at -0.25, 0 and +0.25 UI from its lock, in
        ``tests/cases/assist_groups.txt`` with its generator) and fails on any miss of the three
        checks; vote_mismatches 0, charge spread 0.57, 0.76 and 0.65 %, latency 344, 347 and 339 ps
-       at tt, ss and ff (assist bench, schematic); the groups hold 4 UP and 4 DN votes
+       at tt, ss and ff (assist bench, schematic); the run holds 4 UP votes (one from the clean
+       latency group) and 4 DN votes
    * - R7
      - The obvious PI decoder flips the quadrant and 31 units together at 31/32, so a 10 to 20 ps
        skew at ss points the mixer far off and a runt on clk2g can slip the divider.
