@@ -301,7 +301,7 @@ def assist_block(corner, folder):
         low, high, vrdac = assist.compliance(environment)
         span, _ = assist.varactor_range(environment, low, high, vrdac)
         assist.groups_under_test = lambda: list(VOTE_GROUPS)
-        mismatches, checked, charge_error, latency, _ = assist.chain(environment, vrdac)
+        mismatches, checked, _, charge_error, latency, _ = assist.chain(environment, vrdac)
     except SystemExit:
         raise spice.SimulationError(f"the assist bench functions failed in {folder}") from None
     if mismatches:
