@@ -19,10 +19,10 @@ CROSSINGS = {
 BENCHES = ["channel", "ctle", "assist", "pi", "slicer"]
 
 def run_bench(bench, log_folder):
-    """Every crossing of one bench in turn, since runs of one bench share a folder."""
+    """Every crossing of one bench in turn, each in its own run folder so that its decks and logs stay."""
     results = []
     for name, (corner, settings) in CROSSINGS.items():
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(log_folder / f"{bench}_{name}")]
         for key, value in settings.items():
             command += ["--at", f"{key}={value}"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
