@@ -3,10 +3,21 @@ Crossed corners
 
 The locked corners pair slow transistors with a low supply, high temperature and high passives, and
 fast ones with the opposite. The specification's ranges also allow the crossings below, so each block
-bench was run once at each of them, outside CI, by ``make crossed`` (``benches/crossed.py``, which
-calls ``signoff sim`` with ``--at`` on the corner's own settings). Every figure is a schematic
-simulation in ngspice 45 with junction geometry on every device; the logs are under
-``build/crossed``. The locked corners stay as they are.
+bench is run once at each of them, outside CI, by ``make crossed`` (``benches/crossed.py``, which
+calls ``signoff sim`` with ``--at`` on the corner's own settings). A crossing keeps the rest of its
+locked corner, so ss at 0 °C still has 0.665 V and passives at +15 %. Every figure is a schematic
+simulation in ngspice 45 with junction geometry on every device. The logs and decks of each crossing
+are kept under ``build/crossed/BENCH_CROSSING``. The locked corners stay as they are.
+
+Figures
+-------
+
+The table holds the runs on the current cells. The ctle and channel rows come from
+``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi row from
+``python benches/crossed.py --workers 1 --benches pi`` and the slicer row from
+``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
+held to two cores. The assist row is from ``make crossed`` with ``--benches assist`` after the
+varactor change and was not run again with the others.
 
 .. list-table::
    :header-rows: 1
@@ -33,31 +44,70 @@ simulation in ngspice 45 with junction geometry on every device; the logs are un
      - 4.24
      - 12.52
    * - pi, INL (deg, at most 15)
-     - 2.53
-     - **bench stopped**: the step from 31 to 32 moved 10.2 degrees
-     - 4.11
-     - 3.26
+     - 2.30
+     - **bench stopped**: the step from 31 to 32 moved 9.17 degrees
+     - 3.35
+     - 2.91
    * - slicer, worst offset after trim (mV, at most 12)
-     - **15.54**
+     - **15.61**
      - 2.34
      - 3.81
-     - 5.34
+     - 5.41
 
 Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
-that starts with ``crossed-``. The assist row was run again after the varactor change and is met at
-every crossing; the other rows are from the cells before that change.
+that starts with ``crossed-``. A pi run costs about 6.8 CPU minutes a crossing (its table and step
+decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
+the varactor change, because neither the CTLE nor its bench has changed since.
 
-The CTLE loses peaking both where fast transistors run hot at the low supply (11.86 dB) and where
-slow transistors meet low passives (10.74 dB); the causes have not been analysed yet. A peaking code
-on the degeneration, adapted with the tap, is the fix we expect to try first.
+The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
+against the 9 to 13 mV of its row. That row sizes the threshold mismatch at the typical corner only,
+and ``signoff sim --corner`` judges it at the crossing as well, so we do not count it as a miss.
 
-The assist's range fell to 1.49 and 1.32 ps wherever the PI output common mode was low for the
-varactors, as at the locked slow corner. With the varactor gates AC-coupled and held at the supply
-the C-V no longer follows that common mode, and the range is 4.24 ps at the worst crossing (ss with
-passives at -15 %, ``make crossed`` with ``--benches assist``).
+CTLE peaking
+------------
 
-At ff, 105 °C and 0.665 V the PI mixer's code step from 31 to 32, across a quadrant boundary, moved
-the phase by 10.2 degrees, and the bench stopped on that check. This has not been analysed yet.
+The peaking at 8 GHz is set mostly by the degeneration zero, 1/(2π·R3·C1), which moves with the
+product of the resistor and capacitor spreads. With both at -15 % the zero sits near 4.3 GHz instead
+of 2.3 GHz at the locked slow corner, the response peaks near 19 GHz, and the gain at 8 GHz is 3.7 dB
+below its maximum. In a copy of the ss crossing's deck with R3 and C1 alone back at their nominal
+values the peaking is 13.70 dB, and tt with passives at -15 % gives only 12.34 dB.
 
-The slicer trim at ss and 0 °C left one slicer at 15.54 mV, and the bench counted one slicer whose
-flip was not bracketed by its last two codes (trim_unbracketed = 1).
+At ff, 105 °C and 0.665 V the passives are at -15 % as at the locked fast corner, where the peaking is
+only 12.86 dB. Heat and the low supply lower the input pair's gm from 23.4 to 21.4 mS (its current
+rises from 1.14 to 1.47 mA, but gm/Id falls from 20.5 to 14.5), so gm·R3/2 and the boost fall with it
+(12.17 dB at 105 °C alone, 12.65 dB at 0.665 V alone). With R3 and C1 at nominal this crossing gives
+15.14 dB.
+
+PI code step at ff, 105 °C and 0.665 V
+--------------------------------------
+
+The step is a settled phase step in the mixer core, not a glitch and not the decoder. It is the same
+at every quadrant boundary (31 to 32, 63 to 64, 95 to 96 and 127 to 0 each moved 9.1 to 9.3 degrees
+in the step deck, and the reverse steps as much), and the table deck, which drives the core's
+steering lines from the ideal map, shows 7.95 degrees at 31 to 32 with an INL of 7.21 degrees and a
+DNL of 6.1. With the steering lines held at DC, removing the last I unit moved ck0 by 2.45 degrees and
+flipping the polarity switches of the now empty I bus moved it another 6.77 degrees.
+
+An empty bus therefore still carries a weight, and the polarity flip reverses it. A DC operating
+point puts only 0.07 uA on the empty bus, so the weight is dynamic, most likely the charge that the
+pair's sources move into the bus and tail capacitance on every clock edge. Adding 100 fF to the I bus raised the flip
+step from 6.77 to 8.87 degrees, and halving the six row switches to 128 fins lowered it only to 5.58.
+The weight grows with temperature, since the table's step from 31 to 32 at ff, 0.665 V and passives
+at -15 % is 4.96, 6.86 and 7.95 degrees at 25, 65 and 105 °C.
+
+Slicer trim at ss and 0 °C
+--------------------------
+
+The trim range is not the limit. It is 125.5 mV, and the largest code found is 18 of 63. The miss comes
+from the error slicer of way 3. The data decision of way 2 moves the way 3 summer output by 5.3 to
+6.8 mV through the tap pair of that summer, even with the tap at code zero. The in-place trim runs of
+that slicer therefore saw two input levels (-7.6 and -2.3 mV), and at code -19 its flip lay between
+them. The run one code past its result saw the other level, so the flip counted as not bracketed
+(trim_unbracketed = 1), and the bench took the in-place summer output (-2.28 mV) against the slicer's
+threshold alone at code -18 (13.33 mV). That difference is the 15.61 mV.
+
+With the tap pair's gates of the way 3 summer tied low in copies of the last two trim decks, the way 3
+summer output was -4.88 and -4.90 mV whatever way 2 decided. The same dependence shows at every
+crossing (2.2 to 7.0 mV at ss and ff with passives at -15 % and +15 %, and -2.4 to -5.5 mV, the other
+sign, at ff and 105 °C). At those crossings one slicer is also left unbracketed, but its threshold in
+place lies close to its threshold alone, so the figure stays small.
