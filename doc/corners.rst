@@ -95,6 +95,11 @@ step from 6.77 to 8.87 degrees, and halving the six row switches to 128 fins low
 The weight grows with temperature, since the table's step from 31 to 32 at ff, 0.665 V and passives
 at -15 % is 4.96, 6.86 and 7.95 degrees at 25, 65 and 105 °C.
 
+Two changes of the boundary sequence were tried with the lines held at DC at this crossing, and
+neither removes the step. With both I polarity switches open at code 32 the step from 31 is 7.19
+degrees, and with both closed ck0 moves back 2.48 degrees. The fix therefore has to shrink the
+dynamic weight itself, or cancel it between the straight and crossed pairs, and it is not made here.
+
 Slicer trim at ss and 0 °C
 --------------------------
 
