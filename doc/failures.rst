@@ -496,3 +496,25 @@ Breakpoints set the lane's time step
    behavioural pwl() carries its last slope on, which a test caught, so each TX leg ends on a held
    point. A 6 ps maximum stopped in the channel during the idle and 8 ps at the TX node, so the
    lane keeps 4 ps.
+
+CTLE peaking lost where the passives run low
+   With ss transistors and passives at -15 % the peaking was 10.74 dB, and 11.86 dB with ff
+   transistors at 105 °C and 0.665 V, both under 12 dB (``make crossed``). The degeneration zero
+   1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
+   near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
+   also falls from 20.5 to 14.5. A larger C1 (210 fF) was tried on its own commit and meets every
+   crossing; it is not in this tree yet, because it moves the lane's equalization at every corner.
+
+PI step at every quadrant boundary grows when hot
+   At ff, 105 °C and 0.665 V every quadrant boundary moves the phase 9.1 to 9.3 degrees and the pi
+   bench stops on its step check. An empty bus of the mixer core still carries a weight, most likely
+   the charge its pair moves into the bus on each clock edge, and the boundary's polarity flip
+   reverses it. Opening or closing both polarity switches of the empty bus and halving the row
+   switches did not remove it. Not fixed.
+
+Tap pair moves the summer output at tap code zero
+   The data decision of the previous way moves a summer's output 2 to 7 mV through its tap pair even
+   with the tap at code zero, so the slicer bench's in-place trim runs see two input levels. At ss and
+   0 °C one error slicer's flip fell between them, was counted as not bracketed, and the bench's
+   fallback read 15.61 mV. Not fixed: the tap pair's gate kick and the bench's reading under a moving
+   neighbour both need work.
