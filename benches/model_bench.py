@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, their parameter file, then the link model on it."""
 
+import os
 import pathlib
 import re
 import subprocess
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from gangtrack import cputime, waves  # noqa: E402
 from model import blocks, extract, pi_table, spice  # noqa: E402
 
+# Block runs at once. MODEL_BLOCK_JOBS lowers it for hand runs on a shared machine.
 JOBS = 4
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$")
 
@@ -27,6 +29,13 @@ def link_model(params_file, folder):
     if result.returncode != 0:
         raise spice.SimulationError(f"the link model failed (exit {result.returncode}), see link_model.log")
     return parse_figures(result.stdout), spice.children_cpu() - before
+
+
+def block_jobs(environment):
+    text = environment.get("MODEL_BLOCK_JOBS", str(JOBS))
+    if not text.strip().isdigit() or int(text) < 1:
+        raise spice.SimulationError(f"MODEL_BLOCK_JOBS is {text!r}, not a count of runs")
+    return int(text)
 
 
 def parse_figures(text):
@@ -50,7 +59,7 @@ def main():
     corner = spice.Corner.from_signoff()
     corner.folder.mkdir(parents=True, exist_ok=True)
     cputime.record_at_exit(corner.folder, "model")
-    results = blocks.measure_blocks(corner, JOBS)
+    results = blocks.measure_blocks(corner, block_jobs(os.environ))
     params = blocks.parameters(corner, results, "python3 benches/model_bench.py under signoff")
     params_file = corner.folder / "params.json"
     params_file.write_text(blocks.json.dumps(params, indent=1) + "\n")

@@ -26,6 +26,9 @@ BLOCKS = ("pi", "ctle_pulse", "assist", "slicer", "summer", "channel")
 # ngspice runs at once: two while designing, four as the signoff command bench
 DEFAULT_JOBS = 2
 STEP = 2e-12
+# Source stepping from the start. Dynamic gmin stepping took 325 iterations of the summer deck's
+# operating point at tt against 75, and a third of its CPU time.
+SOURCE_STEPPING = "method=gear noopiter gminsteps=0"
 
 
 def supply_lines(corner):
@@ -33,8 +36,8 @@ def supply_lines(corner):
             f"vsup supply 0 {corner.vdd}"]
 
 
-def control_lines():
-    return [".options method=gear", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+def control_lines(options="method=gear"):
+    return [f".options {options}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
 
 
 # Channel
@@ -109,8 +112,8 @@ def ctle_block(corner, folder):
               "croutep c2p 0 '1f*cap_scale*wire_scale'", "crouten c2n 0 '1f*cap_scale*wire_scale'"]
     # each summer held at the start of its window, as the ctle bench loads them
     lines += [f"xsum{way} c2p c2n 0 0 supply 0 0 vbn 0 s{way}p s{way}n supply 0 summer" for way in range(4)]
-    lines += control_lines() + ["save v(c2p) v(c2n) v(padp) v(padn)", f"tran 1p {stop:.5e} 0 {STEP:g}",
-                                "wrdata ctle.dat v(c2p) v(c2n) v(padp) v(padn)", ".endc", ".end"]
+    lines += control_lines(SOURCE_STEPPING) + ["save v(c2p) v(c2n) v(padp) v(padn)", f"tran 1p {stop:.5e} 0 {STEP:g}",
+                                               "wrdata ctle.dat v(c2p) v(c2n) v(padp) v(padn)", ".endc", ".end"]
     cpu = spice.run(folder, "ctle", lines)
     data = waves.read_wrdata(folder / "ctle.dat", ["v(c2p)", "v(c2n)", "v(padp)", "v(padn)"])
     if data.time[-1] < 0.999 * stop:
@@ -179,8 +182,8 @@ def summer_block(corner, folder):
     for name, front, _, _ in ways:
         vectors += [f"v(o{name}p)", f"v(o{name}n)", f"v(int{name})", f"v(sclk{name})"]
     vectors += [f"v(cp{front})" for front in ("plus", "minus", "zero")] + [f"v(cn{front})" for front in ("plus", "minus", "zero")]
-    lines += control_lines() + ["save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
-                                "wrdata summer.dat " + " ".join(vectors), ".endc", ".end"]
+    lines += control_lines(SOURCE_STEPPING) + ["save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+                                              "wrdata summer.dat " + " ".join(vectors), ".endc", ".end"]
     cpu = spice.run(folder, "summer", lines)
 
     data = waves.read_wrdata(folder / "summer.dat", vectors)
@@ -288,6 +291,9 @@ IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
 VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), IDLE, ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
+# Maximum step of the assist bench's range and chain runs here. Against its own 2 ps at tt, 3 ps moved
+# the gain, vote step, latency and range by 0.15 % at most, for about two thirds of the CPU time.
+ASSIST_STEP = 3e-12
 
 
 def assist_block(corner, folder):
@@ -295,6 +301,9 @@ def assist_block(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     assist = spice.bench_module("assist")
+    if not hasattr(assist, "MAX_STEP"):
+        raise spice.SimulationError("the assist bench has no MAX_STEP to set")
+    assist.MAX_STEP = ASSIST_STEP
     start = spice.children_cpu()
     environment = {"header": str(corner.header), "netlist": str(corner.netlist), "dir": str(folder), "vdd": corner.vdd}
     try:

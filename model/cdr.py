@@ -80,13 +80,16 @@ class SignSignAdapt:
         self.previous_d = 0
 
     def update(self, d, e):
-        d = np.asarray(d, dtype=np.int64)
-        e = np.asarray(e, dtype=np.int64)
-        previous = np.concatenate([[self.previous_d], d[:-1]])
-        self.previous_d = int(d[-1])
-        ones = d == 1
-        self.level_votes += int((2 * e[ones] - 1).sum())
-        self.tap_votes += int(np.where(e[ones] == previous[ones], 1, -1).sum())
+        level_votes = tap_votes = 0
+        previous = self.previous_d
+        for bit, error in zip(np.asarray(d).tolist(), np.asarray(e).tolist()):
+            if bit == 1:
+                level_votes += 2 * error - 1
+                tap_votes += 1 if error == previous else -1
+            previous = bit
+        self.previous_d = int(previous)
+        self.level_votes += level_votes
+        self.tap_votes += tap_votes
         if abs(self.level_votes) >= self.threshold:
             self.level = min(max(self.level + int(np.sign(self.level_votes)), 0), CODE_LIMIT)
             self.level_votes = 0

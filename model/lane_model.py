@@ -198,25 +198,6 @@ def noise_gain(params, summer_pulse=None):
     return float(summer_pulse.q.max() / pads.max())
 
 
-def resolve_decisions(if_one, if_zero, previous):
-    """Decisions of a run of UIs whose DFE tap follows the previous decision.
-
-    if_one and if_zero are the decisions for a previous one or zero; previous is the decision
-    before the first UI. Where both agree the decision stands; elsewhere it copies or inverts the
-    previous one, so we carry the last fixed decision forward with the parity of inversions.
-    """
-    count = len(if_one)
-    fixed = if_one == if_zero
-    invert = ~fixed & (if_zero == 1)
-    index = np.arange(count)
-    last_fixed = np.maximum.accumulate(np.where(fixed, index, -1))
-    inversions = np.cumsum(invert)
-    anchored = last_fixed >= 0
-    base = np.where(anchored, if_one[np.maximum(last_fixed, 0)], previous)
-    since = inversions - np.where(anchored, inversions[np.maximum(last_fixed, 0)], 0)
-    return (base ^ (since & 1)).astype(np.uint8)
-
-
 def signed_trim(value):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
         raise ValueError("trim must be a signed integer, got %r" % (value,))
@@ -492,12 +473,19 @@ class LaneModel:
         # a positive trim code lowers the slicer's threshold, as on the transistors
         data_in = signal + self.offset_d[way] + self.trim_d[way] * step
         error_in = signal + self.offset_e[way] + self.trim_e[way] * step - self.level_v
+
+        # The DFE tap follows the decision before, so the slicers are resolved UI by UI. A call
+        # holds one word or less, where a plain loop is cheaper than numpy.
         tap = self.tap_weight
-        d = resolve_decisions((data_in - tap > 0).astype(np.uint8),
-                              (data_in + tap > 0).astype(np.uint8), self.previous_d)
-        previous = np.concatenate([[self.previous_d], d[:-1]])
-        e = (error_in - tap * (2.0 * previous - 1.0) > 0).astype(np.uint8)
-        self.previous_d = int(d[-1])
+        last = self.previous_d
+        decisions, errors = [], []
+        for data, error in zip(data_in.tolist(), error_in.tolist()):
+            errors.append(int(error - tap * (2.0 * last - 1.0) > 0))
+            last = int(data - tap > 0) if last else int(data + tap > 0)
+            decisions.append(last)
+        d = np.array(decisions, dtype=np.uint8)
+        e = np.array(errors, dtype=np.uint8)
+        self.previous_d = last
 
         sent = self._bits(self._cursor_bit(t_true))
         return d, e, sent, t_true

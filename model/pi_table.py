@@ -36,7 +36,12 @@ GUARD = 12e-12
 CHAIN_WINDOW = (-40e-12, 100e-12)
 LEAD_PERIODS = 4
 CONTROL_EDGE = 20e-12
-STEP = 2e-12
+# Maximum step, with the trapezoidal rule. Against gear at 2 ps at tt, trap at 3.5 ps moved the table
+# by 0.16 ps rms with 30 % fewer Newton iterations, and trap at 3 ps by 0.09 ps rms with 24 % fewer.
+# Gear at 3 ps moved it by 0.33 ps rms and trap at 4 ps by 0.29 ps rms. KLU stopped at a singular
+# matrix on a varactor gate.
+STEP = 3.5e-12
+METHOD = "trap"
 CLOSURE_LIMIT = 1.0e-12
 # Gate fins on each phase besides way 0's clk_way: the three other clk_ways (43 fins a phase in all,
 # of which way 0 takes 20 on ck0, 8 on ck90, 9 on ck180 and 6 on ck270), a demux2 flop (6) and pbpd's
@@ -171,7 +176,7 @@ def deck(corner, codes, controls, vrdac):
     vectors += ["v(int0)"] + [f"v({phases[0]})" for phases in WAY_PHASES]
     # Source stepping from the start: the full mixers' flops otherwise send the operating point into a
     # long dynamic gmin stepping.
-    lines += [".options method=gear noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+    lines += [f".options method={METHOD} noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata pi.dat " + " ".join(vectors),
               "rusage all", ".endc", ".end"]
     return lines, vectors, times, stop

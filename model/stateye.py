@@ -103,10 +103,11 @@ class StatEye:
     def cursors(self, phase_s, first=-1, last=3):
         return self.pulse.cursors(phase_s, first, last)
 
-    def _distributions(self, phases, tap_weight):
+    def _distributions(self, phases, tap_weight, needed_v=None):
         """Cumulative distribution of the summer output for a +1 symbol, a row a phase.
 
-        Jitter is mixed in over neighbouring phases and noise over neighbouring voltages.
+        Jitter is mixed in over neighbouring phases and noise over neighbouring voltages. With
+        needed_v the rows may stop above that voltage, once every row has passed the target rate.
         """
         dv = self.voltage_step
         offsets = np.arange(self.first_offset, self.last_offset + 1)
@@ -127,32 +128,58 @@ class StatEye:
 
         pmf = np.zeros((len(phases), bins))
         shifts = np.rint(isi / dv).astype(int)
+        buffers = (np.zeros(bins), np.zeros(bins))
         for p in range(len(phases)):
-            row = np.zeros(bins)
-            row[int(round((main[p] - low) / dv))] = 1.0
+            # Each cursor splits the row half a step either way. Only the span that can be non-zero
+            # is written, and halving is exact here, so every bin comes out as in a whole-row sum.
+            buffers[0][:] = 0.0
+            buffers[1][:] = 0.0
+            row = buffers[0]
+            first = last = int(round((main[p] - low) / dv))
+            row[first] = 1.0
+            flip = 1
             for k in shifts[p]:
                 k = abs(int(k))
                 if k == 0:
                     continue
-                new = np.zeros(bins)
-                new[k:] += 0.5 * row[:-k]
-                new[:-k] += 0.5 * row[k:]
+                new = buffers[flip]
+                flip = 1 - flip
+                first, last = max(first - k, 0), min(last + k, bins - 1)
+                inner, outer = max(first, k), min(last, bins - 1 - k) + 1
+                np.add(row[inner - k:outer - k], row[inner + k:outer + k], out=new[inner:outer])
+                np.multiply(new[inner:outer], 0.5, out=new[inner:outer])
+                np.multiply(row[first + k:inner + k], 0.5, out=new[first:inner])
+                np.multiply(row[outer - k:last + 1 - k], 0.5, out=new[outer:last + 1])
                 row = new
             pmf[p] = row
 
+        # Columns beyond the needed voltage and the target rate's quantile are not mixed. Noise
+        # moves the quantile by noise_half bins at most, and a few more cover rounding.
+        columns = bins
+        if needed_v is not None and noise_half <= DIRECT_KERNEL:
+            raw = np.cumsum(pmf, axis=1)
+            quantile = int(np.max((raw < self.target_ber).sum(axis=1)))
+            columns = max(quantile + noise_half, int(math.ceil((needed_v - low) / dv))) + 4
+            columns = min(columns, bins)
+        stop = min(columns + noise_half + 1, bins)
+        work = pmf[:, :stop]
+
         jitter, jitter_half = _gaussian_weights(self.rj_rms, self.phase_step, JITTER_SIGMAS)
         if jitter_half:
-            padded = np.concatenate([np.repeat(pmf[:1], jitter_half, axis=0), pmf,
-                                     np.repeat(pmf[-1:], jitter_half, axis=0)])
-            mixed = np.zeros_like(pmf)
+            padded = np.concatenate([np.repeat(work[:1], jitter_half, axis=0), work,
+                                     np.repeat(work[-1:], jitter_half, axis=0)])
+            mixed = np.zeros_like(work)
             for i, w in enumerate(jitter):
                 mixed += w * padded[i:i + len(phases)]
-            pmf = mixed
+            work = mixed
         if noise_half > DIRECT_KERNEL:
-            pmf = np.clip(fftconvolve(pmf, noise[None, :], mode="same", axes=1), 0.0, None)
+            work = np.clip(fftconvolve(work, noise[None, :], mode="same", axes=1), 0.0, None)
         elif noise_half:
-            pmf = convolve1d(pmf, noise, axis=1, mode="constant")
-        return voltages, np.cumsum(pmf, axis=1), main
+            work = convolve1d(work, noise, axis=1, mode="constant")
+        cdf = np.cumsum(work[:, :columns], axis=1)
+        if columns < bins and np.any(cdf[:, -1] < self.target_ber):
+            return self._distributions(phases, tap_weight)
+        return voltages[:columns], cdf, main
 
     def evaluate(self, tap_weight=0.0, trims=None, span_ui=0.8):
         """Eye of the present tap weight and trims (ideal trims when None)."""
@@ -166,8 +193,8 @@ class StatEye:
         centre = self.pulse.t_peak
         count = int(round(span_ui * self.ui / self.phase_step))
         phases = centre + self.phase_step * np.arange(-count, count + 1)
-        voltages, cdf, _ = self._distributions(phases, tap_weight)
         threshold = -self.residual_offsets(trims)
+        voltages, cdf, _ = self._distributions(phases, tap_weight, 2 * np.max(np.abs(threshold)))
 
         # per way, on the common phase axis without skew
         way_ber = []

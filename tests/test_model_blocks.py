@@ -392,6 +392,15 @@ def test_link_model_output_garbled_or_missing():
         bench.parse_figures("Traceback (most recent call last):\n")
 
 
+def test_block_jobs_from_the_environment():
+    bench = model_bench()
+    assert bench.block_jobs({}) == bench.JOBS
+    assert bench.block_jobs({"MODEL_BLOCK_JOBS": "2"}) == 2
+    for text in ("0", "-1", "two", "", "2.5"):
+        with pytest.raises(bench.spice.SimulationError):
+            bench.block_jobs({"MODEL_BLOCK_JOBS": text})
+
+
 # PI table: the whole measure on a synthetic run
 
 def synthetic_pi_run(path, skews, inl, converter=30e-12, clock_way=17e-12, vdd=0.7):
@@ -479,3 +488,10 @@ def test_pi_table_assist_settings_are_the_register_resets():
         assert match, f"no {field} row in the README's register table"
         resets[field] = int(match.group(1), 0)
     assert blocks.lane_controls(None) == resets
+
+
+def test_assist_block_needs_the_bench_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.spice, "bench_module", lambda name: object())
+    corner = blocks.spice.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, tmp_path, {})
+    with pytest.raises(blocks.spice.SimulationError, match="MAX_STEP"):
+        blocks.assist_block(corner, tmp_path / "assist")

@@ -147,3 +147,34 @@ def test_centred_pump_at_either_end(monkeypatch):
     assert cdr.centred_pump(None)[:2] == pairs[0]
     monkeypatch.setattr(cdr, "pump_share", lambda locked, up, down, words: pairs.index((up, down)) - 40)
     assert cdr.centred_pump(None)[:2] == pairs[-1]
+
+
+def test_sign_sign_votes_by_hand():
+    adapt = cdr.SignSignAdapt(tap=10, level=20, threshold=4)
+    # UIs with d = 1: e low, high, low; e equals the d before at all three
+    adapt.update([1, 1, 0, 1], [0, 1, 1, 0])
+    assert (adapt.level_votes, adapt.tap_votes, adapt.previous_d) == (-1, 3, 1)
+    adapt.update([1, 1, 1, 1], [1, 1, 1, 1])
+    assert (adapt.tap, adapt.tap_votes, adapt.level, adapt.level_votes) == (11, 0, 20, 3)
+    adapt.update([1], [1])
+    assert (adapt.level, adapt.level_votes, adapt.tap_votes) == (21, 0, 1)
+
+    falling = cdr.SignSignAdapt(tap=10, level=20, threshold=4)
+    falling.update([1, 1, 1, 1], [0, 0, 0, 0])
+    assert (falling.level, falling.level_votes, falling.tap_votes) == (19, 0, -2)
+
+
+def test_sign_sign_votes_match_the_vector_rule():
+    rng = np.random.default_rng(5)
+    adapt = cdr.SignSignAdapt(threshold=10 ** 6)
+    previous, level, tap = 0, 0, 0
+    for _ in range(50):
+        d = rng.integers(0, 2, 32)
+        e = rng.integers(0, 2, 32)
+        before = np.concatenate([[previous], d[:-1]])
+        ones = d == 1
+        level += int((2 * e[ones] - 1).sum())
+        tap += int(np.where(e[ones] == before[ones], 1, -1).sum())
+        previous = int(d[-1])
+        adapt.update(d.astype(np.uint8), e.astype(np.uint8))
+        assert (adapt.level_votes, adapt.tap_votes, adapt.previous_d) == (level, tap, previous)

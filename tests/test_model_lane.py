@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.special import ndtr
 
-from model.lane_model import LaneModel, load_params, resolve_decisions
+from model.lane_model import LaneModel, load_params
 from model.stateye import StatEye
 from test_model_params import EXAMPLE, UI, synthetic_params
 
@@ -18,20 +18,6 @@ def centre_code(params):
         lane.set_controls({"pi_code_i": code})
         distance.append(abs(lane.sampling_phase_s - centre))
     return int(np.argmin(distance)), centre
-
-
-def test_resolve_decisions_matches_a_sequential_loop():
-    rng = np.random.default_rng(3)
-    for _ in range(200):
-        count = int(rng.integers(1, 40))
-        if_one = rng.integers(0, 2, count).astype(np.uint8)
-        if_zero = rng.integers(0, 2, count).astype(np.uint8)
-        previous = int(rng.integers(0, 2))
-        expected, last = [], previous
-        for a, b in zip(if_one, if_zero):
-            last = int(a if last else b)
-            expected.append(last)
-        assert resolve_decisions(if_one, if_zero, previous).tolist() == expected
 
 
 def test_clean_lane_makes_no_errors_at_the_eye_centre():

@@ -116,3 +116,43 @@ def test_eye_edges_fail_on_bad_input():
         eye_edges(phases[5:10], heights[5:10] + 1.0)
     with pytest.raises(ValueError):
         eye_edges(phases, -np.abs(heights))
+
+
+def long_tail():
+    """A CTLE bit several UI long, so that every phase has cursors of many sizes."""
+    t = np.arange(1200) * 1e-12
+    return 0.1 * np.exp(-t / 300e-12) * (1 - np.exp(-t / 15e-12))
+
+
+@pytest.mark.parametrize("tap", [0.004, -0.01])
+def test_cut_rows_equal_the_whole_rows(tap):
+    eye = StatEye(synthetic_params(main=0.05, noise_rms=0.5e-3, rj_rms=300e-15, shape=long_tail()))
+    phases = eye.pulse.t_peak + 2e-12 * np.arange(-20, 21)
+    voltages, whole, _ = eye._distributions(phases, tap)
+    cut_voltages, cut, _ = eye._distributions(phases, tap, needed_v=0.01)
+    assert 0 < cut.shape[1] < 0.6 * whole.shape[1]
+    assert np.array_equal(cut, whole[:, :cut.shape[1]])
+    assert np.array_equal(cut_voltages, voltages[:cut.shape[1]])
+    assert cut_voltages[-1] > 0.01
+    assert np.all(cut[:, -1] >= eye.target_ber)
+
+
+def test_cursor_split_equals_whole_row_sums():
+    eye = StatEye(synthetic_params(main=0.05, noise_rms=0.0, shape=long_tail()))
+    phases = eye.pulse.t_peak + 2e-12 * np.arange(-20, 21)
+    voltages, cdf, main = eye._distributions(phases, 0.0)
+
+    offsets = np.arange(eye.first_offset, eye.last_offset + 1)
+    isi = 0.5 * eye.pulse(phases[:, None] + offsets[None, offsets != 0] * UI)
+    shifts = np.rint(isi / eye.voltage_step).astype(int)
+    assert np.count_nonzero(shifts) > 5 * len(phases)
+    for p in range(len(phases)):
+        row = np.zeros(len(voltages))
+        row[int(round((main[p] - voltages[0]) / eye.voltage_step))] = 1.0
+        for k in np.abs(shifts[p]):
+            if k:
+                new = np.zeros(len(voltages))
+                new[k:] += 0.5 * row[:-k]
+                new[:-k] += 0.5 * row[k:]
+                row = new
+        assert np.array_equal(cdf[p], np.cumsum(row))
