@@ -411,6 +411,15 @@ class LaneModel:
 
     def _votes(self, first_ui, d, e):
         """Charges of the pattern-based PD and the misinformation filter, one a complete group."""
+        if not self.assist_on and self.pending_group is not None:
+            # Only the part group at the end is kept, which lies inside this call's UIs.
+            origin = self.pending_group[0]
+            skip = (-origin) % WAYS
+            groups = (first_ui + len(d) - origin - skip - 1) // WAYS
+            kept = origin + skip + groups * WAYS
+            if groups >= 0 and kept >= first_ui:
+                self.pending_group = (kept, d[kept - first_ui:].copy(), e[kept - first_ui:].copy())
+                return
         if self.pending_group is not None:
             start, pending_d, pending_e = self.pending_group
             first_ui = start
@@ -439,7 +448,7 @@ class LaneModel:
 
     # decisions
     def _decide(self, m):
-        """d and e of the UIs m (consecutive, assist phase known for all of them)."""
+        """d, e, sent bits and each sample's phase from its bit's launch, for the consecutive UIs m."""
         way = m % WAYS
         group = m // WAYS
         t = self._sample_time(m)
@@ -487,8 +496,8 @@ class LaneModel:
         e = np.array(errors, dtype=np.uint8)
         self.previous_d = last
 
-        sent = self._bits(self._cursor_bit(t_true))
-        return d, e, sent, t_true
+        cursor = self._cursor_bit(t_true)
+        return d, e, self._bits(cursor), t_true - cursor * self.ui
 
     def run(self, ui):
         """d and e of the next ui UIs at the present controls, bit 0 first in time.
@@ -506,12 +515,12 @@ class LaneModel:
             # the assist's phase is known up to latency_groups groups ahead
             end = min(stop, (m // WAYS + self.latency_groups) * WAYS) if self.assist_on else stop
             uis = np.arange(m, end)
-            d, e, sent, t = self._decide(uis)
+            d, e, sent, phase = self._decide(uis)
             self._votes(m, d, e)
             d_all.append(d)
             e_all.append(e)
             sent_all.append(sent)
-            phase_all.append(t - self._cursor_bit(t) * self.ui)
+            phase_all.append(phase)
             m = end
         self.ui_count = stop
         self.sent_bits = np.concatenate(sent_all).astype(np.uint8)
