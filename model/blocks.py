@@ -293,7 +293,10 @@ LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
 # Maximum step of the assist bench's range and chain runs here. Against its own 2 ps at tt, 3 ps moved
 # the gain, vote step, latency and range by 0.15 % at most, for about two thirds of the CPU time.
+# Source stepping took the chain's operating point in 77 iterations, where dynamic gmin stepping
+# took 809 (a ninth of the run).
 ASSIST_STEP = 3e-12
+ASSIST_OPTIONS = ".options noopiter gminsteps=0"
 
 
 def assist_block(corner, folder):
@@ -304,6 +307,9 @@ def assist_block(corner, folder):
     if not hasattr(assist, "MAX_STEP"):
         raise spice.SimulationError("the assist bench has no MAX_STEP to set")
     assist.MAX_STEP = ASSIST_STEP
+    if not hasattr(assist, "bench_run"):
+        assist.bench_run = assist.run
+    assist.run = lambda environment, name, body: assist.bench_run(environment, name, f"{ASSIST_OPTIONS}\n{body}")
     start = spice.children_cpu()
     environment = {"header": str(corner.header), "netlist": str(corner.netlist), "dir": str(folder), "vdd": corner.vdd}
     try:

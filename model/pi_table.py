@@ -90,6 +90,40 @@ def core_ports(netlist_text):
     return match.group(1).replace("\n+", " ").lower().split()
 
 
+BANK_PORTS = ["node", "vctrl", "vrdac", "k0", "k1", "k2", "k3", "vdd", "vss"]
+SELECT_NETS = ["kb0", "kb1", "kb2", "kb3"]
+
+
+def shared_select_banks(netlist_text):
+    """varactor_bank split into its four kp select inverters and the rest, so that one set of
+    inverters can drive the static select nets of every bank."""
+    match = re.search(r"(?ims)^\.subckt\s+varactor_bank\s+(.*?)\n(?!\+)(.*?)^\.ends", netlist_text)
+    if not match:
+        raise spice.SimulationError("varactor_bank is not in the netlist")
+    if match.group(1).lower().split() != BANK_PORTS:
+        raise spice.SimulationError(f"varactor_bank has ports {match.group(1).split()}, not {BANK_PORTS}")
+    inverters, rest = [], []
+    if re.search(r"(?m)^\s*\+", match.group(2)):
+        raise spice.SimulationError("varactor_bank has continuation lines, which the split does not follow")
+    for line in match.group(2).splitlines():
+        words = line.lower().split()
+        if words and words[0][0] == "n" and words[1] in SELECT_NETS:
+            inverters.append(line)
+        else:
+            rest.append(line)
+    drains = sorted(line.lower().split()[1] for line in inverters)
+    if drains != sorted(SELECT_NETS * 2):
+        raise spice.SimulationError(f"varactor_bank's select inverters drive {drains}, not two devices on each of {SELECT_NETS}")
+    for line in inverters:
+        _, drain, gate = line.lower().split()[:3]
+        if gate != f"k{drain[-1]}":
+            raise spice.SimulationError(f"varactor_bank's select inverter {line.split()[0]} drives {drain} from {gate}")
+    selects = " ".join(BANK_PORTS[3:] + SELECT_NETS)
+    ports = " ".join(BANK_PORTS + SELECT_NETS)
+    return ([f".subckt pi_varactor_selects {selects}"] + inverters + [".ends pi_varactor_selects",
+            f".subckt pi_varactor_bank {ports}"] + rest + [".ends pi_varactor_bank"])
+
+
 def core_levels(pi, code):
     """Levels of pi_mixer_core's steering pins at a code, from the pi bench's own map of the cell."""
     if hasattr(pi, "core_levels"):
@@ -149,12 +183,15 @@ def deck(corner, codes, controls, vrdac):
         lines.append(f"xpi{mixer} " + " ".join(nets[port] for port in ports) + " pi_mixer_core")
         lines.append(f"xckr{mixer} {'ck0' if mixer == 'i' else 'ck90'} ckr{mixer} supply 0 pi_mixer_ckinv")
 
-    kp = "kp0 kp1 kp2 kp3"
+    # The banks' kp select inverters hold static nets, so one set of them drives all four banks.
+    lines += shared_select_banks(corner.netlist.read_text())
+    kp = "kp0 kp1 kp2 kp3 supply 0 kpb0 kpb1 kpb2 kpb3"
     lines += [
-        f"xvar_ip pi_ip vctrl vrdac {kp} supply 0 varactor_bank",
-        f"xvar_in pi_in vctrl vrdac {kp} supply 0 varactor_bank",
-        f"xvar_qp pi_qp vctrl vrdac {kp} supply 0 varactor_bank",
-        f"xvar_qn pi_qn vctrl vrdac {kp} supply 0 varactor_bank",
+        f"xselect {kp} pi_varactor_selects",
+        f"xvar_ip pi_ip vctrl vrdac {kp} pi_varactor_bank",
+        f"xvar_in pi_in vctrl vrdac {kp} pi_varactor_bank",
+        f"xvar_qp pi_qp vctrl vrdac {kp} pi_varactor_bank",
+        f"xvar_qn pi_qn vctrl vrdac {kp} pi_varactor_bank",
         "xc2c0 pi_ip pi_in ck0 supply 0 cml2cmos",
         "xc2c90 pi_qp pi_qn ck90 supply 0 cml2cmos",
         "xc2c180 pi_in pi_ip ck180 supply 0 cml2cmos",

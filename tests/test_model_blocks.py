@@ -495,3 +495,45 @@ def test_assist_block_needs_the_bench_step(monkeypatch, tmp_path):
     corner = blocks.spice.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, tmp_path, {})
     with pytest.raises(blocks.spice.SimulationError, match="MAX_STEP"):
         blocks.assist_block(corner, tmp_path / "assist")
+
+
+# PI table: varactor banks with shared select inverters
+
+BANK = """.subckt varactor_bank node vctrl vrdac k0 k1 k2 k3 vdd vss
+{inverters}
+Cc0 node gate0 28f
+Nvar0 plate0 gate0 plate0 vss nmos_rvt nfin=14 l=200n
+Ntcp0 plate0 kb0 vctrl vdd pmos_lvt nfin=8 l=20n
+Cw_kb0 kb0 vss 0.15f
+.ends varactor_bank
+"""
+INVERTERS = "\n".join(f"Nkinv{bit}{kind} kb{bit} k{bit} {rail} {rail} {model} nfin=1 l=20n"
+                      for bit in range(4) for kind, rail, model in (("p", "vdd", "pmos_lvt"), ("n", "vss", "nmos_lvt")))
+
+
+def test_shared_select_banks_move_the_inverters():
+    lines = pi_table.shared_select_banks(BANK.format(inverters=INVERTERS))
+    selects = lines[:lines.index(".ends pi_varactor_selects") + 1]
+    bank = lines[len(selects):]
+    assert selects[0] == ".subckt pi_varactor_selects k0 k1 k2 k3 vdd vss kb0 kb1 kb2 kb3"
+    assert sorted(line.split()[0] for line in selects[1:-1]) == sorted(line.split()[0] for line in INVERTERS.splitlines())
+    assert bank[0] == ".subckt pi_varactor_bank node vctrl vrdac k0 k1 k2 k3 vdd vss kb0 kb1 kb2 kb3"
+    assert [line.split()[0] for line in bank[1:-1] if line.strip()] == ["Cc0", "Nvar0", "Ntcp0", "Cw_kb0"]
+    assert bank[-1] == ".ends pi_varactor_bank"
+
+
+@pytest.mark.parametrize("damage", ["missing", "ports", "one inverter", "swapped gates", "continued"])
+def test_shared_select_banks_refuse_other_banks(damage):
+    text = BANK.format(inverters=INVERTERS)
+    if damage == "missing":
+        text = text.replace("varactor_bank", "varactor_row")
+    elif damage == "ports":
+        text = text.replace("k3 vdd vss\n", "k3 vdd vss en\n", 1)
+    elif damage == "one inverter":
+        text = text.replace(INVERTERS.splitlines()[0] + "\n", "")
+    elif damage == "swapped gates":
+        text = text.replace("Nkinv0p kb0 k0", "Nkinv0p kb0 k1")
+    else:
+        text = text.replace("Nkinv0p kb0 k0 vdd vdd pmos_lvt nfin=1 l=20n", "Nkinv0p kb0 k0 vdd vdd pmos_lvt\n+ nfin=1 l=20n")
+    with pytest.raises(blocks.spice.SimulationError):
+        pi_table.shared_select_banks(text)
