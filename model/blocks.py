@@ -291,11 +291,9 @@ IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
 VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), IDLE, ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
-# Maximum step of the assist bench's range and chain runs here. Against its own 2 ps at tt, 3 ps moved
-# the gain, vote step, latency and range by 0.15 % at most, for about two thirds of the CPU time.
-# Source stepping took the chain's operating point in 77 iterations, where dynamic gmin stepping
-# took 809 (a ninth of the run).
-ASSIST_STEP = 3e-12
+# Source stepping took the assist chain's operating point in 77 iterations, where dynamic gmin stepping
+# took 809 (a ninth of the run). The bench's 2 ps step is kept: at 3 ps the gain moved by 0.15 %, and
+# that alone moved the link model's jitter tolerance with the assist on by 0.03 UIpp at tt.
 ASSIST_OPTIONS = ".options noopiter gminsteps=0"
 
 
@@ -304,9 +302,6 @@ def assist_block(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     assist = spice.bench_module("assist")
-    if not hasattr(assist, "MAX_STEP"):
-        raise spice.SimulationError("the assist bench has no MAX_STEP to set")
-    assist.MAX_STEP = ASSIST_STEP
     if not hasattr(assist, "bench_run"):
         assist.bench_run = assist.run
     assist.run = lambda environment, name, body: assist.bench_run(environment, name, f"{ASSIST_OPTIONS}\n{body}")

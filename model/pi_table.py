@@ -36,11 +36,12 @@ GUARD = 12e-12
 CHAIN_WINDOW = (-40e-12, 100e-12)
 LEAD_PERIODS = 4
 CONTROL_EDGE = 20e-12
-# Maximum step, with the trapezoidal rule. Against gear at 2 ps at tt, trap at 3.5 ps moved the table
-# by 0.16 ps rms with 30 % fewer Newton iterations, and trap at 3 ps by 0.09 ps rms with 24 % fewer.
-# Gear at 3 ps moved it by 0.33 ps rms and trap at 4 ps by 0.29 ps rms. KLU stopped at a singular
-# matrix on a varactor gate.
-STEP = 3.5e-12
+# Maximum step, with the trapezoidal rule. Against gear at 2 ps at tt, trap at 3 ps moved the table by
+# 0.09 ps rms (0.001 ps on average) with 24 % fewer Newton iterations. Trap at 3.5 ps moved it by
+# 0.16 ps rms, 0.13 ps on average, which moved the link model's jitter tolerance with the assist on by
+# 0.025 UIpp. Gear at 3 ps moved the table by 0.33 ps rms and trap at 4 ps by 0.29 ps rms. KLU stopped
+# at a singular matrix on a varactor gate.
+STEP = 3e-12
 METHOD = "trap"
 CLOSURE_LIMIT = 1.0e-12
 # Gate fins on each phase besides way 0's clk_way: the three other clk_ways (43 fins a phase in all,
