@@ -198,25 +198,6 @@ def noise_gain(params, summer_pulse=None):
     return float(summer_pulse.q.max() / pads.max())
 
 
-def resolve_decisions(if_one, if_zero, previous):
-    """Decisions of a run of UIs whose DFE tap follows the previous decision.
-
-    if_one and if_zero are the decisions for a previous one or zero; previous is the decision
-    before the first UI. Where both agree the decision stands; elsewhere it copies or inverts the
-    previous one, so we carry the last fixed decision forward with the parity of inversions.
-    """
-    count = len(if_one)
-    fixed = if_one == if_zero
-    invert = ~fixed & (if_zero == 1)
-    index = np.arange(count)
-    last_fixed = np.maximum.accumulate(np.where(fixed, index, -1))
-    inversions = np.cumsum(invert)
-    anchored = last_fixed >= 0
-    base = np.where(anchored, if_one[np.maximum(last_fixed, 0)], previous)
-    since = inversions - np.where(anchored, inversions[np.maximum(last_fixed, 0)], 0)
-    return (base ^ (since & 1)).astype(np.uint8)
-
-
 def signed_trim(value):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
         raise ValueError("trim must be a signed integer, got %r" % (value,))
@@ -430,6 +411,15 @@ class LaneModel:
 
     def _votes(self, first_ui, d, e):
         """Charges of the pattern-based PD and the misinformation filter, one a complete group."""
+        if not self.assist_on and self.pending_group is not None:
+            # Only the part group at the end is kept, which lies inside this call's UIs.
+            origin = self.pending_group[0]
+            skip = (-origin) % WAYS
+            groups = (first_ui + len(d) - origin - skip - 1) // WAYS
+            kept = origin + skip + groups * WAYS
+            if groups >= 0 and kept >= first_ui:
+                self.pending_group = (kept, d[kept - first_ui:].copy(), e[kept - first_ui:].copy())
+                return
         if self.pending_group is not None:
             start, pending_d, pending_e = self.pending_group
             first_ui = start
@@ -458,7 +448,7 @@ class LaneModel:
 
     # decisions
     def _decide(self, m):
-        """d and e of the UIs m (consecutive, assist phase known for all of them)."""
+        """d, e, sent bits and each sample's phase from its bit's launch, for the consecutive UIs m."""
         way = m % WAYS
         group = m // WAYS
         t = self._sample_time(m)
@@ -492,15 +482,22 @@ class LaneModel:
         # a positive trim code lowers the slicer's threshold, as on the transistors
         data_in = signal + self.offset_d[way] + self.trim_d[way] * step
         error_in = signal + self.offset_e[way] + self.trim_e[way] * step - self.level_v
-        tap = self.tap_weight
-        d = resolve_decisions((data_in - tap > 0).astype(np.uint8),
-                              (data_in + tap > 0).astype(np.uint8), self.previous_d)
-        previous = np.concatenate([[self.previous_d], d[:-1]])
-        e = (error_in - tap * (2.0 * previous - 1.0) > 0).astype(np.uint8)
-        self.previous_d = int(d[-1])
 
-        sent = self._bits(self._cursor_bit(t_true))
-        return d, e, sent, t_true
+        # The DFE tap follows the decision before, so the slicers are resolved UI by UI. A call
+        # holds one word or less, where a plain loop is cheaper than numpy.
+        tap = self.tap_weight
+        last = self.previous_d
+        decisions, errors = [], []
+        for data, error in zip(data_in.tolist(), error_in.tolist()):
+            errors.append(int(error - tap * (2.0 * last - 1.0) > 0))
+            last = int(data - tap > 0) if last else int(data + tap > 0)
+            decisions.append(last)
+        d = np.array(decisions, dtype=np.uint8)
+        e = np.array(errors, dtype=np.uint8)
+        self.previous_d = last
+
+        cursor = self._cursor_bit(t_true)
+        return d, e, self._bits(cursor), t_true - cursor * self.ui
 
     def run(self, ui):
         """d and e of the next ui UIs at the present controls, bit 0 first in time.
@@ -518,12 +515,12 @@ class LaneModel:
             # the assist's phase is known up to latency_groups groups ahead
             end = min(stop, (m // WAYS + self.latency_groups) * WAYS) if self.assist_on else stop
             uis = np.arange(m, end)
-            d, e, sent, t = self._decide(uis)
+            d, e, sent, phase = self._decide(uis)
             self._votes(m, d, e)
             d_all.append(d)
             e_all.append(e)
             sent_all.append(sent)
-            phase_all.append(t - self._cursor_bit(t) * self.ui)
+            phase_all.append(phase)
             m = end
         self.ui_count = stop
         self.sent_bits = np.concatenate(sent_all).astype(np.uint8)

@@ -36,7 +36,13 @@ GUARD = 12e-12
 CHAIN_WINDOW = (-40e-12, 100e-12)
 LEAD_PERIODS = 4
 CONTROL_EDGE = 20e-12
-STEP = 2e-12
+# Maximum step, with the trapezoidal rule. Against gear at 2 ps at tt, trap at 3 ps moved the table by
+# 0.09 ps rms (0.001 ps on average) with 24 % fewer Newton iterations. Trap at 3.5 ps moved it by
+# 0.16 ps rms, 0.13 ps on average, which moved the link model's jitter tolerance with the assist on by
+# 0.025 UIpp. Gear at 3 ps moved the table by 0.33 ps rms and trap at 4 ps by 0.29 ps rms. KLU stopped
+# at a singular matrix on a varactor gate.
+STEP = 3e-12
+METHOD = "trap"
 CLOSURE_LIMIT = 1.0e-12
 # Gate fins on each phase besides way 0's clk_way: the three other clk_ways (43 fins a phase in all,
 # of which way 0 takes 20 on ck0, 8 on ck90, 9 on ck180 and 6 on ck270), a demux2 flop (6) and pbpd's
@@ -83,6 +89,40 @@ def core_ports(netlist_text):
     if not match:
         raise spice.SimulationError("pi_mixer_core is not in the netlist")
     return match.group(1).replace("\n+", " ").lower().split()
+
+
+BANK_PORTS = ["node", "vctrl", "vrdac", "k0", "k1", "k2", "k3", "vdd", "vss"]
+SELECT_NETS = ["kb0", "kb1", "kb2", "kb3"]
+
+
+def shared_select_banks(netlist_text):
+    """varactor_bank split into its four kp select inverters and the rest, so that one set of
+    inverters can drive the static select nets of every bank."""
+    match = re.search(r"(?ims)^\.subckt\s+varactor_bank\s+(.*?)\n(?!\+)(.*?)^\.ends", netlist_text)
+    if not match:
+        raise spice.SimulationError("varactor_bank is not in the netlist")
+    if match.group(1).lower().split() != BANK_PORTS:
+        raise spice.SimulationError(f"varactor_bank has ports {match.group(1).split()}, not {BANK_PORTS}")
+    inverters, rest = [], []
+    if re.search(r"(?m)^\s*\+", match.group(2)):
+        raise spice.SimulationError("varactor_bank has continuation lines, which the split does not follow")
+    for line in match.group(2).splitlines():
+        words = line.lower().split()
+        if words and words[0][0] == "n" and words[1] in SELECT_NETS:
+            inverters.append(line)
+        else:
+            rest.append(line)
+    drains = sorted(line.lower().split()[1] for line in inverters)
+    if drains != sorted(SELECT_NETS * 2):
+        raise spice.SimulationError(f"varactor_bank's select inverters drive {drains}, not two devices on each of {SELECT_NETS}")
+    for line in inverters:
+        _, drain, gate = line.lower().split()[:3]
+        if gate != f"k{drain[-1]}":
+            raise spice.SimulationError(f"varactor_bank's select inverter {line.split()[0]} drives {drain} from {gate}")
+    selects = " ".join(BANK_PORTS[3:] + SELECT_NETS)
+    ports = " ".join(BANK_PORTS + SELECT_NETS)
+    return ([f".subckt pi_varactor_selects {selects}"] + inverters + [".ends pi_varactor_selects",
+            f".subckt pi_varactor_bank {ports}"] + rest + [".ends pi_varactor_bank"])
 
 
 def core_levels(pi, code):
@@ -144,12 +184,15 @@ def deck(corner, codes, controls, vrdac):
         lines.append(f"xpi{mixer} " + " ".join(nets[port] for port in ports) + " pi_mixer_core")
         lines.append(f"xckr{mixer} {'ck0' if mixer == 'i' else 'ck90'} ckr{mixer} supply 0 pi_mixer_ckinv")
 
-    kp = "kp0 kp1 kp2 kp3"
+    # The banks' kp select inverters hold static nets, so one set of them drives all four banks.
+    lines += shared_select_banks(corner.netlist.read_text())
+    kp = "kp0 kp1 kp2 kp3 supply 0 kpb0 kpb1 kpb2 kpb3"
     lines += [
-        f"xvar_ip pi_ip vctrl vrdac {kp} supply 0 varactor_bank",
-        f"xvar_in pi_in vctrl vrdac {kp} supply 0 varactor_bank",
-        f"xvar_qp pi_qp vctrl vrdac {kp} supply 0 varactor_bank",
-        f"xvar_qn pi_qn vctrl vrdac {kp} supply 0 varactor_bank",
+        f"xselect {kp} pi_varactor_selects",
+        f"xvar_ip pi_ip vctrl vrdac {kp} pi_varactor_bank",
+        f"xvar_in pi_in vctrl vrdac {kp} pi_varactor_bank",
+        f"xvar_qp pi_qp vctrl vrdac {kp} pi_varactor_bank",
+        f"xvar_qn pi_qn vctrl vrdac {kp} pi_varactor_bank",
         "xc2c0 pi_ip pi_in ck0 supply 0 cml2cmos",
         "xc2c90 pi_qp pi_qn ck90 supply 0 cml2cmos",
         "xc2c180 pi_in pi_ip ck180 supply 0 cml2cmos",
@@ -171,7 +214,7 @@ def deck(corner, codes, controls, vrdac):
     vectors += ["v(int0)"] + [f"v({phases[0]})" for phases in WAY_PHASES]
     # Source stepping from the start: the full mixers' flops otherwise send the operating point into a
     # long dynamic gmin stepping.
-    lines += [".options method=gear noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+    lines += [f".options method={METHOD} noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata pi.dat " + " ".join(vectors),
               "rusage all", ".endc", ".end"]
     return lines, vectors, times, stop

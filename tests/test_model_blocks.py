@@ -1,5 +1,6 @@
 import pathlib
 import re
+import types
 
 import numpy as np
 import pytest
@@ -392,6 +393,15 @@ def test_link_model_output_garbled_or_missing():
         bench.parse_figures("Traceback (most recent call last):\n")
 
 
+def test_block_jobs_from_the_environment():
+    bench = model_bench()
+    assert bench.block_jobs({}) == bench.JOBS
+    assert bench.block_jobs({"MODEL_BLOCK_JOBS": "2"}) == 2
+    for text in ("0", "-1", "two", "", "2.5"):
+        with pytest.raises(bench.spice.SimulationError):
+            bench.block_jobs({"MODEL_BLOCK_JOBS": text})
+
+
 # PI table: the whole measure on a synthetic run
 
 def synthetic_pi_run(path, skews, inl, converter=30e-12, clock_way=17e-12, vdd=0.7):
@@ -479,3 +489,61 @@ def test_pi_table_assist_settings_are_the_register_resets():
         assert match, f"no {field} row in the README's register table"
         resets[field] = int(match.group(1), 0)
     assert blocks.lane_controls(None) == resets
+
+
+def test_assist_runs_take_source_stepping(monkeypatch, tmp_path):
+    bodies = []
+    bench = types.SimpleNamespace(run=lambda environment, name, body: bodies.append(body) or "")
+
+    def compliance(environment):
+        bench.run(environment, "compliance", "vdd vdd 0 0.7")
+        raise SystemExit(1)
+
+    bench.compliance = compliance
+    monkeypatch.setattr(blocks.spice, "bench_module", lambda name: bench)
+    corner = blocks.spice.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, tmp_path, {})
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.assist_block(corner, tmp_path / "assist")
+    assert bodies == [".options noopiter gminsteps=0\nvdd vdd 0 0.7"]
+
+
+# PI table: varactor banks with shared select inverters
+
+BANK = """.subckt varactor_bank node vctrl vrdac k0 k1 k2 k3 vdd vss
+{inverters}
+Cc0 node gate0 28f
+Nvar0 plate0 gate0 plate0 vss nmos_rvt nfin=14 l=200n
+Ntcp0 plate0 kb0 vctrl vdd pmos_lvt nfin=8 l=20n
+Cw_kb0 kb0 vss 0.15f
+.ends varactor_bank
+"""
+INVERTERS = "\n".join(f"Nkinv{bit}{kind} kb{bit} k{bit} {rail} {rail} {model} nfin=1 l=20n"
+                      for bit in range(4) for kind, rail, model in (("p", "vdd", "pmos_lvt"), ("n", "vss", "nmos_lvt")))
+
+
+def test_shared_select_banks_move_the_inverters():
+    lines = pi_table.shared_select_banks(BANK.format(inverters=INVERTERS))
+    selects = lines[:lines.index(".ends pi_varactor_selects") + 1]
+    bank = lines[len(selects):]
+    assert selects[0] == ".subckt pi_varactor_selects k0 k1 k2 k3 vdd vss kb0 kb1 kb2 kb3"
+    assert sorted(line.split()[0] for line in selects[1:-1]) == sorted(line.split()[0] for line in INVERTERS.splitlines())
+    assert bank[0] == ".subckt pi_varactor_bank node vctrl vrdac k0 k1 k2 k3 vdd vss kb0 kb1 kb2 kb3"
+    assert [line.split()[0] for line in bank[1:-1] if line.strip()] == ["Cc0", "Nvar0", "Ntcp0", "Cw_kb0"]
+    assert bank[-1] == ".ends pi_varactor_bank"
+
+
+@pytest.mark.parametrize("damage", ["missing", "ports", "one inverter", "swapped gates", "continued"])
+def test_shared_select_banks_refuse_other_banks(damage):
+    text = BANK.format(inverters=INVERTERS)
+    if damage == "missing":
+        text = text.replace("varactor_bank", "varactor_row")
+    elif damage == "ports":
+        text = text.replace("k3 vdd vss\n", "k3 vdd vss en\n", 1)
+    elif damage == "one inverter":
+        text = text.replace(INVERTERS.splitlines()[0] + "\n", "")
+    elif damage == "swapped gates":
+        text = text.replace("Nkinv0p kb0 k0", "Nkinv0p kb0 k1")
+    else:
+        text = text.replace("Nkinv0p kb0 k0 vdd vdd pmos_lvt nfin=1 l=20n", "Nkinv0p kb0 k0 vdd vdd pmos_lvt\n+ nfin=1 l=20n")
+    with pytest.raises(blocks.spice.SimulationError):
+        pi_table.shared_select_banks(text)
