@@ -48,9 +48,10 @@ MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
 
 # Maximum step. With pulse and PWL sources the ff lane stopped at 2.25 and 2.5 ps, and tt at 3 and 4 ps
 # ("timestep too small", the matrix singular at a different node each time). With the smooth clocks and the
-# behavioural TX there are no breakpoints to restart from, and 4 ps ran at tt, ss and ff; 6 and 8 ps
-# stopped in the channel during the idle.
-STEP = 4e-12
+# behavioural TX there are no breakpoints to restart from, and 3 and 4 ps ran; 6 and 8 ps stopped in the
+# channel during the idle. The step, not the truncation error, sets the accuracy here: on one tt main run
+# the worst-way eye read 93.5 mV at 2 ps, 90.1 at 3 ps and 84.6 at 4 ps.
+STEP = 3e-12
 # KLU is safe on the transistor lane because uic skips the operating point, but a lane with
 # behavioural stand-ins stops at about 230 ps under KLU ("timestep too small"). abstol and vntol sit
 # well below the lane's bias currents and eye.
