@@ -518,3 +518,21 @@ Tap pair moves the summer output at tap code zero
    0 °C one error slicer's flip fell between them, was counted as not bracketed, and the bench's
    fallback read 15.61 mV. Not fixed: the tap pair's gate kick and the bench's reading under a moving
    neighbour both need work.
+
+PI table block under KLU, again
+   With source stepping the PI table's operating point failed under KLU, and with gmin stepping its
+   transient stopped at 9.19 ns on a singular matrix at an AC-coupled varactor gate, then "timestep
+   too small" at the bench clock. The block keeps the default solver. It now runs on trapezoidal
+   integration at a 3 ps maximum step (32,439 iterations against 42,496 at tt), with one set of the
+   varactor banks' select inverters driving the static select nets of all four banks.
+
+Jitter tolerance with the assist on moves with small block changes
+   A PI table at 3.5 ps moved the delays 0.16 ps rms and the logic's tap code from 36 to 37, and
+   jtol_on_uipp rose from 0.306 to 0.316; assist runs at 3 ps moved the assist gain 0.15 % and
+   jtol_on_uipp 0.03 UIpp. Both settings were left out, and the block runs keep settings that leave
+   the parameters within 0.09 ps rms (PI table) and 0.01 % (assist) of the earlier ones at tt.
+
+Summer block on trapezoidal integration
+   At a 3 ps step on trapezoidal integration the summer's integration kernel moved by up to 38 % of
+   its peak, because the kernel is read from the rate of the output. The summer block stays on gear
+   at 2 ps.
