@@ -55,8 +55,16 @@ controls with the slicer bench's mismatch seed 1 on every device, in two ngspice
   flight and start-up with the pattern. Energy is the supply energy over the compared bits, bench
   clocks and TX excluded. A run this short proves no low error rate.
 - the margin run parks the assist (vctrl at vrdac) and steps the bench I/Q clocks through six delays
-  around the eye edges that the model predicts for the code, 24 UI each. Each edge is the
+  around the eye edges that the model predicts for the code, 16 UI each. Each edge is the
   interpolated zero crossing of the inner eye height over the samples of all four ways in a window.
+
+The bench clocks are smooth (a tanh of a sine, crossing where a 40 ps linear edge would and with its
+slope) and the TX legs are behavioural sources on the PWL corners, so no source sets a breakpoint;
+ngspice restarts its step after every breakpoint, and the clocks' corners every 31 ps had set most of
+the lane's time points. The lane runs on KLU at a 3 ps maximum step. On one tt main run the step sets
+the accuracy: the worst-way eye read 93.5 mV at 2 ps, 90.1 mV at 3 ps, 84.6 mV at 4 ps and 94.6 mV
+at 4 ps with the charge tolerance at 1e-16 C (which took 55,502 iterations against 28,727 at 3 ps),
+so the lane's eyes below are about 5 % under a fully resolved run.
 
 The model is then run on exactly the lane's samples. `margin_error_pct` compares the model's eye
 width over the same delays with the lane's, `eye_error_pct` the model's worst-way eye at its own
