@@ -45,6 +45,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gangtrack import cputime, measure, mismatch, offset, waves  # noqa: E402
+from gangtrack.phases import trapezoid_source  # noqa: E402
 
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 UI = 62.5e-12
@@ -66,11 +67,14 @@ TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 # to 22 mV, about 10 codes, from its threshold alone (ss).
 TRIM_MARGIN = 16
 
-# One-cycle run: slicer clock edge near 25 ps, decision read at DECIDE. At tt every slicer of the last
-# bisection step had resolved by 65 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
-# one resolution step (4 ps moved them by up to 4 mV).
-DECIDE = 80e-12
-BISECT_STOP = 85e-12
+# One-cycle run: slicer clock edge near 17 ps, decision read at DECIDE. At tt every slicer of the last
+# bisection step had resolved by 57 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
+# one resolution step (4 ps moved them by up to 4 mV). The clock starts at 2 ps, where ngspice's first
+# steps have grown to about 2 ps, because the deck sits at its operating point until then.
+DECIDE = 72e-12
+BISECT_STOP = 77e-12
+CLOCK_DELAY = 2e-12
+CLOCK_EDGE = 10e-12
 BISECT_STEP = "2p"
 # output difference, in parts of the supply, at which a slicer has decided
 RESOLVED = 0.6
@@ -90,7 +94,7 @@ SOURCE_STEPPING = ".option noopiter gminsteps=0"
 INPLACE_STEP = "4p"
 TAP_STEP = "2p"
 # The last sampling instant after settling in the tap decks comes near 0.88 ns.
-TAP_STOP = 1.0e-9
+TAP_STOP = 0.95e-9
 
 FRONT_CELLS = {"bias_gen", "rx_term", "ctle_stage", "tap_dac", "clk_way", "summer", "strongarm", "strongarm_err",
                "sr_latch"}
@@ -157,7 +161,7 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
         deck = [f"* slicer bench {name}", f".include {self.header}", options, body, ".control",
-                "save " + " ".join(vectors), *control, "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                "save " + " ".join(vectors), *control, "run", "rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                 f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
         (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
         with open(folder / f"{name}.log", "w") as log:
@@ -174,7 +178,7 @@ class Bench:
     def bisect_deck(self, slicers):
         vdd = self.vdd
         lines = ["vsup supply 0 {}".format(vdd),
-                 f"vck ckideal 0 pulse(0 {vdd} 10p 10p 10p 115p {PERIOD:g})",
+                 trapezoid_source("ck", "ckideal", 0, vdd, CLOCK_DELAY, CLOCK_EDGE, PERIOD),
                  f".tran 1p {BISECT_STOP:g} 0 {BISECT_STEP}"]
         for index, slicer in enumerate(slicers):
             tag = f"u{index}"
@@ -270,9 +274,8 @@ class Bench:
         lines = []
         for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
             rise = PHASE_START + index * UI
-            wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
             lines += [
-                f"vph{index} ph{index} 0 {wave}",
+                trapezoid_source(f"ph{index}", f"ph{index}", 0, vdd, rise, PHASE_EDGE, PERIOD),
                 f"Nph{index}a phb{index} ph{index} 0 0 nmos_lvt nfin=4 l=20n {junction(4)}",
                 f"Nph{index}b phb{index} ph{index} supply supply pmos_lvt nfin=4 l=20n {junction(4)}",
                 f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n {junction(12)}",

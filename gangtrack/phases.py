@@ -1,5 +1,6 @@
-"""Spacing of the four quarter-rate clock phases."""
+"""Spacing of the four quarter-rate clock phases, and bench clock sources."""
 
+import math
 from typing import NamedTuple
 
 import numpy as np
@@ -60,3 +61,19 @@ def spacing_error(edges, period, start=-np.inf, stop=np.inf):
 def phase_edges(time, waves, threshold):
     """Rising edges of each phase's waveform at the threshold."""
     return {name: crossings(time, waves[name], threshold, "rising") for name in PHASES if name in waves}
+
+
+def trapezoid_source(name, node, low, high, delay, edge, period):
+    """ngspice B source line of a 50 % clock, the same wave as pulse(low high delay edge edge period/2-edge period).
+
+    A PULSE source sets a breakpoint at each of its corners, and ngspice restarts its step from a
+    small fraction there, so four phases cost about a third of an in-place run's time points. This
+    source has no breakpoints. Its edges are exactly linear: a triangle wave asin(sin()) clipped.
+    """
+    if not 0 < edge < period / 2:
+        raise MeasureError(f"edge of {edge:g} s does not fit in half a period of {period:g} s")
+    omega = 2 * math.pi / period
+    gain = 2 / (omega * edge)
+    middle = delay + edge / 2
+    shape = f"min(max({gain:.12g}*asin(sin({omega:.12g}*(time-{middle:.12g}))),-1),1)"
+    return f"B{name} {node} 0 v={low:.9g}+{high - low:.9g}*u(time-{delay:.12g})*(0.5+0.5*{shape})"

@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from gangtrack.measure import MeasureError
-from gangtrack.phases import PHASES, phase_edges, spacing_error
+from gangtrack.phases import PHASES, phase_edges, spacing_error, trapezoid_source
 
 PS = 1e-12
 PERIOD = 250 * PS
@@ -110,3 +112,42 @@ def test_no_complete_cycle_fails():
 def test_bad_period_fails():
     with pytest.raises(MeasureError):
         spacing_error(ideal_edges(), 0.0)
+
+
+# breakpoint-free bench clock
+
+def pulse(time, low, high, delay, edge, period):
+    """ngspice pulse(low high delay edge edge period/2-edge period)."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return np.where(time < delay, low, low + (high - low) * (rise - fall))
+
+
+def source_values(line, times):
+    """Values of a B source line at the times, its expression evaluated as written."""
+    name, plus, minus, expression = line.split(" ", 3)
+    assert name.startswith("B") and minus == "0" and expression.startswith("v=")
+    functions = {"u": lambda x: 1.0 if x > 0 else 0.0, "min": min, "max": max, "asin": math.asin, "sin": math.sin}
+    return np.array([eval(expression[2:], {"__builtins__": {}}, dict(functions, time=t)) for t in times])
+
+
+@pytest.mark.parametrize("low, high, delay, edge", [(0.0, VDD, 20 * PS, 20 * PS), (0.65, 0.35, 162.5 * PS, 40 * PS)])
+def test_trapezoid_source_is_the_pulse(low, high, delay, edge):
+    times = np.linspace(0, 4 * PERIOD, 2001)
+    line = trapezoid_source("ph1", "ph1", low, high, delay, edge, PERIOD)
+    assert line.startswith("Bph1 ph1 0 v=")
+    values = source_values(line, times)
+    assert values == pytest.approx(pulse(times, low, high, delay, edge, PERIOD), abs=1e-6)
+
+    # mid-swing on the rising edge a half edge after the delay, and the other way a half period later
+    middle = (low + high) / 2
+    assert source_values(line, [delay + edge / 2, delay + edge / 2 + PERIOD / 2]) == pytest.approx([middle, middle], abs=1e-9)
+    quarter = low + (high - low) / 4
+    assert source_values(line, [delay + edge / 4])[0] == pytest.approx(quarter, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", [0.0, -PS, PERIOD / 2, PERIOD])
+def test_trapezoid_source_refuses_an_edge_that_does_not_fit(edge):
+    with pytest.raises(MeasureError):
+        trapezoid_source("ph0", "ph0", 0.0, VDD, 0.0, edge, PERIOD)
