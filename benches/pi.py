@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from gangtrack import cputime  # noqa: E402
 from gangtrack.measure import MeasureError  # noqa: E402
-from gangtrack.phases import phase_edges, spacing_error  # noqa: E402
+from gangtrack.phases import phase_edges, spacing_error, trapezoid_source  # noqa: E402
 
 PERIOD = 250e-12
 SOURCE_DELAY = 100e-12
@@ -21,10 +21,12 @@ CHAIN_DELAY = 80e-12
 # The converters' AC coupling settles to 0.02 deg within five cycles of the operating point, but the
 # varactors' AC-coupled gates take longer: at ss the first step (31 to 32) read 8.96 deg after five.
 START_CYCLES = 8
-# Maximum time steps. Against runs at 2 ps (table) and 1 ps (steps) at tt, these moved single
-# table codes by up to 0.25 deg and single step glitches by up to 0.2 deg, and every figure by less.
+# Maximum time steps. With breakpoint-free bench clocks nearly every time point sits at this step.
+# At tt the table gave INL, DNL and quadrature error within 0.07 deg of a run at 2 ps with PULSE
+# clocks, as the PULSE table at 4 ps did.
 TABLE_STEP = 4e-12
-STEP_STEP = 3e-12
+STEP_STEP = 4e-12
+CLOCK_EDGE = 40e-12
 SOLVER = "klu"
 STEP_CYCLES = 3
 STEP_CODES = [31, 32, 33, 32, 31, 63, 63, 64, 63, 95, 95, 96, 95, 127, 127, 0, 127, 16, 16, 17, 16]
@@ -146,8 +148,8 @@ def common_lines(title, header, netlist, vdd, vrdac):
 
     # bench I/Q clocks, 50 ohm a leg
     for name, delay in (("i", SOURCE_DELAY), ("q", SOURCE_DELAY + PERIOD / 4)):
-        lines.append(f"vs{name}p s{name}p 0 PULSE(0.35 0.65 {delay:.5e} 40p 40p 85p 250p)")
-        lines.append(f"vs{name}n s{name}n 0 PULSE(0.65 0.35 {delay:.5e} 40p 40p 85p 250p)")
+        lines.append(trapezoid_source(f"s{name}p", f"s{name}p", 0.35, 0.65, delay, CLOCK_EDGE, PERIOD))
+        lines.append(trapezoid_source(f"s{name}n", f"s{name}n", 0.65, 0.35, delay, CLOCK_EDGE, PERIOD))
         lines.append(f"Rs{name}p s{name}p ck{name}p 50")
         lines.append(f"Rs{name}n s{name}n ck{name}n 50")
     lines.append("xbias vbn vbp vddb 0 bias_gen")
@@ -155,15 +157,47 @@ def common_lines(title, header, netlist, vdd, vrdac):
     # lane load of one PI output pair, varactors at kp = 1111 with vctrl parked on vrdac
     # The rdac carries no signal here, so a source holds vrdac at the rdac's own operating point
     # and its 68 devices stay out of every time point.
-    lines += [f"vrdac vrdac 0 {vrdac:.6f}",
-              "xvarp outp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
-              "xvarn outn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
+    lines += [f"vrdac vrdac 0 {vrdac:.6f}", held_varactors(open(netlist).read()),
+              "xvarp outp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank_held",
+              "xvarn outn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank_held",
               "xc0 outp outn ck0 vddc 0 cml2cmos", "xc180 outn outp ck180 vddc 0 cml2cmos",
               "Cl0 ck0 0 2f", "Cl180 ck180 0 2f",
               # The operating point puts the self-biased cml2cmos at mid-rail, and with the code flops clocked
               # from ck0 at mid-rail the first time step failed at ff. The phases start at the rails instead.
               f".ic v(ck0)=0 v(ck180)={vdd}"]
     return lines
+
+
+def held_varactors(text):
+    """varactor_bank of the netlist text as varactor_bank_held, its select inverters replaced by sources.
+
+    Every deck here holds the selects at kp = 1111, so the inverters carry no signal, and a source
+    holds each kb net low as they do. Their 8 devices a bank leave every time point.
+    """
+    match = re.search(r"(?ims)^\.subckt[ \t]+varactor_bank[ \t]+(.*?)$(.*?)^\.ends\b", text)
+    if not match:
+        raise ValueError("no varactor_bank in the netlist")
+    ports = match.group(1).split()
+    if len(ports) != 9 or [port.lower() for port in ports[:7]] != ["node", "vctrl", "vrdac", "k0", "k1", "k2", "k3"]:
+        raise ValueError(f"varactor_bank has ports {' '.join(ports)}")
+    body = []
+    inverters = {}
+    dropped = False
+    for line in match.group(2).splitlines():
+        parts = line.split()
+        if parts and re.fullmatch(r"(?i)nkinv[0-3][pn]", parts[0]):
+            inverters[parts[0].lower()] = [net.lower() for net in parts[1:3]]
+            dropped = True
+            continue
+        if dropped and parts and parts[0].startswith("+"):
+            raise ValueError("a select inverter of varactor_bank runs on a continuation line")
+        dropped = False
+        body.append(line)
+    wanted = {f"nkinv{bit}{kind}": [f"kb{bit}", f"k{bit}"] for bit in range(4) for kind in "pn"}
+    if inverters != wanted:
+        raise ValueError("varactor_bank's select inverters are not kb0 to kb3 driven from k0 to k3")
+    body += [f"vkb{bit} kb{bit} {ports[8]} 0" for bit in range(4)]
+    return "\n".join([".subckt varactor_bank_held " + " ".join(ports)] + body + [".ends varactor_bank_held"])
 
 
 def steered_core(prefix, outp, outn, codes, times, vdd):
@@ -222,8 +256,8 @@ def step_deck(header, netlist, vdd, vrdac):
     for b in (5, 6):
         lines.append(f"vq{b} cq{b} 0 {pwl([((c + 32) % 128 >> b) & 1 for c in codes], times, vdd, 20e-12)}")
     lines += ["xpiq ckip ckin ckqp ckqn c0 c1 c2 c3 c4 cq5 cq6 ck90 vbn outqp outqn vddpi 0 pi_mixer",
-              "xvarqp outqp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
-              "xvarqn outqn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank",
+              "xvarqp outqp vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank_held",
+              "xvarqn outqn vrdac vrdac vddb vddb vddb vddb vddb 0 varactor_bank_held",
               "xc90 outqp outqn ck90 vddc 0 cml2cmos", "xc270 outqn outqp ck270 vddc 0 cml2cmos",
               "Cl90 ck90 0 2f", "Cl270 ck270 0 2f", f".ic v(ck90)=0 v(ck270)={vdd}"]
     return lines, ["vod", "v(ck0)", "v(ck180)", "v(ck90)", "v(ck270)"], codes, times, stop
@@ -426,9 +460,14 @@ def main():
         fail(str(error))
 
     # table and steps run side by side, one ngspice each
-    lines, vectors, table_codes, table_times, stop = table_deck(header, netlist, vdd, vrdac)
+    try:
+        table = table_deck(header, netlist, vdd, vrdac)
+        steps = step_deck(header, netlist, vdd, vrdac)
+    except ValueError as error:
+        fail(str(error))
+    lines, vectors, table_codes, table_times, stop = table
     table_job = start("pi_table", lines, vectors, stop, workdir, TABLE_STEP)
-    lines, vectors, step_codes, step_times, stop = step_deck(header, netlist, vdd, vrdac)
+    lines, vectors, step_codes, step_times, stop = steps
     step_job = start("pi_steps", lines, vectors, stop, workdir, STEP_STEP)
     for job in (table_job, step_job):
         wait(job)

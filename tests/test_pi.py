@@ -76,3 +76,43 @@ def test_code_steps_wrap_the_short_way():
     assert pi.code_steps([127, 0, 127, 16]) == [0, 1, -1, 17]
     times = pi.edge_times([31, 32, 31], 1e-9, 3)
     assert np.diff(times[1:]) == pytest.approx([3 * pi.PERIOD + pi.CODE_TIME, 3 * pi.PERIOD - pi.CODE_TIME], abs=1e-18)
+
+
+# varactors with their selects held
+
+BANK = """.subckt other a b
+R1 a b 1k
+.ends other
+.subckt varactor_bank node vctrl vrdac k0 k1 k2 k3 vdd vss
+{inverters}
+Cc0 node gate0 '28f*cap_scale'
+Ntcp0 plate0 kb0 vctrl vdd pmos_lvt nfin=8 l=20n
+Ntrn0 plate0 kb0 vrdac vss nmos_lvt nfin=1 l=20n
+Cw_kb0 kb0 vss '0.15f*cap_scale*wire_scale'
+.ends varactor_bank
+"""
+INVERTERS = "\n".join(f"Nkinv{bit}{kind} kb{bit} k{bit} {rail} {rail} {model} nfin=1 l=20n"
+                      for bit in range(4) for kind, rail, model in (("p", "vdd", "pmos_lvt"), ("n", "vss", "nmos_lvt")))
+
+
+def test_held_varactors_drop_the_select_inverters():
+    lines = pi.held_varactors(BANK.format(inverters=INVERTERS)).splitlines()
+    assert lines[0] == ".subckt varactor_bank_held node vctrl vrdac k0 k1 k2 k3 vdd vss"
+    assert lines[-1] == ".ends varactor_bank_held"
+    assert not any(line.lower().startswith("nkinv") for line in lines)
+    assert [line for line in lines if line.startswith("vkb")] == [f"vkb{bit} kb{bit} vss 0" for bit in range(4)]
+    assert "Ntcp0 plate0 kb0 vctrl vdd pmos_lvt nfin=8 l=20n" in lines
+    assert "R1 a b 1k" not in lines
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    BANK.format(inverters=INVERTERS).replace("varactor_bank node", "varactor_bank node extra"),
+    BANK.format(inverters=INVERTERS.replace("Nkinv3n kb3 k3", "Nkinv3n kb3 k2")),
+    BANK.format(inverters=INVERTERS.replace("Nkinv2p kb2", "Nkinv2p kbx")),
+    BANK.format(inverters="\n".join(INVERTERS.splitlines()[:-1])),
+    BANK.format(inverters=INVERTERS + "\n+ nfin=2"),
+])
+def test_held_varactors_refuse_another_bank(text):
+    with pytest.raises(ValueError):
+        pi.held_varactors(text)
