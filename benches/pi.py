@@ -21,13 +21,14 @@ CHAIN_DELAY = 80e-12
 # The converters' AC coupling settles to 0.02 deg within five cycles of the operating point, but the
 # varactors' AC-coupled gates take longer: at ss the first step (31 to 32) read 8.96 deg after five.
 START_CYCLES = 8
-# Maximum time steps. With breakpoint-free bench clocks nearly every time point sits at this step.
-# At tt the table gave INL, DNL and quadrature error within 0.07 deg of a run at 2 ps with PULSE
-# clocks, as the PULSE table at 4 ps did.
-TABLE_STEP = 4e-12
+# Maximum time steps. The bench clocks set no breakpoints, so nearly every time point sits at this
+# step. At tt a table at 5 ps gave INL, DNL and quadrature error within 0.09 deg of a table at 2 ps
+# with PULSE clocks, where a PULSE table at 4 ps came within 0.09 deg as well.
+TABLE_STEP = 5e-12
 STEP_STEP = 4e-12
 CLOCK_EDGE = 40e-12
-SOLVER = "klu"
+# abstol and vntol as in the lane bench, well below the mixer's currents and swings
+SOLVER = "klu abstol=1e-10 vntol=1e-5"
 STEP_CYCLES = 3
 STEP_CODES = [31, 32, 33, 32, 31, 63, 63, 64, 63, 95, 95, 96, 95, 127, 127, 0, 127, 16, 16, 17, 16]
 STEP_DEG = 360.0 / 128
