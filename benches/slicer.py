@@ -61,6 +61,9 @@ RAW_SPAN = 0.064
 TRIMMED_SPAN = 0.15
 RANGE_SPAN = 0.3
 RESOLUTION = 0.5e-3
+# The raw and total sigmas are taken over tens of slicers, and 1 mV steps add about 0.3 mV rms to each
+# threshold. The trimmed residual, a difference of two thresholds a trim step apart, keeps RESOLUTION.
+ALONE_RESOLUTION = 1e-3
 CHUNK = 8
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 # Margin in trim codes for the top bits left out of the trim search. A slicer's threshold in place sat up
@@ -76,6 +79,11 @@ BISECT_STOP = 77e-12
 CLOCK_DELAY = 2e-12
 CLOCK_EDGE = 10e-12
 BISECT_STEP = "2p"
+# ngspice takes its first step as a hundredth of the shorter of the print step and a hundredth of the
+# stop time, and doubles it from there. A long nominal run with a coarse print step starts at 0.2 ps
+# instead of 0.008 ps, four time points fewer a run, and a stop condition ends it at BISECT_STOP.
+BISECT_START = 20e-12
+BISECT_LIMIT = 2e-9
 # output difference, in parts of the supply, at which a slicer has decided
 RESOLVED = 0.6
 
@@ -89,10 +97,12 @@ DECISION_DELAY = 80e-12
 # The front end's operating point takes about 90 iterations in source stepping from the start, against
 # about 350 in the dynamic gmin stepping it otherwise falls into.
 SOURCE_STEPPING = ".option noopiter gminsteps=0"
-# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV. The tap
-# decks need 2 ps, which moved the weights by 1.3 mV where 4 ps moved them by 7 mV.
-INPLACE_STEP = "4p"
-TAP_STEP = "2p"
+# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV, and with
+# breakpoint-free phases 5 ps moved them by up to 0.66 mV from 4 ps on seed 1. In the tap decks 2 ps
+# moved the weights by 1.3 mV and 4 ps by 7 mV, and 3 ps moved all four by 2.1 to 2.2 mV from 2 ps
+# (spread 0.39 against 0.46 %).
+INPLACE_STEP = "5p"
+TAP_STEP = "3p"
 # The last sampling instant after settling in the tap decks comes near 0.88 ns.
 TAP_STOP = 0.95e-9
 
@@ -179,7 +189,7 @@ class Bench:
         vdd = self.vdd
         lines = ["vsup supply 0 {}".format(vdd),
                  trapezoid_source("ck", "ckideal", 0, vdd, CLOCK_DELAY, CLOCK_EDGE, PERIOD),
-                 f".tran 1p {BISECT_STOP:g} 0 {BISECT_STEP}"]
+                 f".tran {BISECT_START:g} {BISECT_LIMIT:g} 0 {BISECT_STEP}"]
         for index, slicer in enumerate(slicers):
             tag = f"u{index}"
             half = slicer.middle / 2
@@ -220,7 +230,7 @@ class Bench:
         nodeset = folder / "operating.nodeset"
         resolved = RESOLVED * self.vdd
         # The run stops once every slicer of the deck has decided.
-        stop = [f"stop when v(resolved) > {resolved:g}"]
+        stop = [f"stop when v(resolved) > {resolved:g}", f"stop when time > {BISECT_STOP:g}"]
         for step in range(steps):
             # Source stepping from the start: these decks otherwise fall into dynamic gmin stepping,
             # which takes twice the CPU time of the short transient. Later steps start their operating
@@ -247,12 +257,13 @@ class Bench:
                 slicer.low, slicer.high = offset.bisect(slicer.low, slicer.high, decision)
         return [slicer.threshold() for slicer in slicers]
 
-    def thresholds(self, name, slicers):
+    def thresholds(self, name, slicers, resolution=None):
         """Flip points in volts, slicers of one search span sharing decks spread over the workers."""
+        resolution = resolution or RESOLUTION
         jobs = []
         for span in sorted({slicer.high for slicer in slicers}):
             group = [slicer for slicer in slicers if slicer.high == span]
-            steps = math.ceil(math.log2(2 * span / RESOLUTION))
+            steps = math.ceil(math.log2(2 * span / resolution))
             count = min(WORKERS, math.ceil(len(group) / CHUNK))
             jobs += [(group[index::count], steps) for index in range(count)]
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -462,7 +473,7 @@ def main():
     raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in RAW_SEEDS]
     ends = [Slicer("strongarm", None, "xsa", code, RANGE_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
     lane = [slicer for seed in TOTAL_SEEDS for slicer in lane_slicers(seed, zero, RAW_SPAN)]
-    found = bench.thresholds("alone", raw + ends + lane)
+    found = bench.thresholds("alone", raw + ends + lane, ALONE_RESOLUTION)
     own = found[len(raw) + len(ends):]
     high, low = found[len(raw):len(raw) + len(ends)]
     found = found[:len(raw) + len(ends)]

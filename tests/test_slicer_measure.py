@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import pathlib
 
 import numpy as np
@@ -308,3 +309,26 @@ def test_skip_needs_a_side_and_an_open_search():
     assert search.done and search.code == 0
     with pytest.raises(OffsetError):
         search.skip()
+
+
+def test_phases_start_low_and_rise_a_quarter_period_apart(monkeypatch, tmp_path):
+    bench = load_bench()
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    sources = [line for line in bench.Bench().phases() if line.startswith("Bph")]
+    assert len(sources) == 4
+    functions = {"u": lambda x: 1.0 if x > 0 else 0.0, "min": min, "max": max, "asin": math.asin, "sin": math.sin}
+
+    def value(line, time):
+        return eval(line.split(" ", 3)[3][2:], {"__builtins__": {}}, dict(functions, time=time))
+
+    for index, line in enumerate(sources):
+        middle = bench.PHASE_START + index * bench.UI + bench.PHASE_EDGE / 2
+        assert value(line, 0.0) == pytest.approx(0.0, abs=1e-9)
+        assert value(line, middle) == pytest.approx(0.35, abs=1e-6)
+        assert value(line, middle + bench.PERIOD / 4) == pytest.approx(0.7, abs=1e-6)
+        assert value(line, middle + bench.PERIOD / 2) == pytest.approx(0.35, abs=1e-6)
+        assert value(line, middle - bench.PHASE_EDGE / 2 + bench.PERIOD) == pytest.approx(0.0, abs=1e-6)
