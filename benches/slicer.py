@@ -70,10 +70,10 @@ TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 # to 22 mV, about 10 codes, from its threshold alone (ss).
 TRIM_MARGIN = 16
 
-# One-cycle run: slicer clock edge near 17 ps, decision read at DECIDE. At tt every slicer of the last
-# bisection step had resolved by 57 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
-# one resolution step (4 ps moved them by up to 4 mV). The clock starts at 2 ps, where ngspice's first
-# steps have grown to about 2 ps, because the deck sits at its operating point until then.
+# One-cycle run: the clock starts at CLOCK_DELAY and the decision is read 70 ps later at DECIDE. A 2 ps
+# step gave the 64 raw thresholds of a 1 ps step within one resolution step (4 ps moved them by up to
+# 4 mV). The deck sits at its operating point until the clock starts, so it starts at 2 ps, where
+# ngspice's first steps have grown to about 2 ps.
 DECIDE = 72e-12
 BISECT_STOP = 77e-12
 CLOCK_DELAY = 2e-12

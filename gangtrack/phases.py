@@ -66,9 +66,9 @@ def phase_edges(time, waves, threshold):
 def trapezoid_source(name, node, low, high, delay, edge, period):
     """ngspice B source line of a 50 % clock, the same wave as pulse(low high delay edge edge period/2-edge period).
 
-    A PULSE source sets a breakpoint at each of its corners, and ngspice restarts its step from a
-    small fraction there, so four phases cost about a third of an in-place run's time points. This
-    source has no breakpoints. Its edges are exactly linear: a triangle wave asin(sin()) clipped.
+    A PULSE source sets a breakpoint at each of its corners, where ngspice restarts from a small step,
+    and the four phases of the slicer bench cost about a quarter of an in-place run's time points.
+    This source sets none. Its edges are exactly linear, a triangle wave asin(sin()) clipped.
     """
     if not 0 < edge < period / 2:
         raise MeasureError(f"edge of {edge:g} s does not fit in half a period of {period:g} s")
