@@ -97,11 +97,11 @@ DECISION_DELAY = 80e-12
 # The front end's operating point takes about 90 iterations in source stepping from the start, against
 # about 350 in the dynamic gmin stepping it otherwise falls into.
 SOURCE_STEPPING = ".option noopiter gminsteps=0"
-# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV, and with
-# breakpoint-free phases 5 ps moved them by up to 0.66 mV from 4 ps on seed 1. In the tap decks 2 ps
-# moved the weights by 1.3 mV and 4 ps by 7 mV, and 3 ps moved all four by 2.1 to 2.2 mV from 2 ps
-# (spread 0.39 against 0.46 %).
-INPLACE_STEP = "5p"
+# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV. At 5 ps
+# a trim run at ff stopped with "timestep too small" at the pad node. In the tap decks 2 ps moved the
+# weights by 1.3 mV and 4 ps by 7 mV, and 3 ps moved all four by 2.1 to 2.2 mV from 2 ps (spread 0.39
+# against 0.46 %).
+INPLACE_STEP = "4p"
 TAP_STEP = "3p"
 # The last sampling instant after settling in the tap decks comes near 0.88 ns.
 TAP_STOP = 0.95e-9
