@@ -45,6 +45,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gangtrack import cputime, measure, mismatch, offset, waves  # noqa: E402
+from gangtrack.phases import trapezoid_source  # noqa: E402
 
 OSDI = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 UI = 62.5e-12
@@ -60,18 +61,29 @@ RAW_SPAN = 0.064
 TRIMMED_SPAN = 0.15
 RANGE_SPAN = 0.3
 RESOLUTION = 0.5e-3
+# The raw and total sigmas are taken over tens of slicers, and 1 mV steps add about 0.3 mV rms to each
+# threshold. The trimmed residual, a difference of two thresholds a trim step apart, keeps RESOLUTION.
+ALONE_RESOLUTION = 1e-3
 CHUNK = 8
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 # Margin in trim codes for the top bits left out of the trim search. A slicer's threshold in place sat up
 # to 22 mV, about 10 codes, from its threshold alone (ss).
 TRIM_MARGIN = 16
 
-# One-cycle run: slicer clock edge near 25 ps, decision read at DECIDE. At tt every slicer of the last
-# bisection step had resolved by 65 ps, and a 2 ps step gave the 64 raw thresholds of a 1 ps step within
-# one resolution step (4 ps moved them by up to 4 mV).
-DECIDE = 80e-12
-BISECT_STOP = 85e-12
+# One-cycle run: the clock starts at CLOCK_DELAY and the decision is read 70 ps later at DECIDE. A 2 ps
+# step gave the 64 raw thresholds of a 1 ps step within one resolution step (4 ps moved them by up to
+# 4 mV). The deck sits at its operating point until the clock starts, so it starts at 2 ps, where
+# ngspice's first steps have grown to about 2 ps.
+DECIDE = 72e-12
+BISECT_STOP = 77e-12
+CLOCK_DELAY = 2e-12
+CLOCK_EDGE = 10e-12
 BISECT_STEP = "2p"
+# ngspice takes its first step as a hundredth of the shorter of the print step and a hundredth of the
+# stop time, and doubles it from there. A long nominal run with a coarse print step starts at 0.2 ps
+# instead of 0.008 ps, four time points fewer a run, and a stop condition ends it at BISECT_STOP.
+BISECT_START = 20e-12
+BISECT_LIMIT = 2e-9
 # output difference, in parts of the supply, at which a slicer has decided
 RESOLVED = 0.6
 
@@ -85,12 +97,14 @@ DECISION_DELAY = 80e-12
 # The front end's operating point takes about 90 iterations in source stepping from the start, against
 # about 350 in the dynamic gmin stepping it otherwise falls into.
 SOURCE_STEPPING = ".option noopiter gminsteps=0"
-# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV. The tap
-# decks need 2 ps, which moved the weights by 1.3 mV where 4 ps moved them by 7 mV.
+# Against a 1 ps step at tt, a 4 ps step moved the summer outputs in place by up to 0.33 mV. At 5 ps
+# a trim run at ff stopped with "timestep too small" at the pad node. In the tap decks 2 ps moved the
+# weights by 1.3 mV and 4 ps by 7 mV, and 3 ps moved all four by 2.1 to 2.2 mV from 2 ps (spread 0.39
+# against 0.46 %).
 INPLACE_STEP = "4p"
-TAP_STEP = "2p"
+TAP_STEP = "3p"
 # The last sampling instant after settling in the tap decks comes near 0.88 ns.
-TAP_STOP = 1.0e-9
+TAP_STOP = 0.95e-9
 
 FRONT_CELLS = {"bias_gen", "rx_term", "ctle_stage", "tap_dac", "clk_way", "summer", "strongarm", "strongarm_err",
                "sr_latch"}
@@ -157,7 +171,7 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
         deck = [f"* slicer bench {name}", f".include {self.header}", options, body, ".control",
-                "save " + " ".join(vectors), *control, "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                "save " + " ".join(vectors), *control, "run", "rusage all", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                 f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end"]
         (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
         with open(folder / f"{name}.log", "w") as log:
@@ -174,8 +188,8 @@ class Bench:
     def bisect_deck(self, slicers):
         vdd = self.vdd
         lines = ["vsup supply 0 {}".format(vdd),
-                 f"vck ckideal 0 pulse(0 {vdd} 10p 10p 10p 115p {PERIOD:g})",
-                 f".tran 1p {BISECT_STOP:g} 0 {BISECT_STEP}"]
+                 trapezoid_source("ck", "ckideal", 0, vdd, CLOCK_DELAY, CLOCK_EDGE, PERIOD),
+                 f".tran {BISECT_START:g} {BISECT_LIMIT:g} 0 {BISECT_STEP}"]
         for index, slicer in enumerate(slicers):
             tag = f"u{index}"
             half = slicer.middle / 2
@@ -216,7 +230,7 @@ class Bench:
         nodeset = folder / "operating.nodeset"
         resolved = RESOLVED * self.vdd
         # The run stops once every slicer of the deck has decided.
-        stop = [f"stop when v(resolved) > {resolved:g}"]
+        stop = [f"stop when v(resolved) > {resolved:g}", f"stop when time > {BISECT_STOP:g}"]
         for step in range(steps):
             # Source stepping from the start: these decks otherwise fall into dynamic gmin stepping,
             # which takes twice the CPU time of the short transient. Later steps start their operating
@@ -243,12 +257,13 @@ class Bench:
                 slicer.low, slicer.high = offset.bisect(slicer.low, slicer.high, decision)
         return [slicer.threshold() for slicer in slicers]
 
-    def thresholds(self, name, slicers):
+    def thresholds(self, name, slicers, resolution=None):
         """Flip points in volts, slicers of one search span sharing decks spread over the workers."""
+        resolution = resolution or RESOLUTION
         jobs = []
         for span in sorted({slicer.high for slicer in slicers}):
             group = [slicer for slicer in slicers if slicer.high == span]
-            steps = math.ceil(math.log2(2 * span / RESOLUTION))
+            steps = math.ceil(math.log2(2 * span / resolution))
             count = min(WORKERS, math.ceil(len(group) / CHUNK))
             jobs += [(group[index::count], steps) for index in range(count)]
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -270,9 +285,8 @@ class Bench:
         lines = []
         for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
             rise = PHASE_START + index * UI
-            wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
             lines += [
-                f"vph{index} ph{index} 0 {wave}",
+                trapezoid_source(f"ph{index}", f"ph{index}", 0, vdd, rise, PHASE_EDGE, PERIOD),
                 f"Nph{index}a phb{index} ph{index} 0 0 nmos_lvt nfin=4 l=20n {junction(4)}",
                 f"Nph{index}b phb{index} ph{index} supply supply pmos_lvt nfin=4 l=20n {junction(4)}",
                 f"Nph{index}c {phase} phb{index} 0 0 nmos_lvt nfin=12 l=20n {junction(12)}",
@@ -459,7 +473,7 @@ def main():
     raw = [Slicer("strongarm", seed, "xsa", 0, RAW_SPAN) for seed in RAW_SEEDS]
     ends = [Slicer("strongarm", None, "xsa", code, RANGE_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
     lane = [slicer for seed in TOTAL_SEEDS for slicer in lane_slicers(seed, zero, RAW_SPAN)]
-    found = bench.thresholds("alone", raw + ends + lane)
+    found = bench.thresholds("alone", raw + ends + lane, ALONE_RESOLUTION)
     own = found[len(raw) + len(ends):]
     high, low = found[len(raw):len(raw) + len(ends)]
     found = found[:len(raw) + len(ends)]
