@@ -536,3 +536,21 @@ Summer block on trapezoidal integration
    At a 3 ps step on trapezoidal integration the summer's integration kernel moved by up to 38 % of
    its peak, because the kernel is read from the rate of the output. The summer block stays on gear
    at 2 ps.
+
+Slicer trim search unsteady at a slicer's flip point
+   At tt one step of the trim search ran decks that differed only in the phase sources, whose edges
+   moved by 0.4 ps. Way 1's data slicer decided the other way, way 2's summer output moved 6.7 mV,
+   two trim codes changed and the worst offset after trim went from 3.71 to 6.47 mV (limit 12). This
+   is the neighbour's decision reaching the summer, as in the tap pair note above. Not fixed: the
+   search should read its decisions with the neighbouring ways held.
+
+Pulse clocks in the block benches
+   As in the lane, the pulse sources' corners set a large share of the slicer and pi benches' time
+   points (397 against 286 a slicer in-place run, 6,236 against 4,468 in the pi step deck). Their
+   clocks are now behavioural trapezoids on the same corners, which set no breakpoints.
+
+Slicer in-place runs at a 5 ps step
+   At 5 ps a trim run at ff stopped with "timestep too small" at the pad under KLU, and the default
+   solver then failed its operating point. The in-place runs keep 4 ps. Skipping the bisection runs'
+   operating points with the first run's node voltages as initial conditions gave a 23 mV trim range
+   against 136 mV, so every bisection run keeps its operating point.
