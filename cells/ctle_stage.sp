@@ -23,11 +23,9 @@ R4 degp vss '40*res_scale'
 R5 degn vss '40*res_scale'
 
 * degeneration
-* R3 sets the DC gain and C1 the zero near 2.4 GHz. The zero moves with the product of the
-* resistor and capacitor spreads, and it sits this low so that passives at -15 % still leave
-* 12 dB of peaking at 8 GHz.
+* R3 sets the DC gain and C1 the zero near 3 GHz.
 R3 sp sn '320*res_scale'
-C1 sp sn '210f*cap_scale'
+C1 sp sn '160f*cap_scale'
 
 * loads
 * 180 ohm at 1 mA puts the output common mode near 0.52 V, which leaves tail headroom at ss.

@@ -34,10 +34,10 @@ varactor change and was not run again with the others.
      - not run: the ladder has no scaled resistor
      - not run: the ladder has no scaled resistor
    * - ctle, peaking (dB, at least 12)
-     - 18.22
-     - 13.88
-     - 12.54
-     - 19.60
+     - 16.79
+     - **11.86**
+     - **10.74**
+     - 17.96
    * - assist, range (ps, at least 3.9)
      - 7.45
      - 5.50
@@ -56,8 +56,8 @@ varactor change and was not run again with the others.
 
 Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
 that starts with ``crossed-``. A pi run costs about 6.8 CPU minutes a crossing (its table and step
-decks side by side) and a slicer run 9.5 to 9.7. The ctle row is from the same command after C1 of
-the CTLE stage went from 160 to 210 fF (below).
+decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
+the varactor change, because neither the CTLE nor its bench has changed since.
 
 The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
 against the 9 to 13 mV of its row. That row sizes the threshold mismatch at the typical corner only,
@@ -67,23 +67,16 @@ CTLE peaking
 ------------
 
 The peaking at 8 GHz is set mostly by the degeneration zero, 1/(2π·R3·C1), which moves with the
-product of the resistor and capacitor spreads. With C1 at its former 160 fF, the two crossings gave
-10.74 and 11.86 dB. With both spreads at -15 % the zero sat near 4.3 GHz instead
-of 2.3 GHz at the locked slow corner, the response peaked near 19 GHz, and the gain at 8 GHz was
-3.7 dB below its maximum. In a copy of the ss crossing's deck with R3 and C1 alone back at their nominal
-values the peaking was 13.70 dB, and tt with passives at -15 % gave only 12.34 dB.
+product of the resistor and capacitor spreads. With both at -15 % the zero sits near 4.3 GHz instead
+of 2.3 GHz at the locked slow corner, the response peaks near 19 GHz, and the gain at 8 GHz is 3.7 dB
+below its maximum. In a copy of the ss crossing's deck with R3 and C1 alone back at their nominal
+values the peaking is 13.70 dB, and tt with passives at -15 % gives only 12.34 dB.
 
-At ff, 105 °C and 0.665 V the passives are at -15 % as at the locked fast corner, where the peaking was
+At ff, 105 °C and 0.665 V the passives are at -15 % as at the locked fast corner, where the peaking is
 only 12.86 dB. Heat and the low supply lower the input pair's gm from 23.4 to 21.4 mS (its current
 rises from 1.14 to 1.47 mA, but gm/Id falls from 20.5 to 14.5), so gm·R3/2 and the boost fall with it
-(12.17 dB at 105 °C alone, 12.65 dB at 0.665 V alone). With R3 and C1 at nominal this crossing gave
+(12.17 dB at 105 °C alone, 12.65 dB at 0.665 V alone). With R3 and C1 at nominal this crossing gives
 15.14 dB.
-
-C1 is now 210 fF instead of 160 fF, which puts the zero near 2.4 GHz at nominal passives. Both
-crossings then meet the row (12.54 and 13.88 dB, from 10.74 and 11.86), and the locked corners
-go from 15.20, 15.67 and 12.86 dB to 17.05, 17.02 and 15.07 dB at tt, ss and ff
-(``signoff sim signoff/gangtrack.toml ctle --corner CORNER``). The DC gain does not move, but the
-larger peaking changes the lane's equalization at every corner.
 
 PI code step at ff, 105 °C and 0.665 V
 --------------------------------------
