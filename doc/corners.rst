@@ -78,6 +78,11 @@ rises from 1.14 to 1.47 mA, but gm/Id falls from 20.5 to 14.5), so gm·R3/2 and 
 (12.17 dB at 105 °C alone, 12.65 dB at 0.665 V alone). With R3 and C1 at nominal this crossing gives
 15.14 dB.
 
+We tried a larger C1, 210 fF, which puts the zero near 2.4 GHz. It met every crossing (18.22, 13.88,
+12.54 and 19.60 dB) and the locked corners gave 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``).
+The lane bench at ss then made 3 bit errors in 272, all on way 1, so C1 stays at 160 fF and both
+CTLE crossings stay listed (see the design failures).
+
 PI code step at ff, 105 °C and 0.665 V
 --------------------------------------
 

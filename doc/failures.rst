@@ -502,8 +502,12 @@ CTLE peaking lost where the passives run low
    transistors at 105 °C and 0.665 V, both under 12 dB (``make crossed``). The degeneration zero
    1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
    near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
-   also falls from 20.5 to 14.5. A larger C1 (210 fF) was tried on its own commit and meets every
-   crossing; it is not in this tree yet, because it moves the lane's equalization at every corner.
+   also falls from 20.5 to 14.5. A larger C1 (210 fF) met every crossing (12.54 dB at the worst) and
+   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB, but the lane at ss then trained
+   to PI 21, tap 23 and level 41 and made 3 bit errors in 272 (4 at a 2 ps step), all on way 1 and
+   on its smallest summer samples (33 to 44 mV, right sign), with its eye centre 13 ps from the
+   code. The same tree with C1 at 160 fF gave no error at ss (68.5 mVppd), so C1 stays at 160 fF and
+   both crossings stay listed. Why way 1 decides wrongly on samples of the right sign was not found.
 
 PI step at every quadrant boundary grows when hot
    At ff, 105 °C and 0.665 V every quadrant boundary moves the phase 9.1 to 9.3 degrees and the pi
