@@ -39,9 +39,9 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - partly covered: lock_offset_codes 2.95, 5.19 and 2.24 at tt, ss and ff (lane bench); the summer's
-       measured integration kernel took 5 codes out of it, and way 0's integrate edge in the lane
-       still lies about 4 ps later than the table's
+     - partly covered: lock_offset_codes 2.26, 4.77 and 1.50 at tt, ss and ff (lane bench, clean-clone
+       CI run); the summer's measured integration kernel took 5 codes out of it, and way 0's
+       integrate edge in the lane still lies about 4 ps later than the table's
    * - R3
      - Nine runs on whole codes know each eye edge only to one PI step, 12 to 25 % of the eye, and a
        live assist pulls off-centre runs back.
@@ -155,8 +155,9 @@ simulation unless it says model.
      - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
        time_points and newton_iterations.
      - partly covered: the lane (about 2,340 devices with the varactors' coupling parts and mismatch)
-       took 3.0 to 3.4 CPU s a bit in 288-bit runs with 3 to 9 other runs on the machine, and 7.0 to
-       7.7 in the last clean-clone CI run, against the 3 s target
+       took 3.07, 2.94 and 3.34 CPU s a bit at tt, ss and ff in the clean-clone CI run, against the 3 s
+       target, with bench sources that set no breakpoints and a 3 ps step; the whole CI run took 159.2
+       CPU minutes against 150 (the previous run's 7.0 to 7.7 s a bit also counted the margin run)
    * - L3
      - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
        main cursor was left as ISI after the tap.

@@ -73,29 +73,29 @@ own phase, in PI steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 120, 32, 51 | 15, 42, 38 | 3, 21, 62 | |
-| Bit errors / bits compared | 0 / 272 | 0 / 264 | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 93.5 | 71.2 | 144.5 | at least 30 at ss |
-| Energy (pJ/b) | 0.261 | 0.267 | 0.302 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 46.4 / 46.5 | 49.4 / 49.5 | 52.5 / 53.5 | |
-| margin_error_pct | 0.08 | 0.24 | 1.9 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 315.4 / 93.5 | 207.4 / 71.2 | 406.0 / 144.5 | |
-| eye_error_pct | 237.1 | 191.4 | 181.0 | at most 20 |
-| lock_offset_codes | 2.95 | 5.19 | 2.24 | 1 (design review R2) |
-| CPU a bit of the main run (s) | 7.41 | 6.99 | 7.71 | 3 |
-| CPU of the margin run, of the block runs (s) | 891, 394 | 846, 369 | 928, 415 | |
+| Controls from the logic: PI, tap, level | 120, 33, 51 | 15, 42, 38 | 2, 21, 62 | |
+| Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 85.2 | 68.5 | 141.4 | at least 30 at ss |
+| Energy (pJ/b) | 0.261 | 0.265 | 0.302 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 49.1 / 49.2 | 50.9 / 51.2 | 50.8 / 54.0 | |
+| margin_error_pct | 0.16 | 0.59 | 6.1 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 315.5 / 85.2 | 207.8 / 68.5 | 411.8 / 141.4 | |
+| eye_error_pct | 270.2 | 203.3 | 191.2 | at most 20 |
+| lock_offset_codes | 2.26 | 4.77 | 1.50 | 1 (design review R2) |
+| CPU a bit of the main run (s) | 3.07 | 2.94 | 3.34 | 3 |
+| Newton iterations of the main run | 28,736 | 27,166 | 31,150 | |
+| CPU of the margin run, of the block runs (s) | 523, 312 | 492, 304 | 556, 323 | |
 
 These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). The main run
-takes 12,146 time points and 45,506 Newton iterations at tt, as the lane did before mismatch and the
-varactor change, but each iteration cost about twice as much CPU time in this run.
-Mismatch is not the cause: a 16-bit run at tt cost 207 CPU s without it and 210 s with it.
+takes about 6,700 time points at the 3 ps step, against 12,146 with the pulse clocks, the PWL TX and a
+2 ps step. Each run's CPU time is now its own (os.wait4): the previous CI's 7.0 to 7.7 CPU s a bit
+had the margin run's time in it as well, and the main run itself took about 4.4.
 
-The margin agrees within 2 % at every corner, but the model's eye is about three times the lane's.
+The margin agrees within 7 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
 The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
-stays open. The lane has about 2,340 devices with the varactors' coupling parts, and runs on KLU at a
-2 ps step.
+stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 
 ### Blocks
 
@@ -105,19 +105,22 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts,
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
 | CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
 | Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.93 | 4.96 | 11.67 | at least 3.9 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 2.72 | 5.18 | 8.03 | at most 15 | `signoff sim ... pi` |
-| PI step glitch (deg) | 0.83 | 1.66 | 0.43 | at most 2.8 (design review R7) | `signoff sim ... pi` |
-| Worst spacing error of the four phases (ps) | 1.35 | 1.13 | 1.22 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
-| Raw StrongARM offset sigma, 64 seeds (mV) | 9.37 | 10.38 | 8.92 | 9 to 13 at tt | `signoff sim ... slicer` |
-| Worst slicer offset after trim, seed 1 (mV) | 3.71 | 3.22 | 3.15 | at most 12 | `signoff sim ... slicer` |
-| Total offset sigma at the slicer, 6 seeds (mV) | 18.06 | 15.69 | 23.58 | design target 18 | `signoff sim ... slicer` |
-| Trim range (mV) | 136.1 | 146.3 | 137.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
-| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.46 | 1.01 | 0.32 | 2 (design review R5) | `signoff sim ... slicer` |
+| Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.57, 344 | 0, 0.76, 347 | 0, 0.65, 339 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
+| Phase of one clean vote (ps) | 0.56 | 0.35 | 0.73 | design target 0.5 | `signoff sim ... assist` |
+| PI INL over 128 codes (deg) | 2.65 | 5.19 | 7.79 | at most 15 | `signoff sim ... pi` |
+| PI step glitch (deg) | 0.89 | 1.66 | 0.67 | at most 2.8 (design review R7) | `signoff sim ... pi` |
+| Worst spacing error of the four phases (ps) | 1.27 | 1.20 | 1.27 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff sim ... slicer` |
+| Worst slicer offset after trim, seed 1 (mV) | 6.47 | 3.22 | 2.93 | at most 12 | `signoff sim ... slicer` |
+| Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
+| Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
+| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.39 | 0.92 | 0.26 | 2 (design review R5) | `signoff sim ... slicer` |
 
 The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
-its benches at tt, ss and ff). A first such run stopped in the pi bench at ss, because the first code
-step (31 to 32) read 8.96 degrees five cycles after the operating point, before the varactors'
-AC-coupled gates had settled. The bench now starts with eight cycles.
+its benches at tt, ss and ff); the channel and CTLE rows are unchanged from the previous one, since
+neither cell nor bench changed. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
+slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
+way's decision moves the summer output through its tap pair (see the design failures).
 
 ### Model
 
@@ -127,20 +130,20 @@ the clean-clone CI run of this tree:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, data slicers (mV) | 204.4 | 134.1 | 250.7 | |
-| Sampling margin at 1e-12 (UI) | 0.461 | 0.459 | 0.500 | |
+| Eye height at 1e-12, data slicers (mV) | 203.8 | 132.5 | 251.6 | |
+| Sampling margin at 1e-12 (UI) | 0.462 | 0.457 | 0.502 | |
 | Estimated BER at the lock point (log10) | below -20 | below -20 | below -20 | below -15 at ss (stretch) |
-| JTOL at 40 MHz, assist on (UIpp) | 0.291 | 0.386 | 0.390 | at least 0.25 |
-| JTOL at 40 MHz, assist off (UIpp) | 0.375 | 0.398 | 0.409 | |
-| Lock error from the eye-height maximum (ps) | -0.77 | -0.16 | -0.94 | 3 (design review R1) |
-| PD weights UP / DN, pump weights UP / DN | 5/3, 7/3 | 5/3, 7/2 | 5/3, 7/3 | |
-| Block runs, link model (CPU s) | 420, 110 | 435, 100 | 444, 113 | |
+| JTOL at 40 MHz, assist on (UIpp) | 0.312 | 0.371 | 0.360 | at least 0.25 |
+| JTOL at 40 MHz, assist off (UIpp) | 0.408 | 0.391 | 0.453 | |
+| Lock error from the eye-height maximum (ps) | -0.28 | 0.59 | -0.91 | 3 (design review R1) |
+| PD weights UP / DN, pump weights UP / DN | 5/3, 7/3 | 4/2, 7/2 | 5/3, 7/3 | |
+| Block runs, link model (CPU s) | 284, 76 | 273, 66 | 267, 77 | |
 
 The model's eye is about three times the transistor lane's on the same bits (see the lane table),
 because the summer's weak-inversion input pair saturates near 150 mV and the model is linear, so
 these rates and tolerances are optimistic. The assist lowers the 40 MHz tolerance at every corner,
-by 0.084 UIpp at tt: with the AC-coupled varactors one vote moves the phase 0.4 to 1.1 ps, and the
-model's pump weights do not yet tame it.
+by 0.097 UIpp at tt and 0.093 at ff: one clean vote moves the phase 0.35 to 0.73 ps, over the charge
+pump's 0.5 ps budget at tt and ff, and the model's pump weights do not yet tame it.
 
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
@@ -163,23 +166,25 @@ window.
 
 The logic bench (`python3 benches/logic.py`, the same command that signoff runs: cocotb on Icarus
 with the loops closed around the lane model on each corner's parameter file in `model/params/`) ran
-9 cases with no failure and no unknown output bit after reset, in about 200 CPU s. With the reset PD
-weights (UP 4, DN 2) the lane model locked from a cold start in 768 words at tt and ss and 960 at ff,
-with no PRBS error in 32,768 bits, -0.14, 0.62 and -0.18 ps from the eye centre, and trims within
-5 mV of each slicer's offset. An offset beyond the trim range ends in fail code 1 with only that
-slicer flagged and no lock; data forced to all zeros or all ones after lock ends in fail code 3
-within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 200 ppm frequency offset
-after two, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
+9 cases with no failure and no unknown output bit after reset in the clean-clone CI run. With the
+reset PD weights (UP 4, DN 2) the lane model locked from a cold start in 768 words at tt and ss and
+896 at ff, with no PRBS error in 32,768 bits, -0.32, 0.10 and 0.45 ps from the eye centre, and trims
+within 2.8 to 5.1 mV of each slicer's offset. An offset beyond the trim range ends in fail code 1 with
+only that slicer flagged and no lock; data forced to all zeros or all ones after lock ends in fail
+code 3 within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 200 ppm frequency
+offset after one, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
 case is `doc/training_trace.png`.
 
 ### CPU
 
-The clean-clone CI run (`.ci/run`, 48 minutes on 8 cores, signoff running four benches at once)
+The clean-clone CI run (`.ci/run`, 37 minutes on 8 cores, signoff running four benches at once)
 ended `SIGNOFF OPEN` with 16 of 22 items of the specification passed and the logic fault caught, and
-took 222.5 CPU minutes: lane 127.3, model 28.4, slicer 25.2, pi 19.4, assist 9.3, logic 7.2, pytest
-4.4 and signoff with its decks 1.4. That is far over the plan's 150. Each lane corner costs about
-42 CPU minutes: about 6.5 in its block runs, 15 in the margin run and 21 in the main run, whose
-Newton iterations cost about twice what they did in the previous CI run. `.ci/run` prints this
+took 159.2 CPU minutes: lane 88.1, slicer 22.2, model 17.6, pi 11.0, assist 9.5, logic 5.9, pytest
+3.8 and signoff with its decks 1.2. That is still over the plan's 150. The previous CI run took 222.5.
+Most of the saving came from sources without breakpoints in the lane and the block benches, the
+lane's 3 ps step, its 16-UI margin windows and trapezoidal integration in the PI table. Each lane
+corner costs 28 to 31 CPU minutes: about 5 in its block runs, 8 to 9 in the margin run and 14 to 16
+in the main run. CPU seconds on this machine move by 15 to 25 % with its load. `.ci/run` prints this
 account at its end and does not fail on it while `signoff/pending` holds `ci-cpu-budget`.
 
 ## How the lane works
@@ -390,11 +395,13 @@ but the model's code-to-phase map and the lane's disagree by about 8 codes (see 
 
 The lane trains itself: the logic finds its controls on a model built from block runs at the corner,
 and the transistor lane, with device mismatch at the slicer bench's seed and the logic's trims,
-carries PRBS7 on them at every corner. The model's sampling margin agrees with the lane's within 3 %,
+carries PRBS7 on them at every corner. The model's sampling margin agrees with the lane's within 7 %,
 but its eye height is about three times the lane's, because the summer's weak-inversion input pair
 saturates and the model is linear, so the model's BER and jitter tolerance are optimistic. The lane's
-eye centre lies 2 to 5 PI codes from the code the logic holds. The assist, now strong enough in range,
-lowers the model's JTOL at 40 MHz at tt. The whole `make test` is well over its CPU budget, mostly in
-the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
+eye centre lies 1.5 to 5 PI codes from the code the logic holds. The assist lowers the model's JTOL at
+40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
+The CTLE loses peaking and the PI steps too far at its quadrant boundaries at some crossed corners,
+and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
+takes 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
 sweep, the doubled wire loads and the datasheet are not built. All of this stands in
 `signoff/pending`.
