@@ -28,6 +28,9 @@ SETTLE_PERIODS = 6
 HOLD_PERIODS = 2
 # 2 ps and 1 ps steps gave the same delays within 0.005 ps in the range runs, at half the CPU
 MAX_STEP = 2e-12
+# Source stepping from the start: dynamic gmin stepping took 809 of the chain deck's 6,750 iterations
+# at tt, against 77.
+SOURCE_STEPPING = ".options noopiter gminsteps=0"
 # design review R6: every vote as the rule gives it, one charge per group, a vote within a nanosecond
 CHARGE_SPREAD_PCT = 10.0
 LATENCY_PS = 1000.0
@@ -51,7 +54,7 @@ def environment():
 
 
 def run(env, name, body):
-    deck = f"{name}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n.end\n"
+    deck = f"{name}\n.include {env['header']}\n.include {env['netlist']}\n{SOURCE_STEPPING}\n{body}\n.end\n"
     path = os.path.join(env["dir"], f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)

@@ -291,10 +291,8 @@ IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
 VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), IDLE, ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
-# Source stepping took the assist chain's operating point in 77 iterations, where dynamic gmin stepping
-# took 809 (a ninth of the run). The bench's 2 ps step is kept: at 3 ps the gain moved by 0.15 %, and
-# that alone moved the link model's jitter tolerance with the assist on by 0.03 UIpp at tt.
-ASSIST_OPTIONS = ".options noopiter gminsteps=0"
+# The assist runs keep the bench's 2 ps step: at 3 ps the gain moved by 0.15 %, and that alone moved
+# the link model's jitter tolerance with the assist on by 0.03 UIpp at tt.
 
 
 def assist_block(corner, folder):
@@ -302,9 +300,6 @@ def assist_block(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     assist = spice.bench_module("assist")
-    if not hasattr(assist, "bench_run"):
-        assist.bench_run = assist.run
-    assist.run = lambda environment, name, body: assist.bench_run(environment, name, f"{ASSIST_OPTIONS}\n{body}")
     start = spice.children_cpu()
     environment = {"header": str(corner.header), "netlist": str(corner.netlist), "dir": str(folder), "vdd": corner.vdd}
     try:

@@ -213,3 +213,23 @@ def test_read_votes_fail_without_both_signs_or_steps():
         assist.read_votes([0.0, 0.0], [1, -1])
     with pytest.raises(SystemExit):
         assist.read_votes([-10e-3, 10e-3], [1, -1, 0])
+
+
+def test_every_deck_starts_with_source_stepping(tmp_path, monkeypatch):
+    bench = load_bench()
+    seen = {}
+
+    class Done:
+        returncode = 0
+        stdout = "ok"
+        stderr = ""
+
+    def fake_run(command, cwd, capture_output, text):
+        seen["deck"] = pathlib.Path(command[-1]).read_text()
+        return Done()
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
+    env = {"header": "h.spice", "netlist": "n.spice", "dir": str(tmp_path)}
+    bench.run(env, "compliance", "vdd vdd 0 0.7")
+    lines = seen["deck"].splitlines()
+    assert lines.index(".options noopiter gminsteps=0") < lines.index("vdd vdd 0 0.7")

@@ -491,22 +491,6 @@ def test_pi_table_assist_settings_are_the_register_resets():
     assert blocks.lane_controls(None) == resets
 
 
-def test_assist_runs_take_source_stepping(monkeypatch, tmp_path):
-    bodies = []
-    bench = types.SimpleNamespace(run=lambda environment, name, body: bodies.append(body) or "")
-
-    def compliance(environment):
-        bench.run(environment, "compliance", "vdd vdd 0 0.7")
-        raise SystemExit(1)
-
-    bench.compliance = compliance
-    monkeypatch.setattr(blocks.spice, "bench_module", lambda name: bench)
-    corner = blocks.spice.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", 0.7, tmp_path, {})
-    with pytest.raises(blocks.spice.SimulationError):
-        blocks.assist_block(corner, tmp_path / "assist")
-    assert bodies == [".options noopiter gminsteps=0\nvdd vdd 0 0.7"]
-
-
 # PI table: varactor banks with shared select inverters
 
 BANK = """.subckt varactor_bank node vctrl vrdac k0 k1 k2 k3 vdd vss
