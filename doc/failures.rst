@@ -490,12 +490,22 @@ Breakpoints set the lane's time step
    order, and most of the lane's 600 time points a nanosecond came from these restarts: a 4 ps
    maximum step alone took only 28 % off. The clock legs are now smooth (0.5 V plus 0.15 V times
    tanh(k sin), with the slope of the 40 ps edge at each crossing, which falls where it did) and the
-   TX legs are behavioural sources on the same corners, which set no breakpoints. At tt the main run
-   went from 12,146 time points and 45,506 iterations to 5,045 and 24,232 (2.4 CPU s a bit), and
-   the margin run from 34,288 iterations to 13,985 with its windows cut from 24 to 16 UI. A
-   behavioural pwl() carries its last slope on, which a test caught, so each TX leg ends on a held
-   point. A 6 ps maximum stopped in the channel during the idle and 8 ps at the TX node, so the
-   lane keeps 4 ps.
+   TX legs are behavioural sources on the same corners, which set no breakpoints. A behavioural
+   pwl() carries its last slope on, which a test caught, so each TX leg ends on a held point. A 6 ps
+   maximum stopped in the channel during the idle and 8 ps at the TX node.
+
+Lane eye read low at a 4 ps step
+   With no breakpoints left the maximum step sets the lane's accuracy, because the charge tolerance
+   is loose for the femtofarad nodes. The main deck of ``signoff sim ... lane --corner tt`` rerun by
+   hand with ngspice read a worst-way eye of 93.5 mV at 2 ps, 90.1 mV at 3 ps (28,727 iterations),
+   84.6 mV at 4 ps (24,232 iterations) and 94.6 mV at 4 ps with chgtol at 1e-16 C (55,502
+   iterations, against 45,506 for the old deck at 2 ps). The lane runs at 3 ps, and its eyes read
+   about 5 % low.
+
+Assist chain changed under the model's block run
+   The assist bench's chain came to return the vote counts as well, and the model's assist block,
+   which calls it, still unpacked the old five values, so a lane run at ss stopped before its
+   transistor runs. The block now unpacks the new tuple.
 
 CTLE peaking lost where the passives run low
    With ss transistors and passives at -15 % the peaking was 10.74 dB, and 11.86 dB with ff
@@ -503,7 +513,8 @@ CTLE peaking lost where the passives run low
    1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
    near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
    also falls from 20.5 to 14.5. A larger C1 (210 fF) met every crossing (12.54 dB at the worst) and
-   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB, but the lane at ss then trained
+   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``), but the
+   lane at ss (``signoff sim ... lane --corner ss``) then trained
    to PI 21, tap 23 and level 41 and made 3 bit errors in 272 (4 at a 2 ps step), all on way 1 and
    on its smallest summer samples (33 to 44 mV, right sign), with its eye centre 13 ps from the
    code. The same tree with C1 at 160 fF gave no error at ss (68.5 mVppd), so C1 stays at 160 fF and
@@ -524,25 +535,26 @@ Tap pair moves the summer output at tap code zero
    neighbour both need work.
 
 PI table block under KLU, again
-   With source stepping the PI table's operating point failed under KLU, and with gmin stepping its
+   In the model bench at tt, with source stepping the PI table's operating point failed under KLU, and with gmin stepping its
    transient stopped at 9.19 ns on a singular matrix at an AC-coupled varactor gate, then "timestep
    too small" at the bench clock. The block keeps the default solver. It now runs on trapezoidal
    integration at a 3 ps maximum step (32,439 iterations against 42,496 at tt), with one set of the
    varactor banks' select inverters driving the static select nets of all four banks.
 
 Jitter tolerance with the assist on moves with small block changes
-   A PI table at 3.5 ps moved the delays 0.16 ps rms and the logic's tap code from 36 to 37, and
+   These figures are from the link model (model bench at tt) on block runs at the settings named. A PI
+   table at 3.5 ps moved the delays 0.16 ps rms and the logic's tap code from 36 to 37, and
    jtol_on_uipp rose from 0.306 to 0.316; assist runs at 3 ps moved the assist gain 0.15 % and
    jtol_on_uipp 0.03 UIpp. Both settings were left out, and the block runs keep settings that leave
    the parameters within 0.09 ps rms (PI table) and 0.01 % (assist) of the earlier ones at tt.
 
 Summer block on trapezoidal integration
-   At a 3 ps step on trapezoidal integration the summer's integration kernel moved by up to 38 % of
+   In the model bench at tt, at a 3 ps step on trapezoidal integration the summer's integration kernel moved by up to 38 % of
    its peak, because the kernel is read from the rate of the output. The summer block stays on gear
    at 2 ps.
 
 Slicer trim search unsteady at a slicer's flip point
-   At tt one step of the trim search ran decks that differed only in the phase sources, whose edges
+   In the slicer bench at tt one step of the trim search ran decks that differed only in the phase sources, whose edges
    moved by 0.4 ps. Way 1's data slicer decided the other way, way 2's summer output moved 6.7 mV,
    two trim codes changed and the worst offset after trim went from 3.71 to 6.47 mV (limit 12). This
    is the neighbour's decision reaching the summer, as in the tap pair note above. Not fixed: the
@@ -550,11 +562,12 @@ Slicer trim search unsteady at a slicer's flip point
 
 Pulse clocks in the block benches
    As in the lane, the pulse sources' corners set a large share of the slicer and pi benches' time
-   points (397 against 286 a slicer in-place run, 6,236 against 4,468 in the pi step deck). Their
+   points (397 against 286 a slicer in-place run, 6,236 against 4,468 in the pi step deck, both
+   benches at tt). Their
    clocks are now behavioural trapezoids on the same corners, which set no breakpoints.
 
 Slicer in-place runs at a 5 ps step
-   At 5 ps a trim run at ff stopped with "timestep too small" at the pad under KLU, and the default
+   In the slicer bench at 5 ps a trim run at ff stopped with "timestep too small" at the pad under KLU, and the default
    solver then failed its operating point. The in-place runs keep 4 ps. Skipping the bisection runs'
    operating points with the first run's node voltages as initial conditions gave a 23 mV trim range
    against 136 mV, so every bisection run keeps its operating point.

@@ -61,8 +61,9 @@ controls with the slicer bench's mismatch seed 1 on every device, in two ngspice
 The bench clocks are smooth (a tanh of a sine, crossing where a 40 ps linear edge would and with its
 slope) and the TX legs are behavioural sources on the PWL corners, so no source sets a breakpoint;
 ngspice restarts its step after every breakpoint, and the clocks' corners every 31 ps had set most of
-the lane's time points. The lane runs on KLU at a 3 ps maximum step. On one tt main run the step sets
-the accuracy: the worst-way eye read 93.5 mV at 2 ps, 90.1 mV at 3 ps, 84.6 mV at 4 ps and 94.6 mV
+the lane's time points. The lane runs on KLU at a 3 ps maximum step. The step sets the accuracy, as
+the main deck of `signoff sim ... lane --corner tt` rerun by hand in ngspice at other steps showed
+(schematic): the worst-way eye read 93.5 mV at 2 ps, 90.1 mV at 3 ps, 84.6 mV at 4 ps and 94.6 mV
 at 4 ps with the charge tolerance at 1e-16 C (which took 55,502 iterations against 28,727 at 3 ps),
 so the lane's eyes below are about 5 % under a fully resolved run.
 
