@@ -181,7 +181,10 @@ case is `doc/training_trace.png`.
 The clean-clone CI run (`.ci/run`, 37 minutes on 8 cores, signoff running four benches at once)
 ended `SIGNOFF OPEN` with 16 of 22 items of the specification passed and the logic fault caught, and
 took 159.2 CPU minutes: lane 88.1, slicer 22.2, model 17.6, pi 11.0, assist 9.5, logic 5.9, pytest
-3.8 and signoff with its decks 1.2. That is still over the plan's 150. The previous CI run took 222.5.
+3.8 and signoff with its decks 1.2. A second clean-clone run on the tree with only the assist decks'
+source stepping moved into the bench (09d7f6f) gave the same figures in 152.2 CPU minutes and 34
+minutes (lane 84.1, slicer 21.4, model 16.8, pi 9.6, assist 9.0, logic 6.2, pytest 3.8). Both are
+still over the plan's 150. The CI run before this work took 222.5.
 Most of the saving came from sources without breakpoints in the lane and the block benches, the
 lane's 3 ps step, its 16-UI margin windows and trapezoidal integration in the PI table. Each lane
 corner costs 28 to 31 CPU minutes: about 5 in its block runs, 8 to 9 in the margin run and 14 to 16
@@ -403,6 +406,6 @@ eye centre lies 1.5 to 5 PI codes from the code the logic holds. The assist lowe
 40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
 The CTLE loses peaking and the PI steps too far at its quadrant boundaries at some crossed corners,
 and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
-takes 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
+takes 152 to 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
 sweep, the doubled wire loads and the datasheet are not built. All of this stands in
 `signoff/pending`.
