@@ -44,6 +44,16 @@ MARGIN_SEGMENT_UI = MARGIN_RAMP_UI + MARGIN_GUARD_UI + MARGIN_WINDOW_UI
 EYE_LEAD_BITS = 12
 IDLE = 1.5e-9
 RAMP = 100e-12
+
+# The assist starts parked, with vrdac, vctrl and the varactor gates and plates at their operating point,
+# and assist_en rises once the first bits have reached the slicers (about 7 UI after the TX's first bit
+# at tt), as the sequencer enables it after lock. The loop capacitor settles through its leak in about
+# 100 ns and vrdac behind its decap in about 8 ns, so these nodes cannot be left to start from zero: the
+# plates alone, charged from vctrl, pulled vctrl and vrdac 45 mV low for several ns.
+ASSIST_ON_UI = 12
+ASSIST_EDGE = 20e-12
+VARACTOR_BANKS = ("xvar_ip", "xvar_in", "xvar_qp", "xvar_qn")
+VARACTOR_UNITS = 4
 MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
 
 # Maximum step. With pulse and PWL sources the ff lane stopped at 2.25 and 2.5 ps, and tt at 3 and 4 ps
@@ -79,7 +89,7 @@ def trim_word(value):
     return (64 if value < 0 else 0) | abs(value)
 
 
-def control_lines(codes, vdd):
+def control_lines(codes, vdd, assist_on=None):
     pi_i = codes["pi_code_i"] % 128
     lines = bits_to_levels("pii", pi_i, 7, vdd) + bits_to_levels("piq", (pi_i + 32) % 128, 7, vdd)
     lines += bits_to_levels("tap", codes["tap"], 6, vdd) + bits_to_levels("lvl", codes["level"], 6, vdd)
@@ -88,9 +98,45 @@ def control_lines(codes, vdd):
         lines += bits_to_levels(f"tre{way}_", trim_word(codes["trim_e"][way]), 7, vdd)
     lines += bits_to_levels("kp", codes["kp"], 4, vdd) + bits_to_levels("rd", codes["rdac"], 4, vdd)
     lines += bits_to_levels("cpu", codes["cp_up"], 3, vdd) + bits_to_levels("cpd", codes["cp_dn"], 3, vdd)
-    lines.append(f"vassist_en assist_en 0 {vdd if codes['assist_en'] else 0}")
+    if codes["assist_en"] and assist_on is not None:
+        lines.append(f"vassist_en assist_en 0 pwl(0 0 {assist_on:.5e} 0 {assist_on + ASSIST_EDGE:.5e} {vdd})")
+    else:
+        lines.append(f"vassist_en assist_en 0 {vdd if codes['assist_en'] else 0}")
     lines.append("vcal cal 0 0")
     return lines
+
+
+def rdac_fraction(netlist_text, code):
+    """vrdac over vdd at a code, from the rdac cell's resistor string: Rbot under tap 0, Rs0..Rs14 between the
+    taps and Rtop over tap 15."""
+    found = re.search(r"(?ims)^\.subckt\s+rdac\b(.*?)^\.ends", netlist_text)
+    if not found:
+        raise BenchError("no rdac subckt in the netlist")
+    values = {}
+    for name, value in re.findall(r"(?im)^(r(?:bot|top|s\d+))\s+\S+\s+\S+\s+'([\d.]+)k\*res_scale'", found.group(1)):
+        values[name.lower()] = float(value)
+    steps = [values.get(f"rs{index}") for index in range(15)]
+    if "rbot" not in values or "rtop" not in values or None in steps:
+        raise BenchError("the rdac string is not Rbot, Rs0..Rs14 and Rtop as k*res_scale values")
+    if not 0 <= code <= 15:
+        raise BenchError(f"rdac code {code} outside 0..15")
+    total = values["rbot"] + sum(steps) + values["rtop"]
+    return (values["rbot"] + sum(steps[:code])) / total
+
+
+def initial_conditions(netlist, codes, vdd):
+    """.ic line for the slow nodes at their operating point: vrdac, vctrl, the pump's UP switch node and the
+    varactor plates at the rdac level, and the varactor gates at vdd through their bias resistors."""
+    level = rdac_fraction(pathlib.Path(netlist).read_text(), codes["rdac"]) * vdd
+
+    # The UP switch's inner node starts at vctrl: from zero, the switch, on while the supply ramps, took
+    # 65 mV off vctrl in 20 ps and vrdac followed through the parking switch.
+    nodes = {"xrx.vrdac": level, "xrx.vctrl": level, "xrx.xcp.upmid": level}
+    for bank in VARACTOR_BANKS:
+        for unit in range(VARACTOR_UNITS):
+            nodes[f"xrx.{bank}.gate{unit}"] = vdd
+            nodes[f"xrx.{bank}.plate{unit}"] = level
+    return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
 
 def clock_offset(delay=0.0):
@@ -173,11 +219,12 @@ def saved_vectors():
     names = [f"d{i}" for i in range(8)] + [f"e{i}" for i in range(8)] + ["clk2g"]
     for way in range(WAYS):
         names += [f"xrx.s{way}p", f"xrx.s{way}n", f"xrx.sclk{way}", f"xrx.int{way}"]
-    names += ["xrx.vctrl", "xrx.c2p", "xrx.c2n"]
+    names += ["xrx.vctrl", "xrx.vrdac", "xrx.c2p", "xrx.c2n"]
     return [f"v({name})" for name in names] + ["i(vsup)"]
 
 
-def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER, schedule=None, seed=None):
+def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER, schedule=None, seed=None,
+               assist_on=IDLE + ASSIST_ON_UI * UI, operating_point=True):
     stop = IDLE + (len(bits) + 8) * UI
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
     deck += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
@@ -189,11 +236,13 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     # The TX idles at the termination voltage, so the coupling capacitors start at their steady charge.
     deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd, breakpoints=False)
     deck += ["xch txp txn padp padn channel", ""]
-    deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd) + [""]
+    deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd, assist_on) + [""]
     if seed is None:
         deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
     else:
         deck.append(mismatched_lane(netlist, seed))
+    if operating_point:
+        deck += ["", initial_conditions(netlist, codes, vdd)]
     deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
@@ -242,7 +291,7 @@ def solver_counts(log_text):
 
 
 def measure_lane(folder, bits, vdd, stop, min_compared=254):
-    names = [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)] + ["v(clk2g)", "i(vsup)"]
+    names = [f"v(d{i})" for i in range(8)] + [f"v(e{i})" for i in range(8)] + ["v(clk2g)", "i(vsup)", "v(xrx.vctrl)"]
     for way in range(WAYS):
         names += [f"v(xrx.s{way}p)", f"v(xrx.s{way}n)", f"v(xrx.sclk{way})"]
     data = waves.read_wrdata(folder / "lane.dat", names)
@@ -268,6 +317,9 @@ def measure_lane(folder, bits, vdd, stop, min_compared=254):
     start = word.instants[first_word] - 8 * UI
     finish = start + usable * UI
     energy = measure.energy_per_bit(time, data["i(vsup)"], vdd, start, finish, usable)
+    vctrl = measure.level_over(time, data["v(xrx.vctrl)"], start, finish)
+    if start <= IDLE + ASSIST_ON_UI * UI + ASSIST_EDGE:
+        raise BenchError(f"the compared bits start at {start:g} s, before the assist is enabled")
 
     # Inner eye at each data slicer, each sample labelled with the bit sent.
     sent = prbs.prbs7(len(bits))
@@ -280,7 +332,7 @@ def measure_lane(folder, bits, vdd, stop, min_compared=254):
         offset = measure.best_offset(samples, sent, way)
         ways.append(measure.pair_way(samples, sent, way, offset))
     eye = measure.lane_eye(ways)
-    return aligned, word.unknown, energy, eye, error_on_ones
+    return aligned, word.unknown, energy, eye, error_on_ones, vctrl
 
 
 def margin_plan(delays):
@@ -473,12 +525,14 @@ def trained_lane(folder, header, netlist, vdd):
 
     trained = logic.train(folder / "logic", params_file)
     (folder / "codes.json").write_text(json.dumps(trained, indent=1) + "\n")
-    figures = transistor_lane(folder, header, netlist, vdd, params, trained)
+    assist = results["assist"][1]
+    figures = transistor_lane(folder, header, netlist, vdd, params, trained,
+                              compliance=(assist["vctrl_low_v"], assist["vctrl_high_v"]))
     figures["block_cpu_s"] = block_cpu
     return figures
 
 
-def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True):
+def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True, compliance=None):
     """Main and margin runs of the transistor lane on the trained codes, and the model on their bits.
     Without simulate the runs already in the folder are measured again."""
     codes = trained["codes"]
@@ -510,7 +564,7 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
     # main run: bits, eye and energy, and the model's eye on the same samples at its locked phase
     log_text = (folder / "main" / "lane.log").read_text(errors="replace")
     points, iterations = solver_counts(log_text)
-    aligned, unknown, energy, eye, error_on_ones = measure_lane(folder / "main", main_bits, vdd, stops["main"])
+    aligned, unknown, energy, eye, error_on_ones, vctrl = measure_lane(folder / "main", main_bits, vdd, stops["main"])
     sent, ways = way_samples(folder / "main", main_bits, vdd, stops["main"])
     lane_height = measure.lane_eye([(values, sent[index]) for _, values, index in ways]).height
     model_height = model_way_eye(params, sent, ways, trained["sampling_phase_s"], weight)
@@ -541,7 +595,12 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
         "mismatch_seed": LANE_SEED,
         "cpu_s_per_bit": cpu["main"] / len(main_bits), "margin_run_cpu_s": cpu["margin"],
         "time_points": points, "newton_iterations": iterations, "error_ones_on_ones": error_on_ones,
+        "vctrl_mean_v": vctrl[0], "vctrl_min_v": vctrl[1], "vctrl_max_v": vctrl[2],
     }
+    if compliance is not None:
+        low, high = compliance
+        figures.update({"vctrl_low_v": low, "vctrl_high_v": high,
+                        "vctrl_inside_compliance": int(low <= vctrl[1] and vctrl[2] <= high)})
     with open(folder / "lane_detail.txt", "w") as detail:
         detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")
         detail.write(f"codes {json.dumps(codes)}\n")
@@ -596,14 +655,15 @@ def main():
         cpu = float("nan")
     else:
         solver = BEHAVIOURAL_SOLVER if args.behavioural else SOLVER
-        stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay, solver)
+        stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay, solver,
+                          operating_point=not args.behavioural)
         cpu = run_ngspice(folder)
     try:
         log_text = (folder / "lane.log").read_text(errors="replace")
     except OSError as error:
         raise BenchError(f"no ngspice log in {folder} ({error.strerror})") from None
     points, iterations = solver_counts(log_text)
-    aligned, unknown, energy, eye, error_on_ones = measure_lane(folder, bits, vdd, stop, args.min_compared)
+    aligned, unknown, energy, eye, error_on_ones, vctrl = measure_lane(folder, bits, vdd, stop, args.min_compared)
 
     print(f"bit_errors = {aligned.errors}")
     print(f"bits_compared = {aligned.compared}")
@@ -613,6 +673,7 @@ def main():
     print(f"time_points = {points}")
     print(f"newton_iterations = {iterations}")
     print(f"error_ones_on_ones = {error_on_ones:.3f}")
+    print("vctrl_mean_v = {:.4f}\nvctrl_min_v = {:.4f}\nvctrl_max_v = {:.4f}".format(*vctrl))
     print(f"eye_mean_one_mv = {eye.pooled.mean_one * 1e3:.2f}")
     with open(folder / "lane_detail.txt", "w") as detail:
         detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")

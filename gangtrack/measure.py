@@ -240,6 +240,18 @@ def energy_per_bit(time, source_current, vdd, start, stop, bits):
     return energy / bits * 1e12
 
 
+def level_over(time, signal, start, stop):
+    """Time-weighted mean, minimum and maximum of a node voltage over start..stop, the ends interpolated."""
+    time, signal = _wave(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"interval {start:g} to {stop:g} s is not within the waveform ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    mean = np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start)
+    return float(mean), float(v.min()), float(v.max())
+
+
 def log_seconds(log_text, labels=TIME_LABELS):
     """Seconds on the last 'LABEL (seconds) = N' line of an ngspice log, the first label found winning."""
     for label in labels:

@@ -3,7 +3,7 @@ import pytest
 
 from gangtrack.measure import (
     UNKNOWN, MeasureError, align, best_offset, bit_indices, cpu_seconds_per_bit, crossings, demux_bits, energy_per_bit, eye,
-    lane_eye, log_seconds, pair_way, sample_at, sampling_instants,
+    lane_eye, level_over, log_seconds, pair_way, sample_at, sampling_instants,
 )
 
 VDD = 0.7
@@ -432,3 +432,48 @@ def test_best_offset_rejects_bad_input():
         best_offset([0.1] * 20, [0, 2, 1], 0)
     with pytest.raises(MeasureError):
         best_offset(np.ones(20), prbs7(5), 0)
+
+
+# Node level over a window
+
+def test_level_over_ramp_and_step():
+    time = np.linspace(0.0, 10e-9, 1001)
+    ramp = 0.1 + 0.05 * time / 1e-9
+    mean, low, high = level_over(time, ramp, 2e-9, 6e-9)
+    assert mean == pytest.approx(0.3, abs=1e-9)
+    assert low == pytest.approx(0.2, abs=1e-9)
+    assert high == pytest.approx(0.4, abs=1e-9)
+
+    # three quarters of the window at 0.1 V and one quarter at 0.5 V
+    step = np.where(time < 7e-9, 0.1, 0.5)
+    mean, low, high = level_over(time, step, 4e-9, 8e-9)
+    assert mean == pytest.approx(0.2, abs=2e-3)
+    assert (low, high) == (pytest.approx(0.1), pytest.approx(0.5))
+
+
+def test_level_over_extremes_in_either_order():
+    time = np.linspace(0.0, 4e-9, 401)
+    dip = 0.4 - 0.3 * np.exp(-((time - 1e-9) / 0.1e-9) ** 2) + 0.2 * np.exp(-((time - 3e-9) / 0.1e-9) ** 2)
+    _, low, high = level_over(time, dip, 0.0, 4e-9)
+    _, low_r, high_r = level_over(time, dip[::-1], 0.0, 4e-9)
+    assert low == pytest.approx(0.1, abs=2e-3) and high == pytest.approx(0.6, abs=2e-3)
+    assert (low_r, high_r) == (pytest.approx(low), pytest.approx(high))
+
+
+@pytest.mark.parametrize("start, stop", [(3e-9, 2e-9), (-1e-9, 2e-9), (1e-9, 11e-9)])
+def test_level_over_bad_window_fails(start, stop):
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        level_over(time, np.full(time.size, 0.4), start, stop)
+
+
+def test_level_over_garbled_wave_fails():
+    time = np.linspace(0.0, 10e-9, 101)
+    wave = np.full(time.size, 0.4)
+    wave[50] = np.nan
+    with pytest.raises(MeasureError):
+        level_over(time, wave, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        level_over(time[:-1], np.full(time.size, 0.4), 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        level_over([], [], 0.0, 1e-9)
