@@ -52,6 +52,7 @@ RAMP = 100e-12
 # plates alone, charged from vctrl, pulled vctrl and vrdac 45 mV low for several ns.
 ASSIST_ON_UI = 12
 ASSIST_EDGE = 20e-12
+HOLD_RELEASE = 1e-9
 VARACTOR_BANKS = ("xvar_ip", "xvar_in", "xvar_qp", "xvar_qn")
 VARACTOR_UNITS = 4
 MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
@@ -137,6 +138,22 @@ def initial_conditions(netlist, codes, vdd):
             nodes[f"xrx.{bank}.gate{unit}"] = vdd
             nodes[f"xrx.{bank}.plate{unit}"] = level
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
+
+
+def startup_hold(netlist, codes, vdd):
+    """Bench hold of vrdac and vctrl at the rdac level until HOLD_RELEASE.
+
+    Under uic every BSIM-CMG device starts with its internal drain node at zero, which no .ic reaches. The
+    varactors' and switches' internal nodes then took about 90 fC from vctrl and vrdac in the first 20 ps,
+    65 mV that the rdac string restores only over some 20 ns. The hold stands for the microseconds that the
+    chip spends in trim and acquisition with the assist parked; it opens before the first bit arrives.
+    """
+    level = rdac_fraction(pathlib.Path(netlist).read_text(), codes["rdac"]) * vdd
+    release = f"pwl(0 {vdd} {HOLD_RELEASE:.5e} {vdd} {HOLD_RELEASE + ASSIST_EDGE:.5e} 0)"
+    return [f"vhold_level hold_level 0 {level:.4f}", f"vhold_release hold_release 0 {release}",
+            "shold_vrdac hold_level xrx.vrdac hold_release 0 startup_hold",
+            "shold_vctrl hold_level xrx.vctrl hold_release 0 startup_hold",
+            f".model startup_hold sw vt={vdd / 2:.4f} vh=0 ron=100 roff=1e12"]
 
 
 def clock_offset(delay=0.0):
@@ -237,12 +254,14 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd, breakpoints=False)
     deck += ["xch txp txn padp padn channel", ""]
     deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd, assist_on) + [""]
-    if seed is None:
+    if operating_point:
+        # flat, so that the start-up hold can reach the lane's inner nets
+        deck.append(mismatched_lane(netlist, seed))
+        deck += [""] + startup_hold(netlist, codes, vdd) + ["", initial_conditions(netlist, codes, vdd)]
+    elif seed is None:
         deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
     else:
         deck.append(mismatched_lane(netlist, seed))
-    if operating_point:
-        deck += ["", initial_conditions(netlist, codes, vdd)]
     deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]

@@ -87,3 +87,17 @@ def test_initial_conditions_name_real_nets(tmp_path):
         cell = instances[parts[1]]
         text = (ROOT / "cells" / f"{cell}.sp").read_text()
         assert re.search(rf"(?m)^\w+\s.*\b{parts[2]}\b", text), node
+
+
+def test_startup_hold_lets_go_before_the_data(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RDAC)
+    lines = lane.startup_hold(netlist, CODES, 0.7)
+    level = [line for line in lines if line.startswith("vhold_level")][0]
+    assert float(level.split()[-1]) == pytest.approx(0.4, abs=1e-4)
+    switched = {line.split()[2] for line in lines if line.startswith("s")}
+    assert switched == {"xrx.vrdac", "xrx.vctrl"}
+    release = [line for line in lines if line.startswith("vhold_release")][0]
+    points = [float(value) for value in re.search(r"pwl\(([^)]*)\)", release).group(1).split()]
+    assert points[1] == pytest.approx(0.7) and points[-1] == 0.0
+    assert points[-2] < lane.IDLE < lane.IDLE + lane.ASSIST_ON_UI * lane.UI
