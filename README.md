@@ -359,11 +359,11 @@ balance, and 7 when no window had ended. A dead or stuck data path therefore end
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and
-`signoff`, the sign-off command of this workplace. `signoff run signoff/gangtrack.toml` runs every
-bench at the typical, slow and fast corners and holds each figure to the specification. Only a
-last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is
-`SIGNOFF OPEN`, which is not a sign-off.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus
+Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and `signoff`.
+`signoff run signoff/gangtrack.toml` runs every bench at the typical, slow and fast corners and holds
+each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. While items
+stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Use
 
@@ -377,9 +377,10 @@ last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/corners.rst`) |
 | `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` |
 
-The lane's codes are in `benches/lane_codes.json`, one set for each corner, and the file names the
-runs that chose them. They do not come from the logic yet: the logic finds its codes on the model,
-but the model's code-to-phase map and the lane's disagree by about 8 codes (see the limits below).
+Under signoff the lane runs on the controls that the logic holds after training on the model of its
+own block runs. `benches/lane_codes.json` keeps one hand-chosen set of codes for each corner, with
+the runs that chose them, for hand runs of the lane (`python3 benches/lane.py --corner tt`) and for
+`make lane-codes`.
 
 ## Files
 
