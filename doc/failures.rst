@@ -290,6 +290,25 @@ Larger time steps stop the lane at clock ramps
    1e-10 and vntol 1e-5, with identical bits and eyes at tt, ss and ff on 48-bit runs. The
    behavioural lane stopped at 230 ps under KLU and keeps the default solver.
 
+Assist railed from a cold start
+   The lane's main run started every node at 0 V, so the 900 fF loop capacitor charged through the
+   120 kohm leak and vrdac behind its 0.5 pF decap, and vctrl stayed near 0.1 V, under the pump's
+   compliance, for the whole run. The assist is now parked until 12 UI after the TX's first bit, and
+   assist_en then rises with a 20 ps edge. vrdac, vctrl, the pump's UP switch node and the varactor
+   plates start at the rdac level and the varactor gates at vdd (``.ic``). The lane prints vctrl's
+   mean, minimum and maximum over the compared bits beside the compliance range of the assist block.
+
+Start values lost to the devices' internal nodes
+   With that ``.ic`` alone, vctrl still fell from 0.40 to 0.33 V in the first 20 ps and vrdac to
+   0.36 V over 3 ns, recovering over some 20 ns (hand lane run at tt, 120 bits). Every BSIM-CMG
+   device has an internal drain node that starts at zero under uic, and ngspice refuses an ``.ic`` on
+   it, so the varactors' and switches' internal nodes drew about 90 fC from vctrl. The whole lane's
+   DC operating point at full supply failed again with the default solver (gmin and source stepping,
+   7 CPU minutes) and with KLU. The bench now holds vrdac and vctrl at the rdac level through 100-ohm
+   switches until 1 ns, which stands for the microseconds that the chip spends parked before its
+   assist is enabled. On the same hand run vrdac then stayed at 0.397 to 0.400 V and vctrl at 0.394 V
+   until the assist was enabled.
+
 Logic
 -----
 
