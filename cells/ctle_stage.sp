@@ -7,25 +7,31 @@ N1 outn inp sp vss nmos_slvt nfin=360 l=20n asej=3.305e-13 adej=3.305e-13 psej=1
 N2 outp inn sn vss nmos_slvt nfin=360 l=20n asej=3.305e-13 adej=3.305e-13 psej=19508n pdej=19508n $ matches N1
 
 * tail bias
-* The tails are re-referenced locally so that they can run at low density with 40 mV of
-* source degeneration, which cuts their share of the offset by more than half. Both tails
+* The tails are re-referenced locally so that they can run at low density with 15 mV of
+* source degeneration, which keeps their share of the offset near that of the pair. Both tails
 * see the same copy, so its own mismatch is common mode.
 N5 copy vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ one vbn reference, 20 uA
 N7 copy copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 20 uA diode
 N8 tailref copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ mirrors N7
-N6 tailref tailref refdeg vss nmos_lvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ 1/50 of a tail, same density
-R6 refdeg vss '2k*res_scale'
+N6 tailref tailref refdeg vss nmos_lvt nfin=134 l=20n asej=1.23e-13 adej=1.23e-13 psej=7304n pdej=7304n $ 4 % denser than a tail, whose higher Vds raises its current at l=20n
+R6 refdeg vss '716*res_scale'
+* The sources' common mode falls when the input swings wide, and without the decap the tail gates
+* followed it through the tails' gate capacitance, which took 5 % off the tail current at ss.
+C4 tailref vss '1p*cap_scale'
 
 * split tails
-N3 sp tailref degp vss nmos_lvt nfin=1600 l=40n asej=1.469e-12 adej=1.469e-12 psej=86468n pdej=86468n $ 0.6 uA/fin keeps vdsat near 0.11 V at ss
-N4 sn tailref degn vss nmos_lvt nfin=1600 l=40n asej=1.469e-12 adej=1.469e-12 psej=86468n pdej=86468n $ matches N3
-R4 degp vss '40*res_scale'
-R5 degn vss '40*res_scale'
+* Short, wide tails keep vdsat near 85 mV at ss, so that they stay saturated while the sources
+* follow the input over PRBS7. Their junction capacitance, about 160 fF a side, is half of the
+* degeneration capacitance, which does not move with the passives' spread.
+N3 sp tailref degp vss nmos_lvt nfin=6400 l=20n asej=5.875e-12 adej=5.875e-12 psej=345668n pdej=345668n $ 0.16 uA/fin for a vdsat near 85 mV at ss
+N4 sn tailref degn vss nmos_lvt nfin=6400 l=20n asej=5.875e-12 adej=5.875e-12 psej=345668n pdej=345668n $ matches N3
+R4 degp vss '15*res_scale'
+R5 degn vss '15*res_scale'
 
 * degeneration
-* R3 sets the DC gain and C1 the zero near 3 GHz.
-R3 sp sn '320*res_scale'
-C1 sp sn '160f*cap_scale'
+* R3 sets the DC gain, and C1 with the tails' junctions the zero near 3 GHz.
+R3 sp sn '328*res_scale'
+C1 sp sn '88f*cap_scale'
 
 * loads
 * 180 ohm at 1 mA puts the output common mode near 0.52 V, which leaves tail headroom at ss.
