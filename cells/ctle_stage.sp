@@ -12,12 +12,9 @@ N2 outp inn sn vss nmos_slvt nfin=360 l=20n asej=3.305e-13 adej=3.305e-13 psej=1
 * see the same copy, so its own mismatch is common mode.
 N5 copy vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ one vbn reference, 20 uA
 N7 copy copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 20 uA diode
-N8 tailref copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ mirrors N7
-N6 tailref tailref refdeg vss nmos_lvt nfin=134 l=20n asej=1.23e-13 adej=1.23e-13 psej=7304n pdej=7304n $ 4 % denser than a tail, whose higher Vds raises its current at l=20n
-R6 refdeg vss '716*res_scale'
-* The sources' common mode falls when the input swings wide, and without the decap the tail gates
-* followed it through the tails' gate capacitance, which took 5 % off the tail current at ss.
-C4 tailref vss '1p*cap_scale'
+N8 tailref copy vdd vdd pmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 40 uA, which charges the tails' 300 fF of gate in about 1.5 ns at start-up
+N6 tailref tailref refdeg vss nmos_lvt nfin=268 l=20n asej=2.46e-13 adej=2.46e-13 psej=14540n pdej=14540n $ 4 % denser than a tail, whose higher Vds raises its current at l=20n
+R6 refdeg vss '358*res_scale'
 
 * split tails
 * Short, wide tails keep vdsat near 85 mV at ss, so that they stay saturated while the sources
