@@ -12,8 +12,9 @@ are kept under ``build/crossed/BENCH_CROSSING``. The locked corners stay as they
 Figures
 -------
 
-The table holds the runs on the current cells. The ctle and channel rows come from
-``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi row from
+The table holds the runs on the current cells. The ctle rows come from
+``python3 benches/crossed.py --benches ctle --workers 1`` on the CTLE with 6400-fin tails, the
+channel row from ``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi row from
 ``python benches/crossed.py --workers 1 --benches pi`` and the slicer row from
 ``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
 held to two cores. The assist row is from ``make crossed`` with ``--benches assist`` after the
@@ -34,10 +35,15 @@ varactor change and was not run again with the others.
      - not run: the ladder has no scaled resistor
      - not run: the ladder has no scaled resistor
    * - ctle, peaking (dB, at least 12)
-     - 16.79
-     - **11.86**
-     - **10.74**
-     - 17.96
+     - 16.78
+     - 13.14
+     - 12.19
+     - 17.92
+   * - ctle, worst tail Vds over vdssat on PRBS7 (mV, above 0)
+     - 45.5
+     - 47.9
+     - 14.8
+     - 120.1
    * - assist, range (ps, at least 3.9)
      - 7.45
      - 5.50
@@ -56,8 +62,7 @@ varactor change and was not run again with the others.
 
 Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
 that starts with ``crossed-``. A pi run costs about 6.8 CPU minutes a crossing (its table and step
-decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
-the varactor change, because neither the CTLE nor its bench has changed since.
+decks side by side) and a slicer run 9.5 to 9.7, a ctle run about half a minute.
 
 The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
 against the 9 to 13 mV of its row. That row sizes the threshold mismatch at the typical corner only,
@@ -66,22 +71,23 @@ and ``signoff sim --corner`` judges it at the crossing as well, so we do not cou
 CTLE peaking
 ------------
 
-The peaking at 8 GHz is set mostly by the degeneration zero, 1/(2π·R3·C1), which moves with the
-product of the resistor and capacitor spreads. With both at -15 % the zero sits near 4.3 GHz instead
-of 2.3 GHz at the locked slow corner, the response peaks near 19 GHz, and the gain at 8 GHz is 3.7 dB
-below its maximum. In a copy of the ss crossing's deck with R3 and C1 alone back at their nominal
-values the peaking is 13.70 dB, and tt with passives at -15 % gives only 12.34 dB.
+The peaking at 8 GHz is set mostly by the degeneration zero, 1/(2π·R3·C), which moved with the
+product of the resistor and capacitor spreads while C1 made all of C. With 160 fF in C1 and both
+spreads at -15 % the zero sat near 4.3 GHz instead of 2.3 GHz at the locked slow corner, and the
+peaking was 10.74 dB with ss transistors and 11.86 dB with ff transistors at 105 °C and 0.665 V.
+Heat and the low supply also lower the input pair's gm/Id from 20.5 to 14.5 at the second crossing.
 
-At ff, 105 °C and 0.665 V the passives are at -15 % as at the locked fast corner, where the peaking is
-only 12.86 dB. Heat and the low supply lower the input pair's gm from 23.4 to 21.4 mS (its current
-rises from 1.14 to 1.47 mA, but gm/Id falls from 20.5 to 14.5), so gm·R3/2 and the boost fall with it
-(12.17 dB at 105 °C alone, 12.65 dB at 0.665 V alone). With R3 and C1 at nominal this crossing gives
-15.14 dB.
+The tails are now 6400 fins at l=20n, for their headroom (see the design failures), and their
+junction capacitance, about 160 fF on each source node, carries about half of C. That half does not
+move with the passives, so C1 is 88 fF and R3 328 ohm, and both crossings meet 12 dB (13.14 and
+12.19 dB above). The locked corners read 15.66, 15.87 and 14.10 dB (``signoff sim ... ctle``,
+schematic), against 15.20, 15.67 and 12.86 dB before. Note that the kit's cards set no junction
+parameters, so the junction capacitance is the same at every corner in simulation.
 
-We tried a larger C1, 210 fF, which puts the zero near 2.4 GHz. It met every crossing (18.22, 13.88,
-12.54 and 19.60 dB) and the locked corners gave 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``).
-The lane bench at ss then made 3 bit errors in 272, all on way 1, so C1 stays at 160 fF and both
-CTLE crossings stay listed (see the design failures).
+An earlier mend, C1 at 210 fF with the old tails, met every crossing (12.54 dB at the worst) but
+raised the locked peaking to 17.05, 17.02 and 15.07 dB, and the lane then made 3 bit errors at ss.
+On the present cell the ss lane (``signoff sim ... lane --corner ss``) made no bit error in 272, with
+a 68.8 mVppd eye.
 
 PI code step at ff, 105 °C and 0.665 V
 --------------------------------------

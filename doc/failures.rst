@@ -67,6 +67,73 @@ CTLE over-equalised the channel
    were lowered to 180 ohm with a 360-fin pair. The sampled h1 stays negative, about -6 % when
    averaged over the 1-UI window at tt.
 
+CTLE peaking lost where the passives run low
+   With ss transistors and passives at -15 % the peaking was 10.74 dB, and 11.86 dB with ff
+   transistors at 105 °C and 0.665 V, both under 12 dB (``make crossed``). The degeneration zero
+   1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
+   near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
+   also falls from 20.5 to 14.5. A larger C1 (210 fF) met every crossing (12.54 dB at the worst) and
+   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``), but the
+   lane at ss (``signoff sim ... lane --corner ss``) then trained
+   to PI 21, tap 23 and level 41 and made 3 bit errors in 272 (4 at a 2 ps step), all on way 1 and
+   on its smallest summer samples (33 to 44 mV, right sign), with its eye centre 13 ps from the
+   code. The same tree with C1 at 160 fF gave no error at ss (68.5 mVppd), so C1 was kept at 160 fF.
+   Why way 1 decides wrongly on samples of the right sign was not found.
+
+   The wider tails of the next entry now carry about half of the degeneration capacitance in their
+   junctions (about 160 fF a side), which the passives' spread does not move, so C1 fell to 88 fF
+   and R3 rose to 328 ohm. ``python3 benches/crossed.py --benches ctle --workers 1`` then read 16.78,
+   13.14, 12.19 and 17.92 dB at the four crossings (schematic), and the locked corners 15.66, 15.87
+   and 14.10 dB (``signoff sim ... ctle``). The ff peaking rose by 1.24 dB, because ff shares the
+   low passives with the crossing that was missed. Note that the kit's cards set no junction
+   parameters, so this capacitance is the same at every corner in simulation and its own spread is
+   not modelled.
+
+CTLE tails left saturation at ss
+   The ctle bench's PRBS7 run through the channel (``signoff sim ... ctle --corner ss``) read the
+   worst tail Vds 33.9 mV under vdssat in the first stage and 20.2 mV in the second, under vdssat for
+   13 and 28 % of the period, on 1600-fin tails at l=40n with 40 ohm of degeneration. Their vdssat
+   was 113 mV, and the sources follow the input down by about 100 mV on wide swings. In a DC survey
+   at ss and 1.07 mA, BSIM-CMG's vdssat falls to 88 mV with 3200 fins at l=20n and levels off near
+   83 mV with more fins. The tails are now 6400 fins at l=20n with 15 ohm of degeneration, and the
+   worst headroom is 19.3 mV and 29.9 mV at ss, 73.4 mV at tt, 114.3 mV at ff and at least 14.8 mV
+   at every crossing (``python3 benches/crossed.py --benches ctle --workers 1``). The bench's CPU
+   time rose from about 2 to 20 to 32 s a corner. The ss lane on this cell (``signoff sim ... lane
+   --corner ss``) trained to PI 15, tap 40 and level 38 and made no bit error in 272, with a
+   68.8 mVppd eye against 68.5 before.
+
+   The new tails have twice the gate area of the old ones and more transconductance under less
+   degeneration. The project's mismatch model scales the threshold sigma with the fin count alone,
+   so there the tails' offset share falls by about 11 %. Scaled with gate area instead, it would rise
+   by about 25 %, which the slicer bench cannot show. The slicer bench was not rerun on this cell.
+
+Tail current dipped with the sources' common mode
+   With the new tails saturated and 20 ohm of degeneration, the tail current still fell to 84.7 % of
+   its mean at ss (``signoff sim ... ctle --corner ss``). On wide swings the sources' common mode
+   falls by up to 15 mV, and the tail gates followed it by ±5 mV through the tails' gate
+   capacitance, besides the tails' own output conductance at l=20n (about 0.9 mS with
+   degeneration). A 1 pF decap on the tail reference held the gates within ±1.5 mV and raised the
+   lowest current to 89.7 %, but it broke the lane's start-up (next entry) and was removed. The
+   reference now carries 40 uA instead of 20, and the lowest current is 85.1 % at ss and 90.2 % at
+   tt. Not fixed.
+
+Tail reference too slow for the lane's cold start
+   With the 1 pF decap the ss lane (``signoff sim ... lane --corner ss``) made 20 bit errors in 272,
+   with every way's eye closed (-35.6 mV at the worst) and 0.184 pJ/b against 0.265. The lane starts
+   from zero (uic) and the 20 uA reference charged the decap and the tails' 300 fF of gate so slowly
+   that the tail reference was at 0.057 V at 1.5 ns and 0.11 V at 5 ns against its 0.195 V (the ctle
+   bench's PRBS7 deck started from zero with the lane's supply ramp, ss). Without the decap and with
+   40 uA it is within 3 mV of its final value at 1 ns, where the old cell's was within 16 mV.
+
+CTLE input pairs leave saturation on wide swings
+   The same PRBS7 run reads the input pairs as well. The device that carries the current sees its
+   drain fall while its source rises with its gate, and at ss the worst pair Vds is 109 mV under
+   vdssat in the first stage and 70 mV in the second, under vdssat for 34 and 37 % of the period
+   (42 and 37 mV at ff). The old cell read 109 and 70 mV at ss as well, so the tail change did not
+   cause it.
+   The CTLE therefore compresses its widest swings. The model takes the CTLE's pulse from a
+   full-swing transient and so includes this at its one amplitude. Not fixed.
+
 Summer and tap DAC
 ------------------
 
@@ -506,19 +573,6 @@ Assist chain changed under the model's block run
    The assist bench's chain came to return the vote counts as well, and the model's assist block,
    which calls it, still unpacked the old five values, so a lane run at ss stopped before its
    transistor runs. The block now unpacks the new tuple.
-
-CTLE peaking lost where the passives run low
-   With ss transistors and passives at -15 % the peaking was 10.74 dB, and 11.86 dB with ff
-   transistors at 105 °C and 0.665 V, both under 12 dB (``make crossed``). The degeneration zero
-   1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
-   near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
-   also falls from 20.5 to 14.5. A larger C1 (210 fF) met every crossing (12.54 dB at the worst) and
-   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``), but the
-   lane at ss (``signoff sim ... lane --corner ss``) then trained
-   to PI 21, tap 23 and level 41 and made 3 bit errors in 272 (4 at a 2 ps step), all on way 1 and
-   on its smallest summer samples (33 to 44 mV, right sign), with its eye centre 13 ps from the
-   code. The same tree with C1 at 160 fF gave no error at ss (68.5 mVppd), so C1 stays at 160 fF and
-   both crossings stay listed. Why way 1 decides wrongly on samples of the right sign was not found.
 
 PI step at every quadrant boundary grows when hot
    At ff, 105 °C and 0.665 V every quadrant boundary moves the phase 9.1 to 9.3 degrees and the pi

@@ -103,8 +103,9 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Channel loss at 8 GHz, pad to pad (dB) | 15.24 | 15.42 | 15.08 | 15.0 to 15.5 at tt | `signoff sim ... channel` |
-| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
-| CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
+| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.66 | 15.87 | 14.10 | at least 12 at ss | `signoff sim ... ctle` |
+| CTLE DC gain, two stages (dB) | -3.04 | -3.48 | -2.80 | | `signoff sim ... ctle` |
+| CTLE worst tail Vds over vdssat, PRBS7 through the channel (mV) | 73.4 | 19.3 | 114.3 | above 0 at ss, design target | `signoff sim ... ctle` |
 | Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.93 | 4.96 | 11.67 | at least 3.9 | `signoff sim ... assist` |
 | Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.57, 344 | 0, 0.76, 347 | 0, 0.65, 339 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
 | Phase of one clean vote (ps) | 0.56 | 0.35 | 0.73 | design target 0.5 | `signoff sim ... assist` |
@@ -118,9 +119,17 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.39 | 0.92 | 0.26 | 2 (design review R5) | `signoff sim ... slicer` |
 
 The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
-its benches at tt, ss and ff); the channel and CTLE rows are unchanged from the previous one, since
-neither cell nor bench changed. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
-slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
+its benches at tt, ss and ff), except the CTLE rows. These come from `signoff sim
+signoff/gangtrack.toml ctle --corner tt` (and ss, ff) on the CTLE with 6400-fin tails (schematic).
+The channel row is unchanged from the previous CI run, since neither cell nor bench changed. The
+ctle bench also runs one PRBS7 period through the channel and reads each tail's Vds less its vdssat
+at every time point. Before the wider tails, the first stage's fell to -33.9 mV at ss. The CTLE's
+input pairs still leave saturation on the widest swings, by up to 110 mV at ss (see the design
+failures). The other block figures, the lane and the model were run on the CTLE before this change.
+The lane at ss rerun on the new CTLE (`signoff sim signoff/gangtrack.toml lane --corner ss`,
+schematic) trained to PI 15, tap 40 and level 38 and gave 0 bit errors in 272, a 68.8 mVppd eye,
+0.269 pJ/b, a 50.5 ps margin and a lock offset of 4.61 codes.
+The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
 way's decision moves the summer output through its tap pair (see the design failures).
 
 ### Model
@@ -388,7 +397,7 @@ but the model's code-to-phase map and the lane's disagree by about 8 codes (see 
 | `cells/` | one leaf block a file, plus the lane top `rx_slice.sp` (not a leaf, included by the benches) |
 | `rtl/` | the logic, one module a file, and its synthesis check |
 | `model/` | the link model (lane model, statistical eye, CDR, JTOL), the block runs that feed it and the parameter files they wrote |
-| `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model_bench.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
+| `benches/` | signoff benches (`channel.sp`, `ctle.py`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model_bench.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
 | `channel/` | the channel generator and the ladder it writes |
 | `gangtrack/` | Python: PRBS7, TX source, RLGC line, waveform reader, lane and phase measurements, mismatch, CPU account |
 | `tests/` | pytest for the measurement code, the channel, the model, the logic against its Python twin, synthesis and reset; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
@@ -404,8 +413,8 @@ but its eye height is about three times the lane's, because the summer's weak-in
 saturates and the model is linear, so the model's BER and jitter tolerance are optimistic. The lane's
 eye centre lies 1.5 to 5 PI codes from the code the logic holds. The assist lowers the model's JTOL at
 40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
-The CTLE loses peaking and the PI steps too far at its quadrant boundaries at some crossed corners,
-and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
+The PI steps too far at its quadrant boundaries at one crossed corner, and one slicer's trim reads
+unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
 takes 152 to 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
 sweep, the doubled wire loads and the datasheet are not built. All of this stands in
 `signoff/pending`.
