@@ -105,7 +105,9 @@ CTLE tails left saturation at ss
    The new tails have twice the gate area of the old ones and more transconductance under less
    degeneration. The project's mismatch model scales the threshold sigma with the fin count alone,
    so there the tails' offset share falls by about 11 %. Scaled with gate area instead, it would rise
-   by about 25 %, which the slicer bench cannot show. The slicer bench was not rerun on this cell.
+   by about 25 %, which the slicer bench cannot show. The slicer bench at ff on this cell
+   (``signoff sim ... slicer --corner ff``) gave a total offset sigma at the slicer of 23.27 mV
+   against 23.25 before, and the same worst trimmed offset, 2.93 mV. It was not rerun at tt or ss.
 
 Tail current dipped with the sources' common mode
    With the new tails saturated and 20 ohm of degeneration, the tail current still fell to 84.7 % of
