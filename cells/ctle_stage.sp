@@ -12,8 +12,8 @@ N2 outp inn sn vss nmos_slvt nfin=360 l=20n asej=3.305e-13 adej=3.305e-13 psej=1
 * see the same copy, so its own mismatch is common mode.
 N5 copy vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ one vbn reference, 20 uA
 N7 copy copy vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 20 uA diode
-N8 tailref copy vdd vdd pmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 40 uA, which charges the tails' 300 fF of gate in about 1.5 ns at start-up
-N6 tailref tailref refdeg vss nmos_lvt nfin=268 l=20n asej=2.46e-13 adej=2.46e-13 psej=14540n pdej=14540n $ 4 % denser than a tail, whose higher Vds raises its current at l=20n
+N8 tailref copy vdd vdd pmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 40 uA, which charges the tails' 300 fF of gate within about 1 ns at start-up
+N6 tailref tailref refdeg vss nmos_lvt nfin=268 l=20n asej=2.46e-13 adej=2.46e-13 psej=14540n pdej=14540n $ 1/24 of a tail, whose higher Vds at l=20n lifts its current about 4 % over that ratio
 R6 refdeg vss '358*res_scale'
 
 * split tails
