@@ -17,7 +17,7 @@ Nwa_p intn caa vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=
 Nwb_p intn ckbn vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ NAND pull-up, sets window end
 Nwa_n intn caa wmid vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ stacked pull-down, sets window start
 Nwb_n wmid ckbn vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ stacked pull-down
-Nwo_p int intn vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ drives tail switch gate of up to 16 fins
+Nwo_p int intn vdd vdd pmos_lvt nfin=5 l=20n asej=4.59e-15 adej=4.59e-15 psej=338n pdej=338n $ 5 fins: centres the window on one UI with the lane's slower phases
 Nwo_n int intn vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ drives tail switch gate, fast window end
 
 * precharge, low while ckc and ckd are both high

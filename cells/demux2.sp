@@ -73,6 +73,17 @@ Nk180_n k180 ck0 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 pse
 Nk0_p k0 ck180 vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 48 gate fins
 Nk0_n k0 ck180 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 48 gate fins
 
+* phase load dummies
+* ck0 carries the divider, the k180 inverter and a latch clock, 7 pmos and 7 nmos gate fins. Each other
+* phase gets the rest of that load from an inverter that drives nothing, so that the four phases arrive
+* together and every way's integrate window keeps its width.
+Nlq_p lq ck90 vdd vdd pmos_lvt nfin=7 l=20n asej=6.426e-15 adej=6.426e-15 psej=446n pdej=446n $ ck0's 7 pmos fins, ck90 has none
+Nlq_n lq ck90 vss vss nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ ck0's 7 nmos fins less the r2 latch
+Nlh_p lh ck180 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ ck0's 7 pmos fins less the k0 inverter
+Nlh_n lh ck180 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ ck0's 7 nmos fins less k0 and the r3 latch
+Nlt_p lt ck270 vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ ck0's 7 pmos fins less the r2 latch
+Nlt_n lt ck270 vss vss nmos_lvt nfin=7 l=20n asej=6.426e-15 adej=6.426e-15 psej=446n pdej=446n $ ck0's 7 nmos fins, ck270 has none
+
 * clk2g, rising with the ck90 copy
 Nck_p clk2g r2b vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ the logic's clock tree input plus wire
 Nck_n clk2g r2b vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ the logic's clock tree input plus wire
@@ -157,6 +168,9 @@ Cw_r3b r3b vss '0.15f*cap_scale*wire_scale'
 Cw_k0 k0 vss '0.15f*cap_scale*wire_scale'
 Cw_k180 k180 vss '0.15f*cap_scale*wire_scale'
 Cw_clk2g clk2g vss '0.15f*cap_scale*wire_scale'
+Cw_lq lq vss '0.15f*cap_scale*wire_scale'
+Cw_lh lh vss '0.15f*cap_scale*wire_scale'
+Cw_lt lt vss '0.15f*cap_scale*wire_scale'
 Cw_id0 id0 vss '0.15f*cap_scale*wire_scale'
 Cw_ie0 ie0 vss '0.15f*cap_scale*wire_scale'
 Cw_id1 id1 vss '0.15f*cap_scale*wire_scale'

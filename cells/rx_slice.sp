@@ -80,6 +80,12 @@ xc2c90 pi_qp pi_qn ck90 vdd vss cml2cmos
 xc2c180 pi_in pi_ip ck180 vdd vss cml2cmos
 xc2c270 pi_qn pi_qp ck270 vdd vss cml2cmos
 
+* The mixers' retiming clock inputs load ck0 and ck90, so ck180 and ck270 carry a copy of that inverter.
+xckr180 ck180 ckr180 vdd vss pi_mixer_ckinv
+xckr270 ck270 ckr270 vdd vss pi_mixer_ckinv
+Cw_ckr180 ckr180 vss '0.15f*cap_scale*wire_scale'
+Cw_ckr270 ckr270 vss '0.15f*cap_scale*wire_scale'
+
 * assist loop
 xpd dq0 dq1 dq2 dq3 eq0 eq1 eq2 eq3 ck0 ck90 ck180 ck270
 + upv0 upv1 upv2 upv3 dnv0 dnv1 dnv2 dnv3 vdd vss pbpd

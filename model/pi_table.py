@@ -44,10 +44,10 @@ CONTROL_EDGE = 20e-12
 STEP = 3e-12
 METHOD = "trap"
 CLOSURE_LIMIT = 1.0e-12
-# Gate fins on each phase besides way 0's clk_way: the three other clk_ways (43 fins a phase in all,
-# of which way 0 takes 20 on ck0, 8 on ck90, 9 on ck180 and 6 on ck270), a demux2 flop (6) and pbpd's
-# local inverter (2 on ck0 and ck90, 6 on ck270)
-PHASE_LOADS = {"ck0": 31, "ck90": 43, "ck180": 40, "ck270": 49}
+# Gate fins on each phase besides way 0's clk_way and the retiming inverters: the three other clk_ways
+# (43 fins a phase in all, of which way 0 takes 20 on ck0, 8 on ck90, 9 on ck180 and 6 on ck270), demux2
+# with its dummies (14 on each phase) and pbpd (6 on each)
+PHASE_LOADS = {"ck0": 43, "ck90": 55, "ck180": 54, "ck270": 57}
 
 
 class TableError(ValueError):
@@ -183,6 +183,8 @@ def deck(corner, codes, controls, vrdac):
         nets.update({port: f"{mixer}{port}" for port in steering})
         lines.append(f"xpi{mixer} " + " ".join(nets[port] for port in ports) + " pi_mixer_core")
         lines.append(f"xckr{mixer} {'ck0' if mixer == 'i' else 'ck90'} ckr{mixer} supply 0 pi_mixer_ckinv")
+    # rx_slice's copies of the retiming inverter on the other two phases
+    lines += ["xckr180 ck180 ckr180 supply 0 pi_mixer_ckinv", "xckr270 ck270 ckr270 supply 0 pi_mixer_ckinv"]
 
     # The banks' kp select inverters hold static nets, so one set of them drives all four banks.
     lines += shared_select_banks(corner.netlist.read_text())
