@@ -136,6 +136,46 @@ Demux latches floated at the assist bench's operating point
    one half of which conducts whenever the clocks are equal. demux2 keeps clocked-inverter latches,
    so its unit deck starts with uic, as the lane does.
 
+Way 0's window short and late in the lane
+   The lane's main runs gave way 0 a window of 57.7 ps at tt and 56.0 ps at ss against 61.3 to
+   64.0 ps for the other ways (clean-clone CI run). Besides the four clk_ways, ck0 carried 27 gate fins
+   (demux2's divider, its k180 inverter and a latch clock, four pbpd latch clocks and the I mixer's
+   retiming inverter) against 14, 15 and 7 on ck90, ck180 and ck270. In the clock chain deck
+   (``benches/unit/clock_chain.py``, tt, no mismatch) ck0 rose 0.83 ps after the pattern of the four
+   phases and ck270 0.70 ps before it, and the windows were 60.3, 61.4, 60.7 and 63.5 ps. A 96-bit
+   lane run at tt (``benches/lane.py --corner tt --bits 96``) gave the same windows within 0.05 ps, and
+   with the lane's mismatch seed 1 the deck gave way 0 57.7 ps, as the CI lane did. demux2 now carries
+   one inverter on each of ck90, ck180 and ck270 that makes up ck0's 7 pmos and 7 nmos fins, and
+   rx_slice a copy of the mixers' retiming inverter on ck180 and ck270. The four phases then rise
+   within 0.25 ps of their pattern at tt, ss and ff (clock chain deck).
+
+Windows 1 ps short with the lane's phases
+   With equal loads the four windows averaged 61.5, 61.1 and 61.9 ps at tt, ss and ff (clock chain
+   deck), because the converters' phases rise more slowly than the bench buffers of the clk_way unit
+   deck, on which the window was trimmed. The int driver's pmos now has 5 fins instead of 4, which
+   gives windows of 61.7 to 63.0 ps at tt, 61.5 to 63.2 ps at ss and 62.0 to 63.2 ps at ff
+   (window_error_ps 0.93, 1.15 and 0.84, clock chain deck). Ways 1 and 3, whose windows open on a Q
+   phase, stay about 1 ps shorter than ways 0 and 2 with the phases replayed into clk_way from
+   sources, so the difference lies in the edges of the I and Q phases themselves. Not fixed.
+
+Converter mismatch skews the phases by up to 0.8 ps
+   With the lane's mismatch seed 1 the clock chain deck at tt gives windows of 60.4, 62.2, 65.2 and
+   62.1 ps (window_error_ps 2.84). The same seed on the four cml2cmos converters alone moves ck0 and
+   ck270 0.65 and 0.80 ps late and ck90 and ck180 0.70 and 0.75 ps early, and clk_way's own devices
+   add up to 0.9 ps on a way. Equal loads cannot remove this. Not fixed.
+
+PI table's phase loads out of date
+   The model's PI table deck loaded the phases besides way 0's clk_way and the mixers' retiming
+   inverters as an earlier demux2 and pbpd did (31, 43, 40 and 49 gate fins on ck0 to ck270), 12 fins
+   fewer on ck0 than the lane. It now carries 43, 55, 54 and 57 fins and rx_slice's two retiming
+   inverter copies, the lane's loads. Way 0's integrate edge at the tt code 122 then lies 0.59 ps
+   later in the clock chain deck than in the table (88.66 against 88.07 ps from the bench I
+   crossing, model block run at tt), and the four ways at the ss code 6 lie between 0.88 ps earlier
+   and 0.29 ps later. Started from zero, with vrdac and the parked vctrl still rising
+   behind their capacitors, the same deck put the edge 5.9 ps later than the table. The lane's main
+   runs start that way too (vctrl at 0.05 to 0.13 V, design review M1), which fits the 4 ps that
+   "Model sampled 20 ps early against the lane" leaves unexplained; no lane was run to confirm it.
+
 Phase interpolator
 ------------------
 

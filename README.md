@@ -96,7 +96,7 @@ The margin agrees within 7 % at every corner, but the model's eye is about three
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
 The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
-stays open. The lane has about 2,340 devices with the varactors' coupling parts.
+stays open. The lane has about 2,350 devices with the varactors' coupling parts.
 
 ### Blocks
 
@@ -116,12 +116,18 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 | Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
 | Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.39 | 0.92 | 0.26 | 2 (design review R5) | `signoff sim ... slicer` |
+| Integrate windows, worst deviation from 62.5 ps (ps) | 0.93 | 1.15 | 0.84 | 3 (design review M6) | `python3 benches/unit/clock_chain.py --corner tt` |
 
 The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
 its benches at tt, ss and ff); the channel and CTLE rows are unchanged from the previous one, since
 neither cell nor bench changed. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
 slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
 way's decision moves the summer output through its tap pair (see the design failures).
+
+The window row is not from the CI run. It comes from the clock chain deck, the lane's clock path
+alone with the lane's codes and every load on its phases, without mismatch (schematic, ss and ff
+with `--corner ss` and `--corner ff`). The windows lie within 61.5 to 63.2 ps at every corner. With the lane's
+mismatch seed 1 (`--seed 1`) the tt figure is 2.84 ps, mostly from the converters' mismatch.
 
 ### Model
 
@@ -205,6 +211,9 @@ The two PI mixers share the bench's 4 GHz I and Q clocks. The Q mixer gets the I
 mixer's decoder moves exactly one of its 32 current units for every one-code step, including the
 quadrant boundaries, and its code is retimed to its own output clock. The four PI output nodes carry
 the varactor banks and feed cml2cmos converters, whose CMOS phases drive the four clk_way blocks.
+Every phase carries the same gate load, so that the four integrate windows are equal: demux2 has a
+dummy inverter on each of ck90, ck180 and ck270 for the divider and latch clocks that only ck0 drives,
+and rx_slice copies the mixers' retiming inverter, which ck0 and ck90 drive, onto ck180 and ck270.
 
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
 together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
