@@ -128,6 +128,8 @@ def main():
     edges = [measure.crossings(data.time, data[f"v(xrx.{phase})"], corner.vdd / 2, "rising") for phase in PHASES]
     first = [edge[(edge >= SETTLE) & (edge < STOP - PERIOD)] for edge in edges]
     count = min(edge.size for edge in first)
+    if count < 4:
+        raise measure.MeasureError(f"a phase rises {count} times in the measured span")
     spacing = [(edge[:count] - first[0][:count] - number * UI + PERIOD / 2) % PERIOD - PERIOD / 2
                for number, edge in enumerate(first)]
     offsets = np.array([np.mean(values) for values in spacing])
@@ -137,6 +139,8 @@ def main():
     # phase of way 0's integrate edge from the bench I crossing, as the model's PI table reads it
     integrate = measure.crossings(data.time, data["v(xrx.int0)"], corner.vdd / 2, "rising")
     integrate = integrate[(integrate >= SETTLE) & (integrate < STOP)]
+    if integrate.size < 4:
+        raise measure.MeasureError(f"int0 rises {integrate.size} times in the measured span")
     delay = np.mean((integrate - lane.CLOCK_EDGE / 2) % PERIOD)
     print(f"way0_integrate_delay_ps = {delay * 1e12:.3f}")
     settled = data.time >= SETTLE
