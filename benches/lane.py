@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import cputime, margin, measure, mismatch, prbs, txsource, waves, windows  # noqa: E402
+from gangtrack import cputime, margin, measure, mismatch, prbs, txsource, waves, way_windows  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -511,7 +511,7 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
     log_text = (folder / "main" / "lane.log").read_text(errors="replace")
     points, iterations = solver_counts(log_text)
     aligned, unknown, energy, eye, error_on_ones = measure_lane(folder / "main", main_bits, vdd, stops["main"])
-    integrate = windows.lane_windows(folder / "main" / "lane.dat", vdd, IDLE + LEAD_BITS * UI, stops["main"])
+    integrate = way_windows.lane_windows(folder / "main" / "lane.dat", vdd, IDLE + LEAD_BITS * UI, stops["main"])
     sent, ways = way_samples(folder / "main", main_bits, vdd, stops["main"])
     lane_height = measure.lane_eye([(values, sent[index]) for _, values, index in ways]).height
     model_height = model_way_eye(params, sent, ways, trained["sampling_phase_s"], weight)
@@ -542,7 +542,7 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
         "mismatch_seed": LANE_SEED,
         "cpu_s_per_bit": cpu["main"] / len(main_bits), "margin_run_cpu_s": cpu["margin"],
         "time_points": points, "newton_iterations": iterations, "error_ones_on_ones": error_on_ones,
-        **windows.figures(integrate),
+        **way_windows.figures(integrate),
     }
     with open(folder / "lane_detail.txt", "w") as detail:
         detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")

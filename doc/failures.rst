@@ -147,7 +147,10 @@ Way 0's window short and late in the lane
    with the lane's mismatch seed 1 the deck gave way 0 57.7 ps, as the CI lane did. demux2 now carries
    one inverter on each of ck90, ck180 and ck270 that makes up ck0's 7 pmos and 7 nmos fins, and
    rx_slice a copy of the mixers' retiming inverter on ck180 and ck270. The four phases then rise
-   within 0.25 ps of their pattern at tt, ss and ff (clock chain deck).
+   within 0.25 ps of their pattern at tt, ss and ff (clock chain deck). The lane bench's own block
+   runs, training and transistor lane, run by hand at tt with two block runs at once rather than
+   under signoff, then gave windows of 60.2, 62.4, 64.8 and 62.5 ps with mismatch seed 1
+   (window_error_ps 2.66), 0 errors in 272 bits and lock_offset_codes 1.60 (2.26 in the CI run).
 
 Windows 1 ps short with the lane's phases
    With equal loads the four windows averaged 61.5, 61.1 and 61.9 ps at tt, ss and ff (clock chain
@@ -163,6 +166,11 @@ Converter mismatch skews the phases by up to 0.8 ps
    62.1 ps (window_error_ps 2.84). The same seed on the four cml2cmos converters alone moves ck0 and
    ck270 0.65 and 0.80 ps late and ck90 and ck180 0.70 and 0.75 ps early, and clk_way's own devices
    add up to 0.9 ps on a way. Equal loads cannot remove this. Not fixed.
+
+Window figures hidden by the margin windows
+   The first lane run with the window figures stopped after both transients, because transistor_lane
+   keeps its margin windows in a local list named windows, which hid the measurement module of the
+   same name. The module is now ``gangtrack/way_windows.py``.
 
 PI table's phase loads out of date
    The model's PI table deck loaded the phases besides way 0's clk_way and the mixers' retiming

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import measure, mismatch, waves, windows  # noqa: E402
+from gangtrack import measure, mismatch, waves, way_windows  # noqa: E402
 from model import pi_table, spice  # noqa: E402
 
 UI = 62.5e-12
@@ -120,8 +120,8 @@ def main():
     cpu += spice.run(folder, "chain", lines)
 
     data = waves.read_wrdata(folder / "chain.dat", vectors)
-    found = windows.integrate_windows(data.time, [data[f"v(xrx.int{way})"] for way in range(4)], corner.vdd, SETTLE, STOP)
-    for name, value in windows.figures(found).items():
+    found = way_windows.integrate_windows(data.time, [data[f"v(xrx.int{way})"] for way in range(4)], corner.vdd, SETTLE, STOP)
+    for name, value in way_windows.figures(found).items():
         print(f"{name} = {value:.3f}")
 
     # each phase's rising edge from the pattern of the four, mean over the span

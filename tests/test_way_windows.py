@@ -3,7 +3,7 @@ import pytest
 
 from gangtrack.measure import MeasureError
 from gangtrack.waves import WaveError
-from gangtrack.windows import figures, integrate_windows, lane_windows
+from gangtrack.way_windows import figures, integrate_windows, lane_windows
 
 VDD = 0.7
 PS = 1e-12

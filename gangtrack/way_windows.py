@@ -22,7 +22,7 @@ class Windows(NamedTuple):
     worst_way: int
 
 
-def way_windows(time, signal, vdd, start, stop, period=PERIOD):
+def pulse_widths(time, signal, vdd, start, stop, period=PERIOD):
     """Widths of the high pulses of one int node that rise and fall within start..stop, at vdd / 2."""
     if not stop - start >= 2 * period:
         raise measure.MeasureError(f"a span of {(stop - start) * 1e12:.1f} ps holds no two clock periods")
@@ -48,7 +48,7 @@ def integrate_windows(time, signals, vdd, start, stop, target=UI, period=PERIOD)
         raise measure.MeasureError(f"{len(signals)} int waveforms, not {WAYS}")
     if not vdd > 0:
         raise measure.MeasureError(f"vdd must be positive, not {vdd}")
-    widths = tuple(way_windows(time, signal, vdd, start, stop, period) for signal in signals)
+    widths = tuple(pulse_widths(time, signal, vdd, start, stop, period) for signal in signals)
     deviations = [float(np.max(np.abs(way - target))) for way in widths]
     worst = int(np.argmax(deviations))
     return Windows(widths, tuple(float(np.mean(way)) for way in widths), deviations[worst], worst)
