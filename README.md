@@ -87,10 +87,18 @@ own phase, in PI steps.
 | Newton iterations of the main run | 28,736 | 27,166 | 31,150 | |
 | CPU of the margin run, of the block runs (s) | 523, 312 | 492, 304 | 556, 323 | |
 
-These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). The main run
+These are the lane bench's figures in the clean-clone CI run before the four phases got equal loads
+(`.ci/run`, see "How the lane works"). The main run
 takes about 6,700 time points at the 3 ps step, against 12,146 with the pulse clocks, the PWL TX and a
 2 ps step. Each run's CPU time is now its own (os.wait4): the previous CI's 7.0 to 7.7 CPU s a bit
 had the margin run's time in it as well, and the main run itself took about 4.4.
+
+With equal loads the lane bench prints each way's mean integrate window and the worst deviation of
+any window from 62.5 ps (`window_error_ps`). Its block runs, training and transistor lane, run by
+hand at tt with two block runs at once instead of under signoff, gave on the new cells PI, tap and
+level codes 119, 32 and 51, 0 errors in 272 bits, a 94.4 mVppd worst-way eye, 0.262 pJ/b,
+lock_offset_codes 1.60 and windows of 60.2, 62.4, 64.8 and 62.5 ps (window_error_ps 2.66,
+schematic). The CI run's way 0 window was 57.7 ps at tt.
 
 The margin agrees within 7 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
