@@ -161,11 +161,16 @@ Windows 1 ps short with the lane's phases
    phase, stay about 1 ps shorter than ways 0 and 2 with the phases replayed into clk_way from
    sources, so the difference lies in the edges of the I and Q phases themselves. Not fixed.
 
-Converter mismatch skews the phases by up to 0.8 ps
-   With the lane's mismatch seed 1 the clock chain deck at tt gives windows of 60.4, 62.2, 65.2 and
-   62.1 ps (window_error_ps 2.84). The same seed on the four cml2cmos converters alone moves ck0 and
-   ck270 0.65 and 0.80 ps late and ck90 and ck180 0.70 and 0.75 ps early, and clk_way's own devices
-   add up to 0.9 ps on a way. Equal loads cannot remove this. Not fixed.
+Windows 4 ps apart at ss with the lane's mismatch
+   With the lane's mismatch seed 1 the clock chain deck gives windows of 60.4, 62.2, 65.2 and
+   62.1 ps at tt (window_error_ps 2.84) and 59.8, 61.9, 66.5 and 61.9 ps at ss (4.18), and the
+   trained lane run by hand at ss gave 59.7, 61.9, 66.5 and 61.8 ps (4.34, lock_offset_codes 4.62,
+   0 errors in 264 bits). The same seed on the four cml2cmos converters alone moves ck0, ck90, ck180
+   and ck270 by +0.65, -0.70, -0.75 and +0.80 ps at tt and by +1.23, -0.87, -1.39 and +1.03 ps at ss,
+   so ck180 to ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss, most of
+   it from the 2-fin NAND pull-up that ends the window (-17 mV) and the ckb inverter's nmos. Equal
+   loads cannot remove either part. Not fixed: design review M6's 3 ps is missed at ss on this die.
+   The converters' input stage sets most of it.
 
 Window figures hidden by the margin windows
    The first lane run with the window figures stopped after both transients, because transistor_lane

@@ -98,7 +98,10 @@ any window from 62.5 ps (`window_error_ps`). Its block runs, training and transi
 hand at tt with two block runs at once instead of under signoff, gave on the new cells PI, tap and
 level codes 119, 32 and 51, 0 errors in 272 bits, a 94.4 mVppd worst-way eye, 0.262 pJ/b,
 lock_offset_codes 1.60 and windows of 60.2, 62.4, 64.8 and 62.5 ps (window_error_ps 2.66,
-schematic). The CI run's way 0 window was 57.7 ps at tt.
+schematic). The CI run's way 0 window was 57.7 ps at tt. At ss the same hand run gave codes 13, 44 and
+39, 0 errors in 264 bits, a 66.5 mVppd eye, lock_offset_codes 4.62 and windows of 59.7, 61.9, 66.5
+and 61.8 ps (window_error_ps 4.34, schematic), over the design review's 3 ps. On this die the
+cml2cmos converters' mismatch skews the four phases by up to 1.4 ps at ss (see the design failures).
 
 The margin agrees within 7 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
@@ -135,7 +138,8 @@ way's decision moves the summer output through its tap pair (see the design fail
 The window row is not from the CI run. It comes from the clock chain deck, the lane's clock path
 alone with the lane's codes and every load on its phases, without mismatch (schematic, ss and ff
 with `--corner ss` and `--corner ff`). The windows lie within 61.5 to 63.2 ps at every corner. With the lane's
-mismatch seed 1 (`--seed 1`) the tt figure is 2.84 ps, mostly from the converters' mismatch.
+mismatch seed 1 (`--seed 1`) the figure is 2.84 ps at tt and 4.18 ps at ss, mostly from the
+converters' mismatch.
 
 ### Model
 
