@@ -167,9 +167,9 @@ Windows 4 ps apart at ss with the lane's mismatch
    trained lane run by hand at ss gave 59.7, 61.9, 66.5 and 61.8 ps (4.34, lock_offset_codes 4.62,
    0 errors in 264 bits). The same seed on the four cml2cmos converters alone moves ck0, ck90, ck180
    and ck270 by +0.65, -0.70, -0.75 and +0.80 ps at tt and by +1.23, -0.87, -1.39 and +1.03 ps at ss,
-   so ck180 to ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss, most of
-   it from the 2-fin NAND pull-up that ends the window (-17 mV) and the ckb inverter's nmos. Equal
-   loads cannot remove either part. Not fixed: design review M6's 3 ps is missed at ss on this die.
+   so ck180 to ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss; the
+   largest draws on its window-end path are -17 mV on the 2-fin NAND pull-up and -9.7 mV on the ckb
+   inverter's nmos. Equal loads cannot remove either part. Not fixed: design review M6's 3 ps is missed at ss on this die.
    The converters' input stage sets most of it.
 
 Window figures hidden by the margin windows
