@@ -87,16 +87,27 @@ own phase, in PI steps.
 | Newton iterations of the main run | 28,736 | 27,166 | 31,150 | |
 | CPU of the margin run, of the block runs (s) | 523, 312 | 492, 304 | 556, 323 | |
 
-These are the lane bench's figures in the clean-clone CI run of this tree (`.ci/run`). The main run
+These are the lane bench's figures in the clean-clone CI run before the four phases got equal loads
+(`.ci/run`, see "How the lane works"). The main run
 takes about 6,700 time points at the 3 ps step, against 12,146 with the pulse clocks, the PWL TX and a
 2 ps step. Each run's CPU time is now its own (os.wait4): the previous CI's 7.0 to 7.7 CPU s a bit
 had the margin run's time in it as well, and the main run itself took about 4.4.
+
+With equal loads the lane bench prints each way's mean integrate window and the worst deviation of
+any window from 62.5 ps (`window_error_ps`). Its block runs, training and transistor lane, run by
+hand at tt with two block runs at once instead of under signoff, gave on the new cells PI, tap and
+level codes 119, 32 and 51, 0 errors in 272 bits, a 94.4 mVppd worst-way eye, 0.262 pJ/b,
+lock_offset_codes 1.60 and windows of 60.2, 62.4, 64.8 and 62.5 ps (window_error_ps 2.66,
+schematic). The CI run's way 0 window was 57.7 ps at tt. At ss the same hand run gave codes 13, 44 and
+39, 0 errors in 264 bits, a 66.5 mVppd eye, lock_offset_codes 4.62 and windows of 59.7, 61.9, 66.5
+and 61.8 ps (window_error_ps 4.34, schematic), over the design review's 3 ps. On this die the
+cml2cmos converters' mismatch skews the four phases by up to 1.4 ps at ss (see the design failures).
 
 The margin agrees within 7 % at every corner, but the model's eye is about three times the lane's.
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
 The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
-stays open. The lane has about 2,340 devices with the varactors' coupling parts.
+stays open. The lane has about 2,350 devices with the varactors' coupling parts.
 
 ### Blocks
 
@@ -117,6 +128,7 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 | Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
 | Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.39 | 0.92 | 0.26 | 2 (design review R5) | `signoff sim ... slicer` |
+| Integrate windows, worst deviation from 62.5 ps (ps) | 0.93 | 1.15 | 0.84 | 3 (design review M6) | `python3 benches/unit/clock_chain.py --corner tt` |
 
 The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
 its benches at tt, ss and ff), except the CTLE rows. These come from `signoff sim
@@ -131,6 +143,12 @@ schematic) trained to PI 15, tap 40 and level 38 and gave 0 bit errors in 272, a
 0.269 pJ/b, a 50.5 ps margin and a lock offset of 4.61 codes.
 The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
 way's decision moves the summer output through its tap pair (see the design failures).
+
+The window row is not from the CI run. It comes from the clock chain deck, the lane's clock path
+alone with the lane's codes and every load on its phases, without mismatch (schematic, ss and ff
+with `--corner ss` and `--corner ff`). The windows lie within 61.5 to 63.2 ps at every corner. With the lane's
+mismatch seed 1 (`--seed 1`) the figure is 2.84 ps at tt and 4.18 ps at ss, mostly from the
+converters' mismatch.
 
 ### Model
 
@@ -214,6 +232,9 @@ The two PI mixers share the bench's 4 GHz I and Q clocks. The Q mixer gets the I
 mixer's decoder moves exactly one of its 32 current units for every one-code step, including the
 quadrant boundaries, and its code is retimed to its own output clock. The four PI output nodes carry
 the varactor banks and feed cml2cmos converters, whose CMOS phases drive the four clk_way blocks.
+Every phase carries the same gate load, so that the four integrate windows are equal: demux2 has a
+dummy inverter on each of ck90, ck180 and ck270 for the divider and latch clocks that only ck0 drives,
+and rx_slice copies the mixers' retiming inverter, which ck0 and ck90 drive, onto ck180 and ck270.
 
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
 together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
