@@ -695,6 +695,10 @@ def main():
     print(f"newton_iterations = {iterations}")
     print(f"error_ones_on_ones = {error_on_ones:.3f}")
     print("vctrl_mean_v = {:.4f}\nvctrl_min_v = {:.4f}\nvctrl_max_v = {:.4f}".format(*vctrl))
+    if not args.behavioural:
+        integrate = way_windows.lane_windows(folder / "lane.dat", vdd, IDLE + LEAD_BITS * UI, stop)
+        for name, value in way_windows.figures(integrate).items():
+            print(f"{name} = {value:.3f}")
     print(f"eye_mean_one_mv = {eye.pooled.mean_one * 1e3:.2f}")
     with open(folder / "lane_detail.txt", "w") as detail:
         detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")
