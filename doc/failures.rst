@@ -449,6 +449,18 @@ Frequency offset ended in a fail state
 Model
 -----
 
+Circuit faults that did not move the model's tolerance
+   Three slips were planted in copies and run through the model bench at tt before one moved
+   jtol_40mhz past its limit. The pump's UP and DN ports swapped in its subckt line stopped the
+   model's assist block, whose chain check counted 2 votes against the rule in 7, so the bench gave
+   no figure at all. The loop capacitor at 90 fF instead of 900 fF made each vote move vctrl by 62 mV
+   and raised jtol_40mhz to 0.334 UIpp. With the present CTLE, C1 tied to vss instead of the other
+   source gave 0.359 UIpp, because the tails' own junctions now carry half of the zero. R3 at a tenth
+   of its value closed the eye, and the model then found no lock point and stopped. The planted fault
+   is R3 at its half-circuit value (164 ohm): cursors of 37, 144, 93, 36 and 26 mV (h-1 to h3), an
+   estimated BER of 1e-2.6 at lock and jtol_40mhz of 0 UIpp at tt (model, on the CTLE of the present
+   tree with the summer before its change).
+
 Minimum-phase pad pulse overshot
    The pulse rebuilt from the channel's magnitude overshot by 4 % because |S21| fell to -200 dB
    above the table. The magnitude now holds its last value beyond the table.
