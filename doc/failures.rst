@@ -450,7 +450,7 @@ Model
 -----
 
 Circuit faults that did not move the model's tolerance
-   Three slips were planted in copies and run through the model bench at tt before one moved
+   Four slips were planted in copies and run through the model bench at tt before one moved
    jtol_40mhz past its limit. The pump's UP and DN ports swapped in its subckt line stopped the
    model's assist block, whose chain check counted 2 votes against the rule in 7, so the bench gave
    no figure at all. The loop capacitor at 90 fF instead of 900 fF made each vote move vctrl by 62 mV
