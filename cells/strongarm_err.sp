@@ -104,29 +104,29 @@ Nswn5 trimn5 enn5 tail vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14
 
 * level bank on the inn side
 * The open copy on the inp side gives both integrating nodes the same load at level zero.
-Rleveln0 intn leveln0 '159.7k*res_scale'
-Nlswn0 leveln0 l0 tail vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ on-resistance 3 % of the branch
-Rleveln1 intn leveln1 '77.2k*res_scale'
-Nlswn1 leveln1 l1 tail vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ on-resistance 6 % of the branch
-Rleveln2 intn leveln2 '38.6k*res_scale'
-Nlswn2 leveln2 l2 tail vss nmos_slvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ on-resistance 6 % of the branch
-Rleveln3 intn leveln3 '19.3k*res_scale'
-Nlswn3 leveln3 l3 tail vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ on-resistance 6 % of the branch
-Rleveln4 intn leveln4 '9.341k*res_scale'
-Nlswn4 leveln4 l4 tail vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ on-resistance 7 % of the branch
-Rleveln5 intn leveln5 '4.361k*res_scale'
-Nlswn5 leveln5 l5 tail vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ on-resistance 7 % of the branch
-Rlevelp0 intp levelp0 '159.7k*res_scale'
+Rleveln0 intn leveln0 '258.5k*res_scale'
+Nlswn0 leveln0 l0 tail vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ on-resistance 2 % of the branch
+Rleveln1 intn leveln1 '126.5k*res_scale'
+Nlswn1 leveln1 l1 tail vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ on-resistance 4 % of the branch
+Rleveln2 intn leveln2 '63.24k*res_scale'
+Nlswn2 leveln2 l2 tail vss nmos_slvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ on-resistance 4 % of the branch
+Rleveln3 intn leveln3 '31.62k*res_scale'
+Nlswn3 leveln3 l3 tail vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ on-resistance 4 % of the branch
+Rleveln4 intn leveln4 '15.37k*res_scale'
+Nlswn4 leveln4 l4 tail vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ on-resistance 4 % of the branch
+Rleveln5 intn leveln5 '7.175k*res_scale'
+Nlswn5 leveln5 l5 tail vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ on-resistance 4 % of the branch
+Rlevelp0 intp levelp0 '258.5k*res_scale'
 Nlswp0 levelp0 vss tail vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ dummy, same load as Nlswn0
-Rlevelp1 intp levelp1 '77.2k*res_scale'
+Rlevelp1 intp levelp1 '126.5k*res_scale'
 Nlswp1 levelp1 vss tail vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ dummy, same load as Nlswn1
-Rlevelp2 intp levelp2 '38.6k*res_scale'
+Rlevelp2 intp levelp2 '63.24k*res_scale'
 Nlswp2 levelp2 vss tail vss nmos_slvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ dummy, same load as Nlswn2
-Rlevelp3 intp levelp3 '19.3k*res_scale'
+Rlevelp3 intp levelp3 '31.62k*res_scale'
 Nlswp3 levelp3 vss tail vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ dummy, same load as Nlswn3
-Rlevelp4 intp levelp4 '9.341k*res_scale'
+Rlevelp4 intp levelp4 '15.37k*res_scale'
 Nlswp4 levelp4 vss tail vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ dummy, same load as Nlswn4
-Rlevelp5 intp levelp5 '4.361k*res_scale'
+Rlevelp5 intp levelp5 '7.175k*res_scale'
 Nlswp5 levelp5 vss tail vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ dummy, same load as Nlswn5
 
 * wire load

@@ -2,18 +2,32 @@
 .subckt summer inp inn tapp tapn int rstb stb vbn vtap outp outn vdd vss
 
 * precharge
-Npre_p outp rstb vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 3 fins: back within 6 mV of vdd in one UI at ss
-Npre_n outn rstb vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ matches Npre_p
-Npre_eq outp rstb outn vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ equalises the halves before the window
+Npre_p outp rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins: back within a few mV of vdd in one UI at ss with 22 fF
+Npre_n outn rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ matches Npre_p
+Npre_eq outp rstb outn vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ equalises the halves before the window
 
-* integrating pair
-* The inp device drains outn, so a positive input leaves outp above outn.
-Nin_p outn inp tail vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ 32 fins: weak inversion at 17 uA, and low offset at the slicer
-Nin_n outp inn tail vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ matches Nin_p
-Ntail tail vbn foot vss nmos_lvt nfin=7 l=20n asej=6.426e-15 adej=6.426e-15 psej=446n pdej=446n $ 3.5x the vbn reference, 35 uA window current
-Nint foot int vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: low drop, so the tail stays saturated at 0.42 V input
-Cint_p outp vss '5f*cap_scale' $ 5 fF plus the slicer gates: about 8 fF a side for gain 3
-Cint_n outn vss '5f*cap_scale' $ matches Cint_p
+* degenerated input pair
+* The pair and its split tails run all the time, so the source nodes never have to settle inside
+* the window; switched tails spent most of their charge there and compressed the pair. The inp
+* device drains outn, so a positive input leaves outp above outn.
+Nin_p dn inp sp vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ 32 fins: low offset, and the CTLE's load unchanged
+Nin_n dp inn sn vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ matches Nin_p
+Ntail_p sp vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 16 fins: 62 uA at tt, vdsat low enough for the swing at ss
+Ntail_n sn vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ matches Ntail_p
+* Rdeg sets the linear range, 1 dB compression near 300 mV differential at every corner.
+Rdeg sp sn '5k*res_scale'
+
+* integrate and dump switches
+* Outside the window the pair's current goes to vdd. Overlap at the edges only shares the
+* current between the two paths, while a gap would starve the pair.
+Nsw_p outn int dn vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 16 fins: keeps the pair's drain high at ss
+Nsw_n outp int dp vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ matches Nsw_p
+Ndump_p vdd intb dn vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ same drop as Nsw_p, so the pair's drain holds
+Ndump_n vdd intb dp vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ matches Ndump_p
+Ninv_n intb int vss vss nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ drives 32 fins of dump gates
+Ninv_p intb int vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ drives 32 fins of dump gates
+Cint_p outp vss '22f*cap_scale' $ 22 fF plus the slicer gates and junctions: gain near 0.6 at tt
+Cint_n outn vss '22f*cap_scale' $ matches Cint_p
 
 * DFE tap
 * The tapp device drains outp, so a previous one pushes the decision toward zero.
@@ -25,8 +39,11 @@ Nstb tapfoot stb vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 pse
 * wire loads
 Cw_outp outp vss '0.15f*cap_scale*wire_scale'
 Cw_outn outn vss '0.15f*cap_scale*wire_scale'
-Cw_tail tail vss '0.15f*cap_scale*wire_scale'
-Cw_foot foot vss '0.15f*cap_scale*wire_scale'
+Cw_sp sp vss '0.15f*cap_scale*wire_scale'
+Cw_sn sn vss '0.15f*cap_scale*wire_scale'
+Cw_dp dp vss '0.15f*cap_scale*wire_scale'
+Cw_dn dn vss '0.15f*cap_scale*wire_scale'
+Cw_intb intb vss '0.15f*cap_scale*wire_scale'
 Cw_tapsrc tapsrc vss '0.15f*cap_scale*wire_scale'
 Cw_tapfoot tapfoot vss '0.15f*cap_scale*wire_scale'
 .ends summer
