@@ -2,7 +2,7 @@
 .subckt summer inp inn tapp tapn int rstb stb vbn vtap outp outn vdd vss
 
 * precharge
-Npre_p outp rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins: back within a few mV of vdd in one UI at ss with 22 fF
+Npre_p outp rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins: back within a few mV of vdd in one UI at ss with 26 fF
 Npre_n outn rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ matches Npre_p
 Npre_eq outp rstb outn vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ equalises the halves before the window
 
@@ -26,8 +26,8 @@ Ndump_p vdd intb dn vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 ps
 Ndump_n vdd intb dp vss nmos_slvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ matches Ndump_p
 Ninv_n intb int vss vss nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ drives 32 fins of dump gates
 Ninv_p intb int vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ drives 32 fins of dump gates
-Cint_p outp vss '22f*cap_scale' $ 22 fF plus the slicer gates and junctions: gain near 0.6 at tt
-Cint_n outn vss '22f*cap_scale' $ matches Cint_p
+Cint_p outp vss '26f*cap_scale' $ 26 fF: gain near 0.6 at tt and common-mode droop under 200 mV at ff
+Cint_n outn vss '26f*cap_scale' $ matches Cint_p
 
 * DFE tap
 * The tapp device drains outp, so a previous one pushes the decision toward zero.

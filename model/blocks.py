@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from gangtrack import measure, offset, rlgc, txsource, waves
+from gangtrack import measure, offset, prbs, rlgc, txsource, waves
 from model import extract, pi_table, spice
 
 ROOT = spice.ROOT
@@ -134,17 +134,18 @@ PHASE_START = 20e-12
 PHASE_EDGE = 20e-12
 
 
-def phase_lines(vdd):
-    """Four CMOS phases, each an ideal trapezoid through two bench inverters."""
+def phase_lines(vdd, group=""):
+    """Four CMOS phases, each an ideal trapezoid through two bench inverters; group suffixes the names."""
     lines = []
     for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
         rise = PHASE_START + index * UI
         wave = f"pulse(0 {vdd} {rise:.4e} {PHASE_EDGE:g} {PHASE_EDGE:g} {PERIOD / 2 - PHASE_EDGE:.4e} {PERIOD:g})"
-        lines += [f"vph{index} ph{index} 0 {wave}",
-                  spice.fet(f"Nph{index}a", f"phb{index}", f"ph{index}", "0", "0", "nmos_lvt", 4),
-                  spice.fet(f"Nph{index}b", f"phb{index}", f"ph{index}", "supply", "supply", "pmos_lvt", 4),
-                  spice.fet(f"Nph{index}c", phase, f"phb{index}", "0", "0", "nmos_lvt", 12),
-                  spice.fet(f"Nph{index}d", phase, f"phb{index}", "supply", "supply", "pmos_lvt", 12)]
+        name = f"{index}{group}"
+        lines += [f"vph{name} ph{name} 0 {wave}",
+                  spice.fet(f"Nph{name}a", f"phb{name}", f"ph{name}", "0", "0", "nmos_lvt", 4),
+                  spice.fet(f"Nph{name}b", f"phb{name}", f"ph{name}", "supply", "supply", "pmos_lvt", 4),
+                  spice.fet(f"Nph{name}c", phase + group, f"phb{name}", "0", "0", "nmos_lvt", 12),
+                  spice.fet(f"Nph{name}d", phase + group, f"phb{name}", "supply", "supply", "pmos_lvt", 12)]
     return lines
 
 
@@ -209,7 +210,98 @@ def summer_block(corner, folder):
     figures["kernel_centre_after_edge_s"] = float(np.sum((kernel_t0 + kernel_dt * np.arange(kernel.size)) * kernel))
     figures["window_spread_s"] = float(np.ptp(windows))
     figures["input_swing_v"] = inputs["plus"] - inputs["minus"]
-    return params, figures, cpu
+
+    # linearity: the CTLE output over PRBS7 against the summer's 1 dB compression
+    samples, common, prbs_cpu = ctle_prbs(corner, folder)
+    transfer, droop, transfer_cpu = summer_transfer(corner, folder, common)
+    compression, small_gain, linear_output = extract.compression_point(TRANSFER_INPUTS, transfer, TRANSFER_SMALL)
+    share = extract.inside_share(samples, compression)
+    params.update(compression_v=compression, linear_share=share, linear_output_v=linear_output)
+    figures.update(compression_mv=compression * 1e3, linear_share=share, linear_output_mv=linear_output * 1e3,
+                   transfer_gain=small_gain, ctle_prbs_median_mv=float(np.median(np.abs(samples))) * 1e3,
+                   ctle_prbs_peak_mv=float(np.max(np.abs(samples))) * 1e3, ctle_common_mode_v=common,
+                   common_mode_droop_mv=droop * 1e3)
+    return params, figures, cpu + prbs_cpu + transfer_cpu
+
+
+# DC inputs of the transfer, differential at the summer pins. The gain is taken between +-TRANSFER_SMALL.
+TRANSFER_INPUTS = (0.0, 0.05, -0.05, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.35, -0.35, 0.4, -0.4, 0.5, -0.5)
+TRANSFER_SMALL = 0.05
+# Ways a set of bench phases, as in the summer deck. The phase edges slow with the load, and 17 ways on
+# one set shortened the window from 57.4 to 50.9 ps at tt and the gain with it.
+TRANSFER_GROUP = 5
+
+
+def summer_transfer(corner, folder, common):
+    """Each summer's output at its sampling instant, one way a DC input about the CTLE output's common mode,
+    with the way's clk_way, slicer loads and the tap off, and the largest fall of the output common mode
+    from the integrate edge to the sampling instant."""
+    vdd = corner.vdd
+    stop = SUMMER_PERIODS * PERIOD + PHASE_START + 2 * UI
+    if len(TRANSFER_INPUTS) % TRANSFER_GROUP:
+        raise spice.SimulationError(f"the transfer's {len(TRANSFER_INPUTS)} inputs do not fill sets of {TRANSFER_GROUP}")
+    lines = supply_lines(corner) + ["xbias vbn vbp supply 0 bias_gen"]
+    lines.append("xdac " + " ".join(["0"] * 6) + " vbn vtap supply 0 tap_dac")
+    trims = " ".join(["0"] * 7)
+    for index, value in enumerate(TRANSFER_INPUTS):
+        group = f"g{index // TRANSFER_GROUP}"
+        if index % TRANSFER_GROUP == 0:
+            lines += phase_lines(vdd, group)
+        phases = " ".join(f"{phase}{group}" for phase in ("ck0", "ck90", "ck180", "ck270"))
+        lines += [f"vtp{index} tp{index} 0 {common + value / 2:.6f}", f"vtn{index} tn{index} 0 {common - value / 2:.6f}",
+                  f"xclk{index} {phases} int{index} rstb{index} sclk{index} stb{index} cpg{index} supply 0 clk_way",
+                  f"xsum{index} tp{index} tn{index} 0 0 int{index} rstb{index} stb{index} vbn vtap o{index}p o{index}n "
+                  "supply 0 summer",
+                  f"xsad{index} o{index}p o{index}n sclk{index} {trims} dp{index} dn{index} supply 0 strongarm",
+                  f"xsae{index} o{index}p o{index}n sclk{index} {trims} 0 0 0 0 0 0 ep{index} en{index} supply 0 strongarm_err"]
+    vectors = []
+    for index in range(len(TRANSFER_INPUTS)):
+        vectors += [f"v(o{index}p)", f"v(o{index}n)", f"v(int{index})", f"v(sclk{index})"]
+    lines += control_lines(SOURCE_STEPPING) + ["save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+                                               "wrdata transfer.dat " + " ".join(vectors), ".endc", ".end"]
+    cpu = spice.run(folder, "transfer", lines)
+    data = waves.read_wrdata(folder / "transfer.dat", vectors)
+    if data.time[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"the summer transfer ended at {data.time[-1]:g} s")
+    outputs, droops = [], []
+    for index in range(len(TRANSFER_INPUTS)):
+        start, _, instant = last_window(data.time, data[f"v(int{index})"], data[f"v(sclk{index})"], vdd)
+        outputs.append(float(np.interp(instant, data.time, data[f"v(o{index}p)"] - data[f"v(o{index}n)"])))
+        common = 0.5 * (data[f"v(o{index}p)"] + data[f"v(o{index}n)"])
+        droops.append(float(np.interp(start, data.time, common) - np.interp(instant, data.time, common)))
+    return np.array(outputs), max(droops), cpu
+
+
+# PRBS7 through the channel: the first bits fill the channel's memory, then one whole period is read.
+PRBS_WARM_BITS = 64
+
+
+def ctle_prbs(corner, folder):
+    """The CTLE's differential output on a 1 ps grid over one PRBS7 period through the channel, loaded by four
+    summers, and its mean common mode."""
+    lane = spice.bench_module("lane")
+    common = lane.TERMINATION * corner.vdd
+    bits = prbs.prbs7(PRBS_WARM_BITS + prbs.PERIOD)
+    start = LAUNCH + rlgc.LINE_DELAY + PRBS_WARM_BITS * UI
+    end = start + prbs.PERIOD * UI
+    stop = end + 2 * UI
+    lines = supply_lines(corner) + [f".include {CHANNEL}", "vcal cal 0 0"]
+    lines += txsource.pwl_sources(bits, start=LAUNCH, common_mode=common, breakpoints=False)
+    lines += ["xch txp txn padp padn channel", "xbias vbn vbp supply 0 bias_gen",
+              "xterm padp padn cal supply 0 rx_term",
+              "xctle1 padp padn vbn c1p c1n supply 0 ctle_stage",
+              "xctle2 c1p c1n vbn c2p c2n supply 0 ctle_stage",
+              "croutep c2p 0 '1f*cap_scale*wire_scale'", "crouten c2n 0 '1f*cap_scale*wire_scale'"]
+    lines += [f"xsum{way} c2p c2n 0 0 supply 0 0 vbn 0 s{way}p s{way}n supply 0 summer" for way in range(4)]
+    lines += control_lines(SOURCE_STEPPING) + ["save v(c2p) v(c2n)", f"tran 1p {stop:.5e} 0 {STEP:g}",
+                                               "wrdata prbs.dat v(c2p) v(c2n)", ".endc", ".end"]
+    cpu = spice.run(folder, "prbs", lines)
+    data = waves.read_wrdata(folder / "prbs.dat", ["v(c2p)", "v(c2n)"])
+    if data.time[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"the PRBS7 transient ended at {data.time[-1]:g} s")
+    differential = extract.uniform_samples(data.time, data["v(c2p)"] - data["v(c2n)"], start, end)
+    mean = extract.uniform_samples(data.time, 0.5 * (data["v(c2p)"] + data["v(c2n)"]), start, end)
+    return differential, float(np.mean(mean)), cpu
 
 
 def last_window(time, integrate, slicer_clock, vdd):

@@ -177,6 +177,70 @@ def integration_kernel(time, output, start, instant, before=10e-12, dt=1e-12):
     return -before + dt / 2, dt, weights / weights.sum()
 
 
+def compression_point(inputs, outputs, small=0.05, drop_db=1.0):
+    """Input of 1 dB compression of a differential DC transfer, its small-signal gain and the output there.
+
+    The gain is the slope between the inputs at plus and minus small, and each side's compression is
+    where the output, less the output at zero input, falls drop_db below that slope, interpolated
+    between the two readings around it. The smaller side is returned: (input, gain, output).
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or outputs.shape != inputs.shape or inputs.size < 5:
+        raise ExtractError("need five or more inputs with one output each")
+    if not (np.isfinite(inputs).all() and np.isfinite(outputs).all()):
+        raise ExtractError("a transfer reading is not finite")
+    if len(set(inputs.tolist())) != inputs.size:
+        raise ExtractError("the transfer inputs repeat")
+    found = {}
+    for value in (0.0, small, -small):
+        where = np.flatnonzero(np.isclose(inputs, value, rtol=0, atol=1e-9))
+        if not where.size:
+            raise ExtractError(f"the transfer has no reading at {value * 1e3:g} mV")
+        found[value] = outputs[where[0]]
+    gain = (found[small] - found[-small]) / (2 * small)
+    if not gain > 0:
+        raise ExtractError(f"small-signal gain {gain:.3g} is not positive: outputs swapped")
+    limit = 10 ** (-drop_db / 20)
+    points = []
+    for sign in (1, -1):
+        side = np.flatnonzero(sign * inputs >= small - 1e-9)
+        magnitude = sign * inputs[side]
+        order = np.argsort(magnitude)
+        magnitude = magnitude[order]
+        ratio = (outputs[side][order] - found[0.0]) / (gain * sign * magnitude)
+        below = np.flatnonzero(ratio < limit)
+        if not below.size:
+            raise ExtractError(f"the transfer is not compressed by {drop_db:g} dB within {magnitude[-1] * 1e3:g} mV")
+        index = below[0]
+        if index == 0:
+            raise ExtractError(f"the transfer is compressed already at {small * 1e3:g} mV")
+        low, high = ratio[index - 1], ratio[index]
+        points.append(float(np.interp(limit, [high, low], [magnitude[index], magnitude[index - 1]])))
+    point = min(points)
+    return point, float(gain), float(gain * limit * point)
+
+
+def inside_share(samples, limit):
+    """Share of the samples whose magnitude is at most the limit."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 2:
+        raise ExtractError("need a series of two samples or more")
+    if not np.isfinite(samples).all():
+        raise ExtractError("a sample is not finite")
+    if not limit > 0:
+        raise ExtractError(f"limit {limit!r} must be positive")
+    return float(np.mean(np.abs(samples) <= limit))
+
+
+def uniform_samples(time, signal, start, end, dt=1e-12):
+    """A signal on a uniform grid from start to end, both inside its run."""
+    time, signal = _series(time, signal, "samples")
+    if not time[0] <= start < end <= time[-1]:
+        raise ExtractError("the sampled span lies outside the run")
+    return np.interp(np.arange(start, end, dt), time, signal)
+
+
 def window_mean(time, signal, start, end):
     """Mean of a signal between two instants inside its run."""
     time, signal = _series(time, signal, "window")

@@ -228,6 +228,96 @@ def test_summer_figures_reject_swaps():
         extract.summer_figures(np.nan, -0.1, 0.05, -0.05, 0.0, taps, codes)
 
 
+def tanh_transfer(inputs, positive, negative, offset=2e-3):
+    """amplitude tanh(v / scale) with its own (amplitude, scale) on each side of zero."""
+    inputs = np.asarray(inputs)
+    amplitude = np.where(inputs >= 0, positive[0], negative[0])
+    scale = np.where(inputs >= 0, positive[1], negative[1])
+    return offset + amplitude * np.tanh(inputs / scale)
+
+
+def tanh_compression(amplitude, scale, small, gain=None):
+    """1 dB point of amplitude tanh(v / scale) against a slope, its own between +-small by default, by bisection."""
+    if gain is None:
+        gain = amplitude * np.tanh(small / scale) / small
+    low, high = small, 20 * scale
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if amplitude * np.tanh(middle / scale) / (gain * middle) > 10 ** (-1 / 20):
+            low = middle
+        else:
+            high = middle
+    return low, gain
+
+
+INPUTS = np.round(np.arange(-0.6, 0.6001, 0.01), 4)
+
+
+def test_compression_point_of_a_tanh():
+    point, gain, output = extract.compression_point(INPUTS, tanh_transfer(INPUTS, (0.2, 0.3), (0.2, 0.3)), 0.05)
+    expected, slope = tanh_compression(0.2, 0.3, 0.05)
+    assert point == pytest.approx(expected, rel=0.01)
+    assert gain == pytest.approx(slope, rel=1e-6)
+    assert output == pytest.approx(slope * 10 ** (-1 / 20) * expected, rel=0.01)
+    # half the scale roughly halves the point, so a factor of 2 shows
+    half, _, _ = extract.compression_point(INPUTS, tanh_transfer(INPUTS, (0.1, 0.15), (0.1, 0.15)), 0.05)
+    assert half == pytest.approx(tanh_compression(0.1, 0.15, 0.05)[0], rel=0.01)
+    assert point / half > 1.6
+
+
+def test_compression_point_takes_the_worse_side_in_both_orders():
+    # equal slopes at zero, the narrow side saturates at half the output
+    wide, narrow = (0.2, 0.3), (0.1, 0.15)
+    slope = (wide[0] * np.tanh(0.05 / wide[1]) + narrow[0] * np.tanh(0.05 / narrow[1])) / 0.1
+    expected, _ = tanh_compression(*narrow, 0.05, slope)
+    negative, _, _ = extract.compression_point(INPUTS, tanh_transfer(INPUTS, wide, narrow), 0.05)
+    positive, _, _ = extract.compression_point(INPUTS, tanh_transfer(INPUTS, narrow, wide), 0.05)
+    assert negative == pytest.approx(expected, rel=0.01)
+    assert positive == pytest.approx(expected, rel=0.01)
+
+
+def test_compression_point_rejects_bad_transfers():
+    inputs = np.round(np.arange(-0.6, 0.6001, 0.05), 4)
+    outputs = tanh_transfer(inputs, (0.2, 0.3), (0.2, 0.3))
+    with pytest.raises(ExtractError, match="swapped"):
+        extract.compression_point(inputs, -outputs, 0.05)
+    with pytest.raises(ExtractError, match="no reading"):
+        extract.compression_point(inputs[inputs != 0], outputs[inputs != 0], 0.05)
+    with pytest.raises(ExtractError, match="not compressed"):
+        extract.compression_point(inputs, 0.5 * inputs, 0.05)
+    garbled = outputs.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ExtractError, match="finite"):
+        extract.compression_point(inputs, garbled, 0.05)
+    with pytest.raises(ExtractError):
+        extract.compression_point(inputs, outputs[:-1], 0.05)
+    with pytest.raises(ExtractError, match="repeat"):
+        extract.compression_point(np.append(inputs, 0.05), np.append(outputs, 0.0), 0.05)
+
+
+def test_inside_share_counts_both_signs():
+    samples = [-0.3, -0.1, 0.05, 0.2, 0.35]
+    assert extract.inside_share(samples, 0.25) == pytest.approx(0.6)
+    assert extract.inside_share(samples, 0.5) == pytest.approx(1.0)
+    assert extract.inside_share(samples, 0.125) == pytest.approx(0.4)
+    assert extract.inside_share([-0.3, 0.1], 0.2) == pytest.approx(0.5)
+    for bad, limit in (([0.1, np.nan], 0.2), ([0.1], 0.2), ([], 0.2), ([0.1, 0.2], 0.0), ([0.1, 0.2], np.nan)):
+        with pytest.raises(ExtractError):
+            extract.inside_share(bad, limit)
+
+
+def test_uniform_samples_of_a_ramp():
+    time = np.linspace(0, 1e-9, 101)
+    samples = extract.uniform_samples(time, 2 * time * 1e9, 0.1e-9, 0.2e-9)
+    assert samples.size == 100
+    assert samples[0] == pytest.approx(0.2)
+    assert samples[-1] == pytest.approx(0.398)
+    with pytest.raises(ExtractError):
+        extract.uniform_samples(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(ExtractError):
+        extract.uniform_samples(time[::-1], time, 0.1e-9, 0.2e-9)
+
+
 def test_window_mean_of_a_ramp():
     time = np.linspace(0, 1e-9, 101)
     assert extract.window_mean(time, time * 1e9, 0.2e-9, 0.55e-9) == pytest.approx(0.375)

@@ -35,9 +35,13 @@ def test_parameter_file_form(corner):
     assert max(pulse["v"]) > 0.05
 
     summer = params["summer"]
-    assert 1.0 < summer["gain"] < 6.0
+    assert 0.3 < summer["gain"] < 6.0
     assert 0.8 * UI < summer["window_s"] < 1.2 * UI
     assert summer["tap_v_per_code"] > 0
+    assert 0.05 < summer["compression_v"] < 1.0
+    assert summer["linear_output_v"] > 0
+    # the CTLE output over PRBS7 within the pair's 1 dB compression (design review M5)
+    assert summer["linear_share"] >= 0.95
 
     slicer = params["slicer"]
     assert len(slicer["offset_d_v"]) == len(slicer["offset_e_v"]) == 4
