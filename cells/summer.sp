@@ -31,9 +31,9 @@ Cint_n outn vss '26f*cap_scale' $ matches Cint_p
 
 * DFE tap
 * The tapp device drains outp, so a previous one pushes the decision toward zero.
-Ntap_p outp tapp tapsrc vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 45 uA at full code with a small gate kick
+Ntap_p outp tapp tapsrc vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 72 uA at full code with a small gate kick
 Ntap_n outn tapn tapsrc vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ matches Ntap_p
-Ntap_tail tapsrc vtap tapfoot vss nmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ 3x copy of the tap_dac diode
+Ntap_tail tapsrc vtap tapfoot vss nmos_lvt nfin=9 l=20n asej=8.262e-15 adej=8.262e-15 psej=554n pdej=554n $ 4.5x copy of the tap_dac diode: h1 + 30 % at ss with 26 fF
 Nstb tapfoot stb vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: fast turn-on at the strobe
 
 * wire loads
