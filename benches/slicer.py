@@ -311,8 +311,9 @@ class Bench:
         lines.append(mismatch.flatten(self.cells + "\n" + text, seed=seed, scope=["xrx"]))
         return "\n".join(lines)
 
-    def inplace(self, folder, seed, codes):
-        """Summer output at each way's sampling instants and each slicer's ones density."""
+    def inplace(self, folder, seed, codes, common_mode=False):
+        """Summer output at each way's sampling instants and each slicer's ones density, and with common_mode
+        the mean common mode of the summer outputs at those instants."""
         vectors = []
         for way in range(4):
             vectors += [f"v(xrx.s{way}p)", f"v(xrx.s{way}n)", f"v(xrx.sclk{way})"]
@@ -322,6 +323,7 @@ class Bench:
             raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
         summer = []
         density = []
+        levels = []
         for way in range(4):
             instants = measure.sampling_instants(data.time, data[f"v(xrx.sclk{way})"], self.vdd)
             instants = instants[(instants > INPLACE_SETTLE) & (instants + DECISION_DELAY < data.time[-1])]
@@ -329,6 +331,8 @@ class Bench:
                 raise BenchError(f"{folder}: way {way} has {instants.size} slicer clocks after settling")
             differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
             summer.append(float(measure.sample_at(data.time, differential, instants[-1:])[0]))
+            mean = 0.5 * (data[f"v(xrx.s{way}p)"] + data[f"v(xrx.s{way}n)"])
+            levels.append(float(np.mean(measure.sample_at(data.time, mean, instants))))
             for side in ("d", "e"):
                 outp = measure.sample_at(data.time, data[f"v(xrx.{side}p{way})"], instants + DECISION_DELAY)
                 outn = measure.sample_at(data.time, data[f"v(xrx.{side}n{way})"], instants + DECISION_DELAY)
@@ -337,6 +341,8 @@ class Bench:
         ones = [0.0] * len(WAY_SLICERS)
         for way, side, value in density:
             ones[order[(way, side)]] = value
+        if common_mode:
+            return summer, ones, float(np.mean(levels))
         return summer, ones
 
     def inplace_many(self, name, jobs):

@@ -7,12 +7,12 @@ Npre_n outn rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 ps
 Npre_eq outp rstb outn vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ equalises the halves before the window
 
 * degenerated input pair
-* The pair and its split tails run all the time, so the source nodes never have to settle inside
-* the window; switched tails spent most of their charge there and compressed the pair. The inp
-* device drains outn, so a positive input leaves outp above outn.
+* The pair and its split tails run all the time, so that the source nodes need not settle inside
+* the window. Switched tails spent most of their charge there and compressed the pair early.
+* The inp device drains outn, so a positive input leaves outp above outn.
 Nin_p dn inp sp vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ 32 fins: low offset, and the CTLE's load unchanged
 Nin_n dp inn sn vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ matches Nin_p
-Ntail_p sp vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 16 fins: 62 uA at tt, vdsat low enough for the swing at ss
+Ntail_p sp vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 16 fins: 62 uA at tt, saturated over the input swing at ss
 Ntail_n sn vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ matches Ntail_p
 * Rdeg sets the linear range, 1 dB compression near 300 mV differential at every corner.
 Rdeg sp sn '5k*res_scale'

@@ -23,10 +23,10 @@ Npd sum sum vdd vdd pmos_lvt nfin=4 l=80n asej=3.672e-15 adej=3.672e-15 psej=284
 Npo vtap sum vdd vdd pmos_lvt nfin=4 l=80n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 1:1 copy of Npd
 
 * tap bias diode
-Ndio vtap vtap vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ each summer tap tail is a 3x copy
+Ndio vtap vtap vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ each summer tap tail is a 4.5x copy
 * The decap holds vtap against the strobe kicks of four summer tails at the low codes,
 * where the diode's resistance is near 100 kohm.
-Cdec vtap vss '40f*cap_scale' $ four tails kick vtap by about 2 mV
+Cdec vtap vss '40f*cap_scale' $ four tails kick vtap by a few mV (2 mV measured with 6-fin tails)
 Cdec_sum sum vdd '10f*cap_scale' $ steadies the mirror gate
 
 * wire loads

@@ -71,8 +71,38 @@ Summer and tap DAC
 ------------------
 
 Gain too low for ss
-   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair is now 32
-   fins with a 35 uA tail, which gives 3.07 at tt and 2.19 at ss.
+   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair was then
+   made 32 fins on a tail meant for 35 uA, which gave 3.07 at tt and 2.19 at ss. That tail carried
+   22 uA in fact (design review M5), and the pair has since been replaced (see below).
+
+Weak-inversion pair saturated near 150 mV
+   The 32-fin pair at 22 uA was 1 dB compressed at +-50, 60 and 40 mV at tt, ss and ff and fully
+   steered near 150 mV, while the CTLE output over PRBS7 has a median of 172 mV at tt (summer block,
+   ``python3 -m model.blocks`` at tt). The linear model's eye was therefore about three times the
+   lane's. The summer is now a degenerated pair on split tails (5 kohm between the sources) with
+   125 uA at tt against 22 uA (DC operating point, hand deck) and 26 fF integration capacitors
+   against 5 fF, and its tap tail is a 4.5x copy to keep the tap range over h1 + 30 % at ss.
+
+Switched split tails starved the degenerated pair
+   A first degenerated pair kept the integrate switch under both tails (14-fin tails, 6 kohm, 29 fF,
+   hand decks in ``build/sumx``). Held at DC it was 1 dB compressed at 290 mV and carried 72 uA at tt,
+   but in the window it gave a gain of 0.32 and compressed at about 155 mV, and doubling the tails
+   did not raise the output. Between windows the pair's sources float up by about 0.15 V, and the
+   tails spent most of the window's charge pulling them down again. The pair and its tails now run
+   all the time, and an integrate switch and a dump switch to vdd on each drain steer the current
+   into the outputs only during the window. That gave a gain of 0.57 and 1 dB compression at 308 mV
+   at tt (summer block).
+
+Transfer deck shortened the window
+   The summer's DC transfer first drove 17 ways from one set of bench phases. The heavier load slowed
+   the phase edges and shortened the window from 57.4 to 50.9 ps at tt, so its gain read 0.575 against
+   0.664 in the summer deck at the same 22 fF. Each set of bench phases now drives five ways, as in the
+   summer deck, and the two gains agree within 0.2 %.
+
+Common-mode droop near its limit at ff
+   With 20 to 22 fF integration capacitors the droop at ff came to about 180 mV in a transfer deck
+   whose window was 6 ps short, so about 200 mV with the full window, against 200 mV. The capacitors
+   are now 26 fF, which gave 114 mV at tt (summer block).
 
 OSDI instance names
    Cell devices named M failed in hand decks with "incorrect model type", because ngspice needs OSDI

@@ -341,18 +341,21 @@ def slicer_block(corner, folder):
                         f"x inp inn clk t0 t1 t2 t3 t4 t5 t6 {levels} outp outn vdd vss strongarm_err\n"
                         f".ends model_level{code}\n")
 
-    # One search span a call, so that the bench runs one ngspice at a time.
+    # The slicers are read at the summer outputs' common mode in place, because the level and trim
+    # steps shrink as it rises: at tt the level step was 2.97 mV at the slicer bench's 0.55 V and
+    # 2.71 mV at the lane's 0.61 V. One search span a call, so that the bench runs one ngspice at a time.
     zero = [0] * len(slicer.WAY_SLICERS)
-    own = bench.thresholds("own", slicer.lane_slicers(slicer.LANE_SEED, zero, slicer.RAW_SPAN))
+    summer, _, common = bench.inplace(folder / "inplace", slicer.LANE_SEED, zero, common_mode=True)
     ends = [slicer.Slicer("strongarm", None, "xsa", code, LEVEL_SPAN) for code in (offset.TRIM_FULL, -offset.TRIM_FULL)]
     levels = [slicer.Slicer(f"model_level{code}", None, "xsa", 0, LEVEL_SPAN) for code in LEVEL_CODES]
-    resolution = slicer.RESOLUTION
-    slicer.RESOLUTION = LEVEL_RESOLUTION
+    resolution, bench_common = slicer.RESOLUTION, slicer.COMMON_MODE
+    slicer.COMMON_MODE = common
     try:
+        own = bench.thresholds("own", slicer.lane_slicers(slicer.LANE_SEED, zero, slicer.RAW_SPAN))
+        slicer.RESOLUTION = LEVEL_RESOLUTION
         found = bench.thresholds("ends", ends + levels)
     finally:
-        slicer.RESOLUTION = resolution
-    summer, _ = bench.inplace(folder / "inplace", slicer.LANE_SEED, zero)
+        slicer.RESOLUTION, slicer.COMMON_MODE = resolution, bench_common
 
     step, span = extract.trim_figures(found[0], found[1], offset.TRIM_FULL)
     level_offset, level_step = extract.linear_fit(LEVEL_CODES, found[2:])
@@ -370,7 +373,7 @@ def slicer_block(corner, folder):
     params = {"offset_d_v": offsets["d"], "offset_e_v": offsets["e"], "trim_step_v": step, "trim_range_v": span,
               "level_step_v": level_step, "level_offset_v": level_offset, "seed": slicer.LANE_SEED}
     figures = {"own_threshold_v": own, "summer_offset_v": summer, "trim_full_thresholds_v": found[:2],
-               "level_thresholds_v": found[2:]}
+               "level_thresholds_v": found[2:], "slicer_common_mode_v": common}
     return params, figures, spice.children_cpu() - start
 
 
