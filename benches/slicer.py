@@ -331,8 +331,7 @@ class Bench:
                 raise BenchError(f"{folder}: way {way} has {instants.size} slicer clocks after settling")
             differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
             summer.append(float(measure.sample_at(data.time, differential, instants[-1:])[0]))
-            mean = 0.5 * (data[f"v(xrx.s{way}p)"] + data[f"v(xrx.s{way}n)"])
-            levels.append(float(np.mean(measure.sample_at(data.time, mean, instants))))
+            levels.append(measure.common_mode_at(data.time, data[f"v(xrx.s{way}p)"], data[f"v(xrx.s{way}n)"], instants))
             for side in ("d", "e"):
                 outp = measure.sample_at(data.time, data[f"v(xrx.{side}p{way})"], instants + DECISION_DELAY)
                 outn = measure.sample_at(data.time, data[f"v(xrx.{side}n{way})"], instants + DECISION_DELAY)

@@ -92,6 +92,16 @@ def sample_at(time, signal, instants):
     return np.interp(instants, time, signal)
 
 
+def common_mode_at(time, positive, negative, instants):
+    """Mean common mode of a differential pair over the instants, each inside the waveform."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or not instants.size:
+        raise MeasureError("no sampling instant to read the common mode at")
+    high = sample_at(time, positive, instants)
+    low = sample_at(time, negative, instants)
+    return float(np.mean(0.5 * (high + low)))
+
+
 # Demux words
 
 def demux_bits(time, clk2g, outputs, vdd, delay=WORD_DELAY):

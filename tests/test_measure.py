@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from gangtrack.measure import (
-    UNKNOWN, MeasureError, align, best_offset, bit_indices, cpu_seconds_per_bit, crossings, demux_bits, energy_per_bit, eye,
+    UNKNOWN, MeasureError, align, best_offset, bit_indices, common_mode_at, cpu_seconds_per_bit, crossings, demux_bits,
+    energy_per_bit, eye,
     lane_eye, log_seconds, pair_way, sample_at, sampling_instants,
 )
 
@@ -72,6 +73,23 @@ def test_sample_at_interpolates():
     time = np.array([0.0, 10e-12, 30e-12])
     signal = np.array([0.0, 0.2, -0.2])
     np.testing.assert_allclose(sample_at(time, signal, [0, 5e-12, 20e-12, 30e-12]), [0, 0.1, 0.0, -0.2], atol=1e-15)
+
+
+def test_common_mode_of_a_pair():
+    time = np.linspace(0, 100e-12, 101)
+    # the pair swings by 0.2 V about a common mode that falls from 0.70 to 0.60 V
+    common = 0.70 - 1e9 * time
+    positive = common + 0.1 * np.sin(2e11 * time)
+    negative = common - 0.1 * np.sin(2e11 * time)
+    assert common_mode_at(time, positive, negative, [20e-12, 60e-12]) == pytest.approx(0.66, abs=1e-9)
+    # a difference read in place of a sum would give zero, a missing half would give half
+    assert common_mode_at(time, positive, negative, [80e-12]) == pytest.approx(0.62, abs=1e-9)
+    with pytest.raises(MeasureError):
+        common_mode_at(time, positive, negative, [])
+    with pytest.raises(MeasureError, match="outside"):
+        common_mode_at(time, positive, negative, [120e-12])
+    with pytest.raises(MeasureError):
+        common_mode_at(time, positive, negative[:-1], [20e-12])
 
 
 def test_sample_outside_waveform_fails():
