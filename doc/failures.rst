@@ -111,6 +111,36 @@ OSDI instance names
 Slicers
 -------
 
+Level and trim steps read at the wrong common mode
+   The model's slicer block read the level and trim steps with the slicers at 0.55 V common mode, the
+   slicer bench's, while the larger droop of the degenerated summer leaves its outputs near 0.61 V at
+   the sampling instant in the lane (``signoff sim ... lane --corner tt``, mean of the four ways). At
+   0.61 V the level step is 2.71 mV against 2.97 mV (hand run of the slicer bench's threshold search
+   at tt), so the level that the logic set on the model (code 25) sat about 6 mV low in the lane. The
+   slicer block now reads its own thresholds, the trim ends and the level at the summer outputs'
+   common mode in its in-place run. The slicer bench's own rows keep 0.55 V.
+
+Lane's ones above the model's level
+   With the degenerated summer the lane's eye agrees with the model's within 4 % (eye_error_pct 3.97
+   at tt and 3.88 at ss, lane bench), but the share of the lane's ones above the error slicer's level
+   is 0.81 at tt and 0.95 at ss against 0.35 to 0.65. Fitted over the tt main run's samples, the
+   lane's main cursor is 86.8 mV against the model's 73.5 mV, and its residual h1 after the tap is
+   -17.8 against -0.8 mV. Regressed on the lane's own CTLE output under the summer's kernel, the
+   summer's gain in the lane is 0.50 to 0.58 against 0.570 from the summer block, so the summer is
+   not the cause. The CTLE output of the block's PRBS7 run is 1.24 times the superposed single-bit
+   pulse that the model uses, with 66 mV rms left over, so the CTLE does not follow its pulse at
+   full swing. Not mended here: the level's common mode is fixed (above), and the rest waits on the
+   CTLE's large-signal model.
+
+Three errors at ss on one way
+   The ss lane on the degenerated summer (``signoff sim ... lane --corner ss``) read 3 of 272 bits
+   wrong, all ones on way 1, whose smallest ones sit at 30 to 35 mV at the summer output, inside an
+   open eye of 66 mVppd, so that slicer flipped near +35 mV in place. Way 1's data slicer has the
+   largest offset of seed 1 (-21.6 mV at tt, trim code 10), and its trim came from the model's
+   offsets read at 0.55 V common mode, against 0.56 to 0.58 V at the lane's summer outputs at ss.
+   That difference alone does not explain 35 mV, and the cause is not established. Not mended: the
+   slicer block now reads the offsets at the lane's common mode, and the ss lane was not run again.
+
 Trim by long-channel injection worked backwards
    Trim devices with l of 640 nm to 1 um acted mainly as capacitance on the integrating node, so the
    trim moved the wrong way and saturated. The trim is now binary resistors to the tail, each

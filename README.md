@@ -92,11 +92,34 @@ takes about 6,700 time points at the 3 ps step, against 12,146 with the pulse cl
 2 ps step. Each run's CPU time is now its own (os.wait4): the previous CI's 7.0 to 7.7 CPU s a bit
 had the margin run's time in it as well, and the main run itself took about 4.4.
 
-The margin agrees within 7 % at every corner, but the model's eye is about three times the lane's.
-The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
-summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
-The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
-stays open. The lane has about 2,340 devices with the varactors' coupling parts.
+In that run the model's eye was about three times the lane's, because the summer's weak-inversion
+input pair saturated near 150 mV while the model is linear. The summer is now a degenerated pair that
+stays linear over the CTLE's output (see Blocks), and the lane bench on it
+(`signoff sim signoff/gangtrack.toml lane --corner tt` and `--corner ss`, schematic, run beside other
+work) gave the figures below. ff was not run on it.
+
+| Lane figure, degenerated summer | tt | ss | Limit |
+|---|---|---|---|
+| Controls from the logic: PI, tap, level | 125, 32, 25 | 118, 46, 19 | |
+| Bit errors / bits compared | 0 / 264 | 3 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 97.1 | 66.2 | at least 30 at ss |
+| Energy (pJ/b) | 0.280 | 0.282 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 51.9 / 48.7 | 52.7 / 51.1 | |
+| margin_error_pct | 6.2 | 3.1 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 100.9 / 97.1 | 68.8 / 66.2 | |
+| eye_error_pct | 3.97 | 3.88 | at most 20 |
+| lock_offset_codes | -0.65 | 2.72 | 1 (design review R2) |
+| Share of the lane's ones above the error slicer's level | 0.81 | 0.95 | 0.35 to 0.65 |
+| CPU of the block runs (s) | 525 | 394 | |
+
+The model's eye now agrees with the lane's within 4 % at tt and ss. Two misses remain (see the
+design failures). The ss run read 3 ones on way 1 as zeros, whose smallest ones sit at 30 to 35 mV
+inside the open eye, and the cause is not established. The lane's ones also sit above the level that
+the logic finds on the model, because the lane's main cursor is 86.8 mV against the model's 73.5 mV
+at tt: the CTLE output over PRBS7 does not follow its single-bit pulse, which the model superposes.
+The slicer block now reads the level and trim steps at the summer outputs' common mode in place, and
+neither lane was run again after that change. The lane has about 2,370 devices with the varactors'
+coupling parts.
 
 ### Blocks
 
@@ -116,10 +139,26 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 | Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
 | Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.39 | 0.92 | 0.26 | 2 (design review R5) | `signoff sim ... slicer` |
+| Summer 1 dB compression input, differential (mV) | 307.8 | 315.7 | 290.3 | | `python3 -m model.blocks`, summer block |
+| Share of the CTLE's PRBS7 output inside it | 1.000 | 1.000 | 1.000 | at least 0.95 (design review M5) | `python3 -m model.blocks`, summer block |
+| Summer gain, common-mode droop (mV) | 0.570, 114 | 0.445, 91 | 0.814, 157 | droop at most 200 | `python3 -m model.blocks`, summer block |
 
 The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
-its benches at tt, ss and ff); the channel and CTLE rows are unchanged from the previous one, since
-neither cell nor bench changed. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
+its benches at tt, ss and ff), except the three summer rows, which come from the summer block of
+`python3 -m model.blocks` on the degenerated summer. The slicer rows are from the old summer; the
+slicer bench on the new one is given below. The channel and CTLE rows are unchanged from the
+previous run, since neither cell nor bench changed.
+
+The summer is a 32-fin pair on split 16-fin tails with 5 kohm between its sources. Pair and tails run
+all the time (125 uA a summer at tt) and an integrate switch and a dump switch on each drain steer the
+current into the 26 fF integration capacitors only during the window. The summer block reads its DC
+transfer as loaded, 15 ways at DC inputs of up to +-500 mV with their clk_way and slicers, and the
+CTLE output over one PRBS7 period through the channel. The 1 dB compression input is where the output
+falls 1 dB below the slope between +-50 mV, and the share counts the CTLE output's samples on a 1 ps
+grid whose magnitude lies within it. The CTLE output's median and peak are 172 and 280 mV at tt, 180
+and 305 mV at ss and 156 and 228 mV at ff, so every sample lies inside. The sum of h0 and the
+magnitudes of h-1 to h3 (101 mV at tt) stays within the linear output at the compression point
+(156 mV at tt). The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
 slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
 way's decision moves the summer output through its tap pair (see the design failures).
 
@@ -140,9 +179,9 @@ the clean-clone CI run of this tree:
 | PD weights UP / DN, pump weights UP / DN | 5/3, 7/3 | 4/2, 7/2 | 5/3, 7/3 | |
 | Block runs, link model (CPU s) | 284, 76 | 273, 66 | 267, 77 | |
 
-The model's eye is about three times the transistor lane's on the same bits (see the lane table),
-because the summer's weak-inversion input pair saturates near 150 mV and the model is linear, so
-these rates and tolerances are optimistic. The assist lowers the 40 MHz tolerance at every corner,
+These figures are from the old summer, whose weak-inversion pair saturated near 150 mV, so that the
+model's eye was about three times the lane's and these rates and tolerances were optimistic. On the
+degenerated summer the model's eye agrees with the lane's within 4 % at tt and ss (lane table). The assist lowers the 40 MHz tolerance at every corner,
 by 0.097 UIpp at tt and 0.093 at ff: one clean vote moves the phase 0.35 to 0.73 ps, over the charge
 pump's 0.5 ps budget at tt and ff, and the model's pump weights do not yet tame it.
 
@@ -400,9 +439,10 @@ but the model's code-to-phase map and the lane's disagree by about 8 codes (see 
 The lane trains itself: the logic finds its controls on a model built from block runs at the corner,
 and the transistor lane, with device mismatch at the slicer bench's seed and the logic's trims,
 carries PRBS7 on them at every corner. The model's sampling margin agrees with the lane's within 7 %,
-but its eye height is about three times the lane's, because the summer's weak-inversion input pair
-saturates and the model is linear, so the model's BER and jitter tolerance are optimistic. The lane's
-eye centre lies 1.5 to 5 PI codes from the code the logic holds. The assist lowers the model's JTOL at
+and with the degenerated summer its eye height agrees within 4 % at tt and ss. The ss lane on that
+summer read 3 ones of one way wrong, and the lane's ones sit above the model's error slicer level
+because the CTLE does not follow its single-bit pulse at full swing. The lane's eye centre lay 1.5 to
+5 PI codes from the code the logic holds in the last CI run, and 0.65 and 2.7 codes on the new summer. The assist lowers the model's JTOL at
 40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
 The CTLE loses peaking and the PI steps too far at its quadrant boundaries at some crossed corners,
 and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
