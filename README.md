@@ -189,15 +189,17 @@ The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
 of the transistors.
 
-Cursors at the summer output for a ±1 symbol, at the model's best phase, from the same block runs:
+Cursors at the summer output for a ±1 symbol, at the model's best phase, from the parameter files of
+the degenerated summer (`python3 -m model.blocks --corner C --write model/params/C.json`):
 
 | Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
 |---|---|---|---|---|---|
-| tt | 37.9 | 230.2 | 26.7 | -7.0 | 15.0 |
-| ss | 28.9 | 175.3 | 42.7 | -24.2 | 7.1 |
-| ff | 46.6 | 292.2 | 29.0 | 22.6 | 21.7 |
+| tt | 10.8 | 73.7 | 9.4 | -2.4 | 4.8 |
+| ss | 9.5 | 57.4 | 14.0 | -7.9 | 2.4 |
+| ff | 15.2 | 95.0 | 9.3 | 7.4 | 7.0 |
 
-h1 keeps its sign and stays within 27 to 43 mV at every corner, so one unipolar tap covers it. The
+h1 keeps its sign and stays within 9 to 14 mV at every corner, so one unipolar tap covers it; the tap
+reaches 42.8, 22.6 and 69.0 mV at full code at tt, ss and ff, over h1 + 30 % at each. The
 residue that limits the eye is h-1 and h2 to h3, which no tap removes. The summer's measured
 integration kernel has its centre 38 to 41 ps after the integrate edge, against 29 ps for a flat
 window.
