@@ -138,8 +138,14 @@ Three errors at ss on one way
    open eye of 66 mVppd, so that slicer flipped near +35 mV in place. Way 1's data slicer has the
    largest offset of seed 1 (-21.6 mV at tt, trim code 10), and its trim came from the model's
    offsets read at 0.55 V common mode, against 0.56 to 0.58 V at the lane's summer outputs at ss.
-   That difference alone does not explain 35 mV, and the cause is not established. Not mended: the
-   slicer block now reads the offsets at the lane's common mode, and the ss lane was not run again.
+   That difference alone does not explain 35 mV. With the slicer block reading the offsets at the
+   lane's common mode, the ss lane ran again and the logic chose the same codes (level 19, way 1's
+   data trim 10) with the same 3 errors. The slicer there held its decision against 25 to 30 mV at
+   the summer output through the 30 ps after its clock, so its threshold in place lay near +30 mV
+   while the model's residual offset for it was under 3 mV. A likely cause, not checked, is that the
+   model's own thresholds are found behind a held summer output of 2 kohm and 5 fF, while the
+   degenerated summer's outputs carry about 30 fF, so each slicer's kickback differs between alone
+   and in place. Not mended.
 
 Trim by long-channel injection worked backwards
    Trim devices with l of 640 nm to 1 um acted mainly as capacitance on the integrating node, so the

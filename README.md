@@ -117,8 +117,9 @@ design failures). The ss run read 3 ones on way 1 as zeros, whose smallest ones 
 inside the open eye, and the cause is not established. The lane's ones also sit above the level that
 the logic finds on the model, because the lane's main cursor is 86.8 mV against the model's 73.5 mV
 at tt: the CTLE output over PRBS7 does not follow its single-bit pulse, which the model superposes.
-The slicer block now reads the level and trim steps at the summer outputs' common mode in place, and
-neither lane was run again after that change. The lane has about 2,370 devices with the varactors'
+The slicer block now reads the level and trim steps at the summer outputs' common mode in place. The
+ss lane run again after that change (`--out build/lane_ss2`) chose the same codes and gave the same
+3 errors, eye_error_pct 4.08 and a share of 0.96, and the tt lane was not run again. The lane has about 2,370 devices with the varactors'
 coupling parts.
 
 ### Blocks
@@ -198,7 +199,7 @@ the degenerated summer (`python3 -m model.blocks --corner C --write model/params
 | ss | 9.5 | 57.4 | 14.0 | -7.9 | 2.4 |
 | ff | 15.2 | 95.0 | 9.3 | 7.4 | 7.0 |
 
-h1 keeps its sign and stays within 9 to 14 mV at every corner, so one unipolar tap covers it; the tap
+h1 keeps its sign and stays within 9 to 14 mV at every corner, so one unipolar tap covers it. The tap
 reaches 42.8, 22.6 and 69.0 mV at full code at tt, ss and ff, over h1 + 30 % at each. The
 residue that limits the eye is h-1 and h2 to h3, which no tap removes. The summer's measured
 integration kernel has its centre 38 to 41 ps after the integrate edge, against 29 ps for a flat
