@@ -209,10 +209,11 @@ window.
 
 The logic bench (`python3 benches/logic.py`, the same command that signoff runs: cocotb on Icarus
 with the loops closed around the lane model on each corner's parameter file in `model/params/`) ran
-9 cases with no failure and no unknown output bit after reset in the clean-clone CI run. With the
-reset PD weights (UP 4, DN 2) the lane model locked from a cold start in 768 words at tt and ss and
-896 at ff, with no PRBS error in 32,768 bits, -0.32, 0.10 and 0.45 ps from the eye centre, and trims
-within 2.8 to 5.1 mV of each slicer's offset. An offset beyond the trim range ends in fail code 1 with
+9 cases with no failure and no unknown output bit after reset, on the parameter files of the
+degenerated summer (run on this tree beside other work, 151 CPU s). With the reset PD weights (UP 4,
+DN 2) the lane model locked from a cold start in 832, 768 and 896 words at tt, ss and ff, with no
+PRBS error in 32,768 bits, -0.36, 0.58 and -0.87 ps from the eye centre, and trims within 2.0 to
+2.7 mV of each slicer's offset. An offset beyond the trim range ends in fail code 1 with
 only that slicer flagged and no lock; data forced to all zeros or all ones after lock ends in fail
 code 3 within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 200 ppm frequency
 offset after one, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
