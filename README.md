@@ -159,7 +159,23 @@ falls 1 dB below the slope between +-50 mV, and the share counts the CTLE output
 grid whose magnitude lies within it. The CTLE output's median and peak are 172 and 280 mV at tt, 180
 and 305 mV at ss and 156 and 228 mV at ff, so every sample lies inside. The sum of h0 and the
 magnitudes of h-1 to h3 (101 mV at tt) stays within the linear output at the compression point
-(156 mV at tt). The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
+(156 mV at tt).
+
+The slicer bench on the degenerated summer (`signoff sim signoff/gangtrack.toml slicer`, schematic)
+gave the figures below. The ss run had the tap tail at its earlier 3x copy, so its tap figures are
+of that tail.
+
+| Slicer figure, degenerated summer | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Raw StrongARM offset sigma, 64 seeds (mV) | TTRAW | 10.39 | 8.84 | 9 to 13 at tt |
+| Worst slicer offset after trim, seed 1 (mV) | TTTRIM | 4.38 | 4.10 | at most 12 |
+| Total offset sigma at the slicer, 6 seeds (mV) | TTTOTAL | 11.99 | 13.65 | design target 18 |
+| Trim range (mV) | TTRANGE | 146.2 | 138.0 | 5 times the total sigma at ff |
+| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | TTSPREAD | 0.51 | 0.09 | 2 (design review R5) |
+| Tap weight at full code (mV) | TTFULL | 17.6 | 66.1 | |
+
+The total offset sigma falls from 17.8, 15.7 and 23.3 mV because the summer's gain is now 0.45 to
+0.81 against 1.4 to 2.5, which scales the CTLE's and the summer's share of it. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
 slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
 way's decision moves the summer output through its tap pair (see the design failures).
 
@@ -181,9 +197,14 @@ the clean-clone CI run of this tree:
 | Block runs, link model (CPU s) | 284, 76 | 273, 66 | 267, 77 | |
 
 These figures are from the old summer, whose weak-inversion pair saturated near 150 mV, so that the
-model's eye was about three times the lane's and these rates and tolerances were optimistic. On the
-degenerated summer the model's eye agrees with the lane's within 4 % at tt and ss (lane table). The assist lowers the 40 MHz tolerance at every corner,
-by 0.097 UIpp at tt and 0.093 at ff: one clean vote moves the phase 0.35 to 0.73 ps, over the charge
+model's eye was about three times the lane's and these rates and tolerances were optimistic. On
+the degenerated summer the model bench at tt (`signoff sim signoff/gangtrack.toml model --corner tt`,
+run beside other work) gave an eye height of 66.7 mV and a sampling margin of 0.451 UI at 1e-12, a
+BER below 1e-20, JTOL at 40 MHz of 0.340 UIpp with the assist on and 0.364 off, tap and level codes
+of 29, and 7.5 CPU minutes (391.5 s of block runs, of which the summer block took 143.4). Its eye
+agrees with the lane's within 4 % at tt and ss (lane table). In the CI run the assist lowered the
+40 MHz tolerance at every corner, by 0.097 UIpp at tt and 0.093 at ff, and on the degenerated summer
+by 0.024 UIpp at tt: one clean vote moves the phase 0.35 to 0.73 ps, over the charge
 pump's 0.5 ps budget at tt and ff, and the model's pump weights do not yet tame it.
 
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
