@@ -252,7 +252,9 @@ still over the plan's 150. The CI run before this work took 222.5.
 Most of the saving came from sources without breakpoints in the lane and the block benches, the
 lane's 3 ps step, its 16-UI margin windows and trapezoidal integration in the PI table. Each lane
 corner costs 28 to 31 CPU minutes: about 5 in its block runs, 8 to 9 in the margin run and 14 to 16
-in the main run. CPU seconds on this machine move by 15 to 25 % with its load. `.ci/run` prints this
+in the main run. On the degenerated summer the lane's block runs took 525 CPU s at tt and 394 and
+406 at ss, against 312 and 304, mostly in the summer block's transfer and PRBS7 decks (the summer
+block took 143 to 153 CPU s at tt). CPU seconds on this machine move by 15 to 25 % with its load. `.ci/run` prints this
 account at its end and does not fail on it while `signoff/pending` holds `ci-cpu-budget`.
 
 ## How the lane works
