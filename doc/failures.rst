@@ -102,7 +102,8 @@ Transfer deck shortened the window
 Common-mode droop near its limit at ff
    With 20 to 22 fF integration capacitors the droop at ff came to about 180 mV in a transfer deck
    whose window was 6 ps short, so about 200 mV with the full window, against 200 mV. The capacitors
-   are now 26 fF, which gave 114 mV at tt (summer block).
+   are now 26 fF, which gave 114, 91 and 157 mV at tt, ss and ff (summer block of
+   ``python3 -m model.blocks``).
 
 OSDI instance names
    Cell devices named M failed in hand decks with "incorrect model type", because ngspice needs OSDI
