@@ -167,12 +167,12 @@ of that tail.
 
 | Slicer figure, degenerated summer | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Raw StrongARM offset sigma, 64 seeds (mV) | TTRAW | 10.39 | 8.84 | 9 to 13 at tt |
-| Worst slicer offset after trim, seed 1 (mV) | TTTRIM | 4.38 | 4.10 | at most 12 |
-| Total offset sigma at the slicer, 6 seeds (mV) | TTTOTAL | 11.99 | 13.65 | design target 18 |
-| Trim range (mV) | TTRANGE | 146.2 | 138.0 | 5 times the total sigma at ff |
-| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | TTSPREAD | 0.51 | 0.09 | 2 (design review R5) |
-| Tap weight at full code (mV) | TTFULL | 17.6 | 66.1 | |
+| Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt |
+| Worst slicer offset after trim, seed 1 (mV) | 4.10 | 4.38 | 4.10 | at most 12 |
+| Total offset sigma at the slicer, 6 seeds (mV) | 11.91 | 11.99 | 13.65 | design target 18 |
+| Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff |
+| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.51 | 0.09 | 2 (design review R5) |
+| Tap weight at full code (mV) | 41.3 | 17.6 | 66.1 | |
 
 The total offset sigma falls from 17.8, 15.7 and 23.3 mV because the summer's gain is now 0.45 to
 0.81 against 1.4 to 2.5, which scales the CTLE's and the summer's share of it. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
