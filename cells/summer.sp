@@ -2,7 +2,7 @@
 .subckt summer inp inn tapp tapn int rstb stb vbn vtap outp outn vdd vss
 
 * precharge
-Npre_p outp rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins: back within a few mV of vdd in one UI at ss with 26 fF
+Npre_p outp rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins: four times the capacitance of the 3-fin precharge it replaces
 Npre_n outn rstb vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ matches Npre_p
 Npre_eq outp rstb outn vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ equalises the halves before the window
 
