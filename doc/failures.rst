@@ -140,8 +140,39 @@ Summer and tap DAC
 ------------------
 
 Gain too low for ss
-   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair is now 32
-   fins with a 35 uA tail, which gives 3.07 at tt and 2.19 at ss.
+   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair was then
+   made 32 fins on a tail meant for 35 uA, which gave 3.07 at tt and 2.19 at ss. That tail carried
+   22 uA in fact (design review M5), and the pair has since been replaced (see below).
+
+Weak-inversion pair saturated near 150 mV
+   The 32-fin pair at 22 uA was 1 dB compressed at +-50, 60 and 40 mV at tt, ss and ff and fully
+   steered near 150 mV, while the CTLE output over PRBS7 has a median of 172 mV at tt (summer block,
+   ``python3 -m model.blocks`` at tt). The linear model's eye was therefore about three times the
+   lane's. The summer is now a degenerated pair on split tails (5 kohm between the sources) with
+   125 uA at tt against 22 uA (DC operating point, hand deck) and 26 fF integration capacitors
+   against 5 fF, and its tap tail is a 4.5x copy to keep the tap range over h1 + 30 % at ss.
+
+Switched split tails starved the degenerated pair
+   A first degenerated pair kept the integrate switch under both tails (14-fin tails, 6 kohm, 29 fF,
+   hand decks in ``build/sumx``). Held at DC it was 1 dB compressed at 290 mV and carried 72 uA at tt,
+   but in the window it gave a gain of 0.32 and compressed at about 155 mV, and doubling the tails
+   did not raise the output. Between windows the pair's sources float up by about 0.15 V, and the
+   tails spent most of the window's charge pulling them down again. The pair and its tails now run
+   all the time, and an integrate switch and a dump switch to vdd on each drain steer the current
+   into the outputs only during the window. That gave a gain of 0.57 and 1 dB compression at 308 mV
+   at tt (summer block).
+
+Transfer deck shortened the window
+   The summer's DC transfer first drove 17 ways from one set of bench phases. The heavier load slowed
+   the phase edges and shortened the window from 57.4 to 50.9 ps at tt, so its gain read 0.575 against
+   0.664 in the summer deck at the same 22 fF. Each set of bench phases now drives five ways, as in the
+   summer deck, and the two gains agree within 0.2 %.
+
+Common-mode droop near its limit at ff
+   With 20 to 22 fF integration capacitors the droop at ff came to about 180 mV in a transfer deck
+   whose window was 6 ps short, so about 200 mV with the full window, against 200 mV. The capacitors
+   are now 26 fF, which gave 114, 91 and 157 mV at tt, ss and ff (summer block of
+   ``python3 -m model.blocks``).
 
 OSDI instance names
    Cell devices named M failed in hand decks with "incorrect model type", because ngspice needs OSDI
@@ -149,6 +180,42 @@ OSDI instance names
 
 Slicers
 -------
+
+Level and trim steps read at the wrong common mode
+   The model's slicer block read the level and trim steps with the slicers at 0.55 V common mode, the
+   slicer bench's, while the larger droop of the degenerated summer leaves its outputs near 0.61 V at
+   the sampling instant in the lane (``signoff sim ... lane --corner tt``, mean of the four ways). At
+   0.61 V the level step is 2.71 mV against 2.97 mV (hand run of the slicer bench's threshold search
+   at tt), so the level that the logic set on the model (code 25) sat about 6 mV low in the lane. The
+   slicer block now reads its own thresholds, the trim ends and the level at the summer outputs'
+   common mode in its in-place run. The slicer bench's own rows keep 0.55 V.
+
+Lane's ones above the model's level
+   With the degenerated summer the lane's eye agrees with the model's within 4 % (eye_error_pct 3.97
+   at tt and 3.88 at ss, lane bench), but the share of the lane's ones above the error slicer's level
+   is 0.81 at tt and 0.95 at ss against 0.35 to 0.65. Fitted over the tt main run's samples, the
+   lane's main cursor is 86.8 mV against the model's 73.5 mV, and its residual h1 after the tap is
+   -17.8 against -0.8 mV. Regressed on the lane's own CTLE output under the summer's kernel, the
+   summer's gain in the lane is 0.50 to 0.58 against 0.570 from the summer block, so the summer is
+   not the cause. The CTLE output of the block's PRBS7 run is 1.24 times the superposed single-bit
+   pulse that the model uses, with 66 mV rms left over, so the CTLE does not follow its pulse at
+   full swing. Not mended here: the level's common mode is fixed (above), and the rest waits on the
+   CTLE's large-signal model.
+
+Three errors at ss on one way
+   The ss lane on the degenerated summer (``signoff sim ... lane --corner ss``) read 3 of 272 bits
+   wrong, all ones on way 1, whose smallest ones sit at 30 to 35 mV at the summer output, inside an
+   open eye of 66 mVppd, so that slicer flipped near +35 mV in place. Way 1's data slicer has the
+   largest offset of seed 1 (-21.6 mV at tt, trim code 10), and its trim came from the model's
+   offsets read at 0.55 V common mode, against 0.56 to 0.58 V at the lane's summer outputs at ss.
+   That difference alone does not explain 35 mV. With the slicer block reading the offsets at the
+   lane's common mode, the ss lane ran again and the logic chose the same codes (level 19, way 1's
+   data trim 10) with the same 3 errors. The slicer there held its decision against 25 to 30 mV at
+   the summer output through the 30 ps after its clock, so its threshold in place lay near +30 mV
+   while the model's residual offset for it was under 3 mV. A likely cause, not checked, is that the
+   model's own thresholds are found behind a held summer output of 2 kohm and 5 fF, while the
+   degenerated summer's outputs carry about 30 fF, so each slicer's kickback differs between alone
+   and in place. Not mended.
 
 Trim by long-channel injection worked backwards
    Trim devices with l of 640 nm to 1 um acted mainly as capacitance on the integrating node, so the
