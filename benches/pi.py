@@ -37,6 +37,7 @@ TABLE_LEAD = 80e-12
 TABLE_SETTLE = 100e-12
 RETIME_MARGIN = 60e-12
 RDAC_CODE = 8
+BUSES = ("busi", "busq")
 
 
 def fail(message):
@@ -75,18 +76,21 @@ def core_levels(code):
     quadrant = code >> 5
     for name, q in (("uqip", 0), ("uqqp", 1), ("uqin", 2), ("uqqn", 3)):
         levels[name] = int(quadrant == q)
-    levels["polin"] = (gray >> 5) & 1
-    levels["polip"] = 1 - levels["polin"]
-    levels["polqn"] = gray >> 6
-    levels["polqp"] = 1 - levels["polqn"]
+
+    # a bus without array units opens both of its polarity switches
+    i_open, q_open = int(position != 31), int(position != 0)
+    levels["polin"] = ((gray >> 5) & 1) * i_open
+    levels["polip"] = (1 - ((gray >> 5) & 1)) * i_open
+    levels["polqn"] = (gray >> 6) * q_open
+    levels["polqp"] = (1 - (gray >> 6)) * q_open
     return levels
 
 
-def core_units_on_q(levels):
-    """Units that pi_mixer_core puts on the Q pairs for these steering lines."""
+def bus_units(levels):
+    """Array units on the I and Q buses of pi_mixer_core for these steering lines, quadrant unit left out."""
     node_on_q = {"nq": 1, "ni": 0, "n8": levels["r8"], "n16": levels["r16"], "n24": levels["r24"]}
     rows = (("nq", "n8"), ("n16", "n8"), ("n16", "n24"), ("ni", "n24"))
-    count = levels["uqqp"] + levels["uqqn"]
+    on_q = 0
     for row, (upper, lower) in enumerate(rows):
         for column in range(8):
             if (row, column) == (3, 0):
@@ -95,8 +99,89 @@ def core_units_on_q(levels):
                 node = lower if column == 7 else (upper if levels[f"l{column}"] else lower)
             else:
                 node = upper if column == 0 else (upper if levels[f"l{column - 1}"] else lower)
-            count += node_on_q[node]
-    return count
+            on_q += node_on_q[node]
+    return 31 - on_q, on_q
+
+
+def core_weights(levels):
+    """Signed unit weights of the I and Q pairs; ValueError where a bus with units has no single polarity."""
+    weights = []
+    for bus, units in zip("iq", bus_units(levels)):
+        straight, crossed = levels[f"pol{bus}p"], levels[f"pol{bus}n"]
+        if straight and crossed or units and not (straight or crossed):
+            raise ValueError(f"bus {bus} with {units} units has polarity lines {straight} and {crossed}")
+        weights.append(units * (straight - crossed) + levels[f"uq{bus}p"] - levels[f"uq{bus}n"])
+    return tuple(weights)
+
+
+def core_devices(text):
+    """Unit sources and input pair devices of pi_mixer_core in the netlist text.
+
+    A unit source is a device whose source is the core's vss port and whose gate is its vbn port or the
+    gate of a diode to vss, the diodes left out; an input pair device is one whose gate is fed through a
+    resistor from one of the four clock ports.
+    Each comes as (name, drain, source), lower case.
+    """
+    match = re.search(r"(?ims)^\.subckt[ \t]+pi_mixer_core[ \t]+(.*?)\n(?!\+)(.*?)^\.ends\b", text)
+    if not match:
+        raise ValueError("no pi_mixer_core in the netlist")
+    ports = match.group(1).replace("\n+", " ").lower().split()
+    if not {"vbn", "vss", "ckip", "ckin", "ckqp", "ckqn"} <= set(ports):
+        raise ValueError("pi_mixer_core lacks vbn, vss or a clock port")
+    filtered = set()
+    biased = {"vbn"}
+    devices = []
+    for line in match.group(2).lower().splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 3 and words[0].startswith("r"):
+            if words[1] in ("ckip", "ckin", "ckqp", "ckqn"):
+                filtered.add(words[2])
+            elif words[2] in ("ckip", "ckin", "ckqp", "ckqn"):
+                filtered.add(words[1])
+        elif len(words) >= 5 and words[0].startswith("n"):
+            devices.append(words[:4])
+            if words[1] == words[2] and words[3] == "vss":
+                biased.add(words[1])
+    units = [(name, drain, source) for name, drain, gate, source in devices
+             if gate in biased and gate != drain and source == "vss"]
+    pairs = [(name, drain, source) for name, drain, gate, source in devices if gate in filtered]
+    if not units or len(pairs) != 8:
+        raise ValueError(f"pi_mixer_core has {len(units)} unit sources and {len(pairs)} input pair devices")
+    return units, pairs
+
+
+def tail_units(code):
+    """Units that each pair tail of pi_mixer_core carries at a code, from the steering map."""
+    levels = core_levels(code)
+    on_bus = dict(zip("iq", bus_units(levels)))
+    return {f"t{bus}{pole}": on_bus[bus] * levels[f"pol{bus}{pole}"] + levels[f"uq{bus}{pole}"]
+            for bus in "iq" for pole in "pn"}
+
+
+def worst_headroom(time, vds, vdsat, windows, active):
+    """Least Vds less vdsat over the windows, and the device and window index where it falls.
+
+    vds and vdsat map device names to waveforms on time; active[k] names the devices that carry current
+    in window k. A window without samples or a device without waveforms is an error.
+    """
+    time = np.asarray(time, dtype=float)
+    worst, where = None, None
+    for index, ((lo, hi), names) in enumerate(zip(windows, active)):
+        inside = (time >= lo) & (time <= hi)
+        if not inside.any():
+            raise ValueError(f"window {index} holds no time point")
+        for name in names:
+            if name not in vds or name not in vdsat:
+                raise ValueError(f"no waveform for {name}")
+            margin = np.asarray(vds[name], dtype=float)[inside] - np.asarray(vdsat[name], dtype=float)[inside]
+            if not np.isfinite(margin).all():
+                raise ValueError(f"{name} has a non-finite headroom")
+            low = float(np.min(margin))
+            if worst is None or low < worst:
+                worst, where = low, (name, index)
+    if worst is None:
+        raise ValueError("no device was active in any window")
+    return worst, where[0], where[1]
 
 
 def code_steps(codes):
@@ -210,7 +295,12 @@ def steered_core(prefix, outp, outn, codes, times, vdd):
     for code in codes:
         wanted = core_levels(code)
         q_units, i_neg, q_neg = decode(code)
-        if core_units_on_q(wanted) != q_units or wanted["polin"] != i_neg or wanted["polqn"] != q_neg:
+        ideal = ((32 - q_units) * (1 - 2 * i_neg), q_units * (1 - 2 * q_neg))
+        try:
+            weights = core_weights(wanted)
+        except ValueError as error:
+            fail(f"steering map at code {code}: {error}")
+        if weights != ideal:
             fail(f"steering map disagrees with the ideal map at code {code}")
         for n in names:
             levels[n].append(wanted[n])
@@ -235,7 +325,68 @@ def table_deck(header, netlist, vdd, vrdac):
 
     # ck0 also clocks the mixer's retiming in the lane
     lines.append("xckr ck0 ckrb vddpi 0 pi_mixer_ckinv")
-    return lines, ["v(ck0)"], codes, times, stop
+    return lines, ["v(ck0)"] + headroom_vectors(open(netlist).read().lower()), codes, times, stop
+
+
+def headroom_vectors(text):
+    """Drain, tail and vdssat vectors of the table deck's unit sources and pairs, after v(ck0).
+
+    ngspice reads vdssat of the OSDI BSIM-CMG devices as an operating-point variable in the transient
+    (@n.xpi.nu00[vdssat]), so no DC sweep stands in for it.
+    """
+    units, pairs = core_devices(text)
+    nets = sorted({drain for _, drain, _ in units} | {source for _, _, source in pairs})
+    for bus in BUSES:
+        if not re.search(rf"(?m)^n\S*\s+{bus}\s", text):
+            raise ValueError(f"pi_mixer_core has no bus {bus}")
+    vectors = [f"v(xpi.{net})" for net in nets + list(BUSES)] + ["v(outp)", "v(outn)"]
+    vectors += [f"@n.xpi.{name}[vdssat]" for name, _, _ in units + pairs]
+    return vectors
+
+
+def headroom_figures(data, vectors, text, codes, times):
+    """Worst headroom (Vds less vdsat) of the unit sources and of the active pair devices in the table deck.
+
+    Each code is judged over the last 140 ps of its hold, clear of its steering edges. A pair device is
+    active at a code when its tail carries a unit; every unit source carries one at every code. The
+    levels of the bus left without array units and of the other bus come back as (lowest, highest)
+    means over those codes.
+    """
+    units, pairs = core_devices(text)
+    column = {vector: 2 * index + 1 for index, vector in enumerate(vectors)}
+    voltage = {net: data[:, column[f"v(xpi.{net})"]] for net in {d for _, d, _ in units} | {s for _, _, s in pairs}}
+    voltage["outp"], voltage["outn"] = data[:, column["v(outp)"]], data[:, column["v(outn)"]]
+    vdsat = {name: data[:, column[f"@n.xpi.{name}[vdssat]"]] for name, _, _ in units + pairs}
+    windows = [(times[k + 1] - 150e-12, times[k + 1] - 10e-12) for k in range(len(codes))]
+    unit_vds = {name: voltage[drain] for name, drain, _ in units}
+    pair_vds = {name: voltage[drain] - voltage[source] for name, drain, source in pairs}
+    loads = [tail_units(code) for code in codes]
+    for _, _, source in pairs:
+        if source not in loads[0]:
+            fail(f"pair tail {source} is not in the steering map")
+    active = [[name for name, _, source in pairs if load[source] >= 1] for load in loads]
+    try:
+        unit = worst_headroom(data[:, 0], unit_vds, vdsat, windows, [list(unit_vds)] * len(codes))
+        pair = worst_headroom(data[:, 0], pair_vds, vdsat, windows, active)
+        loaded = worst_headroom(data[:, 0], pair_vds, vdsat, windows,
+                                [[name for name, _, source in pairs if load[source] >= 16] for load in loads])
+    except ValueError as error:
+        fail(f"headroom: {error}")
+    for label, (margin, name, index) in (("unit source", unit), ("pair", pair), ("pair of 16 or more units", loaded)):
+        print(f"pi bench: worst {label} headroom {margin * 1e3:.1f} mV on {name} at code {codes[index]}", file=sys.stderr)
+
+    # the bus without array units against the other, at the codes where one is open
+    open_bus, other_bus = [], []
+    for k, code in enumerate(codes):
+        on_bus = bus_units(core_levels(code))
+        if 0 in on_bus:
+            inside = (data[:, 0] >= windows[k][0]) & (data[:, 0] <= windows[k][1])
+            idle, busy = ("busi", "busq") if on_bus[0] == 0 else ("busq", "busi")
+            open_bus.append(np.mean(data[inside, column[f"v(xpi.{idle})"]]))
+            other_bus.append(np.mean(data[inside, column[f"v(xpi.{busy})"]]))
+    if not open_bus:
+        fail("headroom: no code leaves a bus without array units")
+    return unit[0], pair[0], loaded[0], (min(open_bus), max(open_bus)), (min(other_bus), max(other_bus))
 
 
 def step_deck(header, netlist, vdd, vrdac):
@@ -273,7 +424,9 @@ def start(name, lines, vectors, stop, workdir, step):
     wave = os.path.join(rundir, f"{name}.txt")
     if os.path.exists(wave):
         os.remove(wave)
-    lines = lines + [f".options {SOLVER}", ".control", f"tran 0.5p {stop:.5e} 0 {step:g}",
+    saves = [vector for vector in vectors if vector.startswith("@")]
+    lines = lines + [f".options {SOLVER}", ".control"] + (["save all " + " ".join(saves)] if saves else [])
+    lines += [f"tran 0.5p {stop:.5e} 0 {step:g}",
                      "let vod = v(outp) - v(outn)",
                      f"wrdata {name}.txt " + " ".join(vectors), "rusage all", ".endc", ".end"]
     deck = os.path.join(rundir, f"{name}.sp")
@@ -466,8 +619,8 @@ def main():
         steps = step_deck(header, netlist, vdd, vrdac)
     except ValueError as error:
         fail(str(error))
-    lines, vectors, table_codes, table_times, stop = table
-    table_job = start("pi_table", lines, vectors, stop, workdir, TABLE_STEP)
+    lines, table_vectors, table_codes, table_times, stop = table
+    table_job = start("pi_table", lines, table_vectors, stop, workdir, TABLE_STEP)
     lines, vectors, step_codes, step_times, stop = steps
     step_job = start("pi_steps", lines, vectors, stop, workdir, STEP_STEP)
     for job in (table_job, step_job):
@@ -476,6 +629,8 @@ def main():
     step_data = finish(step_job)
 
     inl, dnl, quad = table_figures(table_data, table_codes, table_times, vdd)
+    unit_room, pair_room, loaded_room, open_bus, other_bus = headroom_figures(table_data, table_vectors, text,
+                                                                             table_codes, table_times)
     glitch = glitch_figure(step_data, step_codes, step_times, vdd)
     spacing = spacing_figure(step_data, step_codes, step_times, vdd)
 
@@ -484,6 +639,14 @@ def main():
     print(f"quad_error_deg = {quad:.3f}")
     print(f"step_glitch_deg = {glitch:.3f}")
     print(f"phase_spacing_error_ps = {spacing * 1e12:.3f}")
+    print(f"pi_headroom_mv = {min(unit_room, pair_room) * 1e3:.1f}")
+    print(f"unit_headroom_mv = {unit_room * 1e3:.1f}")
+    print(f"pair_headroom_mv = {pair_room * 1e3:.1f}")
+    print(f"loaded_pair_headroom_mv = {loaded_room * 1e3:.1f}")
+    print(f"open_bus_low_v = {open_bus[0]:.3f}")
+    print(f"open_bus_high_v = {open_bus[1]:.3f}")
+    print(f"other_bus_low_v = {other_bus[0]:.3f}")
+    print(f"other_bus_high_v = {other_bus[1]:.3f}")
 
 
 if __name__ == "__main__":

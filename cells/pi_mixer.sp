@@ -8,8 +8,8 @@ Nnn y a vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pd
 * Strong pmos and weak nmos put the trip point high: y rises before a has fallen far and falls
 * only once a is high, so a switch pair driven by a and y makes before it breaks.
 .subckt pi_mixer_invhi a y vdd vss
-Npp y a vdd vdd pmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ fast rise into four 4-fin switch gates
-Nnn y a vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ slow fall, trip point well above mid-rail
+Npp y a vdd vdd pmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ fast rise into four 8-fin switch gates
+Nnn y a vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ slow fall, trip point well above mid-rail
 .ends
 
 .subckt pi_mixer_rowbuf a y vdd vss
@@ -23,8 +23,8 @@ Nnn y a vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pd
 .ends
 
 .subckt pi_mixer_polbuf a y vdd vss
-Npp y a vdd vdd pmos_lvt nfin=6 l=20n asej=5.508e-15 adej=5.508e-15 psej=392n pdej=392n $ a 128-fin polarity switch gate in about 20 ps
-Nnn y a vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ a 128-fin polarity switch gate in about 20 ps
+Npp y a vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ a 256-fin polarity switch gate in about 20 ps
+Nnn y a vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ a 256-fin polarity switch gate in about 20 ps
 .ends
 
 .subckt pi_mixer_nor2 a0 a1 y vdd vss
@@ -121,108 +121,117 @@ Nxn y b ab vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=
 .subckt pi_mixer_core ckip ckin ckqp ckqn l0 l1 l2 l3 l4 l5 l6 lb0 lb1 lb2 lb3 lb4 lb5 lb6
 + r8 r16 r24 rb8 rb16 rb24 uqip uqin uqqp uqqn polip polin polqp polqn vbn outp outn vdd vss
 
+* unit bias
+* The units mirror a local diode of their own size, so they can be wide and of low vdsat.
+Nbr vbb vbn vss vss nmos_lvt nfin=24 l=40n asej=2.203e-14 adej=2.203e-14 psej=1364n pdej=1364n $ 2 units of the bias_gen mirror
+Nbd vbb vbb vdd vdd pmos_lvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ pmos mirror diode
+Nmu vbu vbb vdd vdd pmos_lvt nfin=7 l=40n asej=6.426e-15 adej=6.426e-15 psej=446n pdej=446n $ 7 of the diode's 16 fins: one unit, as its drain sits lower
+Nmd vbu vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ diode matched to the units
+Cbu vbu vss '200f*cap_scale' $ holds vbu while the unit drains step
+Cbb vbb vdd '100f*cap_scale' $ holds the pmos gates against the output swing
+
 * unit current cells
 * Units sit in four rows of eight. A column line moves one unit in every row between the
 * row's two nodes, and only one row has its nodes on different buses, so one unit moves.
 * Rows snake: odd rows read column line c-1, so a row boundary needs no column change.
 * The quadrant unit has its own switch to each pair. It is the unit that moves at a quadrant
-* boundary, so both buses are empty when their polarity switches flip.
-Nu00 u00 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na00 nq l0 u00 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb00 n8 lb0 u00 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu01 u01 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na01 nq l1 u01 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb01 n8 lb1 u01 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu02 u02 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na02 nq l2 u02 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb02 n8 lb2 u02 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu03 u03 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na03 nq l3 u03 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb03 n8 lb3 u03 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu04 u04 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na04 nq l4 u04 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb04 n8 lb4 u04 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu05 u05 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na05 nq l5 u05 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb05 n8 lb5 u05 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu06 u06 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na06 nq l6 u06 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb06 n8 lb6 u06 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu07 u07 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Nd07 n8 vdd u07 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ always on: same drop as a column switch
-Nu10 u10 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Nd10 n16 vdd u10 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ always on: same drop as a column switch
-Nu11 u11 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na11 n16 l0 u11 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb11 n8 lb0 u11 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu12 u12 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na12 n16 l1 u12 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb12 n8 lb1 u12 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu13 u13 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na13 n16 l2 u13 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb13 n8 lb2 u13 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu14 u14 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na14 n16 l3 u14 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb14 n8 lb3 u14 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu15 u15 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na15 n16 l4 u15 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb15 n8 lb4 u15 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu16 u16 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na16 n16 l5 u16 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb16 n8 lb5 u16 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu17 u17 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na17 n16 l6 u17 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb17 n8 lb6 u17 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu20 u20 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na20 n16 l0 u20 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb20 n24 lb0 u20 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu21 u21 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na21 n16 l1 u21 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb21 n24 lb1 u21 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu22 u22 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na22 n16 l2 u22 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb22 n24 lb2 u22 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu23 u23 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na23 n16 l3 u23 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb23 n24 lb3 u23 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu24 u24 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na24 n16 l4 u24 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb24 n24 lb4 u24 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu25 u25 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na25 n16 l5 u25 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb25 n24 lb5 u25 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu26 u26 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na26 n16 l6 u26 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb26 n24 lb6 u26 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu27 u27 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Nd27 n24 vdd u27 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ always on: same drop as a column switch
-Nu30 u30 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Nd30 uq vdd u30 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ always on: same drop as a column switch
-Nqip tip uqip uq vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nqin tin uqin uq vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nqqp tqp uqqp uq vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nqqn tqn uqqn uq vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu31 u31 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na31 ni l0 u31 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb31 n24 lb0 u31 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu32 u32 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na32 ni l1 u32 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb32 n24 lb1 u32 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu33 u33 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na33 ni l2 u33 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb33 n24 lb2 u33 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu34 u34 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na34 ni l3 u34 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb34 n24 lb3 u34 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu35 u35 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na35 ni l4 u35 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb35 n24 lb4 u35 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu36 u36 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na36 ni l5 u36 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb36 n24 lb5 u36 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nu37 u37 vbn vss vss nmos_lvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ 12 fins at the 2.5 uA/fin of the bias_gen reference: about 30 uA
-Na37 ni l6 u37 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
-Nb37 n24 lb6 u37 vss nmos_slvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: 40 mV drop at one unit
+* boundary, so a bus holds no array unit, with both polarity switches open, when its polarity changes.
+Nu00 u00 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na00 nq l0 u00 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb00 n8 lb0 u00 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu01 u01 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na01 nq l1 u01 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb01 n8 lb1 u01 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu02 u02 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na02 nq l2 u02 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb02 n8 lb2 u02 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu03 u03 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na03 nq l3 u03 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb03 n8 lb3 u03 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu04 u04 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na04 nq l4 u04 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb04 n8 lb4 u04 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu05 u05 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na05 nq l5 u05 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb05 n8 lb5 u05 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu06 u06 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na06 nq l6 u06 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb06 n8 lb6 u06 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu07 u07 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Nd07 n8 vdd u07 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ always on: same drop as a column switch
+Nu10 u10 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Nd10 n16 vdd u10 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ always on: same drop as a column switch
+Nu11 u11 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na11 n16 l0 u11 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb11 n8 lb0 u11 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu12 u12 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na12 n16 l1 u12 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb12 n8 lb1 u12 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu13 u13 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na13 n16 l2 u13 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb13 n8 lb2 u13 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu14 u14 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na14 n16 l3 u14 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb14 n8 lb3 u14 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu15 u15 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na15 n16 l4 u15 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb15 n8 lb4 u15 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu16 u16 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na16 n16 l5 u16 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb16 n8 lb5 u16 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu17 u17 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na17 n16 l6 u17 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb17 n8 lb6 u17 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu20 u20 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na20 n16 l0 u20 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb20 n24 lb0 u20 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu21 u21 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na21 n16 l1 u21 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb21 n24 lb1 u21 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu22 u22 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na22 n16 l2 u22 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb22 n24 lb2 u22 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu23 u23 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na23 n16 l3 u23 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb23 n24 lb3 u23 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu24 u24 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na24 n16 l4 u24 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb24 n24 lb4 u24 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu25 u25 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na25 n16 l5 u25 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb25 n24 lb5 u25 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu26 u26 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na26 n16 l6 u26 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb26 n24 lb6 u26 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu27 u27 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Nd27 n24 vdd u27 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ always on: same drop as a column switch
+Nu30 u30 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Nd30 uq vdd u30 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ always on: same drop as a column switch
+Nqip tip uqip uq vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nqin tin uqin uq vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nqqp tqp uqqp uq vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nqqn tqn uqqn uq vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu31 u31 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na31 ni l0 u31 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb31 n24 lb0 u31 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu32 u32 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na32 ni l1 u32 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb32 n24 lb1 u32 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu33 u33 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na33 ni l2 u33 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb33 n24 lb2 u33 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu34 u34 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na34 ni l3 u34 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb34 n24 lb3 u34 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu35 u35 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na35 ni l4 u35 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb35 n24 lb4 u35 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu36 u36 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na36 ni l5 u36 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb36 n24 lb5 u36 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nu37 u37 vbu vss vss nmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 48 fins at l = 40 nm: vdsat near 115 mV at ss
+Na37 ni l6 u37 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
+Nb37 n24 lb6 u37 vss nmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ 8 fins: about 25 mV at one unit
 
 * row switches, up to 15 units a node
 Nrq8 busq r8 n8 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 9 mV at 15 units, so nodes of one bus sit close
@@ -234,11 +243,19 @@ Nri24 busi rb24 n24 vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 pse
 Nrq0 busq vdd nq vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: about 12 mV at its 7 units, near a row switch drop
 Nri32 busi vdd ni vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ always on: about 12 mV at its 7 units, near a row switch drop
 
-* polarity switches, flipped only while their bus carries no unit
-Npip tip polip busi vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: 40 mV drop at the full tail
-Npin tin polin busi vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: 40 mV drop at the full tail
-Npqp tqp polqp busq vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: 40 mV drop at the full tail
-Npqn tqn polqn busq vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: 40 mV drop at the full tail
+* polarity switches
+* A bus without array units opens both switches. Left on a tail, its capacitance gave that
+* pair a weight that the polarity flip reversed, 9.17 degrees a quadrant step at ff, 105 C and 0.665 V.
+Npip tip polip busi vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
+Npin tin polin busi vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
+Npqp tqp polqp busq vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
+Npqn tqn polqn busq vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
+* An open bus is held near its tails' level through these resistors, so that it neither sags
+* nor follows the tails at 4 GHz.
+Rh_tip busi tip '100k*res_scale' $ about 3 uA into the other tail of a loaded bus
+Rh_tin busi tin '100k*res_scale' $ about 3 uA into the other tail of a loaded bus
+Rh_tqp busq tqp '100k*res_scale' $ about 3 uA into the other tail of a loaded bus
+Rh_tqn busq tqn '100k*res_scale' $ about 3 uA into the other tail of a loaded bus
 
 * input edge shaping
 * The bench edges are too fast for a linear blend, so each input is low-passed ahead of its pair.
@@ -261,10 +278,14 @@ Nqn1 outp gqp tqn vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej
 Nqn2 outn gqn tqn vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej=5252n pdej=5252n $ 96 fins: tail node near 0.23 V at 1 mA
 
 * loads
-Rlp vdd outp '500*res_scale' $ 1 mA tail: common mode near 0.47 V
-Rln vdd outn '500*res_scale' $ 1 mA tail: common mode near 0.47 V
+Rlp vdd outp '500*res_scale' $ swing of the 0.85 mA tail, while the pmos sources set the common mode
+Rln vdd outn '500*res_scale' $ swing of the 0.85 mA tail, while the pmos sources set the common mode
 Clp outp vss '30f*cap_scale' $ slows the output edges for a linear blend
 Cln outn vss '30f*cap_scale' $ slows the output edges for a linear blend
+* The pmos sources carry part of the tail current past the loads, which lifts the output
+* common mode and leaves the pairs and units their headroom at the same swing.
+Nbp outp vbb vdd vdd pmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 3 times the diode: about 150 uA, a third of the mean side current
+Nbn outn vbb vdd vdd pmos_lvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=2660n pdej=2660n $ 3 times the diode: about 150 uA, a third of the mean side current
 
 * wire loads
 Cw_u00 u00 vss '0.15f*cap_scale*wire_scale'
@@ -315,6 +336,8 @@ Cw_gip gip vss '0.15f*cap_scale*wire_scale'
 Cw_gin gin vss '0.15f*cap_scale*wire_scale'
 Cw_gqp gqp vss '0.15f*cap_scale*wire_scale'
 Cw_gqn gqn vss '0.15f*cap_scale*wire_scale'
+Cw_vbu vbu vss '0.15f*cap_scale*wire_scale'
+Cw_vbb vbb vss '0.15f*cap_scale*wire_scale'
 .ends
 
 .subckt pi_mixer ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ckr vbn outp outn vdd vss
@@ -383,10 +406,18 @@ Xqin gb6 gb5 uqin vdd vss pi_mixer_nor2
 Xqqn gb6 g5 uqqn vdd vss pi_mixer_nor2
 
 * bus polarities
-Xpip g5 polip vdd vss pi_mixer_polbuf
-Xpin gb5 polin vdd vss pi_mixer_polbuf
-Xpqp g6 polqp vdd vss pi_mixer_polbuf
-Xpqn gb6 polqn vdd vss pi_mixer_polbuf
+* A bus opens both polarity switches while it holds no array unit, at position 31 for I and 0 for Q.
+* Each gate reads bits that change on different code steps, so no line glitches.
+Xlast r24 lb0 lastb vdd vss pi_mixer_nand2
+Xfirst rb8 lb0 firstb vdd vss pi_mixer_nand2
+Xpipa gb5 lastb xip vdd vss pi_mixer_nand2
+Xpina g5 lastb xin vdd vss pi_mixer_nand2
+Xpqpa gb6 firstb xqp vdd vss pi_mixer_nand2
+Xpqna g6 firstb xqn vdd vss pi_mixer_nand2
+Xpip xip polip vdd vss pi_mixer_polbuf
+Xpin xin polin vdd vss pi_mixer_polbuf
+Xpqp xqp polqp vdd vss pi_mixer_polbuf
+Xpqn xqn polqn vdd vss pi_mixer_polbuf
 
 Xcore ckip ckin ckqp ckqn l0 l1 l2 l3 l4 l5 l6 lb0 lb1 lb2 lb3 lb4 lb5 lb6
 + r8 r16 r24 rb8 rb16 rb24 uqip uqin uqqp uqqn polip polin polqp polqn vbn outp outn vdd vss pi_mixer_core
@@ -418,6 +449,12 @@ Cw_gb1 gb1 vss '0.15f*cap_scale*wire_scale'
 Cw_gb2 gb2 vss '0.15f*cap_scale*wire_scale'
 Cw_gb3 gb3 vss '0.15f*cap_scale*wire_scale'
 Cw_gb4 gb4 vss '0.15f*cap_scale*wire_scale'
+Cw_lastb lastb vss '0.15f*cap_scale*wire_scale'
+Cw_firstb firstb vss '0.15f*cap_scale*wire_scale'
+Cw_xip xip vss '0.15f*cap_scale*wire_scale'
+Cw_xin xin vss '0.15f*cap_scale*wire_scale'
+Cw_xqp xqp vss '0.15f*cap_scale*wire_scale'
+Cw_xqn xqn vss '0.15f*cap_scale*wire_scale'
 Cw_gb5 gb5 vss '0.15f*cap_scale*wire_scale'
 Cw_gb6 gb6 vss '0.15f*cap_scale*wire_scale'
 Cw_l0 l0 vss '0.15f*cap_scale*wire_scale'

@@ -65,11 +65,140 @@ def test_steered_core_follows_the_map():
 
 def test_steered_core_levels_match_the_unit_count():
     for code in range(128):
-        levels = pi.core_levels(code)
         q_units, i_negative, q_negative = pi.decode(code)
-        assert pi.core_units_on_q(levels) == q_units
-        assert (levels["polin"], levels["polqn"]) == (i_negative, q_negative)
+        weights = pi.core_weights(pi.core_levels(code))
+        assert weights == ((32 - q_units) * (1 - 2 * i_negative), q_units * (1 - 2 * q_negative))
     assert [pi.decode(code)[0] for code in (0, 16, 31, 32, 33, 63, 64)] == [0, 16, 31, 32, 31, 1, 0]
+
+
+def test_empty_bus_opens_both_polarity_switches():
+    for code in (31, 32, 95, 96):
+        levels = pi.core_levels(code)
+        assert pi.bus_units(levels)[0] == 0 and levels["polip"] == levels["polin"] == 0
+    for code in (0, 63, 64, 127):
+        levels = pi.core_levels(code)
+        assert pi.bus_units(levels)[1] == 0 and levels["polqp"] == levels["polqn"] == 0
+    # every other code closes exactly one switch a bus
+    for code in set(range(128)) - {0, 31, 32, 63, 64, 95, 96, 127}:
+        levels = pi.core_levels(code)
+        assert levels["polip"] + levels["polin"] == 1 and levels["polqp"] + levels["polqn"] == 1
+
+
+def test_core_weights_refuse_a_loaded_bus_without_one_polarity():
+    levels = pi.core_levels(5)
+    with pytest.raises(ValueError):
+        pi.core_weights(dict(levels, polip=0, polin=0))
+    with pytest.raises(ValueError):
+        pi.core_weights(dict(levels, polqp=1, polqn=1))
+
+
+def test_tail_units_follow_the_code():
+    assert pi.tail_units(0) == {"tip": 32, "tin": 0, "tqp": 0, "tqn": 0}
+    assert pi.tail_units(31) == {"tip": 1, "tin": 0, "tqp": 31, "tqn": 0}
+    assert pi.tail_units(33) == {"tip": 0, "tin": 1, "tqp": 31, "tqn": 0}
+    assert pi.tail_units(100) == {"tip": 4, "tin": 0, "tqp": 0, "tqn": 28}
+
+
+# headroom of the unit sources and pairs
+
+CORE = """.subckt pi_mixer_core ckip ckin ckqp ckqn polip
++ vbn outp outn vdd vss
+Nbr vbb vbn vss vss nmos_lvt nfin=24 l=40n
+Nmd vbu vbu vss vss nmos_lvt nfin=48 l=40n
+Nu00 u00 vbu vss vss nmos_lvt nfin=48 l=40n $ unit
+Nsw n8 polip u00 vss nmos_slvt nfin=8 l=20n
+Nri busi polip n8 vss nmos_slvt nfin=8 l=20n
+Nrq busq polip nq vss nmos_slvt nfin=8 l=20n
+Rf_gip ckip gip '3000*res_scale'
+Rf_gin ckin gin '3000*res_scale'
+Rf_gqp gqp ckqp '3000*res_scale'
+Rf_gqn ckqn gqn '3000*res_scale'
+Nip1 outn gip tip vss nmos_slvt nfin=96 l=20n
+Nip2 outp gin tip vss nmos_slvt nfin=96 l=20n
+Nin1 outp gip tin vss nmos_slvt nfin=96 l=20n
+Nin2 outn gin tin vss nmos_slvt nfin=96 l=20n
+Nqp1 outn gqp tqp vss nmos_slvt nfin=96 l=20n
+Nqp2 outp gqn tqp vss nmos_slvt nfin=96 l=20n
+Nqn1 outp gqp tqn vss nmos_slvt nfin=96 l=20n
+Nqn2 outn gqn tqn vss nmos_slvt nfin=96 l=20n
+.ends
+"""
+
+
+def test_core_devices_find_units_and_pairs():
+    units, pairs = pi.core_devices(CORE.lower())
+    assert units == [("nbr", "vbb", "vss"), ("nu00", "u00", "vss")]
+    assert ("nip1", "outn", "tip") in pairs and ("nqp2", "outp", "tqp") in pairs and len(pairs) == 8
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CORE.replace("pi_mixer_core", "pi_mixer_other"),
+    CORE.replace("Nqn2 outn gqn tqn vss nmos_slvt nfin=96 l=20n\n", ""),
+    CORE.replace("vbu vss vss", "vbx vss vss").replace("Nbr vbb vbn", "Nbr vbb vbx"),
+    CORE.replace("+ vbn outp", "+ outp"),
+])
+def test_core_devices_refuse_another_core(text):
+    with pytest.raises(ValueError):
+        pi.core_devices(text.lower())
+
+
+def test_headroom_vectors_name_the_table_deck_nodes():
+    vectors = pi.headroom_vectors(CORE.lower())
+    assert "v(xpi.u00)" in vectors and "v(xpi.tqn)" in vectors and "v(outp)" in vectors
+    assert "@n.xpi.nu00[vdssat]" in vectors and "@n.xpi.nqn2[vdssat]" in vectors
+    assert "v(xpi.busi)" in vectors and "v(xpi.busq)" in vectors
+    with pytest.raises(ValueError):
+        pi.headroom_vectors(CORE.lower().replace("nrq busq", "nrq busx"))
+
+
+def headroom_case(low_a, low_b):
+    time = np.linspace(0.0, 1e-9, 101)
+    vds = {"a": np.full(101, 0.20), "b": np.full(101, 0.20)}
+    vdsat = {"a": np.full(101, 0.10), "b": np.full(101, 0.10)}
+    # a dip inside the second window, and one between the windows that must not count
+    vds["a"][70] = low_a
+    vds["b"][70] = low_b
+    vds["a"][50] = vds["b"][50] = 0.0
+    windows = [(0.0, 0.4e-9), (0.6e-9, 0.9e-9)]
+    return time, vds, vdsat, windows
+
+
+def test_worst_headroom_known_answer():
+    time, vds, vdsat, windows = headroom_case(0.13, 0.16)
+    worst, name, index = pi.worst_headroom(time, vds, vdsat, windows, [["a", "b"], ["a", "b"]])
+    assert worst == pytest.approx(0.03, abs=1e-9) and (name, index) == ("a", 1)
+    time, vds, vdsat, windows = headroom_case(0.16, 0.13)
+    worst, name, index = pi.worst_headroom(time, vds, vdsat, windows, [["a", "b"], ["a", "b"]])
+    assert worst == pytest.approx(0.03, abs=1e-9) and (name, index) == ("b", 1)
+
+
+def test_worst_headroom_reads_only_active_devices():
+    time, vds, vdsat, windows = headroom_case(0.05, 0.16)
+    worst, name, _ = pi.worst_headroom(time, vds, vdsat, windows, [["a", "b"], ["b"]])
+    assert worst == pytest.approx(0.06, abs=1e-9) and name == "b"
+
+
+def test_worst_headroom_goes_negative_in_triode():
+    time, vds, vdsat, windows = headroom_case(0.04, 0.16)
+    worst, _, _ = pi.worst_headroom(time, vds, vdsat, windows, [["a"], ["a"]])
+    assert worst == pytest.approx(-0.06, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "empty window", "nothing active"])
+def test_worst_headroom_refuses_missing_or_garbled_input(change):
+    time, vds, vdsat, windows = headroom_case(0.13, 0.16)
+    active = [["a", "b"], ["a", "b"]]
+    if change == "missing":
+        del vdsat["b"]
+    elif change == "nan":
+        vds["a"][80] = np.nan
+    elif change == "empty window":
+        windows[1] = (2e-9, 3e-9)
+    else:
+        active = [[], []]
+    with pytest.raises(ValueError):
+        pi.worst_headroom(time, vds, vdsat, windows, active)
 
 
 def test_code_steps_wrap_the_short_way():
