@@ -23,8 +23,8 @@ Nnn y a vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pd
 .ends
 
 .subckt pi_mixer_polbuf a y vdd vss
-Npp y a vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ a 256-fin polarity switch gate in about 20 ps
-Nnn y a vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ a 256-fin polarity switch gate in about 20 ps
+Npp y a vdd vdd pmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=716n pdej=716n $ drives a 128-fin polarity switch gate
+Nnn y a vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n $ drives a 128-fin polarity switch gate
 .ends
 
 .subckt pi_mixer_nor2 a0 a1 y vdd vss
@@ -246,10 +246,10 @@ Nri32 busi vdd ni vss nmos_slvt nfin=96 l=20n asej=8.813e-14 adej=8.813e-14 psej
 * polarity switches
 * A bus without array units opens both switches. Left on a tail, its capacitance gave that
 * pair a weight that the polarity flip reversed, 9.17 degrees a quadrant step at ff, 105 C and 0.665 V.
-Npip tip polip busi vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
-Npin tin polin busi vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
-Npqp tqp polqp busq vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
-Npqn tqn polqn busq vss nmos_slvt nfin=256 l=20n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n $ 256 fins: about 27 mV at the full tail
+Npip tip polip busi vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: about 54 mV at the full tail
+Npin tin polin busi vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: about 54 mV at the full tail
+Npqp tqp polqp busq vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: about 54 mV at the full tail
+Npqn tqn polqn busq vss nmos_slvt nfin=128 l=20n asej=1.175e-13 adej=1.175e-13 psej=6980n pdej=6980n $ 128 fins: about 54 mV at the full tail
 * An open bus is held near its tails' level through these resistors, so that it neither sags
 * nor follows the tails at 4 GHz.
 Rh_tip busi tip '100k*res_scale' $ about 3 uA into the other tail of a loaded bus

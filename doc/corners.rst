@@ -86,24 +86,33 @@ CTLE crossings stay listed (see the design failures).
 PI code step at ff, 105 °C and 0.665 V
 --------------------------------------
 
-The step is a settled phase step in the mixer core, not a glitch and not the decoder. It is the same
-at every quadrant boundary (31 to 32, 63 to 64, 95 to 96 and 127 to 0 each moved 9.1 to 9.3 degrees
-in the step deck, and the reverse steps as much), and the table deck, which drives the core's
-steering lines from the ideal map, shows 7.95 degrees at 31 to 32 with an INL of 7.21 degrees and a
-DNL of 6.1. With the steering lines held at DC, removing the last I unit moved ck0 by 2.45 degrees and
-flipping the polarity switches of the now empty I bus moved it another 6.77 degrees.
+On the previous mixer the pi bench stopped here. The step was a settled phase step in the mixer
+core, not a glitch and not the decoder. It was the same at every quadrant boundary (31 to 32, 63 to
+64, 95 to 96 and 127 to 0 each moved 9.1 to 9.3 degrees in the step deck, and the reverse steps as
+much), and the table deck, which drives the core's steering lines from the ideal map, showed 7.95
+degrees at 31 to 32 with an INL of 7.21 degrees and a DNL of 6.1. With the steering lines held at
+DC, removing the last I unit moved ck0 by 2.45 degrees and flipping the polarity switches of the now
+empty I bus moved it another 6.77 degrees.
 
-An empty bus therefore still carries a weight, and the polarity flip reverses it. A DC operating
-point puts only 0.07 uA on the empty bus, so the weight is dynamic, most likely the charge that the
-pair's sources move into the bus and tail capacitance on every clock edge. Adding 100 fF to the I bus raised the flip
-step from 6.77 to 8.87 degrees, and halving the six row switches to 128 fins lowered it only to 5.58.
-The weight grows with temperature, since the table's step from 31 to 32 at ff, 0.665 V and passives
-at -15 % is 4.96, 6.86 and 7.95 degrees at 25, 65 and 105 °C.
+An empty bus therefore still carried a weight, and the polarity flip reversed it. A DC operating
+point put only 0.07 uA on the empty bus, so the weight was dynamic: the bus capacitance on the tail
+of the pair it fed. Adding 100 fF to the I bus raised the flip step from 6.77 to 8.87 degrees, and
+halving the six row switches to 128 fins lowered it only to 5.58. The weight grew with temperature,
+since the table's step from 31 to 32 at ff, 0.665 V and passives at -15 % was 4.96, 6.86 and 7.95
+degrees at 25, 65 and 105 °C.
 
-Two changes of the boundary sequence were tried with the lines held at DC at this crossing, and
-neither removes the step. With both I polarity switches open at code 32 the step from 31 is 7.19
-degrees, and with both closed ck0 moves back 2.48 degrees. The fix therefore has to shrink the
-dynamic weight itself, or cancel it between the straight and crossed pairs, and it is not made here.
+The present mixer opens both polarity switches of a bus while it holds no array unit, and holds the
+open bus near its tails through 100 kohm, so no bus capacitance sits on an idle tail and no empty
+bus flips. In the pi run of the table above every quadrant step moves 2.06 to 2.10 degrees at this
+crossing and the steps next to them 1.99 to 2.35 (step deck, schematic). The bench runs through, but
+its step glitch is 2.88 degrees, over the 2.8 of its row, at the step from 32 to 33, where the first
+unit comes back onto the open I bus. Two other ways were tried first (see the design failures):
+closing both switches of an empty bus left a step of 8.5 degrees, and an open bus without the
+resistors sagged to 0.20 V at ss, so that the first unit back read 7.58 degrees in the table.
+
+The loaded pairs lose their headroom at this crossing: the fast devices' lower gate-source voltage
+lifts the tails, so a pair of 16 or more units runs 53 mV below vdsat at the peak of its swing,
+where at ss it keeps 10.7 mV.
 
 Slicer trim at ss and 0 °C
 --------------------------

@@ -167,6 +167,52 @@ Step glitch of 2.80 degrees at ss
    1.99 degrees at ss (pi bench). The table's DNL rose from 1.77 to 2.01 degrees at tt and is 3.96
    at ss, because the first unit into an empty pair now charges more bus capacitance.
 
+Unit sources and pairs short of headroom at ss
+   With the lane's loads at ss the unit sources sat at 107 mV against a vdsat of 150 mV, and the pair
+   of a full bus at the low point of its output swing 34 mV short of its vdsat (the pi bench's new
+   headroom figure on the previous cell, its table deck run by hand at ss). The stack was the output
+   at 0.43 V, the tail at 0.22 V, 54 mV in the polarity switch, 12 mV in the row switch and 50 mV in
+   the unit switch. The units are now 48-fin sources on a local diode (vdsat 113 mV) and the unit
+   switches 8 fins (27 mV), and pmos sources carry a third of each side's current past the loads,
+   which lifts the output common mode from 0.43 to 0.51 V at the same swing. ``signoff sim ... pi
+   --corner ss`` gives 26.1 mV for the unit sources and 11.3 mV for the pairs of 16 or more units.
+
+Pairs of few units below vdsat
+   Not fixed. A pair's tail follows its gate-source voltage, which falls by about 0.17 V from 32 units
+   to one in the 96-fin pairs, so with a full tail where the units need it, the tail of a one-unit
+   pair sits within a few tens of mV of the outputs' low point. Its devices then run below vdsat:
+   ``pair_headroom_mv`` is -85.8, -93.9 and -72.3 mV at tt, ss and ff (``signoff sim ... pi``), each
+   time on a pair of one unit. Saturating it as well would need its tail 94 mV lower at ss, where the
+   unit sources keep only 26 mV. The bench prints ``loaded_pair_headroom_mv`` for the pairs of 16 or
+   more units beside it.
+
+Empty bus joined to both tails
+   The first attempt at the 9.17 degree quadrant step at ff, 105 °C and 0.665 V closed both polarity
+   switches of a bus without units, with the quadrant unit moved onto the buses, so that the bus's
+   capacitance would load the straight and the crossed pair alike. At ss the table's DNL fell to 1.51
+   degrees, but at the crossing the joined tails acted like almost two units on the straight side:
+   code 32 settled 0.56 degrees before code 31, and the step to 33 was 8.5 degrees (table and a deck
+   holding each code for six periods, run by hand). Not kept.
+
+Open empty bus sagged
+   The second attempt opened both polarity switches of a bus without array units. The open bus then
+   sank through its off unit switches to 0.20 V at ss, and the first unit back had to pull it up to
+   its one-unit level through the pair, so the table's step from code 0 to 1 read 7.58 degrees at ss
+   and its quadrature error 5.20 degrees (table deck run by hand). 100 kohm from the bus to each of its
+   tails now holds the open bus near the tails' level. The resistors are far too slow to follow the
+   tails at 4 GHz, and on a loaded bus they pass about 3 uA into the other tail. This is the fix that
+   stands (see the crossed corners).
+
+Overshoot when the last unit left a bus
+   With 256-fin polarity switches the step from code 33 to 32 overshot by 2.03 degrees at tt and 6.01
+   at ff with passives at +15 % (``signoff sim ... pi`` and ``make crossed``). The tail that loses the
+   bus's last unit rises to its idle level, and the charge for the switch's junction on that tail
+   comes through the pair, as a burst of the old weight. Delaying column line 0 by four inverters, so
+   that the polarity switch opens before the unit leaves, changed little (2.76 and 4.82 degrees), and a
+   quarter unit kept on every tail did not help (5.94 degrees at the crossing). The polarity switches
+   are back at 128 fins, which gave 1.83 degrees at the crossing (step deck run by hand) at the cost of
+   27 mV of unit headroom.
+
 Assist
 ------
 

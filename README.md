@@ -96,7 +96,8 @@ The margin agrees within 7 % at every corner, but the model's eye is about three
 The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
 summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
 The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
-stays open. The lane has about 2,340 devices with the varactors' coupling parts.
+stays open. The lane has about 2,340 devices with the varactors' coupling parts (60 more with the
+present PI mixers, whose lane runs are not yet made).
 
 ### Blocks
 
@@ -105,12 +106,13 @@ stays open. The lane has about 2,340 devices with the varactors' coupling parts.
 | Channel loss at 8 GHz, pad to pad (dB) | 15.24 | 15.42 | 15.08 | 15.0 to 15.5 at tt | `signoff sim ... channel` |
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
 | CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
-| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.93 | 4.96 | 11.67 | at least 3.9 | `signoff sim ... assist` |
-| Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.57, 344 | 0, 0.76, 347 | 0, 0.65, 339 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
-| Phase of one clean vote (ps) | 0.56 | 0.35 | 0.73 | design target 0.5 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 2.65 | 5.19 | 7.79 | at most 15 | `signoff sim ... pi` |
-| PI step glitch (deg) | 0.89 | 1.66 | 0.67 | at most 2.8 (design review R7) | `signoff sim ... pi` |
-| Worst spacing error of the four phases (ps) | 1.27 | 1.20 | 1.27 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.63 | 5.73 | 10.78 | at least 3.9 | `signoff sim ... assist` |
+| Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.65, 342 | 0, 0.79, 347 | 0, 0.88, 336 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
+| Phase of one clean vote (ps) | 0.53 | 0.36 | 0.67 | design target 0.5 | `signoff sim ... assist` |
+| PI INL over 128 codes (deg) | 3.16 | 4.44 | 8.46 | at most 15 | `signoff sim ... pi` |
+| PI step glitch (deg) | 0.59 | 1.08 | 0.50 | at most 2.8 (design review R7) | `signoff sim ... pi` |
+| Worst spacing error of the four phases (ps) | 1.00 | 1.13 | 1.08 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| PI headroom (Vds less vdsat) of the unit sources, of the pairs of 16 or more units and of every loaded pair (mV) | 85.3, 47.0, -85.8 | 26.1, 11.3, -93.9 | 112.9, 41.6, -72.3 | at least 0 at ss (design review M8) | `signoff sim ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff sim ... slicer` |
 | Worst slicer offset after trim, seed 1 (mV) | 6.47 | 3.22 | 2.93 | at most 12 | `signoff sim ... slicer` |
 | Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
@@ -122,6 +124,18 @@ its benches at tt, ss and ff); the channel and CTLE rows are unchanged from the 
 neither cell nor bench changed. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
 slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
 way's decision moves the summer output through its tap pair (see the design failures).
+
+The assist and PI rows come from `signoff sim ... assist` and `signoff sim ... pi` at each corner on
+the mixer with headroom (schematic), run on a machine shared with other work, not from the CI run.
+The mixer's units are now 48-fin sources on a local diode, its unit switches twice as wide, and
+pmos sources carry a third of each side's current past the loads, which lifts the output
+common mode from 0.43 to 0.51 V at ss. Every unit source keeps its headroom at every code, and so do
+the pairs of 16 or more units, but a pair of one or a few units runs below vdsat at every corner:
+its tail rises with the falling current towards the outputs' low point (see the design failures).
+A bus without array units now opens both polarity switches, which ended the 9.17 degree quadrant
+step at ff, 105 °C and 0.665 V (`doc/corners.rst`). Against the previous mixer the step glitch fell
+from 0.89, 1.66 and 0.67 degrees at tt, ss and ff, and the INL at ff rose from 7.79 to 8.46 degrees,
+over its design target of 8. Each mixer has 362 devices against 332 before.
 
 ### Model
 
@@ -203,8 +217,10 @@ consecutive bits with d0 first; only the word boundary moves by four bits.
 
 The two PI mixers share the bench's 4 GHz I and Q clocks. The Q mixer gets the I code plus 32. Each
 mixer's decoder moves exactly one of its 32 current units for every one-code step, including the
-quadrant boundaries, and its code is retimed to its own output clock. The four PI output nodes carry
-the varactor banks and feed cml2cmos converters, whose CMOS phases drive the four clk_way blocks.
+quadrant boundaries, and its code is retimed to its own output clock. A bus that holds no array unit
+opens both of its polarity switches, so at a quadrant boundary only the quadrant unit moves and no
+empty bus flips its polarity. The four PI output nodes carry the varactor banks and feed cml2cmos
+converters, whose CMOS phases drive the four clk_way blocks.
 
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
 together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
