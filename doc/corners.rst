@@ -13,11 +13,12 @@ Figures
 -------
 
 The table holds the runs on the current cells. The ctle and channel rows come from
-``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi row from
-``python benches/crossed.py --workers 1 --benches pi`` and the slicer row from
+``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi rows from
+``python benches/crossed.py --workers 1 --benches pi`` on the mixer with headroom and the slicer row from
 ``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
 held to two cores. The assist row is from ``make crossed`` with ``--benches assist`` after the
-varactor change and was not run again with the others.
+varactor change and was not run again with the others, nor on the present PI mixer, which loads the
+varactors with another output swing and common mode.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +45,25 @@ varactor change and was not run again with the others.
      - 4.24
      - 12.52
    * - pi, INL (deg, at most 15)
-     - 2.30
-     - **bench stopped**: the step from 31 to 32 moved 9.17 degrees
-     - 3.35
-     - 2.91
+     - 2.26
+     - 4.31
+     - 2.35
+     - 3.17
+   * - pi, step glitch (deg, at most 2.8)
+     - 0.78
+     - 0.86
+     - 0.63
+     - 1.83
+   * - pi, spacing error of the four phases (ps, at most 1.95)
+     - 1.31
+     - 1.01
+     - 0.96
+     - 1.35
+   * - pi, headroom of the unit sources and of the pairs of 16 or more units (mV)
+     - 84.2, 82.4
+     - 48.1, **-52.8**
+     - **-13.3**, **-18.5**
+     - 146.6, 108.2
    * - slicer, worst offset after trim (mV, at most 12)
      - **15.61**
      - 2.34
@@ -55,8 +71,10 @@ varactor change and was not run again with the others.
      - 5.41
 
 Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
-that starts with ``crossed-``. A pi run costs about 6.8 CPU minutes a crossing (its table and step
-decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
+that starts with ``crossed-``. The headroom has no row of its own, and a bold headroom is short of
+vdsat. On every crossing a pair of one unit runs 73 to 117 mV below its vdsat, as at the locked
+corners (see the design failures). A pi run costs 3.6 to 4.0 CPU minutes a crossing (its table and
+step decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
 the varactor change, because neither the CTLE nor its bench has changed since.
 
 The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
@@ -103,16 +121,21 @@ degrees at 25, 65 and 105 °C.
 
 The present mixer opens both polarity switches of a bus while it holds no array unit, and holds the
 open bus near its tails through 100 kohm, so no bus capacitance sits on an idle tail and no empty
-bus flips. In the pi run of the table above every quadrant step moves 2.06 to 2.10 degrees at this
-crossing and the steps next to them 1.99 to 2.35 (step deck, schematic). The bench runs through, but
-its step glitch is 2.88 degrees, over the 2.8 of its row, at the step from 32 to 33, where the first
-unit comes back onto the open I bus. Two other ways were tried first (see the design failures):
-closing both switches of an empty bus left a step of 8.5 degrees, and an open bus without the
-resistors sagged to 0.20 V at ss, so that the first unit back read 7.58 degrees in the table.
+bus flips. In the pi run of the table above every quadrant step moves 2.04 to 2.09 degrees at this
+crossing, the reverse steps 1.98, and the steps next to them 2.46 (step deck, schematic), against
+9.1 to 9.3 degrees before. The step glitch is 0.86 degrees. Two other ways were tried first (see the
+design failures): closing both switches of an empty bus left a step of 8.5 degrees, and an open bus
+without the resistors sagged to 0.20 V at ss, so that the first unit back read 7.58 degrees in the
+table. With 256-fin polarity switches the open bus also cleared this crossing, but the step from 33
+to 32 overshot by 2.88 degrees here and 6.01 at ff with passives at +15 %, so the switches are back
+at 128 fins.
 
 The loaded pairs lose their headroom at this crossing: the fast devices' lower gate-source voltage
-lifts the tails, so a pair of 16 or more units runs 53 mV below vdsat at the peak of its swing,
-where at ss it keeps 10.7 mV.
+lifts the tails, so a pair of 16 or more units runs 52.8 mV below vdsat at the peak of its swing,
+where at ss it keeps 11.3 mV. The unit sources keep 48.1 mV. With ss devices and passives at
+-15 %, bias_gen's smaller resistor raises each unit from 25.9 to 32.1 uA (DC operating point at code
+0, run by hand), so the tail sits at 0.209 V instead of 0.227 V and the switches drop more. The unit
+sources then run 13.3 mV below vdsat and the full pairs 18.5 mV.
 
 Slicer trim at ss and 0 °C
 --------------------------

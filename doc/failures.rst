@@ -210,8 +210,8 @@ Overshoot when the last unit left a bus
    comes through the pair, as a burst of the old weight. Delaying column line 0 by four inverters, so
    that the polarity switch opens before the unit leaves, changed little (2.76 and 4.82 degrees), and a
    quarter unit kept on every tail did not help (5.94 degrees at the crossing). The polarity switches
-   are back at 128 fins, which gave 1.83 degrees at the crossing (step deck run by hand) at the cost of
-   27 mV of unit headroom.
+   are back at 128 fins, which gave 1.83 degrees at the crossing (``make crossed``) and 0.59 degrees
+   at tt, at the cost of 22 mV of unit headroom at ss.
 
 Assist
 ------

@@ -420,8 +420,8 @@ but its eye height is about three times the lane's, because the summer's weak-in
 saturates and the model is linear, so the model's BER and jitter tolerance are optimistic. The lane's
 eye centre lies 1.5 to 5 PI codes from the code the logic holds. The assist lowers the model's JTOL at
 40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
-The CTLE loses peaking and the PI steps too far at its quadrant boundaries at some crossed corners,
-and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
+The CTLE loses peaking at some crossed corners, the PI's full pairs or unit sources run below vdsat
+at two of them, and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
 takes 152 to 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
 sweep, the doubled wire loads and the datasheet are not built. All of this stands in
 `signoff/pending`.
