@@ -113,8 +113,8 @@ DC, removing the last I unit moved ck0 by 2.45 degrees and flipping the polarity
 empty I bus moved it another 6.77 degrees.
 
 An empty bus therefore still carried a weight, and the polarity flip reversed it. A DC operating
-point put only 0.07 uA on the empty bus, so the weight was dynamic: the bus capacitance on the tail
-of the pair it fed. Adding 100 fF to the I bus raised the flip step from 6.77 to 8.87 degrees, and
+point put only 0.07 uA on the empty bus, so the weight was dynamic, from the bus capacitance on the
+tail of the pair it fed. Adding 100 fF to the I bus raised the flip step from 6.77 to 8.87 degrees, and
 halving the six row switches to 128 fins lowered it only to 5.58. The weight grew with temperature,
 since the table's step from 31 to 32 at ff, 0.665 V and passives at -15 % was 4.96, 6.86 and 7.95
 degrees at 25, 65 and 105 °C.
@@ -124,13 +124,13 @@ open bus near its tails through 100 kohm, so no bus capacitance sits on an idle 
 bus flips. In the pi run of the table above every quadrant step moves 2.04 to 2.09 degrees at this
 crossing, the reverse steps 1.98, and the steps next to them 2.46 (step deck, schematic), against
 9.1 to 9.3 degrees before. The step glitch is 0.86 degrees. Two other ways were tried first (see the
-design failures): closing both switches of an empty bus left a step of 8.5 degrees, and an open bus
+design failures). Closing both switches of an empty bus left a step of 8.5 degrees, and an open bus
 without the resistors sagged to 0.20 V at ss, so that the first unit back read 7.58 degrees in the
-table. With 256-fin polarity switches the open bus also cleared this crossing, but the step from 33
-to 32 overshot by 2.88 degrees here and 6.01 at ff with passives at +15 %, so the switches are back
-at 128 fins.
+table. With 256-fin polarity switches the open bus also cleared this crossing, but the step glitch
+was 2.88 degrees here (from 32 to 33) and 6.01 at ff with passives at +15 % (from 33 to 32), so the
+switches are back at 128 fins.
 
-The loaded pairs lose their headroom at this crossing: the fast devices' lower gate-source voltage
+The loaded pairs lose their headroom at this crossing. The fast devices' lower gate-source voltage
 lifts the tails, so a pair of 16 or more units runs 52.8 mV below vdsat at the peak of its swing,
 where at ss it keeps 11.3 mV. The unit sources keep 48.1 mV. With ss devices and passives at
 -15 %, bias_gen's smaller resistor raises each unit from 25.9 to 32.1 uA (DC operating point at code
