@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PI bench: ck0 phase table over 128 codes, INL, DNL, I/Q spacing, code-step glitch and four-phase spacing."""
+"""PI bench: ck0 phase table over 128 codes, INL, DNL, I/Q spacing, headroom, code-step glitch and four-phase spacing."""
 import os
 import re
 import subprocess
