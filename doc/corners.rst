@@ -16,9 +16,9 @@ The table holds the runs on the current cells. The ctle and channel rows come fr
 ``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi rows from
 ``python benches/crossed.py --workers 1 --benches pi`` on the mixer with headroom and the slicer row from
 ``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
-held to two cores. The assist row is from ``make crossed`` with ``--benches assist`` after the
-varactor change and was not run again with the others, nor on the present PI mixer, which loads the
-varactors with another output swing and common mode.
+held to two cores. The assist row is from ``python benches/crossed.py --workers 1 --benches assist``
+on the mixer with headroom, whose output common mode the varactors see (7.45, 5.50, 4.24 and 12.52
+ps on the previous mixer). Every assist crossing had 0 vote mismatches.
 
 .. list-table::
    :header-rows: 1
@@ -40,10 +40,10 @@ varactors with another output swing and common mode.
      - **10.74**
      - 17.96
    * - assist, range (ps, at least 3.9)
+     - 7.10
      - 7.45
-     - 5.50
-     - 4.24
-     - 12.52
+     - 4.65
+     - 11.97
    * - pi, INL (deg, at most 15)
      - 2.26
      - 4.31
