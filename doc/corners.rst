@@ -17,8 +17,8 @@ The table holds the runs on the current cells. The ctle and channel rows come fr
 ``python benches/crossed.py --workers 1 --benches pi`` on the mixer with headroom and the slicer row from
 ``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
 held to two cores. The assist row is from ``python benches/crossed.py --workers 1 --benches assist``
-on the mixer with headroom (7.45, 5.50, 4.24 and 12.52
-ps on the previous mixer). Every assist crossing had 0 vote mismatches.
+on the mixer with headroom (7.45, 5.50, 4.24 and 12.52 ps on the previous mixer). Every assist
+crossing had 0 vote mismatches.
 
 .. list-table::
    :header-rows: 1
