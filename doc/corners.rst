@@ -16,9 +16,13 @@ The table holds the runs on the current cells. The ctle rows come from
 ``python3 benches/crossed.py --benches ctle --workers 1`` on the CTLE with 6400-fin tails, the
 channel row from ``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi row from
 ``python benches/crossed.py --workers 1 --benches pi`` and the slicer row from
+The table holds the runs on the current cells. The ctle and channel rows come from
+``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi rows from
+``python benches/crossed.py --workers 1 --benches pi`` on the mixer with headroom and the slicer row from
 ``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
-held to two cores. The assist row is from ``make crossed`` with ``--benches assist`` after the
-varactor change and was not run again with the others.
+held to two cores. The assist row is from ``python benches/crossed.py --workers 1 --benches assist``
+on the mixer with headroom (7.45, 5.50, 4.24 and 12.52 ps on the previous mixer). Every assist
+crossing had 0 vote mismatches.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +49,30 @@ varactor change and was not run again with the others.
      - 14.8
      - 120.1
    * - assist, range (ps, at least 3.9)
+     - 7.10
      - 7.45
-     - 5.50
-     - 4.24
-     - 12.52
+     - 4.65
+     - 11.97
    * - pi, INL (deg, at most 15)
-     - 2.30
-     - **bench stopped**: the step from 31 to 32 moved 9.17 degrees
-     - 3.35
-     - 2.91
+     - 2.26
+     - 4.31
+     - 2.35
+     - 3.17
+   * - pi, step glitch (deg, at most 2.8)
+     - 0.78
+     - 0.86
+     - 0.63
+     - 1.83
+   * - pi, spacing error of the four phases (ps, at most 1.95)
+     - 1.31
+     - 1.01
+     - 0.96
+     - 1.35
+   * - pi, headroom of the unit sources and of the pairs of 16 or more units (mV)
+     - 84.2, 82.4
+     - 48.1, **-52.8**
+     - **-13.3**, **-18.5**
+     - 146.6, 108.2
    * - slicer, worst offset after trim (mV, at most 12)
      - **15.61**
      - 2.34
@@ -63,6 +82,11 @@ varactor change and was not run again with the others.
 Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
 that starts with ``crossed-``. A pi run costs about 6.8 CPU minutes a crossing (its table and step
 decks side by side) and a slicer run 9.5 to 9.7, a ctle run about half a minute.
+that starts with ``crossed-``. The headroom has no row of its own, and a bold headroom is short of
+vdsat. On every crossing a pair of one unit runs 73 to 117 mV below its vdsat, as at the locked
+corners (see the design failures). A pi run costs 3.6 to 4.0 CPU minutes a crossing (its table and
+step decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
+the varactor change, because neither the CTLE nor its bench has changed since.
 
 The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
 against the 9 to 13 mV of its row. That row sizes the threshold mismatch at the typical corner only,
@@ -92,24 +116,38 @@ a 68.8 mVppd eye.
 PI code step at ff, 105 °C and 0.665 V
 --------------------------------------
 
-The step is a settled phase step in the mixer core, not a glitch and not the decoder. It is the same
-at every quadrant boundary (31 to 32, 63 to 64, 95 to 96 and 127 to 0 each moved 9.1 to 9.3 degrees
-in the step deck, and the reverse steps as much), and the table deck, which drives the core's
-steering lines from the ideal map, shows 7.95 degrees at 31 to 32 with an INL of 7.21 degrees and a
-DNL of 6.1. With the steering lines held at DC, removing the last I unit moved ck0 by 2.45 degrees and
-flipping the polarity switches of the now empty I bus moved it another 6.77 degrees.
+On the previous mixer the pi bench stopped here. The step was a settled phase step in the mixer
+core, not a glitch and not the decoder. It was the same at every quadrant boundary (31 to 32, 63 to
+64, 95 to 96 and 127 to 0 each moved 9.1 to 9.3 degrees in the step deck, and the reverse steps as
+much), and the table deck, which drives the core's steering lines from the ideal map, showed 7.95
+degrees at 31 to 32 with an INL of 7.21 degrees and a DNL of 6.1. With the steering lines held at
+DC, removing the last I unit moved ck0 by 2.45 degrees and flipping the polarity switches of the now
+empty I bus moved it another 6.77 degrees.
 
-An empty bus therefore still carries a weight, and the polarity flip reverses it. A DC operating
-point puts only 0.07 uA on the empty bus, so the weight is dynamic, most likely the charge that the
-pair's sources move into the bus and tail capacitance on every clock edge. Adding 100 fF to the I bus raised the flip
-step from 6.77 to 8.87 degrees, and halving the six row switches to 128 fins lowered it only to 5.58.
-The weight grows with temperature, since the table's step from 31 to 32 at ff, 0.665 V and passives
-at -15 % is 4.96, 6.86 and 7.95 degrees at 25, 65 and 105 °C.
+An empty bus therefore still carried a weight, and the polarity flip reversed it. A DC operating
+point put only 0.07 uA on the empty bus, so the weight was dynamic, from the bus capacitance on the
+tail of the pair it fed. Adding 100 fF to the I bus raised the flip step from 6.77 to 8.87 degrees, and
+halving the six row switches to 128 fins lowered it only to 5.58. The weight grew with temperature,
+since the table's step from 31 to 32 at ff, 0.665 V and passives at -15 % was 4.96, 6.86 and 7.95
+degrees at 25, 65 and 105 °C.
 
-Two changes of the boundary sequence were tried with the lines held at DC at this crossing, and
-neither removes the step. With both I polarity switches open at code 32 the step from 31 is 7.19
-degrees, and with both closed ck0 moves back 2.48 degrees. The fix therefore has to shrink the
-dynamic weight itself, or cancel it between the straight and crossed pairs, and it is not made here.
+The present mixer opens both polarity switches of a bus while it holds no array unit, and holds the
+open bus near its tails through 100 kohm, so no bus capacitance sits on an idle tail and no empty
+bus flips. In the pi run of the table above every quadrant step moves 2.04 to 2.09 degrees at this
+crossing, the reverse steps 1.98, and the steps next to them 2.46 (step deck, schematic), against
+9.1 to 9.3 degrees before. The step glitch is 0.86 degrees. Two other ways were tried first (see the
+design failures). Closing both switches of an empty bus left a step of 8.5 degrees, and an open bus
+without the resistors sagged to 0.20 V at ss, so that the first unit back read 7.58 degrees in the
+table. With 256-fin polarity switches the open bus also cleared this crossing, but the step glitch
+was 2.88 degrees here (from 32 to 33) and 6.01 at ff with passives at +15 % (from 33 to 32), so the
+switches are back at 128 fins.
+
+The loaded pairs lose their headroom at this crossing. The fast devices' lower gate-source voltage
+lifts the tails, so a pair of 16 or more units runs 52.8 mV below vdsat at the peak of its swing,
+where at ss it keeps 11.3 mV. The unit sources keep 48.1 mV. With ss devices and passives at
+-15 %, bias_gen's smaller resistor raises each unit from 25.9 to 32.1 uA (DC operating point at code
+0, run by hand), so the tail sits at 0.209 V instead of 0.227 V and the switches drop more. The unit
+sources then run 13.3 mV below vdsat and the full pairs 18.5 mV.
 
 Slicer trim at ss and 0 °C
 --------------------------

@@ -138,6 +138,8 @@ The slicer block now reads the level and trim steps at the summer outputs' commo
 ss lane run again after that change (`--out build/lane_ss2`) chose the same codes and gave the same
 3 errors, eye_error_pct 4.08 and a share of 0.96, and the tt lane was not run again. The lane has about 2,370 devices with the varactors'
 coupling parts.
+stays open. The lane has about 2,340 devices with the varactors' coupling parts (60 more with the
+present PI mixers, whose lane runs are not yet made).
 
 ### Blocks
 
@@ -153,6 +155,15 @@ coupling parts.
 | PI INL over 128 codes (deg) | 2.65 | 5.19 | 7.79 | at most 15 | `signoff sim ... pi` |
 | PI step glitch (deg) | 0.89 | 1.66 | 0.67 | at most 2.8 (design review R7) | `signoff sim ... pi` |
 | Worst spacing error of the four phases (ps) | 1.27 | 1.20 | 1.27 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
+| CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
+| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.63 | 5.73 | 10.78 | at least 3.9 | `signoff sim ... assist` |
+| Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.65, 342 | 0, 0.79, 347 | 0, 0.88, 336 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
+| Phase of one clean vote (ps) | 0.53 | 0.36 | 0.67 | design target 0.5 | `signoff sim ... assist` |
+| PI INL over 128 codes (deg) | 3.16 | 4.44 | 8.46 | at most 15 | `signoff sim ... pi` |
+| PI step glitch (deg) | 0.59 | 1.08 | 0.50 | at most 2.8 (design review R7) | `signoff sim ... pi` |
+| Worst spacing error of the four phases (ps) | 1.00 | 1.13 | 1.08 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
+| PI headroom (Vds less vdsat) of the unit sources, of the pairs of 16 or more units and of every loaded pair (mV) | 85.3, 47.0, -85.8 | 26.1, 11.3, -93.9 | 112.9, 41.6, -72.3 | at least 0 at ss (design review M8) | `signoff sim ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff sim ... slicer` |
 | Worst slicer offset after trim, seed 1 (mV) | 6.47 | 3.22 | 2.93 | at most 12 | `signoff sim ... slicer` |
 | Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
@@ -217,6 +228,17 @@ alone with the lane's codes and every load on its phases, without mismatch (sche
 with `--corner ss` and `--corner ff`). The windows lie within 61.5 to 63.2 ps at every corner. With the lane's
 mismatch seed 1 (`--seed 1`) the figure is 2.84 ps at tt and 4.18 ps at ss, mostly from the
 converters' mismatch.
+The assist and PI rows come from `signoff sim ... assist` and `signoff sim ... pi` at each corner on
+the mixer with headroom (schematic), run on a machine shared with other work, not from the CI run.
+The mixer's units are now 48-fin sources on a local diode, its unit switches twice as wide, and
+pmos sources carry a third of each side's current past the loads, which lifts the output
+common mode from 0.43 to 0.51 V at ss. Every unit source keeps its headroom at every code, and so do
+the pairs of 16 or more units, but a pair of one or a few units runs below vdsat at every corner:
+its tail rises with the falling current towards the outputs' low point (see the design failures).
+A bus without array units now opens both polarity switches, which ended the 9.17 degree quadrant
+step at ff, 105 °C and 0.665 V (`doc/corners.rst`). Against the previous mixer the step glitch fell
+from 0.89, 1.66 and 0.67 degrees at tt, ss and ff, and the INL at ff rose from 7.79 to 8.46 degrees,
+over its design target of 8. Each mixer has 362 devices against 332 before.
 
 ### Model
 
@@ -313,6 +335,10 @@ the varactor banks and feed cml2cmos converters, whose CMOS phases drive the fou
 Every phase carries the same gate load, so that the four integrate windows are equal: demux2 has a
 dummy inverter on each of ck90, ck180 and ck270 for the divider and latch clocks that only ck0 drives,
 and rx_slice copies the mixers' retiming inverter, which ck0 and ck90 drive, onto ck180 and ck270.
+quadrant boundaries, and its code is retimed to its own output clock. A bus that holds no array unit
+opens both of its polarity switches, so at a quadrant boundary only the quadrant unit moves and no
+empty bus flips its polarity. The four PI output nodes carry the varactor banks and feed cml2cmos
+converters, whose CMOS phases drive the four clk_way blocks.
 
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
 together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
@@ -516,6 +542,8 @@ because the CTLE does not follow its single-bit pulse at full swing. The lane's 
 40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
 The PI steps too far at its quadrant boundaries at one crossed corner, and one slicer's trim reads
 unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
+The CTLE loses peaking at some crossed corners, the PI's full pairs or unit sources run below vdsat
+at two of them, and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
 takes 152 to 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
 sweep, the doubled wire loads and the datasheet are not built. All of this stands in
 `signoff/pending`.
