@@ -125,7 +125,36 @@ def rdac_fraction(netlist_text, code):
     return (values["rbot"] + sum(steps[:code])) / total
 
 
-def initial_conditions(netlist, codes, vdd):
+def pi_bias_levels(folder, header, netlist, vdd):
+    """Each mixer core's unit bias (vbu) and pmos mirror gate (vbb) at the operating point of bias_gen and one
+    pi_mixer with its inputs static. From zero the 200 fF and 100 fF that hold them took about 3 ns at tt, so
+    the lane's clocks started late and the run compared fewer bits than it needs."""
+    folder = pathlib.Path(folder) / "pi_bias"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["* pi mixer bias", f".include {header}", f".include {netlist}", f"vsup vdd 0 {vdd}",
+             f"vcip ckip 0 {0.65 * vdd / 0.7:.4f}", f"vcin ckin 0 {0.35 * vdd / 0.7:.4f}", "vcqp ckqp 0 0.5",
+             "vcqn ckqn 0 0.5", "vck ck 0 0"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    lines += ["xbias vbn vbp vdd 0 bias_gen",
+              "xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck vbn outp outn vdd 0 pi_mixer",
+              ".control", "op", "print v(xpi.xcore.vbu) v(xpi.xcore.vbb)", ".endc", ".end"]
+    (folder / "pi_bias.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    with open(folder / "pi_bias.log", "w") as log:
+        code, _ = cputime.run_child(["ngspice", "-b", "pi_bias.sp"], folder, log)
+    text = (folder / "pi_bias.log").read_text(errors="replace")
+    levels = {}
+    for node in ("vbu", "vbb"):
+        found = re.findall(rf"(?im)^\s*v\(xpi\.xcore\.{node}\)\s*=\s*([-+\d.eE]+)\s*$", text)
+        if code != 0 or len(found) != 1:
+            raise BenchError(f"the PI bias operating point gave no {node}: see {folder / 'pi_bias.log'}")
+        levels[node] = float(found[0])
+    if not 0 < levels["vbu"] < vdd or not 0 < levels["vbb"] < vdd:
+        raise BenchError(f"PI bias levels {levels} lie outside the supply")
+    return levels
+
+
+def initial_conditions(netlist, codes, vdd, pi_bias=None):
     """.ic line for the slow nodes at their operating point: vrdac, vctrl, the pump's UP switch node and the
     varactor plates at the rdac level, and the varactor gates at vdd through their bias resistors."""
     level = rdac_fraction(pathlib.Path(netlist).read_text(), codes["rdac"]) * vdd
@@ -137,6 +166,12 @@ def initial_conditions(netlist, codes, vdd):
         for unit in range(VARACTOR_UNITS):
             nodes[f"xrx.{bank}.gate{unit}"] = vdd
             nodes[f"xrx.{bank}.plate{unit}"] = level
+
+    # The supply is named too: under uic a capacitor to it starts with its .ic nodes' difference.
+    nodes["supply"] = vdd
+    for mixer in ("xpii", "xpiq"):
+        for node, value in (pi_bias or {}).items():
+            nodes[f"xrx.{mixer}.xcore.{node}"] = value
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
 
 
@@ -246,9 +281,13 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
     deck += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
     # The supply node is not named vdd: on an instance line this long ngspice takes vdd for the parameter.
-    # The run starts from zero with the supply ramping (uic), because the DC operating point of the
-    # whole lane, with its latches balanced, did not converge reliably.
-    deck += [f"vsup supply 0 pwl(0 0 {RAMP:.4e} {vdd})", ""]
+    # The run starts under uic, because the DC operating point of the whole lane, with its latches
+    # balanced, did not converge reliably. With the slow nodes at their operating point the supply is on
+    # from the start; without them it ramps from zero.
+    if operating_point:
+        deck += [f"vsup supply 0 {vdd}", ""]
+    else:
+        deck += [f"vsup supply 0 pwl(0 0 {RAMP:.4e} {vdd})", ""]
 
     # The TX idles at the termination voltage, so the coupling capacitors start at their steady charge.
     deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd, breakpoints=False)
@@ -257,7 +296,8 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     if operating_point:
         # flat, so that the start-up hold can reach the lane's inner nets
         deck.append(mismatched_lane(netlist, seed))
-        deck += [""] + startup_hold(netlist, codes, vdd) + ["", initial_conditions(netlist, codes, vdd)]
+        pi_bias = pi_bias_levels(folder, header, netlist, vdd)
+        deck += [""] + startup_hold(netlist, codes, vdd) + ["", initial_conditions(netlist, codes, vdd, pi_bias)]
     elif seed is None:
         deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
     else:

@@ -192,3 +192,85 @@ simulation unless it says model.
      - The pi bench prints phase_spacing_error_ps: 1.35, 1.13 and 1.22 ps at tt, ss and ff, under the
        1.95 ps step.
      - covered
+
+Review of the trained lane
+--------------------------
+
+The trained lane was read again as netlists, waveforms and code, and run again in a clean clone with
+the link model's loops opened. Its findings M1 and M5 to M8 changed the front end, the clocking and
+the lane's start, and M11 the documents. The figures in the status column are schematic simulations
+of this tree by the bench named, and the lane figures are those of the lane bench
+(``signoff sim signoff/gangtrack.toml lane``) at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - The lane's main run started every node at 0 V, so vctrl sat at 0.05 to 0.13 V for the whole run,
+       under the pump's compliance and far from vrdac, and the lane's figures were those of a railed
+       assist.
+     - blocker
+     - The assist starts parked with vrdac, vctrl, the pump's UP switch node and the varactor plates at
+       the rdac level and the varactor gates at vdd. The bench holds vrdac and vctrl until 1 ns,
+       because the devices' internal drain nodes start at zero under uic. assist_en rises 12 UI after
+       the first bit with a 20 ps edge.
+     - The lane prints vctrl_mean_v, vctrl_min_v and vctrl_max_v over the compared bits beside the
+       compliance range of the corner's assist block run; ``tests/test_lane_start.py``.
+     - LANE_M1
+   * - M5
+     - The summer's weak-inversion pair was 1 dB compressed at 40 to 60 mV while the CTLE output's
+       median was 179 mV, so the linear model's eye was 2.9 to 3.7 times the lane's.
+     - blocker
+     - A degenerated summer pair (5 kohm between split tails, 125 uA at tt) with integrate and dump
+       switches and 26 fF integration capacitors; the error slicer's level step cut to about 1/1.6.
+     - The summer block prints the 1 dB compression input and the share of the CTLE's PRBS7 samples
+       inside it; the lane prints eye_error_pct and error_ones_on_ones.
+     - LANE_M5
+   * - M6
+     - ck0 alone carried the demux divider, a latch clock and the mixer's retiming inverter, so way
+       0's window was 57.7 ps at tt and 56.0 ps at ss.
+     - major
+     - Dummy inverters give each phase ck0's 7 pmos and 7 nmos gate fins; clk_way's output pull-up
+       from 4 to 5 fins centres the windows; the model's PI table carries the same phase loads.
+     - ``gangtrack/way_windows.py`` with ``tests/test_way_windows.py``; the lane prints
+       window_error_ps and each way's window.
+     - LANE_M6
+   * - M7
+     - The first CTLE stage's tail fell to 89 mV Vds against 113 mV vdsat at ss over PRBS7 and stayed
+       under it 18 % of the time.
+     - major
+     - Tails of 6400 fins at 20 nm (vdsat 85 mV at ss) with 15-ohm degeneration, the zero shared
+       between C1 and the tails' junctions.
+     - The ctle bench reads each tail's Vds less its vdssat over one PRBS7 period through the channel
+       (tail_headroom_mv); ``make crossed``.
+     - covered for the tails: 73.4, 19.3 and 114.3 mV at tt, ss and ff, and both crossed CTLE misses
+       mended (12.19 and 13.14 dB). The input pairs still leave saturation by up to 109 mV at ss on the
+       widest swings, listed as ``ctle-pair-headroom``
+   * - M8
+     - The PI mixer's unit sources ran at 107 mV Vds against 150 mV vdsat at ss, its pairs near the
+       edge, the idle bus floating, and every quadrant step moved 9.17 degrees at ff, 105 C and 0.665 V.
+     - major
+     - Unit sources of 48 fins on a local diode (vdsat 113 mV at ss), 8-fin unit switches, pmos
+       sources that carry a third of each load's current, and an empty bus with both polarity
+       switches open, held near its tails by 100 kohm.
+     - The pi bench prints pi_headroom_mv and the unit, pair and loaded-pair headroom; ``make crossed``.
+     - partly covered: unit sources 85.3, 26.1 and 112.9 mV above vdssat and pairs of 16 units or more
+       47.0, 11.3 and 41.6 mV at tt, ss and ff; the crossed quadrant step is 2.04 to 2.09 degrees.
+       Pairs that carry one or a few units run below vdssat at every corner, listed as
+       ``review-M8-light-pairs``
+   * - M11
+     - The README called the lane's codes hand-chosen, named signoff by a workplace term and said
+       the pump weights came from example parameters, and two pending rows quoted CPU figures of
+       runs made beside other work.
+     - minor
+     - Statements rewritten from the runs; CPU quoted only from a CI run with nothing else on the
+       machine.
+     - README read against the last CI run.
+     - covered

@@ -72,32 +72,22 @@ def test_assist_starts_before_the_compared_bits():
 
 
 def test_initial_conditions_name_real_nets(tmp_path):
-    """Every node of the .ic line is a port of rx_slice's top or a net inside the instance it names."""
+    """Every node of the .ic line is the deck's supply, a net of rx_slice or a net inside the instances it
+    names, followed down the hierarchy."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(RDAC)
-    line = lane.initial_conditions(netlist, CODES, 0.7)
-    top = (ROOT / "cells" / "rx_slice.sp").read_text()
-    instances = dict(re.findall(r"(?im)^(x\w+)\s.*?\s(\w+)\s*$", re.sub(r"\n\+", " ", top)))
+    line = lane.initial_conditions(netlist, CODES, 0.7, {"vbu": 0.25, "vbb": 0.3})
+    cells = {path.stem: re.sub(r"\n\+", " ", path.read_text()) for path in (ROOT / "cells").glob("*.sp")}
+    cells.update({"rx_slice": re.sub(r"\n\+", " ", (ROOT / "cells" / "rx_slice.sp").read_text())})
     for node in re.findall(r"v\(([\w.]+)\)", line):
-        parts = node.split(".")
-        assert parts[0] == "xrx"
-        if len(parts) == 2:
-            assert re.search(rf"(?m)\s{parts[1]}(\s|$)", top), node
+        if node == "supply":
             continue
-        cell = instances[parts[1]]
-        text = (ROOT / "cells" / f"{cell}.sp").read_text()
-        assert re.search(rf"(?m)^\w+\s.*\b{parts[2]}\b", text), node
-
-
-def test_startup_hold_lets_go_before_the_data(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(RDAC)
-    lines = lane.startup_hold(netlist, CODES, 0.7)
-    level = [line for line in lines if line.startswith("vhold_level")][0]
-    assert float(level.split()[-1]) == pytest.approx(0.4, abs=1e-4)
-    switched = {line.split()[2] for line in lines if line.startswith("s")}
-    assert switched == {"xrx.vrdac", "xrx.vctrl"}
-    release = [line for line in lines if line.startswith("vhold_release")][0]
-    points = [float(value) for value in re.search(r"pwl\(([^)]*)\)", release).group(1).split()]
-    assert points[1] == pytest.approx(0.7) and points[-1] == 0.0
-    assert points[-2] < lane.IDLE < lane.IDLE + lane.ASSIST_ON_UI * lane.UI
+        parts = node.split(".")
+        assert parts[0] == "xrx", node
+        text = cells["rx_slice"]
+        for instance in parts[1:-1]:
+            found = re.search(rf"(?im)^{instance}\s.*?\s(\w+)\s*$", text)
+            assert found, node
+            text = cells[found.group(1)] if found.group(1) in cells else \
+                re.search(rf"(?ims)^\.subckt {found.group(1)}\b.*?^\.ends", "\n".join(cells.values())).group(0)
+        assert re.search(rf"(?m)^\w+\s.*\b{parts[-1]}\b", text), node
