@@ -12,7 +12,7 @@ CORNER ?= tt
 # crowded machine every run's CPU time grows, so the CPU account stays lower with fewer at once.
 SIGNOFF_CORES ?= 4
 
-.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes params channel crossed clean
+.PHONY: all deps test pytest signoff lane lane-behavioural lane-channel2 lane-codes params channel crossed clean
 
 all: test
 
@@ -48,6 +48,11 @@ lane: deps
 lane-behavioural: deps
 	python benches/lane.py --behavioural --codes benches/lane_codes_behavioural.json
 
+# Lane at tt on the second channel, outside CI. Every run of the bench, the model's block runs too,
+# includes the ladder that GANGTRACK_CHANNEL names.
+lane-channel2: deps
+	GANGTRACK_CHANNEL=channel/channel_long.sp signoff sim signoff/gangtrack.toml lane --corner tt --out build/lane_channel2_tt
+
 # Search of PI, tap, level and trim codes on the transistor lane at tt
 lane-codes: deps
 	python benches/lane_codes.py --corner tt
@@ -60,9 +65,10 @@ params: deps
 crossed: deps
 	python benches/crossed.py
 
-# Channel ladder from its generator
+# Channel ladders from their generator
 channel: deps
 	python channel/gen_channel.py
+	python channel/gen_channel.py --channel long
 
 clean:
 	rm -rf build

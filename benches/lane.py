@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import cputime, margin, measure, mismatch, prbs, txsource, waves  # noqa: E402
+from gangtrack import channels, cputime, margin, measure, mismatch, prbs, txsource, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -227,7 +227,7 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
                assist_on=IDLE + ASSIST_ON_UI * UI, operating_point=True):
     stop = IDLE + (len(bits) + 8) * UI
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
-    deck += [f".include {ROOT / 'channel' / 'channel.sp'}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
+    deck += [f".include {channels.selected().path}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
     # The supply node is not named vdd: on an instance line this long ngspice takes vdd for the parameter.
     # The run starts from zero with the supply ramping (uic), because the DC operating point of the
     # whole lane, with its latches balanced, did not converge reliably.
@@ -515,6 +515,8 @@ def trained_lane(folder, header, netlist, vdd):
     from model import blocks, spice
 
     corner = spice.Corner.from_signoff()
+    # A wrong GANGTRACK_CHANNEL fails here, ahead of minutes of block runs.
+    channels.selected()
     started = spice.children_cpu()
     results = blocks.measure_blocks(corner, BLOCK_JOBS)
     params = blocks.parameters(corner, results, "python3 benches/lane.py under signoff")

@@ -1,4 +1,6 @@
-"""Line parameters and closed-form model of the board and package channel."""
+"""Line parameters and closed-form model of the board and package channels."""
+
+import dataclasses
 
 import numpy as np
 import skrf
@@ -22,16 +24,36 @@ COUPLING_CAPACITANCE = 100e-9
 PORT_Z0 = 50.0
 
 
-def external_inductance():
-    return LINE_Z0 * LINE_DELAY
+@dataclasses.dataclass(frozen=True)
+class Line:
+    dc_resistance: float
+    skin_coefficient: float
+    loss_tangent: float
+    delay: float = LINE_DELAY
+    z0: float = LINE_Z0
 
 
-def debye_constants():
+# The long line has 14 % more resistance and skin loss, as a longer trace, on a
+# laminate of lower loss tangent, so it has the same loss at 8 GHz with more
+# below and less above. It keeps the 400 ps delay, with its bulk delay removed
+# as for the base line, so every bench's timing stays as it is.
+LINES = {
+    "base": Line(DC_RESISTANCE, SKIN_COEFFICIENT, LOSS_TANGENT),
+    "long": Line(3.42, 1.3706e-3, 0.0463),
+}
+BASE = LINES["base"]
+
+
+def external_inductance(line=BASE):
+    return line.z0 * line.delay
+
+
+def debye_constants(line=BASE):
     """High-frequency capacitance and Debye step of the whole leg (F)."""
     w_ref = 2 * np.pi * REFERENCE_FREQUENCY
     shape = _debye_shape(w_ref)
-    reference_capacitance = LINE_DELAY / LINE_Z0
-    step = LOSS_TANGENT * reference_capacitance / -shape.imag
+    reference_capacitance = line.delay / line.z0
+    step = line.loss_tangent * reference_capacitance / -shape.imag
     return reference_capacitance - step * shape.real, step
 
 
@@ -41,36 +63,36 @@ def _debye_shape(w):
     return np.log((w_high + 1j * w) / (w_low + 1j * w)) / np.log(w_high / w_low)
 
 
-def dielectric_capacitance(f):
+def dielectric_capacitance(f, line=BASE):
     """Complex capacitance of the whole leg, with a real part of delay/Z0 at 8 GHz."""
-    c_inf, step = debye_constants()
+    c_inf, step = debye_constants(line)
     return c_inf + step * _debye_shape(2 * np.pi * np.asarray(f, dtype=float))
 
 
-def skin_impedance(f):
+def skin_impedance(f, line=BASE):
     """Causal skin-effect impedance Rs*sqrt(f)*(1+j) of the whole leg."""
-    return SKIN_COEFFICIENT * np.sqrt(np.asarray(f, dtype=float)) * (1 + 1j)
+    return line.skin_coefficient * np.sqrt(np.asarray(f, dtype=float)) * (1 + 1j)
 
 
-def series_impedance(f):
+def series_impedance(f, line=BASE):
     f = np.asarray(f, dtype=float)
-    return DC_RESISTANCE + skin_impedance(f) + 2j * np.pi * f * external_inductance()
+    return line.dc_resistance + skin_impedance(f, line) + 2j * np.pi * f * external_inductance(line)
 
 
-def shunt_admittance(f):
+def shunt_admittance(f, line=BASE):
     f = np.asarray(f, dtype=float)
-    return 2j * np.pi * f * dielectric_capacitance(f)
+    return 2j * np.pi * f * dielectric_capacitance(f, line)
 
 
 def _frequency(f):
     return skrf.Frequency.from_f(np.asarray(f, dtype=float), unit="Hz")
 
 
-def line_network(f):
+def line_network(f, line=BASE):
     """Closed-form RLGC line of one leg, 50-ohm ports."""
     f = np.asarray(f, dtype=float)
-    z = series_impedance(f)
-    y = shunt_admittance(f)
+    z = series_impedance(f, line)
+    y = shunt_admittance(f, line)
     w = 2 * np.pi * f
     media = skrf.media.DistributedCircuit(
         _frequency(f), z0_port=PORT_Z0,
@@ -78,17 +100,17 @@ def line_network(f):
     return media.line(1.0, "m")
 
 
-def leg_network(f, cap_scale=1.0):
+def leg_network(f, cap_scale=1.0, line=BASE):
     """TX pad, series coupling capacitor, line and RX pad of one leg."""
     media = skrf.media.DefinedGammaZ0(_frequency(f), z0=PORT_Z0)
     pad = media.shunt_capacitor(PAD_CAPACITANCE * cap_scale)
     coupling = media.capacitor(COUPLING_CAPACITANCE)
-    return pad ** coupling ** line_network(f) ** pad
+    return pad ** coupling ** line_network(f, line) ** pad
 
 
-def channel_network(f, cap_scale=1.0):
+def channel_network(f, cap_scale=1.0, line=BASE):
     """Four-port of both legs, ports ordered txp, txn, padp, padn."""
-    leg = leg_network(f, cap_scale)
+    leg = leg_network(f, cap_scale, line)
     s = np.zeros((len(leg.f), 4, 4), dtype=complex)
     for offset in (0, 1):
         for i in range(2):
@@ -97,12 +119,12 @@ def channel_network(f, cap_scale=1.0):
     return skrf.Network(frequency=leg.frequency, s=s, z0=PORT_Z0)
 
 
-def sdd21(f, cap_scale=1.0):
+def sdd21(f, cap_scale=1.0, line=BASE):
     """Differential insertion gain pad to pad, 100-ohm differential ports."""
-    mixed = channel_network(f, cap_scale)
+    mixed = channel_network(f, cap_scale, line)
     mixed.se2gmm(p=2)
     return mixed.s[:, 1, 0]
 
 
-def loss_db(f, cap_scale=1.0):
-    return -20 * np.log10(np.abs(sdd21(f, cap_scale)))
+def loss_db(f, cap_scale=1.0, line=BASE):
+    return -20 * np.log10(np.abs(sdd21(f, cap_scale, line)))

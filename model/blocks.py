@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from gangtrack import measure, offset, rlgc, txsource, waves
+from gangtrack import channels, measure, offset, rlgc, txsource, waves
 from model import extract, pi_table, spice
 
 ROOT = spice.ROOT
@@ -18,7 +18,6 @@ UI = 62.5e-12
 PERIOD = 4 * UI
 # kp and rdac as gt_regs resets them (README, Registers)
 RESET_ASSIST = {"kp": 0xF, "rdac": 8}
-CHANNEL = ROOT / "channel" / "channel.sp"
 NOISE = {"rj_rms_s": 300e-15, "input_noise_rms_v": 0.5e-3}
 KP_UNITS = [1, 2, 2, 4]
 BLOCKS = ("pi", "ctle_pulse", "assist", "slicer", "summer", "channel")
@@ -49,7 +48,8 @@ CHECK_BAND = (50e6, 16e9)
 def channel_block(corner, folder):
     """S21 of the ladder into the pads and rx_term, and the ladder into 50-ohm ports against the closed form."""
     low, high, count = FREQUENCIES
-    lines = supply_lines(corner) + [f".include {CHANNEL}", "vcal cal 0 0"]
+    channel = channels.selected()
+    lines = supply_lines(corner) + [f".include {channel.path}", "vcal cal 0 0"]
     for tag in ("port", "term"):
         lines += [f"vs{tag}p s{tag}p 0 dc 0 ac 1", f"vs{tag}n s{tag}n 0 dc 0 ac -1",
                   f"rs{tag}p s{tag}p tx{tag}p 50", f"rs{tag}n s{tag}n tx{tag}n 50",
@@ -69,7 +69,7 @@ def channel_block(corner, folder):
     freq = data[:, 0]
     ladder = extract.network(freq, data[:, 1] + 1j * data[:, 2])
     terminated = extract.network(freq, data[:, 3] + 1j * data[:, 4])
-    closed = extract.network(freq, rlgc.sdd21(freq, corner.scales["cap_scale"]))
+    closed = extract.network(freq, rlgc.sdd21(freq, corner.scales["cap_scale"], channel.line))
     figures = {
         "ladder_loss_db_8ghz": extract.loss_at(ladder, 8e9),
         "closed_form_loss_db_8ghz": extract.loss_at(closed, 8e9),
@@ -102,8 +102,9 @@ def tx_lines(common_mode):
 def ctle_block(corner, folder):
     """Transient of an isolated bit through the channel into rx_term and both CTLE stages, loaded by four summers."""
     lane = spice.bench_module("lane")
-    stop = LAUNCH + rlgc.LINE_DELAY + PULSE_UI * UI
-    lines = supply_lines(corner) + [f".include {CHANNEL}", "vcal cal 0 0"]
+    channel = channels.selected()
+    stop = LAUNCH + channel.line.delay + PULSE_UI * UI
+    lines = supply_lines(corner) + [f".include {channel.path}", "vcal cal 0 0"]
     lines += tx_lines(lane.TERMINATION * corner.vdd)
     lines += ["xch txp txn padp padn channel", "xbias vbn vbp supply 0 bias_gen",
               "xterm padp padn cal supply 0 rx_term",
