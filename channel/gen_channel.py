@@ -27,6 +27,7 @@ DIELECTRIC_BRANCHES = 5
 SKIN_FIT_BAND = (10e6, 50e9)
 DIELECTRIC_FIT_BAND = (10e6, 40e9)
 FORMAT = "%.6g"
+LOSS_POINTS = [2e9, 4e9, 8e9, 16e9]
 
 
 def fit_skin(line):
@@ -302,14 +303,15 @@ def plot(path):
             f, s = run_ngspice_ac(10e6, 20e9, 2000, workdir, channel=channels.file_of(name))
         closed = rlgc.sdd21(f, line=rlgc.LINES[name])
         runs[name] = (20 * np.log10(np.abs(s)), 20 * np.log10(np.abs(closed)))
-        losses[name] = -20 * np.log10(abs(np.interp(8e9, f, np.abs(s))))
+        losses[name] = -20 * np.log10(np.abs(np.interp(LOSS_POINTS, f, np.abs(s))))
         label = channels.file_of(name).name
         ax.plot(f / 1e9, runs[name][0], color=colour, label="%s, ngspice AC" % label)
         ax.plot(f / 1e9, runs[name][1], "--", color=colour, alpha=0.7,
                 label="%s, closed-form line" % name)
-        ax.annotate("%s %.2f dB at 8 GHz" % (name, losses[name]), (8, -losses[name]),
-                    xytext=(1, -losses[name] - 9 + lift), color=colour)
-    ax.plot([8], [-losses["base"]], "o", color="k")
+        at_8g = losses[name][LOSS_POINTS.index(8e9)]
+        ax.annotate("%s %.2f dB at 8 GHz" % (name, at_8g), (8, -at_8g),
+                    xytext=(1, -at_8g - 9 + lift), color=colour)
+    ax.plot([8], [-losses["base"][LOSS_POINTS.index(8e9)]], "o", color="k")
     shape.plot(f / 1e9, runs["long"][0] - runs["base"][0], color="C1", label="ladders, ngspice AC")
     shape.plot(f / 1e9, runs["long"][1] - runs["base"][1], "--", color="C1", alpha=0.7,
                label="closed-form lines")
@@ -350,8 +352,10 @@ def main():
              rlgc.loss_db([8e9], line=rlgc.LINES[args.channel])[0]))
     if args.plot:
         losses = plot(args.plot)
-        print("wrote %s: ngspice loss at 8 GHz %s" % (
-            args.plot, ", ".join("%s %.3f dB" % item for item in losses.items())))
+        print("wrote %s" % args.plot)
+        for name, values in losses.items():
+            print("%s ngspice AC loss: %s" % (channels.file_of(name).relative_to(ROOT), ", ".join(
+                "%.3f dB at %g GHz" % (value, point / 1e9) for value, point in zip(values, LOSS_POINTS))))
     return 0
 
 
