@@ -354,8 +354,10 @@ def main():
         losses = plot(args.plot)
         print("wrote %s" % args.plot)
         for name, values in losses.items():
-            print("%s ngspice AC loss: %s" % (channels.file_of(name).relative_to(ROOT), ", ".join(
-                "%.3f dB at %g GHz" % (value, point / 1e9) for value, point in zip(values, LOSS_POINTS))))
+            closed = rlgc.loss_db(LOSS_POINTS, line=rlgc.LINES[name])
+            for label, row in (("ngspice AC", values), ("closed form", closed)):
+                print("%s %s loss: %s" % (channels.file_of(name).relative_to(ROOT), label, ", ".join(
+                    "%.3f dB at %g GHz" % (value, point / 1e9) for value, point in zip(row, LOSS_POINTS))))
     return 0
 
 
