@@ -32,11 +32,11 @@ Ladder compared digit by digit
 
 Second channel 0.06 dB short at 2 GHz
    The long channel was to have about 6.45, 9.73, 15.25 and 25.00 dB at 2, 4, 8 and 16 GHz. With
-   the square-root skin term, a flat loss tangent and the DC resistance scaled with the skin term,
-   the closed-form line holds 8 and 16 GHz only with 6.34 dB at 2 GHz, and a DC resistance of 6 ohm
-   instead of 3.4 raises that only to 6.39 dB. The constants stay those of a longer line, and the
-   ladder reads 6.39, 9.69, 15.25 and 24.94 dB in ngspice AC (``python channel/gen_channel.py --plot
-   doc/channel_loss.png``). Not fixed.
+   the square-root skin term, a flat loss tangent and the DC resistance scaled with the skin term, a
+   least-squares fit of the closed-form line to those four figures, run by hand, gave 6.35 dB at 2
+   GHz, and with the DC resistance freed at 6 ohm instead of 3.4 only 6.39 dB. The constants stay
+   those of a longer line, and the ladder reads 6.39, 9.69, 15.25 and 24.94 dB in ngspice AC
+   (``python channel/gen_channel.py --plot doc/channel_loss.png``). Not fixed.
 
 Behavioural lane
 ----------------
