@@ -180,7 +180,7 @@ def test_ac_comparison_catches_the_other_line(ac_runs):
         assert (np.abs(error).max() > AC_LIMIT_DB) == (line == "base")
 
 
-# Loss of each ladder at 2, 4, 8 and 16 GHz in ngspice AC, as the channel document gives it
+# Loss of each ladder at 2, 4, 8 and 16 GHz in ngspice AC, as the document "Channels" gives it
 LADDER_LOSS_DB = {"base": [6.14, 9.47, 15.24, 25.50], "long": [6.39, 9.69, 15.25, 24.94]}
 LOSS_TOLERANCE_DB = 0.05
 LOSS_POINTS = [2e9, 4e9, 8e9, 16e9]
