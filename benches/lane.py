@@ -16,7 +16,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gangtrack import channels, cputime, margin, measure, mismatch, prbs, txsource, waves  # noqa: E402
+from gangtrack import channels, cputime, margin, measure, mismatch, prbs, txsource, waves, way_windows  # noqa: E402
 
 UI = 62.5e-12
 CLOCK_PERIOD = 4 * UI
@@ -52,6 +52,7 @@ RAMP = 100e-12
 # plates alone, charged from vctrl, pulled vctrl and vrdac 45 mV low for several ns.
 ASSIST_ON_UI = 12
 ASSIST_EDGE = 20e-12
+HOLD_RELEASE = 1e-9
 VARACTOR_BANKS = ("xvar_ip", "xvar_in", "xvar_qp", "xvar_qn")
 VARACTOR_UNITS = 4
 MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
@@ -137,6 +138,22 @@ def initial_conditions(netlist, codes, vdd):
             nodes[f"xrx.{bank}.gate{unit}"] = vdd
             nodes[f"xrx.{bank}.plate{unit}"] = level
     return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
+
+
+def startup_hold(netlist, codes, vdd):
+    """Bench hold of vrdac and vctrl at the rdac level until HOLD_RELEASE.
+
+    Under uic every BSIM-CMG device starts with its internal drain node at zero, which no .ic reaches. The
+    varactors' and switches' internal nodes then took about 90 fC from vctrl and vrdac in the first 20 ps,
+    65 mV that the rdac string restores only over some 20 ns. The hold stands for the microseconds that the
+    chip spends in trim and acquisition with the assist parked; it opens before the first bit arrives.
+    """
+    level = rdac_fraction(pathlib.Path(netlist).read_text(), codes["rdac"]) * vdd
+    release = f"pwl(0 {vdd} {HOLD_RELEASE:.5e} {vdd} {HOLD_RELEASE + ASSIST_EDGE:.5e} 0)"
+    return [f"vhold_level hold_level 0 {level:.4f}", f"vhold_release hold_release 0 {release}",
+            "shold_vrdac hold_level xrx.vrdac hold_release 0 startup_hold",
+            "shold_vctrl hold_level xrx.vctrl hold_release 0 startup_hold",
+            f".model startup_hold sw vt={vdd / 2:.4f} vh=0 ron=100 roff=1e12"]
 
 
 def clock_offset(delay=0.0):
@@ -237,12 +254,14 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     deck += txsource.pwl_sources(bits, start=IDLE, common_mode=TERMINATION * vdd, breakpoints=False)
     deck += ["xch txp txn padp padn channel", ""]
     deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd, assist_on) + [""]
-    if seed is None:
+    if operating_point:
+        # flat, so that the start-up hold can reach the lane's inner nets
+        deck.append(mismatched_lane(netlist, seed))
+        deck += [""] + startup_hold(netlist, codes, vdd) + ["", initial_conditions(netlist, codes, vdd)]
+    elif seed is None:
         deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
     else:
         deck.append(mismatched_lane(netlist, seed))
-    if operating_point:
-        deck += ["", initial_conditions(netlist, codes, vdd)]
     deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
@@ -567,6 +586,7 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
     log_text = (folder / "main" / "lane.log").read_text(errors="replace")
     points, iterations = solver_counts(log_text)
     aligned, unknown, energy, eye, error_on_ones, vctrl = measure_lane(folder / "main", main_bits, vdd, stops["main"])
+    integrate = way_windows.lane_windows(folder / "main" / "lane.dat", vdd, IDLE + LEAD_BITS * UI, stops["main"])
     sent, ways = way_samples(folder / "main", main_bits, vdd, stops["main"])
     lane_height = measure.lane_eye([(values, sent[index]) for _, values, index in ways]).height
     model_height = model_way_eye(params, sent, ways, trained["sampling_phase_s"], weight)
@@ -598,6 +618,7 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
         "cpu_s_per_bit": cpu["main"] / len(main_bits), "margin_run_cpu_s": cpu["margin"],
         "time_points": points, "newton_iterations": iterations, "error_ones_on_ones": error_on_ones,
         "vctrl_mean_v": vctrl[0], "vctrl_min_v": vctrl[1], "vctrl_max_v": vctrl[2],
+        **way_windows.figures(integrate),
     }
     if compliance is not None:
         low, high = compliance
@@ -676,6 +697,10 @@ def main():
     print(f"newton_iterations = {iterations}")
     print(f"error_ones_on_ones = {error_on_ones:.3f}")
     print("vctrl_mean_v = {:.4f}\nvctrl_min_v = {:.4f}\nvctrl_max_v = {:.4f}".format(*vctrl))
+    if not args.behavioural:
+        integrate = way_windows.lane_windows(folder / "lane.dat", vdd, IDLE + LEAD_BITS * UI, stop)
+        for name, value in way_windows.figures(integrate).items():
+            print(f"{name} = {value:.3f}")
     print(f"eye_mean_one_mv = {eye.pooled.mean_one * 1e3:.2f}")
     with open(folder / "lane_detail.txt", "w") as detail:
         detail.write(f"offset {aligned.offset} unknown {unknown} worst_way {eye.worst_way}\n")

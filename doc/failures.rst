@@ -75,12 +75,112 @@ CTLE over-equalised the channel
    were lowered to 180 ohm with a 360-fin pair. The sampled h1 stays negative, about -6 % when
    averaged over the 1-UI window at tt.
 
+CTLE peaking lost where the passives run low
+   With ss transistors and passives at -15 % the peaking was 10.74 dB, and 11.86 dB with ff
+   transistors at 105 °C and 0.665 V, both under 12 dB (``make crossed``). The degeneration zero
+   1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
+   near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
+   also falls from 20.5 to 14.5. A larger C1 (210 fF) met every crossing (12.54 dB at the worst) and
+   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``), but the
+   lane at ss (``signoff sim ... lane --corner ss``) then trained
+   to PI 21, tap 23 and level 41 and made 3 bit errors in 272 (4 at a 2 ps step), all on way 1 and
+   on its smallest summer samples (33 to 44 mV, right sign), with its eye centre 13 ps from the
+   code. The same tree with C1 at 160 fF gave no error at ss (68.5 mVppd), so C1 was kept at 160 fF.
+   Why way 1 decides wrongly on samples of the right sign was not found.
+
+   The wider tails of the next entry now carry about half of the degeneration capacitance in their
+   junctions (about 160 fF a side), which the passives' spread does not move, so C1 fell to 88 fF
+   and R3 rose to 328 ohm. ``python3 benches/crossed.py --benches ctle --workers 1`` then read 16.78,
+   13.14, 12.19 and 17.92 dB at the four crossings (schematic), and the locked corners 15.66, 15.87
+   and 14.10 dB (``signoff sim ... ctle``). The ff peaking rose by 1.24 dB, because ff shares the
+   low passives with the crossing that was missed. Note that the kit's cards set no junction
+   parameters, so this capacitance is the same at every corner in simulation and its own spread is
+   not modelled.
+
+CTLE tails left saturation at ss
+   The ctle bench's PRBS7 run through the channel (``signoff sim ... ctle --corner ss``) read the
+   worst tail Vds 33.9 mV under vdssat in the first stage and 20.2 mV in the second, under vdssat for
+   13 and 28 % of the period, on 1600-fin tails at l=40n with 40 ohm of degeneration. Their vdssat
+   was 113 mV, and the sources follow the input down by about 100 mV on wide swings. In a DC survey
+   at ss and 1.07 mA, BSIM-CMG's vdssat falls to 88 mV with 3200 fins at l=20n and levels off near
+   83 mV with more fins. The tails are now 6400 fins at l=20n with 15 ohm of degeneration, and the
+   worst headroom is 19.3 mV and 29.9 mV at ss, 73.4 mV at tt, 114.3 mV at ff and at least 14.8 mV
+   at every crossing (``python3 benches/crossed.py --benches ctle --workers 1``). The bench's CPU
+   time rose from about 2 to 20 to 32 s a corner. The ss lane on this cell (``signoff sim ... lane
+   --corner ss``) trained to PI 15, tap 40 and level 38 and made no bit error in 272, with a
+   68.8 mVppd eye against 68.5 before.
+
+   The new tails have twice the gate area of the old ones and more transconductance under less
+   degeneration. The project's mismatch model scales the threshold sigma with the fin count alone,
+   so there the tails' offset share falls by about 11 %. Scaled with gate area instead, it would rise
+   by about 25 %, which the slicer bench cannot show. The slicer bench at ff on this cell
+   (``signoff sim ... slicer --corner ff``) gave a total offset sigma at the slicer of 23.27 mV
+   against 23.25 before, and the same worst trimmed offset, 2.93 mV. It was not rerun at tt or ss.
+
+Tail current dipped with the sources' common mode
+   With the new tails saturated and 20 ohm of degeneration, the tail current still fell to 84.7 % of
+   its mean at ss (``signoff sim ... ctle --corner ss``). On wide swings the sources' common mode
+   falls by up to 15 mV, and the tail gates followed it by ±5 mV through the tails' gate
+   capacitance, besides the tails' own output conductance at l=20n (about 0.9 mS with
+   degeneration). A 1 pF decap on the tail reference held the gates within ±1.5 mV and raised the
+   lowest current to 89.7 %, but it broke the lane's start-up (next entry) and was removed. The
+   reference now carries 40 uA instead of 20, and the lowest current is 85.1 % at ss and 90.2 % at
+   tt. Not fixed.
+
+Tail reference too slow for the lane's cold start
+   With the 1 pF decap the ss lane (``signoff sim ... lane --corner ss``) made 20 bit errors in 272,
+   with every way's eye closed (-35.6 mV at the worst) and 0.184 pJ/b against 0.265. The lane starts
+   from zero (uic) and the 20 uA reference charged the decap and the tails' 300 fF of gate so slowly
+   that the tail reference was at 0.057 V at 1.5 ns and 0.11 V at 5 ns against its 0.195 V (the ctle
+   bench's PRBS7 deck started from zero with the lane's supply ramp, ss). Without the decap and with
+   40 uA it is within 3 mV of its final value at 1 ns, where the old cell's was within 16 mV.
+
+CTLE input pairs leave saturation on wide swings
+   The same PRBS7 run reads the input pairs as well. The device that carries the current sees its
+   drain fall while its source rises with its gate, and at ss the worst pair Vds is 109 mV under
+   vdssat in the first stage and 70 mV in the second, under vdssat for 34 and 37 % of the period
+   (42 and 37 mV at ff). The old cell read 109 and 70 mV at ss as well, so the tail change did not
+   cause it.
+   The CTLE therefore compresses its widest swings. The model takes the CTLE's pulse from a
+   full-swing transient and so includes this at its one amplitude. Not fixed.
+
 Summer and tap DAC
 ------------------
 
 Gain too low for ss
-   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair is now 32
-   fins with a 35 uA tail, which gives 3.07 at tt and 2.19 at ss.
+   The first input pair (8 fins at 30 uA) gave a gain of 2.45 at +-50 mV at tt. The pair was then
+   made 32 fins on a tail meant for 35 uA, which gave 3.07 at tt and 2.19 at ss. That tail carried
+   22 uA in fact (design review M5), and the pair has since been replaced (see below).
+
+Weak-inversion pair saturated near 150 mV
+   The 32-fin pair at 22 uA was 1 dB compressed at +-50, 60 and 40 mV at tt, ss and ff and fully
+   steered near 150 mV, while the CTLE output over PRBS7 has a median of 172 mV at tt (summer block,
+   ``python3 -m model.blocks`` at tt). The linear model's eye was therefore about three times the
+   lane's. The summer is now a degenerated pair on split tails (5 kohm between the sources) with
+   125 uA at tt against 22 uA (DC operating point, hand deck) and 26 fF integration capacitors
+   against 5 fF, and its tap tail is a 4.5x copy to keep the tap range over h1 + 30 % at ss.
+
+Switched split tails starved the degenerated pair
+   A first degenerated pair kept the integrate switch under both tails (14-fin tails, 6 kohm, 29 fF,
+   hand decks in ``build/sumx``). Held at DC it was 1 dB compressed at 290 mV and carried 72 uA at tt,
+   but in the window it gave a gain of 0.32 and compressed at about 155 mV, and doubling the tails
+   did not raise the output. Between windows the pair's sources float up by about 0.15 V, and the
+   tails spent most of the window's charge pulling them down again. The pair and its tails now run
+   all the time, and an integrate switch and a dump switch to vdd on each drain steer the current
+   into the outputs only during the window. That gave a gain of 0.57 and 1 dB compression at 308 mV
+   at tt (summer block).
+
+Transfer deck shortened the window
+   The summer's DC transfer first drove 17 ways from one set of bench phases. The heavier load slowed
+   the phase edges and shortened the window from 57.4 to 50.9 ps at tt, so its gain read 0.575 against
+   0.664 in the summer deck at the same 22 fF. Each set of bench phases now drives five ways, as in the
+   summer deck, and the two gains agree within 0.2 %.
+
+Common-mode droop near its limit at ff
+   With 20 to 22 fF integration capacitors the droop at ff came to about 180 mV in a transfer deck
+   whose window was 6 ps short, so about 200 mV with the full window, against 200 mV. The capacitors
+   are now 26 fF, which gave 114, 91 and 157 mV at tt, ss and ff (summer block of
+   ``python3 -m model.blocks``).
 
 OSDI instance names
    Cell devices named M failed in hand decks with "incorrect model type", because ngspice needs OSDI
@@ -88,6 +188,42 @@ OSDI instance names
 
 Slicers
 -------
+
+Level and trim steps read at the wrong common mode
+   The model's slicer block read the level and trim steps with the slicers at 0.55 V common mode, the
+   slicer bench's, while the larger droop of the degenerated summer leaves its outputs near 0.61 V at
+   the sampling instant in the lane (``signoff sim ... lane --corner tt``, mean of the four ways). At
+   0.61 V the level step is 2.71 mV against 2.97 mV (hand run of the slicer bench's threshold search
+   at tt), so the level that the logic set on the model (code 25) sat about 6 mV low in the lane. The
+   slicer block now reads its own thresholds, the trim ends and the level at the summer outputs'
+   common mode in its in-place run. The slicer bench's own rows keep 0.55 V.
+
+Lane's ones above the model's level
+   With the degenerated summer the lane's eye agrees with the model's within 4 % (eye_error_pct 3.97
+   at tt and 3.88 at ss, lane bench), but the share of the lane's ones above the error slicer's level
+   is 0.81 at tt and 0.95 at ss against 0.35 to 0.65. Fitted over the tt main run's samples, the
+   lane's main cursor is 86.8 mV against the model's 73.5 mV, and its residual h1 after the tap is
+   -17.8 against -0.8 mV. Regressed on the lane's own CTLE output under the summer's kernel, the
+   summer's gain in the lane is 0.50 to 0.58 against 0.570 from the summer block, so the summer is
+   not the cause. The CTLE output of the block's PRBS7 run is 1.24 times the superposed single-bit
+   pulse that the model uses, with 66 mV rms left over, so the CTLE does not follow its pulse at
+   full swing. Not mended here: the level's common mode is fixed (above), and the rest waits on the
+   CTLE's large-signal model.
+
+Three errors at ss on one way
+   The ss lane on the degenerated summer (``signoff sim ... lane --corner ss``) read 3 of 272 bits
+   wrong, all ones on way 1, whose smallest ones sit at 30 to 35 mV at the summer output, inside an
+   open eye of 66 mVppd, so that slicer flipped near +35 mV in place. Way 1's data slicer has the
+   largest offset of seed 1 (-21.6 mV at tt, trim code 10), and its trim came from the model's
+   offsets read at 0.55 V common mode, against 0.56 to 0.58 V at the lane's summer outputs at ss.
+   That difference alone does not explain 35 mV. With the slicer block reading the offsets at the
+   lane's common mode, the ss lane ran again and the logic chose the same codes (level 19, way 1's
+   data trim 10) with the same 3 errors. The slicer there held its decision against 25 to 30 mV at
+   the summer output through the 30 ps after its clock, so its threshold in place lay near +30 mV
+   while the model's residual offset for it was under 3 mV. A likely cause, not checked, is that the
+   model's own thresholds are found behind a held summer output of 2 kohm and 5 fF, while the
+   degenerated summer's outputs carry about 30 fF, so each slicer's kickback differs between alone
+   and in place. Not mended.
 
 Trim by long-channel injection worked backwards
    Trim devices with l of 640 nm to 1 um acted mainly as capacitance on the integrating node, so the
@@ -144,6 +280,59 @@ Demux latches floated at the assist bench's operating point
    one half of which conducts whenever the clocks are equal. demux2 keeps clocked-inverter latches,
    so its unit deck starts with uic, as the lane does.
 
+Way 0's window short and late in the lane
+   The lane's main runs gave way 0 a window of 57.7 ps at tt and 56.0 ps at ss against 61.3 to
+   64.0 ps for the other ways (clean-clone CI run). Besides the four clk_ways, ck0 carried 27 gate fins
+   (demux2's divider, its k180 inverter and a latch clock, four pbpd latch clocks and the I mixer's
+   retiming inverter) against 14, 15 and 7 on ck90, ck180 and ck270. In the clock chain deck
+   (``benches/unit/clock_chain.py``, tt, no mismatch) ck0 rose 0.83 ps after the pattern of the four
+   phases and ck270 0.70 ps before it, and the windows were 60.3, 61.4, 60.7 and 63.5 ps. A 96-bit
+   lane run at tt (``benches/lane.py --corner tt --bits 96``) gave the same windows within 0.05 ps, and
+   with the lane's mismatch seed 1 the deck gave way 0 57.7 ps, as the CI lane did. demux2 now carries
+   one inverter on each of ck90, ck180 and ck270 that makes up ck0's 7 pmos and 7 nmos fins, and
+   rx_slice a copy of the mixers' retiming inverter on ck180 and ck270. The four phases then rise
+   within 0.25 ps of their pattern at tt, ss and ff (clock chain deck). The lane bench's own block
+   runs, training and transistor lane, run by hand at tt with two block runs at once rather than
+   under signoff, then gave windows of 60.2, 62.4, 64.8 and 62.5 ps with mismatch seed 1
+   (window_error_ps 2.66), 0 errors in 272 bits and lock_offset_codes 1.60 (2.26 in the CI run).
+
+Windows 1 ps short with the lane's phases
+   With equal loads the four windows averaged 61.5, 61.1 and 61.9 ps at tt, ss and ff (clock chain
+   deck), because the converters' phases rise more slowly than the bench buffers of the clk_way unit
+   deck, on which the window was trimmed. The int driver's pmos now has 5 fins instead of 4, which
+   gives windows of 61.7 to 63.0 ps at tt, 61.5 to 63.2 ps at ss and 62.0 to 63.2 ps at ff
+   (window_error_ps 0.93, 1.15 and 0.84, clock chain deck). Ways 1 and 3, whose windows open on a Q
+   phase, stay about 1 ps shorter than ways 0 and 2 with the phases replayed into clk_way from
+   sources, so the difference lies in the edges of the I and Q phases themselves. Not fixed.
+
+Windows 4 ps apart at ss with the lane's mismatch
+   With the lane's mismatch seed 1 the clock chain deck gives windows of 60.4, 62.2, 65.2 and
+   62.1 ps at tt (window_error_ps 2.84) and 59.8, 61.9, 66.5 and 61.9 ps at ss (4.18), and the
+   trained lane run by hand at ss gave 59.7, 61.9, 66.5 and 61.8 ps (4.34, lock_offset_codes 4.62,
+   0 errors in 264 bits). The same seed on the four cml2cmos converters alone moves ck0, ck90, ck180
+   and ck270 by +0.65, -0.70, -0.75 and +0.80 ps at tt and by +1.23, -0.87, -1.39 and +1.03 ps at ss,
+   so ck180 to ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss; the
+   largest draws on its window-end path are -17 mV on the 2-fin NAND pull-up and -9.7 mV on the ckb
+   inverter's nmos. Equal loads cannot remove either part. Not fixed: design review M6's 3 ps is missed at ss on this die.
+   The converters' input stage sets most of it.
+
+Window figures hidden by the margin windows
+   The first lane run with the window figures stopped after both transients, because transistor_lane
+   keeps its margin windows in a local list named windows, which hid the measurement module of the
+   same name. The module is now ``gangtrack/way_windows.py``.
+
+PI table's phase loads out of date
+   The model's PI table deck loaded the phases besides way 0's clk_way and the mixers' retiming
+   inverters as an earlier demux2 and pbpd did (31, 43, 40 and 49 gate fins on ck0 to ck270), 12 fins
+   fewer on ck0 than the lane. It now carries 43, 55, 54 and 57 fins and rx_slice's two retiming
+   inverter copies, the lane's loads. Way 0's integrate edge at the tt code 122 then lies 0.59 ps
+   later in the clock chain deck than in the table (88.66 against 88.07 ps from the bench I
+   crossing, model block run at tt), and the four ways at the ss code 6 lie between 0.88 ps earlier
+   and 0.29 ps later. Started from zero, with vrdac and the parked vctrl still rising
+   behind their capacitors, the same deck put the edge 5.9 ps later than the table. The lane's main
+   runs start that way too (vctrl at 0.05 to 0.13 V, design review M1), which fits the 4 ps that
+   "Model sampled 20 ps early against the lane" leaves unexplained; no lane was run to confirm it.
+
 Phase interpolator
 ------------------
 
@@ -174,6 +363,52 @@ Step glitch of 2.80 degrees at ss
    cml2cmos turned into edge shifts. Row switches of 256 fins with strong drivers bring the glitch to
    1.99 degrees at ss (pi bench). The table's DNL rose from 1.77 to 2.01 degrees at tt and is 3.96
    at ss, because the first unit into an empty pair now charges more bus capacitance.
+
+Unit sources and pairs short of headroom at ss
+   With the lane's loads at ss the unit sources sat at 107 mV against a vdsat of 150 mV, and the pair
+   of a full bus at the low point of its output swing 34 mV short of its vdsat (the pi bench's new
+   headroom figure on the previous cell, its table deck run by hand at ss). The stack was the output
+   at 0.43 V, the tail at 0.22 V, 54 mV in the polarity switch, 12 mV in the row switch and 50 mV in
+   the unit switch. The units are now 48-fin sources on a local diode (vdsat 113 mV) and the unit
+   switches 8 fins (27 mV), and pmos sources carry a third of each side's current past the loads,
+   which lifts the output common mode from 0.43 to 0.51 V at the same swing. ``signoff sim ... pi
+   --corner ss`` gives 26.1 mV for the unit sources and 11.3 mV for the pairs of 16 or more units.
+
+Pairs of few units below vdsat
+   Not fixed. A pair's tail follows its gate-source voltage, which falls by about 0.17 V from 32 units
+   to one in the 96-fin pairs, so with a full tail where the units need it, the tail of a one-unit
+   pair sits within a few tens of mV of the outputs' low point. Its devices then run below vdsat:
+   ``pair_headroom_mv`` is -85.8, -93.9 and -72.3 mV at tt, ss and ff (``signoff sim ... pi``), each
+   time on a pair of one unit. Saturating it as well would need its tail 94 mV lower at ss, where the
+   unit sources keep only 26 mV. The bench prints ``loaded_pair_headroom_mv`` for the pairs of 16 or
+   more units beside it.
+
+Empty bus joined to both tails
+   The first attempt at the 9.17 degree quadrant step at ff, 105 °C and 0.665 V closed both polarity
+   switches of a bus without units, with the quadrant unit moved onto the buses, so that the bus's
+   capacitance would load the straight and the crossed pair alike. At ss the table's DNL fell to 1.51
+   degrees, but at the crossing the joined tails acted like almost two units on the straight side:
+   code 32 settled 0.56 degrees before code 31, and the step to 33 was 8.5 degrees (table and a deck
+   holding each code for six periods, run by hand). Not kept.
+
+Open empty bus sagged
+   The second attempt opened both polarity switches of a bus without array units. The open bus then
+   sank through its off unit switches to 0.20 V at ss, and the first unit back had to pull it up to
+   its one-unit level through the pair, so the table's step from code 0 to 1 read 7.58 degrees at ss
+   and its quadrature error 5.20 degrees (table deck run by hand). 100 kohm from the bus to each of its
+   tails now holds the open bus near the tails' level. The resistors are far too slow to follow the
+   tails at 4 GHz, and on a loaded bus they pass about 3 uA into the other tail. This is the fix that
+   stands (see the crossed corners).
+
+Overshoot when the last unit left a bus
+   With 256-fin polarity switches the step from code 33 to 32 overshot by 2.03 degrees at tt and 6.01
+   at ff with passives at +15 % (``signoff sim ... pi`` and ``make crossed``). The tail that loses the
+   bus's last unit rises to its idle level, and the charge for the switch's junction on that tail
+   comes through the pair, as a burst of the old weight. Delaying column line 0 by four inverters, so
+   that the polarity switch opens before the unit leaves, changed little (2.76 and 4.82 degrees), and a
+   quarter unit kept on every tail did not help (5.94 degrees at the crossing). The polarity switches
+   are back at 128 fins, which gave 1.83 degrees at the crossing (``make crossed``) and 0.59 degrees
+   at tt, at the cost of 22 mV of unit headroom at ss.
 
 Assist
 ------
@@ -298,6 +533,25 @@ Larger time steps stop the lane at clock ramps
    1e-10 and vntol 1e-5, with identical bits and eyes at tt, ss and ff on 48-bit runs. The
    behavioural lane stopped at 230 ps under KLU and keeps the default solver.
 
+Assist railed from a cold start
+   The lane's main run started every node at 0 V, so the 900 fF loop capacitor charged through the
+   120 kohm leak and vrdac behind its 0.5 pF decap, and vctrl stayed near 0.1 V, under the pump's
+   compliance, for the whole run. The assist is now parked until 12 UI after the TX's first bit, and
+   assist_en then rises with a 20 ps edge. vrdac, vctrl, the pump's UP switch node and the varactor
+   plates start at the rdac level and the varactor gates at vdd (``.ic``). The lane prints vctrl's
+   mean, minimum and maximum over the compared bits beside the compliance range of the assist block.
+
+Start values lost to the devices' internal nodes
+   With that ``.ic`` alone, vctrl still fell from 0.40 to 0.33 V in the first 20 ps and vrdac to
+   0.36 V over 3 ns, recovering over some 20 ns (hand lane run at tt, 120 bits). Every BSIM-CMG
+   device has an internal drain node that starts at zero under uic, and ngspice refuses an ``.ic`` on
+   it, so the varactors' and switches' internal nodes drew about 90 fC from vctrl. The whole lane's
+   DC operating point at full supply failed again with the default solver (gmin and source stepping,
+   7 CPU minutes) and with KLU. The bench now holds vrdac and vctrl at the rdac level through 100-ohm
+   switches until 1 ns, which stands for the microseconds that the chip spends parked before its
+   assist is enabled. On the same hand run vrdac then stayed at 0.397 to 0.400 V and vctrl at 0.394 V
+   until the assist was enabled.
+
 Logic
 -----
 
@@ -315,6 +569,18 @@ Frequency offset ended in a fail state
 
 Model
 -----
+
+Circuit faults that did not move the model's tolerance
+   Four slips were planted in copies and run through the model bench at tt before one moved
+   jtol_40mhz past its limit. The pump's UP and DN ports swapped in its subckt line stopped the
+   model's assist block, whose chain check counted 2 votes against the rule in 7, so the bench gave
+   no figure at all. The loop capacitor at 90 fF instead of 900 fF made each vote move vctrl by 62 mV
+   and raised jtol_40mhz to 0.334 UIpp. With the present CTLE, C1 tied to vss instead of the other
+   source gave 0.359 UIpp, because the tails' own junctions now carry half of the zero. R3 at a tenth
+   of its value closed the eye, and the model then found no lock point and stopped. The planted fault
+   is R3 at its half-circuit value (164 ohm): cursors of 37, 144, 93, 36 and 26 mV (h-1 to h3), an
+   estimated BER of 1e-2.6 at lock and jtol_40mhz of 0 UIpp at tt (model, on the CTLE of the present
+   tree with the summer before its change).
 
 Minimum-phase pad pulse overshot
    The pulse rebuilt from the channel's magnitude overshot by 4 % because |S21| fell to -200 dB
@@ -514,19 +780,6 @@ Assist chain changed under the model's block run
    The assist bench's chain came to return the vote counts as well, and the model's assist block,
    which calls it, still unpacked the old five values, so a lane run at ss stopped before its
    transistor runs. The block now unpacks the new tuple.
-
-CTLE peaking lost where the passives run low
-   With ss transistors and passives at -15 % the peaking was 10.74 dB, and 11.86 dB with ff
-   transistors at 105 °C and 0.665 V, both under 12 dB (``make crossed``). The degeneration zero
-   1/(2 pi R3 C1) moves with the product of both spreads, to 4.3 GHz at -15 %, so the response peaks
-   near 19 GHz and 8 GHz sits 3.7 dB under its maximum; at the hot crossing the input pair's gm/Id
-   also falls from 20.5 to 14.5. A larger C1 (210 fF) met every crossing (12.54 dB at the worst) and
-   raised the locked corners' peaking to 17.05, 17.02 and 15.07 dB (``signoff sim ... ctle``), but the
-   lane at ss (``signoff sim ... lane --corner ss``) then trained
-   to PI 21, tap 23 and level 41 and made 3 bit errors in 272 (4 at a 2 ps step), all on way 1 and
-   on its smallest summer samples (33 to 44 mV, right sign), with its eye centre 13 ps from the
-   code. The same tree with C1 at 160 fF gave no error at ss (68.5 mVppd), so C1 stays at 160 fF and
-   both crossings stay listed. Why way 1 decides wrongly on samples of the right sign was not found.
 
 PI step at every quadrant boundary grows when hot
    At ff, 105 °C and 0.665 V every quadrant boundary moves the phase 9.1 to 9.3 degrees and the pi
