@@ -283,10 +283,11 @@ def ctle_prbs(corner, folder):
     lane = spice.bench_module("lane")
     common = lane.TERMINATION * corner.vdd
     bits = prbs.prbs7(PRBS_WARM_BITS + prbs.PERIOD)
-    start = LAUNCH + rlgc.LINE_DELAY + PRBS_WARM_BITS * UI
+    channel = channels.selected()
+    start = LAUNCH + channel.line.delay + PRBS_WARM_BITS * UI
     end = start + prbs.PERIOD * UI
     stop = end + 2 * UI
-    lines = supply_lines(corner) + [f".include {CHANNEL}", "vcal cal 0 0"]
+    lines = supply_lines(corner) + [f".include {channel.path}", "vcal cal 0 0"]
     lines += txsource.pwl_sources(bits, start=LAUNCH, common_mode=common, breakpoints=False)
     lines += ["xch txp txn padp padn channel", "xbias vbn vbp supply 0 bias_gen",
               "xterm padp padn cal supply 0 rx_term",

@@ -369,7 +369,7 @@ CORNER = types.SimpleNamespace(name="tt", header="header.spice", netlist="cells.
                                scales={"cap_scale": 1.0})
 
 
-@pytest.mark.parametrize("block", ["channel_block", "ctle_block"])
+@pytest.mark.parametrize("block", ["channel_block", "ctle_block", "ctle_prbs"])
 def test_model_blocks_include_the_selected_channel(monkeypatch, tmp_path, block):
     from model import blocks
 
