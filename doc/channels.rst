@@ -87,3 +87,51 @@ ladders, or whose file is missing, stops the bench before its block runs. The si
 its environment to a command bench, so ``make lane-channel2`` runs::
 
    GANGTRACK_CHANNEL=channel/channel_long.sp signoff sim signoff/gangtrack.toml lane --corner tt --out build/lane_channel2_tt
+
+Lane on the long channel
+------------------------
+
+``make lane-channel2`` was run once at tt, on the tree of this branch with main merged at 02:50 UTC
+(merge commit d87221d and the fix of the model's CTLE PRBS block after it). Every deck of the run,
+the model's channel, CTLE pulse and summer PRBS blocks and the lane's main and margin runs, included
+``channel/channel_long.sp``. The model's channel block read 15.49 dB at 8 GHz into rx_term
+(schematic, ngspice AC). The logic, trained on the model, locked at PI code 126 with tap 30, level 29,
+data trims -4, 14, 7, 1 and error trims -3, 4, -4, -9, kp 15, rdac 8, cp_up 4 and cp_dn 1, with 0
+errors in 8,192 bits of its own bench on the model.
+
+The bench then failed, so it gave none of the figures below. The main run reached its 20 ns stop,
+but the demux delivered only 272 bits, and after the 48 bits that the bench skips only 224 were left
+against the 254 it needs (``lane: 224 bits to compare after skipping 48, need 254``). In the main
+run's waveforms the four slicer clocks run regularly only from 3.3 to 3.7 ns and clk2g only from
+3.69 ns, where the bench counts on clocks from the supply ramp. The clock chain does not see the
+channel, so we take this for a start-up of the merged clock cells, but the lane on the base channel
+was not run on the same tree to show it, and its cause was not found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, ``make lane-channel2`` at tt
+     - Value
+     - Source
+   * - bit_errors, bits_compared
+     - not measured, 224 of 254 bits
+     - schematic
+   * - eye_height_mvpp
+     - not measured
+     - schematic
+   * - eye_error_pct
+     - not measured
+     - model against schematic
+   * - margin_error_pct
+     - not measured
+     - model against schematic
+   * - lock_offset_codes
+     - not measured
+     - schematic
+   * - error_ones_on_ones
+     - not measured
+     - schematic
+   * - Controls from the logic: PI, tap, level
+     - 126, 30, 29
+     - model (logic trained on it)

@@ -38,6 +38,14 @@ Second channel 0.06 dB short at 2 GHz
    those of a longer line, and the ladder reads 6.39, 9.69, 15.25 and 24.94 dB in ngspice AC
    (``python channel/gen_channel.py --plot doc/channel_loss.png``). Not fixed.
 
+Lane on the long channel short of compared bits
+   ``make lane-channel2`` at tt, on main as merged at 02:50 UTC, stopped with "224 bits to compare
+   after skipping 48, need 254". The main run reached its stop, but the four slicer clocks ran
+   regularly only from 3.3 to 3.7 ns and clk2g only from 3.69 ns, so the demux delivered 272 bits
+   where the bench counts on about 296. The clock chain does not see the channel, so the late start
+   is taken for one of the merged clock cells, but its cause was not found and the lane on the base
+   channel was not run on the same tree. Not fixed.
+
 Behavioural lane
 ----------------
 
