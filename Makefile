@@ -12,7 +12,7 @@ CORNER ?= tt
 # crowded machine every run's CPU time grows, so the CPU account stays lower with fewer at once.
 SIGNOFF_CORES ?= 4
 
-.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes params channel crossed clean
+.PHONY: all deps test pytest signoff lane lane-behavioural lane-codes params channel crossed flow flow-image clean
 
 all: test
 
@@ -63,6 +63,14 @@ crossed: deps
 # Channel ladder from its generator
 channel: deps
 	python channel/gen_channel.py
+
+# Logic through the stock OpenROAD flow, outside signoff (build/flow)
+flow:
+	tclsh flow/flow.tcl
+
+# Image of the routed logic from the last flow run
+flow-image:
+	$${PYTHON_EXE:-python3} benches/flow_image.py
 
 clean:
 	rm -rf build
