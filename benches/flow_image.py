@@ -2,14 +2,15 @@
 """Makes the PNG of the routed logic (doc/logic_routed.png) from the flow's final GDS, through KLayout."""
 
 import argparse
-import os
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESULTS = "orfs/results/asap7/gt_logic/base"
-# Routing layers only, so that the image shows the wiring and stays small
-SHOWN_LAYERS = {"M2", "M3", "M4", "M5", "M6", "M7"}
+# Drawn routing layers M2 to M7 only, so that the image shows the wiring and stays small. The kit's
+# layer file draws them all in near-white, so each gets a colour here.
+SHOWN_LAYERS = {(20, 0): 0x3060c0, (30, 0): 0xc03030, (40, 0): 0x30a040, (50, 0): 0xe08020,
+                (60, 0): 0x20a0b0, (70, 0): 0xa030a0}
 
 
 def main():
@@ -30,22 +31,22 @@ def main():
     if not gds.exists():
         print("missing %s; run the flow first" % gds, file=sys.stderr)
         return 1
-    layer_file = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), False)
-    if layer_file.exists():
-        view.load_layer_props(str(layer_file))
     view.max_hier()
     layers = view.begin_layers()
     while not layers.at_end():
         properties = layers.current()
-        name = properties.source_name or properties.name or ""
-        properties.visible = any(name.startswith(layer) and not name[len(layer):len(layer) + 1].isalnum()
-                                 for layer in SHOWN_LAYERS)
+        colour = SHOWN_LAYERS.get((properties.source_layer, properties.source_datatype))
+        properties.visible = colour is not None
+        if colour is not None:
+            properties.fill_color = colour
+            properties.frame_color = colour
+            properties.dither_pattern = 0
         view.set_layer_properties(layers, properties)
         layers.next()
     view.zoom_fit()

@@ -65,11 +65,12 @@ proc read_violations {path} {
   set file [open $path]
   set text [read $file]
   close $file
+  # The router runs again after each antenna repair, and its last count stands.
   set matches [regexp -all -inline {"detailedroute__route__drc_errors"\s*:\s*([-+\w."]+)} $text]
-  if {[llength $matches] != 2} {
-    error "no single count of routing violations in $path"
+  if {[llength $matches] == 0} {
+    error "no count of routing violations in $path"
   }
-  set count [lindex $matches 1]
+  set count [lindex $matches end]
   if {![string is integer -strict $count] || $count < 0} {
     error "unreadable count of routing violations in $path: $count"
   }

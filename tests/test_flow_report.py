@@ -115,9 +115,19 @@ def test_report_of_the_other_corner_fails(tmp_path):
     assert figures == {}
 
 
+def test_last_violation_count_stands(tmp_path):
+    write_reports(tmp_path, slow=("100", "10"), fast=("100", "10"))
+    (tmp_path / "route.json").write_text('{"detailedroute__route__drc_errors": 0,\n'
+                                         ' "detailedroute__route__drc_errors__iter:1": 0,\n'
+                                         ' "detailedroute__route__drc_errors": 2}')
+    code, figures, _ = read(tmp_path)
+    assert code == 0
+    assert figures["route_violations"] == 2
+
+
 @pytest.mark.parametrize("text", ['{"detailedroute__route__wirelength": 4}',
                                   '{"detailedroute__route__drc_errors": "ERR"}',
-                                  '{"detailedroute__route__drc_errors": 0, "detailedroute__route__drc_errors": 2}'])
+                                  '{"detailedroute__route__drc_errors": -1}', ''])
 def test_unusable_violation_count_fails(tmp_path, text):
     write_reports(tmp_path, slow=("100", "10"), fast=("100", "10"))
     (tmp_path / "route.json").write_text(text)
