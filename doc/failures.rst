@@ -305,6 +305,63 @@ Frequency offset ended in a fail state
    from 2 to 4, because at 2 the integral had reached only 64 % of a 200 ppm drift after 3,000
    words.
 
+Logic flow
+----------
+
+The runs named here are trial runs of ``flow/flow.tcl`` (the stock OpenROAD flow for ASAP7 through
+``make -C $FLOW_HOME``) on this tree's RTL, numbered in the order they were made; the figures are
+the flow's own timing after clock tree synthesis, or OpenSTA on its placed database, at the slow
+corner.
+
+Word clock lost at the clock tree
+   In trial run 1 the generated clock sat on the inverter that the divider register drives. The
+   flow's clock inverter repair cloned that inverter next to every register, the flow's rewritten
+   SDC then named a clone inside the beat counter, and the tree builder found one sink for the word
+   clock, so the 1,300 word registers got no tree (worst setup slack -10.6 ns at ``prdata[23]``).
+   The generated clock now sits on the divider register's own output, inverted. The tree builder
+   did not stop on that pin with this OpenROAD.
+
+Beat counter gates taken for clock nets
+   In trial runs 1 and 2 synthesis extracted half adders, after which the word clock register and
+   bit 1 of gt_deser's beat counter had the same next state, and the two registers were merged. The
+   word clock then fed the counter's half adders, the tree builder took the 51 nets behind them for
+   clocks and added 189 delay buffers to the load enable of the word registers (worst setup slack
+   -2.2 ns at ``deser.e_shift[1]`` in run 2). ``set_sense -stop_propagation`` on the adders' inputs
+   did not keep the tree builder off them. Synthesis now maps once and without adder
+   extraction (``SYNTH_ARGS = -noabc``, ``ADDER_MAP_FILE`` empty), which keeps the register apart,
+   and the SDC stops the flow if the word clock reaches any pin other than a register clock.
+
+Word ports timed on the wrong edge
+   With the generated clock inverted on the divider, the registers take its falling edge. In trial
+   run 3 the APB and lane control ports counted from its rising edge, half a word from the
+   registers (-311 ps at ``prdata[29]`` from placement estimates). The port delays now count from
+   the falling edge (``-clock_fall``).
+
+Word crossing too deep for regular threshold cells
+   In trial run 3 (RVT cells, area mapping) the path from ``deser.d_word[0]`` through the PRBS
+   checker to ``prbs.sync`` took 1,660 ps at the slow corner from placement estimates, against the
+   1,000 ps that the crossing gives (slack -697 ps). The checkers, the CDR and the trim work on
+   ``d_word`` straight from the clk2g register, so they have half the word period. The flow now maps
+   for speed on SLVT cells, and trial run 4 had no setup violation after the clock tree. Not changed
+   in the RTL: a word-clock register ahead of the checkers would give them the whole period, at one
+   more word of CDR latency.
+
+Hold repair at the word crossing
+   In trial run 4 the crossing's hold check sat at the word clock's own edge. With both corners in
+   one session the flow found 573 hold misses down to -163 ps there, and its repair added more than
+   700 buffers without reaching zero. ``d_word`` and ``e_word`` change again two clk2g cycles after
+   the word clock's edge, so the hold multicycle is now 3 clk2g cycles, which is the nanosecond on
+   each side that gt_deser provides.
+
+Flow over its share of the CI budget
+   The run of ``flow/flow.tcl`` with the configuration and SDC of commit 1067a22 used 18.6 CPU minutes up to
+   global routing and 44.4 more in the detailed router's pin access and first pass, which left
+   3,725 violations, against about 15 minutes for the whole flow. Pin access costs about 9 CPU
+   minutes and runs twice (before global routing and in the detailed router). Metric reports, the
+   routability loop of global placement, timing repair before placement and the second ABC pass are
+   off, which halved the time up to detailed placement (11.5 CPU minutes in trial run 1, 6.1 now).
+   Not fixed.
+
 Model
 -----
 

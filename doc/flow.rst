@@ -1,0 +1,123 @@
+Logic flow
+==========
+
+The logic (``rtl/``, top ``gt_logic``) is taken from SystemVerilog to a routed ASAP7 block by the
+kit's stock OpenROAD flow, driven by one Tcl script. ``tclsh flow/flow.tcl`` (also ``make flow``
+and the signoff bench ``flow``) copies ``flow/config.mk`` and ``flow/constraint.sdc`` into its
+build folder (``build/flow``, or ``flow`` under the bench folder in a signoff run), runs
+``make -C $FLOW_HOME`` there with ``WORK_HOME`` inside that folder, and prints the worst setup and
+hold slack at each corner and the detailed router's violation count as ``name = number`` lines. It
+exits non-zero when the flow fails or any figure cannot be read. Nothing the flow writes is
+committed.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Reason
+   * - ``SYNTH_HDL_FRONTEND = slang``
+     - the stock flow reads the sources with Yosys' ``read_slang``, as ``rtl/synth.py`` does
+   * - ``CORNER = WC``, ``CORNERS = slow fast``
+     - synthesis on the slow Liberty; placement, clock tree and routing repair against both the
+       slow (SS, 0.63 V, 100 °C) and the fast (FF, 0.77 V) views of the kit
+   * - ``ASAP7_USE_VT = SLVT``
+     - the word crossing needs the fastest cells (see below)
+   * - ``HOLD_SLACK_MARGIN = 10``
+     - 10 ps of hold margin in repair
+   * - ``SYNTH_ARGS = -noabc``, ``ADDER_MAP_FILE`` empty
+     - one technology mapping pass only; it keeps the word clock register apart from the beat
+       counter and saves CPU time
+   * - ``SKIP_REPORT_METRICS = 1``, ``REMOVE_ABC_BUFFERS = 1``, ``GPL_ROUTABILITY_DRIVEN = 0``
+     - no metric reports, no timing repair before placement and no routability loop in global
+       placement, for CPU time
+   * - ``NUM_CORES = 2``
+     - two threads at most
+
+Constraints
+-----------
+
+All times are in ps. The SDC is read by every step of the flow, and the script's own timing
+sessions read the flow's final copy of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Constraint
+   * - ``clk2g``
+     - 500 (2 GHz), from demux2
+   * - ``word_clk``
+     - generated clock, divide by 4, on the output of gt_deser's word clock register. The register
+       drives the word clock through an inverter, which the flow clones next to every register, so
+       the clock sits on the register itself and is inverted.
+   * - ``d_word``, ``e_word`` into the word domain
+     - multicycle 2 for setup and 3 for hold, counted on clk2g. The word register loads two clk2g
+       cycles before the word clock rises and holds for four, so a crossing path has 1000 for setup
+       and the register changes again 1000 after the word clock's edge.
+   * - ``d``, ``e``
+     - input delay 50 to 200 on clk2g
+   * - APB inputs, every output but ``word_clk``
+     - input and output delay 0 to 600 on the word clock's register edge
+   * - ``rst_n``
+     - released through two-register synchronisers on each clock: a 500 bound, no hold check
+   * - derate
+     - 5 % on cells and nets, early and late
+   * - ports
+     - driven by ``BUFx2``, outputs loaded with 2 fF
+
+The script's timing reads the final database, the flow's parasitics (OpenRCX) and the final SDC in
+one OpenROAD session for each corner, with that corner's Liberty alone and propagated clocks. The
+flow itself repairs with both corners loaded in one session, where a divided clock takes the slow
+corner's latency up to its divider at the fast corner too, so it repairs some hold misses that the
+per-corner timing does not show.
+
+Results
+-------
+
+The run of ``tclsh flow/flow.tcl`` with the configuration and SDC of commit 1067a22 (``build/flow``,
+two threads, on an 8-core machine shared with other work) is the only one with the present settings.
+Its synthesis gave 15,777 cells (2,056 um2, 1,443 registers), and the flow's own repair, with both
+corners in one session, cleared every setup and hold miss after the clock tree (539 hold buffers)
+and found none after global routing. Its CPU time by step, from the flow's logs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Step
+     - CPU min
+   * - synthesis (Yosys, one ABC pass)
+     - 1.7
+   * - floorplan, tap cells, power grid
+     - 0.8
+   * - global placement, timing-driven
+     - 2.7
+   * - resizing and detailed placement
+     - 0.8
+   * - clock tree and its timing repair
+     - 1.7
+   * - global routing (8.6 of it in pin access)
+     - 10.8
+   * - detailed routing, pin access and its first pass (3,725 violations left)
+     - 44.4
+   * - total up to the detailed router's first pass
+     - 63.0
+
+The detailed router's later passes, the final report and the script's own timing at each corner
+had not finished when this was written, so this run gives no routed slack, no violation count and
+no layout image, and none is claimed.
+
+So the flow is far over the 15 CPU minutes that the CI budget leaves it. Pin access alone costs
+about 9 CPU minutes and the stock flow runs it twice, once before global routing and again in the
+detailed router. The settings that cut CPU time without touching a limit are already in
+``config.mk``; the first trial run, with metric reports, the routability loop and two ABC passes,
+spent 11.5 CPU minutes up to detailed placement against 6.1 here. Settings not yet tried are a lower
+placement density (less detailed-routing work a tile) and fewer detailed-routing iterations, which
+is only allowed if the result stays clean.
+
+LVS is not run. The stock flow's ``make lvs`` fails as installed, so no LVS figure is claimed.

@@ -176,6 +176,18 @@ code 3 within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 2
 offset after one, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
 case is `doc/training_trace.png`.
 
+### Flow
+
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`, and
+the signoff bench `flow`), with both clocks constrained, the word crossing as a multicycle path and
+a 5 % derate, at the slow and fast corners (`doc/flow.rst`). In its one run with the present
+settings (the configuration and SDC of commit 1067a22, `build/flow`) synthesis gave 15,777 cells,
+and the flow's own two-corner repair cleared every setup and hold miss after the clock tree and
+found none after global routing. The detailed router was still at work when this was written (3,725
+violations after its first pass), so no routed slack or violation count is claimed. By then the run
+had used 63 CPU minutes, far above the flow's share of the CI budget (about 15). The flow's `make
+lvs` fails as installed, so no LVS result is claimed.
+
 ### CPU
 
 The clean-clone CI run (`.ci/run`, 37 minutes on 8 cores, signoff running four benches at once)
@@ -360,7 +372,9 @@ balance, and 7 when no window had ended. A dead or stuck data path therefore end
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and
-`signoff`, the sign-off command of this workplace. `signoff run signoff/gangtrack.toml` runs every
+`signoff`, the sign-off command of this workplace. The logic's flow also needs the stock OpenROAD
+flow under `$FLOW_HOME` with its OpenROAD and Yosys, `tclsh`, and KLayout's Python module for the
+layout image. `signoff run signoff/gangtrack.toml` runs every
 bench at the typical, slow and fast corners and holds each figure to the specification. Only a
 last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is
 `SIGNOFF OPEN`, which is not a sign-off.
@@ -376,6 +390,8 @@ last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending
 | `make params` | regenerates `model/params/{tt,ss,ff}.json` from block runs of the present cells |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/corners.rst`) |
 | `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` |
+| `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack and routing figures (`doc/flow.rst`) |
+| `make flow-image` | draws `doc/logic_routed.png` from the last flow run's GDS |
 
 The lane's codes are in `benches/lane_codes.json`, one set for each corner, and the file names the
 runs that chose them. They do not come from the logic yet: the logic finds its codes on the model,
@@ -387,6 +403,7 @@ but the model's code-to-phase map and the lane's disagree by about 8 codes (see 
 |---|---|
 | `cells/` | one leaf block a file, plus the lane top `rx_slice.sp` (not a leaf, included by the benches) |
 | `rtl/` | the logic, one module a file, and its synthesis check |
+| `flow/` | the OpenROAD flow script of the logic, its SDC and the flow's design configuration |
 | `model/` | the link model (lane model, statistical eye, CDR, JTOL), the block runs that feed it and the parameter files they wrote |
 | `benches/` | signoff benches (`channel.sp`, `ctle.sp`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model_bench.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
 | `channel/` | the channel generator and the ladder it writes |
