@@ -128,7 +128,8 @@ proc run_flow {root folder} {
     set ::env(FLOW_CORNER) $corner
     set ::env(FLOW_LIBERTY) [make_variable $make [string toupper $corner]_LIB_FILES]
     set ::env(FLOW_REPORT) $folder/timing_$corner.rpt
-    run [list openroad -no_init -no_splash -exit -threads 1 [info script]] $folder/timing_$corner.log
+    set script [file normalize [info script]]
+    run [list openroad -no_init -no_splash -exit -threads 1 $script] $folder/timing_$corner.log
   }
 }
 
@@ -156,8 +157,11 @@ proc main {arguments} {
   } else {
     set folder $root/build/flow
   }
-  run_flow $root $folder
+  set status [catch {run_flow $root $folder} message]
   write_cpu_record $folder
+  if {$status} {
+    error $message
+  }
   print_figures $folder
 }
 

@@ -134,3 +134,13 @@ def test_unusable_violation_count_fails(tmp_path, text):
     code, figures, _ = read(tmp_path)
     assert code != 0
     assert figures == {}
+
+
+def test_failed_flow_fails_the_bench(tmp_path):
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not on PATH"
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "FLOW_HOME": str(tmp_path / "none")}
+    result = subprocess.run([tclsh, str(SCRIPT)], capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert (tmp_path / "flow" / "cpu_seconds.json").exists()
