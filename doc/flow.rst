@@ -23,9 +23,10 @@ Flow settings
      - the stock flow reads the sources with Yosys' ``read_slang``, as ``rtl/synth.py`` does
    * - ``CORNER = WC``, ``CORNERS = slow fast``
      - synthesis on the slow Liberty; placement, clock tree and routing repair against both the
-       slow (SS, 0.63 V, 100 °C) and the fast (FF, 0.77 V) views of the kit
+       slow (SS, 0.63 V, 100 °C) and the fast (FF, 0.77 V, 25 °C) views of the kit
    * - ``ASAP7_USE_VT = SLVT``
-     - the word crossing needs the fastest cells (see below)
+     - the checkers behind the word crossing need the fastest cells (see the design failures,
+       "Logic flow")
    * - ``HOLD_SLACK_MARGIN = 10``
      - 10 ps of hold margin in repair
    * - ``SYNTH_ARGS = -noabc``, ``ADDER_MAP_FILE`` empty
