@@ -354,13 +354,13 @@ Hold repair at the word crossing
    each side that gt_deser provides.
 
 Flow over its share of the CI budget
-   The run of ``flow/flow.tcl`` with the configuration and SDC of commit 1067a22 used 18.6 CPU minutes up to
-   global routing and 44.4 more in the detailed router's pin access and first pass, which left
-   3,725 violations, against about 15 minutes for the whole flow. Pin access costs about 9 CPU
-   minutes and runs twice (before global routing and in the detailed router). Metric reports, the
-   routability loop of global placement, timing repair before placement and the second ABC pass are
-   off, which halved the time up to detailed placement (11.5 CPU minutes in trial run 1, 6.1 now).
-   Not fixed.
+   The run of ``flow/flow.tcl`` with the configuration and SDC of commit 1067a22 took 126.8 CPU
+   minutes against about 15 for the whole flow: 18.6 up to global routing, 105.1 in the detailed
+   router (pin access 9.6, then four passes that left 3,725, 310, 185 and 0 violations) and 3.1 in
+   the final steps and the script's timing. Pin access runs twice (before global routing and in the
+   detailed router). Metric reports, the routability loop of global placement, timing repair before
+   placement and the second ABC pass are off, which halved the time up to detailed placement (11.5
+   CPU minutes in trial run 1, 6.1 now). Not fixed.
 
 Model
 -----

@@ -81,10 +81,35 @@ Results
 -------
 
 The run of ``tclsh flow/flow.tcl`` with the configuration and SDC of commit 1067a22 (``build/flow``,
-two threads, on an 8-core machine shared with other work) is the only one with the present settings.
-Its synthesis gave 15,777 cells (2,056 um2, 1,443 registers), and the flow's own repair, with both
-corners in one session, cleared every setup and hold miss after the clock tree (539 hold buffers)
-and found none after global routing. Its CPU time by step, from the flow's logs:
+two threads, under ``/usr/bin/time -v`` on an 8-core machine shared with other work) is the only
+one with the present settings. Its synthesis gave 15,777 cells (2,056 um2, 1,443 registers). The
+flow's own repair, with both corners in one session, cleared every setup and hold miss after the
+clock tree (539 hold buffers) and found none after global routing, and the detailed router ended
+with no violation after four passes. The script printed these figures, from OpenSTA on the routed
+layout with the flow's OpenRCX parasitics:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack, 5 % derate (ns)
+     - 0.1624
+     - 0.2807
+   * - Worst hold slack, 5 % derate (ns)
+     - 0.0281
+     - 0.0185
+   * - Detailed-routing violations
+     - 0
+     -
+
+The routed block, drawn by ``benches/flow_image.py`` from this run's GDS, is ``doc/logic_routed.png``
+(M2 to M7 only).
+
+The run took 69.8 minutes and 126.8 CPU minutes (user and system time of every process). By step,
+from the flow's logs:
 
 .. list-table::
    :header-rows: 1
@@ -104,21 +129,20 @@ and found none after global routing. Its CPU time by step, from the flow's logs:
      - 1.7
    * - global routing (8.6 of it in pin access)
      - 10.8
-   * - detailed routing, pin access and its first pass (3,725 violations left)
-     - 44.4
-   * - total up to the detailed router's first pass
-     - 63.0
+   * - detailed routing: pin access 9.6, then four passes of 34.5, 36.2, 17.4 and 5.6 that left
+       3,725, 310, 185 and 0 violations
+     - 105.1
+   * - fill, GDS and the final report with extraction
+     - 2.0
+   * - the script's timing at each corner
+     - 1.1
 
-The detailed router's later passes, the final report and the script's own timing at each corner
-had not finished when this was written, so this run gives no routed slack, no violation count and
-no layout image, and none is claimed.
-
-So the flow is far over the 15 CPU minutes that the CI budget leaves it. Pin access alone costs
-about 9 CPU minutes and the stock flow runs it twice, once before global routing and again in the
-detailed router. The settings that cut CPU time without touching a limit are already in
-``config.mk``; the first trial run, with metric reports, the routability loop and two ABC passes,
-spent 11.5 CPU minutes up to detailed placement against 6.1 here. Settings not yet tried are a lower
-placement density (less detailed-routing work a tile) and fewer detailed-routing iterations, which
-is only allowed if the result stays clean.
+So the flow is far over the 15 CPU minutes that the CI budget leaves it, and the detailed router
+is five sixths of it. Pin access alone costs about 9 CPU minutes and the stock flow runs it twice,
+once before global routing and again in the detailed router. The settings that cut CPU time without
+touching a limit are already in ``config.mk``; the first trial run, with metric reports, the
+routability loop and two ABC passes, spent 11.5 CPU minutes up to detailed placement against 6.1
+here. Settings not yet tried are a lower placement density, which gives the detailed router less
+work a tile, and fewer detailed-routing passes, which is only allowed if the result stays clean.
 
 LVS is not run. The stock flow's ``make lvs`` fails as installed, so no LVS figure is claimed.

@@ -180,13 +180,18 @@ case is `doc/training_trace.png`.
 
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`, and
 the signoff bench `flow`), with both clocks constrained, the word crossing as a multicycle path and
-a 5 % derate, at the slow and fast corners (`doc/flow.rst`). In its one run with the present
-settings (the configuration and SDC of commit 1067a22, `build/flow`) synthesis gave 15,777 cells,
-and the flow's own two-corner repair cleared every setup and hold miss after the clock tree and
-found none after global routing. The detailed router was still at work when this was written (3,725
-violations after its first pass), so no routed slack or violation count is claimed. By then the run
-had used 63 CPU minutes, far above the flow's share of the CI budget (about 15). The flow's `make
-lvs` fails as installed, so no LVS result is claimed.
+a 5 % derate, at the slow and fast corners (`doc/flow.rst`). Its one run with the present settings
+(the configuration and SDC of commit 1067a22, `build/flow`) gave the figures below (OpenSTA on the
+routed layout with OpenRCX parasitics), with 15,777 cells after synthesis. The routed block is
+`doc/logic_routed.png`. The run took 126.8 CPU minutes, 105 of them in the detailed router, far
+above the flow's share of the CI budget (about 15). The flow's `make lvs` fails as installed, so no
+LVS result is claimed.
+
+| Flow figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack, 5 % derate (ns) | 0.162 | 0.281 | at least 0 |
+| Worst hold slack, 5 % derate (ns) | 0.028 | 0.018 | at least 0 |
+| Detailed-routing violations | 0 | | 0 |
 
 ### CPU
 
