@@ -362,6 +362,27 @@ Flow over its share of the CI budget
    placement and the second ABC pass are off, which halved the time up to detailed placement (11.5
    CPU minutes in trial run 1, 6.1 now). Not fixed.
 
+Lower placement density left the router's cost unchanged
+   Trial runs 6 and 7 used ``CORE_UTILIZATION = 25`` and ``PLACE_DENSITY = 0.40`` against 50 and
+   0.60 (a 92.7 um die against 66.1 um), on two threads each. Trial run 5 (30 and 0.45) was stopped
+   in global routing and gave no figure, and trial run 6 was interrupted in global routing and
+   resumed from its clock tree result. Up to the end of global routing they took 19.4 and 18.4 CPU
+   minutes (pin access 8.2 and 7.9 of it). The detailed router's first pass then took 36.8 and 36.2
+   CPU minutes and left 3,464 violations against 3,725 at the denser placement. Most of them sit on
+   M2 next to the cell pins (1,437 end-of-line keep-out, 663 recheck, 273 shorts), so they come from
+   pin access on ASAP7 and not from congestion, and the first pass alone costs more than the whole
+   share. Not fixed: neither run reached the end of detailed routing before the time set for this
+   work, so they give no slack and no final violation count.
+
+Pin access computed twice
+   The stock flow runs ``pin_access`` before global routing and again inside ``detailed_route``
+   (8.7 CPU minutes in trial run 6). Trial run 7 passed the router its stock arguments plus
+   ``-no_pin_access`` through ``DETAILED_ROUTE_ARGS``, so the router took the access points that
+   the global-routing step had stored in the database. Its first pass gave the same 3,464
+   violations, with the same count in every class and layer, as trial run 6 with its own pin access.
+   This saves about 9 CPU minutes, but it is not in ``config.mk`` because no run with it has yet
+   ended clean.
+
 Model
 -----
 

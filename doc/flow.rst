@@ -142,7 +142,11 @@ is five sixths of it. Pin access alone costs about 9 CPU minutes and the stock f
 once before global routing and again in the detailed router. The settings that cut CPU time without
 touching a limit are already in ``config.mk``; the first trial run, with metric reports, the
 routability loop and two ABC passes, spent 11.5 CPU minutes up to detailed placement against 6.1
-here. Settings not yet tried are a lower placement density, which gives the detailed router less
-work a tile, and fewer detailed-routing passes, which is only allowed if the result stays clean.
+here. A lower placement density (utilization 25 % and density 0.40) did not help: the router's
+first pass cost 36 CPU minutes and left 3,464 violations, most of them on M2 at the cell pins. The
+router's second pin access can be skipped with ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``, which
+gave the same first pass and saves about 9 CPU minutes, but no run with it has ended clean yet. The
+trial runs are in the design failures, "Logic flow". With the first routing pass alone above the
+flow's share, the present settings stay and the flow remains over its budget.
 
 LVS is not run. The stock flow's ``make lvs`` fails as installed, so no LVS figure is claimed.
