@@ -381,7 +381,8 @@ Pin access computed twice
    the global-routing step had stored in the database. Its first pass gave the same 3,464
    violations, with the same count in every class and layer, as trial run 6 with its own pin access.
    This saves about 9 CPU minutes, but it is not in ``config.mk`` because no run with it has yet
-   ended clean.
+   ended clean. Trial run 7 was stopped 80 % into the router's second pass, with 919 violations
+   left, after 95 CPU minutes in all (77 of them in the router).
 
 Model
 -----
