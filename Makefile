@@ -12,7 +12,7 @@ CORNER ?= tt
 # crowded machine every run's CPU time grows, so the CPU account stays lower with fewer at once.
 SIGNOFF_CORES ?= 4
 
-.PHONY: all deps test pytest signoff lane lane-behavioural lane-channel2 lane-codes params channel crossed clean
+.PHONY: all deps test pytest signoff lane lane-behavioural lane-channel2 lane-codes params channel crossed flow flow-image clean
 
 all: test
 
@@ -69,6 +69,14 @@ crossed: deps
 channel: deps
 	python channel/gen_channel.py
 	python channel/gen_channel.py --channel long
+
+# Logic through the stock OpenROAD flow, outside signoff (build/flow)
+flow:
+	tclsh flow/flow.tcl
+
+# Image of the routed logic from the last flow run
+flow-image:
+	$${PYTHON_EXE:-python3} benches/flow_image.py
 
 clean:
 	rm -rf build

@@ -575,6 +575,85 @@ Frequency offset ended in a fail state
    from 2 to 4, because at 2 the integral had reached only 64 % of a 200 ppm drift after 3,000
    words.
 
+Logic flow
+----------
+
+The runs named here are trial runs of ``flow/flow.tcl`` (the stock OpenROAD flow for ASAP7 through
+``make -C $FLOW_HOME``) on this tree's RTL, numbered in the order they were made; the figures are
+the flow's own timing after clock tree synthesis, or OpenSTA on its placed database, at the slow
+corner.
+
+Word clock lost at the clock tree
+   In trial run 1 the generated clock sat on the inverter that the divider register drives. The
+   flow's clock inverter repair cloned that inverter next to every register, the flow's rewritten
+   SDC then named a clone inside the beat counter, and the tree builder found one sink for the word
+   clock, so the 1,300 word registers got no tree (worst setup slack -10.6 ns at ``prdata[23]``).
+   The generated clock now sits on the divider register's own output, inverted. The tree builder
+   did not stop on that pin with this OpenROAD.
+
+Beat counter gates taken for clock nets
+   In trial runs 1 and 2 synthesis extracted half adders, after which the word clock register and
+   bit 1 of gt_deser's beat counter had the same next state, and the two registers were merged. The
+   word clock then fed the counter's half adders, the tree builder took the 51 nets behind them for
+   clocks and added 189 delay buffers to the load enable of the word registers (worst setup slack
+   -2.2 ns at ``deser.e_shift[1]`` in run 2). ``set_sense -stop_propagation`` on the adders' inputs
+   did not keep the tree builder off them. Synthesis now maps once and without adder
+   extraction (``SYNTH_ARGS = -noabc``, ``ADDER_MAP_FILE`` empty), which keeps the register apart,
+   and the SDC stops the flow if the word clock reaches any pin other than a register clock.
+
+Word ports timed on the wrong edge
+   With the generated clock inverted on the divider, the registers take its falling edge. In trial
+   run 3 the APB and lane control ports counted from its rising edge, half a word from the
+   registers (-311 ps at ``prdata[29]`` from placement estimates). The port delays now count from
+   the falling edge (``-clock_fall``).
+
+Word crossing too deep for regular threshold cells
+   In trial run 3 (RVT cells, area mapping) the path from ``deser.d_word[0]`` through the PRBS
+   checker to ``prbs.sync`` took 1,660 ps at the slow corner from placement estimates, against the
+   1,000 ps that the crossing gives (slack -697 ps). The checkers, the CDR and the trim work on
+   ``d_word`` straight from the clk2g register, so they have half the word period. The flow now maps
+   for speed on SLVT cells, and trial run 4 had no setup violation after the clock tree. Not changed
+   in the RTL: a word-clock register ahead of the checkers would give them the whole period, at one
+   more word of CDR latency.
+
+Hold repair at the word crossing
+   In trial run 4 the crossing's hold check sat at the word clock's own edge. With both corners in
+   one session the flow found 573 hold misses down to -163 ps there, and its repair added more than
+   700 buffers without reaching zero. ``d_word`` and ``e_word`` change again two clk2g cycles after
+   the word clock's edge, so the hold multicycle is now 3 clk2g cycles, which is the nanosecond on
+   each side that gt_deser provides.
+
+Flow over its share of the CI budget
+   The run of ``flow/flow.tcl`` with the configuration and SDC of commit 1067a22 took 126.8 CPU
+   minutes against about 15 for the whole flow: 18.6 up to global routing, 105.1 in the detailed
+   router (pin access 9.6, then four passes that left 3,725, 310, 185 and 0 violations) and 3.1 in
+   the final steps and the script's timing. Pin access runs twice (before global routing and in the
+   detailed router). Metric reports, the routability loop of global placement, timing repair before
+   placement and the second ABC pass are off, which halved the time up to detailed placement (11.5
+   CPU minutes in trial run 1, 6.1 now). Not fixed.
+
+Lower placement density left the router's cost unchanged
+   Trial runs 6 and 7 used ``CORE_UTILIZATION = 25`` and ``PLACE_DENSITY = 0.40`` against 50 and
+   0.60 (a 92.7 um die against 66.1 um), on two threads each. Trial run 5 (30 and 0.45) was stopped
+   in global routing and gave no figure, and trial run 6 was interrupted in global routing and
+   resumed from its clock tree result. Up to the end of global routing they took 19.4 and 18.4 CPU
+   minutes (pin access 8.2 and 7.9 of it). The detailed router's first pass then took 36.8 and 36.2
+   CPU minutes and left 3,464 violations against 3,725 at the denser placement. Most of them sit on
+   M2 next to the cell pins (1,437 end-of-line keep-out, 663 recheck, 273 shorts), so they come from
+   pin access on ASAP7 and not from congestion, and the first pass alone costs more than the whole
+   share. Not fixed: neither run reached the end of detailed routing before the time set for this
+   work, so they give no slack and no final violation count.
+
+Pin access computed twice
+   The stock flow runs ``pin_access`` before global routing and again inside ``detailed_route``
+   (8.7 CPU minutes in trial run 6). Trial run 7 passed the router its stock arguments plus
+   ``-no_pin_access`` through ``DETAILED_ROUTE_ARGS``, so the router took the access points that
+   the global-routing step had stored in the database. Its first pass gave the same 3,464
+   violations, with the same count in every class and layer, as trial run 6 with its own pin access.
+   This saves about 9 CPU minutes, but it is not in ``config.mk`` because no run with it has yet
+   ended clean. Trial run 7 was stopped 80 % into the router's second pass, with 919 violations
+   left, after 95 CPU minutes in all (77 of them in the router).
+
 Model
 -----
 

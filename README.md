@@ -301,6 +301,23 @@ code 3 within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 2
 offset after one, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
 case is `doc/training_trace.png`.
 
+### Flow
+
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`, and
+the signoff bench `flow`), with both clocks constrained, the word crossing as a multicycle path and
+a 5 % derate, at the slow and fast corners (`doc/flow.rst`). Its one run with the present settings
+(the configuration and SDC of commit 1067a22, `build/flow`) gave the figures below (OpenSTA on the
+routed layout with OpenRCX parasitics), with 15,777 cells after synthesis. The routed block is
+`doc/logic_routed.png`. The run took 126.8 CPU minutes, 105 of them in the detailed router, far
+above the flow's share of the CI budget (about 15). The flow's `make lvs` fails as installed, so no
+LVS result is claimed.
+
+| Flow figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Worst setup slack, 5 % derate (ns) | 0.162 | 0.281 | at least 0 |
+| Worst hold slack, 5 % derate (ns) | 0.028 | 0.018 | at least 0 |
+| Detailed-routing violations | 0 | | 0 |
+
 ### CPU
 
 The clean-clone CI run (`.ci/run`, 37 minutes on 8 cores, signoff running four benches at once)
@@ -498,6 +515,13 @@ Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and `signoff`.
 `signoff run signoff/gangtrack.toml` runs every bench at the typical, slow and fast corners and holds
 each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. While items
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and
+`signoff`, the sign-off command of this workplace. The logic's flow also needs the stock OpenROAD
+flow under `$FLOW_HOME` with its OpenROAD and Yosys, `tclsh`, and KLayout's Python module for the
+layout image. `signoff run signoff/gangtrack.toml` runs every
+bench at the typical, slow and fast corners and holds each figure to the specification. Only a
+last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is
+`SIGNOFF OPEN`, which is not a sign-off.
 
 ## Use
 
@@ -510,6 +534,8 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-of
 | `make params` | regenerates `model/params/{tt,ss,ff}.json` from block runs of the present cells |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/corners.rst`) |
 | `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` |
+| `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack and routing figures (`doc/flow.rst`) |
+| `make flow-image` | draws `doc/logic_routed.png` from the last flow run's GDS |
 
 Under signoff the lane runs on the controls that the logic holds after training on the model of its
 own block runs. `benches/lane_codes.json` keeps one hand-chosen set of codes for each corner, with
@@ -522,6 +548,7 @@ the runs that chose them, for hand runs of the lane (`python3 benches/lane.py --
 |---|---|
 | `cells/` | one leaf block a file, plus the lane top `rx_slice.sp` (not a leaf, included by the benches) |
 | `rtl/` | the logic, one module a file, and its synthesis check |
+| `flow/` | the OpenROAD flow script of the logic, its SDC and the flow's design configuration |
 | `model/` | the link model (lane model, statistical eye, CDR, JTOL), the block runs that feed it and the parameter files they wrote |
 | `benches/` | signoff benches (`channel.sp`, `ctle.py`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model_bench.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
 | `channel/` | the channel generator and the ladder it writes |
