@@ -14,8 +14,9 @@ Nin_p dn inp sp vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=17
 Nin_n dp inn sn vss nmos_lvt nfin=32 l=20n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n $ matches Nin_p
 Ntail_p sp vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ 16 fins: 62 uA at tt, saturated over the input swing at ss
 Ntail_n sn vbn vss vss nmos_lvt nfin=16 l=20n asej=1.469e-14 adej=1.469e-14 psej=932n pdej=932n $ matches Ntail_p
-* Rdeg sets the linear range, 1 dB compression near 300 mV differential at every corner.
-Rdeg sp sn '5k*res_scale'
+* Rdeg sets the linear range and the gain: 1 dB compression near 260 mV differential at ss. At
+* 5 kohm (300 mV) the ones of way 1 at ss reached the slicer at 38 mV, where that slicer read zeros.
+Rdeg sp sn '3.5k*res_scale'
 
 * integrate and dump switches
 * Outside the window the pair's current goes to vdd. Overlap at the edges only shares the

@@ -223,7 +223,8 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        the first bit with a 20 ps edge.
      - The lane prints vctrl_mean_v, vctrl_min_v and vctrl_max_v over the compared bits beside the
        compliance range of the corner's assist block run; ``tests/test_lane_start.py``.
-     - LANE_M1
+     - covered: vctrl stays within 0.36 to 0.41 V over the compared bits at every corner, inside the
+       pump's compliance of 0.14 to 0.55 V at tt (0.18 to 0.49 V at ss), with vrdac at 0.40 V
    * - M5
      - The summer's weak-inversion pair was 1 dB compressed at 40 to 60 mV while the CTLE output's
        median was 179 mV, so the linear model's eye was 2.9 to 3.7 times the lane's.
@@ -232,7 +233,11 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        switches and 26 fF integration capacitors; the error slicer's level step cut to about 1/1.6.
      - The summer block prints the 1 dB compression input and the share of the CTLE's PRBS7 samples
        inside it; the lane prints eye_error_pct and error_ones_on_ones.
-     - LANE_M5
+     - partly covered: eye_error_pct 18.97, 9.51 and 7.23 % at tt, ss and ff with a 5 kohm
+       degeneration, where every PRBS7 sample lay inside the compression; that summer let way 1 at ss
+       read ones of 38 mV as zeros, so the degeneration is now 3.5 kohm, which gave 0 errors and
+       13.5 % at ss with 79 % of the samples inside. error_ones_on_ones is 0.69 to 0.87, listed as
+       ``lane-level-share``
    * - M6
      - ck0 alone carried the demux divider, a latch clock and the mixer's retiming inverter, so way
        0's window was 57.7 ps at tt and 56.0 ps at ss.
@@ -241,7 +246,9 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        from 4 to 5 fins centres the windows; the model's PI table carries the same phase loads.
      - ``gangtrack/way_windows.py`` with ``tests/test_way_windows.py``; the lane prints
        window_error_ps and each way's window.
-     - LANE_M6
+     - partly covered: windows within 0.84 to 1.15 ps of 62.5 ps at every corner without mismatch
+       (clock chain deck); with the lane's mismatch seed 1, window_error_ps is 3.02, 3.80 and 3.43 ps
+       at tt, ss and ff, mostly from the converters' mismatch, listed as ``review-M6-windows``
    * - M7
      - The first CTLE stage's tail fell to 89 mV Vds against 113 mV vdsat at ss over PRBS7 and stayed
        under it 18 % of the time.

@@ -560,6 +560,29 @@ Start values lost to the devices' internal nodes
    assist is enabled. On the same hand run vrdac then stayed at 0.397 to 0.400 V and vctrl at 0.394 V
    until the assist was enabled.
 
+PI clocks started 3 ns late
+   With the mixers' new local unit bias, the lane's clocks ran regularly only from about 3.4 ns at tt,
+   so the demux gave 224 bits to compare against the 254 needed and the lane bench stopped at tt and
+   ff. The 200 fF and 100 fF that hold the unit bias and its pmos mirror gate charged from one unit's
+   current, and under uic the mirror gate's capacitor to vdd pushed that gate to 1.0 V as the supply
+   ramped. The lane now runs a small operating point of bias_gen and one mixer first, starts both
+   nodes of both mixers there with ``.ic``, names the supply in the ``.ic`` line and switches the
+   supply on at once. A tt main deck started that way had clk2g running from 2 ps.
+
+A way 1 data slicer that reads ones as zeros at ss
+   On the degenerated summer the ss lane read 1 to 3 ones on way 1 as zeros, whose summer output at
+   the slicer clock was 38.6 mV, although the eye at the summer outputs was open by 77 mVppd
+   (``signoff sim ... lane --corner ss``, seed 1). The slicer decided, without metastability, for a
+   threshold near +40 mV. The logic had set that slicer's trim to +10, and the slicer bench's own
+   search in place finds +11 with a residual of -2.6 mV. Runs of the same main deck at ss over 110
+   bits with only that trim changed put the threshold between -44.5 and +37.6 mV at trims of -10, 0
+   and +5 and between +37.9 and +47.5 mV at +10; with tap code 24 or 0 it stayed above 34.5 mV at +10.
+   So a positive trim acts about three times as strongly in the lane as in the slicer bench and the
+   model's slicer block. Our reading is that the trim current pulls the integrating node down faster,
+   and its kick through the input device lands on a summer output that now floats on 26 fF during the
+   slicer's evaluation, while the slicer bench drives the slicer from a held source. Not fixed yet:
+   the slicer bench and the model's slicer block must measure the trim behind the real summer output.
+
 Logic
 -----
 
