@@ -580,7 +580,11 @@ A way 1 data slicer that reads ones as zeros at ss
    So a positive trim acts about three times as strongly in the lane as in the slicer bench and the
    model's slicer block. Our reading is that the trim current pulls the integrating node down faster,
    and its kick through the input device lands on a summer output that now floats on 26 fF during the
-   slicer's evaluation, while the slicer bench drives the slicer from a held source. Not fixed yet:
+   slicer's evaluation, while the slicer bench drives the slicer from a held source. The
+   weak-inversion summer, put back into the same tree for one ss lane run, read a one of 41.1 mV on
+   way 1 as a zero too, with that slicer's trim at +15, so the summer's change did not cause it. The
+   summer's degeneration is now 3.5 kohm instead of 5 kohm, which raises its gain at ss from 0.45 to
+   0.57, and the ss lane then gave 0 errors in 264 bits. The slicer's behaviour itself is not fixed:
    the slicer bench and the model's slicer block must measure the trim behind the real summer output.
 
 Logic
