@@ -2,9 +2,9 @@ Logic flow
 ==========
 
 The logic (``rtl/``, top ``gt_logic``) is taken from SystemVerilog to a routed ASAP7 block by the
-kit's stock OpenROAD flow, driven by one Tcl script. ``tclsh flow/flow.tcl`` (also ``make flow``
-and the signoff bench ``flow``) copies ``flow/config.mk`` and ``flow/constraint.sdc`` into its
-build folder (``build/flow``, or ``flow`` under the bench folder in a signoff run), runs
+kit's stock OpenROAD flow, driven by one Tcl script. ``tclsh flow/flow.tcl`` (also ``make flow``)
+copies ``flow/config.mk`` and ``flow/constraint.sdc`` into its build folder (``build/flow``, or
+``flow`` under the bench folder when it runs as a signoff command bench), runs
 ``make -C $FLOW_HOME`` there with ``WORK_HOME`` inside that folder, and prints the worst setup and
 hold slack at each corner and the detailed router's violation count as ``name = number`` lines. It
 exits non-zero when the flow fails or any figure cannot be read. Nothing the flow writes is
@@ -147,6 +147,8 @@ first pass cost 36 CPU minutes and left 3,464 violations, most of them on M2 at 
 router's second pin access can be skipped with ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``, which
 gave the same first pass and saves about 9 CPU minutes, but no run with it has ended clean yet. The
 trial runs are in the design failures, "Logic flow". With the first routing pass alone above the
-flow's share, the present settings stay and the flow remains over its budget.
+flow's share, the present settings stay and the flow remains over its budget. Its bench is
+therefore left out of the signoff configuration, and the flow rows stay in ``signoff/pending``
+with the figures of the run above.
 
 LVS is not run. The stock flow's ``make lvs`` fails as installed, so no LVS figure is claimed.

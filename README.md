@@ -58,187 +58,68 @@ controls with the slicer bench's mismatch seed 1 on every device, in two ngspice
   around the eye edges that the model predicts for the code, 16 UI each. Each edge is the
   interpolated zero crossing of the inner eye height over the samples of all four ways in a window.
 
+Both runs start as the chip does after its bring-up, with the supply on and the slow nodes at their
+operating point: vrdac, vctrl, the pump's UP switch node and the varactor plates at the rdac level,
+the varactor gates at vdd, and each PI mixer's unit bias at the value of a small operating-point run
+of bias_gen and one mixer. The bench holds vrdac and vctrl through 100-ohm switches until 1 ns,
+because BSIM-CMG's internal drain nodes start at zero under uic and no `.ic` reaches them. The
+assist is parked until 12 UI after the TX's first bit and assist_en then rises with a 20 ps edge.
+The lane prints vctrl's mean, minimum and maximum over the compared bits beside the pump's
+compliance range from the corner's assist block run, and each way's mean integrate window with the
+worst deviation from 62.5 ps.
+
 The bench clocks are smooth (a tanh of a sine, crossing where a 40 ps linear edge would and with its
-slope) and the TX legs are behavioural sources on the PWL corners, so no source sets a breakpoint;
-ngspice restarts its step after every breakpoint, and the clocks' corners every 31 ps had set most of
-the lane's time points. The lane runs on KLU at a 3 ps maximum step. The step sets the accuracy, as
-the main deck of `signoff sim ... lane --corner tt` rerun by hand in ngspice at other steps showed
-(schematic): the worst-way eye read 93.5 mV at 2 ps, 90.1 mV at 3 ps, 84.6 mV at 4 ps and 94.6 mV
-at 4 ps with the charge tolerance at 1e-16 C (which took 55,502 iterations against 28,727 at 3 ps),
-so the lane's eyes below are about 5 % under a fully resolved run.
+slope) and the TX legs are behavioural sources on the PWL corners, so no source sets a breakpoint.
+The lane runs on KLU at a 3 ps maximum step, which reads the eye about 5 % under a fully resolved run
+(one tt deck rerun at 2, 3 and 4 ps gave 93.5, 90.1 and 84.6 mV on the earlier summer). The model is
+then run on exactly the lane's samples. `margin_error_pct` compares the model's eye width over the
+same delays with the lane's, `eye_error_pct` the model's worst-way eye at its own locked phase with
+the lane's, and `lock_offset_codes` is the centre of the lane's eye from the code's own phase, in PI
+steps.
 
-The model is then run on exactly the lane's samples. `margin_error_pct` compares the model's eye
-width over the same delays with the lane's, `eye_error_pct` the model's worst-way eye at its own
-locked phase with the lane's, and `lock_offset_codes` is the centre of the lane's eye from the code's
-own phase, in PI steps.
+LANE_TABLE
 
-| Lane figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 120, 33, 51 | 15, 42, 38 | 2, 21, 62 | |
-| Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 85.2 | 68.5 | 141.4 | at least 30 at ss |
-| Energy (pJ/b) | 0.261 | 0.265 | 0.302 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 49.1 / 49.2 | 50.9 / 51.2 | 50.8 / 54.0 | |
-| margin_error_pct | 0.16 | 0.59 | 6.1 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 315.5 / 85.2 | 207.8 / 68.5 | 411.8 / 141.4 | |
-| eye_error_pct | 270.2 | 203.3 | 191.2 | at most 20 |
-| lock_offset_codes | 2.26 | 4.77 | 1.50 | 1 (design review R2) |
-| CPU a bit of the main run (s) | 3.07 | 2.94 | 3.34 | 3 |
-| Newton iterations of the main run | 28,736 | 27,166 | 31,150 | |
-| CPU of the margin run, of the block runs (s) | 523, 312 | 492, 304 | 556, 323 | |
-
-These are the lane bench's figures in the clean-clone CI run before the four phases got equal loads
-(`.ci/run`, see "How the lane works"). The main run
-takes about 6,700 time points at the 3 ps step, against 12,146 with the pulse clocks, the PWL TX and a
-2 ps step. Each run's CPU time is now its own (os.wait4): the previous CI's 7.0 to 7.7 CPU s a bit
-had the margin run's time in it as well, and the main run itself took about 4.4.
-
-With equal loads the lane bench prints each way's mean integrate window and the worst deviation of
-any window from 62.5 ps (`window_error_ps`). Its block runs, training and transistor lane, run by
-hand at tt with two block runs at once instead of under signoff, gave on the new cells PI, tap and
-level codes 119, 32 and 51, 0 errors in 272 bits, a 94.4 mVppd worst-way eye, 0.262 pJ/b,
-lock_offset_codes 1.60 and windows of 60.2, 62.4, 64.8 and 62.5 ps (window_error_ps 2.66,
-schematic). The CI run's way 0 window was 57.7 ps at tt. At ss the same hand run gave codes 13, 44 and
-39, 0 errors in 264 bits, a 66.5 mVppd eye, lock_offset_codes 4.62 and windows of 59.7, 61.9, 66.5
-and 61.8 ps (window_error_ps 4.34, schematic), over the design review's 3 ps. On this die the
-cml2cmos converters' mismatch skews the four phases by up to 1.4 ps at ss (see the design failures).
-
-The margin agrees within 7 % at every corner, but the model's eye is about three times the lane's.
-The model treats the summer as linear, while its weak-inversion input pair saturates and holds the
-summer outputs within about 150 mV, where the linear model reaches 400 mV (see the design failures).
-The model's estimated BER and jitter tolerance are therefore optimistic, and the eye agreement row
-stays open. The lane has about 2,350 devices with the varactors' coupling parts.
-
-In that run the model's eye was about three times the lane's, because the summer's weak-inversion
-input pair saturated near 150 mV while the model is linear. The summer is now a degenerated pair that
-stays linear over the CTLE's output (see Blocks), and the lane bench on it
-(`signoff sim signoff/gangtrack.toml lane --corner tt` and `--corner ss`, schematic, run beside other
-work) gave the figures below. ff was not run on it.
-
-| Lane figure, degenerated summer | tt | ss | Limit |
-|---|---|---|---|
-| Controls from the logic: PI, tap, level | 125, 32, 25 | 118, 46, 19 | |
-| Bit errors / bits compared | 0 / 264 | 3 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 97.1 | 66.2 | at least 30 at ss |
-| Energy (pJ/b) | 0.280 | 0.282 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 51.9 / 48.7 | 52.7 / 51.1 | |
-| margin_error_pct | 6.2 | 3.1 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 100.9 / 97.1 | 68.8 / 66.2 | |
-| eye_error_pct | 3.97 | 3.88 | at most 20 |
-| lock_offset_codes | -0.65 | 2.72 | 1 (design review R2) |
-| Share of the lane's ones above the error slicer's level | 0.81 | 0.95 | 0.35 to 0.65 |
-| CPU of the block runs (s) | 525 | 394 | |
-
-The model's eye now agrees with the lane's within 4 % at tt and ss. Two misses remain (see the
-design failures). The ss run read 3 ones on way 1 as zeros, whose smallest ones sit at 30 to 35 mV
-inside the open eye, and the cause is not established. The lane's ones also sit above the level that
-the logic finds on the model, because the lane's main cursor is 86.8 mV against the model's 73.5 mV
-at tt: the CTLE output over PRBS7 does not follow its single-bit pulse, which the model superposes.
-The slicer block now reads the level and trim steps at the summer outputs' common mode in place. The
-ss lane run again after that change (`--out build/lane_ss2`) chose the same codes and gave the same
-3 errors, eye_error_pct 4.08 and a share of 0.96, and the tt lane was not run again. The lane has about 2,370 devices with the varactors'
-coupling parts.
-stays open. The lane has about 2,340 devices with the varactors' coupling parts (60 more with the
-present PI mixers, whose lane runs are not yet made).
+The lane has about 2,410 devices with the varactors' coupling parts. With the summer degenerated by
+5 kohm, the runs of this tree beside other work (`signoff sim signoff/gangtrack.toml lane`,
+schematic) gave 0 errors at tt and ff with eye_error_pct 18.97 and 7.23 %, but the ss lane read one
+or two ones of way 1 near 38 mV as zeros. That slicer decides near +38 mV in the lane whatever its
+trim, while the slicer bench and the model's slicer block place its offset at -24 mV (see the design
+failures). The weak-inversion summer in the same tree failed the same way. The degeneration is now
+3.5 kohm, which raises the summer's gain at ss from 0.45 to 0.57 and gave 0 errors in 264 bits at ss
+with a 97.6 mVppd eye and eye_error_pct 13.5 % before the CI run. The share of the lane's ones above
+the error slicer's level stays above its 0.35 to 0.65 target, because the CTLE output over PRBS7 is
+about 1.24 times the superposed single-bit pulse that the model uses. The lane's eye centre lies 1.7
+to 5.4 PI codes from the code's phase in the model, and way 2's window is 2 to 3 ps long on this
+die, mostly from the converters' mismatch.
 
 ### Blocks
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Channel loss at 8 GHz, pad to pad (dB) | 15.24 | 15.42 | 15.08 | 15.0 to 15.5 at tt | `signoff sim ... channel` |
-| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.66 | 15.87 | 14.10 | at least 12 at ss | `signoff sim ... ctle` |
-| CTLE DC gain, two stages (dB) | -3.04 | -3.48 | -2.80 | | `signoff sim ... ctle` |
-| CTLE worst tail Vds over vdssat, PRBS7 through the channel (mV) | 73.4 | 19.3 | 114.3 | above 0 at ss, design target | `signoff sim ... ctle` |
-| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.93 | 4.96 | 11.67 | at least 3.9 | `signoff sim ... assist` |
-| Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.57, 344 | 0, 0.76, 347 | 0, 0.65, 339 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
-| Phase of one clean vote (ps) | 0.56 | 0.35 | 0.73 | design target 0.5 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 2.65 | 5.19 | 7.79 | at most 15 | `signoff sim ... pi` |
-| PI step glitch (deg) | 0.89 | 1.66 | 0.67 | at most 2.8 (design review R7) | `signoff sim ... pi` |
-| Worst spacing error of the four phases (ps) | 1.27 | 1.20 | 1.27 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
-| CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | 15.20 | 15.67 | 12.86 | at least 12 at ss | `signoff sim ... ctle` |
-| CTLE DC gain, two stages (dB) | -3.26 | -3.47 | -3.12 | | `signoff sim ... ctle` |
-| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.63 | 5.73 | 10.78 | at least 3.9 | `signoff sim ... assist` |
-| Assist on the model's recorded groups: vote mismatches, charge spread (%), latency (ps) | 0, 0.65, 342 | 0, 0.79, 347 | 0, 0.88, 336 | 0, 10, 1000 (design review R6) | `signoff sim ... assist` |
-| Phase of one clean vote (ps) | 0.53 | 0.36 | 0.67 | design target 0.5 | `signoff sim ... assist` |
-| PI INL over 128 codes (deg) | 3.16 | 4.44 | 8.46 | at most 15 | `signoff sim ... pi` |
-| PI step glitch (deg) | 0.59 | 1.08 | 0.50 | at most 2.8 (design review R7) | `signoff sim ... pi` |
-| Worst spacing error of the four phases (ps) | 1.00 | 1.13 | 1.08 | one PI step, 1.95 (L6) | `signoff sim ... pi` |
-| PI headroom (Vds less vdsat) of the unit sources, of the pairs of 16 or more units and of every loaded pair (mV) | 85.3, 47.0, -85.8 | 26.1, 11.3, -93.9 | 112.9, 41.6, -72.3 | at least 0 at ss (design review M8) | `signoff sim ... pi` |
-| Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff sim ... slicer` |
-| Worst slicer offset after trim, seed 1 (mV) | 6.47 | 3.22 | 2.93 | at most 12 | `signoff sim ... slicer` |
-| Total offset sigma at the slicer, 6 seeds (mV) | 17.82 | 15.69 | 23.25 | design target 18 | `signoff sim ... slicer` |
-| Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff sim ... slicer` |
-| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.39 | 0.92 | 0.26 | 2 (design review R5) | `signoff sim ... slicer` |
-| Integrate windows, worst deviation from 62.5 ps (ps) | 0.93 | 1.15 | 0.84 | 3 (design review M6) | `python3 benches/unit/clock_chain.py --corner tt` |
+BLOCK_TABLE
 
-The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
-its benches at tt, ss and ff), except the CTLE rows. These come from `signoff sim
-signoff/gangtrack.toml ctle --corner tt` (and ss, ff) on the CTLE with 6400-fin tails (schematic).
-The channel row is unchanged from the previous CI run, since neither cell nor bench changed. The
-ctle bench also runs one PRBS7 period through the channel and reads each tail's Vds less its vdssat
-at every time point. Before the wider tails, the first stage's fell to -33.9 mV at ss. The CTLE's
-input pairs still leave saturation on the widest swings, by up to 110 mV at ss (see the design
-failures). The other block figures, the lane and the model were run on the CTLE before this change.
-The lane at ss rerun on the new CTLE (`signoff sim signoff/gangtrack.toml lane --corner ss`,
-schematic) trained to PI 15, tap 40 and level 38 and gave 0 bit errors in 272, a 68.8 mVppd eye,
-0.269 pJ/b, a 50.5 ps margin and a lock offset of 4.61 codes.
-The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
+The block figures are those of the clean-clone CI run of this tree. The CTLE's tails are 6400 fins
+at 20 nm (vdssat 85 mV at ss) with 15-ohm degeneration, and about half of the degeneration
+capacitance is now the tails' own junctions, so C1 is 88 fF. The ctle bench runs one PRBS7 period
+through the channel and reads each tail's Vds less its vdssat at every time point; before the wider
+tails the first stage's fell to -33.9 mV at ss. The input pairs still leave saturation on the widest
+swings, by up to 109 mV at ss. The PI mixer's units are 48-fin sources on a local diode, its unit
+switches are twice as wide, and pmos sources carry a third of each side's current past the loads,
+which lifts the output common mode from 0.43 to 0.51 V at ss. A bus without array units opens both
+polarity switches and is held near its tails by 100 kohm, which ended the 9.17 degree quadrant step
+at ff, 105 °C and 0.665 V (`doc/corners.rst`). Pairs that carry one or a few units still run below
+vdssat at every corner. Dummy inverters give every phase ck0's gate load, and the clock chain deck
+(`python3 benches/unit/clock_chain.py`, the lane's clock path alone without mismatch) puts every
+integrate window within 0.84 to 1.15 ps of 62.5 ps at tt, ss and ff.
 
-| Summer 1 dB compression input, differential (mV) | 307.8 | 315.7 | 290.3 | | `python3 -m model.blocks`, summer block |
-| Share of the CTLE's PRBS7 output inside it | 1.000 | 1.000 | 1.000 | at least 0.95 (design review M5) | `python3 -m model.blocks`, summer block |
-| Summer gain, common-mode droop (mV) | 0.570, 114 | 0.445, 91 | 0.814, 157 | droop at most 200 | `python3 -m model.blocks`, summer block |
-
-The block figures are those of the clean-clone CI run of this tree (`.ci/run`, `signoff run` with
-its benches at tt, ss and ff), except the three summer rows, which come from the summer block of
-`python3 -m model.blocks` on the degenerated summer. The slicer rows are from the old summer; the
-slicer bench on the new one is given below. The channel and CTLE rows are unchanged from the
-previous run, since neither cell nor bench changed.
-
-The summer is a 32-fin pair on split 16-fin tails with 5 kohm between its sources. Pair and tails run
-all the time (125 uA a summer at tt) and an integrate switch and a dump switch on each drain steer the
-current into the 26 fF integration capacitors only during the window. The summer block reads its DC
-transfer as loaded, 15 ways at DC inputs of up to +-500 mV with their clk_way and slicers, and the
-CTLE output over one PRBS7 period through the channel. The 1 dB compression input is where the output
-falls 1 dB below the slope between +-50 mV, and the share counts the CTLE output's samples on a 1 ps
-grid whose magnitude lies within it. The CTLE output's median and peak are 172 and 280 mV at tt, 180
-and 305 mV at ss and 156 and 228 mV at ff, so every sample lies inside. The sum of h0 and the
-magnitudes of h-1 to h3 (101 mV at tt) stays within the linear output at the compression point
-(156 mV at tt).
-
-The slicer bench on the degenerated summer (`signoff sim signoff/gangtrack.toml slicer`, schematic)
-gave the figures below. The ss run had the tap tail at its earlier 3x copy, so its tap figures are
-of that tail.
-
-| Slicer figure, degenerated summer | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt |
-| Worst slicer offset after trim, seed 1 (mV) | 4.10 | 4.38 | 4.10 | at most 12 |
-| Total offset sigma at the slicer, 6 seeds (mV) | 11.91 | 11.99 | 13.65 | design target 18 |
-| Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff |
-| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.51 | 0.09 | 2 (design review R5) |
-| Tap weight at full code (mV) | 41.3 | 17.6 | 66.1 | |
-
-The total offset sigma falls from 17.8, 15.7 and 23.3 mV because the summer's gain is now 0.45 to
-0.81 against 1.4 to 2.5, which scales the CTLE's and the summer's share of it. The worst trimmed offset at tt rose from 3.71 to 6.47 mV when the
-slicer bench's clocks changed by 0.4 ps: one trim step sits at a slicer's flip point, and the previous
-way's decision moves the summer output through its tap pair (see the design failures).
-
-The window row is not from the CI run. It comes from the clock chain deck, the lane's clock path
-alone with the lane's codes and every load on its phases, without mismatch (schematic, ss and ff
-with `--corner ss` and `--corner ff`). The windows lie within 61.5 to 63.2 ps at every corner. With the lane's
-mismatch seed 1 (`--seed 1`) the figure is 2.84 ps at tt and 4.18 ps at ss, mostly from the
-converters' mismatch.
-The assist and PI rows come from `signoff sim ... assist` and `signoff sim ... pi` at each corner on
-the mixer with headroom (schematic), run on a machine shared with other work, not from the CI run.
-The mixer's units are now 48-fin sources on a local diode, its unit switches twice as wide, and
-pmos sources carry a third of each side's current past the loads, which lifts the output
-common mode from 0.43 to 0.51 V at ss. Every unit source keeps its headroom at every code, and so do
-the pairs of 16 or more units, but a pair of one or a few units runs below vdsat at every corner:
-its tail rises with the falling current towards the outputs' low point (see the design failures).
-A bus without array units now opens both polarity switches, which ended the 9.17 degree quadrant
-step at ff, 105 °C and 0.665 V (`doc/corners.rst`). Against the previous mixer the step glitch fell
-from 0.89, 1.66 and 0.67 degrees at tt, ss and ff, and the INL at ff rose from 7.79 to 8.46 degrees,
-over its design target of 8. Each mixer has 362 devices against 332 before.
+The summer is a 32-fin pair on split 16-fin tails with 3.5 kohm between its sources. Pair and tails
+run all the time (125 uA a summer at tt), and an integrate switch and a dump switch on each drain
+steer the current into the 26 fF integration capacitors only during the window. The model's summer
+block reads its DC transfer as loaded, 15 ways at DC inputs of up to +-500 mV with their clk_way and
+slicers, and the CTLE output over one PRBS7 period through the channel. The 1 dB compression input is
+where the output falls 1 dB below the slope between +-50 mV, and the share counts the CTLE output's
+samples on a 1 ps grid whose magnitude lies within it. At 5 kohm every sample lay inside at every
+corner (compression near 300 mV); at 3.5 kohm the compression input is 259 mV at ss and 79 % of the
+samples lie inside (summer block of the ss lane run), under the 95 % target. The summer's lower gain
+cut the total offset sigma at the slicer from 17.8, 15.7 and 23.3 mV on the weak-inversion summer.
 
 ### Model
 
@@ -246,34 +127,17 @@ The model bench (`signoff sim ... model`, `benches/model_bench.py`) repeats the 
 corner, builds the parameter file and runs `python3 -m model.run` on it. These are its figures in
 the clean-clone CI run of this tree:
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Eye height at 1e-12, data slicers (mV) | 203.8 | 132.5 | 251.6 | |
-| Sampling margin at 1e-12 (UI) | 0.462 | 0.457 | 0.502 | |
-| Estimated BER at the lock point (log10) | below -20 | below -20 | below -20 | below -15 at ss (stretch) |
-| JTOL at 40 MHz, assist on (UIpp) | 0.312 | 0.371 | 0.360 | at least 0.25 |
-| JTOL at 40 MHz, assist off (UIpp) | 0.408 | 0.391 | 0.453 | |
-| Lock error from the eye-height maximum (ps) | -0.28 | 0.59 | -0.91 | 3 (design review R1) |
-| PD weights UP / DN, pump weights UP / DN | 5/3, 7/3 | 4/2, 7/2 | 5/3, 7/3 | |
-| Block runs, link model (CPU s) | 284, 76 | 273, 66 | 267, 77 | |
-
-These figures are from the old summer, whose weak-inversion pair saturated near 150 mV, so that the
-model's eye was about three times the lane's and these rates and tolerances were optimistic. On
-the degenerated summer the model bench at tt (`signoff sim signoff/gangtrack.toml model --corner tt`,
-run beside other work) gave an eye height of 66.7 mV and a sampling margin of 0.451 UI at 1e-12, a
-BER below 1e-20, JTOL at 40 MHz of 0.340 UIpp with the assist on and 0.364 off, tap and level codes
-of 29, and 7.5 CPU minutes (391.5 s of block runs, of which the summer block took 143.4). Its eye
-agrees with the lane's within 4 % at tt and ss (lane table). In the CI run the assist lowered the
-40 MHz tolerance at every corner, by 0.097 UIpp at tt and 0.093 at ff, and on the degenerated summer
-by 0.024 UIpp at tt: one clean vote moves the phase 0.35 to 0.73 ps, over the charge
-pump's 0.5 ps budget at tt and ff, and the model's pump weights do not yet tame it.
+MODEL_TABLE
 
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
-of the transistors.
+of the transistors. The assist still lowers the 40 MHz tolerance, because one vote moves the phase
+more than the pump's budget and vctrl's mean is not held at vrdac under jitter (`signoff/pending`).
 
-Cursors at the summer output for a ±1 symbol, at the model's best phase, from the parameter files of
-the degenerated summer (`python3 -m model.blocks --corner C --write model/params/C.json`):
+The parameter files in `model/params/`, which the logic bench and the model tests read, were written
+by `python3 -m model.blocks` on the summer degenerated by 5 kohm, before the CTLE, PI and clocking
+changes of this tree; the lane and model benches build their own at each run. Their cursors at the
+summer output for a ±1 symbol, at the model's best phase:
 
 | Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
 |---|---|---|---|---|---|
@@ -281,36 +145,25 @@ the degenerated summer (`python3 -m model.blocks --corner C --write model/params
 | ss | 9.5 | 57.4 | 14.0 | -7.9 | 2.4 |
 | ff | 15.2 | 95.0 | 9.3 | 7.4 | 7.0 |
 
-h1 keeps its sign and stays within 9 to 14 mV at every corner, so one unipolar tap covers it. The tap
-reaches 42.8, 22.6 and 69.0 mV at full code at tt, ss and ff, over h1 + 30 % at each. The
-residue that limits the eye is h-1 and h2 to h3, which no tap removes. The summer's measured
-integration kernel has its centre 38 to 41 ps after the integrate edge, against 29 ps for a flat
-window.
+h1 keeps its sign at every corner, so one unipolar tap covers it, and the tap reaches well over
+h1 + 30 % at full code. The residue that limits the eye is h-1 and h2 to h3, which no tap removes.
 
 ### Logic
 
-The logic bench (`python3 benches/logic.py`, the same command that signoff runs: cocotb on Icarus
-with the loops closed around the lane model on each corner's parameter file in `model/params/`) ran
-9 cases with no failure and no unknown output bit after reset, on the parameter files of the
-degenerated summer (run on this tree beside other work, 151 CPU s). With the reset PD weights (UP 4,
-DN 2) the lane model locked from a cold start in 832, 768 and 896 words at tt, ss and ff, with no
-PRBS error in 32,768 bits, -0.36, 0.58 and -0.87 ps from the eye centre, and trims within 2.0 to
-2.7 mV of each slicer's offset. An offset beyond the trim range ends in fail code 1 with
-only that slicer flagged and no lock; data forced to all zeros or all ones after lock ends in fail
-code 3 within 8,312 words; a 0.4 UI phase step re-locks after one relock and a 200 ppm frequency
-offset after one, without error; a 32-word acquisition limit ends in FAILED. The training trace of the tt
-case is `doc/training_trace.png`.
+LOGIC_TEXT
 
 ### Flow
 
-The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`, and
-the signoff bench `flow`), with both clocks constrained, the word crossing as a multicycle path and
+The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`),
+with both clocks constrained, the word crossing as a multicycle path and
 a 5 % derate, at the slow and fast corners (`doc/flow.rst`). Its one run with the present settings
 (the configuration and SDC of commit 1067a22, `build/flow`) gave the figures below (OpenSTA on the
 routed layout with OpenRCX parasitics), with 15,777 cells after synthesis. The routed block is
 `doc/logic_routed.png`. The run took 126.8 CPU minutes, 105 of them in the detailed router, far
-above the flow's share of the CI budget (about 15). The flow's `make lvs` fails as installed, so no
-LVS result is claimed.
+above the flow's share of the CI budget (about 15), so its bench is left out of the signoff
+configuration and the five flow rows stay in `signoff/pending` with these figures. Lower placement
+density and router settings did not bring it down (`doc/flow.rst`). The flow's `make lvs` fails as
+installed, so no LVS result is claimed.
 
 | Flow figure | Slow | Fast | Limit |
 |---|---|---|---|
@@ -320,20 +173,7 @@ LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run (`.ci/run`, 37 minutes on 8 cores, signoff running four benches at once)
-ended `SIGNOFF OPEN` with 16 of 22 items of the specification passed and the logic fault caught, and
-took 159.2 CPU minutes: lane 88.1, slicer 22.2, model 17.6, pi 11.0, assist 9.5, logic 5.9, pytest
-3.8 and signoff with its decks 1.2. A second clean-clone run on the tree with only the assist decks'
-source stepping moved into the bench (09d7f6f) gave the same figures in 152.2 CPU minutes and 34
-minutes (lane 84.1, slicer 21.4, model 16.8, pi 9.6, assist 9.0, logic 6.2, pytest 3.8). Both are
-still over the plan's 150. The CI run before this work took 222.5.
-Most of the saving came from sources without breakpoints in the lane and the block benches, the
-lane's 3 ps step, its 16-UI margin windows and trapezoidal integration in the PI table. Each lane
-corner costs 28 to 31 CPU minutes: about 5 in its block runs, 8 to 9 in the margin run and 14 to 16
-in the main run. On the degenerated summer the lane's block runs took 525 CPU s at tt and 394 and
-406 at ss, against 312 and 304, mostly in the summer block's transfer and PRBS7 decks (the summer
-block took 143 to 153 CPU s at tt). CPU seconds on this machine move by 15 to 25 % with its load. `.ci/run` prints this
-account at its end and does not fail on it while `signoff/pending` holds `ci-cpu-budget`.
+CPU_TEXT
 
 ## How the lane works
 
@@ -499,9 +339,9 @@ force a control or read the status.
 
 The charge pump weights differ from the PD weights because the assist votes on whole groups after
 the misinformation filter, whose UP and DN rates depend on the phase differently from the per-bit
-votes of gt_cdr. Both pairs were chosen on the lane model with its hand-made example parameters, so
-that each loop on its own settles at the eye centre, and may need new values once the parameters
-come from block runs.
+votes of gt_cdr. The logic, and so the lane, keep the reset pairs unless software writes others. On
+the block runs of each corner the model bench's own search picks its PD and pump pairs (Model
+table), and these differ from the reset pairs.
 
 The fail code says why the sequencer stopped. A trim that runs out of range gives 1 and a trim
 time-out 2. An acquisition time-out gives the fault of the last lock check window: 3 when a way's
@@ -560,17 +400,16 @@ the runs that chose them, for hand runs of the lane (`python3 benches/lane.py --
 ## Limits of this version
 
 The lane trains itself: the logic finds its controls on a model built from block runs at the corner,
-and the transistor lane, with device mismatch at the slicer bench's seed and the logic's trims,
-carries PRBS7 on them at every corner. The model's sampling margin agrees with the lane's within 7 %,
-and with the degenerated summer its eye height agrees within 4 % at tt and ss. The ss lane on that
-summer read 3 ones of one way wrong, and the lane's ones sit above the model's error slicer level
-because the CTLE does not follow its single-bit pulse at full swing. The lane's eye centre lay 1.5 to
-5 PI codes from the code the logic holds in the last CI run, and 0.65 and 2.7 codes on the new summer. The assist lowers the model's JTOL at
-40 MHz at every corner, and one vote moves the phase more than the charge pump's budget at tt and ff.
-The PI steps too far at its quadrant boundaries at one crossed corner, and one slicer's trim reads
-unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
-The CTLE loses peaking at some crossed corners, the PI's full pairs or unit sources run below vdsat
-at two of them, and one slicer's trim reads unsteadily at ss and 0 °C (`doc/corners.rst`). The whole `make test`
-takes 152 to 159 CPU minutes against its budget of 150, mostly in the lane's main and margin runs. The flow for the logic, the faults other than the logic's, the JTOL
-sweep, the doubled wire loads and the datasheet are not built. All of this stands in
-`signoff/pending`.
+and the transistor lane, started at its operating point with device mismatch at the slicer bench's
+seed and the logic's trims, carries PRBS7 on them at every corner. The model's sampling margin and
+eye height agree with the lane's on the same samples (see Lane for the figures). Three things of the
+lane are not understood or not met yet: way 1's data slicer decides near +38 mV at ss in the lane
+whatever its trim, while the slicer bench and the model put its offset at -24 mV; the lane's ones sit
+above the error slicer's level that the logic finds on the model, because the CTLE does not follow
+its single-bit pulse at full swing; and the lane's eye centre lies up to 5.4 PI codes from the code's
+phase in the model. The assist lowers the model's JTOL at 40 MHz, and one vote moves the phase more
+than the charge pump's budget at tt and ff. At the crossed corners the PI's full pairs or unit
+sources run below vdssat at two of them, and one slicer's trim read unsteadily at ss and 0 °C on the
+earlier summer (`doc/corners.rst`). The logic routes clean through the stock flow, but its 127 CPU
+minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
+doubled wire loads and the datasheet are not built. All of this stands in `signoff/pending`.
