@@ -12,17 +12,14 @@ are kept under ``build/crossed/BENCH_CROSSING``. The locked corners stay as they
 Figures
 -------
 
-The table holds the runs on the current cells. The ctle rows come from
-``python3 benches/crossed.py --benches ctle --workers 1`` on the CTLE with 6400-fin tails, the
-channel row from ``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi row from
-``python benches/crossed.py --workers 1 --benches pi`` and the slicer row from
-The table holds the runs on the current cells. The ctle and channel rows come from
-``python benches/crossed.py --workers 2 --benches ctle,channel``, the pi rows from
-``python benches/crossed.py --workers 1 --benches pi`` on the mixer with headroom and the slicer row from
-``SLICER_WORKERS=2 python benches/crossed.py --workers 1 --benches slicer``, which is ``make crossed``
-held to two cores. The assist row is from ``python benches/crossed.py --workers 1 --benches assist``
-on the mixer with headroom (7.45, 5.50, 4.24 and 12.52 ps on the previous mixer). Every assist
-crossing had 0 vote mismatches.
+The table holds the runs on the cells of this tree, before the summer's degeneration went from 5 to
+3.5 kohm. The ctle rows come from ``python3 benches/crossed.py --benches ctle --workers 1`` on the
+CTLE with 6400-fin tails, the channel row from ``python benches/crossed.py --workers 2 --benches
+ctle,channel``, the pi rows from ``python benches/crossed.py --workers 1 --benches pi`` on the mixer
+with headroom, and the assist row from ``python benches/crossed.py --workers 1 --benches assist`` on
+the same mixer (7.45, 5.50, 4.24 and 12.52 ps on the previous mixer). Every assist crossing had 0
+vote mismatches. The slicer row is from ``SLICER_WORKERS=2 python benches/crossed.py --workers 1
+--benches slicer`` on the weak-inversion summer and was not run again on the degenerated one.
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +76,11 @@ crossing had 0 vote mismatches.
      - 3.81
      - 5.41
 
-Figures in bold miss their row or stopped the bench. Each stands in ``signoff/pending`` under a key
-that starts with ``crossed-``. A pi run costs about 6.8 CPU minutes a crossing (its table and step
-decks side by side) and a slicer run 9.5 to 9.7, a ctle run about half a minute.
+Figures in bold miss their row or a design target. Each stands in ``signoff/pending`` under a key
 that starts with ``crossed-``. The headroom has no row of its own, and a bold headroom is short of
-vdsat. On every crossing a pair of one unit runs 73 to 117 mV below its vdsat, as at the locked
+vdssat. On every crossing a pair of one unit runs 73 to 117 mV below its vdssat, as at the locked
 corners (see the design failures). A pi run costs 3.6 to 4.0 CPU minutes a crossing (its table and
-step decks side by side) and a slicer run 9.5 to 9.7. The ctle figures are the same as on the cells before
-the varactor change, because neither the CTLE nor its bench has changed since.
+step decks side by side), a slicer run 9.5 to 9.7 and a ctle run about half a minute.
 
 The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
 against the 9 to 13 mV of its row. That row sizes the threshold mismatch at the typical corner only,
@@ -110,8 +104,9 @@ parameters, so the junction capacitance is the same at every corner in simulatio
 
 An earlier mend, C1 at 210 fF with the old tails, met every crossing (12.54 dB at the worst) but
 raised the locked peaking to 17.05, 17.02 and 15.07 dB, and the lane then made 3 bit errors at ss.
-On the present cell the ss lane (``signoff sim ... lane --corner ss``) made no bit error in 272, with
-a 68.8 mVppd eye.
+On the present CTLE with the weak-inversion summer, before the clocking and start-up changes of this
+tree, the ss lane (``signoff sim ... lane --corner ss``) made no bit error in 272, with a 68.8 mVppd
+eye.
 
 PI code step at ff, 105 °C and 0.665 V
 --------------------------------------

@@ -373,7 +373,8 @@ last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending
 | `make lane-codes` | searches the PI, tap and level codes on the transistor lane at tt |
 | `make params` | regenerates `model/params/{tt,ss,ff}.json` from block runs of the present cells |
 | `make crossed` | runs the block benches at the crossed corners, outside CI (`doc/corners.rst`) |
-| `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` |
+| `make channel` | regenerates `channel/channel.sp` from `channel/gen_channel.py` (`--channel long` writes the second channel, `channel/channel_long.sp`) |
+| `make lane-channel2` | runs the trained lane at tt on the second channel, outside CI (`doc/channels.rst`) |
 | `make flow` | runs the logic through the stock OpenROAD flow into `build/flow` and prints its slack and routing figures (`doc/flow.rst`) |
 | `make flow-image` | draws `doc/logic_routed.png` from the last flow run's GDS |
 
@@ -391,7 +392,7 @@ the runs that chose them, for hand runs of the lane (`python3 benches/lane.py --
 | `flow/` | the OpenROAD flow script of the logic, its SDC and the flow's design configuration |
 | `model/` | the link model (lane model, statistical eye, CDR, JTOL), the block runs that feed it and the parameter files they wrote |
 | `benches/` | signoff benches (`channel.sp`, `ctle.py`, `lane.py`, `pi.py`, `assist.py`, `slicer.py`, `model_bench.py`, `logic.py`), the behavioural lane library, the code searches, the crossed-corner runs and `unit/` decks used while sizing the cells |
-| `channel/` | the channel generator and the ladder it writes |
+| `channel/` | the channel generator and the two ladders it writes |
 | `gangtrack/` | Python: PRBS7, TX source, RLGC line, waveform reader, lane and phase measurements, mismatch, CPU account |
 | `tests/` | pytest for the measurement code, the channel, the model, the logic against its Python twin, synthesis and reset; `tests/cases/` holds inputs the project wrote, `tests/faults/` the planted faults |
 | `doc/` | design review table, design failures, crossed corners, plots |
