@@ -684,6 +684,14 @@ Pin access computed twice
 Model
 -----
 
+Recorded groups at a quarter UI off lock
+   The record-groups test held the code, tap and level of the old parameter files' lock (code 2, tap
+   32, level 53), so on the degenerated summer's files its phases wrapped and its bits failed. It now
+   holds the present lock at tt (code 10, tap 23, level 30). Even there the model reads one bit wrong in
+   12 groups at -0.25 and at +0.25 UI, because its eye is now narrower than that (0.20 UI gave none),
+   so the test that the bits agree at every offset is a listed miss until the assist bench's recorded
+   groups get new offsets.
+
 Circuit faults that did not move the model's tolerance
    Four slips were planted in copies and run through the model bench at tt before one moved
    jtol_40mhz past its limit. The pump's UP and DN ports swapped in its subckt line stopped the
