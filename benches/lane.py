@@ -517,7 +517,9 @@ EDGE_SEARCH = np.arange(-60, 60.25, 0.25) * 1e-12
 # Margin run delays: either side of each edge that the model predicts for the code, one pair close and
 # one pair far, so that a lane edge up to MARGIN_STEPS[-1] outside or MARGIN_STEPS[0] inside the
 # prediction still lies between two points of the scan
-MARGIN_STEPS = (5e-12, 14e-12)
+# The far pair sits 24 ps out: at ff the lane's right edge lay beyond a far pair at 14 ps, whose scan
+# ended at 42.3 ps.
+MARGIN_STEPS = (5e-12, 24e-12)
 
 
 def code_phase(params, code):

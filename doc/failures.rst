@@ -569,6 +569,12 @@ PI clocks started 3 ns late
    nodes of both mixers there with ``.ic``, names the supply in the ``.ic`` line and switches the
    supply on at once. A tt main deck started that way had clk2g running from 2 ps.
 
+Margin scan too narrow at ff
+   In the clean-clone CI run of this tree the ff lane stopped because its right eye edge lay beyond
+   the margin run's scan, which ended 14 ps past the edge that the model predicts (42.3 ps). The lane's
+   eye centre now lies several PI codes later than the model's code phase. The far pair of the scan is
+   now 24 ps out, with the same six delays. Not yet run again at ff.
+
 A way 1 data slicer that reads ones as zeros at ss
    On the degenerated summer the ss lane read 1 to 3 ones on way 1 as zeros, whose summer output at
    the slicer clock was 38.6 mV, although the eye at the summer outputs was open by 77 mVppd
