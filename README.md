@@ -228,13 +228,13 @@ installed, so no LVS result is claimed.
 
 ### CPU
 
-The whole `make test` of this tree was still running in its clean-clone CI run when this README was
-written, so its CPU account is not recorded here; `.ci/run` prints it at its end with each bench's
-share, and `signoff/pending` keeps `ci-cpu-budget` open until a clean run shows it within 150 CPU
-minutes. The clean clone of the previous tree took 104.7 CPU minutes on an idle machine. In this run
-the lane's main run took 3.02 and 2.77 CPU s a bit at tt and ss, its margin run 549 and 510 CPU s
-and its block runs 477 and 463 CPU s, and the model bench's link model about 57 CPU s a corner. This
-tree adds the model bench's circuit fault, which reruns the model bench at three corners.
+The clean-clone CI run of this tree (b026389, 39 minutes on 8 cores with nothing else on the
+machine) took 204.6 CPU minutes against the budget of 150: lane 96.7, model 51.7 (with the circuit
+fault's three corners), slicer 22.0, pi 12.7, assist 9.4, logic 6.0, pytest 4.0, ctle 0.7 and the
+rest 1.4. It ended `SIGNOFF FAIL`, because the ff lane's right eye edge lay beyond its margin scan;
+the scan's far pair is now 24 ps out and has not been run again. The clean clone of the previous tree
+took 104.7 CPU minutes. `.ci/run` prints this account and enforces the budget once `signoff/pending`
+no longer lists `ci-cpu-budget`.
 
 ## How the lane works
 
