@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from gangtrack import channels, measure, offset, prbs, rlgc, txsource, waves
-from model import extract, pi_table, spice
+from model import block_cache, extract, pi_table, spice
 
 ROOT = spice.ROOT
 UI = 62.5e-12
@@ -483,10 +483,12 @@ RUNNERS = {"channel": channel_block, "ctle_pulse": ctle_block, "summer": summer_
 
 
 def run_block(name, corner):
+    """One block run, or the kept result of an identical one (model/block_cache.py); cpu is this process's."""
     folder = corner.folder / f"block_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    params, figures, cpu = RUNNERS[name](corner, folder)
-    return name, params, figures, cpu
+    params, figures, cpu, reused = block_cache.cached_run(name, corner, lambda: RUNNERS[name](corner, folder), folder)
+    figures = dict(figures, reused=0 if reused is None else 1)
+    return name, params, figures, (cpu if reused is None else 0.0)
 
 
 def measure_blocks(corner, jobs=DEFAULT_JOBS, names=BLOCKS):
