@@ -413,17 +413,11 @@ balance, and 7 when no window had ended. A dead or stuck data path therefore end
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Icarus
-Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, and `signoff`.
+Verilog, `signoff`, and for the logic's flow the stock OpenROAD flow under `$FLOW_HOME` with its
+OpenROAD and Yosys, `tclsh`, and KLayout's Python module for the layout image.
 `signoff run signoff/gangtrack.toml` runs every bench at the typical, slow and fast corners and holds
 each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. While items
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 and
-`signoff`, the sign-off command of this workplace. The logic's flow also needs the stock OpenROAD
-flow under `$FLOW_HOME` with its OpenROAD and Yosys, `tclsh`, and KLayout's Python module for the
-layout image. `signoff run signoff/gangtrack.toml` runs every
-bench at the typical, slow and fast corners and holds each figure to the specification. Only a
-last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is
-`SIGNOFF OPEN`, which is not a sign-off.
 
 ## Use
 
