@@ -592,6 +592,8 @@ def trained_lane(folder, header, netlist, vdd):
     figures = transistor_lane(folder, header, netlist, vdd, params, trained,
                               compliance=(assist["vctrl_low_v"], assist["vctrl_high_v"]))
     figures["block_cpu_s"] = block_cpu
+    # the PRBS7 run's CTLE output against the fitted pulse and the isolated bit's
+    figures.update({f"pulse_{key}": value for key, value in results["ctle_prbs"][1].items()})
     return figures
 
 

@@ -7,6 +7,7 @@ import json
 import os
 import pathlib
 import sys
+import time
 
 import numpy as np
 
@@ -306,6 +307,30 @@ def ctle_prbs(corner, folder):
     return differential, float(np.mean(mean)), cpu
 
 
+# Whole UIs of the pulse fitted to the PRBS7 run, from the isolated bit's t0, which lies 4 UI ahead of its rise. On
+# the CTLE outputs of the clean-clone lane runs at tt, ss and ff the fit's rms residual fell by about 1 mV from
+# 8 to 32 UI and no further at 44 UI.
+FIT_UI = 32
+
+
+def prbs_pulse(folder, single):
+    """The channel and CTLE pulse fitted to the summer block's PRBS7 run on the isolated bit's grid, and the rms
+    residual of each pulse over that run."""
+    data = waves.read_wrdata(folder / "prbs.dat", ["v(c2p)", "v(c2n)"])
+    output = data["v(c2p)"] - data["v(c2n)"]
+    bits = prbs.prbs7(PRBS_WARM_BITS + prbs.PERIOD)
+    t0, dt = single["t0_s"], single["dt_s"]
+    samples = extract.fit_pulse(data.time, output, bits, LAUNCH, t0, dt, FIT_UI * round(UI / dt))
+
+    def residual(pulse):
+        return extract.pulse_residual(data.time, output, bits, LAUNCH, t0, dt, pulse, t0, dt)
+
+    figures = {"fitted_peak_mv": float(np.max(samples)) * 1e3, "single_bit_peak_mv": float(np.max(single["v"])) * 1e3,
+               "fitted_residual_mv": residual(samples) * 1e3, "single_bit_residual_mv": residual(single["v"]) * 1e3,
+               "output_rms_mv": residual(np.zeros(2)) * 1e3}
+    return {"t0_s": t0, "dt_s": dt, "v": samples.tolist()}, figures
+
+
 def last_window(time, integrate, slicer_clock, vdd):
     """Start, end and sampling instant of the last whole integrate window of a way."""
     rises = measure.crossings(time, integrate, vdd / 2, "rising")
@@ -497,6 +522,10 @@ def measure_blocks(corner, jobs=DEFAULT_JOBS, names=BLOCKS):
         for future in concurrent.futures.as_completed(futures):
             name, params, figures, cpu = future.result()
             results[name] = (params, figures, cpu)
+    if {"ctle_pulse", "summer"} <= results.keys():
+        started = time.process_time()
+        params, figures = prbs_pulse(corner.folder / "block_summer", results["ctle_pulse"][0])
+        results["ctle_prbs"] = (params, figures, time.process_time() - started)
     return results
 
 

@@ -125,6 +125,86 @@ def cursors(t0, dt, samples, window, gain, taps=(-1, 0, 1, 2, 3), ui=UI):
     return instant, values
 
 
+# Pulse fitted to a bit sequence
+
+def _fit_grid(time, bits, launch, t0, dt, ui):
+    """Samples a UI, and the output grid of the fit: whole UIs from launch + t0 inside the run, one a bit at most."""
+    per = ui / dt
+    if not dt > 0 or abs(per - round(per)) > 1e-6 or round(per) < 1:
+        raise ExtractError(f"a UI of {ui:g} s is not a whole number of {dt!r} s steps")
+    per = int(round(per))
+    if not time[0] <= launch < time[-1]:
+        raise ExtractError("the first bit is launched outside the run")
+    rows = min(int(np.floor((time[-1] - launch - t0) / ui + 1e-9)), bits.size)
+    if rows < 1:
+        raise ExtractError("the run ends before the pulse grid starts")
+    return per, rows, launch + t0 + dt * np.arange(rows * per)
+
+
+def _clean_bits(bits):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
+        raise ExtractError("the bits must be a sequence of two or more zeros and ones")
+    return bits.astype(float)
+
+
+def symbol_matrix(bits, rows, columns):
+    """Convolution matrix of the symbols bit - 1/2: row i, column l holds the symbol of bit i - l, and zero
+    before bit 0, where the TX sits at its common mode."""
+    symbols = np.asarray(bits, dtype=float) - 0.5
+    lag = np.arange(rows)[:, None] - np.arange(columns)[None, :]
+    return np.where(lag >= 0, symbols[np.clip(lag, 0, symbols.size - 1)], 0.0)
+
+
+def _zero_level(time, output, launch):
+    before = output[time <= launch]
+    level = before[0]
+    if np.max(np.abs(before - level)) > 1e-3 * np.max(np.abs(output - level)):
+        raise ExtractError("the output moves before the first bit: the run did not start steady")
+    return level
+
+
+def fit_pulse(time, output, bits, launch, t0, dt, count, ui=UI):
+    """Pulse of a linear channel fitted to its response to a bit sequence by linear least squares.
+
+    Bit k is launched at launch + k ui, and before bit 0 the TX sits at its common mode, the output's zero
+    level. With n samples a UI, the output at launch + t0 + (i n + r) dt is the superposition that the model
+    makes of the pulse p,
+        y[i, r] = sum over l of s[i - l] p[l n + r],   s[k] = bits[k] - 1/2 and zero for k < 0,
+    that is Y = S P, with S the symbols' convolution matrix, and one column of Y and of P for each phase r
+    within the UI. P is the least-squares solution for all phases at once. Rows stop at the last bit.
+    Returns the count samples of the pulse from t0 after a bit's launch, dt apart.
+    """
+    time, output = _series(time, output, "output")
+    bits = _clean_bits(bits)
+    per, rows, grid = _fit_grid(time, bits, launch, t0, dt, ui)
+    if count % per or count < per:
+        raise ExtractError(f"a pulse of {count} samples is not a whole number of UIs of {per}")
+    columns = count // per
+    if rows < 2 * columns:
+        raise ExtractError(f"{rows} UIs of output are too few for a pulse of {columns} UIs")
+    symbols = symbol_matrix(bits, rows, columns)
+    response = (np.interp(grid, time, output) - _zero_level(time, output, launch)).reshape(rows, per)
+    pulse, *_ = np.linalg.lstsq(symbols, response, rcond=None)
+    return pulse.reshape(-1)
+
+
+def pulse_residual(time, output, bits, launch, t0, dt, samples, grid_t0, grid_dt, ui=UI):
+    """rms difference between the output and the superposition of a pulse (samples from t0, dt apart) over the
+    bits, on the grid that fit_pulse uses from grid_t0, grid_dt apart."""
+    time, output = _series(time, output, "output")
+    bits = _clean_bits(bits)
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 2 or not np.isfinite(samples).all():
+        raise ExtractError("the pulse must be two or more finite samples")
+    per, rows, grid = _fit_grid(time, bits, launch, grid_t0, grid_dt, ui)
+    moments = t0 + dt * np.arange(samples.size)
+    after = grid[:, None] - launch - ui * np.arange(rows)[None, :]
+    model = ((bits[:rows] - 0.5)[None, :] * np.interp(after, moments, samples, left=0.0, right=0.0)).sum(axis=1)
+    error = np.interp(grid, time, output) - _zero_level(time, output, launch) - model
+    return float(np.sqrt(np.mean(error ** 2)))
+
+
 # Summer
 
 def summer_figures(output_plus, output_minus, input_plus, input_minus, input_zero, tap_outputs, tap_codes):
