@@ -535,12 +535,8 @@ def parameters(corner, results, command):
                         f"({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC)",
         "corner": corner.name, "ui_s": UI, "vdd": corner.vdd,
     }
-    for name in ("channel", "summer", "slicer", "pi", "assist"):
+    for name in ("channel", "ctle_pulse", "summer", "slicer", "pi", "assist"):
         params[name] = results[name][0]
-    # The model takes the pulse fitted to the PRBS7 run. The isolated bit swings the CTLE from the zero level
-    # to twice a symbol's excursion, where it compresses, so its pulse is kept beside it only for reference.
-    params["ctle_pulse"] = results["ctle_prbs"][0]
-    params["ctle_single_bit"] = results["ctle_pulse"][0]
     params["noise"] = dict(NOISE)
     return params
 
