@@ -831,6 +831,35 @@ Assist railed by the pump weights
    no order in the share of vctrl, which is the scatter of the estimate near the 5.3 ps PI step
    between codes 127 and 0, where the ss lock lies.
 
+Isolated bit's pulse compressed in the CTLE
+   The model takes the CTLE's pulse from one bit after all-zero data, which swings the CTLE input from
+   its zero level to twice a symbol's excursion. Fitted by linear least squares to the CTLE output of
+   the summer block's PRBS7 run, the pulse's main sample is 455, 454 and 402 mV at tt, ss and ff
+   against the isolated bit's 288, 277 and 274 mV, and its first postcursor at tt is -86 mV against
+   +61 mV. Over that run the fitted pulse leaves 8.5, 11.9 and 5.8 mV rms of an output of 196, 196
+   and 171 mV rms, the isolated bit's 78, 88 and 57 mV (block runs of the clean-clone CI lane). On
+   the CTLE output of the lane's own main runs the two leave 30 and 58 mV rms at tt. One bit from the
+   common mode at half that swing, doubled, gave a main sample of 452 mV and a first postcursor of
+   -81 mV (the CTLE block's deck rerun at tt with that TX), so the isolated bit's pulse is
+   compressed. The block runs now print the fit beside it. Not mended: the model keeps the
+   isolated bit's pulse, see the next entry.
+
+Model on the PRBS7 pulse locked late of its eye
+   With the fitted pulse in the model, the lane at tt (``signoff sim ... lane --corner tt``) trained
+   to PI 10, tap 0 and level 49 and agreed with the model far better than before: eye_error_pct
+   2.10 % against 17.4, margin_error_pct 1.57 % against 11.2, error_ones_on_ones 0.359 against 0.649,
+   0 errors in 272 bits, with an eye of 105.6 mVppd against 155.8. The lane's and the model's eye
+   centres on the margin scan agreed within 1.2 ps, but both lay 12 to 13 ps before the trained
+   code's phase, so lock_offset_codes was +6.27. At the code phase the fitted h1 is negative, so the
+   unipolar tap sits at 0 and the PD's lock moves late. On the clean-clone CI block runs at ss every
+   PD pair of the model's search locked 20 to 27 ps late of the eye-height maximum, where it accepts
+   2 ps, so the model bench stops there, and at ff the logic's level reached code 63, the top of
+   its DAC (link model). Estimated offline on the CI lane's samples at the old codes, the eye error
+   at ss and ff would be 26.2 and 29.8 %, but the same estimate at tt gave 7.7 % against the 2.10 %
+   that the lane then measured, so those two figures need lane runs. The model was set back to the
+   isolated bit's pulse. Not mended: a CTLE with less peaking, or a PD whose lock does not rest on
+   h1, would let the model take the fitted pulse.
+
 CPU time
 --------
 

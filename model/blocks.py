@@ -308,8 +308,8 @@ def ctle_prbs(corner, folder):
 
 
 # Whole UIs of the pulse fitted to the PRBS7 run, from the isolated bit's t0, which lies 4 UI ahead of its rise. On
-# the CTLE outputs of the clean-clone lane runs at tt, ss and ff the fit's rms residual fell by about 1 mV from
-# 8 to 32 UI and no further at 44 UI.
+# the CTLE outputs of the clean-clone lane runs at tt, ss and ff the fit's rms residual fell by 1.1 to 1.7 mV
+# from 8 to 32 UI and no further at 44 UI.
 FIT_UI = 32
 
 
@@ -325,6 +325,7 @@ def prbs_pulse(folder, single):
     def residual(pulse):
         return extract.pulse_residual(data.time, output, bits, LAUNCH, t0, dt, pulse, t0, dt)
 
+    # without a pulse the residual is the output's own rms
     figures = {"fitted_peak_mv": float(np.max(samples)) * 1e3, "single_bit_peak_mv": float(np.max(single["v"])) * 1e3,
                "fitted_residual_mv": residual(samples) * 1e3, "single_bit_residual_mv": residual(single["v"]) * 1e3,
                "output_rms_mv": residual(np.zeros(2)) * 1e3}
