@@ -514,6 +514,9 @@ def run_block(name, corner):
     folder.mkdir(parents=True, exist_ok=True)
     params, figures, cpu, reused = block_cache.cached_run(name, corner, lambda: RUNNERS[name](corner, folder), folder)
     figures = dict(figures, reused=0 if reused is None else 1)
+    if reused is not None:
+        # the run folder that holds the kept run's waveforms (a string, so not printed as a figure)
+        figures["reused_from"] = reused
     return name, params, figures, (cpu if reused is None else 0.0)
 
 
@@ -527,7 +530,8 @@ def measure_blocks(corner, jobs=DEFAULT_JOBS, names=BLOCKS):
             results[name] = (params, figures, cpu)
     if {"ctle_pulse", "summer"} <= results.keys():
         started = time.process_time()
-        params, figures = prbs_pulse(corner.folder / "block_summer", results["ctle_pulse"][0])
+        summer_folder = pathlib.Path(results["summer"][1].get("reused_from", corner.folder / "block_summer"))
+        params, figures = prbs_pulse(summer_folder, results["ctle_pulse"][0])
         results["ctle_prbs"] = (params, figures, time.process_time() - started)
     return results
 
@@ -564,7 +568,7 @@ def figure_lines(results):
     for name, (_, figures, cpu) in sorted(results.items()):
         lines.append(f"{name}_cpu_s = {cpu:.1f}")
         for key, value in figures.items():
-            if np.isscalar(value):
+            if np.isscalar(value) and not isinstance(value, str):
                 lines.append(f"{name}_{key} = {value:.6g}")
     return lines
 

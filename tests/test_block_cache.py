@@ -174,3 +174,9 @@ def test_a_failed_run_keeps_nothing_and_a_garbled_entry_fails(toy):
     entry.write_text(json.dumps({"params": {}}))
     with pytest.raises(block_cache.CacheError, match="unreadable"):
         block_cache.cached_run("toy", here, fine, run, sources="src")
+
+
+def test_figure_lines_print_numbers_and_leave_the_kept_folder_out():
+    from model import blocks
+    lines = blocks.figure_lines({"pi": ({}, {"inl_deg": 5.0, "reused": 1, "reused_from": "/x/block_pi"}, 0.0)})
+    assert lines == ["pi_cpu_s = 0.0", "pi_inl_deg = 5", "pi_reused = 1"]
