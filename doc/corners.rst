@@ -18,8 +18,12 @@ CTLE with 6400-fin tails, the channel row from ``python benches/crossed.py --wor
 ctle,channel``, the pi rows from ``python benches/crossed.py --workers 1 --benches pi`` on the mixer
 with headroom, and the assist row from ``python benches/crossed.py --workers 1 --benches assist`` on
 the same mixer (7.45, 5.50, 4.24 and 12.52 ps on the previous mixer). Every assist crossing had 0
-vote mismatches. The slicer row is from ``SLICER_WORKERS=2 python benches/crossed.py --workers 1
---benches slicer`` on the weak-inversion summer and was not run again on the degenerated one.
+vote mismatches. The slicer row at ss and 0 °C is from ``signoff sim signoff/gangtrack.toml slicer
+--corner ss --at temp=0`` on the degenerated summer at 3.5 kohm (this tree); it gave 8.98 mV
+(15.61 mV on the weak-inversion summer), a raw sigma of 9.87 mV and a trim range of 125.7 mV, with
+one slicer still unbracketed. The other three slicer crossings are from ``SLICER_WORKERS=2 python
+benches/crossed.py --workers 1 --benches slicer`` on the weak-inversion summer and were not run again
+on the degenerated one.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +75,7 @@ vote mismatches. The slicer row is from ``SLICER_WORKERS=2 python benches/crosse
      - **-13.3**, **-18.5**
      - 146.6, 108.2
    * - slicer, worst offset after trim (mV, at most 12)
-     - **15.61**
+     - 8.98
      - 2.34
      - 3.81
      - 5.41
@@ -146,6 +150,10 @@ sources then run 13.3 mV below vdsat and the full pairs 18.5 mV.
 
 Slicer trim at ss and 0 °C
 --------------------------
+
+This section explains the 15.61 mV of the weak-inversion summer. On the degenerated summer the same
+crossing gives 8.98 mV with one slicer still unbracketed (run named above), so the row is met there,
+but the dependence of a summer output on the previous way's decision through the tap pair stays.
 
 The trim range is not the limit. It is 125.5 mV, and the largest code found is 18 of 63. The miss comes
 from the error slicer of way 3. The data decision of way 2 moves the way 3 summer output by 5.3 to
