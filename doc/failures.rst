@@ -593,6 +593,23 @@ A way 1 data slicer that reads ones as zeros at ss
    0.57, and the ss lane then gave 0 errors in 264 bits. The slicer's behaviour itself is not fixed:
    the slicer bench and the model's slicer block must measure the trim behind the real summer output.
 
+Lane eye centre away from the trained code (design review R2)
+   The lane's eye centre on its margin scan must lie within one PI code (1.96 ps) of the phase of the
+   code that the logic trained on the model. Three attempts are recorded. First, the model's phase
+   table took the measured delay to each way's integrate edge with the lane's loads and the summer's
+   measured integration kernel: 2.26, 4.77 and 1.50 codes at tt, ss and ff (clean-clone CI run of
+   2d342ab). Second, the lane started at its operating point and with equal phase loads: -5.44 and
+   -1.74 codes at tt and ss (clean-clone CI run of b026389) and -4.71 at tt with the later margin
+   scan (``signoff sim ... lane --corner tt`` on 1c8cc44). There the lane's centre lay 9.2 ps after
+   the code's phase and the model's own centre, on the same samples, 5.5 ps after it: most of the
+   offset is the model's own, because the baud-rate PD with weights 4 and 2 does not lock on the
+   centre of the eye's width. Third, the model on the pulse fitted to the CTLE's PRBS7 run, which
+   brought the lane's and the model's centres within 1.2 ps of each other but left both 12 to 13 ps
+   before the code (+6.27 codes at tt, entry "Model on the PRBS7 pulse locked late of its eye").
+   Not mended: the lock must rest on a PD characteristic whose zero lies at the eye's centre, which
+   is what design review M2's rule (vote only where d(n-1) differs from d(n+1)) was shown to give on
+   the model. The row stays in ``signoff/pending`` with these figures.
+
 Logic
 -----
 
