@@ -114,3 +114,31 @@ def run(folder, name, lines, stop=None):
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def parallel_cell(netlist_text, cell, count):
+    """A copy of a leaf cell whose every device, resistor and capacitor carries m=count, which stands for
+    count instances of the cell on the same nets. It is named cell_xcount.
+
+    ngspice does not pass a subcircuit's m to OSDI devices, so the multiplier is set on each element.
+    """
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)\n(.*?)^\.ends", netlist_text)
+    if not match:
+        raise SimulationError(f"{cell} is not in the netlist")
+    ports = match.group(1).split()
+    if any("=" in port or port.lower() == "params:" for port in ports):
+        raise SimulationError(f"{cell} takes parameters, which the copy does not carry")
+    lines = [f".subckt {cell}_x{count} {' '.join(ports)}"]
+    for line in match.group(2).splitlines():
+        text = line.split("$")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        kind = text[0].lower()
+        if kind == "+":
+            raise SimulationError(f"{cell} has continuation lines, which the copy does not follow")
+        if kind not in "nrc":
+            raise SimulationError(f"{cell} holds {text.split()[0]}, which the copy does not multiply")
+        if re.search(r"(?i)\bm\s*=", text):
+            raise SimulationError(f"{text.split()[0]} of {cell} carries its own multiplier")
+        lines.append(f"{text} m={count}")
+    return lines + [f".ends {cell}_x{count}"]

@@ -377,14 +377,19 @@ def test_model_blocks_include_the_selected_channel(monkeypatch, tmp_path, block)
         raise DeckCaught(channel_includes(lines))
 
     monkeypatch.setattr(blocks.spice, "run", caught)
+    # the PRBS deck copies the summer from the netlist
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt summer inp inn tapp tapn int rstb stb vbn vtap outp outn vdd vss\n"
+                       "Rin inp inn 1k\n.ends summer\n")
+    corner = types.SimpleNamespace(**{**vars(CORNER), "netlist": netlist})
     for name in NAMES:
         monkeypatch.setenv(channels.VARIABLE, str(channels.file_of(name).relative_to(ROOT)))
         with pytest.raises(DeckCaught) as deck:
-            getattr(blocks, block)(CORNER, tmp_path)
+            getattr(blocks, block)(corner, tmp_path)
         assert deck.value.args[0] == [str(channels.file_of(name).resolve())]
     monkeypatch.setenv(channels.VARIABLE, "channel/missing.sp")
     with pytest.raises(channels.ChannelError):
-        getattr(blocks, block)(CORNER, tmp_path)
+        getattr(blocks, block)(corner, tmp_path)
 
 
 @pytest.mark.parametrize("ladder, selected, agrees", [("long", "long", True), ("long", "base", False),

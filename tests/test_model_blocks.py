@@ -1,5 +1,6 @@
 import pathlib
 import re
+import subprocess
 import types
 
 import numpy as np
@@ -621,3 +622,95 @@ def test_shared_select_banks_refuse_other_banks(damage):
         text = text.replace("Nkinv0p kb0 k0 vdd vdd pmos_lvt nfin=1 l=20n", "Nkinv0p kb0 k0 vdd vdd pmos_lvt\n+ nfin=1 l=20n")
     with pytest.raises(blocks.spice.SimulationError):
         pi_table.shared_select_banks(text)
+
+
+# Parallel copies of a cell
+
+LOAD_CELL = """* other cells
+.subckt load a g vdd vss
+* pull-down
+Nn a g vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=284n pdej=284n $ 4 fins: a reason
+Rl vdd a '2k*res_scale' $ pull-up
+Cl a vss '1f*cap_scale'
+.ends load
+"""
+
+
+def test_parallel_cell_multiplies_every_element():
+    lines = blocks.spice.parallel_cell(LOAD_CELL, "load", 4)
+    assert lines[0] == ".subckt load_x4 a g vdd vss"
+    assert lines[-1] == ".ends load_x4"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Nn", "Rl", "Cl"]
+    assert all(line.endswith(" m=4") and "$" not in line for line in lines[1:-1])
+
+
+@pytest.mark.parametrize("damage", ["missing", "continued", "subcircuit", "own multiplier", "parameters"])
+def test_parallel_cell_refuses_what_it_cannot_copy(damage):
+    text = LOAD_CELL
+    if damage == "missing":
+        text = text.replace("load", "pull")
+    elif damage == "continued":
+        text = text.replace("nfin=4 l=20n asej", "nfin=4 l=20n\n+ asej")
+    elif damage == "subcircuit":
+        text = text.replace("Cl a vss '1f*cap_scale'", "xinv a b vdd vss inverter")
+    elif damage == "own multiplier":
+        text = text.replace("Cl a vss '1f*cap_scale'", "Cl a vss '1f*cap_scale' m=2")
+    else:
+        text = text.replace("a g vdd vss\n", "a g vdd vss params: w=1\n", 1)
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.spice.parallel_cell(text, "load", 4)
+
+
+def test_parallel_cell_draws_four_cells_current(tmp_path):
+    """At the same node voltages the copy carries four times one cell's current; m on the subcircuit
+    call, which ngspice does not pass to OSDI devices, carries about one cell's."""
+    models = blocks.spice.OSDI.parent.parent
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {blocks.spice.OSDI}\n")
+    deck = ["parallel copy check", f".include {models / 'ngspice' / '7nm_TT.pm'}",
+            ".param res_scale=1 cap_scale=1", LOAD_CELL] + blocks.spice.parallel_cell(LOAD_CELL, "load", 4)
+    deck += ["vg g 0 0.45", "vone one 0 0.7", "vfour four 0 0.7", "vcall call 0 0.7",
+             "x1 a1 g one 0 load", "x4 a4 g four 0 load_x4", "xcall a5 g call 0 load m=4",
+             ".control", "op", "print i(vone) i(vfour) i(vcall) v(a1) v(a4)", ".endc", ".end"]
+    (tmp_path / "copy.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "copy.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = {name: float(value) for name, value in re.findall(r"^(\S+)\s*=\s*(\S+)$", result.stdout, re.M)}
+    assert {"i(vone)", "i(vfour)", "i(vcall)", "v(a1)", "v(a4)"} <= set(values), result.stdout + result.stderr
+    assert values["i(vone)"] < -1e-6
+    assert values["i(vfour)"] == pytest.approx(4 * values["i(vone)"], rel=1e-6)
+    assert values["v(a4)"] == pytest.approx(values["v(a1)"], abs=1e-9)
+    assert abs(values["i(vcall)"]) < 2 * abs(values["i(vone)"])
+
+
+# Summer transfer deck
+
+class DeckCaught(Exception):
+    pass
+
+
+def transfer_deck(monkeypatch, tmp_path):
+    def caught(folder, name, lines):
+        raise DeckCaught(lines)
+
+    monkeypatch.setattr(blocks.spice, "run", caught)
+    corner = types.SimpleNamespace(name="tt", header="header.spice", netlist="cells.spice", vdd=0.7)
+    with pytest.raises(DeckCaught) as deck:
+        blocks.summer_transfer(corner, tmp_path, 0.5)
+    return deck.value.args[0]
+
+
+def test_transfer_sets_carry_five_clk_ways(monkeypatch, tmp_path):
+    lines = transfer_deck(monkeypatch, tmp_path)
+    summers = [line for line in lines if line.startswith("xsum")]
+    assert len(summers) == len(blocks.TRANSFER_INPUTS)
+    clocks = [line.split()[1] for line in lines if line.split()[-1:] == ["clk_way"]]
+    sets = {phase: clocks.count(phase) for phase in set(clocks)}
+    assert len(sets) == -(-len(blocks.TRANSFER_INPUTS) // blocks.TRANSFER_GROUP)
+    assert set(sets.values()) == {blocks.TRANSFER_GROUP}
+
+
+def test_transfer_inputs_straddle_the_pins(monkeypatch, tmp_path):
+    lines = transfer_deck(monkeypatch, tmp_path)
+    levels = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith(("vtp", "vtn"))}
+    for index, value in enumerate(blocks.TRANSFER_INPUTS):
+        assert levels[f"vtp{index}"] - levels[f"vtn{index}"] == pytest.approx(value, abs=1e-6)
+        assert levels[f"vtp{index}"] + levels[f"vtn{index}"] == pytest.approx(1.0, abs=1e-6)
