@@ -217,10 +217,10 @@ def hold_delays(output, reference, holds, label):
     return np.array(delays)
 
 
-def varactor_range(env, low, high, vrdac):
-    """Delay of the real PI output crossing over vctrl, worst code of a quadrant's end and middle."""
+def varactor_range(env, low, high, vrdac, count=VCTRL_POINTS):
+    """Delay of the real PI output crossing over vctrl at count points, worst code of a quadrant's end and middle."""
     vdd = env["vdd"]
-    points = np.linspace(low, high, VCTRL_POINTS)
+    points = np.linspace(low, high, count)
     # vctrl steps once a hold, each step just after a PI crossing so that the next one has settled
     hold = HOLD_PERIODS * PERIOD
     first = SETTLE_PERIODS * PERIOD

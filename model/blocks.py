@@ -130,7 +130,12 @@ def ctle_block(corner, folder):
 
 SUMMER_PAD = 0.1
 TAP_CODES = (0, 32, 63)
-SUMMER_PERIODS = 3
+# Periods before the window that the summer and transfer decks read. Against the window three periods
+# in, the summer's gain moved by up to 0.2 %, its tap weight by up to 0.8 % a code and the tap offset by
+# up to 0.42 mV at tt, ss and ff, at under half the CPU time. The tap ways' outputs ring by a few
+# tenths of a millivolt from window to window, and the tap weight moved by up to 1.5 % between the
+# windows two and three periods in.
+SUMMER_PERIODS = 1
 PHASE_START = 20e-12
 PHASE_EDGE = 20e-12
 
@@ -226,10 +231,13 @@ def summer_block(corner, folder):
 
 
 # DC inputs of the transfer, differential at the summer pins. The gain is taken between +-TRANSFER_SMALL.
-TRANSFER_INPUTS = (0.0, 0.05, -0.05, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.35, -0.35, 0.4, -0.4, 0.5, -0.5)
+# The fit reads the two inputs about the compression on each side, which lay between 200 and 300 mV at
+# tt, ss and ff, so the inputs end at 300 mV; a summer that compresses later stops the block.
+TRANSFER_INPUTS = (0.0, 0.05, -0.05, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3)
 TRANSFER_SMALL = 0.05
 # Ways a set of bench phases, as in the summer deck. The phase edges slow with the load, and 17 ways on
-# one set shortened the window from 57.4 to 50.9 ps at tt and the gain with it.
+# one set shortened the window from 57.4 to 50.9 ps at tt and the gain with it. A set short of ways is
+# filled with clk_ways alone, which load its phases as whole ways do.
 TRANSFER_GROUP = 5
 
 
@@ -239,16 +247,20 @@ def summer_transfer(corner, folder, common):
     from the integrate edge to the sampling instant."""
     vdd = corner.vdd
     stop = SUMMER_PERIODS * PERIOD + PHASE_START + 2 * UI
-    if len(TRANSFER_INPUTS) % TRANSFER_GROUP:
-        raise spice.SimulationError(f"the transfer's {len(TRANSFER_INPUTS)} inputs do not fill sets of {TRANSFER_GROUP}")
     lines = supply_lines(corner) + ["xbias vbn vbp supply 0 bias_gen"]
     lines.append("xdac " + " ".join(["0"] * 6) + " vbn vtap supply 0 tap_dac")
     trims = " ".join(["0"] * 7)
-    for index, value in enumerate(TRANSFER_INPUTS):
+    sets = -(-len(TRANSFER_INPUTS) // TRANSFER_GROUP)
+    for index in range(sets * TRANSFER_GROUP):
         group = f"g{index // TRANSFER_GROUP}"
         if index % TRANSFER_GROUP == 0:
             lines += phase_lines(vdd, group)
         phases = " ".join(f"{phase}{group}" for phase in ("ck0", "ck90", "ck180", "ck270"))
+        if index >= len(TRANSFER_INPUTS):
+            lines.append(f"xload{index} {phases} intl{index} rstbl{index} sclkl{index} stbl{index} cpgl{index} "
+                         "supply 0 clk_way")
+            continue
+        value = TRANSFER_INPUTS[index]
         lines += [f"vtp{index} tp{index} 0 {common + value / 2:.6f}", f"vtn{index} tn{index} 0 {common - value / 2:.6f}",
                   f"xclk{index} {phases} int{index} rstb{index} sclk{index} stb{index} cpg{index} supply 0 clk_way",
                   f"xsum{index} tp{index} tn{index} 0 0 int{index} rstb{index} stb{index} vbn vtap o{index}p o{index}n "
@@ -294,9 +306,13 @@ def ctle_prbs(corner, folder):
               "xctle1 padp padn vbn c1p c1n supply 0 ctle_stage",
               "xctle2 c1p c1n vbn c2p c2n supply 0 ctle_stage",
               "croutep c2p 0 '1f*cap_scale*wire_scale'", "crouten c2n 0 '1f*cap_scale*wire_scale'"]
-    lines += [f"xsum{way} c2p c2n 0 0 supply 0 0 vbn 0 s{way}p s{way}n supply 0 summer" for way in range(4)]
-    lines += control_lines(SOURCE_STEPPING) + ["save v(c2p) v(c2n)", f"tran 1p {stop:.5e} 0 {STEP:g}",
-                                               "wrdata prbs.dat v(c2p) v(c2n)", ".endc", ".end"]
+    # The four summers sit in one state on the same nets, so one copy of four-fold devices stands for them.
+    lines += spice.parallel_cell(pathlib.Path(corner.netlist).read_text(), "summer", 4)
+    lines.append("xsum c2p c2n 0 0 supply 0 0 vbn 0 sp sn supply 0 summer_x4")
+    # KLU, because the channel's ladder makes the matrix large: a quarter less CPU time at tt, with the
+    # same samples within 1 uV
+    lines += control_lines(SOURCE_STEPPING + " klu") + ["save v(c2p) v(c2n)", f"tran 1p {stop:.5e} 0 {STEP:g}",
+                                                        "wrdata prbs.dat v(c2p) v(c2n)", ".endc", ".end"]
     cpu = spice.run(folder, "prbs", lines)
     data = waves.read_wrdata(folder / "prbs.dat", ["v(c2p)", "v(c2n)"])
     if data.time[-1] < 0.999 * stop:
@@ -391,6 +407,11 @@ LEAK_KICK = 0.05
 # The assist runs keep the bench's 2 ps step: at 3 ps the gain moved by 0.15 %, and that alone moved
 # the link model's jitter tolerance with the assist on by 0.03 UIpp at tt.
 
+# The delay falls steadily with vctrl, so the range is the difference at the compliance ends, and the
+# bench's three inner points only add time. One step over the whole range read the range 0.03 ps
+# (0.4 %) wider at tt than the bench's five points, at 60 % of their CPU time.
+RANGE_POINTS = 2
+
 
 def assist_block(corner, folder):
     """Range, latency, phase per volt, vctrl step per vote and leak from the assist bench's own runs."""
@@ -401,7 +422,7 @@ def assist_block(corner, folder):
     environment = {"header": str(corner.header), "netlist": str(corner.netlist), "dir": str(folder), "vdd": corner.vdd}
     try:
         low, high, vrdac = assist.compliance(environment)
-        span, _ = assist.varactor_range(environment, low, high, vrdac)
+        span, _ = assist.varactor_range(environment, low, high, vrdac, RANGE_POINTS)
         assist.groups_under_test = lambda: list(VOTE_GROUPS)
         mismatches, checked, _, charge_error, latency, _ = assist.chain(environment, vrdac)
     except SystemExit:
