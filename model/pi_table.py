@@ -43,6 +43,9 @@ CONTROL_EDGE = 20e-12
 # at a singular matrix on a varactor gate.
 STEP = 3e-12
 METHOD = "trap"
+# The lane's current and voltage tolerances took 4 % off the Newton iterations at tt and moved the
+# table by at most 0.007 ps.
+TOLERANCES = "abstol=1e-10 vntol=1e-5"
 CLOSURE_LIMIT = 1.0e-12
 # Gate fins on each phase besides way 0's clk_way and the retiming inverters: the three other clk_ways
 # (43 fins a phase in all, of which way 0 takes 20 on ck0, 8 on ck90, 9 on ck180 and 6 on ck270), demux2
@@ -216,7 +219,7 @@ def deck(corner, codes, controls, vrdac):
     vectors += ["v(int0)"] + [f"v({phases[0]})" for phases in WAY_PHASES]
     # Source stepping from the start: the full mixers' flops otherwise send the operating point into a
     # long dynamic gmin stepping.
-    lines += [f".options method={METHOD} noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
+    lines += [f".options method={METHOD} {TOLERANCES} noopiter gminsteps=0", ".control", "save " + " ".join(vectors), f"tran 1p {stop:.5e} 0 {STEP:g}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata pi.dat " + " ".join(vectors),
               "rusage all", ".endc", ".end"]
     return lines, vectors, times, stop
