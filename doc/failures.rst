@@ -960,3 +960,51 @@ Slicer in-place runs at a 5 ps step
    solver then failed its operating point. The in-place runs keep 4 ps. Skipping the bisection runs'
    operating points with the first run's node voltages as initial conditions gave a 23 mV trim range
    against 136 mV, so every bisection run keeps its operating point.
+
+Subcircuit multiplier lost on OSDI devices
+   The model's PRBS deck carried its four load summers as four instances. One instance with m=4 on
+   its subcircuit call gave CTLE samples up to 5.6 mV off those of the four (peak 295.38 against
+   294.43 mV, PRBS deck of the summer block run by hand at tt), because ngspice does not pass a
+   subcircuit's multiplier to OSDI devices: a check deck with m=4 on the call drew one cell's
+   current. The block now writes a copy of the summer with m on every device, resistor and
+   capacitor, which gave the same samples within 1 uV at 20.5 against 29.8 CPU s (both on KLU).
+
+PRBS deck at a larger step
+   At 3 and 4 ps the PRBS deck's CTLE samples moved by up to 26.6 and 66.3 mV against 2 ps (same hand
+   runs at tt), because the behavioural TX legs set no breakpoints and the step then shapes their
+   edges. The deck keeps 2 ps.
+
+KLU in the summer and transfer decks
+   KLU took a quarter off the PRBS deck, whose channel ladder makes the matrix large, with the same
+   iterations and samples. The summer deck took 28.1 against 26.6 CPU s and the transfer deck 81.8 CPU
+   s against about 74 (hand runs at tt), with the same iterations, because device evaluation is nearly
+   all of their time. Both keep the default solver.
+
+PI table's Newton iterations barely follow the tolerances
+   The PI table deck takes about 3.9 Newton iterations a time point at tt. The lane's abstol and
+   vntol cut them by 4 % (26,647 against 27,749) and moved the table by at most 0.007 ps, and a
+   relative tolerance of 2e-3 cut them by as much (26,587) and moved it by 0.011 ps (hand runs of the
+   block's deck at tt). The deck now runs on the lane's tolerances. Read from the same run, the table
+   with one overlap code fewer moved by 0.06, 0.09 and 0.05 ps rms at tt, ss and ff, and way 0's edge
+   at code 0 still moved by 0.6 ps in the lead's last period, so the sweep and the lead stay.
+
+Assist chain cut short
+   The assist chain's run read back to 3.0 instead of 3.25 ns moved the phase gain per volt by 0.1 %
+   at tt, because the gain of the last vote takes the last clock edge of the run. At 0.15 % the link
+   model's jitter tolerance had moved by 0.03 UIpp, so the chain keeps its length.
+
+Varactor range on one code
+   The assist block reads the range at a quadrant's end and its middle and keeps the smaller. The
+   middle (code 16) gave the smaller range at tt and ss (8.63 and 5.73 ps against 9.27 and 6.76) but
+   the end (code 0) at ff (10.78 against 11.44 ps), in block runs of the previous tree, so both
+   codes stay.
+
+Block runs short of a 35 % CPU cut
+   The summer, PI and assist block runs were to take 35 % less CPU at every corner with the same
+   parameters. Run side by side with the previous tree, one ngspice each on a shared host, they took
+   249, 281 and 288 CPU s at tt, ss and ff against 334, 378 and 413 s, 25 to 30 % less, and their
+   device time points fell by 28 % at each corner. The summer block fell by about 60 % and the assist
+   block's decks by a quarter, but the PI table deck, 40 % of the time before, only lost 3 to 4 % of its
+   Newton iterations (see the entries above on its tolerances, its overlap codes and its lead, on KLU,
+   and on the assist chain and range). Not met: a further cut needs the PI table itself read in fewer
+   device time points without moving it.

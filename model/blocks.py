@@ -408,8 +408,9 @@ LEAK_KICK = 0.05
 # the link model's jitter tolerance with the assist on by 0.03 UIpp at tt.
 
 # The delay falls steadily with vctrl, so the range is the difference at the compliance ends, and the
-# bench's three inner points only add time. One step over the whole range read the range 0.03 ps
-# (0.4 %) wider at tt than the bench's five points, at 60 % of their CPU time.
+# bench's three inner points only add time. One step over the whole range read the range 0.03 and
+# 0.06 ps wider at tt and ss than the bench's five points, at 60 % of their time points. The delay at
+# the low end still creeps by about 0.1 ps a period when it is read, in both.
 RANGE_POINTS = 2
 
 

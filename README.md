@@ -149,7 +149,7 @@ integrate window within 0.84 to 1.15 ps of 62.5 ps at tt, ss and ff.
 The summer is a 32-fin pair on split 16-fin tails with 3.5 kohm between its sources. Pair and tails
 run all the time (125 uA a summer at tt), and an integrate switch and a dump switch on each drain
 steer the current into the 26 fF integration capacitors only during the window. The model's summer
-block reads its DC transfer as loaded, 15 ways at DC inputs of up to +-500 mV with their clk_way and
+block reads its DC transfer as loaded, nine ways at DC inputs of up to +-300 mV with their clk_way and
 slicers, and the CTLE output over one PRBS7 period through the channel. The 1 dB compression input is
 where the output falls 1 dB below the slope between +-50 mV, and the share counts the CTLE output's
 samples on a 1 ps grid whose magnitude lies within it. At 5 kohm every sample lay inside at every
@@ -235,6 +235,11 @@ rest 1.4. It ended `SIGNOFF FAIL`, because the ff lane's right eye edge lay beyo
 the scan's far pair is now 24 ps out and has not been run again. The clean clone of the previous tree
 took 104.7 CPU minutes. `.ci/run` prints this account and enforces the budget once `signoff/pending`
 no longer lists `ci-cpu-budget`.
+
+Since that run the model's summer, PI and assist block runs, which the lane and model benches repeat
+at each corner, take about a quarter less CPU time. Run side by side with the previous tree on a
+shared host (`python3 -m model.blocks`' three block runs, one ngspice each) they took 249, 281 and
+288 CPU s at tt, ss and ff against 334, 378 and 413 s. The PI table is now half of what remains.
 
 ## How the lane works
 
