@@ -1008,3 +1008,12 @@ Block runs short of a 35 % CPU cut
    Newton iterations (see the entries above on its tolerances, its overlap codes and its lead, on KLU,
    and on the assist chain and range). Not met: a further cut needs the PI table itself read in fewer
    device time points without moving it.
+
+Link model on the cheaper block runs
+   On parameter files whose summer, PI and assist blocks came from the cheaper runs (the other blocks
+   unchanged), ``python3 -m model.run`` moved the eye by +0.04, +0.55 and -0.4 mV, jtol_on_uipp by
+   -0.006, -0.008 and -0.012 UIpp and the tap code from 36 to 37 and from 60 to 63 at tt, ss and ff;
+   the lock code moved from 126 to 125 at ss only and the level code nowhere. Each block alone moves
+   these as much: at ss the PI table alone, within 0.014 ps of the old one, moved the lock code to 125
+   and the tap code to 63, and at ff the summer alone moved jtol_on_uipp by -0.031 UIpp. Left as they
+   are, since the model's lock and tap search turn on such small changes.
