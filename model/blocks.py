@@ -100,20 +100,27 @@ def tx_lines(common_mode):
     return lines
 
 
-def ctle_block(corner, folder):
-    """Transient of an isolated bit through the channel into rx_term and both CTLE stages, loaded by four summers."""
-    lane = spice.bench_module("lane")
-    channel = channels.selected()
-    stop = LAUNCH + channel.line.delay + PULSE_UI * UI
-    lines = supply_lines(corner) + [f".include {channel.path}", "vcal cal 0 0"]
-    lines += tx_lines(lane.TERMINATION * corner.vdd)
+def front_end_lines(corner, channel, tx):
+    """TX legs, channel, rx_term and both CTLE stages, loaded by the four summers held at the start of their
+    window, as the ctle bench loads them. The four summers sit in one state on the same nets, so one copy of
+    four-fold devices stands for them (the same samples within 1 uV in the PRBS7 deck at tt)."""
+    lines = supply_lines(corner) + [f".include {channel.path}", "vcal cal 0 0"] + list(tx)
     lines += ["xch txp txn padp padn channel", "xbias vbn vbp supply 0 bias_gen",
               "xterm padp padn cal supply 0 rx_term",
               "xctle1 padp padn vbn c1p c1n supply 0 ctle_stage",
               "xctle2 c1p c1n vbn c2p c2n supply 0 ctle_stage",
               "croutep c2p 0 '1f*cap_scale*wire_scale'", "crouten c2n 0 '1f*cap_scale*wire_scale'"]
-    # each summer held at the start of its window, as the ctle bench loads them
-    lines += [f"xsum{way} c2p c2n 0 0 supply 0 0 vbn 0 s{way}p s{way}n supply 0 summer" for way in range(4)]
+    lines += spice.parallel_cell(pathlib.Path(corner.netlist).read_text(), "summer", 4)
+    lines.append("xsum c2p c2n 0 0 supply 0 0 vbn 0 sp sn supply 0 summer_x4")
+    return lines
+
+
+def ctle_block(corner, folder):
+    """Transient of an isolated bit through the channel into rx_term and both CTLE stages, loaded by four summers."""
+    lane = spice.bench_module("lane")
+    channel = channels.selected()
+    stop = LAUNCH + channel.line.delay + PULSE_UI * UI
+    lines = front_end_lines(corner, channel, tx_lines(lane.TERMINATION * corner.vdd))
     lines += control_lines(SOURCE_STEPPING) + ["save v(c2p) v(c2n) v(padp) v(padn)", f"tran 1p {stop:.5e} 0 {STEP:g}",
                                                "wrdata ctle.dat v(c2p) v(c2n) v(padp) v(padn)", ".endc", ".end"]
     cpu = spice.run(folder, "ctle", lines)
@@ -300,16 +307,8 @@ def ctle_prbs(corner, folder):
     start = LAUNCH + channel.line.delay + PRBS_WARM_BITS * UI
     end = start + prbs.PERIOD * UI
     stop = end + 2 * UI
-    lines = supply_lines(corner) + [f".include {channel.path}", "vcal cal 0 0"]
-    lines += txsource.pwl_sources(bits, start=LAUNCH, common_mode=common, breakpoints=False)
-    lines += ["xch txp txn padp padn channel", "xbias vbn vbp supply 0 bias_gen",
-              "xterm padp padn cal supply 0 rx_term",
-              "xctle1 padp padn vbn c1p c1n supply 0 ctle_stage",
-              "xctle2 c1p c1n vbn c2p c2n supply 0 ctle_stage",
-              "croutep c2p 0 '1f*cap_scale*wire_scale'", "crouten c2n 0 '1f*cap_scale*wire_scale'"]
-    # The four summers sit in one state on the same nets, so one copy of four-fold devices stands for them.
-    lines += spice.parallel_cell(pathlib.Path(corner.netlist).read_text(), "summer", 4)
-    lines.append("xsum c2p c2n 0 0 supply 0 0 vbn 0 sp sn supply 0 summer_x4")
+    lines = front_end_lines(corner, channel,
+                            txsource.pwl_sources(bits, start=LAUNCH, common_mode=common, breakpoints=False))
     # KLU, because the channel's ladder makes the matrix large: a quarter less CPU time at tt, with the
     # same samples within 1 uV
     lines += control_lines(SOURCE_STEPPING + " klu") + ["save v(c2p) v(c2n)", f"tran 1p {stop:.5e} 0 {STEP:g}",
