@@ -91,47 +91,61 @@ its environment to a command bench, so ``make lane-channel2`` runs::
 Lane on the long channel
 ------------------------
 
-``make lane-channel2`` was run once at tt, on the tree of this branch with main merged at 02:50 UTC
-(merge commit d87221d and the fix of the model's CTLE PRBS block after it). Every deck of the run,
-the model's channel, CTLE pulse and summer PRBS blocks and the lane's main and margin runs, included
-``channel/channel_long.sp``. The model's channel block read 15.49 dB at 8 GHz into rx_term
-(schematic, ngspice AC). The logic, trained on the model, locked at PI code 126 with tap 30, level 29,
-data trims -4, 14, 7, 1 and error trims -3, 4, -4, -9, kp 15, rdac 8, cp_up 4 and cp_dn 1, with 0
-errors in 8,192 bits of its own bench on the model.
-
-The bench then failed, so it gave none of the figures below. The main run reached its 20 ns stop,
-but the demux delivered only 272 bits, and after the 48 bits that the bench skips only 224 were left
-against the 254 it needs (``lane: 224 bits to compare after skipping 48, need 254``). In the main
-run's waveforms the four slicer clocks run regularly only from 3.3 to 3.7 ns and clk2g only from
-3.69 ns, where the bench counts on clocks from the supply ramp. The clock chain does not see the
-channel, so we take this for a start-up of the merged clock cells, but the lane on the base channel
-was not run on the same tree to show it, and its cause was not found.
+``make lane-channel2`` was run once at tt on commit af40514 (the degenerated summer at 3.5 kohm, the
+lane started at its operating point), with nothing of the lane, the model or the logic tuned on this
+ladder. Every deck of the run, the model's channel, CTLE pulse and summer PRBS blocks and the lane's
+main and margin runs, included ``channel/channel_long.sp``. The logic, trained on the model of the
+run's own block runs, locked at PI code 126 with tap 38 and level 36, and the transistor lane on those
+controls (mismatch seed 1) gave the figures below, beside those of the base channel from the run of
+``signoff sim signoff/gangtrack.toml lane --corner tt`` on commit 1c8cc44 (the same cells). The
+agreement rows hold on the long channel as on the base one, and its two misses, the lock offset and
+the share of ones over the level, miss by about as much on both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 40 20 20 20
 
-   * - Figure, ``make lane-channel2`` at tt
-     - Value
-     - Source
-   * - bit_errors, bits_compared
-     - not measured, 224 of 254 bits
-     - schematic
-   * - eye_height_mvpp
-     - not measured
-     - schematic
+   * - Figure at tt (lane bench, schematic; model against schematic for the errors)
+     - long channel
+     - base channel
+     - Target
+   * - bit_errors / bits_compared
+     - 0 / 272
+     - 0 / 272
+     - 0, at least 254
+   * - eye_height_mvpp, worst way
+     - 157.5
+     - 155.8
+     -
    * - eye_error_pct
-     - not measured
-     - model against schematic
+     - 16.8
+     - 17.4
+     - at most 20
    * - margin_error_pct
-     - not measured
-     - model against schematic
+     - 10.1
+     - 6.1
+     - at most 20
    * - lock_offset_codes
-     - not measured
-     - schematic
+     - -3.69
+     - -4.71
+     - at most 1 (design review R2)
    * - error_ones_on_ones
-     - not measured
-     - schematic
+     - 0.656
+     - 0.649
+     - 0.35 to 0.65
+   * - window_error_ps
+     - 2.85
+     - 3.06
+     - at most 3
    * - Controls from the logic: PI, tap, level
-     - 126, 30, 29
-     - model (logic trained on it)
+     - 126, 38, 36
+     - 124, 42, 37
+     -
+   * - Energy (pJ/b)
+     - 0.296
+     - 0.296
+     - at most 1.2
+
+The earlier attempt, on a tree before the PI mixers' bias start-up was fixed, stopped with 224 of the
+254 bits it needs, because the four slicer clocks ran regularly only from 3.3 ns (design failure
+"PI clocks started 3 ns late").
