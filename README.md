@@ -212,7 +212,7 @@ model on each corner's parameter file in `model/params/`) runs 9 cases: a cold s
 PRBS error at tt, ss and ff, an offset beyond the trim range (fail code 1, no lock), data forced to
 all zeros and to all ones after lock (fail code 3), a 0.4 UI phase step and a 200 ppm frequency
 offset (re-lock), and a 32-word acquisition limit (FAILED). The training trace of the tt case is
-`doc/training_trace.png`, from an earlier run. In the clean-clone CI run of this tree the bench ran
+`doc/training_trace.png` (model), drawn by `signoff sim signoff/gangtrack.toml logic` on the parameter files that `make params` wrote from the present cells. In the clean-clone CI run of this tree the bench ran
 the 9 cases with no failure and no unknown output bit after reset (155 CPU s).
 
 ### Flow
