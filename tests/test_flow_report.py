@@ -1,5 +1,6 @@
 """Report reading of the flow script, run through tclsh as the bench runs it."""
 
+import json
 import pathlib
 import shutil
 import subprocess
@@ -144,3 +145,19 @@ def test_failed_flow_fails_the_bench(tmp_path):
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert (tmp_path / "flow" / "cpu_seconds.json").exists()
+
+
+@pytest.mark.parametrize("burn_seconds", [0.5, 1.5])
+def test_cpu_record_counts_the_flow_children(tmp_path, burn_seconds):
+    tclsh = shutil.which("tclsh")
+    assert tclsh, "tclsh is not on PATH"
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    burn = "import time; start = time.process_time()\\nwhile time.process_time() - start < %g: pass" % burn_seconds
+    (flow_home / "Makefile").write_text("all:\n\tpython3 -c \"exec('%s')\"\n" % burn)
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "FLOW_HOME": str(flow_home)}
+    result = subprocess.run([tclsh, str(SCRIPT)], capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    record = json.loads((tmp_path / "flow" / "cpu_seconds.json").read_text())
+    assert record["bench"] == "flow"
+    assert burn_seconds - 0.05 <= record["seconds"] <= burn_seconds + 0.4
