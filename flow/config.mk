@@ -20,6 +20,8 @@ export HOLD_SLACK_MARGIN = 10
 export NUM_CORES = 2
 export SKIP_REPORT_METRICS = 1
 export GPL_ROUTABILITY_DRIVEN = 0
+# The global router's step has computed pin access already and stored it in the database.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 export SYNTH_ARGS = -noabc
 export ADDER_MAP_FILE =
 export REMOVE_ABC_BUFFERS = 1
