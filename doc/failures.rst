@@ -683,9 +683,32 @@ Pin access computed twice
    ``-no_pin_access`` through ``DETAILED_ROUTE_ARGS``, so the router took the access points that
    the global-routing step had stored in the database. Its first pass gave the same 3,464
    violations, with the same count in every class and layer, as trial run 6 with its own pin access.
-   This saves about 9 CPU minutes, but it is not in ``config.mk`` because no run with it has yet
-   ended clean. Trial run 7 was stopped 80 % into the router's second pass, with 919 violations
-   left, after 95 CPU minutes in all (77 of them in the router).
+   Trial run 7 was stopped 80 % into the router's second pass, with 919 violations left, after 95
+   CPU minutes in all (77 of them in the router). The run of commit 4ef185f has it in
+   ``config.mk`` and ended clean, with the same violations after each pass, the same wire length
+   and vias and the same slack as the run of commit 1067a22, in 112.9 CPU minutes against 126.8
+   (the router 90.3 against 105.1).
+
+Clock nets on M4 and above did not slow the router
+   The clock tree step clones the word clock's inverter next to each of the 1,327 word registers,
+   so the global router counts 1,443 clock nets, which the kit keeps on M4 to M7. Trial run 8
+   started from the placement of the run of commit 1067a22 with ``MIN_CLK_ROUTING_LAYER = M2`` and
+   the router's stored pin access. Its first pass reached the same 691 violations at 30 % as that
+   run, at the same pace (3.9 against 3.7 elapsed minutes to 30 %), so the clock layers are not what
+   costs. It was stopped at 50 % of the first pass.
+
+Router cost set by the size of the logic
+   The kit's own example (gcd, 291 cells) through the same stock flow on this machine, with two
+   threads and the machine loaded by other work, took 5.4 CPU minutes: 30 and 35 CPU s of pin
+   access before global routing and in the router, then router passes of 30, 36, 33 and 5 CPU s,
+   and 2 to 15 CPU s for each of its 17 other steps. The router's first pass costs about 0.07 CPU s
+   a net there and 0.11 in gt_logic (2,072 CPU s for 18,798 nets in the run of commit 1067a22),
+   and it did not change with a die of twice the area (trial runs 6 and 7) or with the clock nets'
+   layers (trial run 8). With 15,777 cells after synthesis, gt_logic's first pass alone costs 34
+   to 37 CPU minutes and pin access 8 to 11, so no setting of the flow brings the whole run near
+   the 8 CPU minutes that CI leaves for it, and the kit's 291-cell example already takes two
+   thirds of that. Not fixed: the run of commit 4ef185f still took 112.9 CPU minutes. Only a much
+   smaller logic, or the flow outside CI, would fit the budget.
 
 Model
 -----

@@ -35,6 +35,9 @@ Flow settings
    * - ``SKIP_REPORT_METRICS = 1``, ``REMOVE_ABC_BUFFERS = 1``, ``GPL_ROUTABILITY_DRIVEN = 0``
      - no metric reports, no timing repair before placement and no routability loop in global
        placement, for CPU time
+   * - ``DETAILED_ROUTE_ARGS``
+     - the stock arguments of the router plus ``-no_pin_access``, so that the router takes the pin
+       access that the global routing step computed and stored, instead of computing it again
    * - ``NUM_CORES = 2``
      - two threads at most
 
@@ -80,13 +83,13 @@ per-corner timing does not show.
 Results
 -------
 
-The run of ``tclsh flow/flow.tcl`` with the configuration and SDC of commit 1067a22 (``build/flow``,
-two threads, under ``/usr/bin/time -v`` on an 8-core machine shared with other work) is the only
-one with the present settings. Its synthesis gave 15,777 cells (2,056 um2, 1,443 registers). The
-flow's own repair, with both corners in one session, cleared every setup and hold miss after the
-clock tree (539 hold buffers) and found none after global routing, and the detailed router ended
-with no violation after four passes. The script printed these figures, from OpenSTA on the routed
-layout with the flow's OpenRCX parasitics:
+The run of ``tclsh flow/flow.tcl`` with the configuration and SDC of commit 4ef185f (``build/flow``,
+two threads, under ``/usr/bin/time -v`` on an 8-core machine loaded by other work) is the only one
+with the present settings. Its synthesis gave 15,777 cells (2,056 um2, 1,443 registers). The flow's
+own repair, with both corners in one session, cleared every setup and hold miss after the clock
+tree and found none after global routing, and the detailed router ended with no violation after
+four passes. The script printed these figures, from OpenSTA on the routed layout with the flow's
+OpenRCX parasitics:
 
 .. list-table::
    :header-rows: 1
@@ -105,11 +108,14 @@ layout with the flow's OpenRCX parasitics:
      - 0
      -
 
-The routed block, drawn by ``benches/flow_image.py`` from this run's GDS, is ``doc/logic_routed.png``
-(M2 to M7 only).
+The run of commit 1067a22 before it, which computed pin access again in the router, gave the same
+figures, the same violation count after each of the router's passes and the same routed wire
+length (60,494 um) and via count (167,380). The routed block, drawn by ``benches/flow_image.py``
+from that run's GDS, is ``doc/logic_routed.png`` (M2 to M7 only).
 
-The run took 69.8 minutes and 126.8 CPU minutes (user and system time of every process). By step,
-from the flow's logs:
+The run took 64.0 minutes and 112.9 CPU minutes (user and system time of every process, from
+``/usr/bin/time``; the script's own record gave 6,771 CPU s), against 126.8 for the run of commit
+1067a22. By step, from the flow's logs:
 
 .. list-table::
    :header-rows: 1
@@ -118,37 +124,32 @@ from the flow's logs:
    * - Step
      - CPU min
    * - synthesis (Yosys, one ABC pass)
-     - 1.7
+     - 2.0
    * - floorplan, tap cells, power grid
      - 0.8
    * - global placement, timing-driven
-     - 2.7
+     - 3.3
    * - resizing and detailed placement
-     - 0.8
+     - 0.7
    * - clock tree and its timing repair
-     - 1.7
-   * - global routing (8.6 of it in pin access)
-     - 10.8
-   * - detailed routing: pin access 9.6, then four passes of 34.5, 36.2, 17.4 and 5.6 that left
-       3,725, 310, 185 and 0 violations
-     - 105.1
+     - 1.9
+   * - global routing (8.9 of it in pin access)
+     - 11.2
+   * - detailed routing: four passes of 34.2, 34.6, 15.5 and 4.6 that left 3,725, 310, 185 and 0
+       violations
+     - 90.3
    * - fill, GDS and the final report with extraction
-     - 2.0
-   * - the script's timing at each corner
+     - 1.6
+   * - the script's timing at each corner, and the rest
      - 1.1
 
-So the flow is far over the 15 CPU minutes that the CI budget leaves it, and the detailed router
-is five sixths of it. Pin access alone costs about 9 CPU minutes and the stock flow runs it twice,
-once before global routing and again in the detailed router. The settings that cut CPU time without
-touching a limit are already in ``config.mk``; the first trial run, with metric reports, the
-routability loop and two ABC passes, spent 11.5 CPU minutes up to detailed placement against 6.1
-here. A lower placement density (utilization 25 % and density 0.40) did not help: the router's
-first pass cost 36 CPU minutes and left 3,464 violations, most of them on M2 at the cell pins. The
-router's second pin access can be skipped with ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS``, which
-gave the same first pass and saves about 9 CPU minutes, but no run with it has ended clean yet. The
-trial runs are in the design failures, "Logic flow". With the first routing pass alone above the
-flow's share, the present settings stay and the flow remains over its budget. Its bench is
-therefore left out of the signoff configuration, and the flow rows stay in ``signoff/pending``
-with the figures of the run above.
+So the flow is still far over the 8 CPU minutes that the CI budget can leave it, and the router's
+first pass alone costs four times that. The cost follows the size of the logic and not a setting
+of the flow: the router's first pass costs about 0.11 CPU s a net here, and the kit's own gcd
+example (291 cells) took 5.4 CPU minutes through the same flow on this machine. A lower placement
+density and the clock nets' routing layers left the first pass unchanged, and the router's second
+pin access, now skipped, was the one saving found (see the design failures, "Logic flow"). The
+flow's bench therefore stays out of the signoff configuration, and the flow rows stay in
+``signoff/pending`` with the figures of the run above.
 
 LVS is not run. The stock flow's ``make lvs`` fails as installed, so no LVS figure is claimed.

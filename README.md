@@ -212,13 +212,14 @@ the 9 cases with no failure and no unknown output bit after reset (155 CPU s).
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`),
 with both clocks constrained, the word crossing as a multicycle path and
 a 5 % derate, at the slow and fast corners (`doc/flow.rst`). Its one run with the present settings
-(the configuration and SDC of commit 1067a22, `build/flow`) gave the figures below (OpenSTA on the
+(the configuration and SDC of commit 4ef185f, `build/flow`) gave the figures below (OpenSTA on the
 routed layout with OpenRCX parasitics), with 15,777 cells after synthesis. The routed block is
-`doc/logic_routed.png`. The run took 126.8 CPU minutes, 105 of them in the detailed router, far
-above the flow's share of the CI budget (about 15), so its bench is left out of the signoff
-configuration and the five flow rows stay in `signoff/pending` with these figures. Lower placement
-density and router settings did not bring it down (`doc/flow.rst`). The flow's `make lvs` fails as
-installed, so no LVS result is claimed.
+`doc/logic_routed.png`. The run took 112.9 CPU minutes, 90 of them in the detailed router, far
+above the 8 or so that the CI budget can leave the flow, so its bench is left out of the signoff
+configuration and the five flow rows stay in `signoff/pending` with these figures. The router's
+cost follows the size of the logic: its first pass alone takes 34 CPU minutes, and lower placement
+density or the clock nets' layers left it unchanged (`doc/flow.rst`). The flow's `make lvs` fails
+as installed, so no LVS result is claimed.
 
 | Flow figure | Slow | Fast | Limit |
 |---|---|---|---|
@@ -473,6 +474,6 @@ its single-bit pulse at full swing; and the lane's eye centre lies up to 5.4 PI 
 phase in the model. The assist lowers the model's JTOL at 40 MHz, and one vote moves the phase more
 than the charge pump's budget at tt and ff. At the crossed corners the PI's full pairs or unit
 sources run below vdssat at two of them, and one slicer's trim read unsteadily at ss and 0 °C on the
-earlier summer (`doc/corners.rst`). The logic routes clean through the stock flow, but its 127 CPU
+earlier summer (`doc/corners.rst`). The logic routes clean through the stock flow, but its 113 CPU
 minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
 doubled wire loads and the datasheet are not built. All of this stands in `signoff/pending`.
