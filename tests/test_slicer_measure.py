@@ -202,13 +202,15 @@ def test_tap_deck_has_one_copy_an_input(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    high = bench.Bench().tap_deck(1)
-    low = bench.Bench().tap_deck(-1)
+    deck = bench.Bench().tap_deck()
     for index, amplitude in enumerate(bench.TAP_INPUTS):
-        assert f"n.xsum{index}.ntap_p " in high
-        plus = float(next(line.split()[3] for line in high.splitlines() if line.startswith(f"vin{index}p ")))
-        minus = float(next(line.split()[3] for line in low.splitlines() if line.startswith(f"vin{index}p ")))
-        assert plus - minus == pytest.approx(amplitude, abs=1e-9)
+        assert f"n.xsum{index}.ntap_p " in deck
+        for side, sign in (("p", 1), ("n", -1)):
+            line = next(line for line in deck.splitlines() if line.startswith(f"vin{index}{side} "))
+            levels = [float(value) for value in line.replace(")", "").split()[4::2]]
+            # positive before the turn, negative after it, about the common mode
+            assert levels[0] - levels[-1] == pytest.approx(sign * amplitude, abs=1e-9)
+            assert levels[0] + levels[-1] == pytest.approx(2 * bench.COMMON_MODE, abs=1e-9)
 
 
 # Bench input
