@@ -70,8 +70,9 @@ ALONE_RESOLUTION = 1e-3
 CHUNK = 8
 # Most slicers a bisection deck holds, whatever the number of workers. ngspice's nodesets cost a search
 # over every node, so the operating point of a deck grows as the square of its slicers: at ss one worker's
-# deck of 112 slicers spent 277 CPU seconds on the slicers alone, against 138 for two decks of 56.
-LARGEST_CHUNK = 56
+# deck of 112 slicers spent 277 CPU seconds on the slicers alone, against 138 for two decks of 56. Smaller
+# decks also stop sooner, because a run lasts until its slowest slicer has decided.
+LARGEST_CHUNK = 28
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 # Margin in trim codes for the top bits left out of the trim search. A slicer's threshold in place sat up
 # to 22 mV, about 10 codes, from its threshold alone (ss).
@@ -107,6 +108,9 @@ PHASE_START = 20e-12
 PHASE_EDGE = 20e-12
 INPLACE_STOP = 0.85e-9
 INPLACE_SETTLE = 0.45e-9
+# A run for the summer outputs alone ends before any way's fourth clock: at tt the four ways' third clocks
+# come at 0.57 to 0.76 ns and way 3's fourth at 0.82 ns.
+SUMMER_STOP = 0.79e-9
 DECISION_DELAY = 80e-12
 SWITCH_SETTLE = PERIOD - DECISION_DELAY - SEGMENT_GUARD
 # the clock after a switch on which a trial's decision counts
@@ -323,11 +327,11 @@ class Bench:
             ]
         return lines
 
-    def inplace_deck(self, seed, codes, sources=False):
+    def inplace_deck(self, seed, codes, sources=False, stop=INPLACE_STOP):
         """The front end in place with the trims on the rails, or for a session with one source a trim input
         and room for every trial after the first segment."""
         vdd = self.vdd
-        stop = SESSION_STOP if sources else INPLACE_STOP
+        stop = SESSION_STOP if sources else stop
         lines = [f"vsup supply 0 {vdd}", "Cpadp padp 0 200f", "Cpadn padn 0 200f",
                  f".tran 0.5p {stop:g} 0 {INPLACE_STEP}"] + self.phases()
 
@@ -345,12 +349,17 @@ class Bench:
         lines.append(mismatch.flatten(self.cells + "\n" + text, seed=seed, scope=["xrx"]))
         return "\n".join(lines)
 
-    def inplace(self, folder, seed, codes, common_mode=False):
+    def inplace(self, folder, seed, codes, common_mode=False, decisions=True):
         """Summer output at each way's sampling instants and each slicer's ones density, and with common_mode
-        the mean common mode of the summer outputs at those instants."""
-        data = self.run(folder, "inplace", self.inplace_deck(seed, codes), INPLACE_VECTORS, SOURCE_STEPPING)
-        if data.time[-1] < 0.99 * INPLACE_STOP:
+        the mean common mode of the summer outputs at those instants. Without decisions the run ends at
+        SUMMER_STOP and gives the summer outputs alone, with no densities."""
+        stop = INPLACE_STOP if decisions else SUMMER_STOP
+        data = self.run(folder, "inplace", self.inplace_deck(seed, codes, stop=stop), INPLACE_VECTORS,
+                        SOURCE_STEPPING)
+        if data.time[-1] < 0.99 * stop:
             raise BenchError(f"{folder}: transient ended at {data.time[-1]:g} s")
+        if not decisions:
+            return read_summer(data, self.vdd, INPLACE_SETTLE, folder), None
         summer, ones, level = read_inplace(data, self.vdd, INPLACE_SETTLE, folder)
         if common_mode:
             return summer, ones, level
@@ -491,6 +500,19 @@ def read_inplace(data, vdd, start, where):
     return summer, ones, float(np.mean(levels))
 
 
+def read_summer(data, vdd, start, where):
+    """Summer output at each way's last sampling instant after start."""
+    summer = []
+    for way in range(4):
+        instants = measure.sampling_instants(data.time, data[f"v(xrx.sclk{way})"], vdd)
+        instants = instants[instants > start]
+        if not instants.size:
+            raise BenchError(f"{where}: way {way} has no slicer clock after {start:g} s")
+        differential = data[f"v(xrx.s{way}p)"] - data[f"v(xrx.s{way}n)"]
+        summer.append(float(measure.sample_at(data.time, differential, instants[-1:])[0]))
+    return summer
+
+
 def read_decision(data, vdd, way, expected, where):
     """A way's slicer clock within a tenth of a period of expected, the summer output there, and the
     decisions of the way's slicers DECISION_DELAY later, in the order of WAY_SLICERS."""
@@ -531,7 +553,7 @@ class InplaceSession:
         self.process = subprocess.Popen(["ngspice", "-p", f"{self.name}.sp"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         try:
-            self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=7"])
+            self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(INPLACE_VECTORS)])
             self.first = self.advance(INPLACE_STOP)
         except BenchError:
             self.close()
@@ -792,7 +814,7 @@ def main():
     trim_step = (low - high) / (2 * offset.TRIM_FULL)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         lane_future = pool.submit(lane_trim, bench, own[position * count:(position + 1) * count], trim_step)
-        others = {seed: pool.submit(bench.inplace, bench.folder / "total" / f"s{seed}", seed, zero)
+        others = {seed: pool.submit(bench.inplace, bench.folder / "total" / f"s{seed}", seed, zero, decisions=False)
                   for seed in TOTAL_SEEDS if seed != LANE_SEED}
         lane = lane_future.result()
         results = [lane.zero if seed == LANE_SEED else others[seed].result() for seed in TOTAL_SEEDS]

@@ -125,6 +125,17 @@ def test_read_inplace_fails_without_a_clock_after_the_start():
         bench.read_inplace(data, VDD, 0.45e-9, "test")
 
 
+def test_read_summer_takes_the_last_clock_in_the_run():
+    stop = bench.SUMMER_STOP
+    data = inplace_waves(stop, lambda way, time: -2e-3 * way + 3.0 * time, lambda index, number: 1)
+    summer = bench.read_summer(data, VDD, 0.45e-9, "test")
+    for way in range(4):
+        rises = way_rises(way, stop)
+        assert summer[way] == pytest.approx(-2e-3 * way + 3.0 * rises[-1], abs=2e-6)
+    with pytest.raises(bench.BenchError):
+        bench.read_summer(data, VDD, stop, "test")
+
+
 def test_read_decision_near_the_expected_clock():
     stop = 1.2e-9
     data = inplace_waves(stop, lambda way, time: -3e-3 + 0.0 * time,
@@ -320,7 +331,7 @@ def test_reset_nodesets_put_every_slicer_in_reset():
     assert len(values) == 1 + 2 * 10
 
 
-@pytest.mark.parametrize("workers, sizes", [(1, [56, 56]), (2, [56, 56]), (4, [28, 28, 28, 28])])
+@pytest.mark.parametrize("workers, sizes", [(1, [28] * 4), (2, [28] * 4), (8, [14] * 8)])
 def test_bisection_decks_stay_within_the_largest_chunk(monkeypatch, tmp_path, workers, sizes):
     run = bench.Bench.__new__(bench.Bench)
     run.folder = tmp_path
