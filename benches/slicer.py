@@ -553,7 +553,8 @@ class InplaceSession:
         self.process = subprocess.Popen(["ngspice", "-p", f"{self.name}.sp"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         try:
-            self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(INPLACE_VECTORS)])
+            self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                          "save " + " ".join(INPLACE_VECTORS)])
             self.first = self.advance(INPLACE_STOP)
         except BenchError:
             self.close()

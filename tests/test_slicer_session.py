@@ -262,7 +262,8 @@ def test_pipelined_search_closes_the_session_on_a_failure():
 def test_ngspice_failures_are_read_from_the_pipe():
     assert bench.NGSPICE_FAILED.search("ngspice 14 -> resume\nError: no such vector v(x)\n")
     assert bench.NGSPICE_FAILED.search("doAnalyses: TRAN:  Timestep too small; time = 1e-10\n")
-    assert not bench.NGSPICE_FAILED.search("doAnalyses: pause requested\n\nsimulation interrupted\nngspice 15 -> echo\n")
+    halted = "doAnalyses: pause requested\n\nsimulation interrupted\nngspice 15 -> echo\n"
+    assert not bench.NGSPICE_FAILED.search(halted)
 
 
 # Tap deck
