@@ -67,12 +67,12 @@ RESOLUTION = 0.5e-3
 # The raw and total sigmas are taken over tens of slicers, and 1 mV steps add about 0.3 mV rms to each
 # threshold. The trimmed residual, a difference of two thresholds a trim step apart, keeps RESOLUTION.
 ALONE_RESOLUTION = 1e-3
-CHUNK = 8
 # Most slicers a bisection deck holds, whatever the number of workers. ngspice's nodesets cost a search
 # over every node, so the operating point of a deck grows as the square of its slicers: at ss one worker's
 # deck of 112 slicers spent 277 CPU seconds on the slicers alone, against 138 for two decks of 56. Smaller
-# decks also stop sooner, because a run lasts until its slowest slicer has decided.
-LARGEST_CHUNK = 28
+# decks also stop sooner, because a run lasts until its slowest slicer has decided: at ss a slicer's step
+# took 0.101 and 0.092 CPU seconds of transient in decks of 56 and 28, and 0.076 in the trimmed decks of 8.
+LARGEST_CHUNK = 14
 TAP_INPUTS = (0.005, 0.02, 0.05, 0.15)
 # Margin in trim codes for the top bits left out of the trim search. A slicer's threshold in place sat up
 # to 22 mV, about 10 codes, from its threshold alone (ss).
@@ -297,7 +297,7 @@ class Bench:
         for span in sorted({slicer.high for slicer in slicers}):
             group = [slicer for slicer in slicers if slicer.high == span]
             steps = math.ceil(math.log2(2 * span / resolution))
-            count = max(min(WORKERS, math.ceil(len(group) / CHUNK)), math.ceil(len(group) / LARGEST_CHUNK))
+            count = math.ceil(len(group) / LARGEST_CHUNK)
             jobs += [(group[index::count], steps) for index in range(count)]
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
             futures = [pool.submit(self.bisect_chunk, self.folder / name / f"w{index}", chunk, steps)

@@ -332,7 +332,7 @@ def test_reset_nodesets_put_every_slicer_in_reset():
     assert len(values) == 1 + 2 * 10
 
 
-@pytest.mark.parametrize("workers, sizes", [(1, [28] * 4), (2, [28] * 4), (8, [14] * 8)])
+@pytest.mark.parametrize("workers, sizes", [(1, [14] * 8), (2, [14] * 8), (8, [14] * 8)])
 def test_bisection_decks_stay_within_the_largest_chunk(monkeypatch, tmp_path, workers, sizes):
     run = bench.Bench.__new__(bench.Bench)
     run.folder = tmp_path
@@ -347,3 +347,6 @@ def test_bisection_decks_stay_within_the_largest_chunk(monkeypatch, tmp_path, wo
     run.bisect_chunk = chunk
     found = run.thresholds("alone", [bench.Slicer("strongarm", seed, "xsa", 0, bench.RAW_SPAN) for seed in range(112)])
     assert sorted(seen) == sizes and found == pytest.approx([0.0] * 112, abs=1e-12)
+    seen.clear()
+    run.thresholds("trimmed_own", [bench.Slicer("strongarm", 1, "xsa", 0, bench.TRIMMED_SPAN) for _ in range(16)])
+    assert seen == [8, 8]
