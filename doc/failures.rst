@@ -262,6 +262,61 @@ Trim enable held weakly by a single pass device
    A pass device plus a clear device per enable held one output level weakly, which left a
    sign-dependent jump of 2 to 3.5 mV at code 0. The full transmission gate removed it.
 
+Slicer bench too dear for the CI
+   The slicer bench took 6.8, 6.8 and 7.8 CPU minutes at tt, ss and ff (``signoff sim ... slicer``,
+   two workers, beside other work), 22 of the CI's 150 at three corners, nearly all of it in device
+   evaluation. ngspice searches every node for each nodeset in each iteration that holds them, so the
+   operating point of a bisection step cost up to half its transient, and with one worker the ss
+   slicers alone took 277 CPU seconds in one deck of 112 slicers against 138 in two of 56. The decks
+   now set nodesets only on the latch, clock and output nodes, start their first step from every
+   slicer in reset instead of from source stepping, hold at most 14 slicers and stop once every
+   slicer has decided at 0.3 of the supply or just past the decision instant. They give the same
+   thresholds as before to the last digit at every corner. The in-place runs read each way's third
+   sampling instant instead of its fourth, and those of the dies other than the lane's end at 0.79 ns.
+   On seeds 1 and 2 at tt the summer outputs there lay within 0.11 mV of the fourth instant, but on
+   seed 3 one way's output moved by 1.7 mV, so the total offset sigma moved from 12.15 to 12.23 mV at
+   tt. The trim search, which took six in-place runs of 1.1 ns, now goes on in the ngspice session of
+   the lane die's code-zero run, and the tap deck turns its way n-1 inputs once instead of running
+   each polarity in a deck of its own (next entries). Run side by side with the bench before these
+   changes, one ngspice run each at a time beside other work, the bench took 3.40, 3.80 and 4.48 CPU
+   minutes at tt, ss and ff against 5.81, 6.57 and 7.48, so 40 to 42 % less. The same pairs varied
+   by up to 20 % from one run to the next with the machine's load. The worst trimmed offset moved with
+   the clock cycle that the trim search reads (below).
+
+Mismatch of the next die altered into a running deck
+   To save the settling of each total-offset run, the mismatch of seed 2 was altered into every device
+   of a running seed 1 deck at 0.85 ns (hand run at tt, schematic). Four clocks later the summer
+   outputs still lay 0.1 to 0.3 mV from those of seed 2's own run and were still moving, because a
+   run of its own starts the slow nodes at their operating point with the new mismatch. Each die
+   keeps its own run.
+
+Tap weight read one period after the turn
+   With the way n-1 inputs turned from positive to negative in one tap deck, the negative side one
+   period after the turn read 0.39 mV more at tt and 3.5 mV less at ss than a deck of its own at the
+   same instant, so the weight at ss fell from 22.70 to 21.02 mV (``signoff sim ... slicer --corner
+   ss``). The summer's tap path thus keeps about 8 % of a full tap step for one period at ss. Two
+   periods after the turn the negative side read 0.3 mV under its own deck at ss, and the deck now
+   reads it there.
+
+Trim codes hang on the clock cycle that is read
+   The in-place decision of a slicer near its flip changes from one clock to the next, often in turn
+   (1010 over four clocks on two slicers of seed 1 at tt, trim run of the search's fifth bit). The
+   cause was not checked. The trim search therefore lands on codes that depend on which cycle it
+   reads. With the search unchanged and every in-place run one period longer (1.35 ns), the ss codes
+   of seed 1 moved from -3 11 7 -3 -3 5 -7 -11 to -3 11 7 -1 3 5 -7 -13, and the search in one
+   session with one clock a trial gave -3 11 7 -2 -2 5 -5 -11 from the same code-zero run (hand runs
+   of the search, schematic, ss). The largest trimmed offset stayed 3.81 mV in the first of these
+   because its largest residual is a bracketed step. A slicer whose last decision does not confirm
+   its flip takes the difference of its summer output and its threshold alone instead, which reached
+   5.14 mV at ss in the bench as it stands, so offset_trimmed_max_mv moves by more than a trim step
+   with the cycle read. Not fixed.
+
+Trim trials counted on the second clock
+   To bring the session's trials closer to runs of their own, each trial's decision was counted on the
+   second clock after its trims switched. The ss codes moved further from those of separate runs
+   (-3 11 8 -1 0 7 -3 -15, two slicers unconfirmed), and the session cost 68 against 45 CPU seconds,
+   so a trial counts on the first clock.
+
 Clocking and demux
 ------------------
 

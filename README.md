@@ -157,6 +157,16 @@ corner (compression near 300 mV); at 3.5 kohm the compression input is 259 mV at
 samples lie inside (summer block of the ss lane run), under the 95 % target. The summer's lower gain
 cut the total offset sigma at the slicer from 17.8, 15.7 and 23.3 mV on the weak-inversion summer.
 
+The slicer rows above are from the clean-clone CI run. The slicer bench now reads each way's third
+sampling instant in place, runs the trim search in the ngspice session of the lane die's code-zero run
+and turns the tap deck's inputs once (see the design failures). Beside other work and side by side with
+the bench of the CI run (`signoff sim signoff/gangtrack.toml slicer`, schematic, one ngspice run each at
+a time), it took 3.40, 3.80 and 4.48 CPU minutes at tt, ss and ff against 5.81, 6.57 and 7.48. Its raw
+sigma and trim range are those of the table. It reads a total offset sigma of 12.23, 12.30 and 13.92 mV,
+a tap weight spread of 0.13, 0.62 and 0.12 % and a worst trimmed offset of 2.93, 5.14 and 3.08 mV, with
+2, 3 and 1 slicers whose flip the last trial did not confirm. The trimmed figure moves with the clock
+cycle that the search reads, in the bench of the CI run as well.
+
 ### Model
 
 The model bench (`signoff sim ... model`, `benches/model_bench.py`) repeats the block runs at its
