@@ -244,11 +244,16 @@ of this tree by the bench named, and the lane figures are those of the lane benc
      - major
      - Dummy inverters give each phase ck0's 7 pmos and 7 nmos gate fins; clk_way's output pull-up
        from 4 to 5 fins centres the windows; the model's PI table carries the same phase loads.
+       Later, against the mismatch, the converters' second stage became AC-coupled and self-biased
+       with a cross-coupled pair between the two sides, and clk_way's window start and end paths
+       were widened.
      - ``gangtrack/way_windows.py`` with ``tests/test_way_windows.py``; the lane prints
-       window_error_ps and each way's window.
-     - partly covered: windows within 0.84 to 1.15 ps of 62.5 ps at every corner without mismatch
-       (clock chain deck); with the lane's mismatch seed 1, window_error_ps is 3.02, 3.80 and 3.43 ps
-       at tt, ss and ff, mostly from the converters' mismatch, listed as ``review-M6-windows``
+       window_error_ps and each way's window; the clock chain deck with and without the lane's seed.
+     - partly covered: with the lane's mismatch seed 1 the CI lane gave window_error_ps 3.02, 3.80 and
+       3.43 ps at tt, ss and ff, mostly from the converters' mismatch, listed as
+       ``review-M6-windows``. With the changed converters and clk_way the clock chain deck gives
+       0.76, 1.18 and 0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1 at tt, ss and
+       ff; the lane has not been rerun on them
    * - M7
      - The first CTLE stage's tail fell to 89 mV Vds against 113 mV vdsat at ss over PRBS7 and stayed
        under it 18 % of the time.

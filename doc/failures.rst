@@ -321,8 +321,61 @@ Windows 4 ps apart at ss with the lane's mismatch
    and ck270 by +0.65, -0.70, -0.75 and +0.80 ps at tt and by +1.23, -0.87, -1.39 and +1.03 ps at ss,
    so ck180 to ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss; the
    largest draws on its window-end path are -17 mV on the 2-fin NAND pull-up and -9.7 mV on the ckb
-   inverter's nmos. Equal loads cannot remove either part. Not fixed: design review M6's 3 ps is missed at ss on this die.
-   The converters' input stage sets most of it.
+   inverter's nmos. Equal loads cannot remove either part. A converter deck run by hand at ss (one
+   converter on a 4 GHz sine of 88 mV amplitude through 500 ohm, the PI output at ss, each device's
+   threshold moved by 10 mV in turn) showed that the second stage, tied straight to the self-biased
+   first, switched where its trip point met the first stage's, so an offset in either stage moved
+   ck's edge. The second stage is now AC-coupled and self-biased like the first (12 fF and 40 kohm)
+   with 9 and 6 fins, and a cross-coupled pair of a third of its size ties the two sides'
+   second-stage outputs, so that out crosses near the mean of both sides' edges. In the same deck the
+   first stage's devices then moved the edge by under 0.2 ps per 10 mV and the largest, the second
+   stage's 6-fin nmos, by 0.65 ps. In clk_way the window's end path (ckb inverter nmos 8 fins, NAND
+   pull-up 4) and start path (cka inverter nmos 4, the next pmos 6, stacked pull-down 5 and 5, int
+   pmos 6) are wider, which cut way 2's share on this die at ss from 1.41 to 0.70 ps (clk_way deck
+   run by hand on the converters' phases). The clock chain deck
+   (``python benches/unit/clock_chain.py --corner CORNER [--seed 1]``) now gives:
+
+   ======  =============================  ===============  =============================  ===============
+   Corner  Windows, no mismatch (ps)      window_error_ps  Windows, seed 1 (ps)           window_error_ps
+   ======  =============================  ===============  =============================  ===============
+   tt      63.03, 62.22, 62.82, 61.87     0.76             61.86, 62.13, 63.60, 62.39     1.28
+   ss      62.99, 61.97, 62.82, 61.62     1.18             61.85, 61.52, 64.05, 62.07     1.80
+   ff      63.21, 62.55, 63.04, 62.23     0.91             63.02, 61.52, 64.64, 61.78     2.29
+   ======  =============================  ===============  =============================  ===============
+
+   LANESENTENCE
+
+Cross-coupled pair latched on the DC-coupled converter
+   A cross-coupled pair of 3 and 2 fins on the second-stage outputs of the converter as it was, with
+   its second stage tied straight to the first, latched and out stopped toggling (converter deck at
+   ss). A pair of 1 and 1 fins on the first-stage outputs instead moved ck's edge by 1.6 to 3.4 ps
+   per 10 mV on every first-stage device, twice as far as before, because the pair's fight then set
+   the stage's delay. The pair now sits on the outputs of the AC-coupled second stage.
+
+Window 7 ps short after widening its end path
+   With the ckb inverter's nmos at 8 fins, the NAND pull-up at 4 and the cka inverter's nmos at 4,
+   the window fell from 61.9 to 54.5 ps at ss (clk_way deck run by hand on the converters' phases),
+   because the end path gained more speed than the start path. The start path's next pmos (6 fins),
+   stacked pull-down (5 and 5) and int pmos (6) were widened to match, which gave 62.2 ps in the same
+   deck.
+
+Strobe and slicer clock off the faster window edges
+   With the wider window paths int rose 5.7 ps sooner after ck0 at tt (clk_way unit deck, 17.8
+   against 23.5 ps), so the tap strobe started 29.4 ps into the window instead of 23.1 ps and was
+   6 ps shorter, sclk trailed the int fall by 4.8 ps instead of 1.0 ps, and the strobe outlasted int
+   by 2.7 ps. The strobe delay line's second stage is no longer stacked, the slicer clock's first
+   pull-up has 2 fins and the strobe's end pull-up 3. The unit deck then gives a strobe start of
+   22.8 ps, an sclk delay of 0.88 ps and a strobe end 0.97 ps ahead of int at tt, and 31.8, 1.44 and
+   1.43 ps at ss (the deck on the ss cards, run by hand) against 32.0, 1.53 and 3.22 ps before. The
+   windows still open 5.7 ps (tt) and 8.0 ps (ss) sooner after their phase. The model's PI table
+   takes this from its block runs, so the trained code moves by about three PI steps. Not changed.
+
+Clock chain deck measured the start-up at ss
+   At ss the clock chain deck's phases began regular edges only near 2.5 ns and the windows moved
+   by up to 47 ps at 3 ns, where the deck began to measure, and settled by 4.3 ns. It gave
+   window_error_ps 8.85 without mismatch and 46.7 with seed 1 at ss, against 2.03 and 4.03 ps from
+   4.5 to 6 ns of the same runs (``python benches/unit/clock_chain.py --corner ss [--seed 1]``, the
+   cells before the change above). The deck now measures from 4.5 to 7 ns.
 
 Window figures hidden by the margin windows
    The first lane run with the window figures stopped after both transients, because transistor_lane

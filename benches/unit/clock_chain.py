@@ -19,7 +19,7 @@ UI = 62.5e-12
 PERIOD = 4 * UI
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 # Settled after the supply ramp, the cml2cmos coupling and the PI mixers' open-bus holds; measured
-# over the rest. At ss the windows still moved by up to 40 ps at 3 ns and settled by 4.3 ns.
+# over the rest. At ss the windows still moved by up to 47 ps at 3 ns and settled by 4.3 ns.
 SETTLE = 4.5e-9
 STOP = 7e-9
 STEP = 3e-12

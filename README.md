@@ -108,8 +108,9 @@ failures). The weak-inversion summer in the same tree failed the same way. The d
 with a 97.6 mVppd eye and eye_error_pct 13.5 % before the CI run. The share of the lane's ones above
 the error slicer's level stays above its 0.35 to 0.65 target, because the CTLE output over PRBS7 is
 about 1.24 times the superposed single-bit pulse that the model uses. The lane's eye centre lies 1.7
-to 5.4 PI codes from the code's phase in the model, and way 2's window is 2 to 3 ps long on this
-die, mostly from the converters' mismatch.
+to 5.4 PI codes from the code's phase in the model, and way 2's window was 2 to 3 ps long on this
+die in that run, mostly from the converters' mismatch. The converters and clk_way have since been
+made less sensitive to it (see the clock chain deck under Blocks); the lane has not been rerun on them.
 
 ### Blocks
 
@@ -142,9 +143,10 @@ switches are twice as wide, and pmos sources carry a third of each side's curren
 which lifts the output common mode from 0.43 to 0.51 V at ss. A bus without array units opens both
 polarity switches and is held near its tails by 100 kohm, which ended the 9.17 degree quadrant step
 at ff, 105 °C and 0.665 V (`doc/corners.rst`). Pairs that carry one or a few units still run below
-vdssat at every corner. Dummy inverters give every phase ck0's gate load, and the clock chain deck
-(`python3 benches/unit/clock_chain.py`, the lane's clock path alone without mismatch) puts every
-integrate window within 0.84 to 1.15 ps of 62.5 ps at tt, ss and ff.
+vdssat at every corner. Dummy inverters give every phase ck0's gate load. The clock chain deck
+(`python3 benches/unit/clock_chain.py`, the lane's clock path alone, schematic) puts every integrate
+window within 0.76, 1.18 and 0.91 ps of 62.5 ps at tt, ss and ff without mismatch, and within 1.28,
+1.80 and 2.29 ps with the lane's mismatch seed 1 (`--seed 1`).
 
 The summer is a 32-fin pair on split 16-fin tails with 3.5 kohm between its sources. Pair and tails
 run all the time (125 uA a summer at tt), and an integrate switch and a dump switch on each drain
@@ -248,15 +250,14 @@ consecutive bits with d0 first; only the word boundary moves by four bits.
 
 The two PI mixers share the bench's 4 GHz I and Q clocks. The Q mixer gets the I code plus 32. Each
 mixer's decoder moves exactly one of its 32 current units for every one-code step, including the
-quadrant boundaries, and its code is retimed to its own output clock. The four PI output nodes carry
-the varactor banks and feed cml2cmos converters, whose CMOS phases drive the four clk_way blocks.
-Every phase carries the same gate load, so that the four integrate windows are equal: demux2 has a
-dummy inverter on each of ck90, ck180 and ck270 for the divider and latch clocks that only ck0 drives,
-and rx_slice copies the mixers' retiming inverter, which ck0 and ck90 drive, onto ck180 and ck270.
 quadrant boundaries, and its code is retimed to its own output clock. A bus that holds no array unit
 opens both of its polarity switches, so at a quadrant boundary only the quadrant unit moves and no
 empty bus flips its polarity. The four PI output nodes carry the varactor banks and feed cml2cmos
-converters, whose CMOS phases drive the four clk_way blocks.
+converters, whose CMOS phases drive the four clk_way blocks. Every phase carries the same gate load,
+so that the four integrate windows are equal: demux2 has a dummy inverter on each of ck90, ck180 and
+ck270 for the divider and latch clocks that only ck0 drives, and rx_slice copies the mixers' retiming inverter, which ck0 and ck90 drive, onto ck180 and ck270.
+Each converter AC-couples and self-biases both of its inverter stages, and a cross-coupled pair ties
+the two sides' second stages, so that a device's threshold offset moves its phase little.
 
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
 together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
