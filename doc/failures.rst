@@ -370,6 +370,15 @@ Strobe and slicer clock off the faster window edges
    windows still open 5.7 ps (tt) and 8.0 ps (ss) sooner after their phase. The model's PI table
    takes this from its block runs, so the trained code moves by about three PI steps. Not changed.
 
+Phase spacing 0.7 ps worse with the cross-coupled converter
+   With the changed converters the pi bench at tt (``signoff sim signoff/gangtrack.toml pi --corner
+   tt``) gave a worst spacing error of the four phases of 1.72 ps at code 63, against 0.99 ps in the
+   clean-clone CI run before the change, which is still inside one PI step of 1.95 ps; its INL fell
+   from 3.16 to 1.85 degrees. In the converter deck run by hand at tt the new converter's delay falls
+   by 1.6 ps from 70 to 110 mV of input amplitude, where the old one's rose by 1.2 ps, so the
+   converters may now add to an amplitude difference of the I and Q mixers at some codes rather than
+   offset it. That link has not been checked in the pi bench. Not fixed.
+
 Clock chain deck measured the start-up at ss
    At ss the clock chain deck's phases began regular edges only near 2.5 ns and the windows moved
    by up to 47 ps at 3 ns, where the deck began to measure, and settled by 4.3 ns. It gave

@@ -146,7 +146,9 @@ at ff, 105 °C and 0.665 V (`doc/corners.rst`). Pairs that carry one or a few un
 vdssat at every corner. Dummy inverters give every phase ck0's gate load. The clock chain deck
 (`python3 benches/unit/clock_chain.py`, the lane's clock path alone, schematic) puts every integrate
 window within 0.76, 1.18 and 0.91 ps of 62.5 ps at tt, ss and ff without mismatch, and within 1.28,
-1.80 and 2.29 ps with the lane's mismatch seed 1 (`--seed 1`).
+1.80 and 2.29 ps with the lane's mismatch seed 1 (`--seed 1`). These figures come from the
+converters and clk_way as changed for that mismatch after the CI run. On them the pi bench at tt (`signoff sim signoff/gangtrack.toml pi --corner tt`) gave an INL of 1.85
+degrees, a step glitch of 0.67 degrees and a worst phase spacing of 1.72 ps (0.99 ps before).
 
 The summer is a 32-fin pair on split 16-fin tails with 3.5 kohm between its sources. Pair and tails
 run all the time (125 uA a summer at tt), and an integrate switch and a dump switch on each drain
