@@ -253,7 +253,7 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        3.43 ps at tt, ss and ff, mostly from the converters' mismatch, listed as
        ``review-M6-windows``. With the changed converters and clk_way the clock chain deck gives
        0.76, 1.18 and 0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1 at tt, ss and
-       ff; the lane has not been rerun on them
+       ff, and the lane at ss gives 1.57 ps (run outside CI); tt and ff lanes have not been rerun
    * - M7
      - The first CTLE stage's tail fell to 89 mV Vds against 113 mV vdsat at ss over PRBS7 and stayed
        under it 18 % of the time.

@@ -343,7 +343,11 @@ Windows 4 ps apart at ss with the lane's mismatch
    ff      63.21, 62.55, 63.04, 62.23     0.91             63.02, 61.52, 64.64, 61.78     2.29
    ======  =============================  ===============  =============================  ===============
 
-   LANESENTENCE
+   The trained lane at ss (``signoff sim signoff/gangtrack.toml lane --corner ss``, run with two
+   block runs at once) then gave windows of 61.34, 62.33, 63.25 and 62.61 ps (window_error_ps 1.57,
+   against 3.80 in the CI run), 0 errors in 272 bits, a 103.0 mVppd eye, 0.309 pJ/b (0.302 in the
+   CI run), PI code 119 (115), lock_offset_codes -2.29 (-1.74) and error_ones_on_ones 0.96 (0.87).
+   Only seed 1 has been run.
 
 Cross-coupled pair latched on the DC-coupled converter
    A cross-coupled pair of 3 and 2 fins on the second-stage outputs of the converter as it was, with

@@ -110,7 +110,10 @@ the error slicer's level stays above its 0.35 to 0.65 target, because the CTLE o
 about 1.24 times the superposed single-bit pulse that the model uses. The lane's eye centre lies 1.7
 to 5.4 PI codes from the code's phase in the model, and way 2's window was 2 to 3 ps long on this
 die in that run, mostly from the converters' mismatch. The converters and clk_way have since been
-made less sensitive to it (see the clock chain deck under Blocks); the lane has not been rerun on them.
+made less sensitive to it (see the clock chain deck under Blocks). On them the lane at ss
+(`signoff sim signoff/gangtrack.toml lane --corner ss`, outside CI) gave windows of 61.34, 62.33,
+63.25 and 62.61 ps (window_error_ps 1.57), 0 errors in 272 bits, a 103.0 mVppd eye, 0.309 pJ/b,
+PI code 119, lock_offset_codes -2.29 and error_ones_on_ones 0.96; tt and ff have not been rerun.
 
 ### Blocks
 
