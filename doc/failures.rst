@@ -347,7 +347,10 @@ Windows 4 ps apart at ss with the lane's mismatch
    block runs at once) then gave windows of 61.34, 62.33, 63.25 and 62.61 ps (window_error_ps 1.57,
    against 3.80 in the CI run), 0 errors in 272 bits, a 103.0 mVppd eye, 0.309 pJ/b (0.302 in the
    CI run), PI code 119 (115), lock_offset_codes -2.29 (-1.74) and error_ones_on_ones 0.96 (0.87).
-   Only seed 1 has been run.
+   As a check on another die, seed 2 gives window_error_ps 2.18 and 1.56 at ss and ff in the clock
+   chain deck, against 2.92 and 1.73 with the old converters and clk_way over the same span (run by
+   hand), and its four phases then lie within 1.2 ps of each other at both corners, against 2.6 and
+   1.7 ps. The lane has been run with seed 1 only.
 
 Cross-coupled pair latched on the DC-coupled converter
    A cross-coupled pair of 3 and 2 fins on the second-stage outputs of the converter as it was, with
