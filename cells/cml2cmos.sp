@@ -15,7 +15,7 @@ Nn1n an1 an0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=17
 
 * second stage, coupled and biased at its own trip point
 * A second stage tied straight to the first crossed where its trip point met the first stage's,
-* so a threshold offset in either stage moved the edge by about 2 ps per 10 mV at ss.
+* so a threshold offset in either stage moved the edge by up to 1.6 ps per 10 mV at ss.
 Cc2p ap1 bp1 '12f*cap_scale' $ large against the second stage's gates, so most of the first stage's swing passes
 Cc2n an1 bn1 '12f*cap_scale' $ matched to the other side
 Rb2p ap2 bp1 '40k*res_scale' $ bias corner near 0.5 GHz with Cc2

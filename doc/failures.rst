@@ -314,26 +314,27 @@ Windows 1 ps short with the lane's phases
    sources, so the difference lies in the edges of the I and Q phases themselves. Not fixed.
 
 Windows 4 ps apart at ss with the lane's mismatch
-   With the lane's mismatch seed 1 the clock chain deck gives windows of 60.4, 62.2, 65.2 and
-   62.1 ps at tt (window_error_ps 2.84) and 59.8, 61.9, 66.5 and 61.9 ps at ss (4.18), and the
-   trained lane run by hand at ss gave 59.7, 61.9, 66.5 and 61.8 ps (4.34, lock_offset_codes 4.62,
-   0 errors in 264 bits). The same seed on the four cml2cmos converters alone moves ck0, ck90, ck180
-   and ck270 by +0.65, -0.70, -0.75 and +0.80 ps at tt and by +1.23, -0.87, -1.39 and +1.03 ps at ss,
-   so ck180 to ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss; the
-   largest draws on its window-end path are -17 mV on the 2-fin NAND pull-up and -9.7 mV on the ckb
-   inverter's nmos. Equal loads cannot remove either part. A converter deck run by hand at ss (one
-   converter on a 4 GHz sine of 88 mV amplitude through 500 ohm, the PI output at ss, each device's
-   threshold moved by 10 mV in turn) showed that the second stage, tied straight to the self-biased
-   first, switched where its trip point met the first stage's, so an offset in either stage moved
-   ck's edge. The second stage is now AC-coupled and self-biased like the first (12 fF and 40 kohm)
-   with 9 and 6 fins, and a cross-coupled pair of a third of its size ties the two sides'
-   second-stage outputs, so that out crosses near the mean of both sides' edges. In the same deck the
-   first stage's devices then moved the edge by under 0.2 ps per 10 mV and the largest, the second
-   stage's 6-fin nmos, by 0.65 ps. In clk_way the window's end path (ckb inverter nmos 8 fins, NAND
-   pull-up 4) and start path (cka inverter nmos 4, the next pmos 6, stacked pull-down 5 and 5, int
-   pmos 6) are wider, which cut way 2's share on this die at ss from 1.41 to 0.70 ps (clk_way deck
-   run by hand on the converters' phases). The clock chain deck
-   (``python benches/unit/clock_chain.py --corner CORNER [--seed 1]``) now gives:
+   With the lane's mismatch seed 1 the clock chain deck gives windows of 60.4, 62.2, 65.2 and 62.1 ps
+   at tt (window_error_ps 2.84) and 59.8, 61.9, 66.5 and 61.9 ps at ss (4.18), and the trained lane
+   run by hand at ss gave 59.7, 61.9, 66.5 and 61.8 ps (4.34, lock_offset_codes 4.62, 0 errors in 264
+   bits). The same seed on the four cml2cmos converters alone moves ck0, ck90, ck180 and ck270 by
+   +0.65, -0.70, -0.75 and +0.80 ps at tt and by +1.23, -0.87, -1.39 and +1.03 ps at ss, so ck180 to
+   ck270 is 2.4 ps long at ss. clk_way's own devices add 1.4 ps on way 2 at ss; the largest draws on
+   its window-end path are -17 mV on the 2-fin NAND pull-up and -9.7 mV on the ckb inverter's nmos.
+   Equal loads cannot remove either part. A converter deck run by hand at ss (one converter on a 4
+   GHz sine of 88 mV amplitude through 500 ohm, the PI output at ss, each device's threshold moved by
+   10 mV in turn) showed that the second stage, tied straight to the self-biased first, switched
+   where its trip point met the first stage's, so an offset in either stage moved ck's rising edge,
+   by up to 1.6 ps per 10 mV on one device. The second stage is now AC-coupled and self-biased like
+   the first (12 fF and 40 kohm) with 9 and 6 fins, and a cross-coupled pair of a third of its size
+   ties the two sides' second-stage outputs, so that out crosses near the mean of both sides' edges.
+   In the same deck the first stage's devices then moved the edge by under 0.2 ps per 10 mV and the
+   largest, the second stage's 6-fin nmos, by 0.65 ps. Summed over all devices at the mismatch
+   model's sigma, the edge's sigma fell from 1.9 to 0.6 ps in that deck. In clk_way the window's end
+   path (ckb inverter nmos 8 fins, NAND pull-up 4) and start path (cka inverter nmos 4, the next pmos
+   6, stacked pull-down 5 and 5, int pmos 6) are wider, which cut way 2's share on this die at ss
+   from 1.41 to about 0.7 ps (clk_way deck run by hand on the converters' phases). The clock chain
+   deck (``python benches/unit/clock_chain.py --corner CORNER [--seed 1]``) now gives:
 
    ======  =============================  ===============  =============================  ===============
    Corner  Windows, no mismatch (ps)      window_error_ps  Windows, seed 1 (ps)           window_error_ps
