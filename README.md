@@ -45,7 +45,9 @@ yet, stand in `signoff/pending`, so the verdict is `SIGNOFF OPEN`, which is not 
 ### Lane
 
 The lane bench (`signoff sim ... lane`, `benches/lane.py`) trains the lane the way the chip does. At
-its corner it first repeats the model bench's block runs and builds the model's parameter file, then
+its corner it first takes the model bench's block runs (simulated by whichever of the two benches comes
+first, and kept under a key of all that they read, `model/block_cache.py`) and builds the model's
+parameter file, then
 runs gt_logic in Icarus on that model from a cold start (trim, CDR, tap and level adaptation) and
 reads the controls that the logic holds after lock: the PI code most often held over 256 words, the
 mean tap and level, the eight trims, and the assist settings. The transistor lane then runs on those
@@ -79,49 +81,47 @@ steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 124, 42, 37 | 115, 58, 24 | not run, not run, not run | |
-| Bit errors / bits compared | 0 / 272 | 0 / 264 | not run / not run | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 155.8 | 97.6 | not run | at least 30 at ss |
-| Energy (pJ/b) | 0.296 | 0.302 | not run | at most 1.2 at tt |
-| Margin, lane / model (ps) | 53.6 / 47.6 | 51.4 / 50.7 | not run / not run | |
-| margin_error_pct | 11.2 | 1.4 | not run | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 128.7 / 155.8 | 84.4 / 97.6 | not run / not run | |
-| eye_error_pct | 17.4 | 13.5 | not run | at most 20 |
-| lock_offset_codes | -5.44 | -1.74 | not run | 1 (design review R2) |
-| error_ones_on_ones | 0.65 | 0.87 | not run | 0.35 to 0.65 (design review M5) |
-| vctrl mean, min, max over the compared bits (V) | 0.368, 0.354, 0.392 | 0.363, 0.350, 0.375 | not run, not run, not run | |
-| Pump compliance from the assist block (V) | 0.14 to 0.55 | 0.18 to 0.49 | not run to not run | vctrl inside |
-| window_error_ps | 3.06 | 3.80 | not run | 3 (design review M6) |
-| Windows of ways 0 to 3 (ps) | 59.8, 61.5, 64.7, 61.4 | 59.1, 61.2, 65.2, 61.2 | not run, not run, not run, not run | |
-| CPU a bit of the main run (s) | 3.02 | 2.77 | not run | 3 |
-| CPU of the margin run, of the block runs (s) | 549, 477 | 510, 463 | not run, not run | |
+| Controls from the logic: PI, tap, level | 127, 43, 38 | 119, 53, 25 | 10, 33, 48 | |
+| Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 161.9 | 103.0 | 187.8 | at least 30 at ss |
+| Energy (pJ/b) | 0.303 | 0.309 | 0.359 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 50.9 / 47.5 | 50.4 / 50.5 | 52.5 / 50.6 | |
+| margin_error_pct | 6.6 | 0.3 | 3.7 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 130.0 / 161.9 | 88.5 / 103.0 | 195.5 / 187.8 | |
+| eye_error_pct | 19.7 | 14.1 | 4.1 | at most 20 |
+| lock_offset_codes | -4.75 | -2.29 | -5.89 | 1 (design review R2) |
+| error_ones_on_ones | 0.66 | 0.96 | 0.50 | 0.35 to 0.65 (design review M5) |
+| vctrl mean, min, max over the compared bits (V) | 0.368, 0.353, 0.392 | 0.368, 0.351, 0.378 | 0.394, 0.378, 0.414 | |
+| Pump compliance from the assist block (V) | 0.14 to 0.55 | 0.18 to 0.49 | 0.13 to 0.60 | vctrl inside |
+| window_error_ps | 1.69 | 1.57 | 2.40 | 3 (design review M6) |
+| Windows of ways 0 to 3 (ps) | 62.0, 61.9, 63.9, 62.2 | 61.3, 62.3, 63.3, 62.6 | 62.9, 61.6, 64.6, 62.0 | |
+| CPU a bit of the main run (s) | 3.31 | 3.03 | 3.70 | 3 (design review L2) |
+| CPU of the margin run, of the block runs (s) | 627, 418 | 578, 399 | 633, 422 | |
 
-The lane and model benches also print the CTLE pulse fitted by least squares to the summer block's
-PRBS7 run, with the rms residual of it and of the isolated bit's pulse over that run
-(`pulse_fitted_residual_mv`, `pulse_single_bit_residual_mv`): 8.5 and 78.2 mV of 196 mV rms at tt in
-`signoff sim ... lane --corner tt` on commit f623418 (schematic).
+These are the lane bench's figures in the clean-clone run of `.ci/run` on commit 8aa978b with nothing else
+on the machine (schematic; the eye and margin errors compare the model with the schematic).
 
-These are the lane bench's figures in a clean-clone run of `.ci/run` on this tree (commit b026389) on an otherwise idle machine. A column that reads "not run" had not finished when this README was written.
+The lane has 2,443 FinFETs. All three corners carry PRBS7 with no error on the controls that the logic
+found on the model, and the model's eye and margin agree with the lane's within the specification's
+20 % at every corner, at tt with little to spare. Two design targets of the review are still missed.
+The share of the lane's ones above the error slicer's level is over its 0.35 to 0.65 target at tt and
+ss, because the model takes the CTLE's pulse from an isolated bit, which the CTLE compresses: fitted
+to the CTLE's PRBS7 run, the pulse's main sample is 1.6 times as high (455 against 288 mV at tt, the
+lane bench's pulse figures). A model on the fitted pulse put the share at 0.359 and the eye error at
+2.1 % in a lane run at tt (`signoff sim ... lane` on commit f623418, schematic), but its lock lay 6.3
+codes late and at ss it found no lock near its eye (see the design failures), so the model keeps the
+isolated bit's pulse. The lane's eye centre lies 2.3 to 5.9 PI codes after the trained code's phase;
+the model's own centre on the same samples lies 4.3 to 6.0 ps after it at tt and ff, so most of the
+offset is the baud-rate PD's lock away from the eye's centre, which design review M2's PD rule
+addresses. With the converters' second stage AC-coupled and self-biased and clk_way's window paths
+widened, the four windows lie within 2.4 ps of 62.5 ps at every corner with the lane's mismatch seed 1
+(3.06 and 3.80 ps at tt and ss before). At ss way 1's data slicer still decides near +38 mV in the lane
+whatever its trim, while the slicer bench and the model's slicer block place its offset at -24 mV (see
+the design failures); with the summer degenerated by 3.5 kohm its ones lie above that.
 
-The lane has about 2,410 devices with the varactors' coupling parts. With the summer degenerated by
-5 kohm, the runs of this tree beside other work (`signoff sim signoff/gangtrack.toml lane`,
-schematic) gave 0 errors at tt and ff with eye_error_pct 18.97 and 7.23 %, but the ss lane read one
-or two ones of way 1 near 38 mV as zeros. That slicer decides near +38 mV in the lane whatever its
-trim, while the slicer bench and the model's slicer block place its offset at -24 mV (see the design
-failures). The weak-inversion summer in the same tree failed the same way. The degeneration is now
-3.5 kohm, which raises the summer's gain at ss from 0.45 to 0.57 and gave 0 errors in 264 bits at ss
-with a 97.6 mVppd eye and eye_error_pct 13.5 % before the CI run. The share of the lane's ones above
-the error slicer's level stays at or above its 0.35 to 0.65 target, because the model takes the CTLE's
-pulse from an isolated bit, which the CTLE compresses: fitted to the CTLE's PRBS7 run, the pulse's
-main sample is 1.6 times as high. A model on the fitted pulse put the share at 0.359 and the eye error
-at 2.1 % in a lane run at tt (`signoff sim ... lane` on commit f623418, schematic), but its lock lay 6.3 codes late and at ss it found no lock near its eye
-(see the design failures), so the model keeps the isolated bit's pulse. The lane's eye centre lies 1.7
-to 5.4 PI codes from the code's phase in the model, and way 2's window was 2 to 3 ps long on this
-die in that run, mostly from the converters' mismatch. The converters and clk_way have since been
-made less sensitive to it (see the clock chain deck under Blocks). On them the lane at ss
-(`signoff sim signoff/gangtrack.toml lane --corner ss`, outside CI) gave windows of 61.34, 62.33,
-63.25 and 62.61 ps (window_error_ps 1.57), 0 errors in 272 bits, a 103.0 mVppd eye, 0.309 pJ/b,
-PI code 119, lock_offset_codes -2.29 and error_ones_on_ones 0.96.
+The lane on the second channel of the same loss at 8 GHz and another shape (`make lane-channel2`,
+commit af40514, outside CI) gave 0 errors in 272 bits, eye_error_pct 16.8 % and margin_error_pct
+10.1 % at tt (`doc/channels.rst`).
 
 ### Blocks
 
@@ -131,35 +131,36 @@ PI code 119, lock_offset_codes -2.29 and error_ones_on_ones 0.96.
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | not run | 15.91 | not run | at least 12 at ss | `signoff ... ctle` |
 | CTLE DC gain, two stages (dB) | not run | -3.48 | not run |  | `signoff ... ctle` |
 | CTLE worst tail Vds over vdssat, PRBS7 through the channel (mV) | not run | 19.4 | not run | above 0, design target | `signoff ... ctle` |
-| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.63 | 5.73 | 10.78 | at least 3.9 | `signoff ... assist` |
+| Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.80 | 5.86 | 10.85 | at least 3.9 | `signoff ... assist` |
 | Assist chain: vote mismatches | 0 | 0 | 0 | 0 (design review R6) | `signoff ... assist` |
-| Phase of one clean vote (ps) | 0.53 | 0.36 | 0.67 |  | `signoff ... assist` |
-| PI INL over 128 codes (deg) | 3.16 | 4.44 | 8.46 | at most 15 | `signoff ... pi` |
-| PI step glitch (deg) | 0.59 | 1.08 | 0.50 | at most 2.8 (design review R7) | `signoff ... pi` |
-| Worst spacing error of the four phases (ps) | 0.99 | 1.13 | 1.08 | one PI step, 1.95 | `signoff ... pi` |
-| PI unit source headroom over vdssat (mV) | 85.3 | 26.1 | 112.9 | above 0 (design review M8) | `signoff ... pi` |
+| Phase of one clean vote (ps) | 0.54 | 0.38 | 0.68 |  | `signoff ... assist` |
+| PI INL over 128 codes (deg) | 1.85 | 4.16 | 6.37 | at most 15 | `signoff ... pi` |
+| PI step glitch (deg) | 0.67 | 0.70 | 0.32 | at most 2.8 (design review R7) | `signoff ... pi` |
+| Worst spacing error of the four phases (ps) | 1.72 | 2.75 | 0.78 | one PI step, 1.95 | `signoff ... pi` |
+| PI unit source headroom over vdssat (mV) | 85.3 | 26.1 | 112.8 | above 0 (design review M8) | `signoff ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff ... slicer` |
-| Worst slicer offset after trim, seed 1 (mV) | 2.93 | 3.81 | 2.34 | at most 12 | `signoff ... slicer` |
-| Total offset sigma at the slicer, 6 seeds (mV) | 12.15 | 12.18 | 13.87 | design target 18 | `signoff ... slicer` |
+| Worst slicer offset after trim, seed 1 (mV) | 2.93 | 10.76 | 5.29 | at most 12 | `signoff ... slicer` |
+| Total offset sigma at the slicer, 6 seeds (mV) | 12.29 | 12.36 | 13.98 | design target 18 | `signoff ... slicer` |
 | Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff ... slicer` |
-| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.57 | 0.09 | 2 (design review R5) | `signoff ... slicer` |
+| Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.58 | 0.14 | 2 (design review R5) | `signoff ... slicer` |
 
-The block figures are those of the clean-clone CI run of this tree. The CTLE's tails are 6400 fins
-at 20 nm (vdssat 85 mV at ss) with 15-ohm degeneration, and about half of the degeneration
-capacitance is now the tails' own junctions, so C1 is 88 fF. The ctle bench runs one PRBS7 period
-through the channel and reads each tail's Vds less its vdssat at every time point; before the wider
-tails the first stage's fell to -33.9 mV at ss. The input pairs still leave saturation on the widest
-swings, by up to 109 mV at ss. The PI mixer's units are 48-fin sources on a local diode, its unit
-switches are twice as wide, and pmos sources carry a third of each side's current past the loads,
+The block figures are those of the clean-clone CI run of commit 8aa978b (schematic). The CTLE's tails
+are 6400 fins at 20 nm (vdssat 85 mV at ss) with 15-ohm degeneration, and about half of the
+degeneration capacitance is now the tails' own junctions, so C1 is 88 fF. The ctle bench runs one
+PRBS7 period through the channel and reads each tail's Vds less its vdssat at every time point; before
+the wider tails the first stage's fell to -33.9 mV at ss. The input pairs still leave saturation on
+the widest swings, by up to 109 mV at ss. The PI mixer's units are 48-fin sources on a local diode, its
+unit switches are twice as wide, and pmos sources carry a third of each side's current past the loads,
 which lifts the output common mode from 0.43 to 0.51 V at ss. A bus without array units opens both
 polarity switches and is held near its tails by 100 kohm, which ended the 9.17 degree quadrant step
 at ff, 105 °C and 0.665 V (`doc/corners.rst`). Pairs that carry one or a few units still run below
-vdssat at every corner. Dummy inverters give every phase ck0's gate load. The clock chain deck
-(`python3 benches/unit/clock_chain.py`, the lane's clock path alone, schematic) puts every integrate
-window within 0.76, 1.18 and 0.91 ps of 62.5 ps at tt, ss and ff without mismatch, and within 1.28,
-1.80 and 2.29 ps with the lane's mismatch seed 1 (`--seed 1`). These figures come from the
-converters and clk_way as changed for that mismatch after the CI run. On them the pi bench at tt (`signoff sim signoff/gangtrack.toml pi --corner tt`) gave an INL of 1.85
-degrees, a step glitch of 0.67 degrees and a worst phase spacing of 1.72 ps (0.99 ps before).
+vdssat at every corner. Dummy inverters give every phase ck0's gate load. The converters' second
+stage is AC-coupled and self-biased like the first, with a cross-coupled pair between the two sides,
+and clk_way's window start and end paths are wider, so that device mismatch moves the window edges
+less. The clock chain deck (`python3 benches/unit/clock_chain.py`, the lane's clock path alone,
+schematic) puts every integrate window within 0.76, 1.18 and 0.91 ps of 62.5 ps at tt, ss and ff
+without mismatch, and within 1.28, 1.80 and 2.29 ps with the lane's mismatch seed 1 (`--seed 1`).
+The same change raised the worst spacing of the four phases at ss to 2.75 ps, over one PI step (listed).
 
 The summer is a 32-fin pair on split 16-fin tails with 3.5 kohm between its sources. Pair and tails
 run all the time (125 uA a summer at tt), and an integrate switch and a dump switch on each drain
@@ -172,55 +173,51 @@ corner (compression near 300 mV); at 3.5 kohm the compression input is 259 mV at
 samples lie inside (summer block of the ss lane run), under the 95 % target. The summer's lower gain
 cut the total offset sigma at the slicer from 17.8, 15.7 and 23.3 mV on the weak-inversion summer.
 
-The slicer rows above are from the clean-clone CI run. The slicer bench now reads each way's third
-sampling instant in place, runs the trim search in the ngspice session of the lane die's code-zero run
-and turns the tap deck's inputs once (see the design failures). Beside other work and side by side with
-the bench of the CI run (`signoff sim signoff/gangtrack.toml slicer`, schematic, one ngspice run each at
-a time), it took 3.40, 3.80 and 4.48 CPU minutes at tt, ss and ff against 5.81, 6.57 and 7.48. Its raw
-sigma and trim range are those of the table. It reads a total offset sigma of 12.23, 12.30 and 13.92 mV,
-a tap weight spread of 0.13, 0.62 and 0.12 % and a worst trimmed offset of 2.93, 5.14 and 3.08 mV, with
-2, 3 and 1 slicers whose flip the last trial did not confirm. The trimmed figure moves with the clock
-cycle that the search reads, in the bench of the CI run as well.
+The slicer bench reads each way's third sampling instant in place, runs the trim search in the
+ngspice session of the lane die's code-zero run and turns the tap deck's inputs once (see the design
+failures); it took 15.4 CPU minutes over three corners in the CI run against 22.0 before. The worst
+trimmed offset moves with the clock cycle that the search reads, because a slicer near its flip
+alternates its decision from one clock to the next: 10.76 mV at ss in the CI run, 5.14 mV on the
+earlier clk_way and 3.81 mV reading the fourth instant, all under the 12 mV limit (listed).
 
 ### Model
 
-The model bench (`signoff sim ... model`, `benches/model_bench.py`) repeats the block runs at its
-corner, builds the parameter file and runs `python3 -m model.run` on it. These are its figures in
-the clean-clone CI run of this tree:
+The model bench (`signoff sim ... model`, `benches/model_bench.py`) takes the block runs at its corner
+(simulated once for it and the lane bench), builds the parameter file and runs `python3 -m model.run`
+on it. These are its figures in the clean-clone CI run of commit 8aa978b:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, data slicers (mV) | 85.1 | 52.1 | not run |  |
-| Sampling margin at 1e-12 (UI) | 0.447 | 0.434 | not run |  |
-| Estimated BER at the lock point (log10, -20 means below 1e-20) | -20.0 | -20.0 | not run | below -15 at ss (stretch) |
-| JTOL at 40 MHz, assist on (UIpp) | 0.372 | 0.352 | not run | at least 0.25 |
-| JTOL at 40 MHz, assist off (UIpp) | 0.409 | 0.352 | not run |  |
-| Assist gain at 40 MHz (UIpp) | -0.037 | 0.000 | not run | at least 0.04 (stretch) |
-| Summer 1 dB compression input (mV) | 256 | 259 | not run |  |
-| Share of the CTLE's PRBS7 samples inside it | 0.79 | 0.79 | not run | at least 0.95 (design review M5) |
-
-A cell that reads "not run" had not finished in the clean-clone CI run when this README was written; the figures are printed by every CI run.
+| Eye height at 1e-12, data slicers (mV) | 84.1 | 52.7 | 127.5 |  |
+| Sampling margin at 1e-12 (UI) | 0.438 | 0.415 | 0.473 |  |
+| Estimated BER at the lock point (log10, -20 means below 1e-20) | -20.0 | -20.0 | -20.0 | below -15 at ss (stretch) |
+| JTOL at 40 MHz, assist on (UIpp) | 0.366 | 0.280 | 0.358 | at least 0.25 |
+| JTOL at 40 MHz, assist off (UIpp) | 0.379 | 0.372 | 0.395 |  |
+| Assist gain at 40 MHz (UIpp) | -0.013 | -0.092 | -0.036 | at least 0.04 (stretch) |
+| Summer 1 dB compression input (mV) | 263 | 267 | 249 |  |
+| Share of the CTLE's PRBS7 samples inside it | 0.82 | 0.83 | 0.99 | at least 0.95 (design review M5) |
+| PD pair UP, DN; pump pair UP, DN | 4, 2; 7, 2 | 5, 3; 7, 3 | 5, 3; 7, 3 |  |
 
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
-of the transistors. The assist lowers the 40 MHz tolerance by 0.037 UIpp at tt and leaves it
-unchanged at ss, because one vote moves the phase more than the pump's budget and vctrl's mean is
-not held at vrdac under jitter (`signoff/pending`). The model bench's search kept the PD pair UP 4,
-DN 2 and chose the pump pair UP 7, DN 2 at tt and ss.
+of the transistors. The assist lowers the 40 MHz tolerance at every corner, by 0.092 UIpp at ss,
+because one vote moves the phase more than the pump's budget and vctrl's mean is not held at vrdac
+under jitter (`signoff/pending`). The planted fault on the CTLE (its degeneration resistor at the
+half-circuit value) brings the model bench's JTOL at 40 MHz under its limit and is caught.
 
 The parameter files in `model/params/`, which the logic bench and the model tests read, were written
-by `python3 -m model.blocks` on the summer degenerated by 5 kohm, before the CTLE, PI and clocking
-changes of this tree; the lane and model benches build their own at each run. Their cursors at the
+by `make params` (`python3 -m model.blocks`) from block runs of the present cells before the
+converters' change; the lane and model benches build their own at each run. Their cursors at the
 summer output for a ±1 symbol, at the model's best phase:
 
 | Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
 |---|---|---|---|---|---|
-| tt | 10.8 | 73.7 | 9.4 | -2.4 | 4.8 |
-| ss | 9.5 | 57.4 | 14.0 | -7.9 | 2.4 |
-| ff | 15.2 | 95.0 | 9.3 | 7.4 | 7.0 |
+| tt | 16.6 | 98.8 | 11.9 | -6.1 | 6.2 |
+| ss | 10.8 | 73.3 | 19.9 | -11.5 | 2.8 |
+| ff | 21.8 | 132.2 | 8.1 | 5.8 | 9.0 |
 
-h1 keeps its sign at every corner, so one unipolar tap covers it, and the tap reaches well over
-h1 + 30 % at full code. The residue that limits the eye is h-1 and h2 to h3, which no tap removes.
+h1 keeps its sign at every corner on the isolated bit's pulse, so one unipolar tap covers it, but
+the logic's tap on the model reaches code 63, the top of its DAC, at ss. The residue that limits the eye is h-1 and h2 to h3, which no tap removes.
 
 ### Logic
 
@@ -229,8 +226,9 @@ model on each corner's parameter file in `model/params/`) runs 9 cases: a cold s
 PRBS error at tt, ss and ff, an offset beyond the trim range (fail code 1, no lock), data forced to
 all zeros and to all ones after lock (fail code 3), a 0.4 UI phase step and a 200 ppm frequency
 offset (re-lock), and a 32-word acquisition limit (FAILED). The training trace of the tt case is
-`doc/training_trace.png` (model), drawn by `signoff sim signoff/gangtrack.toml logic` on the parameter files that `make params` wrote from the present cells. In the clean-clone CI run of this tree the bench ran
-the 9 cases with no failure and no unknown output bit after reset (155 CPU s).
+`doc/training_trace.png` (model), drawn by `signoff sim signoff/gangtrack.toml logic` on the parameter files that `make params` wrote from the present cells. In the clean-clone CI run of commit 8aa978b the
+bench ran the 9 cases with no failure and no unknown output bit after reset (176.8 CPU s), and the
+planted fault that swaps the PD's UP and DN was caught.
 
 ### Flow
 
@@ -254,18 +252,18 @@ as installed, so no LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run of this tree (b026389, 39 minutes on 8 cores with nothing else on the
-machine) took 204.6 CPU minutes against the budget of 150: lane 96.7, model 51.7 (with the circuit
-fault's three corners), slicer 22.0, pi 12.7, assist 9.4, logic 6.0, pytest 4.0, ctle 0.7 and the
-rest 1.4. It ended `SIGNOFF FAIL`, because the ff lane's right eye edge lay beyond its margin scan;
-the scan's far pair is now 24 ps out and has not been run again. The clean clone of the previous tree
-took 104.7 CPU minutes. `.ci/run` prints this account and enforces the budget once `signoff/pending`
-no longer lists `ci-cpu-budget`.
-
-Since that run the model's summer, PI and assist block runs, which the lane and model benches repeat
-at each corner, take about a quarter less CPU time. Run side by side with the previous tree on a
-shared host (`python3 -m model.blocks`' three block runs, one ngspice each) they took 249, 281 and
-288 CPU s at tt, ss and ff against 334, 378 and 413 s. The PI table is now half of what remains.
+The clean-clone CI run of commit 8aa978b (36 minutes on 8 cores with nothing else on the machine)
+took 163.6 CPU minutes against the budget of 150: lane 101.3, slicer 15.4, pi 13.3, model 10.2 (with
+the circuit fault's three corners), assist 9.4, logic 6.6, pytest 5.0, ctle 0.8 and the rest 1.6. It
+ended `SIGNOFF OPEN` with 17 of 22 specification items passed (the five flow rows open) and both
+planted faults caught. The lane and model benches run the same block runs at each corner; they are
+now simulated once, by whichever bench reaches them first (the lane in that run), and kept under a
+key of all that they read: the block, the corner, the header, the text of the cells that its decks
+instantiate and the project's sources (`model/block_cache.py`). The CTLE fault's model runs read the
+PI and assist blocks, whose cells it leaves alone, and simulate the rest again. The previous clean
+clone took 204.6 CPU minutes. `.ci/run` prints this account and enforces the budget once
+`signoff/pending` no longer lists `ci-cpu-budget`. CPU seconds on this machine move by up to 20 %
+from run to run with the machine's state, so the figure is an estimate to that width.
 
 ## How the lane works
 
@@ -494,10 +492,12 @@ lane are not understood or not met yet: way 1's data slicer decides near +38 mV 
 whatever its trim, while the slicer bench and the model put its offset at -24 mV; the lane's ones sit
 above the error slicer's level that the logic finds on the model, because the CTLE compresses the
 isolated bit whose pulse the model takes, while the pulse fitted to its PRBS7 run leaves the
-logic's lock late of the eye; and the lane's eye centre lies up to 5.4 PI codes from the code's
-phase in the model. The assist lowers the model's JTOL at 40 MHz, and one vote moves the phase more
-than the charge pump's budget at tt and ff. At the crossed corners the PI's full pairs or unit
-sources run below vdssat at two of them, and one slicer's trim read unsteadily at ss and 0 °C on the
-earlier summer (`doc/corners.rst`). The logic routes clean through the stock flow, but its 113 CPU
+logic's lock late of the eye; and the lane's eye centre lies up to 5.9 PI codes from the trained code's
+phase, most of it the PD's own lock away from the eye's centre. The assist lowers the model's JTOL at
+40 MHz, and one vote moves the phase more than the charge pump's budget at tt and ff. The four phases
+are spaced 2.75 ps off at ss, over one PI step, and the lane's main run takes 3.0 to 3.7 CPU s a bit.
+At the crossed corners the PI's full pairs or unit sources run below vdssat at two of them; the
+slicer's trim at ss and 0 °C, unsteady on the earlier summer, meets its row on the present one
+(`doc/corners.rst`). CI took 163.6 CPU minutes against 150. The logic routes clean through the stock flow, but its 113 CPU
 minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
 doubled wire loads and the datasheet are not built. All of this stands in `signoff/pending`.
