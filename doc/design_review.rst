@@ -39,9 +39,10 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - partly covered: lock_offset_codes 2.26, 4.77 and 1.50 at tt, ss and ff (lane bench, clean-clone
-       CI run); the summer's measured integration kernel took 5 codes out of it, and way 0's
-       integrate edge in the lane still lies about 4 ps later than the table's
+     - open: lock_offset_codes -4.75, -2.29 and -5.89 at tt, ss and ff (lane bench, clean-clone CI run
+       of 8aa978b), against 1. The model's own eye centre on the same samples lies 4.3 to 6.0 ps after
+       the trained code at tt and ff, so most of it is the baud-rate PD's lock away from the eye's
+       centre. Three attempts are recorded in the design failures; listed as ``review-R2``
    * - R3
      - Nine runs on whole codes know each eye edge only to one PI step, 12 to 25 % of the eye, and a
        live assist pulls off-centre runs back.
@@ -223,8 +224,9 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        the first bit with a 20 ps edge.
      - The lane prints vctrl_mean_v, vctrl_min_v and vctrl_max_v over the compared bits beside the
        compliance range of the corner's assist block run; ``tests/test_lane_start.py``.
-     - covered: vctrl stays within 0.36 to 0.41 V over the compared bits at every corner, inside the
-       pump's compliance of 0.14 to 0.55 V at tt (0.18 to 0.49 V at ss), with vrdac at 0.40 V
+     - covered: vctrl stays within 0.351 to 0.414 V over the compared bits at every corner, inside the
+       pump's compliance of 0.14 to 0.55, 0.18 to 0.49 and 0.13 to 0.60 V at tt, ss and ff (lane bench,
+       clean-clone CI run of 8aa978b)
    * - M5
      - The summer's weak-inversion pair was 1 dB compressed at 40 to 60 mV while the CTLE output's
        median was 179 mV, so the linear model's eye was 2.9 to 3.7 times the lane's.
@@ -233,11 +235,12 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        switches and 26 fF integration capacitors; the error slicer's level step cut to about 1/1.6.
      - The summer block prints the 1 dB compression input and the share of the CTLE's PRBS7 samples
        inside it; the lane prints eye_error_pct and error_ones_on_ones.
-     - partly covered: eye_error_pct 18.97, 9.51 and 7.23 % at tt, ss and ff with a 5 kohm
-       degeneration, where every PRBS7 sample lay inside the compression; that summer let way 1 at ss
-       read ones of 38 mV as zeros, so the degeneration is now 3.5 kohm, which gave 0 errors and
-       13.5 % at ss with 79 % of the samples inside. error_ones_on_ones is 0.69 to 0.87, listed as
-       ``lane-level-share``
+     - partly covered: eye_error_pct 19.7, 14.1 and 4.1 % at tt, ss and ff with 0 errors at every
+       corner (lane bench, clean-clone CI run of 8aa978b). With a 5 kohm degeneration every PRBS7
+       sample lay inside the compression, but way 1 at ss read ones of 38 mV as zeros, so the
+       degeneration is 3.5 kohm, with 82, 83 and 99 % of the samples inside (model bench, same run),
+       listed as ``review-M5-linear-share``. error_ones_on_ones is 0.66, 0.96 and 0.50, listed as
+       ``lane-level-share``: the CTLE compresses the isolated bit whose pulse the model takes
    * - M6
      - ck0 alone carried the demux divider, a latch clock and the mixer's retiming inverter, so way
        0's window was 57.7 ps at tt and 56.0 ps at ss.
@@ -249,11 +252,11 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        were widened.
      - ``gangtrack/way_windows.py`` with ``tests/test_way_windows.py``; the lane prints
        window_error_ps and each way's window; the clock chain deck with and without the lane's seed.
-     - partly covered: with the lane's mismatch seed 1 the CI lane gave window_error_ps 3.02, 3.80 and
-       3.43 ps at tt, ss and ff, mostly from the converters' mismatch, listed as
-       ``review-M6-windows``. With the changed converters and clk_way the clock chain deck gives
-       0.76, 1.18 and 0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1 at tt, ss and
-       ff, and the lane at ss gives 1.57 ps (run outside CI); tt and ff lanes have not been rerun
+     - covered: with the changed converters and clk_way the lane gives window_error_ps 1.69, 1.57 and
+       2.40 ps at tt, ss and ff with the lane's mismatch seed 1 (lane bench, clean-clone CI run of
+       8aa978b; 3.06 and 3.80 ps at tt and ss before), and the clock chain deck 0.76, 1.18 and
+       0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1. The change raised the worst
+       phase spacing at ss to 2.75 ps (pi bench, same run), listed as ``pi-phase-spacing-ss``
    * - M7
      - The first CTLE stage's tail fell to 89 mV Vds against 113 mV vdsat at ss over PRBS7 and stayed
        under it 18 % of the time.
