@@ -119,7 +119,10 @@ benches named there.
        CPU time.
      - partly covered: the lane's main and margin runs go side by side on fixed bit windows, the PI
        table is one stepped transient, cpu_s_per_bit is printed and ``.ci/run`` prints each bench's
-       CPU minutes and the total, but the whole run is over the 150 CPU minutes (see the README)
+       CPU minutes and the total, and the block runs that the lane and model benches share are
+       simulated once and kept by key (``model/block_cache.py``), which the CTLE fault's model runs
+       also read for the blocks it leaves alone; the clean-clone CI run of 8aa978b still took 163.6
+       CPU minutes against 150 (204.6 before the shared block runs), listed as ``ci-cpu-budget``
 
 Review of the first lane
 ------------------------
@@ -155,10 +158,11 @@ simulation unless it says model.
        1,400 devices; KLU with abstol 1e-10 and vntol 1e-5 at the 2 ps step.
      - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
        time_points and newton_iterations.
-     - partly covered: the lane (about 2,340 devices with the varactors' coupling parts and mismatch)
-       took 3.07, 2.94 and 3.34 CPU s a bit at tt, ss and ff in the clean-clone CI run, against the 3 s
-       target, with bench sources that set no breakpoints and a 3 ps step; the whole CI run took 159.2
-       CPU minutes against 150 (the previous run's 7.0 to 7.7 s a bit also counted the margin run)
+     - partly covered: the lane (2,443 FinFETs with mismatch) took 3.31, 3.03 and 3.70 CPU s a bit at
+       tt, ss and ff in the clean-clone CI run of 8aa978b, against the 3 s target, with bench sources
+       that set no breakpoints and a 3 ps step; looser Newton tolerances left the iterations within
+       2 %; the whole CI run took 163.6 CPU minutes against 150 (``lane-cpu-per-bit``,
+       ``ci-cpu-budget``)
    * - L3
      - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
        main cursor was left as ISI after the tap.
