@@ -317,6 +317,13 @@ Trim trials counted on the second clock
    (-3 11 8 -1 0 7 -3 -15, two slicers unconfirmed), and the session cost 68 against 45 CPU seconds,
    so a trial counts on the first clock.
 
+Trimmed offset at ss after the clk_way change
+   With clk_way's window paths widened and its slicer clock and strobe retimed, the slicer bench's
+   worst trimmed offset at ss rose from 5.14 to 10.76 mV and at ff from 3.08 to 5.29 mV (clean-clone
+   CI run of 8aa978b), under the 12 mV limit. The trim search reads one sampling instant in place, and
+   a slicer near its flip alternates its decision from clock to clock, so the code found follows the
+   cycle read (entries above). Not fixed; listed as ``slicer-trim-cycle``.
+
 Clocking and demux
 ------------------
 
@@ -1211,3 +1218,22 @@ Link model on the cheaper block runs
    these as much: at ss the PI table alone, within 0.014 ps of the old one, moved the lock code to 125
    and the tap code to 63, and at ff the summer alone moved jtol_on_uipp by -0.031 UIpp. Left as they
    are, since the model's lock and tap search turn on such small changes.
+
+Block runs simulated twice at each corner
+   The lane bench and the model bench each ran the same block runs at every corner, about 480 CPU s a
+   corner each, and the CTLE fault's model runs ran all of them again on the patched copy: with the
+   fault at three corners the clean-clone CI run of b026389 took 204.6 CPU minutes. A block run reads
+   only its block, its corner, the header, the cells that its decks instantiate and the project's
+   sources, so ``model/block_cache.py`` now keeps each finished run under a key of exactly those, and
+   the second bench, and a fault that leaves the block's cells alone, read it. A deck that names a
+   cell outside its block's declared roots fails the run, so a wrong root list cannot hide a changed
+   cell. A tt model run followed by a tt lane run by hand gave the lane the same figures with 0.17
+   CPU s of block runs (``signoff sim ... model`` then ``... lane``, 1c8cc44). The clean-clone CI run
+   of 8aa978b took 163.6 CPU minutes, with the model bench at 10.2 including the fault's three
+   corners. Not met: the 150-minute budget.
+
+Looser Newton tolerances did not cut the lane's iterations
+   The lane's main run spends 90 % of its time in device evaluation at about 4.3 Newton iterations a
+   3 ps step. Copies of the tt main deck of 1c8cc44 cut to 7 ns took 10,174 iterations as they are,
+   10,134 with abstol 1e-9 and 9,950 with reltol 2e-3, all in 316 to 317 CPU s, run side by side by
+   hand. Not fixed: the lane's CPU a bit stays over 3 s at tt and ff.
