@@ -447,7 +447,9 @@ Phase spacing 0.7 ps worse with the cross-coupled converter
    from 3.16 to 1.85 degrees. In the converter deck run by hand at tt the new converter's delay falls
    by 1.6 ps from 70 to 110 mV of input amplitude, where the old one's rose by 1.2 ps, so the
    converters may now add to an amplitude difference of the I and Q mixers at some codes rather than
-   offset it. That link has not been checked in the pi bench. Not fixed.
+   offset it. That link has not been checked in the pi bench. In the clean-clone CI run of 8aa978b
+   the pi bench gave 1.72, 2.75 and 0.78 ps at tt, ss and ff, so at ss the spacing is over one PI
+   step. Not fixed; listed as ``pi-phase-spacing-ss``.
 
 Clock chain deck measured the start-up at ss
    At ss the clock chain deck's phases began regular edges only near 2.5 ns and the windows moved
@@ -1187,7 +1189,7 @@ PI table's Newton iterations barely follow the tolerances
    relative tolerance of 2e-3 cut them by as much (26,587) and moved it by 0.011 ps (hand runs of the
    block's deck at tt). The deck now runs on the lane's tolerances. Read from the same run, the table
    with one overlap code fewer moved by 0.06, 0.09 and 0.05 ps rms at tt, ss and ff, and way 0's edge
-   at code 0 still moved by 0.6 ps in the lead's last period, so the sweep and the lead stay.
+   at code 0 still moved by 0.6 ps in the lead-in's last period, so the sweep and the lead-in stay.
 
 Assist chain cut short
    The assist chain's run read back to 3.0 instead of 3.25 ns moved the phase gain per volt by 0.1 %

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 
@@ -7,20 +6,14 @@ import pytest
 
 from gangtrack import offset
 from gangtrack.waves import Waves
+from model import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDD = 0.7
 STEP = 1e-12
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("slicer_bench", ROOT / "benches" / "slicer.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = spice.bench_module("slicer")
 
 
 def clock(time, rises):

@@ -107,7 +107,7 @@ found on the model, and the model's eye and margin agree with the lane's within 
 The share of the lane's ones above the error slicer's level is over its 0.35 to 0.65 target at tt and
 ss, because the model takes the CTLE's pulse from an isolated bit, which the CTLE compresses: fitted
 to the CTLE's PRBS7 run, the pulse's main sample is 1.6 times as high (455 against 288 mV at tt, the
-lane bench's pulse figures). A model on the fitted pulse put the share at 0.359 and the eye error at
+lane bench's pulse figures in the clean-clone CI run of 8aa978b, schematic). A model on the fitted pulse put the share at 0.359 and the eye error at
 2.1 % in a lane run at tt (`signoff sim ... lane` on commit f623418, schematic), but its lock lay 6.3
 codes late and at ss it found no lock near its eye (see the design failures), so the model keeps the
 isolated bit's pulse. The lane's eye centre lies 2.3 to 5.9 PI codes after the trained code's phase;
@@ -206,8 +206,8 @@ under jitter (`signoff/pending`). The planted fault on the CTLE (its degeneratio
 half-circuit value) brings the model bench's JTOL at 40 MHz under its limit and is caught.
 
 The parameter files in `model/params/`, which the logic bench and the model tests read, were written
-by `make params` (`python3 -m model.blocks`) from block runs of the present cells before the
-converters' change; the lane and model benches build their own at each run. Their cursors at the
+by `make params` (`python3 -m model.blocks`, schematic block runs, commit a4bd4ae, before the
+converters' change); the lane and model benches build their own at each run. Their cursors at the
 summer output for a ±1 symbol, at the model's best phase:
 
 | Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
@@ -262,8 +262,9 @@ key of all that they read: the block, the corner, the header, the text of the ce
 instantiate and the project's sources (`model/block_cache.py`). The CTLE fault's model runs read the
 PI and assist blocks, whose cells it leaves alone, and simulate the rest again. The previous clean
 clone took 204.6 CPU minutes. `.ci/run` prints this account and enforces the budget once
-`signoff/pending` no longer lists `ci-cpu-budget`. CPU seconds on this machine move by up to 20 %
-from run to run with the machine's state, so the figure is an estimate to that width.
+`signoff/pending` no longer lists `ci-cpu-budget`. CPU seconds on this machine move with its state:
+the same tt main deck of the lane took 1,049 s of analysis with 28,803 iterations on 1c8cc44 and
+1,271 s with 29,521 on ee095ee (by hand), and the slicer bench's paired runs moved by up to 20 %.
 
 ## How the lane works
 
@@ -493,7 +494,7 @@ whatever its trim, while the slicer bench and the model put its offset at -24 mV
 above the error slicer's level that the logic finds on the model, because the CTLE compresses the
 isolated bit whose pulse the model takes, while the pulse fitted to its PRBS7 run leaves the
 logic's lock late of the eye; and the lane's eye centre lies up to 5.9 PI codes from the trained code's
-phase, most of it the PD's own lock away from the eye's centre. The assist lowers the model's JTOL at
+phase (lane bench, schematic, clean-clone CI run of 8aa978b, as every figure of this paragraph), most of it the PD's own lock away from the eye's centre. The assist lowers the model's JTOL at
 40 MHz, and one vote moves the phase more than the charge pump's budget at tt and ff. The four phases
 are spaced 2.75 ps off at ss, over one PI step, and the lane's main run takes 3.0 to 3.7 CPU s a bit.
 At the crossed corners the PI's full pairs or unit sources run below vdssat at two of them; the
