@@ -45,7 +45,8 @@ def synthesise(files, top, work):
         raise RuntimeError("yosys is not on PATH")
     work.mkdir(parents=True, exist_ok=True)
     script = work / "synth.ys"
-    script.write_text("read_slang %s --top %s\nsynth -top %s\ncheck -assert\nstat\n"
+    # Latches, drivers and modules are all found ahead of ABC, which took 90 of the check's 100 s.
+    script.write_text("read_slang %s --top %s\nsynth -top %s -noabc\ncheck -assert\nstat\n"
                       % (" ".join(str(f) for f in files), top, top))
     log = work / "synth.log"
     result = subprocess.run(["yosys", "-q", "-l", str(log), "-s", str(script)],

@@ -339,8 +339,8 @@ The loop latency from a sample to a new PI code is 4 word clocks in gt_cdr (vote
 code at k+4) plus under one word in gt_deser, so at most 5 word clocks (10 ns) against the 8 of the
 budget. The model's time-step CDR uses the same count, and its loop filter and delta-sigma
 (`model/cdr_loop.py`) are checked against the RTL word by word on a recorded vote stream
-(`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`) gives 14,396 cells
-with no latch, multiple driver or unknown module.
+(`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`, without ABC's
+optimisation) gives 18,383 generic gates with no latch, multiple driver or unknown module.
 
 ## Registers
 
