@@ -1239,3 +1239,24 @@ Looser Newton tolerances did not cut the lane's iterations
    3 ps step. Copies of the tt main deck of 1c8cc44 cut to 7 ns took 10,174 iterations as they are,
    10,134 with abstol 1e-9 and 9,950 with reltol 2e-3, all in 316 to 317 CPU s, run side by side by
    hand. Not fixed: the lane's CPU a bit stays over 3 s at tt and ff.
+
+Assist runs simulated twice at each corner
+   The assist bench and the model's assist block each ran the compliance, varactor range and chain
+   decks at every corner, the block for 75 to 87 CPU s. The three runs are now kept once under their
+   own key in ``model/block_cache.py`` and read by both, so the block only runs its leak deck (1.3 to
+   1.4 CPU s when it reads the bench's runs). By hand on 82843b9 beside other work, the bench took
+   149 to 156 CPU s a corner, against 177 to 202 before, with range, gain, latency and phase per vote
+   within 0.01 ps, 0.1 ps/V, 0.05 ps and 0.005 ps of the old runs (schematic).
+
+Breakpoints in the assist decks
+   The PWL and pulse sources of the assist decks restarted the time step at every corner of their
+   waveforms: the range deck took 2,417 time points at tt against 2,033 with the same waveforms as
+   B sources, which set no breakpoints. The clocks, phase stand-ins and data lines are now B sources,
+   checked against the old PWL within 1e-6 V in ``tests/test_assist.py``.
+
+PI step deck at two cycles a code
+   With two clock cycles a code rather than three, the PI outputs still moved 0.1 to 1.8 ps between
+   the second and third cycle after a step at tt (ck270 rising by 1.76 ps on 32 to 33), so the spacing
+   would be read before it settles. A 5 ps step saved 24 CPU s of 170 but moved the step glitch from
+   0.674 to 0.806 degrees. Both were dropped, and the pi bench and the PI table block keep their own
+   decks, which share only the rdac operating point (0.1 CPU s).
