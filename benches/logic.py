@@ -437,7 +437,8 @@ if cocotb is not None:
         results = {"cases": {}, "figures": {}, "traces": {}}
         hold_inputs(dut)
         dut.rst_n.value = 1
-        cocotb.start_soon(Clock(dut.clk2g, CLK2G_PS, unit="ps").start())
+        # the simulator's own clock, which wakes no Python twice a cycle
+        cocotb.start_soon(Clock(dut.clk2g, CLK2G_PS, unit="ps", impl="gpi").start())
         await Timer(3 * CLK2G_PS, unit="ps")
 
         # reset test: every input held, reset asserted then released
@@ -508,6 +509,10 @@ def simulate(folder, cases=None, params=None):
         os.environ["LOGIC_CASES"] = ",".join(cases)
     if params:
         os.environ["LOGIC_PARAMS"] = str(params)
+    # The bench raises Miss, never asserts, and cocotb would otherwise run pytest's assertion
+    # rewriting over every module imported, numpy and scipy among them, on every run.
+    os.environ["COCOTB_REWRITE_ASSERTION_FILES"] = ""
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
     os.environ["PYTHONPATH"] = os.pathsep.join(
         [str(ROOT), str(ROOT / "benches")] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])
 

@@ -42,6 +42,11 @@ def pack(bits):
     return int(np.dot(np.asarray(bits, dtype=np.int64), BIT_WEIGHTS))
 
 
+def pack_word(bits):
+    """pack() for a word of exactly WORD_BITS zeros and ones, as a uint8 array."""
+    return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
+
+
 def pd_votes(d, e, following):
     """UP and DN counts of the pattern rule on one word; following is the next word's d[0]."""
     d = np.asarray(d, dtype=np.uint8)
@@ -88,6 +93,18 @@ class SignSignAdapt:
                 tap_votes += 1 if error == previous else -1
             previous = bit
         self.previous_d = int(previous)
+        self._count(level_votes, tap_votes)
+
+    def update_words(self, d_word, e_word, bits=WORD_BITS):
+        """update() on d and e packed bit 0 first, as pack() gives them."""
+        mask = (1 << bits) - 1
+        ones = d_word.bit_count()
+        previous = ((d_word << 1) | self.previous_d) & mask
+        self.previous_d = (d_word >> (bits - 1)) & 1
+        self._count(2 * (d_word & e_word).bit_count() - ones,
+                    2 * (d_word & ~(e_word ^ previous) & mask).bit_count() - ones)
+
+    def _count(self, level_votes, tap_votes):
         self.level_votes += level_votes
         self.tap_votes += tap_votes
         if abs(self.level_votes) >= self.threshold:
@@ -141,12 +158,13 @@ class TimeStepCdr:
 
     def step(self):
         d, e = self.lane.run(WORD_BITS)
-        presented = self.loop.step(pack(d), pack(e))
+        d_word, e_word = pack_word(d), pack_word(e)
+        presented = self.loop.step(d_word, e_word)
         self.pending.append(int(presented) % CODES)
         self.code = self.pending.popleft()
         controls = {"pi_code_i": self.code, "pi_code_q": (self.code + QUADRATURE_OFFSET) % CODES}
         if self.adapt is not None:
-            self.adapt.update(d, e)
+            self.adapt.update_words(d_word, e_word)
             self.tap, self.level = self.adapt.tap, self.adapt.level
             controls.update(tap=self.tap, level=self.level)
         self.lane.set_controls(controls)

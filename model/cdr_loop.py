@@ -8,7 +8,7 @@ def _saturate(value, bits):
 
 
 def _popcount(word):
-    return bin(word & 0xFFFFFFFF).count("1")
+    return (word & 0xFFFFFFFF).bit_count()
 
 
 def votes(d_previous, e_previous, d_current):

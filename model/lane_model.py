@@ -156,6 +156,14 @@ class SummerPulse:
     def __call__(self, t):
         return np.interp(t, self.t, self.q, left=0.0, right=0.0)
 
+    def rows(self, t):
+        """The pulse at a two-dimensional t, evaluated column by column.
+
+        np.interp searches from the previous point's interval, and a column of cursor instants
+        stays within one UI, so this is about twice as fast with the same values.
+        """
+        return np.ascontiguousarray(np.interp(t.T, self.t, self.q, left=0.0, right=0.0).T)
+
     def cursors(self, tau, first=-1, last=3):
         """Summer-output cursors h[first..last] for a +-1 symbol, sampled tau after the bit's launch."""
         j = np.arange(first, last + 1)
@@ -281,9 +289,11 @@ class LaneModel:
         self.charges = {}
         self.previous_d = 0
         self.pending_group = None
-        self.sent_bits = np.zeros(0, dtype=np.uint8)
-        self.last_phase_s = np.zeros(0)
+        self._sent_bits = np.zeros(0, dtype=np.uint8)
+        self._last_phase_s = np.zeros(0)
+        self._sent_times = None
         self._eye_centres = {}
+        self._kp_fractions = {}
         self.set_controls({})
 
     @classmethod
@@ -316,7 +326,9 @@ class LaneModel:
             if len(self.trim_d) != WAYS or len(self.trim_e) != WAYS:
                 raise ValueError("trim_d and trim_e need one code a way")
         kp = int(c["kp"])
-        self.kp_fraction = sum(self.kp_units[k] for k in range(4) if kp >> k & 1) / self.kp_units.sum()
+        if kp not in self._kp_fractions:
+            self._kp_fractions[kp] = sum(self.kp_units[k] for k in range(4) if kp >> k & 1) / self.kp_units.sum()
+        self.kp_fraction = self._kp_fractions[kp]
         self.assist_on = bool(c["assist_en"])
         self.cal = bool(c["cal"])
 
@@ -366,7 +378,7 @@ class LaneModel:
         m = self.ui_count - self.ui_count % WAYS
         t = (m * self.ui + self.base_phase_s + self.drift_per_ui * (m - self.drift_origin)
              + self.assist_phase_s)
-        return t - self._cursor_bit(t) * self.ui
+        return t - math.floor((t - self.pulse.t_peak) / self.ui + 0.5) * self.ui
 
     @property
     def eye_centre_phase_s(self):
@@ -397,8 +409,11 @@ class LaneModel:
 
     def _sample_time(self, m):
         m = np.asarray(m)
-        return (m * self.ui + self.base_phase_s + self.way_skew[m % WAYS]
-                + self.drift_per_ui * (m - self.drift_origin))
+        t = m * self.ui + self.base_phase_s + self.way_skew[m % WAYS]
+        # a zero drift term adds exactly nothing
+        if self.drift_per_ui:
+            t = t + self.drift_per_ui * (m - self.drift_origin)
+        return t
 
     # assist state, one step a group
     def _advance_assist(self, group):
@@ -447,8 +462,11 @@ class LaneModel:
             self.charges[land] = self.charges.get(land, 0.0) + float(charge[g])
 
     # decisions
-    def _decide(self, m):
-        """d, e, sent bits and each sample's phase from its bit's launch, for the consecutive UIs m."""
+    def _decide(self, m, noise_free_times=False):
+        """d, e, sent bits and each sample's phase from its bit's launch, for the consecutive UIs m.
+
+        With noise_free_times the last two are left out for the instants without random jitter.
+        """
         way = m % WAYS
         group = m // WAYS
         t = self._sample_time(m)
@@ -474,7 +492,7 @@ class LaneModel:
             signal = np.zeros(len(m))
         else:
             b = self._bits(k).astype(float) - 0.5
-            signal = (b * self.pulse(t[:, None] - k * self.ui)).sum(axis=1)
+            signal = (b * self.pulse.rows(t[:, None] - k * self.ui)).sum(axis=1)
         signal = signal + self.noise_rms * self.rng.standard_normal(len(m))
 
         # slicers
@@ -483,18 +501,22 @@ class LaneModel:
         data_in = signal + self.offset_d[way] + self.trim_d[way] * step
         error_in = signal + self.offset_e[way] + self.trim_e[way] * step - self.level_v
 
-        # The DFE tap follows the decision before, so the slicers are resolved UI by UI. A call
-        # holds one word or less, where a plain loop is cheaper than numpy.
+        # The DFE tap follows the decision before, so the data slicer is resolved UI by UI on
+        # both of its outcomes. The error slicer then needs no loop.
         tap = self.tap_weight
+        after_one = (data_in - tap > 0).tolist()
+        after_zero = (data_in + tap > 0).tolist()
         last = self.previous_d
-        decisions, errors = [], []
-        for data, error in zip(data_in.tolist(), error_in.tolist()):
-            errors.append(int(error - tap * (2.0 * last - 1.0) > 0))
-            last = int(data - tap > 0) if last else int(data + tap > 0)
+        decisions = [last]
+        for one, zero in zip(after_one, after_zero):
+            last = one if last else zero
             decisions.append(last)
-        d = np.array(decisions, dtype=np.uint8)
-        e = np.array(errors, dtype=np.uint8)
-        self.previous_d = last
+        before = np.array(decisions, dtype=bool)
+        d = before[1:].view(np.uint8)
+        e = np.where(before[:-1], error_in - tap > 0, error_in + tap > 0).view(np.uint8)
+        self.previous_d = int(last)
+        if noise_free_times:
+            return d, e, t_true
 
         cursor = self._cursor_bit(t_true)
         return d, e, self._bits(cursor), t_true - cursor * self.ui
@@ -509,6 +531,12 @@ class LaneModel:
             raise ValueError("ui must be a positive integer")
         start = self.ui_count
         stop = start + ui
+        if not self.assist_on:
+            # the CDR loop reads neither sent_bits nor last_phase_s on most words
+            d, e, self._sent_times = self._decide(np.arange(start, stop), noise_free_times=True)
+            self._votes(start, d, e)
+            self.ui_count = stop
+            return d, e
         d_all, e_all, sent_all, phase_all = [], [], [], []
         m = start
         while m < stop:
@@ -523,6 +551,24 @@ class LaneModel:
             phase_all.append(phase)
             m = end
         self.ui_count = stop
-        self.sent_bits = np.concatenate(sent_all).astype(np.uint8)
-        self.last_phase_s = np.concatenate(phase_all)
+        self._sent_times = None
+        self._sent_bits = np.concatenate(sent_all).astype(np.uint8)
+        self._last_phase_s = np.concatenate(phase_all)
         return np.concatenate(d_all), np.concatenate(e_all)
+
+    def _resolve_sent(self):
+        if self._sent_times is not None:
+            cursor = self._cursor_bit(self._sent_times)
+            self._sent_bits = self._bits(cursor).astype(np.uint8)
+            self._last_phase_s = self._sent_times - cursor * self.ui
+            self._sent_times = None
+
+    @property
+    def sent_bits(self):
+        self._resolve_sent()
+        return self._sent_bits
+
+    @property
+    def last_phase_s(self):
+        self._resolve_sent()
+        return self._last_phase_s

@@ -1,12 +1,16 @@
 """Model figures of one corner from its parameter file."""
 
 import argparse
+import os
 import sys
 import time
 
-from model.cdr import choose_weights, common_weights, corner_figures
-from model.lane_model import ParameterError, load_params
-from model.stateye import StatEye
+# The model makes no BLAS call that a pool of threads would speed up, and an idle pool still spins.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from model.cdr import choose_weights, common_weights, corner_figures  # noqa: E402
+from model.lane_model import ParameterError, load_params  # noqa: E402
+from model.stateye import StatEye  # noqa: E402
 
 INTEGERS = {"lock_code", "pd_up_weight", "pd_dn_weight", "cp_up", "cp_dn", "tap_code", "level_code",
             "common_pd_up_weight", "common_pd_dn_weight"}

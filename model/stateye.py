@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.ndimage import convolve1d
-from scipy.signal import fftconvolve
 from scipy.special import ndtr
 
 from model.lane_model import WAYS, SummerPulse, check_params, noise_gain, signed_trim
@@ -173,6 +172,8 @@ class StatEye:
                 mixed += w * padded[i:i + len(phases)]
             work = mixed
         if noise_half > DIRECT_KERNEL:
+            # scipy.signal takes about 2 s of CPU to import, and the usual noise never needs it
+            from scipy.signal import fftconvolve
             work = np.clip(fftconvolve(work, noise[None, :], mode="same", axes=1), 0.0, None)
         elif noise_half:
             work = convolve1d(work, noise, axis=1, mode="constant")
