@@ -44,6 +44,8 @@ def pack(bits):
 
 def pack_word(bits):
     """pack() for a word of exactly WORD_BITS zeros and ones, as a uint8 array."""
+    if len(bits) != WORD_BITS:
+        raise ValueError("a word has %d bits, got %d" % (WORD_BITS, len(bits)))
     return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
 
 

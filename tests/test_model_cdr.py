@@ -31,6 +31,35 @@ def test_pd_rule_matches_the_logic_twin():
         assert cdr.pd_votes(d, e, following) == expected
 
 
+def test_pack_word_matches_pack():
+    rng = np.random.default_rng(3)
+    for _ in range(100):
+        d = rng.integers(0, 2, 32).astype(np.uint8)
+        assert cdr.pack_word(d) == cdr.pack(d)
+    assert cdr.pack_word(np.array([1] + [0] * 31, dtype=np.uint8)) == 1
+    assert cdr.pack_word(np.array([0] * 31 + [1], dtype=np.uint8)) == 1 << 31
+    with pytest.raises(ValueError):
+        cdr.pack_word(np.ones(16, dtype=np.uint8))
+
+
+def test_adaptation_on_packed_words_matches_the_bit_loop():
+    rng = np.random.default_rng(9)
+    by_bits, by_words = cdr.SignSignAdapt(tap=30), cdr.SignSignAdapt(tap=30)
+    for _ in range(400):
+        d = rng.integers(0, 2, 32)
+        e = (rng.random(32) < 0.3).astype(int)
+        by_bits.update(d, e)
+        by_words.update_words(cdr.pack(d), cdr.pack(e))
+        assert (by_words.tap, by_words.level, by_words.tap_votes, by_words.level_votes, by_words.previous_d) == \
+            (by_bits.tap, by_bits.level, by_bits.tap_votes, by_bits.level_votes, by_bits.previous_d)
+    assert by_words.level < cdr.START_LEVEL
+
+    # all ones after a zero: every sample raises the level, and all but the first the tap
+    adapt = cdr.SignSignAdapt(threshold=1000)
+    adapt.update_words(0xFFFFFFFF, 0xFFFFFFFF)
+    assert (adapt.level_votes, adapt.tap_votes, adapt.previous_d) == (32, 30, 1)
+
+
 def test_group_votes_follow_the_filter():
     d = np.array([1, 1, 1, 0] + [1, 0, 0, 0])
     e = np.array([0, 1, 0, 0] + [1, 0, 0, 0])

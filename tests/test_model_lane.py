@@ -211,3 +211,14 @@ def test_kernel_moves_the_pulse_as_the_window_would():
     assert kernelled.q.max() == pytest.approx(plain.q.max(), rel=0.02)
     later = dict(flat, summer=dict(flat["summer"], kernel_t0_s=dt / 2 + 10e-12))
     assert SummerPulse(later).t_peak == pytest.approx(plain.t_peak - 10e-12, abs=1e-12)
+
+
+def test_pulse_rows_match_the_pulse():
+    from model.lane_model import SummerPulse
+    pulse = SummerPulse(load_params(EXAMPLE))
+    rng = np.random.default_rng(2)
+    t = pulse.t_peak + rng.uniform(-0.5, 0.5, 32)[:, None] * UI + np.arange(-8, 46)[None, :] * UI
+    rows = pulse.rows(t)
+    assert rows.shape == t.shape and rows.flags.c_contiguous
+    np.testing.assert_allclose(rows, pulse(t), rtol=0, atol=1e-12)
+    assert rows[:, 8].min() > 0.5 * pulse.q.max()
