@@ -1260,3 +1260,15 @@ PI step deck at two cycles a code
    would be read before it settles. A 5 ps step saved 24 CPU s of 170 but moved the step glitch from
    0.674 to 0.806 degrees. Both were dropped, and the pi bench and the PI table block keep their own
    decks, which share only the rdac operating point (0.1 CPU s).
+
+Python costs in the logic bench and the link model
+   Profiles of the logic bench and of ``python -m model.run`` found three costs outside the model's
+   equations. cocotb rewrote the assertions of every module that the bench imported, numpy and scipy
+   included, on every run (about 5 s); idle OpenBLAS thread pools spun at 3 to 6 % of the CPU; and
+   ``scipy.signal`` was imported for a noise kernel that no corner uses (about 2 s a process). The
+   bench now turns assertion rewriting off (it raises its own misses), both run OpenBLAS on one
+   thread, and the import waits for a kernel that needs it. With the pulse lookup, the slicers and
+   the sign-sign adaptation worked a word at a time in numpy, the link model took 38.5 to 45.0 CPU s
+   against 60.7 to 65.6 on the three committed parameter files and a tt model run's file, and the
+   logic bench 112.7 against 163.7 (by hand beside other work, 8164460), with every printed figure,
+   case and trace unchanged.
