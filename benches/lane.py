@@ -30,6 +30,11 @@ OSDI = MODELS / "osdi" / "bsimcmg.osdi"
 # the demux latency.
 LEAD_BITS = 24
 COMPARED_BITS = 256
+# The main run stops half a word after the TX's last bit. The demux delivers a word every 8 UI from the
+# start of the run, so it compares the bits sent after LEAD_BITS, whichever clk2g edge its divider starts
+# on; bits sent later would never be compared.
+MAIN_BITS = LEAD_BITS + COMPARED_BITS
+MAIN_TAIL_UI = 4
 
 # The slicer clock rises about this long after the integrate window closes (summer block, every corner)
 SCLK_AFTER_WINDOW = 6e-12
@@ -39,10 +44,14 @@ MARGIN_RAMP_UI = 2
 MARGIN_GUARD_UI = 6
 MARGIN_WINDOW_UI = 16
 MARGIN_SEGMENT_UI = MARGIN_RAMP_UI + MARGIN_GUARD_UI + MARGIN_WINDOW_UI
+# The run ends this long after the last window, so that its last slicer clock edge is resolved.
+MARGIN_TAIL_UI = 1
 
 # Slicer samples left out after the TX idle: the channel flight and the summer's first windows
 EYE_LEAD_BITS = 12
-IDLE = 1.5e-9
+# TX idle, a whole number of demux words. With the front end held at its operating point the eye samples
+# from EYE_LEAD_BITS on lie within 2 mV of those of a run that idles 2.5 ns (tt).
+IDLE = 0.5e-9
 RAMP = 100e-12
 
 # The assist starts parked, with vrdac, vctrl and the varactor gates and plates at their operating point,
@@ -55,7 +64,9 @@ ASSIST_EDGE = 20e-12
 HOLD_RELEASE = 1e-9
 VARACTOR_BANKS = ("xvar_ip", "xvar_in", "xvar_qp", "xvar_qn")
 VARACTOR_UNITS = 4
-MARGIN_FIRST_UI = EYE_LEAD_BITS + MARGIN_GUARD_UI
+CONVERTERS = ("xc2c0", "xc2c90", "xc2c180", "xc2c270")
+# The first delay holds from the start, so its window needs no guard. It is the far point left of the eye.
+MARGIN_FIRST_UI = EYE_LEAD_BITS
 
 # Maximum step. With pulse and PWL sources the ff lane stopped at 2.25 and 2.5 ps, and tt at 3 and 4 ps
 # ("timestep too small", the matrix singular at a different node each time). With the smooth clocks and the
@@ -126,9 +137,9 @@ def rdac_fraction(netlist_text, code):
 
 
 def pi_bias_levels(folder, header, netlist, vdd):
-    """Each mixer core's unit bias (vbu) and pmos mirror gate (vbb) at the operating point of bias_gen and one
-    pi_mixer with its inputs static. From zero the 200 fF and 100 fF that hold them took about 3 ns at tt, so
-    the lane's clocks started late and the run compared fewer bits than it needs."""
+    """Each mixer core's unit bias (vbu) and pmos mirror gate (vbb), and its outputs, at the operating point of
+    bias_gen and one pi_mixer with its inputs static. From zero the 200 fF and 100 fF that hold the bias took
+    about 3 ns at tt, so the lane's clocks started late and the run compared fewer bits than it needs."""
     folder = pathlib.Path(folder) / "pi_bias"
     folder.mkdir(parents=True, exist_ok=True)
     lines = ["* pi mixer bias", f".include {header}", f".include {netlist}", f"vsup vdd 0 {vdd}",
@@ -137,26 +148,67 @@ def pi_bias_levels(folder, header, netlist, vdd):
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
     lines += ["xbias vbn vbp vdd 0 bias_gen",
               "xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck vbn outp outn vdd 0 pi_mixer",
-              ".control", "op", "print v(xpi.xcore.vbu) v(xpi.xcore.vbb)", ".endc", ".end"]
+              ".control", "op", "print v(xpi.xcore.vbu) v(xpi.xcore.vbb) v(outp) v(outn)", ".endc", ".end"]
     (folder / "pi_bias.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     with open(folder / "pi_bias.log", "w") as log:
         code, _ = cputime.run_child(["ngspice", "-b", "pi_bias.sp"], folder, log)
     text = (folder / "pi_bias.log").read_text(errors="replace")
     levels = {}
-    for node in ("vbu", "vbb"):
-        found = re.findall(rf"(?im)^\s*v\(xpi\.xcore\.{node}\)\s*=\s*([-+\d.eE]+)\s*$", text)
+    for node in ("xcore.vbu", "xcore.vbb", "outp", "outn"):
+        name = node if node.startswith("out") else f"xpi.{node}"
+        found = re.findall(rf"(?im)^\s*v\({re.escape(name)}\)\s*=\s*([-+\d.eE]+)\s*$", text)
         if code != 0 or len(found) != 1:
-            raise BenchError(f"the PI bias operating point gave no {node}: see {folder / 'pi_bias.log'}")
-        levels[node] = float(found[0])
-    if not 0 < levels["vbu"] < vdd or not 0 < levels["vbb"] < vdd:
+            raise BenchError(f"the PI bias operating point gave no {name}: see {folder / 'pi_bias.log'}")
+        levels[node.split(".")[-1]] = float(found[0])
+    if not all(0 < value < vdd for value in levels.values()):
         raise BenchError(f"PI bias levels {levels} lie outside the supply")
     return levels
 
 
-def initial_conditions(netlist, codes, vdd, pi_bias=None):
-    """.ic line for the slow nodes at their operating point: vrdac, vctrl, the pump's UP switch node and the
-    varactor plates at the rdac level, and the varactor gates at vdd through their bias resistors."""
+# Blocks whose nets start at their own operating point. From zero under uic the bias generator, the tap
+# DAC's long mirrors and the CTLE tails' gates (about 300 fF each, charged by 40 uA) took some 3 ns, over
+# which the supply current rose from 4.2 to 6.9 mA and the CTLE output common mode fell 70 mV at tt.
+FRONT_END = ("xbias", "xterm", "xctle1", "xctle2", "xtapdac")
+# High-impedance bias nets of the front end, held at their operating point with vrdac and vctrl
+HELD_BIAS = ("xrx.vbn", "xrx.vbp", "xrx.vtap", "xrx.xtapdac.sum", "xrx.xctle1.copy", "xrx.xctle1.tailref",
+             "xrx.xctle2.copy", "xrx.xctle2.tailref")
+
+
+def front_end_levels(folder, lane_text, header, codes, vdd):
+    """Every net of the front-end blocks at the operating point of their own devices, mismatch included, with
+    the pads at the termination voltage where the idle TX holds them."""
+    folder = pathlib.Path(folder) / "front_end"
+    folder.mkdir(parents=True, exist_ok=True)
+    owned = re.compile(rf"(?i)^\w\.xrx\.({'|'.join(FRONT_END)})\.")
+    devices = [line for line in lane_text.splitlines() if owned.match(line)]
+    nets = sorted({word.lower() for line in devices for word in line.split()[1:] if word.lower().startswith("xrx.")})
+    if not devices or not nets:
+        raise BenchError("the flattened lane has no front-end devices")
+    pads = TERMINATION * vdd
+    lines = ["* front-end bias", f".include {header}", f"vsup supply 0 {vdd}", f"vpadp padp 0 {pads:.4f}",
+             f"vpadn padn 0 {pads:.4f}", "vcal cal 0 0"] + bits_to_levels("tap", codes["tap"], 6, vdd)
+    lines += devices + [".control", "op", "print " + " ".join(f"v({net})" for net in nets), ".endc", ".end"]
+    (folder / "front_end.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    with open(folder / "front_end.log", "w") as log:
+        code, _ = cputime.run_child(["ngspice", "-b", "front_end.sp"], folder, log)
+    text = (folder / "front_end.log").read_text(errors="replace")
+    levels = {}
+    for net in nets:
+        found = re.findall(rf"(?im)^\s*v\({re.escape(net)}\)\s*=\s*([-+\d.eE]+)\s*$", text)
+        if code != 0 or len(found) != 1:
+            raise BenchError(f"the front-end operating point gave no {net}: see {folder / 'front_end.log'}")
+        levels[net] = float(found[0])
+    if any(not -0.01 <= value <= vdd + 0.01 for value in levels.values()):
+        raise BenchError(f"front-end levels outside the supply: see {folder / 'front_end.log'}")
+    return levels
+
+
+def initial_conditions(netlist, codes, vdd, pi_bias=None, front_end=None):
+    """.ic lines for the slow nodes at their operating point: vrdac, vctrl, the pump's UP switch node and the
+    varactor plates at the rdac level, the varactor gates at vdd through their bias resistors, the PI
+    mixers' bias and the front end's nets."""
     level = rdac_fraction(pathlib.Path(netlist).read_text(), codes["rdac"]) * vdd
 
     # The UP switch's inner node starts at vctrl: from zero, the switch, on while the supply ramps, took
@@ -170,25 +222,76 @@ def initial_conditions(netlist, codes, vdd, pi_bias=None):
     # The supply is named too: under uic a capacitor to it starts with its .ic nodes' difference.
     nodes["supply"] = vdd
     for mixer in ("xpii", "xpiq"):
-        for node, value in (pi_bias or {}).items():
-            nodes[f"xrx.{mixer}.xcore.{node}"] = value
-    return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
+        for node in ("vbu", "vbb"):
+            if pi_bias:
+                nodes[f"xrx.{mixer}.xcore.{node}"] = pi_bias[node]
+
+    # The PI outputs start at their common mode, and each converter stage at its trip point near half the
+    # supply (0.345 to 0.361 V in a tt run), so that the varactor and converter coupling capacitors start
+    # at their steady charge. From zero the PI outputs' common mode took about 3 ns to settle through the
+    # varactors' gate resistors and the converters' self-bias about 2 ns, and the slicer clocks were 9 ps
+    # late 0.7 ns after the start (tt).
+    if pi_bias and "outp" in pi_bias:
+        for output in ("pi_ip", "pi_in", "pi_qp", "pi_qn"):
+            nodes[f"xrx.{output}"] = 0.5 * (pi_bias["outp"] + pi_bias["outn"])
+        for converter in CONVERTERS:
+            for node in ("ap0", "an0", "ap1", "an1", "bp1", "bn1", "ap2", "an2"):
+                nodes[f"xrx.{converter}.{node}"] = vdd / 2
+    nodes.update(front_end or {})
+    return ic_lines(nodes)
 
 
-def startup_hold(netlist, codes, vdd):
-    """Bench hold of vrdac and vctrl at the rdac level until HOLD_RELEASE.
+def channel_conditions(path, vdd):
+    """.ic lines for the TX legs, every net of the channel and the pads at the termination voltage, where the
+    idle TX holds them. From zero the line's shunt capacitance, charged through the TX and termination
+    resistors, took about 1.2 ns to bring the pads up, and vcm behind them some 2 ns."""
+    text = pathlib.Path(path).read_text()
+    found = re.search(r"(?ims)^\.subckt\s+channel\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text)
+    if not found:
+        raise BenchError(f"no channel subckt with four ports in {path}")
+    ports = dict(zip((name.lower() for name in found.groups()[:4]), ("txp", "txn", "padp", "padn")))
+    nets = dict.fromkeys(ports.values())
+    for line in found.group(5).splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() not in "rlc":
+            continue
+        if len(words) < 4:
+            raise BenchError(f"channel element without two nets and a value: {line.strip()}")
+        for net in (word.lower() for word in words[1:3]):
+            if net != "0":
+                nets[ports.get(net, f"xch.{net}")] = None
+    level = TERMINATION * vdd
+    return ic_lines({net: level for net in nets})
+
+
+def ic_lines(levels, per_line=40):
+    """.ic lines of node voltages, a few dozen a line."""
+    items = [f"v({node})={value:.4f}" for node, value in levels.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line))
+
+
+def startup_hold(netlist, codes, vdd, front_end=None):
+    """Bench hold of vrdac and vctrl at the rdac level, and of the front end's bias nets at their operating
+    point, until HOLD_RELEASE.
 
     Under uic every BSIM-CMG device starts with its internal drain node at zero, which no .ic reaches. The
     varactors' and switches' internal nodes then took about 90 fC from vctrl and vrdac in the first 20 ps,
-    65 mV that the rdac string restores only over some 20 ns. The hold stands for the microseconds that the
-    chip spends in trim and acquisition with the assist parked; it opens before the first bit arrives.
+    65 mV that the rdac string restores only over some 20 ns. In the same way the CTLE tails' gates were
+    kicked 60 mV high and vbn 27 mV, which their mirrors restored over about 2 ns. The hold stands for the
+    microseconds that the chip spends in trim and acquisition with the assist parked; it opens before the
+    assist is enabled.
     """
     level = rdac_fraction(pathlib.Path(netlist).read_text(), codes["rdac"]) * vdd
     release = f"pwl(0 {vdd} {HOLD_RELEASE:.5e} {vdd} {HOLD_RELEASE + ASSIST_EDGE:.5e} 0)"
-    return [f"vhold_level hold_level 0 {level:.4f}", f"vhold_release hold_release 0 {release}",
-            "shold_vrdac hold_level xrx.vrdac hold_release 0 startup_hold",
-            "shold_vctrl hold_level xrx.vctrl hold_release 0 startup_hold",
-            f".model startup_hold sw vt={vdd / 2:.4f} vh=0 ron=100 roff=1e12"]
+    lines = [f"vhold_level hold_level 0 {level:.4f}", f"vhold_release hold_release 0 {release}",
+             "shold_vrdac hold_level xrx.vrdac hold_release 0 startup_hold",
+             "shold_vctrl hold_level xrx.vctrl hold_release 0 startup_hold"]
+    for number, net in enumerate(HELD_BIAS if front_end is not None else ()):
+        if net not in front_end:
+            raise BenchError(f"the front-end operating point has no {net} to hold")
+        lines += [f"vhold_bias{number} hold_bias{number} 0 {front_end[net]:.4f}",
+                  f"shold_bias{number} hold_bias{number} {net} hold_release 0 startup_hold"]
+    return lines + [f".model startup_hold sw vt={vdd / 2:.4f} vh=0 ron=100 roff=1e12"]
 
 
 def clock_offset(delay=0.0):
@@ -276,8 +379,9 @@ def saved_vectors():
 
 
 def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER, schedule=None, seed=None,
-               assist_on=IDLE + ASSIST_ON_UI * UI, operating_point=True):
-    stop = IDLE + (len(bits) + 8) * UI
+               assist_on=IDLE + ASSIST_ON_UI * UI, operating_point=True, stop=None):
+    if stop is None:
+        stop = IDLE + len(bits) * UI
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
     deck += [f".include {channels.selected().path}", f".include {ROOT / 'cells' / 'rx_slice.sp'}", ""]
     # The supply node is not named vdd: on an instance line this long ngspice takes vdd for the parameter.
@@ -295,9 +399,13 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
     deck += clock_lines(clock_delay, schedule, stop) + [""] + control_lines(codes, vdd, assist_on) + [""]
     if operating_point:
         # flat, so that the start-up hold can reach the lane's inner nets
-        deck.append(mismatched_lane(netlist, seed))
+        flat = mismatched_lane(netlist, seed)
+        deck.append(flat)
         pi_bias = pi_bias_levels(folder, header, netlist, vdd)
-        deck += [""] + startup_hold(netlist, codes, vdd) + ["", initial_conditions(netlist, codes, vdd, pi_bias)]
+        front_end = front_end_levels(folder, flat, header, codes, vdd)
+        deck += [""] + startup_hold(netlist, codes, vdd, front_end)
+        deck += ["", initial_conditions(netlist, codes, vdd, pi_bias, front_end),
+                 channel_conditions(channels.selected().path, vdd)]
     elif seed is None:
         deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
     else:
@@ -511,6 +619,7 @@ def own_netlist(folder, behavioural, swap):
 
 # the slicer bench's fixed mismatch seed, whose in-place offsets the model's slicer block measures
 LANE_SEED = 1
+# Block runs at once. LANE_BLOCK_JOBS lowers it for hand runs on a shared machine.
 BLOCK_JOBS = 4
 # Model phases scanned for its own eye edges, either side of the code's sampling phase
 EDGE_SEARCH = np.arange(-60, 60.25, 0.25) * 1e-12
@@ -520,6 +629,13 @@ EDGE_SEARCH = np.arange(-60, 60.25, 0.25) * 1e-12
 # The far pair sits 24 ps out: at ff the lane's right edge lay beyond a far pair at 14 ps, whose scan
 # ended at 42.3 ps.
 MARGIN_STEPS = (5e-12, 24e-12)
+
+
+def block_jobs(environment):
+    text = environment.get("LANE_BLOCK_JOBS", str(BLOCK_JOBS))
+    if not text.strip().isdigit() or int(text) < 1:
+        raise BenchError(f"LANE_BLOCK_JOBS is {text!r}, not a count of runs")
+    return int(text)
 
 
 def code_phase(params, code):
@@ -563,7 +679,7 @@ def model_way_eye(params, sent, ways, phase, weight):
 def predicted_edges(params, bits, phase, weight):
     """Model's eye edges about the code's phase, as delays, on the margin run's bits."""
     from model.stateye import deterministic_eye
-    heights = deterministic_eye(params, bits, phase + EDGE_SEARCH, weight, skip=EYE_LEAD_BITS + MARGIN_GUARD_UI)
+    heights = deterministic_eye(params, bits, phase + EDGE_SEARCH, weight, skip=MARGIN_FIRST_UI)
     try:
         return margin.edges(EDGE_SEARCH, heights.min(axis=1))
     except margin.MarginError as error:
@@ -579,7 +695,7 @@ def trained_lane(folder, header, netlist, vdd):
     # A wrong GANGTRACK_CHANNEL fails here, ahead of minutes of block runs.
     channels.selected()
     started = spice.children_cpu()
-    results = blocks.measure_blocks(corner, BLOCK_JOBS)
+    results = blocks.measure_blocks(corner, block_jobs(os.environ))
     params = blocks.parameters(corner, results, "python3 benches/lane.py under signoff")
     params["clock_offset_s"] = clock_offset()
     params_file = folder / "params.json"
@@ -612,14 +728,15 @@ def transistor_lane(folder, header, netlist, vdd, params, trained, simulate=True
     schedule, windows, count = margin_plan(delays)
     margin_codes = dict(codes, assist_en=0)
 
-    main_bits = prbs.prbs7(LEAD_BITS + COMPARED_BITS + 8)
+    main_bits = prbs.prbs7(MAIN_BITS)
     margin_bits = prbs.prbs7(count)
-    runs = {"main": (codes, main_bits, None), "margin": (margin_codes, margin_bits, schedule)}
+    runs = {"main": (codes, main_bits, None, IDLE + (MAIN_BITS + MAIN_TAIL_UI) * UI),
+            "margin": (margin_codes, margin_bits, schedule, windows[-1][1] + MARGIN_TAIL_UI * UI)}
     stops = {}
-    for name, (run_codes, bits, run_schedule) in runs.items():
+    for name, (run_codes, bits, run_schedule, stop) in runs.items():
         (folder / name).mkdir(parents=True, exist_ok=True)
         stops[name] = write_deck(folder / name, header, netlist, run_codes, vdd, bits, 0.0, schedule=run_schedule,
-                                 seed=LANE_SEED)
+                                 seed=LANE_SEED, stop=stop)
     if simulate:
         with concurrent.futures.ThreadPoolExecutor(2) as pool:
             cpu = dict(zip(runs, pool.map(run_ngspice, [folder / name for name in runs])))
@@ -683,7 +800,8 @@ def main():
     parser.add_argument("--swap", default="", help="comma-separated cells taken as transistors in a behavioural lane")
     parser.add_argument("--codes", default=str(CODES))
     parser.add_argument("--set", action="append", default=[], help="override a code, e.g. pi_code_i=40")
-    parser.add_argument("--bits", type=int, default=LEAD_BITS + COMPARED_BITS + 8)
+    parser.add_argument("--bits", type=int, default=MAIN_BITS)
+    parser.add_argument("--tail", type=int, default=MAIN_TAIL_UI, help="UI the run goes on after the last bit")
     parser.add_argument("--min-compared", type=int, default=254, help="fewest bits that a run may compare")
     parser.add_argument("--clock-delay", type=float, default=0.0, help="bench I/Q clock delay in s")
     parser.add_argument("--folder", default=None)
@@ -718,12 +836,12 @@ def main():
 
     bits = prbs.prbs7(args.bits)
     if args.measure_only:
-        stop = IDLE + (len(bits) + 8) * UI
+        stop = IDLE + (len(bits) + args.tail) * UI
         cpu = float("nan")
     else:
         solver = BEHAVIOURAL_SOLVER if args.behavioural else SOLVER
         stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay, solver,
-                          operating_point=not args.behavioural)
+                          operating_point=not args.behavioural, stop=IDLE + (len(bits) + args.tail) * UI)
         cpu = run_ngspice(folder)
     try:
         log_text = (folder / "lane.log").read_text(errors="replace")

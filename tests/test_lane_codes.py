@@ -39,6 +39,6 @@ def test_committed_codes_cover_every_corner():
 
 
 def test_clock_offset_known_answer():
-    # bench I crossing 20 ps into the 40 ps ramp, TX idle of six clock periods
+    # bench I crossing 20 ps into the 40 ps ramp, TX idle of whole clock periods
     assert lane.clock_offset() == pytest.approx(20e-12)
     assert lane.clock_offset(100e-12) == pytest.approx(120e-12)

@@ -98,7 +98,9 @@ def test_margin_plan_windows_and_ramps():
     for (start, end), delay in zip(windows, delays):
         probe = np.linspace(start - lane.MARGIN_GUARD_UI * lane.UI, end, 50)
         assert np.allclose(np.interp(probe, moments, values), delay)
-    assert lane.IDLE + bits * lane.UI >= windows[-1][1] - 1e-15
+    assert lane.IDLE + bits * lane.UI == pytest.approx(windows[-1][1])
+    # the first delay holds from the start, so its window opens with the eye samples
+    assert windows[0][0] == pytest.approx(lane.IDLE + lane.EYE_LEAD_BITS * lane.UI)
     with pytest.raises(lane.BenchError):
         lane.margin_plan([0.0, 1 * PS])
 

@@ -53,19 +53,24 @@ reads the controls that the logic holds after lock: the PI code most often held 
 mean tap and level, the eight trims, and the assist settings. The transistor lane then runs on those
 controls with the slicer bench's mismatch seed 1 on every device, in two ngspice runs side by side:
 
-- the main run sends 288 PRBS7 bits at 16 Gb/s and compares those after the TX idle, the channel
-  flight and start-up with the pattern. Energy is the supply energy over the compared bits, bench
-  clocks and TX excluded. A run this short proves no low error rate.
+- the main run sends 280 PRBS7 bits at 16 Gb/s after a 0.5 ns idle and compares the 256 after the
+  lead-in bits (the channel flight and start-up) with the pattern. Energy is the supply energy over
+  the compared bits, bench clocks and TX excluded. A run this short proves no low error rate.
 - the margin run parks the assist (vctrl at vrdac) and steps the bench I/Q clocks through six delays
-  around the eye edges that the model predicts for the code, 16 UI each. Each edge is the
-  interpolated zero crossing of the inner eye height over the samples of all four ways in a window.
+  around the eye edges that the model predicts for the code, 16 UI each after a 2 UI ramp and a
+  6 UI guard. Each edge is the interpolated zero crossing of the inner eye height over the samples
+  of all four ways in a window. The run ends 1 UI after the last window.
 
 Both runs start as the chip does after its bring-up, with the supply on and the slow nodes at their
 operating point: vrdac, vctrl, the pump's UP switch node and the varactor plates at the rdac level,
-the varactor gates at vdd, and each PI mixer's unit bias at the value of a small operating-point run
-of bias_gen and one mixer. The bench holds vrdac and vctrl through 100-ohm switches until 1 ns,
-because BSIM-CMG's internal drain nodes start at zero under uic and no `.ic` reaches them. The
-assist is parked until 12 UI after the TX's first bit and assist_en then rises with a 20 ps edge.
+the varactor gates at vdd, each PI mixer's unit bias and outputs at the values of a small
+operating-point run of bias_gen and one mixer, the converters' self-biased stages at half the
+supply, the channel and pads at the termination voltage, and every net of bias_gen, rx_term, both
+CTLE stages and the tap DAC at the operating point of their own mismatched devices. BSIM-CMG's
+internal drain nodes start at zero under uic and no `.ic` reaches them, so the bench holds vrdac,
+vctrl and the front end's bias nets (vbn, vbp, vtap, the tap DAC's mirror gate and each CTLE
+stage's tail reference and its copy) through 100-ohm switches until 1 ns. The assist is parked
+until 12 UI after the TX's first bit and assist_en then rises with a 20 ps edge.
 The lane prints vctrl's mean, minimum and maximum over the compared bits beside the pump's
 compliance range from the corner's assist block run, and each way's mean integrate window with the
 worst deviation from 62.5 ps.
