@@ -44,6 +44,7 @@ module gt_cdr #(
   logic [31:0] d_current, e_current, d_previous, e_previous;
   logic [31:0] d_next, up_bits, dn_bits;
   logic [5:0]  up_total, dn_total;
+  logic [9:0]  up_weighted, dn_weighted;
 
   // votes on the previous word
   assign d_next = {d_current[0], d_previous[31:1]};
@@ -58,6 +59,10 @@ module gt_cdr #(
       dn_total = dn_total + 6'(dn_bits[n]);
     end
   end
+
+  // The sequencer's lock check weighs the same counts, and synthesis shares these products with it.
+  assign up_weighted = pd_up_weight * up_count;
+  assign dn_weighted = pd_dn_weight * dn_count;
 
   // loop filter
   logic signed [16:0] increment;
@@ -108,8 +113,7 @@ module gt_cdr #(
       e_previous <= e_current;
       up_count <= up_total;
       dn_count <= dn_total;
-      vote_sum <= 11'(signed'({1'b0, pd_up_weight}) * signed'({1'b0, up_count}))
-                - 11'(signed'({1'b0, pd_dn_weight}) * signed'({1'b0, dn_count}));
+      vote_sum <= signed'(11'(up_weighted) - 11'(dn_weighted));
     end
   end
 

@@ -72,6 +72,7 @@ module gt_seq (
   logic        window_end;
   logic        density_ok, votes_ok, balance_ok;
   logic [17:0] balance_magnitude;
+  logic [9:0]  up_weighted, dn_weighted;
   logic        window_seen;
 
   assign window_shift = (window_log2 > 4'd8) ? 4'd8 : window_log2;
@@ -90,9 +91,10 @@ module gt_seq (
   end
 
   assign votes_next = votes + 14'(up_count) + 14'(dn_count);
-  assign balance_next = balance + 18'(signed'({1'b0, pd_up_weight}) * signed'({1'b0, up_count}))
-                                - 18'(signed'({1'b0, pd_dn_weight}) * signed'({1'b0, dn_count}));
-  assign weight_total_next = weight_total + 18'(pd_up_weight * up_count) + 18'(pd_dn_weight * dn_count);
+  assign up_weighted = pd_up_weight * up_count;
+  assign dn_weighted = pd_dn_weight * dn_count;
+  assign balance_next = balance + signed'(18'(up_weighted)) - signed'(18'(dn_weighted));
+  assign weight_total_next = weight_total + 18'(up_weighted) + 18'(dn_weighted);
   assign balance_magnitude = balance_next[17] ? 18'(-balance_next) : 18'(balance_next);
 
   always_comb begin

@@ -61,14 +61,41 @@ module gt_trim (
   endfunction
 
   function automatic logic [12:0] distance(input logic [11:0] count, input logic [12:0] total);
-    logic [12:0] twice;
-    twice = {count, 1'b0};
-    return (twice > total) ? twice - total : total - twice;
+    logic [13:0] difference;
+    difference = {1'b0, count, 1'b0} - {1'b0, total};
+    return difference[13] ? 13'(-difference) : difference[12:0];
   endfunction
 
   function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
     return (value < 0) ? {1'b1, 6'(-value)} : {1'b0, 6'(value)};
   endfunction
+
+  // Decision of each slicer. One comparison of distances and one midpoint serve every step: the
+  // second end test, each bisection and the final choice never fall in the same step.
+  logic        same_side [8];
+  logic        near_first [8];
+  logic [6:0]  midpoint [8];
+  logic [11:0] first_count [8];
+  logic [11:0] second_count [8];
+  logic signed [6:0] midpoint_left [8];
+  logic signed [6:0] midpoint_right [8];
+
+  always_comb begin
+    for (int slicer = 0; slicer < 8; slicer++) begin
+      same_side[slicer] = above_half(ones[slicer], samples) == above_half(ones_low[slicer], samples);
+      if (step == 4'(STEPS - 1) && same_side[slicer]) begin
+        first_count[slicer] = ones[slicer];
+        second_count[slicer] = ones_high[slicer];
+      end else begin
+        first_count[slicer] = ones_low[slicer];
+        second_count[slicer] = ones[slicer];
+      end
+      near_first[slicer] = distance(first_count[slicer], samples) <= distance(second_count[slicer], samples);
+      midpoint_left[slicer] = (step >= 4'd2 && same_side[slicer]) ? code[slicer] : low[slicer];
+      midpoint_right[slicer] = (step >= 4'd2 && !same_side[slicer]) ? code[slicer] : high[slicer];
+      midpoint[slicer] = 7'((8'(midpoint_left[slicer]) + 8'(midpoint_right[slicer])) >>> 1);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -129,22 +156,28 @@ module gt_trim (
               code[slicer] <= 7'sd63;
             end else if (step == 4'd1) begin
               ones_high[slicer] <= ones[slicer];
-              if (above_half(ones_low[slicer], samples) == above_half(ones[slicer], samples)) begin
+              if (same_side[slicer]) begin
                 out_of_range[slicer] <= 1'b1;
-                code[slicer] <= (distance(ones_low[slicer], samples) <= distance(ones[slicer], samples))
-                                ? low[slicer] : high[slicer];
+                code[slicer] <= near_first[slicer] ? low[slicer] : high[slicer];
               end else begin
-                code[slicer] <= 7'((8'(low[slicer]) + 8'(high[slicer])) >>> 1);
+                code[slicer] <= midpoint[slicer];
               end
             end else if (!out_of_range[slicer]) begin
-              // keep the crossing between low and high
-              if (above_half(ones[slicer], samples) == above_half(ones_low[slicer], samples)) begin
+              // keep the crossing between low and high, then bisect or make the final choice of the
+              // end nearer to 50 %
+              if (same_side[slicer]) begin
                 low[slicer] <= code[slicer];
                 ones_low[slicer] <= ones[slicer];
               end else begin
                 high[slicer] <= code[slicer];
                 ones_high[slicer] <= ones[slicer];
               end
+              if (step != 4'(STEPS - 1))
+                code[slicer] <= midpoint[slicer];
+              else if (same_side[slicer])
+                code[slicer] <= near_first[slicer] ? code[slicer] : high[slicer];
+              else
+                code[slicer] <= near_first[slicer] ? low[slicer] : code[slicer];
             end
           end
 
@@ -161,33 +194,6 @@ module gt_trim (
 
         default: phase <= IDLE;
       endcase
-
-      // next bisection point
-      if (!start && phase == DECIDE && step >= 4'd2 && step != 4'(STEPS - 1)) begin
-        for (int slicer = 0; slicer < 8; slicer++) begin
-          if (out_of_range[slicer])
-            code[slicer] <= code[slicer];
-          else if (above_half(ones[slicer], samples) == above_half(ones_low[slicer], samples))
-            code[slicer] <= 7'((8'(code[slicer]) + 8'(high[slicer])) >>> 1);
-          else
-            code[slicer] <= 7'((8'(low[slicer]) + 8'(code[slicer])) >>> 1);
-        end
-      end
-
-      // final choice, nearer end to 50 %
-      if (!start && phase == DECIDE && step == 4'(STEPS - 1)) begin
-        for (int slicer = 0; slicer < 8; slicer++) begin
-          if (out_of_range[slicer]) begin
-            code[slicer] <= code[slicer];
-          end else if (above_half(ones[slicer], samples) == above_half(ones_low[slicer], samples)) begin
-            code[slicer] <= (distance(ones[slicer], samples) <= distance(ones_high[slicer], samples))
-                            ? code[slicer] : high[slicer];
-          end else begin
-            code[slicer] <= (distance(ones_low[slicer], samples) <= distance(ones[slicer], samples))
-                            ? low[slicer] : code[slicer];
-          end
-        end
-      end
     end
   end
 
