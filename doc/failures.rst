@@ -861,6 +861,48 @@ Router cost set by the size of the logic
    thirds of that. Not fixed: the run of commit 4ef185f still took 112.9 CPU minutes. Only a much
    smaller logic, or the flow outside CI, would fit the budget.
 
+Synthesis options gave no fewer cells
+   With ``SYNTH_ARGS = -noabc`` Yosys still maps once, through ABC with the kit's speed script, so
+   the mapping is optimised. ABC's area script instead (trial run 9, synthesis only) gave 16,099
+   cells against 15,777, smaller (1,990 against 2,056 um2) but with more cells. The stock synthesis
+   arguments and adder map on top of it (trial run 10) gave 16,003 cells, 569 of them full and
+   1,107 half adders, merged the word clock register into the beat counter again and stopped at the
+   SDC's check that the word clock reaches register clock pins only. The configuration keeps
+   ``-noabc`` and the speed script.
+
+Logic shared in gt_trim, gt_cdr and gt_seq
+   Each slicer in gt_trim had three distance computations, two comparisons of distances and three
+   midpoint adders, although its end test, bisection and final choice never fall in the same step,
+   and gt_cdr and gt_seq each built the products of the UP and DN counts with their weights. Each
+   slicer now has one comparison and one midpoint adder, and both modules share the products.
+   Yosys' equivalence check (``equiv_make``, ``equiv_simple``, ``equiv_induct``) proved each changed
+   module equal to the one before, and failed on a copy with one ``<=`` turned into ``<``. Yosys'
+   own synthesis (``rtl/synth.py``) went from 14,444 to 13,619 cells, but the flow's speed mapping
+   gave 15,920 against 15,777 (the run of commit 871de2f), and the flow took 117.8 CPU minutes
+   against 112.9. The same check could not prove the adaptation's UP and DN counts rewritten as the
+   ones of the word less the UP count within 14 CPU minutes, so gt_adapt is unchanged.
+
+Divider register without its inverter
+   The divider register drives the word clock through an inverter, which the clock tree step clones
+   next to each of the 1,327 word registers. In trial run 14 (synthesis gave 15,420 cells) the
+   register held the word clock inverted, so that its QN pin drove the clock net directly. The
+   buffer that placement puts on every output port then sat on the clock net, the tree builder
+   skipped that net as already buffered (CTS-0105), and the word registers got no tree: hold slack
+   -3.36 ns at 1,349 endpoints after the clock tree. The run was stopped there, and the register and
+   the SDC are as before.
+
+Stock flow too slow for CI even on one module
+   gt_prbs alone (trial run 11, 1,865 cells after the flow's synthesis, 2,497 nets) took 17.5 CPU
+   minutes through the same flow and settings: 31 CPU s of synthesis, 7 to 11 for each of ten
+   OpenROAD steps that do little more than read the design and the slow and fast Liberty (about 9
+   CPU s of that is the Liberty), 42 in the clock tree step, 167 in global routing (88 of it in pin
+   access) and 621 in the router, whose passes took 200, 256, 118 and 27 CPU s and left 378, 42, 21
+   and 0 violations. One site of padding on each side of every cell (trial run 12) raised the
+   router's share to 901 CPU s. On trial run 11's global routing the router's first pass took 187
+   CPU s on one thread and 222 on two (trial run 13), so two threads cost 19 % more CPU time than
+   one. A module with an eighth of the logic's cells thus takes twice the 8 CPU minutes that CI can
+   leave the flow. Not fixed: the flow stays outside CI.
+
 Model
 -----
 

@@ -70,8 +70,8 @@ module gt_trim (
     return (value < 0) ? {1'b1, 6'(-value)} : {1'b0, 6'(value)};
   endfunction
 
-  // Decision of each slicer. One comparison of distances and one midpoint serve every step: the
-  // second end test, each bisection and the final choice never fall in the same step.
+  // Each slicer has one comparison of distances and one midpoint adder, because the end test, the
+  // bisection and the final choice fall in different steps.
   logic        same_side [8];
   logic        near_first [8];
   logic [6:0]  midpoint [8];

@@ -234,20 +234,21 @@ planted fault that swaps the PD's UP and DN was caught.
 
 The logic goes through the kit's stock OpenROAD flow for ASAP7 by `flow/flow.tcl` (`make flow`),
 with both clocks constrained, the word crossing as a multicycle path and
-a 5 % derate, at the slow and fast corners (`doc/flow.rst`). Its one run with the present settings
-(the configuration and SDC of commit 4ef185f, `build/flow`) gave the figures below (OpenSTA on the
-routed layout with OpenRCX parasitics), with 15,777 cells after synthesis. The routed block is
-`doc/logic_routed.png`. The run took 112.9 CPU minutes, 90 of them in the detailed router, far
-above the 8 or so that the CI budget can leave the flow, so its bench is left out of the signoff
-configuration and the five flow rows stay in `signoff/pending` with these figures. The router's
-cost follows the size of the logic: its first pass alone takes 34 CPU minutes, and lower placement
-density or the clock nets' layers left it unchanged (`doc/flow.rst`). The flow's `make lvs` fails
+a 5 % derate, at the slow and fast corners (`doc/flow.rst`). Its latest run (commit 871de2f,
+`build/flow`) gave the figures below (flow result, OpenSTA on the routed layout with OpenRCX
+parasitics), with 15,920 cells after synthesis. The routed block is `doc/logic_routed.png`. The run
+took 117.8 CPU minutes, 92 of them in the detailed router, far above the 8 or so that the CI budget
+can leave the flow, so its bench is left out of the signoff configuration and the five flow rows
+stay in `signoff/pending` with these figures. The cost follows the size of the logic: the router's
+first pass costs about 0.1 CPU s a net, and gt_prbs alone took 17.5 CPU minutes through the same
+flow. ABC's area script, the stock synthesis arguments and the logic shared in gt_trim, gt_cdr and
+gt_seq gave no fewer cells after the flow's synthesis (`doc/flow.rst`). The flow's `make lvs` fails
 as installed, so no LVS result is claimed.
 
 | Flow figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Worst setup slack, 5 % derate (ns) | 0.162 | 0.281 | at least 0 |
-| Worst hold slack, 5 % derate (ns) | 0.028 | 0.018 | at least 0 |
+| Worst setup slack, 5 % derate (ns) | 0.174 | 0.282 | at least 0 |
+| Worst hold slack, 5 % derate (ns) | 0.014 | 0.016 | at least 0 |
 | Detailed-routing violations | 0 | | 0 |
 
 ### CPU
@@ -339,7 +340,7 @@ The loop latency from a sample to a new PI code is 4 word clocks in gt_cdr (vote
 code at k+4) plus under one word in gt_deser, so at most 5 word clocks (10 ns) against the 8 of the
 budget. The model's time-step CDR uses the same count, and its loop filter and delta-sigma
 (`model/cdr_loop.py`) are checked against the RTL word by word on a recorded vote stream
-(`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`) gives 14,396 cells
+(`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`) gives 13,619 cells
 with no latch, multiple driver or unknown module.
 
 ## Registers
@@ -499,6 +500,6 @@ phase (lane bench, schematic, clean-clone CI run of 8aa978b, as every figure of 
 are spaced 2.75 ps off at ss, over one PI step, and the lane's main run takes 3.0 to 3.7 CPU s a bit.
 At the crossed corners the PI's full pairs or unit sources run below vdssat at two of them; the
 slicer's trim at ss and 0 °C, unsteady on the earlier summer, meets its row on the present one
-(`doc/corners.rst`). CI took 163.6 CPU minutes against 150. The logic routes clean through the stock flow, but its 113 CPU
+(`doc/corners.rst`). CI took 163.6 CPU minutes against 150. The logic routes clean through the stock flow, but its 118 CPU
 minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
 doubled wire loads and the datasheet are not built. All of this stands in `signoff/pending`.
