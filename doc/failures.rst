@@ -1314,3 +1314,34 @@ Python costs in the logic bench and the link model
    against 60.7 to 65.6 on the three committed parameter files and a tt model run's file, and the
    logic bench 112.7 against 163.7 (by hand beside other work, 8164460), with every printed figure,
    case and trace unchanged.
+
+Front end still settling when the compared bits began
+   Under uic the bias generator, the tap DAC's mirrors, the CTLE tail references, the channel, the
+   PI outputs and the converters all started from zero, while only the assist's slow nodes had
+   initial conditions. In the tt main run of 8aa978b the supply current rose from 4.2 to 6.9 mA over
+   3.5 ns and the CTLE output common mode fell 70 mV, so eye samples 12 to 24 UI after the 1.5 ns
+   idle were up to 19.6 mV off a settled run, and at ff the worst-way eye was set by way 0's first
+   zero (187.8 against 200.3 mVppd settled). The lane now starts every net of bias_gen, rx_term, both
+   CTLE stages and the tap DAC at the operating point of their own mismatched devices, the channel and
+   pads at the termination voltage, the PI outputs at their common mode and the converters at half
+   the supply. The devices' internal drain nodes take no ``.ic`` and still start at zero, which kicked
+   vbn up 27 mV and the tail references up 60 mV, so the bench holds those bias nets through 100-ohm
+   switches until 1 ns, as it does vrdac and vctrl. The samples are then within 2.1 mV of a run that
+   idles 2.5 ns, the idle is 0.5 ns, and the runs stop with their last bits: 8.2 to 8.5 % fewer Newton
+   iterations in the main run and 14.8 to 15.3 % in the margin run at tt, ss and ff (by hand, 947882b).
+   With the old start, a 1.0 ns idle had read the tt eye at 144.5 mVppd.
+
+Shorter margin windows and guards
+   Re-reading the tt margin run of 947882b with windows shorter than 16 UI, 14 UI opened the point
+   5 ps inside the left edge and moved that edge 6 ps, and 15 UI put margin_error_pct at 11.8 %. Over
+   every placement of the windows in the pattern the margin's spread grew from 3.8 ps (16 UI) to
+   5.0 ps (12 UI) and the centre's from 1.4 to 2.35 ps. After a clock delay step the slicer clocks are
+   still 2.7 to 3.7 ps off 2 to 4 UI after the ramp, because the ramp disturbs the converters'
+   AC-coupled self-bias. Windows stay at 16 UI and the guard at 6 UI.
+
+Trapezoidal integration on the lane
+   On a 7 ns copy of the tt main deck, trap at 3 ps took 4 % fewer iterations than gear and tracked
+   gear at 1.5 ps within 0.9 mV, against 11.7 mV (5.5 mV rms) for gear at 3 ps, so most of the step's
+   error is gear's damping. It was not adopted in this step, because it moves every eye, and the
+   block runs that train the codes share the setting. maxord 3 matched gear, and trap with xmu 0.3
+   was worse.
