@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Assist bench: varactor range over the charge pump's compliance, then the pbpd, mfl and cpump chain.
-
-The runs are kept under the corner's key in model/block_cache.py, and the model's assist block reads
-the same record, so whichever of the two comes first at a corner simulates them.
-"""
+"""Assist bench: varactor range over the charge pump's compliance, then the pbpd, mfl and cpump chain."""
 
 import importlib.util
 import os
@@ -15,8 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from gangtrack import cputime  # noqa: E402
-from gangtrack.phases import clipped_triangle, ramp_source, trapezoid_source  # noqa: E402
-from model import block_cache, extract, record_groups, spice  # noqa: E402
+from model import record_groups  # noqa: E402
 from model.cdr import group_votes  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "assist_groups.txt")
@@ -24,7 +19,6 @@ CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "
 UI = 62.5e-12
 PERIOD = 250e-12
 CLOCK_DELAY = 100e-12
-CLOCK_EDGE = 40e-12
 # a quadrant's end (one mixer leg alone) and its middle (both legs, the smallest swing)
 RANGE_CODES = (0, 16)
 VCTRL_POINTS = 5
@@ -32,11 +26,7 @@ VCTRL_POINTS = 5
 # first vctrl point waits six periods. Two periods gave 0.5 ps too much delay at ss.
 SETTLE_PERIODS = 6
 HOLD_PERIODS = 2
-# the chain's first group starts two periods into the run
-CHAIN_START = 2 * PERIOD
-PHASES = ("ck0", "ck90", "ck180", "ck270")
-# 2 ps and 1 ps steps gave the same delays within 0.005 ps in the range runs, at half the CPU. At 3 ps
-# the phase of one vote fell from 0.542 to 0.491 ps at tt and the range from 8.800 to 8.759 ps.
+# 2 ps and 1 ps steps gave the same delays within 0.005 ps in the range runs, at half the CPU
 MAX_STEP = 2e-12
 # Source stepping from the start: dynamic gmin stepping took 809 of the chain deck's 6,750 iterations
 # at tt, against 77.
@@ -44,10 +34,6 @@ SOURCE_STEPPING = ".options noopiter gminsteps=0"
 # design review R6: every vote as the rule gives it, one charge per group, a vote within a nanosecond
 CHARGE_SPREAD_PCT = 10.0
 LATENCY_PS = 1000.0
-# name of the kept record of the runs in model/block_cache.py
-KEPT_RUNS = "assist_runs"
-FIGURES = ("range_ps", "vote_mismatches", "charge_error_pct", "latency_ps", "votes_checked", "up_votes", "dn_votes",
-           "gain_ps_per_v", "phase_per_vote_ps", "vctrl_low_v", "vctrl_high_v", "vrdac_v")
 
 
 def fail(message):
@@ -173,14 +159,12 @@ def core_ports(netlist):
 
 
 def clock_source(name, node, delay, start, end):
-    """A bench clock of 40 ps edges that sits at mid-level until it crosses there, rising, at delay + 20 ps.
-
-    It is a B source with no breakpoints, as are the chain's CMOS phases and data: at the corners of
-    PWL and pulse sources ngspice restarts at a tenth of the step.
-    """
-    crossing = delay + CLOCK_EDGE / 2
-    shape = clipped_triangle(crossing, CLOCK_EDGE, PERIOD)
-    return f"B{name} {node} 0 v={(start + end) / 2:.9g}+{(end - start) / 2:.9g}*u(time-{crossing:.12g})*{shape}"
+    """A bench clock of 40 ps edges that sits at mid-level until its first edge."""
+    middle = (start + end) / 2
+    points = [(0.0, middle), (delay + 20e-12, middle), (delay + 40e-12, end), (delay + 125e-12, end),
+              (delay + 165e-12, start), (delay + 250e-12, start), (delay + 290e-12, end)]
+    text = " ".join(f"{time * 1e12:.2f}p {value:.3f}" for time, value in points)
+    return f"{name} {node} 0 pwl({text} r={(delay + 40e-12) * 1e12:.2f}p)"
 
 
 def pi_with_banks(vdd, code, netlist):
@@ -233,10 +217,10 @@ def hold_delays(output, reference, holds, label):
     return np.array(delays)
 
 
-def varactor_range(env, low, high, vrdac):
-    """vctrl points and, for each of RANGE_CODES, the delay in ps of the real PI output crossing at each point."""
+def varactor_range(env, low, high, vrdac, count=VCTRL_POINTS):
+    """Delay of the real PI output crossing over vctrl at count points, worst code of a quadrant's end and middle."""
     vdd = env["vdd"]
-    points = np.linspace(low, high, VCTRL_POINTS)
+    points = np.linspace(low, high, count)
     # vctrl steps once a hold, each step just after a PI crossing so that the next one has settled
     hold = HOLD_PERIODS * PERIOD
     first = SETTLE_PERIODS * PERIOD
@@ -246,7 +230,7 @@ def varactor_range(env, low, high, vrdac):
         change = first + k * hold - PERIOD / 2
         pwl += [(change, points[k - 1]), (change + 10e-12, points[k])]
     wave = " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in pwl)
-    delays = []
+    spans, slopes = [], []
     for code in RANGE_CODES:
         # every unit is on, so vrdac reaches the banks only through open switches and a source stands in
         body = f"""{statics(vdd, vrdac=vrdac)}
@@ -258,22 +242,9 @@ wrdata varactor_code{code}.txt v(pi_ip) v(pi_in) v(ckip) v(ckin)
 .endc"""
         run(env, f"varactor_code{code}", body)
         t, (pip, pin, cip, cin) = table(env, f"varactor_code{code}.txt", 4)
-        delays.append(hold_delays(crossings(t, pip, pin), crossings(t, cip, cin), len(points), f"code {code}"))
-    return points, delays
-
-
-def range_figures(points, delays):
-    """Range in ps, the smaller over the codes, and the steepest delay slope in ps/V between neighbouring points."""
-    points = np.asarray(points, dtype=float)
-    spans, slopes = [], []
-    for row in delays:
-        row = np.asarray(row, dtype=float)
-        if row.shape != points.shape or points.size < 2 or not np.all(np.isfinite(row)):
-            fail(f"{row.size} delays for {points.size} vctrl points")
-        spans.append(np.max(row) - np.min(row))
-        slopes.append(np.max(np.abs(np.diff(row) / np.diff(points))))
-    if not spans:
-        fail("no range code")
+        delays = hold_delays(crossings(t, pip, pin), crossings(t, cip, cin), len(points), f"code {code}")
+        spans.append(np.max(delays) - np.min(delays))
+        slopes.append(np.max(np.abs(np.diff(delays) / np.diff(points))))
     return min(spans), max(slopes)
 
 
@@ -321,15 +292,10 @@ def read_votes(steps, expected):
     return seen, spread
 
 
-def pump(g):
-    """Time at which group g's votes reach the pump: on ck90 of the group after next."""
-    return CHAIN_START + (g + 2) * PERIOD + UI
-
-
 def chain(env, vrdac):
     vdd = env["vdd"]
     groups = groups_under_test()
-    start = CHAIN_START
+    start = 2 * PERIOD
     settle, edge = 27e-12, 10e-12
     sources = []
     for n in range(4):
@@ -341,14 +307,17 @@ def chain(env, vrdac):
                 if value != level:
                     points += [(t, level * vdd), (t + edge, value * vdd)]
                     level = value
-            sources.append(ramp_source(f"{kind}{n}", f"{kind}{n}", points))
-    # the last group read is the one before last, 150 ps after its pump, 2.85 periods after it starts
-    stop = start + (len(groups) + 1) * PERIOD
+            text = " ".join(f"{t * 1e12:.2f}p {v:.4f}" for t, v in points)
+            sources.append(f"v{kind}{n} {kind}{n} 0 pwl({text})")
+    stop = start + (len(groups) + 3) * PERIOD
     # With the pump enabled vrdac only feeds the leak of a 120 ns time constant, so a source stands in.
     body = f"""{statics(vdd, vrdac=vrdac)}
 {pi_with_banks(vdd, 0, env["netlist"])}
 * CMOS phase stand-ins, cpg of way 0 from clk_way
-{chr(10).join(trapezoid_source(phase, phase, 0, vdd, k * UI, 15e-12, PERIOD) for k, phase in enumerate(PHASES))}
+vck0 ck0 0 pulse(0 {vdd} 0 15p 15p 110p 250p)
+vck90 ck90 0 pulse(0 {vdd} 62.5p 15p 15p 110p 250p)
+vck180 ck180 0 pulse(0 {vdd} 125p 15p 15p 110p 250p)
+vck270 ck270 0 pulse(0 {vdd} 187.5p 15p 15p 110p 250p)
 Xcw ck0 ck90 ck180 ck270 int0 rstb0 sclk0 stb0 gate vdd vss clk_way
 * sr_latch stand-ins, 27 ps after each window end
 {chr(10).join(sources)}
@@ -362,6 +331,11 @@ wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
 .endc"""
     run(env, "chain", body)
     t, (pip, pin, cip, cin, vctrl) = table(env, "chain.txt", 5)
+
+    # each group's votes reach the pump on ck90 of the group after next
+    def pump(g):
+        return start + (g + 2) * PERIOD + UI
+
     steps, expected = [], []
     for g in range(len(groups) - 1):
         if pump(g) + 150e-12 > t[-1]:
@@ -399,79 +373,29 @@ wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
     return mismatches, len(expected), counts, error, latency, abs(phase)
 
 
-def model_terms(env):
-    """vctrl step of an UP and of a DN vote, their charge spread in % and the signed phase gain in s/V, as the
-    model's assist block takes them from the chain.
-
-    The block reads the chain's votes up to its first DN vote (the clean UP of group 4 and the DN of group
-    6), each up to the pump of the chain's next vote, so the waveform is cut there.
-    """
-    groups = groups_under_test()
-    votes = np.array([expected_vote(groups, g) for g in range(len(groups) - 1)])
-    downs = np.flatnonzero(votes == -1)
-    if not downs.size or not np.any(votes[:downs[0]] == 1) or not np.any(votes[downs[0] + 1:]):
-        fail("the chain has no UP vote, then a DN vote, then another vote")
-    used = downs[0] + 1
-    cut = pump(used + np.flatnonzero(votes[used:])[0]) - 15e-12
-    t, (pip, pin, cip, cin, vctrl) = table(env, "chain.txt", 5)
-    inside = t <= cut
-    t, pip, pin, cip, cin, vctrl = (wave[inside] for wave in (t, pip, pin, cip, cin, vctrl))
-    pumps = np.array([pump(g) for g in range(used)])
-    try:
-        up, down = extract.vote_steps(t, vctrl, pumps, votes[:used])
-        mixer = crossings(t, pip, pin)
-        reference = crossings(t, cip, cin)
-        mixer = mixer[mixer > reference[0]]
-        delays = mixer - reference[np.searchsorted(reference, mixer) - 1]
-        gain = extract.vote_gain(mixer, delays, t, vctrl, pumps, votes[:used])
-    except (extract.ExtractError, IndexError) as error:
-        fail(f"chain terms of the model: {error}")
-    steps = np.interp(pumps + 120e-12, t, vctrl) - np.interp(pumps - 15e-12, t, vctrl)
-    _, spread = read_votes(steps, votes[:used])
-    return up, down, spread, gain
-
-
-def runs(env):
-    """Compliance, range and chain at the corner, with all that the bench and the model's assist block read."""
-    low, high, vrdac = compliance(env)
-    points, delays = varactor_range(env, low, high, vrdac)
-    mismatches, checked, (up_votes, down_votes), error, latency, phase = chain(env, vrdac)
-    step_up, step_down, model_spread, gain = model_terms(env)
-    return {"vctrl_low_v": low, "vctrl_high_v": high, "vrdac_v": vrdac, "points_v": points, "delays_ps": delays,
-            "vote_mismatches": mismatches, "votes_checked": checked, "up_votes": up_votes, "dn_votes": down_votes,
-            "charge_error_pct": error, "latency_ps": latency, "phase_per_vote_ps": phase,
-            "model_step_up_v": step_up, "model_step_dn_v": step_down, "model_charge_error_pct": model_spread,
-            "model_phase_per_volt_s": gain}
-
-
-def kept_runs(env, corner):
-    """The record of runs(), simulated here or read from the kept record of an identical run."""
-    def simulate():
-        before = spice.children_cpu()
-        record = runs(env)
-        return record, {}, spice.children_cpu() - before
-
-    try:
-        return block_cache.cached_run(KEPT_RUNS, corner, simulate, env["dir"])[0]
-    except block_cache.CacheError as error:
-        fail(str(error))
-
-
 def main():
     env = environment()
     cputime.record_at_exit(env["dir"], "assist")
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi", "bsimcmg.osdi")
     with open(os.path.join(env["dir"], ".spiceinit"), "w") as handle:
         handle.write(f"set num_threads=1\nosdi {osdi}\n")
-    try:
-        corner = spice.Corner.from_signoff()
-    except spice.SimulationError as error:
-        fail(str(error))
-    record = kept_runs(env, corner)
-    span, slope = range_figures(record["points_v"], record["delays_ps"])
-    every = dict(record, range_ps=span, gain_ps_per_v=slope)
-    figures = {name: every[name] for name in FIGURES}
-    mismatches, error, latency = figures["vote_mismatches"], figures["charge_error_pct"], figures["latency_ps"]
+    low, high, vrdac = compliance(env)
+    span, slope = varactor_range(env, low, high, vrdac)
+    mismatches, checked, (up, down), error, latency, phase = chain(env, vrdac)
+    figures = {
+        "range_ps": span,
+        "vote_mismatches": mismatches,
+        "charge_error_pct": error,
+        "latency_ps": latency,
+        "votes_checked": checked,
+        "up_votes": up,
+        "dn_votes": down,
+        "gain_ps_per_v": slope,
+        "phase_per_vote_ps": phase,
+        "vctrl_low_v": low,
+        "vctrl_high_v": high,
+        "vrdac_v": vrdac,
+    }
     for name, value in figures.items():
         if not np.isfinite(value):
             fail(f"{name} is not finite")

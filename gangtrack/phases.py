@@ -70,32 +70,10 @@ def trapezoid_source(name, node, low, high, delay, edge, period):
     and the four phases of the slicer bench cost about a quarter of an in-place run's time points.
     This source sets none. Its edges are exactly linear, a triangle wave asin(sin()) clipped.
     """
-    shape = clipped_triangle(delay + edge / 2, edge, period)
-    return f"B{name} {node} 0 v={low:.9g}+{high - low:.9g}*u(time-{delay:.12g})*(0.5+0.5*{shape})"
-
-
-def clipped_triangle(crossing, edge, period):
-    """Expression in time of a wave from -1 to 1 with linear edges, rising through 0 at crossing."""
     if not 0 < edge < period / 2:
         raise MeasureError(f"edge of {edge:g} s does not fit in half a period of {period:g} s")
     omega = 2 * math.pi / period
     gain = 2 / (omega * edge)
-    return f"min(max({gain:.12g}*asin(sin({omega:.12g}*(time-{crossing:.12g}))),-1),1)"
-
-
-def ramp_source(name, node, points):
-    """ngspice B source line of the piecewise-linear wave through (time, value) points, held at its ends.
-
-    It is the wave of a PWL source on the same points without a breakpoint at each corner.
-    """
-    times = np.array([time for time, _ in points], dtype=float)
-    values = np.array([value for _, value in points], dtype=float)
-    if times.size == 0 or not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
-        raise MeasureError("a ramp source needs finite points")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError("the points of a ramp source must come in rising time")
-    terms = [f"{values[0]:.9g}"]
-    for start, end, before, after in zip(times, times[1:], values, values[1:]):
-        if after != before:
-            terms.append(f"{after - before:+.9g}*min(max((time-{start:.12g})/{end - start:.12g},0),1)")
-    return f"B{name} {node} 0 v=" + "".join(terms)
+    middle = delay + edge / 2
+    shape = f"min(max({gain:.12g}*asin(sin({omega:.12g}*(time-{middle:.12g}))),-1),1)"
+    return f"B{name} {node} 0 v={low:.9g}+{high - low:.9g}*u(time-{delay:.12g})*(0.5+0.5*{shape})"

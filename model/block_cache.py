@@ -4,9 +4,7 @@ The lane bench and the model bench run the same block runs at a corner (model/bl
 planted fault reruns the model bench on a patched copy of the project. A block run is a pure
 function of its inputs: the block's name, the corner (its name, supply, scales and header text), the
 cells that its decks instantiate, and the project's Python and data sources. A run keyed on all of
-them is simulated once; a second bench with the same key reads the first one's parameters. The assist
-bench keeps its compliance, range and chain runs the same way (assist_runs), and the assist block reads
-them.
+them is simulated once; a second bench with the same key reads the first one's parameters.
 
 key = sha256(block, corner name, vdd, scales, header text, text outside subcircuits,
              the block's cell closure, every source file under SOURCE_DIRS, the channel selection)
@@ -48,9 +46,6 @@ ROOTS = {
     "pi": ("bias_gen", "rdac", "clk_way", "cml2cmos", "pi_mixer", "varactor_bank"),
     "assist": ("bias_gen", "rdac", "cpump", "varactor_bank", "clk_way", "cml2cmos", "mfl", "pbpd",
                "pi_mixer"),
-    # the assist bench's runs, which the assist block reads as well
-    "assist_runs": ("bias_gen", "rdac", "cpump", "varactor_bank", "clk_way", "cml2cmos", "mfl", "pbpd",
-                    "pi_mixer"),
 }
 
 

@@ -422,39 +422,60 @@ def slicer_block(corner, folder):
 
 # Assist
 
+# A short vote pattern for the assist bench's chain: the idle groups and the clean UP group at index 4
+# that its latency measure reads, then one DN group. An idle group after each vote lets the clock
+# settle before the next one.
+IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
+VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), IDLE, ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
+# The assist runs keep the bench's 2 ps step: at 3 ps the gain moved by 0.15 %, and that alone moved
+# the link model's jitter tolerance with the assist on by 0.03 UIpp at tt.
+
+# The delay falls steadily with vctrl, so the range is the difference at the compliance ends, and the
+# bench's three inner points only add time. One step over the whole range read the range 0.03 and
+# 0.06 ps wider at tt and ss than the bench's five points, at 60 % of their time points. The delay at
+# the low end still creeps by about 0.1 ps a period when it is read, in both.
+RANGE_POINTS = 2
 
 
 def assist_block(corner, folder):
-    """Range, latency, phase per volt, vctrl step per vote and leak from the assist bench's own runs.
-
-    The compliance, range and chain runs are the bench's, kept under one key (model/block_cache.py), so
-    the bench and this block simulate them once a corner. The range is the bench's figure over its five
-    vctrl points, and the vote terms come from the chain's clean UP vote and its first DN vote.
-    """
+    """Range, latency, phase per volt, vctrl step per vote and leak from the assist bench's own runs."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.OSDI}\n")
     assist = spice.bench_module("assist")
     start = spice.children_cpu()
     environment = {"header": str(corner.header), "netlist": str(corner.netlist), "dir": str(folder), "vdd": corner.vdd}
     try:
-        record = assist.kept_runs(environment, corner)
-        span, _ = assist.range_figures(record["points_v"], record["delays_ps"])
+        low, high, vrdac = assist.compliance(environment)
+        span, _ = assist.varactor_range(environment, low, high, vrdac, RANGE_POINTS)
+        assist.groups_under_test = lambda: list(VOTE_GROUPS)
+        mismatches, checked, _, charge_error, latency, _ = assist.chain(environment, vrdac)
     except SystemExit:
         raise spice.SimulationError(f"the assist bench functions failed in {folder}") from None
-    if record["vote_mismatches"]:
-        raise spice.SimulationError(f"the assist chain gave {record['vote_mismatches']} votes against the rule "
-                                    f"in {record['votes_checked']}")
+    if mismatches:
+        raise spice.SimulationError(f"the assist chain gave {mismatches} votes against the rule in {checked}")
 
-    up, down = record["model_step_up_v"], record["model_step_dn_v"]
-    tau = leak(corner, folder, assist, record["vrdac_v"])
-    params = {"phase_per_volt_s": record["model_phase_per_volt_s"], "vctrl_step_per_vote_v": 0.5 * (up - down),
-              "latency_s": record["latency_ps"] * 1e-12, "range_s": span * 1e-12, "leak_tau_s": tau,
-              "kp_units": KP_UNITS}
-    figures = {"vctrl_step_up_v": up, "vctrl_step_dn_v": down, "charge_error_pct": record["model_charge_error_pct"],
-               "vctrl_low_v": record["vctrl_low_v"], "vctrl_high_v": record["vctrl_high_v"],
-               "vrdac_v": record["vrdac_v"]}
+    # vctrl steps and the signed phase gain, from the chain's own waveforms
+    data = np.loadtxt(folder / "chain.txt", ndmin=2)
+    t, pip, pin, cip, cin, vctrl = (data[:, column] for column in (0, 1, 3, 5, 7, 9))
+    first_pump = 2 * PERIOD + 2 * PERIOD + UI
+    groups = len(VOTE_GROUPS) - 1
+    pumps = np.array([first_pump + g * PERIOD for g in range(groups)])
+    votes = np.array([assist.expected_vote(VOTE_GROUPS, g) for g in range(groups)])
+    usable = pumps + 150e-12 < t[-1]
+    up, down = extract.vote_steps(t, vctrl, pumps[usable], votes[usable])
+    mixer = assist.crossings(t, pip, pin)
+    reference = assist.crossings(t, cip, cin)
+    mixer = mixer[mixer > reference[0]]
+    delays = mixer - reference[np.searchsorted(reference, mixer) - 1]
+    gain = extract.vote_gain(mixer, delays, t, vctrl, pumps[usable], votes[usable])
+
+    tau = leak(corner, folder, assist, vrdac)
+    params = {"phase_per_volt_s": gain, "vctrl_step_per_vote_v": 0.5 * (up - down), "latency_s": latency * 1e-12,
+              "range_s": span * 1e-12, "leak_tau_s": tau, "kp_units": KP_UNITS}
+    figures = {"vctrl_step_up_v": up, "vctrl_step_dn_v": down, "charge_error_pct": charge_error,
+               "vctrl_low_v": low, "vctrl_high_v": high, "vrdac_v": vrdac}
     return params, figures, spice.children_cpu() - start
 
 

@@ -1,7 +1,6 @@
 import importlib.util
 import pathlib
 import re
-import types
 
 import numpy as np
 import pytest
@@ -22,32 +21,24 @@ PERIOD = assist.PERIOD
 
 # Clock sources
 
-def source_wave(line, times):
-    """Value of an ngspice B source line at the given times, its expression evaluated as written."""
-    name, plus, minus, expression = line.split(" ", 3)
-    assert name.startswith("B") and minus == "0" and expression.startswith("v=")
-    functions = {"u": lambda x: np.where(x > 0, 1.0, 0.0), "min": np.minimum, "max": np.maximum,
-                 "asin": np.arcsin, "sin": np.sin}
-    return eval(expression[2:], {"__builtins__": {}}, dict(functions, time=np.asarray(times)))
-
-
-def replaced_pwl(times, delay, start, end):
-    """The PWL clock that the B source replaced: mid-level, a half edge up, then repeated from delay + 40 ps."""
-    middle = (start + end) / 2
-    first = np.array([0.0, 20e-12, 40e-12, 125e-12, 165e-12, 250e-12, 290e-12]) + np.array([0] + [delay] * 6)
-    values = [middle, middle, end, end, start, start, end]
-    repeat = delay + 40e-12
-    folded = np.where(times > first[-1], repeat + np.mod(times - repeat, first[-1] - repeat), times)
+def pwl_wave(line, times):
+    """Value of an ngspice pwl source line with r= at the given times."""
+    body = re.search(r"pwl\((.*?)\s+r=([\d.]+)p\)", line)
+    numbers = body.group(1).split()
+    points = [(float(numbers[k][:-1]) * 1e-12, float(numbers[k + 1])) for k in range(0, len(numbers), 2)]
+    repeat = float(body.group(2)) * 1e-12
+    first = [t for t, _ in points]
+    values = [v for _, v in points]
+    span = first[-1] - repeat
+    folded = np.where(times > first[-1], repeat + np.mod(times - repeat, span), times)
     return np.interp(folded, first, values)
 
 
 @pytest.mark.parametrize("delay", [100e-12, 162.5e-12])
 def test_clock_source_crosses_like_the_pulse(delay):
     times = np.arange(0, 3e-9, 0.1e-12)
-    positive = source_wave(assist.clock_source("vp", "p", delay, 0.35, 0.65), times)
-    negative = source_wave(assist.clock_source("vn", "n", delay, 0.65, 0.35), times)
-    assert positive == pytest.approx(replaced_pwl(times, delay, 0.35, 0.65), abs=1e-6)
-    assert negative == pytest.approx(replaced_pwl(times, delay, 0.65, 0.35), abs=1e-6)
+    positive = pwl_wave(assist.clock_source("vp", "p", delay, 0.35, 0.65), times)
+    negative = pwl_wave(assist.clock_source("vn", "n", delay, 0.65, 0.35), times)
     rising = assist.crossings(times, positive, negative)
     falling = assist.crossings(times, negative, positive)
     # the first edge leaves a zero difference, which crossings() does not count
@@ -91,104 +82,6 @@ def test_hold_delays_fail_without_a_reference():
     output, reference = synthetic_crossings([70.0] * 5)
     with pytest.raises(SystemExit):
         assist.hold_delays(output, reference[reference > 5e-9], 5, "test")
-
-
-# Range figures
-
-def test_range_figures_known_answer():
-    points = [0.1, 0.2, 0.3]
-    # code 0 spans 4 ps, steepest 30 ps/V; code 16 spans 3 ps, steepest 20 ps/V
-    span, slope = assist.range_figures(points, [[70.0, 69.0, 66.0], [98.0, 96.0, 95.0]])
-    assert span == pytest.approx(3.0) and slope == pytest.approx(30.0)
-    span, slope = assist.range_figures(points, [[98.0, 96.0, 95.0], [70.0, 69.0, 66.0]])
-    assert span == pytest.approx(3.0) and slope == pytest.approx(30.0)
-
-
-@pytest.mark.parametrize("delays", [[[70.0, 69.0]], [[70.0, float("nan"), 66.0]], []])
-def test_range_figures_refuse_garbled_delays(delays):
-    with pytest.raises(SystemExit):
-        assist.range_figures([0.1, 0.2, 0.3], delays)
-
-
-# Vote terms of the model
-
-VOTE_PATTERN = ([([0] * 4, [0] * 4)] * 4 + [([1] * 4, [0] * 4), ([0] * 4, [0] * 4), ([1] * 4, [1] * 4),
-                ([0] * 4, [0] * 4), ([1] * 4, [1] * 4)] + [([0] * 4, [0] * 4)] * 4)
-
-
-def synthetic_chain(folder, gain, step, votes):
-    """chain.txt with vctrl stepping by -step * vote 50 ps after each pump and PI crossings that follow vctrl."""
-    t = np.arange(0, 5e-9, 0.5e-12)
-    vctrl = np.full_like(t, 0.4)
-    for g, vote in enumerate(votes):
-        vctrl -= vote * step * np.clip((t - assist.pump(g) - 40e-12) / 20e-12, 0, 1)
-    reference = np.sin(2 * np.pi * (t - 120e-12) / PERIOD)
-    output = np.sin(2 * np.pi * (t - 120e-12 - 60e-12 - gain * (vctrl - 0.4)) / PERIOD)
-    columns = [t, output, t, np.zeros_like(t), t, reference, t, np.zeros_like(t), t, vctrl]
-    np.savetxt(folder / "chain.txt", np.column_stack(columns))
-
-
-@pytest.mark.parametrize("gain", [-45e-12, 30e-12])
-def test_model_terms_read_the_first_up_and_dn_votes(tmp_path, monkeypatch, gain):
-    bench = load_bench()
-    monkeypatch.setattr(bench, "groups_under_test", lambda: list(VOTE_PATTERN))
-    votes = [bench.expected_vote(VOTE_PATTERN, g) for g in range(len(VOTE_PATTERN) - 1)]
-    assert [g for g, vote in enumerate(votes) if vote] == [4, 6, 8]
-    synthetic_chain(tmp_path, gain, 11e-3, votes)
-    up, down, spread, found = bench.model_terms({"dir": str(tmp_path)})
-    assert up == pytest.approx(-11e-3, rel=1e-6) and down == pytest.approx(11e-3, rel=1e-6)
-    assert spread == pytest.approx(0.0, abs=1e-9)
-    assert found == pytest.approx(gain, rel=1e-3)
-
-
-def test_model_terms_fail_without_a_dn_vote_or_a_vote_after_it(tmp_path, monkeypatch):
-    bench = load_bench()
-    for pattern in (VOTE_PATTERN[:6] + VOTE_PATTERN[-4:], VOTE_PATTERN[:8] + VOTE_PATTERN[-4:]):
-        monkeypatch.setattr(bench, "groups_under_test", lambda pattern=pattern: list(pattern))
-        votes = [bench.expected_vote(pattern, g) for g in range(len(pattern) - 1)]
-        synthetic_chain(tmp_path, -45e-12, 11e-3, votes)
-        with pytest.raises(SystemExit):
-            bench.model_terms({"dir": str(tmp_path)})
-
-
-# Runs kept for the model's assist block
-
-def test_the_bench_and_the_block_read_one_record(tmp_path, monkeypatch):
-    from model import block_cache, blocks, spice
-
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt top a vss\nr1 a vss 1k\n.ends top\n")
-    (tmp_path / "header.spice").write_text("* tt\n")
-    corner = types.SimpleNamespace(name="tt", vdd=0.7, scales={"res_scale": 1.0}, header=tmp_path / "header.spice",
-                                   netlist=netlist)
-    monkeypatch.setitem(block_cache.ROOTS, "assist_runs", ("top",))
-    monkeypatch.setenv(block_cache.CACHE_VARIABLE, str(tmp_path / "store"))
-    record = {"vctrl_low_v": 0.14, "vctrl_high_v": 0.55, "vrdac_v": 0.4, "points_v": [0.14, 0.345, 0.55],
-              "delays_ps": [[67.0, 63.0, 57.5], [98.5, 95.5, 90.0]], "vote_mismatches": 0, "votes_checked": 32,
-              "up_votes": 4, "dn_votes": 4, "charge_error_pct": 0.7, "latency_ps": 341.8, "phase_per_vote_ps": 0.54,
-              "model_step_up_v": -0.0114, "model_step_dn_v": 0.0116, "model_charge_error_pct": 0.0,
-              "model_phase_per_volt_s": -4.6e-11}
-    calls = []
-
-    def runs(env):
-        calls.append(env["dir"])
-        pathlib.Path(env["dir"], "chain.sp").write_text("xt a 0 top\n")
-        return dict(record)
-
-    bench = tmp_path / "bench"
-    bench.mkdir()
-    monkeypatch.setattr(assist, "runs", runs)
-    assert assist.kept_runs({"dir": str(bench)}, corner) == record
-    block = spice.bench_module("assist")
-    monkeypatch.setattr(block, "runs", runs)
-    monkeypatch.setattr(blocks, "leak", lambda corner, folder, module, vrdac: 1.2e-7)
-    params, figures, _ = blocks.assist_block(corner, tmp_path / "block")
-    assert calls == [str(bench)]
-    # the range is the smaller span, 8.5 ps at code 16, and a vote's step half the UP to DN difference
-    assert params["range_s"] == pytest.approx(8.5e-12)
-    assert params["vctrl_step_per_vote_v"] == pytest.approx(-0.0115)
-    assert params["phase_per_volt_s"] == pytest.approx(-4.6e-11) and params["latency_s"] == pytest.approx(341.8e-12)
-    assert figures["vctrl_step_up_v"] == pytest.approx(-0.0114) and figures["vrdac_v"] == pytest.approx(0.4)
 
 
 # Mixer core instance

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gangtrack.measure import MeasureError
-from gangtrack.phases import PHASES, phase_edges, ramp_source, spacing_error, trapezoid_source
+from gangtrack.phases import PHASES, phase_edges, spacing_error, trapezoid_source
 
 PS = 1e-12
 PERIOD = 250 * PS
@@ -151,21 +151,3 @@ def test_trapezoid_source_is_the_pulse(low, high, delay, edge):
 def test_trapezoid_source_refuses_an_edge_that_does_not_fit(edge):
     with pytest.raises(MeasureError):
         trapezoid_source("ph0", "ph0", 0.0, VDD, 0.0, edge, PERIOD)
-
-
-def test_ramp_source_is_the_pwl():
-    points = [(0.0, 0.0), (100 * PS, 0.0), (110 * PS, VDD), (300 * PS, VDD), (310 * PS, 0.0), (400 * PS, 0.2)]
-    line = ramp_source("d0", "d0", points)
-    assert line.startswith("Bd0 d0 0 v=")
-    times = np.linspace(-50 * PS, 600 * PS, 1301)
-    wanted = np.interp(times, [t for t, _ in points], [v for _, v in points])
-    assert source_values(line, times) == pytest.approx(wanted, abs=1e-9)
-    # held at the last value, not ramped on
-    assert source_values(line, [450 * PS, 2000 * PS]) == pytest.approx([0.2, 0.2], abs=1e-12)
-
-
-@pytest.mark.parametrize("points", [[], [(0.0, 0.0), (0.0, 0.7)], [(10 * PS, 0.0), (5 * PS, 0.7)],
-                                    [(0.0, 0.0), (10 * PS, float("nan"))]])
-def test_ramp_source_refuses_garbled_points(points):
-    with pytest.raises(MeasureError):
-        ramp_source("d0", "d0", points)
