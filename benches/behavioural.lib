@@ -194,6 +194,12 @@ rop xp outp 500
 ron xn outn 500
 .ends pi_mixer
 
+* the retiming clock inverter that rx_slice also puts on ck180 and ck270 as a matching load
+.subckt pi_mixer_ckinv a y vpwr vss
+ca a vss 1f
+by y vss v='v(vpwr)*(1-sig(v(a)-0.5*v(vpwr)))'
+.ends pi_mixer_ckinv
+
 .subckt cml2cmos inp inn out vpwr vss
 bo out vss v='v(vpwr)*sig(v(inp)-v(inn))'
 .ends cml2cmos

@@ -1283,18 +1283,18 @@ Looser Newton tolerances did not cut the lane's iterations
    hand. Not fixed: the lane's CPU a bit stays over 3 s at tt and ff.
 
 Assist runs simulated twice at each corner
-   The assist bench and the model's assist block each ran the compliance, varactor range and chain
-   decks at every corner, the block for 75 to 87 CPU s. The three runs are now kept once under their
-   own key in ``model/block_cache.py`` and read by both, so the block only runs its leak deck (1.3 to
-   1.4 CPU s when it reads the bench's runs). By hand on 82843b9 beside other work, the bench took
-   149 to 156 CPU s a corner, against 177 to 202 before, with range, gain, latency and phase per vote
-   within 0.01 ps, 0.1 ps/V, 0.05 ps and 0.005 ps of the old runs (schematic).
-
-Breakpoints in the assist decks
-   The PWL and pulse sources of the assist decks restarted the time step at every corner of their
-   waveforms: the range deck took 2,417 time points at tt against 2,033 with the same waveforms as
-   B sources, which set no breakpoints. The clocks, phase stand-ins and data lines are now B sources,
-   checked against the old PWL within 1e-6 V in ``tests/test_assist.py``.
+   The assist bench and the model's assist block each run the compliance, varactor range and chain
+   decks at every corner, the block for 75 to 87 CPU s. On 82843b9 the three runs were kept once in
+   ``model/block_cache.py`` and read by both, with B sources in place of the PWL and pulse sources,
+   which had restarted the time step at every corner of their waveforms (2,417 time points in the tt
+   range deck against 2,033). The bench then took 149 to 156 CPU s a corner against 177 to 202, with
+   its own figures within 0.01 ps, 0.1 ps/V, 0.05 ps and 0.005 ps of the old runs. The block, though,
+   then read its phase gain from the bench's vote pattern and its range from five points, which moved
+   phase_per_volt_s by -0.09, +1.61 and -0.56 % at tt, ss and ff. In the clean-clone CI run of
+   e1d5d1f the tt model eye came out 0.2 mV lower on the same lane samples, and eye_error_pct reached
+   20.03 % against the limit of 20 (19.91 % with the block's own runs). The change was taken back, so
+   the bench and the block again run their own decks. Not fixed: the duplicated runs, and the tt eye
+   agreement's lack of margin.
 
 PI step deck at two cycles a code
    With two clock cycles a code rather than three, the PI outputs still moved 0.1 to 1.8 ps between
