@@ -53,7 +53,7 @@ reads the controls that the logic holds after lock: the PI code most often held 
 mean tap and level, the eight trims, and the assist settings. The transistor lane then runs on those
 controls with the slicer bench's mismatch seed 1 on every device, in two ngspice runs side by side:
 
-- the main run sends 280 PRBS7 bits at 16 Gb/s after a 0.5 ns idle and compares the 256 after the
+- the main run sends 280 PRBS7 bits at 16 Gb/s after a 0.5 ns idle and compares the 264 after the
   lead-in bits (the channel flight and start-up) with the pattern. Energy is the supply energy over
   the compared bits, bench clocks and TX excluded. A run this short proves no low error rate.
 - the margin run parks the assist (vctrl at vrdac) and steps the bench I/Q clocks through six delays
@@ -86,40 +86,40 @@ steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 127, 43, 38 | 119, 53, 25 | 10, 33, 48 | |
-| Bit errors / bits compared | 0 / 272 | 0 / 272 | 0 / 272 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 161.9 | 103.0 | 187.8 | at least 30 at ss |
-| Energy (pJ/b) | 0.303 | 0.309 | 0.359 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 50.9 / 47.5 | 50.4 / 50.5 | 52.5 / 50.6 | |
-| margin_error_pct | 6.6 | 0.3 | 3.7 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 130.0 / 161.9 | 88.5 / 103.0 | 195.5 / 187.8 | |
-| eye_error_pct | 19.7 | 14.1 | 4.1 | at most 20 |
-| lock_offset_codes | -4.75 | -2.29 | -5.89 | 1 (design review R2) |
+| Controls from the logic: PI, tap, level | 127, 43, 38 | 119, 53, 25 | 10, 33, 48 |  |
+| Bit errors / bits compared | 0 / 264 | 0 / 264 | 0 / 264 | 0, at least 254 |
+| Inner eye at the data slicers, worst way (mVppd) | 162.3 | 103.5 | 200.3 | at least 30 at ss |
+| Energy (pJ/b) | 0.304 | 0.309 | 0.359 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 51.6 / 47.3 | 50.7 / 51.5 | 53.1 / 50.4 |  |
+| margin_error_pct | 8.2 | 1.6 | 5.1 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 130.0 / 162.3 | 88.5 / 103.5 | 195.5 / 200.3 |  |
+| eye_error_pct | 19.91 | 14.46 | 2.38 | at most 20 |
+| lock_offset_codes | -5.05 | -3.14 | -6.17 | 1 (design review R2) |
 | error_ones_on_ones | 0.66 | 0.96 | 0.50 | 0.35 to 0.65 (design review M5) |
-| vctrl mean, min, max over the compared bits (V) | 0.368, 0.353, 0.392 | 0.368, 0.351, 0.378 | 0.394, 0.378, 0.414 | |
+| vctrl mean, min, max over the compared bits (V) | 0.377, 0.364, 0.399 | 0.371, 0.354, 0.382 | 0.397, 0.382, 0.418 |  |
 | Pump compliance from the assist block (V) | 0.14 to 0.55 | 0.18 to 0.49 | 0.13 to 0.60 | vctrl inside |
-| window_error_ps | 1.69 | 1.57 | 2.40 | 3 (design review M6) |
-| Windows of ways 0 to 3 (ps) | 62.0, 61.9, 63.9, 62.2 | 61.3, 62.3, 63.3, 62.6 | 62.9, 61.6, 64.6, 62.0 | |
-| CPU a bit of the main run (s) | 3.31 | 3.03 | 3.70 | 3 (design review L2) |
-| CPU of the margin run, of the block runs (s) | 627, 418 | 578, 399 | 633, 422 | |
+| window_error_ps | 1.68 | 1.57 | 2.42 | 3 (design review M6) |
+| Windows of ways 0 to 3 (ps) | 62.0, 61.9, 63.9, 62.2 | 61.3, 62.3, 63.3, 62.6 | 62.9, 61.6, 64.6, 62.0 |  |
+| CPU a bit of the main run (s) | 3.38 | 3.13 | 3.58 | 3 (design review L2) |
+| CPU of the margin run, of the block runs (s) | 514, 390 | 468, 368 | 534, 388 |  |
 
-These are the lane bench's figures in the clean-clone run of `.ci/run` on commit 8aa978b with nothing else
+These are the lane bench's figures in the clean-clone run of `.ci/run` on commit 2f1e09d with nothing else
 on the machine (schematic; the eye and margin errors compare the model with the schematic).
 
 The lane has 2,443 FinFETs. All three corners carry PRBS7 with no error on the controls that the logic
 found on the model, and the model's eye and margin agree with the lane's within the specification's
-20 % at every corner, at tt with little to spare. Two design targets of the review are still missed.
+20 % at every corner, at tt with almost nothing to spare (19.91 %). Two design targets of the review are still missed.
 The share of the lane's ones above the error slicer's level is over its 0.35 to 0.65 target at tt and
 ss, because the model takes the CTLE's pulse from an isolated bit, which the CTLE compresses: fitted
 to the CTLE's PRBS7 run, the pulse's main sample is 1.6 times as high (455 against 288 mV at tt, the
 lane bench's pulse figures in the clean-clone CI run of 8aa978b, schematic). A model on the fitted pulse put the share at 0.359 and the eye error at
 2.1 % in a lane run at tt (`signoff sim ... lane` on commit f623418, schematic), but its lock lay 6.3
 codes late and at ss it found no lock near its eye (see the design failures), so the model keeps the
-isolated bit's pulse. The lane's eye centre lies 2.3 to 5.9 PI codes after the trained code's phase;
-the model's own centre on the same samples lies 4.3 to 6.0 ps after it at tt and ff, so most of the
+isolated bit's pulse. The lane's eye centre lies 3.1 to 6.2 PI codes after the trained code's phase;
+the model's own centre on the same samples lies 4.5 and 6.2 ps after it at tt and ff, so most of the
 offset is the baud-rate PD's lock away from the eye's centre, which design review M2's PD rule
 addresses. With the converters' second stage AC-coupled and self-biased and clk_way's window paths
-widened, the four windows lie within 2.4 ps of 62.5 ps at every corner with the lane's mismatch seed 1
+widened, the four windows lie within 2.5 ps of 62.5 ps at every corner with the lane's mismatch seed 1
 (3.06 and 3.80 ps at tt and ss before). At ss way 1's data slicer still decides near +38 mV in the lane
 whatever its trim, while the slicer bench and the model's slicer block place its offset at -24 mV (see
 the design failures); with the summer degenerated by 3.5 kohm its ones lie above that.
@@ -257,19 +257,21 @@ as installed, so no LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run of commit 8aa978b (36 minutes on 8 cores with nothing else on the machine)
-took 163.6 CPU minutes against the budget of 150: lane 101.3, slicer 15.4, pi 13.3, model 10.2 (with
-the circuit fault's three corners), assist 9.4, logic 6.6, pytest 5.0, ctle 0.8 and the rest 1.6. It
-ended `SIGNOFF OPEN` with 17 of 22 specification items passed (the five flow rows open) and both
-planted faults caught. The lane and model benches run the same block runs at each corner; they are
-now simulated once, by whichever bench reaches them first (the lane in that run), and kept under a
-key of all that they read: the block, the corner, the header, the text of the cells that its decks
-instantiate and the project's sources (`model/block_cache.py`). The CTLE fault's model runs read the
-PI and assist blocks, whose cells it leaves alone, and simulate the rest again. The previous clean
-clone took 204.6 CPU minutes. `.ci/run` prints this account and enforces the budget once
-`signoff/pending` no longer lists `ci-cpu-budget`. CPU seconds on this machine move with its state:
-the same tt main deck of the lane took 1,049 s of analysis with 28,803 iterations on 1c8cc44 and
-1,271 s with 29,521 on ee095ee (by hand), and the slicer bench's paired runs moved by up to 20 %.
+The clean-clone CI run of commit 2f1e09d (33 minutes on 8 cores with nothing else on the machine)
+took 151.4 CPU minutes against the budget of 150: lane 92.5 (with the block runs that the model
+bench and the CTLE fault then read), slicer 14.8, pi 13.6, assist 10.7, model 9.5 (with the circuit
+fault's three corners), logic 5.8, pytest 2.4, ctle 0.8 and the rest 1.5. Its `.ci/run` enforced the
+budget and failed on it alone; `signoff run` ended `SIGNOFF OPEN` with 17 of 22 specification items
+passed (the five flow rows open) and both planted faults caught. The run of commit e1d5d1f just
+before took 128.0 CPU minutes in 27.5 minutes, with the assist bench's runs read by the model's
+assist block (about 6 CPU minutes less, a change taken back, see the design failures) and two
+other ngspice runs beside it for its first 11 minutes, so this machine's CPU seconds moved by
+about 10 % between the two runs. Since the run of 8aa978b (163.6 CPU minutes) the lane's runs start
+at the front end's operating point after a 0.5 ns idle and stop with their last bits, the link
+model and the logic bench run a third faster with the same results, and the synthesis check skips
+ABC. The lane and model benches run the same block runs at each corner once, kept under a key of all
+that they read (`model/block_cache.py`). `.ci/run` prints this account and enforces the budget
+once `signoff/pending` no longer lists `ci-cpu-budget`.
 
 ## How the lane works
 
@@ -498,12 +500,12 @@ lane are not understood or not met yet: way 1's data slicer decides near +38 mV 
 whatever its trim, while the slicer bench and the model put its offset at -24 mV; the lane's ones sit
 above the error slicer's level that the logic finds on the model, because the CTLE compresses the
 isolated bit whose pulse the model takes, while the pulse fitted to its PRBS7 run leaves the
-logic's lock late of the eye; and the lane's eye centre lies up to 5.9 PI codes from the trained code's
-phase (lane bench, schematic, clean-clone CI run of 8aa978b, as every figure of this paragraph), most of it the PD's own lock away from the eye's centre. The assist lowers the model's JTOL at
+logic's lock late of the eye; and the lane's eye centre lies up to 6.2 PI codes from the trained code's
+phase (lane bench, schematic, clean-clone CI run of 2f1e09d, as every figure of this paragraph), most of it the PD's own lock away from the eye's centre. The assist lowers the model's JTOL at
 40 MHz, and one vote moves the phase more than the charge pump's budget at tt and ff. The four phases
-are spaced 2.75 ps off at ss, over one PI step, and the lane's main run takes 3.0 to 3.7 CPU s a bit.
+are spaced 2.75 ps off at ss, over one PI step, and the lane's main run takes 3.1 to 3.6 CPU s a bit.
 At the crossed corners the PI's full pairs or unit sources run below vdssat at two of them; the
 slicer's trim at ss and 0 °C, unsteady on the earlier summer, meets its row on the present one
-(`doc/corners.rst`). CI took 163.6 CPU minutes against 150. The logic routes clean through the stock flow, but its 113 CPU
-minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
+(`doc/corners.rst`). CI took 128.0 and 151.4 CPU minutes in two clean-clone runs against 150. The
+logic routes clean through the stock flow, but its 118 CPU minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
 doubled wire loads and the datasheet are not built. All of this stands in `signoff/pending`.
