@@ -39,8 +39,8 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - open: lock_offset_codes -4.75, -2.29 and -5.89 at tt, ss and ff (lane bench, clean-clone CI run
-       of 8aa978b), against 1. The model's own eye centre on the same samples lies 4.3 to 6.0 ps after
+     - open: lock_offset_codes -5.05, -3.14 and -6.17 at tt, ss and ff (lane bench, clean-clone CI run
+       of 2f1e09d), against 1. The model's own eye centre on the same samples lies 4.5 and 6.2 ps after
        the trained code at tt and ff, so most of it is the baud-rate PD's lock away from the eye's
        centre. Three attempts are recorded in the design failures; listed as ``review-R2``
    * - R3
@@ -228,9 +228,9 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        the first bit with a 20 ps edge.
      - The lane prints vctrl_mean_v, vctrl_min_v and vctrl_max_v over the compared bits beside the
        compliance range of the corner's assist block run; ``tests/test_lane_start.py``.
-     - covered: vctrl stays within 0.351 to 0.414 V over the compared bits at every corner, inside the
+     - covered: vctrl stays within 0.354 to 0.418 V over the compared bits at every corner, inside the
        pump's compliance of 0.14 to 0.55, 0.18 to 0.49 and 0.13 to 0.60 V at tt, ss and ff (lane bench,
-       clean-clone CI run of 8aa978b)
+       clean-clone CI run of 2f1e09d), with the front end also started at its operating point
    * - M5
      - The summer's weak-inversion pair was 1 dB compressed at 40 to 60 mV while the CTLE output's
        median was 179 mV, so the linear model's eye was 2.9 to 3.7 times the lane's.
@@ -239,8 +239,8 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        switches and 26 fF integration capacitors; the error slicer's level step cut to about 1/1.6.
      - The summer block prints the 1 dB compression input and the share of the CTLE's PRBS7 samples
        inside it; the lane prints eye_error_pct and error_ones_on_ones.
-     - partly covered: eye_error_pct 19.7, 14.1 and 4.1 % at tt, ss and ff with 0 errors at every
-       corner (lane bench, clean-clone CI run of 8aa978b). With a 5 kohm degeneration every PRBS7
+     - partly covered: eye_error_pct 19.91, 14.46 and 2.38 % at tt, ss and ff with 0 errors at every
+       corner (lane bench, clean-clone CI run of 2f1e09d). With a 5 kohm degeneration every PRBS7
        sample lay inside the compression, but way 1 at ss read ones of 38 mV as zeros, so the
        degeneration is 3.5 kohm, with 82, 83 and 99 % of the samples inside (model bench, same run),
        listed as ``review-M5-linear-share``. error_ones_on_ones is 0.66, 0.96 and 0.50, listed as
