@@ -136,6 +136,23 @@ def rdac_fraction(netlist_text, code):
     return (values["rbot"] + sum(steps[:code])) / total
 
 
+def operating_point(folder, name, lines, nets):
+    """Voltages of the nets at the DC operating point of a small deck, run in the folder as NAME.sp."""
+    lines = lines + [".control", "op", "print " + " ".join(f"v({net})" for net in nets), ".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    with open(folder / f"{name}.log", "w") as log:
+        code, _ = cputime.run_child(["ngspice", "-b", f"{name}.sp"], folder, log)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    levels = {}
+    for net in nets:
+        found = re.findall(rf"(?im)^\s*v\({re.escape(net)}\)\s*=\s*([-+\d.eE]+)\s*$", text)
+        if code != 0 or len(found) != 1:
+            raise BenchError(f"the {name} operating point gave no {net}: see {folder / (name + '.log')}")
+        levels[net] = float(found[0])
+    return levels
+
+
 def pi_bias_levels(folder, header, netlist, vdd):
     """Each mixer core's unit bias (vbu) and pmos mirror gate (vbb), and its outputs, at the operating point of
     bias_gen and one pi_mixer with its inputs static. From zero the 200 fF and 100 fF that hold the bias took
@@ -147,20 +164,9 @@ def pi_bias_levels(folder, header, netlist, vdd):
              "vcqn ckqn 0 0.5", "vck ck 0 0"]
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
     lines += ["xbias vbn vbp vdd 0 bias_gen",
-              "xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck vbn outp outn vdd 0 pi_mixer",
-              ".control", "op", "print v(xpi.xcore.vbu) v(xpi.xcore.vbb) v(outp) v(outn)", ".endc", ".end"]
-    (folder / "pi_bias.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    with open(folder / "pi_bias.log", "w") as log:
-        code, _ = cputime.run_child(["ngspice", "-b", "pi_bias.sp"], folder, log)
-    text = (folder / "pi_bias.log").read_text(errors="replace")
-    levels = {}
-    for node in ("xcore.vbu", "xcore.vbb", "outp", "outn"):
-        name = node if node.startswith("out") else f"xpi.{node}"
-        found = re.findall(rf"(?im)^\s*v\({re.escape(name)}\)\s*=\s*([-+\d.eE]+)\s*$", text)
-        if code != 0 or len(found) != 1:
-            raise BenchError(f"the PI bias operating point gave no {name}: see {folder / 'pi_bias.log'}")
-        levels[node.split(".")[-1]] = float(found[0])
+              "xpi ckip ckin ckqp ckqn c0 c1 c2 c3 c4 c5 c6 ck vbn outp outn vdd 0 pi_mixer"]
+    found = operating_point(folder, "pi_bias", lines, ["xpi.xcore.vbu", "xpi.xcore.vbb", "outp", "outn"])
+    levels = {name.split(".")[-1]: value for name, value in found.items()}
     if not all(0 < value < vdd for value in levels.values()):
         raise BenchError(f"PI bias levels {levels} lie outside the supply")
     return levels
@@ -188,18 +194,7 @@ def front_end_levels(folder, lane_text, header, codes, vdd):
     pads = TERMINATION * vdd
     lines = ["* front-end bias", f".include {header}", f"vsup supply 0 {vdd}", f"vpadp padp 0 {pads:.4f}",
              f"vpadn padn 0 {pads:.4f}", "vcal cal 0 0"] + bits_to_levels("tap", codes["tap"], 6, vdd)
-    lines += devices + [".control", "op", "print " + " ".join(f"v({net})" for net in nets), ".endc", ".end"]
-    (folder / "front_end.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    with open(folder / "front_end.log", "w") as log:
-        code, _ = cputime.run_child(["ngspice", "-b", "front_end.sp"], folder, log)
-    text = (folder / "front_end.log").read_text(errors="replace")
-    levels = {}
-    for net in nets:
-        found = re.findall(rf"(?im)^\s*v\({re.escape(net)}\)\s*=\s*([-+\d.eE]+)\s*$", text)
-        if code != 0 or len(found) != 1:
-            raise BenchError(f"the front-end operating point gave no {net}: see {folder / 'front_end.log'}")
-        levels[net] = float(found[0])
+    levels = operating_point(folder, "front_end", lines + devices, nets)
     if any(not -0.01 <= value <= vdd + 0.01 for value in levels.values()):
         raise BenchError(f"front-end levels outside the supply: see {folder / 'front_end.log'}")
     return levels
