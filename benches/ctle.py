@@ -161,7 +161,7 @@ def main():
     cputime.record_at_exit(corner.folder, "ctle")
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    # one full PRBS7 period, measured once the lead-in bits have reached the pads
+    # one full PRBS7 period, measured once the first bits have reached the pads
     bits = prbs.prbs7(LEAD_BITS + prbs.PERIOD)
     start = LAUNCH + rlgc.LINE_DELAY + LEAD_BITS * UI
     stop = start + prbs.PERIOD * UI

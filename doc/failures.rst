@@ -1231,7 +1231,7 @@ PI table's Newton iterations barely follow the tolerances
    relative tolerance of 2e-3 cut them by as much (26,587) and moved it by 0.011 ps (hand runs of the
    block's deck at tt). The deck now runs on the lane's tolerances. Read from the same run, the table
    with one overlap code fewer moved by 0.06, 0.09 and 0.05 ps rms at tt, ss and ff, and way 0's edge
-   at code 0 still moved by 0.6 ps in the lead-in's last period, so the sweep and the lead-in stay.
+   at code 0 still moved by 0.6 ps in the last period before the sweep, so the sweep and its leading periods stay.
 
 Assist chain cut short
    The assist chain's run read back to 3.0 instead of 3.25 ns moved the phase gain per volt by 0.1 %

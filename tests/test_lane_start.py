@@ -69,7 +69,7 @@ def test_assist_off_stays_low_and_static_codes_stay_dc():
 
 
 def test_assist_starts_before_the_compared_bits():
-    # the first compared bit reaches the slicers after the lead-in bits and the channel flight
+    # the first compared bit reaches the slicers after the leading bits and the channel flight
     assert lane.ASSIST_ON_UI * lane.UI + lane.ASSIST_EDGE < lane.LEAD_BITS * lane.UI
 
 

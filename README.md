@@ -347,7 +347,7 @@ code at k+4) plus under one word in gt_deser, so at most 5 word clocks (10 ns) a
 budget. The model's time-step CDR uses the same count, and its loop filter and delta-sigma
 (`model/cdr_loop.py`) are checked against the RTL word by word on a recorded vote stream
 (`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`, without ABC's
-optimisation) gives 16,404 generic gates with no latch, multiple driver or unknown module.
+optimisation) gives 16,404 generic gates on commit e1d5d1f, with no latch, multiple driver or unknown module.
 
 ## Registers
 
