@@ -40,11 +40,13 @@ RELOCKS = 0x58
 LOCK = 0x28
 
 # sequencer states and fail codes (gt_seq)
+ACQUIRE = 2
 LOCKED = 4
 FAILED = 15
 FAIL_TRIM_RANGE = 1
 FAIL_DENSITY = 3
-ACQUIRE_FAILS = (3, 4, 5, 7)
+FAIL_SHORT_RUN = 6
+FAIL_NO_WINDOW = 7
 
 CONTROL_PORTS = ["pi_code_i", "pi_code_q", "tap", "level", "kp", "assist_en", "rdac", "cp_up", "cp_dn",
                  "cal"] + ["trim_d%d" % way for way in range(4)] + ["trim_e%d" % way for way in range(4)]
@@ -381,9 +383,38 @@ async def case_timeout(dut, lane, figures):
     lock_windows = (lock >> 16) & 0xF
     expect(window * lock_windows > 2 * limit, "time-out too long to test")
     waited = await wait_state(dut, (FAILED, LOCKED), 2000)
+    figures["acquire_timeout_fail_code"] = int(dut.seq_fail.value)
     expect(waited is not None and int(dut.seq_state.value) == FAILED, "no fail state")
-    expect(int(dut.seq_fail.value) in ACQUIRE_FAILS, "fail code %d" % int(dut.seq_fail.value))
+    expect(int(dut.seq_fail.value) == FAIL_NO_WINDOW,
+           "fail code %d, not %d (no window ended)" % (int(dut.seq_fail.value), FAIL_NO_WINDOW))
     expect(not lane.locked_seen, "lock claimed before the time-out")
+
+
+async def case_short_run(dut, lane, figures):
+    model, params = new_model("tt")
+    await lock_from_cold(dut, lane, model, params)
+    await words(dut, 256)
+    lock = await apb(dut, LOCK)
+    window = 1 << (lock & 0xF)
+    loss = (lock >> 20) & 0xF
+    most_windows = (lock & ~(0xF << 16)) | (0xF << 16)
+    timeout = 3 * window + window // 2
+    await apb(dut, TIMEOUT_ACQUIRE, timeout)
+
+    # No window passes while every bit must vote, so lock is lost with the loop undisturbed. The vote
+    # floor is put back before the first window of the acquisition ends.
+    await apb(dut, LOCK, most_windows & ~(0xF << 8))
+    waited = await wait_state(dut, (ACQUIRE,), (loss + 2) * window)
+    expect(waited is not None, "lock not lost with no window passing")
+    await apb(dut, LOCK, most_windows)
+    waited = await wait_state(dut, (FAILED, LOCKED), timeout + 2 * window)
+    status = await apb(dut, STATUS)
+    figures["short_run_fail_code"] = int(dut.seq_fail.value)
+    expect(waited is not None and int(dut.seq_state.value) == FAILED,
+           "no fail state (state %d)" % int(dut.seq_state.value))
+    expect((status >> 11) & 0xF == 1, "last window not good (status %08x)" % status)
+    expect(int(dut.seq_fail.value) == FAIL_SHORT_RUN,
+           "fail code %d, not %d (windows good, too few)" % (int(dut.seq_fail.value), FAIL_SHORT_RUN))
 
 
 async def case_train(dut, lane, figures):
@@ -425,6 +456,7 @@ CASES = [
     ("phase_step", case_phase_step),
     ("frequency_offset", case_frequency),
     ("acquire_timeout", case_timeout),
+    ("acquire_short_run", case_short_run),
 ]
 # Asked for by name only: the lane bench's training on its own block runs
 TRAIN = ("train", case_train)

@@ -5,6 +5,9 @@
 // that alone reads an all-zero stream as error-free. It therefore claims sync only over a window whose
 // ones density is near 50 % with no mismatch, and counts every bit of a word as an error while out of
 // sync and every bit of an all-zero or all-one word (PRBS7 never sends more than seven equal bits).
+// In sync, a word with a mismatch is compared bit by bit against a reference that runs on from the
+// last clean word, so a flipped bit counts once and not again in the two later predictions that use
+// it.
 module gt_prbs (
   input  logic        clk,
   input  logic        rst_n,
@@ -45,6 +48,9 @@ module gt_prbs (
   logic [6:0]  received_history;
   logic [38:0] received_bits;
   logic [31:0] mismatch;
+  logic [6:0]  reference_history;
+  logic [38:0] reference_bits;
+  logic [5:0]  bit_errors;
   logic [5:0]  mismatch_count, ones_count;
   logic [5:0]  word_errors;
   logic        constant_word;
@@ -63,8 +69,19 @@ module gt_prbs (
     end
   end
 
+  // reference
+  always_comb begin
+    reference_bits = '0;
+    reference_bits[6:0] = reference_history;
+    for (int n = 7; n < 39; n++)
+      reference_bits[n] = reference_bits[n - 6] ^ reference_bits[n - 7];
+    bit_errors = '0;
+    for (int n = 0; n < 32; n++)
+      bit_errors = bit_errors + 6'(received[n] ^ reference_bits[n + 7]);
+  end
+
   assign constant_word = (received == 32'd0) || (received == 32'hFFFF_FFFF);
-  assign word_errors = (constant_word || !sync) ? 6'd32 : mismatch_count;
+  assign word_errors = (constant_word || !sync) ? 6'd32 : (mismatch_count == 6'd0) ? 6'd0 : bit_errors;
 
   // sync windows
   logic [3:0]  window_shift;
@@ -86,6 +103,7 @@ module gt_prbs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       received_history <= '0;
+      reference_history <= '0;
       word_count <= '0;
       window_ones <= '0;
       window_mismatches <= '0;
@@ -93,6 +111,8 @@ module gt_prbs (
       errors <= '0;
     end else begin
       received_history <= received[31:25];
+      // A clean word reseeds the reference, which also brings it back after a slipped bit.
+      reference_history <= (sync && mismatch_count != 6'd0) ? reference_bits[38:32] : received[31:25];
 
       if (word_count == 8'((9'd1 << window_shift) - 9'd1)) begin
         word_count <= '0;

@@ -53,6 +53,7 @@ module gt_seq (
   localparam logic [3:0] FAIL_DENSITY = 4'd3;
   localparam logic [3:0] FAIL_VOTES = 4'd4;
   localparam logic [3:0] FAIL_BALANCE = 4'd5;
+  localparam logic [3:0] FAIL_SHORT_RUN = 4'd6;
   localparam logic [3:0] FAIL_NO_WINDOW = 4'd7;
 
   state_t state;
@@ -120,6 +121,18 @@ module gt_seq (
       window_seen <= 1'b0;
       for (int way = 0; way < 4; way++)
         ones[way] <= '0;
+    end else if (state == IDLE || state == TRIM) begin
+      // The windows wait for acquisition. Words taken under trim have cal set and would be judged as
+      // a dead data path.
+      word_count <= '0;
+      votes <= '0;
+      balance <= '0;
+      weight_total <= '0;
+      window_good <= 1'b0;
+      window_faults <= '0;
+      window_seen <= 1'b0;
+      for (int way = 0; way < 4; way++)
+        ones[way] <= '0;
     end else begin
       window_seen <= 1'b0;
       if (window_end) begin
@@ -146,6 +159,8 @@ module gt_seq (
   // sequence
   logic [3:0] good_run, bad_run;
   logic [3:0] last_fault;
+  // set once a window has ended in the present acquisition
+  logic       acquire_window_seen;
   logic       density_fault, votes_fault, balance_fault;
 
   assign density_fault = window_faults[0];
@@ -153,14 +168,16 @@ module gt_seq (
   assign balance_fault = window_faults[2];
 
   always_comb begin
-    if (density_fault)
+    if (!acquire_window_seen)
+      last_fault = FAIL_NO_WINDOW;
+    else if (density_fault)
       last_fault = FAIL_DENSITY;
     else if (votes_fault)
       last_fault = FAIL_VOTES;
     else if (balance_fault)
       last_fault = FAIL_BALANCE;
     else
-      last_fault = FAIL_NO_WINDOW;
+      last_fault = FAIL_SHORT_RUN;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -172,6 +189,7 @@ module gt_seq (
       relock_count <= '0;
       good_run <= '0;
       bad_run <= '0;
+      acquire_window_seen <= 1'b0;
       trim_start <= 1'b0;
       cdr_clear <= 1'b0;
       adapt_load <= 1'b0;
@@ -185,6 +203,7 @@ module gt_seq (
       if (window_seen) begin
         good_run <= window_good ? ((good_run == 4'hF) ? good_run : good_run + 4'd1) : 4'd0;
         bad_run <= window_good ? 4'd0 : ((bad_run == 4'hF) ? bad_run : bad_run + 4'd1);
+        acquire_window_seen <= 1'b1;
       end
 
       if (restart) begin
@@ -213,6 +232,7 @@ module gt_seq (
                 adapt_load <= 1'b1;
                 good_run <= '0;
                 acquire_timer <= '0;
+                acquire_window_seen <= 1'b0;
               end
             end else if (timer >= trim_timeout) begin
               state <= FAILED;
@@ -234,7 +254,7 @@ module gt_seq (
             end
           end
 
-          // a bad window here goes back to acquisition, whose time-out keeps running
+          // a bad window here goes back to acquisition, whose time-out and window record carry on
           ASSIST: begin
             if (window_seen && !window_good) begin
               state <= ACQUIRE;
@@ -252,6 +272,7 @@ module gt_seq (
               relock_count <= (relock_count == 16'hFFFF) ? relock_count : relock_count + 16'd1;
               good_run <= '0;
               acquire_timer <= '0;
+              acquire_window_seen <= 1'b0;
             end
           end
 

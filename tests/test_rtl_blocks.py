@@ -70,10 +70,16 @@ module prbs_bench;
   logic clk = 0, rst_n;
   logic [31:0] d_word = 0, pattern, errors;
   logic loopback = 1, inject = 0, clear = 0, sync;
+  logic follow = 0, flip = 0, slip = 0;
+  logic [31:0] previous_pattern = 0;
   int mode;
   gt_prbs dut (.clk, .rst_n, .d_word, .loopback, .inject, .clear, .window_log2(4'd4),
                .tolerance_shift(4'd4), .pattern, .sync, .errors);
   always #1000 clk = ~clk;
+  // the generator's stream on d_word, with bit 30 flipped or one bit repeated from then on
+  always @(posedge clk) previous_pattern <= pattern;
+  always @* if (follow) d_word = (slip ? {pattern[30:0], previous_pattern[31]} : pattern)
+                                 ^ (flip ? 32'h4000_0000 : 32'h0);
   initial begin
     void'($value$plusargs("mode=%d", mode));
     rst_n = 0;
@@ -86,9 +92,20 @@ module prbs_bench;
     if (mode == 1) begin
       inject = 1;
       @(posedge clk) #1 inject = 0;
-    end else if (mode >= 2) begin
+    end else if (mode == 2 || mode == 3) begin
       loopback = 0;
       d_word = (mode == 2) ? 32'h0 : 32'hFFFF_FFFF;
+    end else if (mode >= 4) begin
+      follow = 1;
+      loopback = 0;
+      repeat (4) @(posedge clk);
+      #1 if (mode == 4) flip = 1; else slip = 1;
+      @(posedge clk) #1 flip = 0;
+      if (mode == 6) begin
+        repeat (8) @(posedge clk);
+        #1 flip = 1;
+        @(posedge clk) #1 flip = 0;
+      end
     end
     repeat (64) @(posedge clk);
     #1 $display("after sync=%0d errors=%0d", sync, errors);
@@ -114,10 +131,31 @@ def test_generator_is_prbs7_and_checker_syncs_on_it(tmp_path):
     assert before[0] == 1 and after == (1, 0)
 
 
-def test_one_flipped_bit_counts_three_errors(tmp_path):
-    # the flipped bit and the two later predictions that use it
+def test_one_flipped_bit_counts_once(tmp_path):
+    # the self-synchronising prediction alone would also count the two later bits that use it
     _, after, _ = prbs_run(tmp_path, 1)
-    assert after == (1, 3)
+    assert after == (1, 1)
+
+
+def test_flipped_bit_near_word_end_counts_once(tmp_path):
+    # bit 30's later predictions fall in the next word
+    _, after, _ = prbs_run(tmp_path, 4)
+    assert after == (1, 1)
+
+
+def test_slipped_bit_counts_one_word_at_most(tmp_path):
+    # a reference that ran on regardless would count about half of every later bit
+    _, after, _ = prbs_run(tmp_path, 5)
+    assert after[0] == 1
+    assert 1 <= after[1] <= 32
+
+
+def test_flipped_bit_after_a_slip_counts_once(tmp_path):
+    (tmp_path / "slip").mkdir()
+    (tmp_path / "flip").mkdir()
+    _, slipped, _ = prbs_run(tmp_path / "slip", 5)
+    _, flipped, _ = prbs_run(tmp_path / "flip", 6)
+    assert flipped == (1, slipped[1] + 1)
 
 
 @pytest.mark.parametrize("mode", [2, 3], ids=["all_zeros", "all_ones"])
