@@ -342,12 +342,15 @@ has a time-out, and a failure stops in FAILED with a code in the status register
 | gt_regs | word | APB registers below |
 | gt_logic | both | top; its lane outputs are exactly rx_slice's control ports |
 
-The loop latency from a sample to a new PI code is 4 word clocks in gt_cdr (votes at k+2, sum at k+3,
-code at k+4) plus under one word in gt_deser, so at most 5 word clocks (10 ns) against the 8 of the
-budget. The model's time-step CDR uses the same count, and its loop filter and delta-sigma
-(`model/cdr_loop.py`) are checked against the RTL word by word on a recorded vote stream
-(`tests/test_cdr_loop.py`). Synthesis with Yosys (`read_slang`, `rtl/synth.py`, without ABC's
-optimisation) gives 16,404 generic gates on commit e1d5d1f, with no latch, multiple driver or unknown module.
+The RTL and the model count a loop latency of 5 word clocks (10 ns) from a word to the PI code step
+it causes. Four are in gt_cdr (votes at k+2, sum at k+3, code at k+4), stated as `LATENCY_WORDS` in
+gt_cdr and in its twin `model/cdr_loop.py`, and one covers gt_deser, which hands each word over less
+than a word clock after its last bit (`DESERIALISER_WORDS` in the time-step CDR of `model/cdr.py`).
+The delay from a new code through the PI's decoder and retiming and through demux2 to the sampled
+bits is not part of this count, and it needs a transistor-level figure before the whole loop can be
+held against the budget of 8 word clocks. The twin's loop filter and delta-sigma are checked
+against the RTL word by word on a recorded vote stream (`tests/test_cdr_loop.py`). Synthesis with
+Yosys (`read_slang`, `rtl/synth.py`, without ABC's optimisation) gives 16,404 generic gates on commit e1d5d1f, with no latch, multiple driver or unknown module.
 
 ## Registers
 
@@ -441,10 +444,22 @@ the block runs of each corner the model bench's own search picks its PD and pump
 clean-clone CI run of this tree it kept the reset PD pair (UP 4, DN 2) at tt and ss and chose a pump
 pair of UP 7, DN 2, where the reset pump pair is UP 4, DN 1.
 
-The fail code says why the sequencer stopped. A trim that runs out of range gives 1 and a trim
-time-out 2. An acquisition time-out gives the fault of the last lock check window: 3 when a way's
-ones density was off 50 %, 4 when there were too few votes, 5 when the weighted votes were out of
-balance, and 7 when no window had ended. A dead or stuck data path therefore ends in code 3.
+The fail code says why the sequencer stopped. On an acquisition time-out it is taken from the lock
+check windows of that acquisition alone, which starts after the trim or on a loss of lock. Windows
+do not run during the trim, so words taken with `cal` set never decide the code. A return from the
+assist settling continues the same acquisition. When a window misses more than one limit, the lowest
+code is given, so a dead or stuck data path ends in code 3.
+
+| Code | Cause |
+|---|---|
+| 0 | no failure |
+| 1 | trim ended with a slicer out of range (see trim_out_of_range) |
+| 2 | trim time-out |
+| 3 | acquisition time-out, the last window had a way's ones density off 50 % |
+| 4 | acquisition time-out, the last window had too few votes |
+| 5 | acquisition time-out, the last window's weighted votes were out of balance |
+| 6 | acquisition time-out, the last window passed but fewer than lock_windows passed in a row |
+| 7 | acquisition time-out before any window of the acquisition ended |
 
 ## Tools
 
