@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model.lane_model import CODES, QUADRATURE_OFFSET, WAYS, LaneModel
+from model.pd_rule import filtered, run_votes
 from model.stateye import TARGET_BER, StatEye
 
 WORD_BITS = 32
@@ -31,6 +32,13 @@ SCAN_WORDS = 3000
 CP_SCAN_WORDS = 400
 # the deserialiser hands a word to the loop about one word clock after its last bit
 DESERIALISER_WORDS = 1
+# PD characteristic: coarse step and end of the scan either side of lock (UI), bisections of a
+# reversal, words a point, and groups run after each phase move before counting
+REVERSAL_STEP_UI = 0.05
+REVERSAL_LIMIT_UI = 0.5
+REVERSAL_BISECTIONS = 3
+REVERSAL_WORDS = 1000
+REVERSAL_SETTLE_GROUPS = 2
 
 
 def default_loop_class():
@@ -49,24 +57,25 @@ def pack_word(bits):
     return int.from_bytes(np.packbits(bits, bitorder="little").tobytes(), "little")
 
 
-def pd_votes(d, e, following):
-    """UP and DN counts of the pattern rule on one word; following is the next word's d[0]."""
-    d = np.asarray(d, dtype=np.uint8)
-    e = np.asarray(e, dtype=np.uint8)
-    next_d = np.concatenate([d[1:], [following]])
-    differ = e ^ next_d
-    return int((d & differ).sum()), int((d & (1 - differ)).sum())
+def pd_votes(d, e, following, previous=None):
+    """UP and DN counts of the pattern rule on one word.
+
+    following is the next word's d[0] and previous the last word's d[31]. Without previous, bit 0
+    casts no vote, as at the start of a run.
+    """
+    up, down = run_votes(d, e, previous, following)
+    return int(up.sum()), int(down.sum())
 
 
-def group_votes(d, e, following):
-    """UP and DN group counts after the misinformation filter, groups of four from bit 0."""
-    d = np.asarray(d, dtype=bool)
-    e = np.asarray(e, dtype=bool)
-    next_d = np.concatenate([d[1:], [bool(following)]])
-    up = (d & (e ^ next_d)).reshape(-1, WAYS)
-    down = (d & ~(e ^ next_d)).reshape(-1, WAYS)
-    up_group = (up[:, 0] | up[:, 1]) & (up[:, 2] | up[:, 3])
-    down_group = (down[:, 0] | down[:, 1]) & (down[:, 2] | down[:, 3])
+def group_votes(d, e, following, previous=None):
+    """UP and DN group counts after the misinformation filter, groups of four from bit 0.
+
+    Way 0 of each group takes the previous group's d3 as d(n-1), and the first group takes previous.
+    Without previous, the first group's way 0 casts no vote: the pump's first group after reset has
+    no d3 before it.
+    """
+    up, down = run_votes(d, e, previous, following)
+    up_group, down_group = filtered(up.reshape(-1, WAYS), down.reshape(-1, WAYS))
     return int(up_group.sum()), int(down_group.sum())
 
 
@@ -371,6 +380,108 @@ def jitter_tolerance(locked, eye_result, eye, frequency=JTOL_FREQUENCY, high=1.0
     return low
 
 
+class ReversalError(ValueError):
+    pass
+
+
+def reversal_offset(characteristic, step=REVERSAL_STEP_UI, limit=REVERSAL_LIMIT_UI,
+                    bisections=REVERSAL_BISECTIONS):
+    """Smallest offset from lock, in UI, at which a weighted PD characteristic stops pulling back.
+
+    characteristic(offset) gives the weighted UP and DN votes with the phase held offset UI later
+    than lock. The loop is restored where the net vote is UP on the early side (offset < 0) and DN
+    on the late side, strictly. Each side is scanned outward in steps until the net vote loses that
+    sign, the last step is bisected, and the middle of the final interval is the side's reversal.
+    A PD that restores at no step of a side reads the limit there. Returns the nearer side's figure
+    and both sides' as (early, late).
+    """
+    if not 0 < step <= limit:
+        raise ReversalError(f"step {step} UI and limit {limit} UI do not make a scan")
+
+    def restoring(offset):
+        votes = characteristic(offset)
+        try:
+            up, down = (float(x) for x in votes)
+        except (TypeError, ValueError):
+            raise ReversalError(f"the characteristic at {offset:+.4f} UI is not an UP and DN pair: {votes!r}") from None
+        if not (math.isfinite(up) and math.isfinite(down)) or up < 0 or down < 0:
+            raise ReversalError(f"the characteristic at {offset:+.4f} UI gave UP {up} and DN {down}")
+        if up + down == 0:
+            raise ReversalError(f"no votes at {offset:+.4f} UI")
+        return (up - down) * offset < 0
+
+    sides = []
+    for sign in (-1, 1):
+        good, found = 0.0, limit
+        for k in range(1, int(round(limit / step)) + 1):
+            bad = min(k * step, limit)
+            if restoring(sign * bad):
+                good = bad
+                continue
+            for _ in range(bisections):
+                middle = 0.5 * (good + bad)
+                if restoring(sign * middle):
+                    good = middle
+                else:
+                    bad = middle
+            found = 0.5 * (good + bad)
+            break
+        sides.append(found)
+    return min(sides), tuple(sides)
+
+
+def held_votes(lane, lock_phase_s, offset_ui, words=REVERSAL_WORDS):
+    """Way votes of the digital PD and the pump's filtered group votes, open loop at an offset.
+
+    The lane keeps its controls (code, tap and level at lock) and the phase is moved offset_ui
+    later than lock_phase_s. Returns (UP, DN) of the digital PD over every sample and of the pump's
+    groups, counted in whole groups from the lane's group boundary.
+    """
+    if lane.assist_on:
+        raise ReversalError("the assist is on, so the phase is not held")
+    if lane.ui_count % WAYS:
+        raise ReversalError("the lane is not at a group boundary")
+    moved = copy.deepcopy(lane)
+    ui = moved.ui
+    moved.phase_step((lock_phase_s + offset_ui * ui - moved.sampling_phase_s + ui / 2) % ui - ui / 2)
+    moved.run(REVERSAL_SETTLE_GROUPS * WAYS)
+    previous = moved.previous_d
+    d, e = moved.run(words * WORD_BITS + 1)
+    up, down = run_votes(d[:-1], e[:-1], previous, d[-1])
+    up_group, down_group = filtered(up.reshape(-1, WAYS), down.reshape(-1, WAYS))
+    return {"digital": (int(up.sum()), int(down.sum())),
+            "pump": (int(up_group.sum()), int(down_group.sum()))}
+
+
+def pd_reversal(lane, lock_phase_s, weights, words=REVERSAL_WORDS, **scan):
+    """reversal_offset() of the digital PD and of the pump's group vote, weighted, on one lane.
+
+    weights holds pd_up_weight, pd_dn_weight, cp_up and cp_dn. Both share each offset's run.
+    Returns the smallest figure and each PD's (early, late) pair.
+    """
+    runs = {}
+
+    def votes_at(offset):
+        key = round(offset, 9)
+        if key not in runs:
+            runs[key] = held_votes(lane, lock_phase_s, offset, words)
+        return runs[key]
+
+    pairs = {"digital": (weights["pd_up_weight"], weights["pd_dn_weight"]),
+             "pump": (weights["cp_up"], weights["cp_dn"])}
+    sides = {}
+    for name, (up_weight, down_weight) in pairs.items():
+        if up_weight <= 0 or down_weight <= 0:
+            raise ReversalError(f"{name} weights {up_weight} and {down_weight} must both be positive")
+
+        def weighted(offset, name=name, up_weight=up_weight, down_weight=down_weight):
+            up, down = votes_at(offset)[name]
+            return up_weight * up, down_weight * down
+
+        sides[name] = reversal_offset(weighted, **scan)[1]
+    return min(min(pair) for pair in sides.values()), sides
+
+
 def corner_figures(params, lock_words=31250, assist_settle_words=500, seed=1, loop_class=None,
                    eye=None, weights=None):
     """Eye, lock and jitter tolerance of one corner.
@@ -392,6 +503,9 @@ def corner_figures(params, lock_words=31250, assist_settle_words=500, seed=1, lo
     assisted.set_assist(True, kp=0b1111)
     assisted.run(assist_settle_words)
     jtol_on = jitter_tolerance(assisted, result, eye)
+    reversal, _ = pd_reversal(locked.lane, lock.lock_phase_s, {
+        "pd_up_weight": weights["pd_up_weight"], "pd_dn_weight": weights["pd_dn_weight"],
+        "cp_up": weights["cp_up"] or 7, "cp_dn": weights["cp_dn"] or 7})
 
     figures = {
         "eye_height_mv": result.eye_height_v * 1e3,
@@ -409,6 +523,7 @@ def corner_figures(params, lock_words=31250, assist_settle_words=500, seed=1, lo
         "cp_dn": weights["cp_dn"],
         "tap_code": lock.tap,
         "level_code": lock.level,
+        "pd_reversal_ui": reversal,
     }
     names = {-1: "h_minus1_mv", 0: "h0_mv", 1: "h1_mv", 2: "h2_mv", 3: "h3_mv"}
     for offset, value in result.cursors_v.items():

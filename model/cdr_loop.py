@@ -11,13 +11,17 @@ def _popcount(word):
     return (word & 0xFFFFFFFF).bit_count()
 
 
-def votes(d_previous, e_previous, d_current):
-    """UP and DN counts of one word; bit 31 takes the next word's d[0] as d(n+1)."""
-    d_next = (d_previous >> 1) | ((d_current & 1) << 31)
-    early = e_previous ^ d_next
-    up = d_previous & early
-    dn = d_previous & ~early & 0xFFFFFFFF
-    return _popcount(up), _popcount(dn)
+def votes(d_word, e_word, following, previous):
+    """UP and DN counts of one word.
+
+    following is the next word's d[0] (d(n+1) of bit 31) and previous the last word's d[31] (d(n-1)
+    of bit 0). Only bits with d(n) = 1 and d(n-1) != d(n+1) vote.
+    """
+    d_next = (d_word >> 1) | ((following & 1) << 31)
+    d_last = ((d_word << 1) | (previous & 1)) & 0xFFFFFFFF
+    voting = d_word & (d_last ^ d_next)
+    early = e_word ^ d_next
+    return _popcount(voting & early), _popcount(voting & ~early)
 
 
 class CdrLoop:
@@ -52,6 +56,7 @@ class CdrLoop:
 
         self.d_current = self.e_current = 0
         self.d_previous = self.e_previous = 0
+        self.d_before = 0
         self.up_count = self.dn_count = 0
         self.vote_sum = 0
         self.integral = 0
@@ -91,7 +96,9 @@ class CdrLoop:
 
         # weighted sum and votes
         self.vote_sum = self.pd_up_weight * self.up_count - self.pd_dn_weight * self.dn_count
-        self.up_count, self.dn_count = votes(self.d_previous, self.e_previous, self.d_current)
+        self.up_count, self.dn_count = votes(self.d_previous, self.e_previous, self.d_current & 1,
+                                             self.d_before)
+        self.d_before = self.d_previous >> 31
         self.d_previous, self.e_previous = self.d_current, self.e_current
         self.d_current, self.e_current = d_word & 0xFFFFFFFF, e_word & 0xFFFFFFFF
         return self.code

@@ -7,6 +7,7 @@ import pathlib
 import numpy as np
 
 from gangtrack.prbs import PERIOD, prbs7
+from model.pd_rule import filtered, run_votes
 
 PARAMS_FOLDER = pathlib.Path(__file__).resolve().parent / "params"
 WAYS = 4
@@ -425,35 +426,42 @@ class LaneModel:
                 self.vctrl = 0.0
 
     def _votes(self, first_ui, d, e):
-        """Charges of the pattern-based PD and the misinformation filter, one a complete group."""
+        """Charges of the pattern-based PD and the misinformation filter, one a complete group.
+
+        pending_group keeps the part group at the end of each call with the d bit before it (None
+        before the first group of the run, whose way 0 then casts no vote, as the pump's first
+        group after reset does).
+        """
         if not self.assist_on and self.pending_group is not None:
             # Only the part group at the end is kept, which lies inside this call's UIs.
-            origin = self.pending_group[0]
+            origin, pending_d, _, previous = self.pending_group
             skip = (-origin) % WAYS
             groups = (first_ui + len(d) - origin - skip - 1) // WAYS
             kept = origin + skip + groups * WAYS
             if groups >= 0 and kept >= first_ui:
-                self.pending_group = (kept, d[kept - first_ui:].copy(), e[kept - first_ui:].copy())
+                # the pending bits end just before first_ui
+                before = d[kept - first_ui - 1] if kept > first_ui else pending_d[-1]
+                self.pending_group = (kept, d[kept - first_ui:].copy(), e[kept - first_ui:].copy(),
+                                      int(before))
                 return
+        previous = None
         if self.pending_group is not None:
-            start, pending_d, pending_e = self.pending_group
+            start, pending_d, pending_e, previous = self.pending_group
             first_ui = start
             d = np.concatenate([pending_d, d])
             e = np.concatenate([pending_e, e])
         skip = (-first_ui) % WAYS
+        if skip and len(d) >= skip:
+            previous = int(d[skip - 1])
         first_ui += skip
         d, e = d[skip:], e[skip:]
         groups = (len(d) - 1) // WAYS
-        self.pending_group = (first_ui + groups * WAYS, d[groups * WAYS:], e[groups * WAYS:])
+        last = int(d[groups * WAYS - 1]) if groups > 0 else previous
+        self.pending_group = (first_ui + groups * WAYS, d[groups * WAYS:], e[groups * WAYS:], last)
         if groups <= 0 or not self.assist_on:
             return
-        dn = d[:groups * WAYS].reshape(groups, WAYS).astype(bool)
-        en = e[:groups * WAYS].reshape(groups, WAYS).astype(bool)
-        following = d[1:groups * WAYS + 1].reshape(groups, WAYS).astype(bool)
-        up = dn & (en ^ following)
-        down = dn & ~(en ^ following)
-        up_group = (up[:, 0] | up[:, 1]) & (up[:, 2] | up[:, 3])
-        down_group = (down[:, 0] | down[:, 1]) & (down[:, 2] | down[:, 3])
+        up, down = run_votes(d[:groups * WAYS], e[:groups * WAYS], previous, d[groups * WAYS])
+        up_group, down_group = filtered(up.reshape(groups, WAYS), down.reshape(groups, WAYS))
         charge = self.vote_step / CP_FULL_WEIGHT * (
             int(self.controls["cp_up"]) * up_group - int(self.controls["cp_dn"]) * down_group)
         first_group = first_ui // WAYS

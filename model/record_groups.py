@@ -42,7 +42,8 @@ def record(lane, lock_phase_s, offsets_ui=OFFSETS_UI, groups=GROUPS):
 
     Each offset starts from a copy of the lane, so every segment begins from the same state. The
     assist must be off, because its phase would move the sampling instant away from the offset.
-    Returns one segment per offset with its sampling phase, decisions and bit errors against the sent bits.
+    Returns one segment per offset with its sampling phase, decisions, the d3 of the group before
+    each group (way 0's d(n-1)) and bit errors against the sent bits.
     """
     if lane.assist_on:
         raise RecordError("the assist is on, so the phase is not known")
@@ -55,6 +56,7 @@ def record(lane, lock_phase_s, offsets_ui=OFFSETS_UI, groups=GROUPS):
         moved.phase_step(wrapped(lock_phase_s + offset * ui - moved.sampling_phase_s, ui))
         moved.run(SETTLE_GROUPS * WAYS)
         phase = moved.sampling_phase_s
+        before = moved.previous_d
         d, e = moved.run(groups * WAYS + 1)
         errors = int(np.sum(d != moved.sent_bits))
         segments.append({
@@ -62,6 +64,7 @@ def record(lane, lock_phase_s, offsets_ui=OFFSETS_UI, groups=GROUPS):
             "phase_s": phase,
             "d": d[:-1].reshape(groups, WAYS).astype(int),
             "e": e[:-1].reshape(groups, WAYS).astype(int),
+            "previous": np.concatenate([[before], d[WAYS - 1:(groups - 1) * WAYS:WAYS]]).astype(int),
             "following": d[WAYS::WAYS].astype(int),
             "errors": errors,
         })
@@ -84,15 +87,21 @@ def write(path, segments, lock_result, corner, command):
     for segment in segments:
         lines.append(f"# offset {segment['offset_ui']:+.2f} UI: phase {segment['phase_s'] * 1e12:.2f} ps, "
                      f"{segment['errors']} bit errors")
-    lines.append("# offset_ui, d and e of ways 0 to 3, the next group's d0")
+    lines.append("# offset_ui, the previous group's d3, d and e of ways 0 to 3, the next group's d0")
     for segment in segments:
-        for d, e, following in zip(segment["d"], segment["e"], segment["following"]):
-            lines.append(f"{segment['offset_ui']:+.2f} {bits_text(d)} {bits_text(e)} {int(following)}")
+        for previous, d, e, following in zip(segment["previous"], segment["d"], segment["e"],
+                                             segment["following"]):
+            lines.append(f"{segment['offset_ui']:+.2f} {int(previous)} {bits_text(d)} {bits_text(e)} "
+                         f"{int(following)}")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read(path):
-    """Recorded groups as (offset_ui, d, e, following) in file order; RecordError on any fault."""
+def read(path, with_previous=False):
+    """Recorded groups as (offset_ui, d, e, following) in file order; RecordError on any fault.
+
+    with_previous gives (offset_ui, previous, d, e, following), where previous is the d3 of the
+    group before, way 0's d(n-1).
+    """
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -106,24 +115,28 @@ def read(path):
             continue
         fields = line.split()
         try:
-            if len(fields) != 4:
-                raise ValueError("four fields expected")
+            if len(fields) != 5:
+                raise ValueError("five fields expected")
             offset = float(fields[0])
-            d, e = ([int(b) for b in field] for field in fields[1:3])
-            following = int(fields[3])
+            previous, following = int(fields[1]), int(fields[4])
+            d, e = ([int(b) for b in field] for field in fields[2:4])
             if not math.isfinite(offset) or len(d) != WAYS or len(e) != WAYS:
                 raise ValueError("bad offset or group width")
-            if not set(d + e + [following]) <= {0, 1} or not set(fields[1] + fields[2] + fields[3]) <= set("01"):
+            if not set("".join(fields[1:])) <= set("01"):
                 raise ValueError("bits must be 0 or 1")
         except ValueError as error:
             raise RecordError(f"{path} line {number}: {error}: {line!r}") from None
-        groups.append((offset, d, e, following))
+        groups.append((offset, previous, d, e, following))
     if not groups:
         raise RecordError(f"{path} holds no groups")
-    for (offset, _, _, following), (next_offset, next_d, _, _) in zip(groups, groups[1:]):
+    for (offset, _, d, _, following), (next_offset, next_previous, next_d, _, _) in zip(groups, groups[1:]):
         if offset == next_offset and following != next_d[0]:
             raise RecordError(f"{path}: a group's next d0 differs from the next group at offset {offset:+.2f}")
-    return groups
+        if offset == next_offset and next_previous != d[3]:
+            raise RecordError(f"{path}: a group's previous d3 differs from the group before at offset {offset:+.2f}")
+    if with_previous:
+        return groups
+    return [(offset, d, e, following) for offset, _, d, e, following in groups]
 
 
 def main(argv=None):

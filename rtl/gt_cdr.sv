@@ -4,7 +4,8 @@
 // proportional and an integral path, and turns the phase increment into single PI code steps with a
 // first-order delta-sigma accumulator (one code = 2^ACC_FRAC). The pipeline is fixed: a word taken in
 // at clock edge k is voted at k+2 (its bit 31 needs the next word's d[0]), summed at k+3, and moves
-// pi_code_i at k+4, so LATENCY_WORDS = 4 word clocks from the edge that takes the word in.
+// pi_code_i at k+4, so LATENCY_WORDS = 4 word clocks from the edge that takes the word in. A bit votes
+// only where d(n-1) differs from d(n+1), so bit 0 also takes d[31] of the word before.
 module gt_cdr #(
   parameter int INT_SHIFT = 8,
   parameter int INTEGRAL_WIDTH = 20,
@@ -42,14 +43,17 @@ module gt_cdr #(
   localparam int ACC_MAX = (1 << (ACC_WIDTH - 1)) - 1;
 
   logic [31:0] d_current, e_current, d_previous, e_previous;
-  logic [31:0] d_next, up_bits, dn_bits;
+  logic        d_before;
+  logic [31:0] d_next, d_last, voting, up_bits, dn_bits;
   logic [5:0]  up_total, dn_total;
   logic [9:0]  up_weighted, dn_weighted;
 
   // votes on the previous word
   assign d_next = {d_current[0], d_previous[31:1]};
-  assign up_bits = d_previous & (e_previous ^ d_next);
-  assign dn_bits = d_previous & ~(e_previous ^ d_next);
+  assign d_last = {d_previous[30:0], d_before};
+  assign voting = d_previous & (d_last ^ d_next);
+  assign up_bits = voting & (e_previous ^ d_next);
+  assign dn_bits = voting & ~(e_previous ^ d_next);
 
   always_comb begin
     up_total = '0;
@@ -103,6 +107,7 @@ module gt_cdr #(
       e_current <= '0;
       d_previous <= '0;
       e_previous <= '0;
+      d_before <= 1'b0;
       up_count <= '0;
       dn_count <= '0;
       vote_sum <= '0;
@@ -111,6 +116,7 @@ module gt_cdr #(
       e_current <= e_word;
       d_previous <= d_current;
       e_previous <= e_current;
+      d_before <= d_previous[31];
       up_count <= up_total;
       dn_count <= dn_total;
       vote_sum <= signed'(11'(up_weighted) - 11'(dn_weighted));

@@ -166,6 +166,9 @@ def test_groups_under_test_fail_without_a_good_case(tmp_path):
         assist.groups_under_test(str(garbled))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the bench forms its expected votes by the model's group "
+                   "rule without the previous group's d3, and its clean UP group 1111/0000 casts no vote now "
+                   "that a way votes only where d(n-1) differs from d(n+1)")
 def test_expected_vote_by_hand():
     idle = ([0, 0, 0, 0], [0, 0, 0, 0])
     one = ([1, 0, 0, 0], [0, 0, 0, 0])

@@ -46,7 +46,7 @@ module cdr_bench;
       {d_word, e_word} = words[k];
       @(posedge clk);
       #1;
-      $display("%0d %0d %0d %0d %0d", k, pi_code_i, pi_code_q, integral, acc);
+      $display("%0d %0d %0d %0d %0d %0d %0d", k, pi_code_i, pi_code_q, integral, acc, up_count, dn_count);
     end
     $finish;
   end
@@ -98,16 +98,55 @@ def test_rtl_matches_twin_word_by_word(tmp_path, fields):
     loop = CdrLoop(**fields)
     codes = set()
     integrals = []
-    for (d_word, e_word), (k, code_i, code_q, integral, acc) in zip(words, rows):
+    for (d_word, e_word), (k, code_i, code_q, integral, acc, up, down) in zip(words, rows):
         loop.step(d_word, e_word)
-        assert (code_i, code_q, integral, acc) == (loop.code, loop.code_q, loop.integral, loop.acc), \
-            "word %d differs" % k
+        assert (code_i, code_q, integral, acc, up, down) == \
+            (loop.code, loop.code_q, loop.integral, loop.acc, loop.up_count, loop.dn_count), "word %d differs" % k
         codes.add(code_i)
         integrals.append(integral)
     # the stream must move the loop, not just sit at reset
     assert len(codes) > 20
     changes = [b - a for a, b in zip(integrals, integrals[1:])]
     assert max(changes) > 0 > min(changes)
+
+
+# Words whose bit 0 and bit 31 vote or not by the neighbouring words' bits, with each word's counts.
+# A word's counts appear two clocks after it is taken in.
+BOUNDARY = [
+    ((0x00000000, 0x00000000), (0, 0)),
+    # bit 0 after a word ending in 0 has equal neighbours: no vote
+    ((0x00000001, 0x00000001), (0, 0)),
+    # bit 31 before a word starting with 1 votes; e = 0 differs from d(n+1): UP
+    ((0x80000000, 0x00000000), (1, 0)),
+    # bit 0 after a word ending in 1 votes; e = 1 differs from d(n+1) = 0: UP
+    ((0x00000001, 0x00000001), (1, 0)),
+    # the same two with e equal to d(n+1): DN
+    ((0x80000000, 0x80000000), (0, 1)),
+    ((0x00000001, 0x00000000), (0, 1)),
+    # bit 31 votes UP; bit 0 of the next word has 1 on both sides, so only its bit 1 votes (DN)
+    ((0x80000000, 0x00000000), (1, 0)),
+    ((0x00000003, 0x00000000), (0, 1)),
+    # bit 31 before a word starting with 0 has equal neighbours
+    ((0x80000000, 0x80000000), (0, 0)),
+    ((0x00000000, 0x00000000), (0, 0)),
+    # a run of ones votes at its two ends only
+    ((0x0000FF00, 0x00000000), (1, 1)),
+    ((0x00000000, 0x00000000), (0, 0)),
+    ((0x00000000, 0x00000000), (0, 0)),
+]
+
+
+def test_rtl_and_twin_vote_at_word_boundaries(tmp_path):
+    words = [word for word, _ in BOUNDARY]
+    rows = run_rtl(tmp_path, words, {})
+    loop = CdrLoop()
+    for k, ((d_word, e_word), row) in enumerate(zip(words, rows)):
+        loop.step(d_word, e_word)
+        assert row[5:] == (loop.up_count, loop.dn_count), "word %d differs" % k
+    counts = [row[5:] for row in rows]
+    # the counts of word k are read after word k + 2 is taken in
+    expected = [(0, 0), (0, 0)] + [answer for _, answer in BOUNDARY[:-2]]
+    assert counts == expected
 
 
 def test_saturation_and_wrap_are_reached():
@@ -124,20 +163,33 @@ def test_saturation_and_wrap_are_reached():
 
 
 def test_vote_rule_by_hand():
-    # d = 1 at bit 0, d(1) = 0: e = 1 differs from d(n+1), so early (UP)
-    assert votes(0b01, 0b01, 0) == (1, 0)
-    # e = 0 equals d(n+1) = 0: late (DN)
-    assert votes(0b01, 0b00, 0) == (0, 1)
+    # bits 1 and 2 of 0110 have unequal neighbours; e differing from d(n+1) is early (UP)
+    assert votes(0b110, 0b100, 0, 0) == (2, 0)
+    # e equal to d(n+1) is late (DN)
+    assert votes(0b110, 0b010, 0, 0) == (0, 2)
+    assert votes(0b110, 0b000, 0, 0) == (1, 1)
+    # an isolated one has equal neighbours and casts no vote, whatever e
+    assert votes(0b010, 0b010, 0, 0) == (0, 0)
+    assert votes(0b010, 0b000, 0, 0) == (0, 0)
+    # bit 0 takes the last word's d[31] as d(n-1)
+    assert votes(0b01, 0b01, 0, 1) == (1, 0)
+    assert votes(0b01, 0b00, 0, 1) == (0, 1)
+    assert votes(0b01, 0b01, 0, 0) == (0, 0)
     # bit 31 takes d[0] of the next word as d(n+1)
-    assert votes(1 << 31, 0, 1) == (1, 0)
-    assert votes(1 << 31, 0, 0) == (0, 1)
+    assert votes(1 << 31, 0, 1, 0) == (1, 0)
+    assert votes(1 << 31, 1 << 31, 1, 0) == (0, 1)
+    assert votes(1 << 31, 0, 0, 0) == (0, 0)
     # no vote where d = 0
-    assert votes(0, 0xFFFFFFFF, 1) == (0, 0)
+    assert votes(0, 0xFFFFFFFF, 1, 1) == (0, 0)
+    # all ones: no bit has unequal neighbours
+    assert votes(0xFFFFFFFF, 0, 1, 1) == (0, 0)
 
 
 def test_step_is_one_code_at_most_and_latency():
     loop = CdrLoop(prop_gain=63, int_gain=15)
-    early = (0xFFFFFFFF, 0)  # all ones, e = 0 against d(n+1) = 1: UP on every bit
+    # 0110 repeated: bits 1 and 2 of each nibble vote, e = 0 is UP for bit 1 and DN for bit 2, so
+    # e = 1 on bit 2 makes both UP
+    early = (0x66666666, 0x44444444)
     codes = [loop.step(*early) for _ in range(12)]
     assert codes[:CdrLoop.LATENCY_WORDS] == [0] * CdrLoop.LATENCY_WORDS
     assert codes[CdrLoop.LATENCY_WORDS] == 1

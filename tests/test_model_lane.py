@@ -222,3 +222,59 @@ def test_pulse_rows_match_the_pulse():
     assert rows.shape == t.shape and rows.flags.c_contiguous
     np.testing.assert_allclose(rows, pulse(t), rtol=0, atol=1e-12)
     assert rows[:, 8].min() > 0.5 * pulse.q.max()
+
+
+class LoggedCharges(dict):
+    """The assist's charge schedule, keeping every charge put on it."""
+
+    def __init__(self):
+        super().__init__()
+        self.added = {}
+
+    def __setitem__(self, key, value):
+        self.added[key] = value
+        super().__setitem__(key, value)
+
+
+def pump_charges(params, off_calls, chunks):
+    """Charges that the lane puts on its schedule after the switch-on, and the stream's d and e."""
+    lane = LaneModel(params)
+    lane.set_controls({"pi_code_i": 118, "tap": 1, "level": 50, "kp": 15, "cp_up": 7, "cp_dn": 2})
+    d_all, e_all = [], []
+    # two calls or more with the assist off, so the later ones keep only their part group
+    for ui in off_calls:
+        d, e = lane.run(ui)
+        d_all += list(d)
+        e_all += list(e)
+    lane.charges = LoggedCharges()
+    lane.set_controls({"assist_en": 1})
+    for ui in chunks:
+        d, e = lane.run(ui)
+        d_all += list(d)
+        e_all += list(e)
+    return lane, np.array(d_all), np.array(e_all)
+
+
+@pytest.mark.parametrize("chunks", [(29, 64, 3, 50, 1, 96), (32,) * 8, (5, 7, 120)])
+def test_pump_votes_follow_the_group_rule_across_calls(chunks):
+    # Every group from the one that holds the last bit before the switch-on votes by the rule on the
+    # whole stream, with way 0 taking the d3 of the group before, across calls and the switch.
+    from model.pd_rule import filtered, run_votes
+    params = load_params(EXAMPLE)
+    step = params["assist"]["vctrl_step_per_vote_v"] / 7
+    seen = 0
+    # the last call off ends inside a group, on its last bit, or lies within one group
+    for off_calls in [(13, k) for k in range(3, 67, 3)] + [(4 * m, k) for m in range(3, 24) for k in (1, 4)] \
+            + [(15, 1, 2)]:
+        lane, d_all, e_all = pump_charges(params, off_calls, chunks)
+        groups = (len(d_all) - 1) // 4
+        up, down = run_votes(d_all[:groups * 4], e_all[:groups * 4], None, d_all[groups * 4])
+        up_group, down_group = filtered(up.reshape(-1, 4), down.reshape(-1, 4))
+        expected = {g + 1 + lane.latency_groups: step * (7 * int(up_group[g]) - 2 * int(down_group[g]))
+                    for g in range((sum(off_calls) - 1) // 4, groups)}
+        expected = {land: charge for land, charge in expected.items() if charge}
+        assert lane.charges.added.keys() == expected.keys(), off_calls
+        for land, charge in expected.items():
+            assert lane.charges.added[land] == pytest.approx(charge, rel=1e-12)
+        seen += len(expected)
+    assert seen > 50
