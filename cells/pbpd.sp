@@ -12,6 +12,16 @@ Cw_s s vss '0.15f*cap_scale*wire_scale'
 Cw_q q vss '0.15f*cap_scale*wire_scale'
 .ends pbpd_latch
 
+* group latch, open while clk is high, with an output stage for the votes
+.subckt pbpd_glatch d clk clkb q vdd vss
+Ntn d clk s vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one inverter input
+Ntp d clkb s vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one inverter input
+Nip q s vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ an inverter, pass gates and NOR3s, settled by the pump gate at ss
+Nin q s vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ an inverter, pass gates and NOR3s, settled by the pump gate at ss
+Cw_s s vss '0.15f*cap_scale*wire_scale'
+Cw_q q vss '0.15f*cap_scale*wire_scale'
+.ends pbpd_glatch
+
 * transmission-gate latch, open while clk and en are both high
 .subckt pbpd_window d clk clkb en enb q vdd vss
 Ntn d clk m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one inverter input
@@ -25,31 +35,39 @@ Cw_s s vss '0.15f*cap_scale*wire_scale'
 Cw_q q vss '0.15f*cap_scale*wire_scale'
 .ends pbpd_window
 
-* votes of one way from the group latch
-* The XNOR passes b where a is high and inverts b from the rails a and ab where a is low.
-* ab is also d of the next way inverted, which that way's gates use.
-.subckt pbpd_vote db a b up dn ab vdd vss
-Nai_p ab a vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ XNOR inverter and the next way's gates
-Nai_n ab a vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ XNOR inverter and the next way's gates
-Npt xn ab b vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one gate load
-Nnt xn a b vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one gate load
-Npi xn b ab vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one gate load
-Nni xn b a vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, one gate load
+* XNOR from pass gates: passes b where a is high and inverts b from the rails a and ab where a is low
+.subckt pbpd_xnor a ab b y vdd vss
+Npt y ab b vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, gate loads only
+Nnt y a b vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, gate loads only
+Npi y b ab vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, gate loads only
+Nni y b a vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ minimum, gate loads only
+Cw_y y vss '0.15f*cap_scale*wire_scale'
+.ends pbpd_xnor
 
-* up = d AND NOT xn, dn = d AND NOT up
-Nun up db vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR2, one mfl load
-Nux up xn vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR2, one mfl load
-Nup1 u1 db vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
-Nup2 up xn u1 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
-Ndn dn db vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR2, one mfl load
-Ndx dn up vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR2, one mfl load
-Ndp1 d1 db vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
-Ndp2 dn up d1 vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ stacked pmos doubled
+* votes of one way from the group latch
+* ab is also d of the next way inverted, which that way's gates use. sb is high where d(n-1) equals
+* d(n+1), and the way then gives no vote.
+.subckt pbpd_vote db sb a b up dn ab vdd vss
+Nai_p ab a vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ pass gates and NOR3s, settled by the pump gate at ss
+Nai_n ab a vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=176n pdej=176n $ pass gates and NOR3s, settled by the pump gate at ss
+Xxn a ab b xn vdd vss pbpd_xnor
+
+* up = d AND NOT sb AND NOT xn, dn = d AND NOT sb AND NOT up
+* The two NOR3 gates share the pmos of db and sb, because only one output can be high.
+Nsd k1 db vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ three in series, tripled
+Nss k sb k1 vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ three in series, tripled
+Nup up xn k vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ three in series, tripled
+Ndp dn up k vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ three in series, tripled
+Nun up db vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR3, one mfl load
+Nus up sb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR3, one mfl load
+Nux up xn vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR3, one mfl load
+Ndn dn db vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR3, one mfl load
+Nds dn sb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR3, one mfl load
+Ndx dn up vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=122n pdej=122n $ NOR3, one mfl load
 
 Cw_ab ab vss '0.15f*cap_scale*wire_scale'
-Cw_xn xn vss '0.15f*cap_scale*wire_scale'
-Cw_u1 u1 vss '0.15f*cap_scale*wire_scale'
-Cw_d1 d1 vss '0.15f*cap_scale*wire_scale'
+Cw_k1 k1 vss '0.15f*cap_scale*wire_scale'
+Cw_k k vss '0.15f*cap_scale*wire_scale'
 .ends pbpd_vote
 
 .subckt pbpd d0 d1 d2 d3 e0 e1 e2 e3 ck0 ck90 ck180 ck270 up0 up1 up2 up3 dn0 dn1 dn2 dn3 vdd vss
@@ -62,12 +80,16 @@ Cw_d1 d1 vss '0.15f*cap_scale*wire_scale'
 * are both high. Way 2 is caught in that same window. Way 1 is caught while ck270 is high and passed on
 * while it is low, and way 3 is caught while ck270 is low. The next group's way 0 goes to the group
 * latch straight from way 0's first latch.
+* Way 0 also needs the previous group's way 3, which the group latch holds only from 62.5 to 187.5 ps.
+* A window latch takes it from there while ck0 and ck90 are both high and a second latch passes it on
+* while ck270 is high, so it holds from 187.5 to 437.5 ps like the rest of the group. Until the first
+* group has gone through, that pair holds whatever the operating point gave.
 
 * group latch clocks, one stage from the phases
-Nc90_p c90 ck270 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 19 gate fins
-Nc90_n c90 ck270 vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 19 gate fins
-Nc270_p c270 ck90 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 19 gate fins
-Nc270_n c270 ck90 vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 19 gate fins
+Nc90_p c90 ck270 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 21 gate fins
+Nc90_n c90 ck270 vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 21 gate fins
+Nc270_p c270 ck90 vdd vdd pmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 21 gate fins
+Nc270_n c270 ck90 vss vss nmos_lvt nfin=3 l=20n asej=2.754e-15 adej=2.754e-15 psej=230n pdej=230n $ 21 gate fins
 
 * first latches
 Xxd0 d0 ck180 ck0 xd0 vdd vss pbpd_latch
@@ -84,22 +106,34 @@ Xbd3 d3 c90 c270 pd3 vdd vss pbpd_latch
 Xbe3 e3 c90 c270 pe3 vdd vss pbpd_latch
 
 * group latch: d0, e0, d1, e1 come out inverted, the rest true
-Xgd0 wd0 c270 c90 gd0b vdd vss pbpd_latch
+* The d outputs have a larger output stage, because they drive most of the vote gates.
+Xgd0 wd0 c270 c90 gd0b vdd vss pbpd_glatch
 Xge0 we0 c270 c90 ge0b vdd vss pbpd_latch
-Xgd1 pd1 c270 c90 gd1b vdd vss pbpd_latch
+Xgd1 pd1 c270 c90 gd1b vdd vss pbpd_glatch
 Xge1 pe1 c270 c90 ge1b vdd vss pbpd_latch
-Xgd2 wd2 c270 c90 gd2 vdd vss pbpd_latch
+Xgd2 wd2 c270 c90 gd2 vdd vss pbpd_glatch
 Xge2 we2 c270 c90 ge2 vdd vss pbpd_latch
-Xgd3 pd3 c270 c90 gd3 vdd vss pbpd_latch
+Xgd3 pd3 c270 c90 gd3 vdd vss pbpd_glatch
 Xge3 pe3 c270 c90 ge3 vdd vss pbpd_latch
-Xgnx xd0 c270 c90 gnx vdd vss pbpd_latch
+Xgnx xd0 c270 c90 gnx vdd vss pbpd_glatch
+
+* previous group's way 3
+Xwp3 gd3 ck0 ck180 c90 c270 wp3 vdd vss pbpd_window
+Xgp3 wp3 c270 c90 gp3 vdd vss pbpd_latch
+
+* d(n-1) against d(n+1)
+* Way 1 has d0 inverted only, so it takes d2's pair the other way round.
+Xs0 gd1 gd1b gp3 sb0 vdd vss pbpd_xnor
+Xs1 gd2b gd2 gd0b sb1 vdd vss pbpd_xnor
+Xs2 gd3 gd3b gd1 sb2 vdd vss pbpd_xnor
+Xs3 gnx gnxb gd2 sb3 vdd vss pbpd_xnor
 
 * votes
 * Way 1 sees e1 inverted against d2, which gives XOR, so its up and dn swap places.
-Xv0 gd0b gd1b ge0b up0 dn0 gd1 vdd vss pbpd_vote
-Xv1 gd1b gd2 ge1b dn1 up1 gd2b vdd vss pbpd_vote
-Xv2 gd2b gd3 ge2 up2 dn2 gd3b vdd vss pbpd_vote
-Xv3 gd3b gnx ge3 up3 dn3 gnxb vdd vss pbpd_vote
+Xv0 gd0b sb0 gd1b ge0b up0 dn0 gd1 vdd vss pbpd_vote
+Xv1 gd1b sb1 gd2 ge1b dn1 up1 gd2b vdd vss pbpd_vote
+Xv2 gd2b sb2 gd3 ge2 up2 dn2 gd3b vdd vss pbpd_vote
+Xv3 gd3b sb3 gnx ge3 up3 dn3 gnxb vdd vss pbpd_vote
 
 * wire loads
 Cw_c90 c90 vss '0.15f*cap_scale*wire_scale'
