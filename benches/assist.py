@@ -12,7 +12,6 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from gangtrack import cputime  # noqa: E402
 from model import record_groups  # noqa: E402
-from model.cdr import group_votes  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "assist_groups.txt")
 
@@ -248,26 +247,98 @@ wrdata varactor_code{code}.txt v(pi_ip) v(pi_in) v(ckip) v(ckin)
     return min(spans), max(slopes)
 
 
+IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
+# Groups set by hand ahead of the recorded ones. A clean UP group (ways 1 and 2) for the latency and an
+# idle group after it, so that the phase per vote sees no other vote, then a DN group (ways 1 and 2).
+# The last four try way 0 against the previous group's d3: DN after a 0, silent after a 0 where the
+# rule without d(n-1) voted UP, UP after a 1, and silent after a 1 where that rule voted DN.
+SET_GROUPS = [([0, 1, 1, 0], [0, 0, 1, 0]), IDLE, ([0, 1, 1, 0], [0, 1, 0, 0]), ([1, 1, 1, 0], [1, 0, 0, 0]),
+              ([1, 0, 1, 1], [1, 0, 0, 1]), ([1, 0, 1, 1], [1, 0, 0, 1]), ([1, 1, 1, 0], [1, 0, 0, 0])]
+WAYS = 4
+LATENCY_GROUP = 4
+
+
 def groups_under_test(path=CASE):
-    """Idle groups and a clean UP group for the latency, then the groups recorded from the model, then idle."""
+    """Idle groups, the groups set by hand, the groups recorded from the model, then idle."""
     try:
         recorded = record_groups.read(path)
     except record_groups.RecordError as error:
         fail(str(error))
-    idle = ([0, 0, 0, 0], [0, 0, 0, 0])
     body = [(d, e) for _, d, e, _ in recorded]
-    return [idle] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0])] + body + [idle] * 4
+    return [IDLE] * LATENCY_GROUP + SET_GROUPS + body + [IDLE] * 4
+
+
+def way_votes(d, e, previous, following):
+    """UP and DN of each way: d(n) = 1 and d(n-1) differing from d(n+1), UP where e(n) differs from d(n+1)."""
+    before = [previous] + list(d[:-1])
+    after = list(d[1:]) + [following]
+    voting = [d[n] == 1 and before[n] != after[n] for n in range(WAYS)]
+    up = [int(voting[n] and e[n] != after[n]) for n in range(WAYS)]
+    down = [int(voting[n] and e[n] == after[n]) for n in range(WAYS)]
+    return up, down
+
+
+def neighbours(groups, g):
+    """The previous group's d3 (None for the first group) and the next group's d0 as driven.
+
+    At the ends of a recorded segment these come from the neighbouring segment, not from the model.
+    """
+    previous = groups[g - 1][0][WAYS - 1] if g > 0 else None
+    following = groups[g + 1][0][0] if g + 1 < len(groups) else 0
+    return previous, following
+
+
+def passed(votes):
+    """The misinformation filter: a vote in each half of the group."""
+    return int(bool((votes[0] or votes[1]) and (votes[2] or votes[3])))
 
 
 def expected_vote(groups, g):
-    """+1 for an UP group, -1 for DN, 0 for none or both, by the model's rule on the bits as driven.
+    """+1 for an UP group, -1 for DN, 0 for none or both; None where it hangs on an unknown d(n-1).
 
-    At the end of a recorded segment the next d0 driven is the next segment's first, not the model's.
+    The first group has no previous d3, and pbpd's latch for it starts at its operating point, so its
+    vote is known only where way 0's vote does not depend on it.
     """
     d, e = groups[g]
-    following = groups[g + 1][0][0] if g + 1 < len(groups) else 0
-    up, down = group_votes(d, e, following)
-    return up - down
+    previous, following = neighbours(groups, g)
+    results = set()
+    for value in ((0, 1) if previous is None else (previous,)):
+        up, down = way_votes(d, e, value, following)
+        results.add(passed(up) - passed(down))
+    return results.pop() if len(results) == 1 else None
+
+
+def expected_ways(groups, g):
+    """up0 to up3 then dn0 to dn3 as pbpd must give them, with None where unknown."""
+    d, e = groups[g]
+    previous, following = neighbours(groups, g)
+    cases = [way_votes(d, e, value, following) for value in ((0, 1) if previous is None else (previous,))]
+    levels = []
+    for index in range(2 * WAYS):
+        seen = {case[index // WAYS][index % WAYS] for case in cases}
+        levels.append(seen.pop() if len(seen) == 1 else None)
+    return levels
+
+
+def read_ways(samples, expected, vdd):
+    """Mismatches of pbpd's outputs against the rule, with samples over the pump gate for each output.
+
+    An output counts as high only above 70 % of vdd at every sample and low only below 30 %, so a
+    level in between or a change inside the gate is a mismatch.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 3 or samples.shape[1] != 2 * WAYS or len(samples) != len(expected):
+        fail("the way outputs and the expected votes do not match in shape")
+    if not np.all(np.isfinite(samples)):
+        fail("a way output is not a number")
+    mismatches = 0
+    for group, wanted in zip(samples, expected):
+        for levels, value in zip(group, wanted):
+            if value is None:
+                continue
+            seen = 1 if np.all(levels > 0.7 * vdd) else 0 if np.all(levels < 0.3 * vdd) else None
+            mismatches += int(seen != value)
+    return mismatches
 
 
 def read_votes(steps, expected):
@@ -328,27 +399,47 @@ Xcp dn up gate en w0 w1 w2 u0 u1 u2 vbp vbn vrdac vctrl vdd vss cpump
 .control
 tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 wrdata chain.txt v(pi_ip) v(pi_in) v(ckip) v(ckin) v(vctrl)
+wrdata ways.txt {" ".join(f"v({kind}{n})" for kind in ("up", "dn") for n in range(WAYS))} v(gate)
 .endc"""
     run(env, "chain", body)
     t, (pip, pin, cip, cin, vctrl) = table(env, "chain.txt", 5)
+    way_time, (*way_outputs, gate) = table(env, "ways.txt", 2 * WAYS + 1)
+    opening, closing = crossings(way_time, gate, vdd / 2), crossings(way_time, vdd / 2, gate)
 
     # each group's votes reach the pump on ck90 of the group after next
     def pump(g):
         return start + (g + 2) * PERIOD + UI
 
-    steps, expected = [], []
+    # A group whose vote hangs on the unset latch of the previous d3 is left out.
+    steps, expected, samples, wanted = [], [], [], []
     for g in range(len(groups) - 1):
         if pump(g) + 150e-12 > t[-1]:
             break
+        # pbpd's outputs at the start, middle and end of the pump gate that follows ck90
+        start_gate = opening[(opening > pump(g)) & (opening < pump(g) + UI)]
+        if len(start_gate) != 1:
+            fail(f"no single pump gate after group {g}")
+        end_gate = closing[closing > start_gate[0]]
+        if len(end_gate) == 0:
+            fail(f"the pump gate after group {g} does not close")
+        points = np.array([start_gate[0], (start_gate[0] + end_gate[0]) / 2, end_gate[0]])
+        samples.append([np.interp(points, way_time, output) for output in way_outputs])
+        wanted.append(expected_ways(groups, g))
+        vote = expected_vote(groups, g)
+        if vote is None:
+            continue
         steps.append(np.interp(pump(g) + 120e-12, t, vctrl) - np.interp(pump(g) - 15e-12, t, vctrl))
-        expected.append(expected_vote(groups, g))
+        expected.append(vote)
     seen, error = read_votes(steps, expected)
     expected = np.array(expected)
     mismatches = int(np.sum(seen != expected))
-    counts = (int(np.sum(seen == 1)), int(np.sum(seen == -1)))
+    way_mismatches = read_ways(samples, wanted, vdd)
+    way_votes = sum(value == 1 for row in wanted for value in row)
+    counts = (int(np.sum(seen == 1)), int(np.sum(seen == -1)), way_mismatches, way_votes)
 
-    # latency: last input of group 4 (the next group's d0) to the first PI crossing after the vctrl half step
-    first = 4
+    # latency: last input that group 4's vote can need (the next group's d0) to the first PI crossing
+    # after the vctrl half step
+    first = LATENCY_GROUP
     last_input = start + (first + 1) * PERIOD + UI + settle
     before = np.interp(pump(first) - 15e-12, t, vctrl)
     after = np.interp(pump(first) + 120e-12, t, vctrl)
@@ -381,13 +472,15 @@ def main():
         handle.write(f"set num_threads=1\nosdi {osdi}\n")
     low, high, vrdac = compliance(env)
     span, slope = varactor_range(env, low, high, vrdac)
-    mismatches, checked, (up, down), error, latency, phase = chain(env, vrdac)
+    mismatches, checked, (up, down, way_mismatches, way_votes), error, latency, phase = chain(env, vrdac)
     figures = {
         "range_ps": span,
         "vote_mismatches": mismatches,
         "charge_error_pct": error,
         "latency_ps": latency,
         "votes_checked": checked,
+        "way_mismatches": way_mismatches,
+        "way_votes": way_votes,
         "up_votes": up,
         "dn_votes": down,
         "gain_ps_per_v": slope,
@@ -405,6 +498,8 @@ def main():
     missed = []
     if mismatches != 0:
         missed.append(f"{mismatches} votes differ from the rule")
+    if way_mismatches != 0:
+        missed.append(f"{way_mismatches} way outputs of pbpd differ from the rule")
     if error > CHARGE_SPREAD_PCT:
         missed.append(f"charge per group spreads {error:.3g} % (at most {CHARGE_SPREAD_PCT})")
     if latency > LATENCY_PS:

@@ -424,9 +424,10 @@ def slicer_block(corner, folder):
 
 # A short vote pattern for the assist bench's chain: the idle groups and the clean UP group at index 4
 # that its latency measure reads, then one DN group. An idle group after each vote lets the clock
-# settle before the next one.
+# settle before the next one. Ways 1 and 2 vote in both, since a way votes only where d(n-1) differs
+# from d(n+1) and the filter needs a vote in each half of the group.
 IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
-VOTE_GROUPS = [IDLE] * 4 + [([1, 1, 1, 1], [0, 0, 0, 0]), IDLE, ([1, 1, 1, 1], [1, 1, 1, 1]), IDLE]
+VOTE_GROUPS = [IDLE] * 4 + [([0, 1, 1, 0], [0, 0, 1, 0]), IDLE, ([0, 1, 1, 0], [0, 1, 0, 0]), IDLE]
 LEAK_STOP = 2e-9
 LEAK_KICK = 0.05
 # The assist runs keep the bench's 2 ps step: at 3 ps the gain moved by 0.15 %, and that alone moved

@@ -151,10 +151,11 @@ def test_groups_under_test_wrap_the_recorded_groups():
     from model import record_groups
     recorded = record_groups.read(assist.CASE)
     groups = assist.groups_under_test()
-    assert len(groups) == len(recorded) + 9
-    assert groups[4] == ([1, 1, 1, 1], [0, 0, 0, 0])
+    count = len(assist.SET_GROUPS)
+    assert len(groups) == len(recorded) + count + 8
+    assert groups[4:4 + count] == assist.SET_GROUPS
     assert all(group == ([0] * 4, [0] * 4) for group in groups[:4] + groups[-4:])
-    assert [group for group in groups[5:-4]] == [(d, e) for _, d, e, _ in recorded]
+    assert groups[4 + count:-4] == [(d, e) for _, d, e, _ in recorded]
 
 
 def test_groups_under_test_fail_without_a_good_case(tmp_path):
@@ -166,21 +167,120 @@ def test_groups_under_test_fail_without_a_good_case(tmp_path):
         assist.groups_under_test(str(garbled))
 
 
+IDLE = ([0, 0, 0, 0], [0, 0, 0, 0])
+
+
+@pytest.mark.parametrize("before, bit, after, error, up, down", [
+    # d(n-1) differs from d(n+1): UP where e differs from d(n+1)
+    (0, 1, 1, 0, 1, 0), (0, 1, 1, 1, 0, 1), (1, 1, 0, 1, 1, 0), (1, 1, 0, 0, 0, 1),
+    # d(n-1) equals d(n+1), or d(n) = 0: no vote
+    (1, 1, 1, 0, 0, 0), (1, 1, 1, 1, 0, 0), (0, 1, 0, 0, 0, 0), (0, 1, 0, 1, 0, 0),
+    (1, 0, 0, 1, 0, 0), (0, 0, 1, 0, 0, 0),
+])
+def test_way_votes_of_each_pattern(before, bit, after, error, up, down):
+    # way 1, with d0 before it and d2 after it
+    votes = assist.way_votes([before, bit, after, 0], [0, error, 0, 0], 0, 0)
+    assert (votes[0][1], votes[1][1]) == (up, down)
+
+
+def test_way_votes_read_the_neighbouring_groups():
+    # way 0 takes d(n-1) from the previous d3, way 3 takes d(n+1) from the next d0
+    assert assist.way_votes([1, 0, 0, 0], [1, 0, 0, 0], 1, 0) == ([1, 0, 0, 0], [0, 0, 0, 0])
+    assert assist.way_votes([1, 0, 0, 0], [1, 0, 0, 0], 0, 0) == ([0, 0, 0, 0], [0, 0, 0, 0])
+    assert assist.way_votes([0, 0, 0, 1], [0, 0, 0, 1], 0, 1) == ([0, 0, 0, 0], [0, 0, 0, 1])
+    assert assist.way_votes([0, 0, 0, 1], [0, 0, 0, 1], 0, 0) == ([0, 0, 0, 0], [0, 0, 0, 0])
+
+
 def test_expected_vote_by_hand():
-    idle = ([0, 0, 0, 0], [0, 0, 0, 0])
-    one = ([1, 0, 0, 0], [0, 0, 0, 0])
-    assert assist.expected_vote([([1, 1, 1, 1], [0, 0, 0, 0]), idle], 0) == 1
-    assert assist.expected_vote([([1, 1, 1, 1], [1, 1, 1, 1]), one], 0) == -1
-    # UP on ways 0 and 2, DN on 1 and 3: the filter passes both, so no net vote
-    assert assist.expected_vote([([1, 1, 1, 1], [0, 1, 0, 1]), one], 0) == 0
-    # way 3 reads the next group's d0: DN with a 0, UP on one half only with a 1
-    assert assist.expected_vote([([0, 1, 0, 1], [0, 0, 0, 0]), idle], 0) == -1
-    assert assist.expected_vote([([0, 1, 0, 1], [0, 0, 0, 0]), one], 0) == 0
-    assert assist.expected_vote([([0, 1, 0, 1], [0, 0, 0, 0])], 0) == -1
-    assert assist.expected_vote([idle, one], 0) == 0
+    up, down = ([0, 1, 1, 0], [0, 0, 1, 0]), ([0, 1, 1, 0], [0, 1, 0, 0])
+    assert assist.expected_vote([IDLE, up, IDLE], 1) == 1
+    assert assist.expected_vote([IDLE, down, IDLE], 1) == -1
+    # all ones: the rule without d(n-1) voted UP on every way, now only way 0 (UP) and way 3 (DN) vote
+    ones = ([1, 1, 1, 1], [0, 0, 0, 0])
+    assert assist.expected_vote([IDLE, ones, IDLE], 1) == 0
+    assert assist.expected_ways([IDLE, ones, IDLE], 1) == [1, 0, 0, 0, 0, 0, 0, 1]
+    # ways 1 and 2 disagree, so neither half passes one sign on both sides
+    assert assist.expected_vote([IDLE, ([0, 1, 1, 0], [0, 0, 0, 0]), IDLE], 1) == 0
+
+
+def test_no_group_passes_both_signs():
+    # Way 1 votes only where d0 differs from d2, so both halves can never hold two voting ways.
+    for bits in range(1024):
+        d = [(bits >> n) & 1 for n in range(4)]
+        e = [(bits >> (4 + n)) & 1 for n in range(4)]
+        up, down = assist.way_votes(d, e, (bits >> 8) & 1, (bits >> 9) & 1)
+        assert not ((up[0] or up[1]) and (up[2] or up[3]) and (down[0] or down[1]) and (down[2] or down[3]))
+
+
+def test_expected_vote_across_the_group_boundary():
+    ending_in_one = ([0, 0, 0, 1], [0, 0, 0, 0])
+    early, late = ([1, 0, 1, 1], [1, 0, 0, 1]), ([1, 1, 1, 0], [1, 0, 0, 0])
+    # way 0 votes with the previous d3 and way 2 with its own group: UP after a one, DN after a zero
+    assert assist.expected_vote([ending_in_one, early, IDLE], 1) == 1
+    assert assist.expected_vote([IDLE, early, IDLE], 1) == 0
+    assert assist.expected_vote([IDLE, late, IDLE], 1) == -1
+    assert assist.expected_vote([ending_in_one, late, IDLE], 1) == 0
+    # way 3 of the early group votes only where the next d0 differs from d2
+    assert assist.expected_ways([ending_in_one, early, IDLE], 1) == [1, 0, 1, 1, 0, 0, 0, 0]
+    assert assist.expected_ways([ending_in_one, early, late], 1) == [1, 0, 1, 0, 0, 0, 0, 0]
+
+
+def test_first_group_is_known_only_without_way_0():
+    early = ([1, 0, 1, 1], [1, 0, 0, 1])
+    assert assist.expected_vote([early, IDLE], 0) is None
+    assert assist.expected_ways([early, IDLE], 0) == [None, 0, 1, 1, 0, 0, 0, 0]
+    assert assist.expected_vote([IDLE, early], 0) == 0
+    assert assist.expected_vote([([0, 1, 1, 0], [0, 0, 1, 0]), IDLE], 0) == 1
+    # an output that is the same with either previous d3 is known
+    assert assist.expected_ways([([1, 1, 0, 0], [1, 0, 0, 0]), IDLE], 0) == [0, 0, 0, 0, None, 1, 0, 0]
+
+
+def test_set_groups_vote_as_described():
+    groups = assist.groups_under_test()
+    votes = [assist.expected_vote(groups, g) for g in range(4, 4 + len(assist.SET_GROUPS))]
+    assert votes == [1, 0, -1, -1, 0, 1, 0]
+    assert assist.LATENCY_GROUP == 4
+
+
+def test_model_vote_groups_give_one_up_and_one_dn():
+    from model.blocks import VOTE_GROUPS
+    votes = [assist.expected_vote(VOTE_GROUPS, g) for g in range(len(VOTE_GROUPS) - 1)]
+    assert votes == [0, 0, 0, 0, 1, 0, -1]
 
 
 # Votes from vctrl steps
+
+def way_samples(levels):
+    """Three samples over the gate for each output, at the given levels in volts."""
+    return [[[level] * 3 for level in group] for group in levels]
+
+
+def test_read_ways_known_levels():
+    expected = [[1, 0, 0, 0, 0, 0, 0, 1], [None, 0, 0, 0, None, 1, 0, 0]]
+    good = way_samples([[0.68, 0.01, 0, 0, 0, 0, 0, 0.7], [0.7, 0, 0, 0, 0.7, 0.69, 0, 0]])
+    assert assist.read_ways(good, expected, 0.7) == 0
+    # a swapped pair is two mismatches, a level at half the supply one
+    swapped = way_samples([[0, 0, 0, 0, 0.7, 0, 0, 0.7], [0.7, 0, 0, 0, 0.7, 0.69, 0, 0]])
+    assert assist.read_ways(swapped, expected, 0.7) == 2
+    middle = way_samples([[0.35, 0, 0, 0, 0, 0, 0, 0.7], [0, 0, 0, 0, 0, 0.7, 0, 0]])
+    assert assist.read_ways(middle, expected, 0.7) == 1
+
+
+def test_read_ways_see_a_change_inside_the_gate():
+    late = way_samples([[0.7, 0, 0, 0, 0, 0, 0, 0]])
+    late[0][0] = [0.1, 0.7, 0.7]
+    assert assist.read_ways(late, [[1, 0, 0, 0, 0, 0, 0, 0]], 0.7) == 1
+
+
+def test_read_ways_fail_on_garbled_input():
+    expected = [[0] * 8]
+    with pytest.raises(SystemExit):
+        assist.read_ways(way_samples([[0] * 7]), expected, 0.7)
+    with pytest.raises(SystemExit):
+        assist.read_ways(way_samples([[0] * 8, [0] * 8]), expected, 0.7)
+    with pytest.raises(SystemExit):
+        assist.read_ways(way_samples([[float("nan")] + [0] * 7]), expected, 0.7)
+
 
 def test_read_votes_known_steps():
     steps = [-10e-3, -11e-3, 10e-3, 0.5e-3, -9e-3, 10e-3, 10.2e-3]
