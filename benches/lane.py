@@ -70,14 +70,16 @@ MARGIN_FIRST_UI = EYE_LEAD_BITS
 
 # Maximum step. With pulse and PWL sources the ff lane stopped at 2.25 and 2.5 ps, and tt at 3 and 4 ps
 # ("timestep too small", the matrix singular at a different node each time). With the smooth clocks and the
-# behavioural TX there are no breakpoints to restart from, and 3 and 4 ps ran; 6 and 8 ps stopped in the
-# channel during the idle. The step, not the truncation error, sets the accuracy here: on one tt main run
-# the worst-way eye read 93.5 mV at 2 ps, 90.1 at 3 ps and 84.6 at 4 ps.
-STEP = 3e-12
+# behavioural TX there are no breakpoints to restart from, so nearly every point sits at this step, and
+# the step sets the accuracy. Gear's damping at 3 ps read the summer samples 2.4 to 6.2 mV small against
+# gear at 1.5 ps. Trap at 4 ps reads them within 3 mV and the slicer clocks within 1 ps, with 16 % fewer
+# Newton iterations than gear at 3 ps; trap at 5 ps was 7 mV off.
+STEP = 4e-12
+BEHAVIOURAL_STEP = 3e-12
 # KLU is safe on the transistor lane because uic skips the operating point, but a lane with
 # behavioural stand-ins stops at about 230 ps under KLU ("timestep too small"). abstol and vntol sit
 # well below the lane's bias currents and eye.
-SOLVER = "method=gear klu abstol=1e-10 vntol=1e-5"
+SOLVER = "method=trap klu abstol=1e-10 vntol=1e-5"
 BEHAVIOURAL_SOLVER = "method=gear abstol=1e-10 vntol=1e-5"
 # rx_term sets the pad common mode at 15k / (6k + 15k) of the supply
 TERMINATION = 15 / 21
@@ -374,7 +376,7 @@ def saved_vectors():
 
 
 def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SOLVER, schedule=None, seed=None,
-               assist_on=IDLE + ASSIST_ON_UI * UI, operating_point=True, stop=None):
+               assist_on=IDLE + ASSIST_ON_UI * UI, operating_point=True, stop=None, step=STEP):
     if stop is None:
         stop = IDLE + len(bits) * UI
     deck = ["* gangtrack lane bench", f".include {header}", f".include {netlist}"]
@@ -405,7 +407,7 @@ def write_deck(folder, header, netlist, codes, vdd, bits, clock_delay, solver=SO
         deck.append("xrx " + " ".join(rx_ports()) + " rx_slice")
     else:
         deck.append(mismatched_lane(netlist, seed))
-    deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {STEP:g} {stop:.4e} 0 {STEP:g} uic", "rusage all",
+    deck += ["", f".options {solver}", ".control", "save " + " ".join(saved_vectors()), f"tran {step:g} {stop:.4e} 0 {step:g} uic", "rusage all",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              "wrdata lane.dat " + " ".join(saved_vectors()), ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(deck) + "\n")
@@ -835,8 +837,9 @@ def main():
         cpu = float("nan")
     else:
         solver = BEHAVIOURAL_SOLVER if args.behavioural else SOLVER
+        step = BEHAVIOURAL_STEP if args.behavioural else STEP
         stop = write_deck(folder, header, netlist, codes, vdd, bits, args.clock_delay, solver,
-                          operating_point=not args.behavioural, stop=IDLE + (len(bits) + args.tail) * UI)
+                          operating_point=not args.behavioural, stop=IDLE + (len(bits) + args.tail) * UI, step=step)
         cpu = run_ngspice(folder)
     try:
         log_text = (folder / "lane.log").read_text(errors="replace")
