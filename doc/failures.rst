@@ -625,6 +625,25 @@ Assist bench too dear for the CI
    CPU minutes. With the new cell the bench took 2.9, 2.6 and 3.6 CPU minutes at tt, ss and ff on
    the same loaded machine, and the model's assist block 1.7 minutes at tt against 4.9 before.
 
+pbpd's first sizing too slow at ss for the new PD rule
+   With the previous group's d3 brought to way 0 and each way gated by d(n-1) XOR d(n+1), the first
+   sizing (two-fin pmos in the three-high NOR stacks, one-fin latch and inverter outputs that now
+   also drive the new XNOR pass gates) let mfl's output settle only 2 ps before the pump gate opened
+   at ss, and one group read wrong (pbpd, mfl and clk_way decks with ideal phases on the assist
+   bench's groups, by hand). The group latch's d outputs got two-fin output inverters, the vote
+   inverters two fins and the three-high pmos three fins. mfl now settles 134.0, 98.5 and 75.5 ps
+   after ck270 rises at ss, tt and ff, against the pump gate at 169, 157 and 151 ps, and earlier than
+   the old cell at every corner measured. pbpd went from 152 to 186 devices.
+
+Assist bench without votes under the new PD rule
+   The bench's recorded groups and its clean UP group (d 1111, e 0000) cast no group vote once a way
+   votes only where d(n-1) differs from d(n+1), because the misinformation filter needs a voting way
+   in each half. The bench now leads with hand-set groups (an UP group for the latency, an idle
+   group, a DN group and way 0 across the group boundary) and also samples pbpd's eight way outputs
+   in the pump gate against the rule. The model's assist block measured its vote steps on 1111/0000
+   and 1111/1111, which no longer vote, so it now uses 0110/0010 (UP) and 0110/0100 (DN), one packet
+   a vote as before.
+
 Swaps into the behavioural lane
 -------------------------------
 
@@ -758,6 +777,27 @@ Frequency offset ended in a fail state
    acquisition, whose time-out keeps running, so retries stay bounded. The integral gain was raised
    from 2 to 4, because at 2 the integral had reached only 64 % of a 200 ppm drift after 3,000
    words.
+
+Acquisition time-out reported the wrong cause
+   The lock check windows ran through the trim, and the fault bits they left were kept. With a
+   32-word acquisition limit the fail code was 3 (density), taken from a window of words with cal
+   set, so a healthy path read as dead, and with every window good but lock_windows not reached the
+   code was 7, which means no window ended. The windows now wait for acquisition, a flag records
+   whether a window ended in the present acquisition, and code 6 stands for good windows short of the
+   count. The logic bench's acquire_timeout and acquire_short_run cases expect 7 and 6 exactly; the
+   old RTL gave 3 and 7.
+
+PRBS errors counted three times
+   The self-synchronising checker predicts each bit from the bits 6 and 7 before it, so one flipped
+   bit also failed the two later predictions that use it. In sync, a word with a mismatch is now
+   compared with a reference that runs on from the last clean word (one flipped bit counts 1, RTL
+   tests).
+
+Model tests that rested on the old PD rule
+   With votes only where d(n-1) differs from d(n+1), equal PD weights of 8 lock 1.2 ps from the eye
+   centre on the example parameters with the tap at 63, (8, 8) meets the lock bound that the weight
+   search must refuse, and the tolerance with the assist off is 0.603 against twice the early margin,
+   0.535. These tests stay in as listed misses until they are restated.
 
 Logic flow
 ----------

@@ -227,10 +227,11 @@ the logic's tap on the model reaches code 63, the top of its DAC, at ss. The res
 ### Logic
 
 The logic bench (`python3 benches/logic.py`, cocotb on Icarus with the loops closed around the lane
-model on each corner's parameter file in `model/params/`) runs 9 cases: a cold start to lock with no
+model on each corner's parameter file in `model/params/`) runs 10 cases: a cold start to lock with no
 PRBS error at tt, ss and ff, an offset beyond the trim range (fail code 1, no lock), data forced to
 all zeros and to all ones after lock (fail code 3), a 0.4 UI phase step and a 200 ppm frequency
-offset (re-lock), and a 32-word acquisition limit (FAILED). The training trace of the tt case is
+offset (re-lock), a 32-word acquisition limit (FAILED, fail code 7), and a loss of lock whose
+next acquisition passes its windows but not enough of them before its limit (FAILED, fail code 6). The training trace of the tt case is
 `doc/training_trace.png` (model), drawn by `signoff sim signoff/gangtrack.toml logic` on the parameter files that `make params` wrote from the present cells. In the clean-clone CI run of commit 8aa978b the
 bench ran the 9 cases with no failure and no unknown output bit after reset (176.8 CPU s), and the
 planted fault that swaps the PD's UP and DN was caught.
@@ -295,7 +296,8 @@ Each converter AC-couples and self-biases both of its inverter stages, and a cro
 the two sides' second stages, so that a device's threshold offset moves its phase little.
 
 The assist works on whole groups of four ways. pbpd latches the data and error bits of one group
-together with the next group's first data bit and applies the rule below to each way with d(n) = 1.
+together with the previous group's last and the next group's first data bit, and applies the rule
+below to each way.
 mfl keeps a vote only where both halves of the group agree, and cpump turns each surviving vote into
 one fixed packet of charge on vctrl during the cpg pulse of way 0. A higher vctrl shrinks the
 varactors and moves the clock edges earlier, so an UP (early) vote discharges vctrl, weighted by
@@ -304,9 +306,13 @@ voltage, so the digital CDR keeps the average phase and the assist only follows 
 
 | Rule | Vote |
 |---|---|
-| d(n) = 1 and e(n) XNOR d(n+1) | DN (late) |
-| d(n) = 1 and e(n) XOR d(n+1) | UP (early) |
-| d(n) = 0 | none |
+| d(n) = 1, d(n-1) XOR d(n+1), e(n) XNOR d(n+1) | DN (late) |
+| d(n) = 1, d(n-1) XOR d(n+1), e(n) XOR d(n+1) | UP (early) |
+| d(n) = 0, or d(n-1) = d(n+1) | none |
+
+A sample whose neighbours are equal carries the residual h1 after the tap with the sign opposite to
+h-1, so away from lock it points the wrong way, and it does not vote. The digital PD in gt_cdr and
+the assist's pbpd use the same rule.
 
 ## Ports of rx_slice
 
