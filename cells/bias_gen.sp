@@ -2,17 +2,19 @@
 .subckt bias_gen vbn vbp vdd vss
 
 * reference branch
-* vbn reference: 20 uA at 2.5 uA/fin keeps mirror vdsat near 0.12 V
-N1 vbn vbn vss vss nmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-* 1:1 with N4 so both branches carry the reference current
-N4 vbn vbp vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
+* vbn reference: 2.5 uA/fin keeps mirror vdsat near 0.12 V. The current rests on the 53 mV Vgs step
+* between N1 and N2; at 8 and 32 fins their threshold mismatch was 4.9 mV rms and one lane seed set vbn
+* 14 mV low. 64 and 256 fins bring it to 1.7 mV rms, for 160 uA
+N1 vbn vbn vss vss nmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=3524n pdej=3524n
+* 1:1 with N3 so both branches carry the reference current
+N4 vbn vbp vdd vdd pmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=3524n pdej=3524n
 
 * gm-setting branch
-* 4x N1: the Vgs step across R1 sets 20 uA with R1 = 3.1k
-N2 vbp vbn ref vss nmos_lvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=1796n pdej=1796n
-* vbp reference: 20 uA diode, same size as N4
-N3 vbp vbp vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=500n pdej=500n
-R1 ref vss '3.1k*res_scale'
+* 4x N1: the Vgs step across R1 sets 160 uA
+N2 vbp vbn ref vss nmos_lvt nfin=256 l=40n asej=2.35e-13 adej=2.35e-13 psej=13892n pdej=13892n
+* vbp reference: 160 uA diode, same size as N4
+N3 vbp vbp vdd vdd pmos_lvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=3524n pdej=3524n
+R1 ref vss '387.5*res_scale'
 
 * start-up
 * Weak pull-up. It leaks 1 to 3 uA for good, so l is long.

@@ -564,8 +564,10 @@ def parameters(corner, results, command):
                         f"({datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC)",
         "corner": corner.name, "ui_s": UI, "vdd": corner.vdd,
     }
-    for name in ("channel", "ctle_pulse", "summer", "slicer", "pi", "assist"):
+    for name in ("channel", "summer", "slicer", "pi", "assist"):
         params[name] = results[name][0]
+    # The CTLE compresses an isolated bit, so the model takes the pulse fitted to the PRBS7 run.
+    params["ctle_pulse"] = results["ctle_prbs"][0]
     params["noise"] = dict(NOISE)
     return params
 
