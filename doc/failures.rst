@@ -1116,6 +1116,12 @@ Model on the PRBS7 pulse locked late of its eye
    isolated bit's pulse. Not mended: a CTLE with less peaking, or a PD whose lock does not rest on
    h1, would let the model take the fitted pulse.
 
+   With votes only where d(n-1) differs from d(n+1) (design review M2) the model on the fitted pulse
+   locked within 1.2 ps of its eye maximum at tt, ss and ff (model bench at each corner, by hand), so
+   the model now takes the fitted pulse. The tap then trains to 0 at every corner, because the
+   fitted pulse's h1 at the lock is negative and the tap DAC is unipolar, and the ff level trains to
+   63, the top of its DAC.
+
 CPU time
 --------
 
@@ -1394,8 +1400,11 @@ Trapezoidal integration on the lane, again
    edges within 0.3, 1.0 and 1.6 ps. Against the lane's gear at 3 ps (27,007 iterations for the whole
    run, about 10,360 for these 7 ns), trap took 1 %, 16 % and 25 % fewer Newton iterations. Trap at
    4 ps would therefore make the lane both cheaper and closer, and save about 11 CPU minutes of the
-   CI run. It is not adopted yet, because the lane's eye would grow by about 3 %, and the model's tt
-   eye already lies 19.9 % under the lane's against the 20 % limit (see the next entry).
+   CI run. It waited at first, because the model's tt eye lay 19.9 % under the lane's against the
+   20 % limit (see the next entry). With the PD rule of design review M2 in place, the tt lane on
+   trap at 4 ps and on gear at 3 ps read the same worst-way eye on the same codes (160.7 against
+   160.9 mVppd) with 2.68 against 3.32 CPU s a bit (``signoff sim ... lane --corner tt`` on both), so
+   the lane now runs on trap at 4 ps.
 
 Model and lane cursors on the same samples
    We fitted the cursors h-1 to h4 by least squares to the summer outputs of the lane's main runs
@@ -1411,7 +1420,14 @@ Model and lane cursors on the same samples
    sits at 0.310 V against 0.324 V and every tail runs about 10 % low (operating point of the block's
    PRBS7 front end with the seed's bias_gen devices, by hand at tt). The model's eye on the
    single-bit pulse meets the row only because these errors cancel. With the lane's own fitted pulse
-   the model's eye came within 2.9 %, 17.2 % and 4.0 % of the lane's on the same codes, but the
-   fitted pulse has a negative h1, so it waits for the PD rule of design review M2 (see "Model on the
-   PRBS7 pulse locked late of its eye"). Not mended: bias_gen needs larger or better-matched devices,
-   listed as ``bias-gen-mismatch``.
+   the model's eye came within 2.9 %, 17.2 % and 4.0 % of the lane's on the same codes. On the
+   summer block's PRBS7 front end with four clocked ways and slicer loads (by hand at tt), the summer
+   outputs gave cursors within 5 % of the model's on the pulse fitted to that run (h0 104.2 against
+   105.6 mV), against 18 % under them on the isolated bit, so the summer and its kernel are
+   described well once the pulse is. The fitted pulse has a negative h1, so it needed the PD rule of
+   design review M2 (see "Model on the PRBS7 pulse locked late of its eye"). bias_gen's four mirror devices now have eight times the
+   fins and current (64, 64, 256 and 64 fins, 160 uA a branch, R1 387.5 ohm), which leaves vbn and vbp
+   within 1 uV at each corner, starts up in 0.62 to 0.66 ns from a 1 ns supply ramp and adds about
+   0.2 mW. With it and the fitted pulse, the lanes at tt, ss and ff trained to tap 0 and
+   gave eye_error_pct 11.1, 17.6 and 7.8 % and margin_error_pct 1.0, 0.3 and 3.0 % with no bit
+   error (``signoff sim ... lane`` at each corner, by hand).

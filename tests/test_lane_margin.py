@@ -126,8 +126,19 @@ def test_model_heights_agree_with_the_deterministic_eye():
     index = np.arange(40, 300)
     picks = [[(None, index[index % 4 == way]) for way in range(4)]]
     height = lane.model_heights(params, bits, picks, phase, [3 * PS], weight)[0]
-    reference = deterministic_eye(params, bits, [phase + 3 * PS], weight, skip=40).min()
-    assert height == pytest.approx(reference, abs=1e-6)
+    # the same samples pooled over the ways, straight from the summer pulse
+    from model.lane_model import SummerPulse
+    pulse = SummerPulse(params)
+    symbols = 2.0 * bits - 1.0
+    skew = np.asarray(params["pi"]["way_skew_s"])
+    t = index * lane.UI + phase + 3 * PS + skew[index % 4]
+    signal = 0.5 * (symbols[None, :] * pulse(t[:, None] - np.arange(bits.size)[None, :] * lane.UI)).sum(axis=1)
+    signal -= weight * symbols[index - 1]
+    pooled = signal[bits[index] == 1].min() - signal[bits[index] == 0].max()
+    assert height == pytest.approx(pooled, abs=1e-6)
+    # no way's own eye is narrower than the pooled one
+    per_way = deterministic_eye(params, bits, [phase + 3 * PS], weight, skip=40)
+    assert height <= per_way.min() + 1e-9
 
 
 def test_summer_samples_refuse_bad_indices():
