@@ -966,6 +966,14 @@ Circuit faults that did not move the model's tolerance
    estimated BER of 1e-2.6 at lock and jtol_40mhz of 0 UIpp at tt (model, on the CTLE of the present
    tree with the summer before its change).
 
+   Once the model took the CTLE pulse fitted to the PRBS7 run, R3 at 164 ohm left jtol_40mhz at
+   0.5225 UIpp at tt, because the fault's lower peaking leaves a positive h1 that the DFE tap now
+   cancels (tap 31). C1 at 176 fF gave 0.3525 and 0.3848 UIpp at tt and ss, and C1 at 8.8 fF 0.499
+   and 0.575 UIpp. R3 at twice its value (656 ohm) over-equalises the channel (h1 of -54 mV at the
+   summer output at tt), and the link model found no lock point at tt and ss, so the row is not
+   measured and fails. The planted fault is now R3 at 656 ohm (model bench on patched copies, by
+   hand).
+
 Minimum-phase pad pulse overshot
    The pulse rebuilt from the channel's magnitude overshot by 4 % because |S21| fell to -200 dB
    above the table. The magnitude now holds its last value beyond the table.
