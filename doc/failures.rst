@@ -970,9 +970,14 @@ Circuit faults that did not move the model's tolerance
    0.5225 UIpp at tt, because the fault's lower peaking leaves a positive h1 that the DFE tap now
    cancels (tap 31). C1 at 176 fF gave 0.3525 and 0.3848 UIpp at tt and ss, and C1 at 8.8 fF 0.499
    and 0.575 UIpp. R3 at twice its value (656 ohm) over-equalises the channel (h1 of -54 mV at the
-   summer output at tt), and the link model found no lock point at tt and ss, so the row is not
-   measured and fails. The planted fault is now R3 at 656 ohm (model bench on patched copies, by
-   hand).
+   summer output at tt), and the link model found no weight pair that locks near its eye at tt and
+   ss, so the row had no figure. The clean-clone CI run of 0305ae8 planted R3 at 656 ohm, and its
+   fault check failed, because a row with no figure is not a caught fault. One summer integration
+   capacitor at 260 fF stopped the link model in the same way. The CTLE tails' degeneration at 150
+   ohm gave 0.6162 UIpp, the summer's degeneration at 35 kohm stopped the summer block (no 1 dB
+   compression within 300 mV), and the pump's loop capacitor at 90 fF gave 0.4922 UIpp (model bench
+   at tt on patched copies, by hand). The planted fault stays R3 at 164 ohm, listed as a fault that
+   is no longer caught, until a slip that brings jtol_40mhz under its limit with a figure is found.
 
 Minimum-phase pad pulse overshot
    The pulse rebuilt from the channel's magnitude overshot by 4 % because |S21| fell to -200 dB
