@@ -39,10 +39,11 @@ benches named there.
      - The model's phase table is the measured delay from the bench I/Q crossing to each way's
        integrate edge for all 128 codes at each corner, with the lane's loads.
      - Lane prints lock_offset_codes at tt, ss and ff.
-     - open: lock_offset_codes -5.05, -3.14 and -6.17 at tt, ss and ff (lane bench, clean-clone CI run
-       of 2f1e09d), against 1. The model's own eye centre on the same samples lies 4.5 and 6.2 ps after
-       the trained code at tt and ff, so most of it is the baud-rate PD's lock away from the eye's
-       centre. Three attempts are recorded in the design failures; listed as ``review-R2``
+     - open: lock_offset_codes -4.33, -5.02 and -1.91 at tt, ss and ff (lane bench, clean-clone CI run
+       of 0305ae8), against 1. The model's eye centre on the same samples lies within 0.4 ps of the
+       lane's at tt and ss and 1.6 ps at ff, and the model locks within 1.2 ps of its statistical
+       eye's height maximum, so the offset is the distance from that maximum to the centre of the
+       eye's width. Three attempts are recorded in the design failures; listed as ``review-R2``
    * - R3
      - Nine runs on whole codes know each eye edge only to one PI step, 12 to 25 % of the eye, and a
        live assist pulls off-centre runs back.
@@ -117,12 +118,12 @@ benches named there.
        seconds a bit.
      - The lane prints cpu_s_per_bit, and a whole signoff run in a clean clone records each bench's
        CPU time.
-     - partly covered: the lane's main and margin runs go side by side on fixed bit windows, the PI
-       table is one stepped transient, cpu_s_per_bit is printed and ``.ci/run`` prints each bench's
-       CPU minutes and the total, and the block runs that the lane and model benches share are
-       simulated once and kept by key (``model/block_cache.py``), which the CTLE fault's model runs
-       also read for the blocks it leaves alone; the clean-clone CI run of 8aa978b still took 163.6
-       CPU minutes against 150 (204.6 before the shared block runs), listed as ``ci-cpu-budget``
+     - covered: the lane's main and margin runs go side by side on fixed bit windows, the PI table is
+       one stepped transient, cpu_s_per_bit is printed and ``.ci/run`` prints each bench's CPU minutes
+       and the total, and the block runs that the lane and model benches share are simulated once and
+       kept by key (``model/block_cache.py``), which the CTLE fault's model runs also read for the
+       blocks it leaves alone; the clean-clone CI run of 0305ae8 took 134.2 CPU minutes against 150
+       (163.6 in the run of 8aa978b, 204.6 before the shared block runs)
 
 Review of the first lane
 ------------------------
@@ -158,11 +159,10 @@ simulation unless it says model.
        1,400 devices; KLU with abstol 1e-10 and vntol 1e-5 at the 2 ps step.
      - ``.ci/run`` prints each bench's CPU minutes and the total; the lane prints cpu_s_per_bit,
        time_points and newton_iterations.
-     - partly covered: the lane (2,443 FinFETs with mismatch) took 3.31, 3.03 and 3.70 CPU s a bit at
-       tt, ss and ff in the clean-clone CI run of 8aa978b, against the 3 s target, with bench sources
-       that set no breakpoints and a 3 ps step; looser Newton tolerances left the iterations within
-       2 %; the whole CI run took 163.6 CPU minutes against 150 (``lane-cpu-per-bit``,
-       ``ci-cpu-budget``)
+     - covered: the lane (2,477 FinFETs with mismatch) took 2.71, 2.35 and 2.94 CPU s a bit at tt,
+       ss and ff in the clean-clone CI run of 0305ae8, against the 3 s target, with bench sources that
+       set no breakpoints and trapezoidal integration at a 4 ps step; the whole CI run took 134.2 CPU
+       minutes against 150
    * - L3
      - With the tt codes ss gave 15 errors in 264 bits and a negative eye, and about a third of the
        main cursor was left as ISI after the tap.
@@ -228,9 +228,25 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        the first bit with a 20 ps edge.
      - The lane prints vctrl_mean_v, vctrl_min_v and vctrl_max_v over the compared bits beside the
        compliance range of the corner's assist block run; ``tests/test_lane_start.py``.
-     - covered: vctrl stays within 0.354 to 0.418 V over the compared bits at every corner, inside the
+     - covered: vctrl stays within 0.364 to 0.423 V over the compared bits at every corner, inside the
        pump's compliance of 0.14 to 0.55, 0.18 to 0.49 and 0.13 to 0.60 V at tt, ss and ff (lane bench,
-       clean-clone CI run of 2f1e09d), with the front end also started at its operating point
+       clean-clone CI run of 0305ae8), with the front end also started at its operating point
+   * - M2
+     - The d(n) = 1 samples with d(n-1) = d(n+1) carry the residual h1 with the sign opposite to
+       h-1, so away from lock they point the wrong way: the weighted vote of the digital PD turned back
+       at +0.111 UI and the pump's at +0.166 UI at tt, and a 0.36 UIpp jitter carried the phase to
+       +0.30 UI with the assist on.
+     - blocker
+     - gt_cdr, its Python twin, the model's PD and group votes and pbpd vote only where d(n-1)
+       differs from d(n+1); way 0 of pbpd takes the previous group's d3 through a window latch (ck0
+       and ck90 high) and a ck270 latch. The first group of a run has no valid previous bit, and the
+       assist bench leaves it out; in the lane the assist is parked until after lock.
+     - The twin against gt_cdr word by word (``tests/test_cdr_loop.py``); the rule's known answers
+       (``tests/test_model_cdr.py``, ``tests/test_assist.py``); pbpd's eight way outputs against the
+       rule in the assist bench; the model bench prints pd_reversal_ui.
+     - covered: pd_reversal_ui 0.434, 0.416 and 0.416 UI at tt, ss and ff against 0.35, pbpd with no
+       way or group vote against the rule at any corner (model and assist benches, clean-clone CI run
+       of 0305ae8)
    * - M5
      - The summer's weak-inversion pair was 1 dB compressed at 40 to 60 mV while the CTLE output's
        median was 179 mV, so the linear model's eye was 2.9 to 3.7 times the lane's.
@@ -239,12 +255,13 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        switches and 26 fF integration capacitors; the error slicer's level step cut to about 1/1.6.
      - The summer block prints the 1 dB compression input and the share of the CTLE's PRBS7 samples
        inside it; the lane prints eye_error_pct and error_ones_on_ones.
-     - partly covered: eye_error_pct 19.91, 14.46 and 2.38 % at tt, ss and ff with 0 errors at every
-       corner (lane bench, clean-clone CI run of 2f1e09d). With a 5 kohm degeneration every PRBS7
-       sample lay inside the compression, but way 1 at ss read ones of 38 mV as zeros, so the
-       degeneration is 3.5 kohm, with 82, 83 and 99 % of the samples inside (model bench, same run),
-       listed as ``review-M5-linear-share``. error_ones_on_ones is 0.66, 0.96 and 0.50, listed as
-       ``lane-level-share``: the CTLE compresses the isolated bit whose pulse the model takes
+     - partly covered: eye_error_pct 11.05, 17.63 and 7.84 % at tt, ss and ff with 0 errors at every
+       corner (lane bench, clean-clone CI run of 0305ae8), with the model on the CTLE pulse fitted to
+       its PRBS7 run and bias_gen's mirror devices eight times larger. With a 5 kohm degeneration
+       every PRBS7 sample lay inside the compression, but way 1 at ss read ones of 38 mV as zeros, so
+       the degeneration is 3.5 kohm, with 82, 83 and 99 % of the samples inside (model bench, same
+       run), listed as ``review-M5-linear-share``. error_ones_on_ones is 0.39, 0.71 and 0.29, with
+       the level at the top of its DAC at ff, listed as ``lane-level-share``
    * - M6
      - ck0 alone carried the demux divider, a latch clock and the mixer's retiming inverter, so way
        0's window was 57.7 ps at tt and 56.0 ps at ss.
@@ -256,9 +273,9 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        were widened.
      - ``gangtrack/way_windows.py`` with ``tests/test_way_windows.py``; the lane prints
        window_error_ps and each way's window; the clock chain deck with and without the lane's seed.
-     - covered: with the changed converters and clk_way the lane gives window_error_ps 1.69, 1.57 and
-       2.40 ps at tt, ss and ff with the lane's mismatch seed 1 (lane bench, clean-clone CI run of
-       8aa978b; 3.06 and 3.80 ps at tt and ss before), and the clock chain deck 0.76, 1.18 and
+     - covered: with the changed converters and clk_way the lane gives window_error_ps 1.23, 1.48 and
+       1.64 ps at tt, ss and ff with the lane's mismatch seed 1 (lane bench, clean-clone CI run of
+       0305ae8; 3.06 and 3.80 ps at tt and ss before), and the clock chain deck 0.76, 1.18 and
        0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1. The change raised the worst
        phase spacing at ss to 2.75 ps (pi bench, same run), listed as ``pi-phase-spacing-ss``
    * - M7
@@ -284,6 +301,17 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        47.0, 11.3 and 41.6 mV at tt, ss and ff; the crossed quadrant step is 2.04 to 2.09 degrees.
        Pairs that carry one or a few units run below vdssat at every corner, listed as
        ``review-M8-light-pairs``
+   * - M10
+     - gt_seq kept its window faults from the trim, so a 32-word acquisition limit reported fail code
+       3 (density) on a healthy path, and good windows short of lock_windows reported 7, "no window
+       ended". PRBS_ERRORS counted each bit error three times.
+     - major
+     - The lock check windows wait for acquisition, a flag records whether a window ended in the
+       present acquisition, code 6 stands for good windows short of the count, and the PRBS checker
+       counts each flipped bit once.
+     - The logic bench's acquire_timeout and acquire_short_run cases expect 7 and 6 exactly; RTL tests
+       of the PRBS count.
+     - covered: 10 cases with no failure (logic bench, clean-clone CI run of 0305ae8)
    * - M11
      - The README called the lane's codes hand-chosen, named signoff by a workplace term and said
        the pump weights came from example parameters, and two pending rows quoted CPU figures of

@@ -77,52 +77,51 @@ worst deviation from 62.5 ps.
 
 The bench clocks are smooth (a tanh of a sine, crossing where a 40 ps linear edge would and with its
 slope) and the TX legs are behavioural sources on the PWL corners, so no source sets a breakpoint.
-The lane runs on KLU at a 3 ps maximum step, which reads the eye about 5 % under a fully resolved run
-(one tt deck rerun at 2, 3 and 4 ps gave 93.5, 90.1 and 84.6 mV on the earlier summer). The model is
-then run on exactly the lane's samples. `margin_error_pct` compares the model's eye width over the
+The lane runs on KLU with trapezoidal integration at a 4 ps maximum step. On the first 7 ns of a tt
+main run this read each way's summer samples within 3 mV of gear at 1.5 ps, where gear at 3 ps was up
+to 11.9 mV off, with 16 % fewer Newton iterations than gear at 3 ps (hand reruns, schematic). The
+model is then run on exactly the lane's samples. `margin_error_pct` compares the model's eye width over the
 same delays with the lane's, `eye_error_pct` the model's worst-way eye at its own locked phase with
 the lane's, and `lock_offset_codes` is the centre of the lane's eye from the code's own phase, in PI
 steps.
 
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Controls from the logic: PI, tap, level | 127, 43, 38 | 119, 53, 25 | 10, 33, 48 |  |
+| Controls from the logic: PI, tap, level | 0, 0, 51 | 118, 0, 36 | 14, 0, 63 |  |
 | Bit errors / bits compared | 0 / 264 | 0 / 264 | 0 / 264 | 0, at least 254 |
-| Inner eye at the data slicers, worst way (mVppd) | 162.3 | 103.5 | 200.3 | at least 30 at ss |
-| Energy (pJ/b) | 0.304 | 0.309 | 0.359 | at most 1.2 at tt |
-| Margin, lane / model (ps) | 51.6 / 47.3 | 50.7 / 51.5 | 53.1 / 50.4 |  |
-| margin_error_pct | 8.2 | 1.6 | 5.1 | at most 20 |
-| Eye on the same samples, model / lane (mVppd) | 130.0 / 162.3 | 88.5 / 103.5 | 195.5 / 200.3 |  |
-| eye_error_pct | 19.91 | 14.46 | 2.38 | at most 20 |
-| lock_offset_codes | -5.05 | -3.14 | -6.17 | 1 (design review R2) |
-| error_ones_on_ones | 0.66 | 0.96 | 0.50 | 0.35 to 0.65 (design review M5) |
-| vctrl mean, min, max over the compared bits (V) | 0.377, 0.364, 0.399 | 0.371, 0.354, 0.382 | 0.397, 0.382, 0.418 |  |
+| Inner eye at the data slicers, worst way (mVppd) | 207.8 | 148.6 | 277.5 | at least 30 at ss |
+| Energy (pJ/b) | 0.352 | 0.344 | 0.422 | at most 1.2 at tt |
+| Margin, lane / model (ps) | 54.6 / 54.0 | 53.7 / 53.5 | 57.8 / 56.0 |  |
+| margin_error_pct | 1.0 | 0.3 | 3.0 | at most 20 |
+| Eye on the same samples, model / lane (mVppd) | 230.8 / 207.8 | 174.8 / 148.6 | 299.3 / 277.5 |  |
+| eye_error_pct | 11.05 | 17.63 | 7.84 | at most 20 |
+| lock_offset_codes | -4.33 | -5.02 | -1.91 | 1 (design review R2) |
+| error_ones_on_ones | 0.39 | 0.71 | 0.29 | 0.35 to 0.65 (design review M5) |
+| vctrl mean, min, max over the compared bits (V) | 0.387, 0.370, 0.401 | 0.374, 0.364, 0.382 | 0.417, 0.411, 0.423 |  |
 | Pump compliance from the assist block (V) | 0.14 to 0.55 | 0.18 to 0.49 | 0.13 to 0.60 | vctrl inside |
-| window_error_ps | 1.68 | 1.57 | 2.42 | 3 (design review M6) |
-| Windows of ways 0 to 3 (ps) | 62.0, 61.9, 63.9, 62.2 | 61.3, 62.3, 63.3, 62.6 | 62.9, 61.6, 64.6, 62.0 |  |
-| CPU a bit of the main run (s) | 3.38 | 3.13 | 3.58 | 3 (design review L2) |
-| CPU of the margin run, of the block runs (s) | 514, 390 | 468, 368 | 534, 388 |  |
+| window_error_ps | 1.23 | 1.48 | 1.64 | 3 (design review M6) |
+| Windows of ways 0 to 3 (ps) | 61.7, 61.7, 63.5, 62.0 | 61.3, 62.3, 63.1, 62.5 | 62.1, 61.4, 63.8, 61.8 |  |
+| CPU a bit of the main run (s) | 2.71 | 2.35 | 2.94 | 3 (design review L2) |
+| CPU of the margin run, of the block runs (s) | 404, 311 | 356, 309 | 455, 321 |  |
 
-These are the lane bench's figures in the clean-clone run of `.ci/run` on commit 2f1e09d with nothing else
+These are the lane bench's figures in the clean-clone run of `.ci/run` on commit 0305ae8 with nothing else
 on the machine (schematic; the eye and margin errors compare the model with the schematic).
 
-The lane has 2,443 FinFETs. All three corners carry PRBS7 with no error on the controls that the logic
+The lane has 2,477 FinFETs. All three corners carry PRBS7 with no error on the controls that the logic
 found on the model, and the model's eye and margin agree with the lane's within the specification's
-20 % at every corner, at tt with almost nothing to spare (19.91 %). Two design targets of the review are still missed.
-The share of the lane's ones above the error slicer's level is over its 0.35 to 0.65 target at tt and
-ss, because the model takes the CTLE's pulse from an isolated bit, which the CTLE compresses: fitted
-to the CTLE's PRBS7 run, the pulse's main sample is 1.6 times as high (455 against 288 mV at tt, the
-lane bench's pulse figures in the clean-clone CI run of 8aa978b, schematic). A model on the fitted pulse put the share at 0.359 and the eye error at
-2.1 % in a lane run at tt (`signoff sim ... lane` on commit f623418, schematic), but its lock lay 6.3
-codes late and at ss it found no lock near its eye (see the design failures), so the model keeps the
-isolated bit's pulse. The lane's eye centre lies 3.1 to 6.2 PI codes after the trained code's phase;
-the model's own centre on the same samples lies 4.5 and 6.2 ps after it at tt and ff, so most of the
-offset is the baud-rate PD's lock away from the eye's centre, which design review M2's PD rule
-addresses. With the converters' second stage AC-coupled and self-biased and clk_way's window paths
-widened, the four windows lie within 2.5 ps of 62.5 ps at every corner with the lane's mismatch seed 1
-(3.06 and 3.80 ps at tt and ss before). At ss way 1's data slicer still decides near +38 mV in the lane
-whatever its trim, while the slicer bench and the model's slicer block place its offset at -24 mV (see
-the design failures); with the summer degenerated by 3.5 kohm its ones lie above that.
+20 % at every corner (17.6 % at ss at the worst). Two changes brought this about. The model now takes
+the CTLE's pulse fitted to its PRBS7 run through the channel (main sample 455 mV at tt), not the pulse
+of an isolated bit, which the CTLE compresses (288 mV) and widens. And bias_gen's mirror devices are
+eight times larger, because with the lane's mismatch seed the old 8- and 32-fin pair set vbn 14 mV
+low and every tail about 10 % low, which no block run without mismatch describes. On the fitted pulse
+the tap trains to code 0 at every corner, since the pulse's h1 at the lock is negative: the CTLE
+over-equalises the channel and the DFE does no work (listed). The lane's eye centre lies 1.9 to 5.0 PI
+codes after the trained code's phase. The model's eye on the same samples puts its centre within 0.4 ps
+of the lane's at tt and ss and 1.6 ps at ff, so the offset is not a disagreement of the model: the
+PD locks within 1.2 ps of the statistical eye's height maximum, which lies before the centre of the
+eye's width. The share of the lane's ones above the error slicer's level is inside its target at tt,
+0.71 at ss and 0.29 at ff, where the logic's level sits at 63, the top of the level DAC (listed). The
+four windows lie within 1.7 ps of 62.5 ps at every corner with the lane's mismatch seed 1.
 
 The lane on the second channel of the same loss at 8 GHz and another shape (`make lane-channel2`,
 commit af40514, outside CI) gave 0 errors in 272 bits, eye_error_pct 16.8 % and margin_error_pct
@@ -135,21 +134,22 @@ commit af40514, outside CI) gave 0 errors in 272 bits, eye_error_pct 16.8 % and 
 | Channel loss at 8 GHz, pad to pad (dB) | 15.24 | not run | not run | 15.0 to 15.5 at tt | `signoff ... channel` |
 | CTLE peaking at 8 GHz over DC, loaded by four summers (dB) | not run | 15.91 | not run | at least 12 at ss | `signoff ... ctle` |
 | CTLE DC gain, two stages (dB) | not run | -3.48 | not run |  | `signoff ... ctle` |
-| CTLE worst tail Vds over vdssat, PRBS7 through the channel (mV) | not run | 19.4 | not run | above 0, design target | `signoff ... ctle` |
+| CTLE worst tail Vds over vdssat, PRBS7 through the channel (mV) | not run | 19.2 | not run | above 0, design target | `signoff ... ctle` |
 | Assist phase range on the real PI mixer, kp = 1111 (ps) | 8.80 | 5.86 | 10.85 | at least 3.9 | `signoff ... assist` |
 | Assist chain: vote mismatches | 0 | 0 | 0 | 0 (design review R6) | `signoff ... assist` |
+| pbpd's way votes against the PD rule, in the pump gate: mismatches of 22 | 0 | 0 | 0 | 0 (design review M2) | `signoff ... assist` |
 | Phase of one clean vote (ps) | 0.54 | 0.38 | 0.68 |  | `signoff ... assist` |
 | PI INL over 128 codes (deg) | 1.85 | 4.16 | 6.37 | at most 15 | `signoff ... pi` |
-| PI step glitch (deg) | 0.67 | 0.70 | 0.32 | at most 2.8 (design review R7) | `signoff ... pi` |
+| PI step glitch (deg) | 0.68 | 0.70 | 0.32 | at most 2.8 (design review R7) | `signoff ... pi` |
 | Worst spacing error of the four phases (ps) | 1.72 | 2.75 | 0.78 | one PI step, 1.95 | `signoff ... pi` |
 | PI unit source headroom over vdssat (mV) | 85.3 | 26.1 | 112.8 | above 0 (design review M8) | `signoff ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff ... slicer` |
-| Worst slicer offset after trim, seed 1 (mV) | 2.93 | 10.76 | 5.29 | at most 12 | `signoff ... slicer` |
-| Total offset sigma at the slicer, 6 seeds (mV) | 12.29 | 12.36 | 13.98 | design target 18 | `signoff ... slicer` |
+| Worst slicer offset after trim, seed 1 (mV) | 2.99 | 10.80 | 3.26 | at most 12 | `signoff ... slicer` |
+| Total offset sigma at the slicer, 6 seeds (mV) | 12.19 | 12.35 | 13.72 | design target 18 | `signoff ... slicer` |
 | Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.58 | 0.14 | 2 (design review R5) | `signoff ... slicer` |
 
-The block figures are those of the clean-clone CI run of commit 8aa978b (schematic). The CTLE's tails
+The block figures are those of the clean-clone CI run of commit 0305ae8 (schematic). The CTLE's tails
 are 6400 fins at 20 nm (vdssat 85 mV at ss) with 15-ohm degeneration, and about half of the
 degeneration capacitance is now the tails' own junctions, so C1 is 88 fF. The ctle bench runs one
 PRBS7 period through the channel and reads each tail's Vds less its vdssat at every time point; before
@@ -180,49 +180,56 @@ cut the total offset sigma at the slicer from 17.8, 15.7 and 23.3 mV on the weak
 
 The slicer bench reads each way's third sampling instant in place, runs the trim search in the
 ngspice session of the lane die's code-zero run and turns the tap deck's inputs once (see the design
-failures); it took 15.4 CPU minutes over three corners in the CI run against 22.0 before. The worst
+failures); it took 15.0 CPU minutes over three corners in the CI run of 0305ae8. The worst
 trimmed offset moves with the clock cycle that the search reads, because a slicer near its flip
-alternates its decision from one clock to the next: 10.76 mV at ss in the CI run, 5.14 mV on the
+alternates its decision from one clock to the next: 10.80 mV at ss in the CI run of 0305ae8, 5.14 mV on the
 earlier clk_way and 3.81 mV reading the fourth instant, all under the 12 mV limit (listed).
 
 ### Model
 
 The model bench (`signoff sim ... model`, `benches/model_bench.py`) takes the block runs at its corner
 (simulated once for it and the lane bench), builds the parameter file and runs `python3 -m model.run`
-on it. These are its figures in the clean-clone CI run of commit 8aa978b:
+on it. These are its figures in the clean-clone CI run of commit 0305ae8:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Eye height at 1e-12, data slicers (mV) | 84.1 | 52.7 | 127.5 |  |
-| Sampling margin at 1e-12 (UI) | 0.438 | 0.415 | 0.473 |  |
+| Eye height at 1e-12, data slicers (mV) | 194.2 | 139.8 | 252.7 |  |
+| Sampling margin at 1e-12 (UI) | 0.693 | 0.658 | 0.709 |  |
 | Estimated BER at the lock point (log10, -20 means below 1e-20) | -20.0 | -20.0 | -20.0 | below -15 at ss (stretch) |
-| JTOL at 40 MHz, assist on (UIpp) | 0.366 | 0.280 | 0.358 | at least 0.25 |
-| JTOL at 40 MHz, assist off (UIpp) | 0.379 | 0.372 | 0.395 |  |
-| Assist gain at 40 MHz (UIpp) | -0.013 | -0.092 | -0.036 | at least 0.04 (stretch) |
+| JTOL at 40 MHz, assist on (UIpp) | 0.583 | 0.569 | 0.563 | at least 0.25 |
+| JTOL at 40 MHz, assist off (UIpp) | 0.604 | 0.549 | 0.590 |  |
+| Assist gain at 40 MHz (UIpp) | -0.021 | 0.021 | -0.027 | at least 0.04 (stretch) |
+| pd_reversal_ui, the nearest turn of the PD's or the pump's open-loop vote from lock (UI) | 0.434 | 0.416 | 0.416 | above 0.35 (design review M2) |
+| Lock from the statistical eye's maximum (ps) | 1.15 | 0.78 | -0.60 |  |
 | Summer 1 dB compression input (mV) | 263 | 267 | 249 |  |
 | Share of the CTLE's PRBS7 samples inside it | 0.82 | 0.83 | 0.99 | at least 0.95 (design review M5) |
-| PD pair UP, DN; pump pair UP, DN | 4, 2; 7, 2 | 5, 3; 7, 3 | 5, 3; 7, 3 |  |
+| PD pair UP, DN; pump pair UP, DN | 6, 2; 7, 1 | 6, 2; 7, 2 | 4, 2; 7, 1 |  |
 
 The rates are estimates with 300 fs rms random jitter and 0.5 mV rms input noise referred to the
 pads, the slicers' residual offsets after an ideal trim, and the model's own CDR. They prove nothing
-of the transistors. The assist lowers the 40 MHz tolerance at every corner, by 0.092 UIpp at ss,
-because one vote moves the phase more than the pump's budget and vctrl's mean is not held at vrdac
-under jitter (`signoff/pending`). The planted fault on the CTLE (its degeneration resistor at the
-half-circuit value) brings the model bench's JTOL at 40 MHz under its limit and is caught.
+of the transistors. The model takes the CTLE's pulse fitted by least squares to one PRBS7 period
+through the channel (the summer block's run), which leaves 8.5, 11.8 and 5.8 mV rms of a 196, 196 and
+171 mV rms output at tt, ss and ff, against 78, 88 and 57 mV for the isolated bit's pulse. The PD and
+the pump vote only where d(n-1) differs from d(n+1), so their open-loop votes keep their sign to
+beyond 0.4 UI from lock. The assist still lowers the 40 MHz tolerance at tt and ff (`signoff/pending`).
+The planted fault on the CTLE (its degeneration resistor at the half-circuit value) is no longer caught:
+with it the model gives 0.5225 UIpp at tt, because the lower peaking leaves a positive h1 that the DFE
+tap cancels, and it is listed in `signoff/pending` with the other slips tried.
 
 The parameter files in `model/params/`, which the logic bench and the model tests read, were written
-by `make params` (`python3 -m model.blocks`, schematic block runs, commit a4bd4ae, before the
-converters' change); the lane and model benches build their own at each run. Their cursors at the
-summer output for a ±1 symbol, at the model's best phase:
+by `make params` (`python3 -m model.blocks`, schematic block runs, commit bb6d566); the lane and model
+benches build their own at each run. Their cursors at the summer output for a ±1 symbol, at the
+model's best phase:
 
 | Corner | h-1 | h0 | h1 | h2 | h3 (mV) |
 |---|---|---|---|---|---|
-| tt | 16.6 | 98.8 | 11.9 | -6.1 | 6.2 |
-| ss | 10.8 | 73.3 | 19.9 | -11.5 | 2.8 |
-| ff | 21.8 | 132.2 | 8.1 | 5.8 | 9.0 |
+| tt | 13.1 | 146.4 | -20.1 | -4.9 | 4.0 |
+| ss | 11.1 | 114.9 | -19.1 | -7.5 | 1.7 |
+| ff | 15.4 | 181.1 | -15.0 | 3.4 | 7.4 |
 
-h1 keeps its sign at every corner on the isolated bit's pulse, so one unipolar tap covers it, but
-the logic's tap on the model reaches code 63, the top of its DAC, at ss. The residue that limits the eye is h-1 and h2 to h3, which no tap removes.
+h1 is negative at every corner on the fitted pulse, so the unipolar tap trains to 0 and the DFE does
+no work; the CTLE's 15.9 dB of peaking at ss is more than the channel needs (listed as
+`dfe-tap-at-zero`).
 
 ### Logic
 
@@ -232,8 +239,8 @@ PRBS error at tt, ss and ff, an offset beyond the trim range (fail code 1, no lo
 all zeros and to all ones after lock (fail code 3), a 0.4 UI phase step and a 200 ppm frequency
 offset (re-lock), a 32-word acquisition limit (FAILED, fail code 7), and a loss of lock whose
 next acquisition passes its windows but not enough of them before its limit (FAILED, fail code 6). The training trace of the tt case is
-`doc/training_trace.png` (model), drawn by `signoff sim signoff/gangtrack.toml logic` on the parameter files that `make params` wrote from the present cells. In the clean-clone CI run of commit 8aa978b the
-bench ran the 9 cases with no failure and no unknown output bit after reset (176.8 CPU s), and the
+`doc/training_trace.png` (model), drawn by `signoff sim signoff/gangtrack.toml logic` on the parameter files that `make params` wrote from the present cells. In the clean-clone CI run of commit 0305ae8 the
+bench ran the 10 cases with no failure and no unknown output bit after reset (161.3 CPU s), and the
 planted fault that swaps the PD's UP and DN was caught.
 
 ### Flow
@@ -258,21 +265,15 @@ as installed, so no LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run of commit 2f1e09d (33 minutes on 8 cores with nothing else on the machine)
-took 151.4 CPU minutes against the budget of 150: lane 92.5 (with the block runs that the model
-bench and the CTLE fault then read), slicer 14.8, pi 13.6, assist 10.7, model 9.5 (with the circuit
-fault's three corners), logic 5.8, pytest 2.4, ctle 0.8 and the rest 1.5. Its `.ci/run` enforced the
-budget and failed on it alone; `signoff run` ended `SIGNOFF OPEN` with 17 of 22 specification items
-passed (the five flow rows open) and both planted faults caught. The run of commit e1d5d1f just
-before took 128.0 CPU minutes in 27.5 minutes, with the assist bench's runs read by the model's
-assist block (about 6 CPU minutes less, a change taken back, see the design failures) and two
-other ngspice runs beside it for its first 11 minutes, so this machine's CPU seconds moved by
-about 10 % between the two runs. Since the run of 8aa978b (163.6 CPU minutes) the lane's runs start
-at the front end's operating point after a 0.5 ns idle and stop with their last bits, the link
-model and the logic bench run a third faster with the same results, and the synthesis check skips
-ABC. The lane and model benches run the same block runs at each corner once, kept under a key of all
-that they read (`model/block_cache.py`). `.ci/run` prints this account and enforces the budget
-once `signoff/pending` no longer lists `ci-cpu-budget`.
+The clean-clone CI run of commit 0305ae8 (30.3 minutes on 8 cores with nothing else on the machine)
+took 134.2 CPU minutes against the budget of 150: lane 74.2 (with the block runs that the model
+bench and the CTLE fault then read), slicer 15.0, pi 13.9, assist 12.6, model 8.6 (with the circuit
+fault's three corners), logic 6.0, pytest 2.1, ctle 0.5 and the rest 1.2. Against the run of 2f1e09d
+(151.4 CPU minutes) the lane runs on trapezoidal integration at a 4 ps step instead of gear at 3 ps,
+which took its main run from 3.1 to 3.6 down to 2.4 to 2.9 CPU s a bit and its margin run from 468 to
+534 down to 356 to 455 CPU s, and pbpd's new vote rule added 34 devices. The lane and model benches
+run the same block runs at each corner once, kept under a key of all that they read
+(`model/block_cache.py`). `.ci/run` prints this account and enforces the budget.
 
 ## How the lane works
 
@@ -356,7 +357,7 @@ The delay from a new code through the PI's decoder and retiming and through demu
 bits is not part of this count, and it needs a transistor-level figure before the whole loop can be
 held against the budget of 8 word clocks. The twin's loop filter and delta-sigma are checked
 against the RTL word by word on a recorded vote stream (`tests/test_cdr_loop.py`). Synthesis with
-Yosys (`read_slang`, `rtl/synth.py`, without ABC's optimisation) gives 16,404 generic gates on commit e1d5d1f, with no latch, multiple driver or unknown module.
+Yosys (`read_slang`, `rtl/synth.py`, without ABC's optimisation) gives 16,828 generic gates on commit 2a0fa79, with no latch, multiple driver or unknown module.
 
 ## Registers
 
@@ -516,17 +517,17 @@ the runs that chose them, for hand runs of the lane (`python3 benches/lane.py --
 The lane trains itself: the logic finds its controls on a model built from block runs at the corner,
 and the transistor lane, started at its operating point with device mismatch at the slicer bench's
 seed and the logic's trims, carries PRBS7 on them at every corner. The model's sampling margin and
-eye height agree with the lane's on the same samples (see Lane for the figures). Three things of the
-lane are not understood or not met yet: way 1's data slicer decides near +38 mV at ss in the lane
-whatever its trim, while the slicer bench and the model put its offset at -24 mV; the lane's ones sit
-above the error slicer's level that the logic finds on the model, because the CTLE compresses the
-isolated bit whose pulse the model takes, while the pulse fitted to its PRBS7 run leaves the
-logic's lock late of the eye; and the lane's eye centre lies up to 6.2 PI codes from the trained code's
-phase (lane bench, schematic, clean-clone CI run of 2f1e09d, as every figure of this paragraph), most of it the PD's own lock away from the eye's centre. The assist lowers the model's JTOL at
-40 MHz, and one vote moves the phase more than the charge pump's budget at tt and ff. The four phases
-are spaced 2.75 ps off at ss, over one PI step, and the lane's main run takes 3.1 to 3.6 CPU s a bit.
-At the crossed corners the PI's full pairs or unit sources run below vdssat at two of them; the
-slicer's trim at ss and 0 °C, unsteady on the earlier summer, meets its row on the present one
-(`doc/corners.rst`). CI took 128.0 and 151.4 CPU minutes in two clean-clone runs against 150. The
-logic routes clean through the stock flow, but its 118 CPU minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL sweep, the
-doubled wire loads and the datasheet are not built. All of this stands in `signoff/pending`.
+eye height agree with the lane's on the same samples (see Lane for the figures). These are not met
+or not understood yet. The lane's eye centre lies 1.9 to 5.0 PI codes after the trained code's phase,
+because the PD locks at the eye's height maximum, which lies before the centre of its width. The
+logic's error slicer level sits at the top of its DAC at ff, and the lane's ones lie 0.71 and 0.29
+above it at ss and ff against 0.35 to 0.65. The DFE tap trains to 0 at every corner, because the
+CTLE over-equalises the channel. The planted CTLE fault is no longer caught, and no slip tried brings
+the model's JTOL at 40 MHz under its limit with a figure. The assist lowers the model's JTOL at 40 MHz
+at tt and ff, and one vote moves the phase more than the charge pump's budget at tt and ff. The four
+phases are spaced 2.75 ps off at ss, over one PI step. At ss way 1's data slicer decided near +38 mV in
+earlier lane runs whatever its trim. At the crossed corners the PI's full pairs or unit sources run
+below vdssat at two of them (`doc/corners.rst`). The logic routes clean through the stock flow, but
+its 118 CPU minutes keep it out of CI. The faults other than the logic's and the CTLE's, the JTOL
+sweep, the doubled wire loads and the datasheet are not built. All of this stands in
+`signoff/pending`, with the lane and model figures of the clean-clone CI run of 0305ae8.
