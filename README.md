@@ -265,14 +265,18 @@ as installed, so no LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run of commit 0305ae8 (30.3 minutes on 8 cores with nothing else on the machine)
-took 134.2 CPU minutes against the budget of 150: lane 74.2 (with the block runs that the model
-bench and the CTLE fault then read), slicer 15.0, pi 13.9, assist 12.6, model 8.6 (with the circuit
-fault's three corners), logic 6.0, pytest 2.1, ctle 0.5 and the rest 1.2. Against the run of 2f1e09d
-(151.4 CPU minutes) the lane runs on trapezoidal integration at a 4 ps step instead of gear at 3 ps,
-which took its main run from 3.1 to 3.6 down to 2.4 to 2.9 CPU s a bit and its margin run from 468 to
-534 down to 356 to 455 CPU s, and pbpd's new vote rule added 34 devices. The lane and model benches
-run the same block runs at each corner once, kept under a key of all that they read
+The clean-clone CI run of commit e075a6f (24.8 minutes on 8 cores with nothing else on the machine)
+took 109.8 CPU minutes against the budget of 150: lane 62.0 (with the block runs that the model
+bench and the CTLE fault then read), slicer 13.2, model 8.9 (with the circuit fault's three
+corners), pi 8.9, assist 7.8, logic 5.1, pytest 2.2, ctle 0.6 and the rest 1.2. Its `signoff run`
+ended `SIGNOFF OPEN`: 17 of 22 specification items passed (the five flow rows open), the logic's
+planted fault was caught and the CTLE's is listed as no longer caught. The run of 0305ae8 just
+before, with the same lane, model and benches, took 134.2 CPU minutes in 30.3 minutes (lane 74.2),
+so this machine's CPU seconds moved by about a fifth between two runs with nothing beside them.
+Against the run of 2f1e09d (151.4 CPU minutes) the lane runs on trapezoidal integration at a 4 ps
+step instead of gear at 3 ps, which took its main run from 3.1 to 3.6 down to 1.8 to 2.9 CPU s a
+bit over the two runs, and pbpd's new vote rule added 34 devices. The lane and model benches run the
+same block runs at each corner once, kept under a key of all that they read
 (`model/block_cache.py`). `.ci/run` prints this account and enforces the budget.
 
 ## How the lane works
