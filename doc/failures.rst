@@ -979,6 +979,15 @@ Circuit faults that did not move the model's tolerance
    at tt on patched copies, by hand). The planted fault stays R3 at 164 ohm, listed as a fault that
    is no longer caught, until a slip that brings jtol_40mhz under its limit with a figure is found.
 
+Jitter tolerance method over the CPU budget
+   A tolerance method for design review M9 (40 jitter periods of settling a point, the eye at the tap
+   in force, an upward scan on a 1/32 UIpp grid to the first failure, the lane given the trims that
+   the eye assumes, the worst of three starts) gave jtol_40mhz of 0.5625, 0.5625 and 0.625 UIpp at
+   tt, ss and ff with the assist on, but the link model took 142 to 151 CPU s a corner against about
+   50, and the clean-clone CI run of its branch (1de0253) took 158.4 CPU minutes, 19.9 of them in the
+   model bench with its fault, against 150. It is not adopted; the settling dominates, so sharing it
+   between the points of a scan is the next thing to try.
+
 Minimum-phase pad pulse overshot
    The pulse rebuilt from the channel's magnitude overshot by 4 % because |S21| fell to -200 dB
    above the table. The magnitude now holds its last value beyond the table.
