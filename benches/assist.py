@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from gangtrack import cputime  # noqa: E402
-from model import record_groups  # noqa: E402
+from model import pd_rule, record_groups  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tests", "cases", "assist_groups.txt")
 
@@ -269,13 +269,9 @@ def groups_under_test(path=CASE):
 
 
 def way_votes(d, e, previous, following):
-    """UP and DN of each way: d(n) = 1 and d(n-1) differing from d(n+1), UP where e(n) differs from d(n+1)."""
-    before = [previous] + list(d[:-1])
-    after = list(d[1:]) + [following]
-    voting = [d[n] == 1 and before[n] != after[n] for n in range(WAYS)]
-    up = [int(voting[n] and e[n] != after[n]) for n in range(WAYS)]
-    down = [int(voting[n] and e[n] == after[n]) for n in range(WAYS)]
-    return up, down
+    """UP and DN of each way by the model's PD rule, as lists of 0 and 1."""
+    up, down = pd_rule.run_votes(d, e, previous, following)
+    return [int(x) for x in up], [int(x) for x in down]
 
 
 def neighbours(groups, g):

@@ -240,6 +240,12 @@ def expect(condition, text):
         raise Miss(text)
 
 
+async def lock_register(dut):
+    """LOCK, with its window length in words and its loss count."""
+    lock = await apb(dut, LOCK)
+    return lock, 1 << (lock & 0xF), (lock >> 20) & 0xF
+
+
 async def lock_from_cold(dut, lane, model, params, limit=6000):
     await reset(dut, lane, model, params)
     waited = await wait_state(dut, (LOCKED, FAILED), limit)
@@ -306,9 +312,7 @@ async def case_forced(dut, lane, value, figures):
     model, params = new_model("tt")
     await lock_from_cold(dut, lane, model, params)
     await words(dut, 256)
-    lock = await apb(dut, LOCK)
-    window = 1 << (lock & 0xF)
-    loss = (lock >> 20) & 0xF
+    lock, window, loss = await lock_register(dut)
     timeout = await apb(dut, TIMEOUT_ACQUIRE)
     limit = (loss + 2) * window + timeout + 2 * window
     await apb(dut, COMMAND, 0x2)
@@ -394,9 +398,7 @@ async def case_short_run(dut, lane, figures):
     model, params = new_model("tt")
     await lock_from_cold(dut, lane, model, params)
     await words(dut, 256)
-    lock = await apb(dut, LOCK)
-    window = 1 << (lock & 0xF)
-    loss = (lock >> 20) & 0xF
+    lock, window, loss = await lock_register(dut)
     most_windows = (lock & ~(0xF << 16)) | (0xF << 16)
     timeout = 3 * window + window // 2
     await apb(dut, TIMEOUT_ACQUIRE, timeout)

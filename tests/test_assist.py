@@ -336,7 +336,7 @@ def test_every_deck_starts_with_source_stepping(tmp_path, monkeypatch):
 
 
 def test_way_votes_follow_the_model_rule():
-    # the bench checks pbpd against its own copy of the rule, which must be the model's
+    # the bench reads the model's rule, and its filter must be the model's
     from model import pd_rule
     for bits in range(1024):
         d = [(bits >> n) & 1 for n in range(4)]

@@ -113,7 +113,8 @@ found on the model, and the model's eye and margin agree with the lane's within 
 the CTLE's pulse fitted to its PRBS7 run through the channel (main sample 455 mV at tt), not the pulse
 of an isolated bit, which the CTLE compresses (288 mV) and widens. And bias_gen's mirror devices are
 eight times larger, because with the lane's mismatch seed the old 8- and 32-fin pair set vbn 14 mV
-low and every tail about 10 % low, which no block run without mismatch describes. On the fitted pulse
+low and every tail about 10 % low (operating point of the front end with the seed's bias_gen devices,
+by hand at tt, schematic), which no block run without mismatch describes. On the fitted pulse
 the tap trains to code 0 at every corner, since the pulse's h1 at the lock is negative: the CTLE
 over-equalises the channel and the DFE does no work (listed). The lane's eye centre lies 1.9 to 5.0 PI
 codes after the trained code's phase. The model's eye on the same samples puts its centre within 0.4 ps
