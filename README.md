@@ -266,14 +266,14 @@ as installed, so no LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run of commit e075a6f (24.8 minutes on 8 cores with nothing else on the machine)
-took 109.8 CPU minutes against the budget of 150: lane 62.0 (with the block runs that the model
-bench and the CTLE fault then read), slicer 13.2, model 8.9 (with the circuit fault's three
-corners), pi 8.9, assist 7.8, logic 5.1, pytest 2.2, ctle 0.6 and the rest 1.2. Its `signoff run`
-ended `SIGNOFF OPEN`: 17 of 22 specification items passed (the five flow rows open), the logic's
-planted fault was caught and the CTLE's is listed as no longer caught. The run of 0305ae8 just
-before, with the same lane, model and benches, took 134.2 CPU minutes in 30.3 minutes (lane 74.2),
-so this machine's CPU seconds moved by about a fifth between two runs with nothing beside them.
+The clean-clone CI run of commit 04965c9 (33.7 minutes on 8 cores with nothing else on the machine)
+took 138.6 CPU minutes against the budget of 150: lane 75.5 (with the block runs that the model
+bench and the CTLE fault then read), slicer 15.4, pi 14.0, assist 12.2, model 10.8 (with the circuit
+fault's three corners), logic 6.1, pytest 2.6, ctle 0.7 and the rest 1.4. Its `signoff run` ended
+`SIGNOFF OPEN`: 17 of 22 specification items passed (the five flow rows open), the logic's planted
+fault was caught and the CTLE's is listed as no longer caught. Runs of the same lane, model and
+benches took 109.8 (e075a6f) and 134.2 (0305ae8) CPU minutes, so this machine's CPU seconds move by
+about a fifth between runs with nothing beside them.
 Against the run of 2f1e09d (151.4 CPU minutes) the lane runs on trapezoidal integration at a 4 ps
 step instead of gear at 3 ps, which took its main run from 3.1 to 3.6 down to 1.8 to 2.9 CPU s a
 bit over the two runs, and pbpd's new vote rule added 34 devices. The lane and model benches run the
