@@ -321,3 +321,9 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        machine.
      - README read against the last CI run.
      - covered
+   * - T1
+     - PRBS7 sent during the trim passes the cal short, and trimmed offsets exceed 12 mV.
+     - major
+     - Far end idle during TRIM, stated in the README.
+     - Slicer bench, no data at the pads.
+     - documented, not simulated

@@ -145,7 +145,7 @@ commit af40514, outside CI) gave 0 errors in 272 bits, eye_error_pct 16.8 % and 
 | Worst spacing error of the four phases (ps) | 1.72 | 2.75 | 0.78 | one PI step, 1.95 | `signoff ... pi` |
 | PI unit source headroom over vdssat (mV) | 85.3 | 26.1 | 112.8 | above 0 (design review M8) | `signoff ... pi` |
 | Raw StrongARM offset sigma, 64 seeds (mV) | 9.36 | 10.39 | 8.84 | 9 to 13 at tt | `signoff ... slicer` |
-| Worst slicer offset after trim, seed 1 (mV) | 2.99 | 10.80 | 3.26 | at most 12 | `signoff ... slicer` |
+| Worst slicer offset after trim, seed 1, far end idle (mV) | 2.99 | 10.80 | 3.26 | at most 12 | `signoff ... slicer` |
 | Total offset sigma at the slicer, 6 seeds (mV) | 12.19 | 12.35 | 13.72 | design target 18 | `signoff ... slicer` |
 | Trim range (mV) | 136.2 | 146.2 | 138.0 | 5 times the total sigma at ff | `signoff ... slicer` |
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.58 | 0.14 | 2 (design review R5) | `signoff ... slicer` |
@@ -340,8 +340,11 @@ the assist's pbpd use the same rule.
 
 The logic runs on the 2 GHz clk2g from demux2 and on the 500 MHz word clock that gt_deser divides
 from it. After reset the sequencer brings the lane up on its own: foreground trim with `cal` set,
-then acquisition with the CDR, tap and level adapting together, then the assist, then lock. Every wait
-has a time-out, and a failure stops in FAILED with a code in the status register.
+then acquisition with the CDR, tap and level adapting together, then the assist, then lock. The far
+end must be idle (no differential signal) while the trim runs (state TRIM, `trim_busy` set). The cal
+short leaves part of the pad signal at the CTLE, and with PRBS7 sent during the trim the trimmed
+offsets exceed the specification's 12 mV. Every wait has a time-out, and a failure stops in FAILED
+with a code in the status register.
 
 | Module | Clock | Function |
 |---|---|---|
@@ -369,8 +372,8 @@ Yosys (`read_slang`, `rtl/synth.py`, without ABC's optimisation) gives 16,828 ge
 gt_regs is an APB slave on the word clock (`word_clk`, 500 MHz) with 32-bit registers at word
 addresses and no wait states (`pready` is always 1, `pslverr` always 0). Writes to read-only
 addresses are ignored, and unused bits read as 0. After reset the sequencer starts on its own, so
-a lane comes up with no register access, and software only needs the registers to change a gain,
-force a control or read the status.
+a lane whose far end starts sending after the trim comes up with no register access, and software
+only needs the registers to change a gain, force a control or read the status.
 
 ### Control and overrides
 
