@@ -36,6 +36,9 @@ CODE_TIME = PERIOD / 128
 TABLE_LEAD = 80e-12
 TABLE_SETTLE = 100e-12
 RETIME_MARGIN = 60e-12
+# A settled cycle's four spacings add up to the period within this; one-code steps came within
+# 0.21 ps at the locked and crossed corners.
+SETTLED_DRIFT = 0.5e-12
 RDAC_CODE = 8
 BUSES = ("busi", "busq")
 
@@ -573,25 +576,47 @@ def glitch_figure(data, codes, times, vdd):
     return worst
 
 
-def spacing_figure(data, codes, times, vdd):
-    """Worst spacing error of the four CMOS phases over the settled cycle of every code."""
-    t = data[:, 0]
-    waves = {"ck0": data[:, 3], "ck180": data[:, 5], "ck90": data[:, 7], "ck270": data[:, 9]}
-    edges = phase_edges(t, waves, vdd / 2)
-    worst, worst_code = 0.0, None
+def worst_spacing(edges, codes, times):
+    """Worst spacing error on codes reached by one step or held, its code, and the worst after a jump."""
+    steps = code_steps(codes)
+    worst, worst_code, after_jump = 0.0, None, None
     for k, code in enumerate(codes[:-1]):
         # the last ck0 edge of each code opens a cycle that ends before either mixer moves
         lo, hi = times[k + 1] - 0.75 * PERIOD, times[k + 1] + 0.25 * PERIOD
         try:
             result = spacing_error(edges, PERIOD, start=lo, stop=hi)
         except MeasureError as error:
-            fail(f"spacing at code {code}: {error}")
+            raise ValueError(f"spacing at code {code}: {error}") from None
         if result.spacings.shape[0] != 1:
-            fail(f"spacing at code {code}: {result.spacings.shape[0]} cycles in its window")
-        if result.worst > worst:
+            raise ValueError(f"spacing at code {code}: {result.spacings.shape[0]} cycles in its window")
+
+        # The CDR moves the code one step an update, so a code reached by a jump is read apart. Its
+        # clocks still drift by up to 2.2 ps a cycle three cycles after a 32-code jump at ss.
+        if abs(steps[k]) > 1:
+            after_jump = result.worst if after_jump is None else max(after_jump, result.worst)
+            continue
+        drift = abs(np.sum(result.spacings[0]) - PERIOD)
+        if drift > SETTLED_DRIFT:
+            raise ValueError(f"spacing at code {code}: its cycle is {drift * 1e12:.2f} ps off the period")
+        if worst_code is None or result.worst > worst:
             worst, worst_code = result.worst, code
-    print(f"pi bench: worst phase spacing at code {worst_code}", file=sys.stderr)
-    return worst
+    if worst_code is None:
+        raise ValueError("spacing: no code reached by one step or held")
+    if after_jump is None:
+        raise ValueError("spacing: no code reached by a jump")
+    return worst, worst_code, after_jump
+
+
+def spacing_figure(data, codes, times, vdd):
+    """Worst spacing error of the four CMOS phases on settled codes, and after jumps."""
+    t = data[:, 0]
+    waves = {"ck0": data[:, 3], "ck180": data[:, 5], "ck90": data[:, 7], "ck270": data[:, 9]}
+    try:
+        worst, code, after_jump = worst_spacing(phase_edges(t, waves, vdd / 2), codes, times)
+    except ValueError as error:
+        fail(str(error))
+    print(f"pi bench: worst phase spacing at code {code}", file=sys.stderr)
+    return worst, after_jump
 
 
 def main():
@@ -632,13 +657,14 @@ def main():
     unit_room, pair_room, loaded_room, open_bus, other_bus = headroom_figures(table_data, table_vectors, text,
                                                                              table_codes, table_times)
     glitch = glitch_figure(step_data, step_codes, step_times, vdd)
-    spacing = spacing_figure(step_data, step_codes, step_times, vdd)
+    spacing, spacing_after_jump = spacing_figure(step_data, step_codes, step_times, vdd)
 
     print(f"inl_deg = {inl:.3f}")
     print(f"dnl_deg = {dnl:.3f}")
     print(f"quad_error_deg = {quad:.3f}")
     print(f"step_glitch_deg = {glitch:.3f}")
     print(f"phase_spacing_error_ps = {spacing * 1e12:.3f}")
+    print(f"phase_spacing_after_jump_ps = {spacing_after_jump * 1e12:.3f}")
     print(f"pi_headroom_mv = {min(unit_room, pair_room) * 1e3:.1f}")
     print(f"unit_headroom_mv = {unit_room * 1e3:.1f}")
     print(f"pair_headroom_mv = {pair_room * 1e3:.1f}")

@@ -12,18 +12,11 @@ are kept under ``build/crossed/BENCH_CROSSING``. The locked corners stay as they
 Figures
 -------
 
-The table holds the runs on the cells of this tree, before the summer's degeneration went from 5 to
-3.5 kohm. The ctle rows come from ``python3 benches/crossed.py --benches ctle --workers 1`` on the
-CTLE with 6400-fin tails, the channel row from ``python benches/crossed.py --workers 2 --benches
-ctle,channel``, the pi rows from ``python benches/crossed.py --workers 1 --benches pi`` on the mixer
-with headroom, and the assist row from ``python benches/crossed.py --workers 1 --benches assist`` on
-the same mixer (7.45, 5.50, 4.24 and 12.52 ps on the previous mixer). Every assist crossing had 0
-vote mismatches. The slicer row at ss and 0 °C is from ``signoff sim signoff/gangtrack.toml slicer
---corner ss --at temp=0`` on the degenerated summer at 3.5 kohm (this tree); it gave 8.98 mV
-(15.61 mV on the weak-inversion summer), a raw sigma of 9.87 mV and a trim range of 125.7 mV, with
-one slicer still unbracketed. The other three slicer crossings are from ``SLICER_WORKERS=2 python
-benches/crossed.py --workers 1 --benches slicer`` on the weak-inversion summer and were not run again
-on the degenerated one.
+The figures come from ``python3 benches/crossed.py --workers 5`` (``make crossed`` with five benches
+at once) on commit 41d91d2, except the pi rows, which come from ``python3 benches/crossed.py
+--benches pi --workers 1`` on this tree, whose pi bench reads the phase spacing only on codes reached
+by one step or held (see the design failures). The cells are the same in both. Every assist crossing
+had 0 vote mismatches and 0 way mismatches.
 
 .. list-table::
    :header-rows: 1
@@ -40,53 +33,79 @@ on the degenerated one.
      - not run: the ladder has no scaled resistor
      - not run: the ladder has no scaled resistor
    * - ctle, peaking (dB, at least 12)
-     - 16.78
-     - 13.14
-     - 12.19
-     - 17.92
+     - 16.82
+     - 13.16
+     - 12.22
+     - 17.96
    * - ctle, worst tail Vds over vdssat on PRBS7 (mV, above 0)
-     - 45.5
-     - 47.9
+     - 45.4
+     - 47.8
      - 14.8
-     - 120.1
+     - 120.0
+   * - ctle, worst input pair Vds over vdssat on PRBS7, first and second stage (mV, above 0)
+     - **-59.9**, **-65.1**
+     - **-101.1**, **-51.2**
+     - **-80.2**, **-24.6**
+     - **-66.8**, **-85.8**
    * - assist, range (ps, at least 3.9)
-     - 7.10
-     - 7.45
-     - 4.65
-     - 11.97
+     - 7.31
+     - 7.62
+     - 4.78
+     - 12.16
+   * - assist, phase of one clean vote (ps, budget 0.5)
+     - 0.36
+     - **0.66**
+     - 0.41
+     - **0.61**
    * - pi, INL (deg, at most 15)
-     - 2.26
-     - 4.31
-     - 2.35
-     - 3.17
+     - 1.84
+     - 3.11
+     - 1.67
+     - 2.57
    * - pi, step glitch (deg, at most 2.8)
-     - 0.78
-     - 0.86
+     - 0.36
+     - 0.27
+     - 0.48
      - 0.63
-     - 1.83
-   * - pi, spacing error of the four phases (ps, at most 1.95)
-     - 1.31
-     - 1.01
-     - 0.96
-     - 1.35
+   * - pi, spacing error of the four phases on codes reached by one step or held (ps, at most 1.95)
+     - 1.09
+     - 0.82
+     - 0.99
+     - 1.19
+   * - pi, the same in the third cycle after a 32-code jump (ps)
+     - 3.30
+     - 0.29
+     - 1.14
+     - 1.11
    * - pi, headroom of the unit sources and of the pairs of 16 or more units (mV)
-     - 84.2, 82.4
-     - 48.1, **-52.8**
-     - **-13.3**, **-18.5**
-     - 146.6, 108.2
+     - 84.2, 80.1
+     - 48.1, **-53.6**
+     - **-13.4**, **-20.3**
+     - 146.6, 107.4
    * - slicer, worst offset after trim (mV, at most 12)
-     - 8.98
-     - 2.34
-     - 3.81
-     - 5.41
+     - 5.13
+     - 2.93
+     - 2.93
+     - 4.69
+   * - slicer, slicers left unbracketed by the trim search
+     - 3
+     - 1
+     - 1
+     - 3
 
-Figures in bold miss their row or a design target. Each stands in ``signoff/pending`` under a key
-that starts with ``crossed-``. The headroom has no row of its own, and a bold headroom is short of
-vdssat. On every crossing a pair of one unit runs 73 to 117 mV below its vdssat, as at the locked
-corners (see the design failures). A pi run costs 3.6 to 4.0 CPU minutes a crossing (its table and
-step decks side by side), a slicer run 9.5 to 9.7 and a ctle run about half a minute.
+Figures in bold miss a design target. No row of the specification is missed at any crossing. Each
+bold figure stands in ``signoff/pending``, the PI headroom under a key that starts with ``crossed-``,
+the CTLE pairs and the vote's phase in the rows of the locked corners (``ctle-pair-headroom`` and
+``cpump-phase-per-vote``). A bold headroom is short of vdssat. On every crossing a pair of one unit
+runs 73 to 117 mV below its vdssat, as at the locked corners (see the design failures). In this run
+a ctle crossing cost about half a CPU minute, an assist crossing 2.9 to 3.9, a pi crossing 2.8 to 4.1
+and a slicer crossing 4.0 to 4.7.
 
-The slicer bench also prints the raw offset sigma, which is 8.96 mV with ff and passives at +15 %
+The phase spacing after a 32-code jump has no target. The CDR moves the code one step an update, and
+at ss and 0 °C ck0's period after the jump from 95 to 127 reads 254.1, 251.8, 250.6 and 250.2 ps
+before it settles, so the third cycle still carries the drift.
+
+The slicer bench also prints the raw offset sigma, which is 8.89 mV with ff and passives at +15 %
 against the 9 to 13 mV of its row. That row sizes the threshold mismatch at the typical corner only,
 and ``signoff sim --corner`` judges it at the crossing as well, so we do not count it as a miss.
 
@@ -99,12 +118,12 @@ spreads at -15 % the zero sat near 4.3 GHz instead of 2.3 GHz at the locked slow
 peaking was 10.74 dB with ss transistors and 11.86 dB with ff transistors at 105 °C and 0.665 V.
 Heat and the low supply also lower the input pair's gm/Id from 20.5 to 14.5 at the second crossing.
 
-The tails are now 6400 fins at l=20n, for their headroom (see the design failures), and their
-junction capacitance, about 160 fF on each source node, carries about half of C. That half does not
-move with the passives, so C1 is 88 fF and R3 328 ohm, and both crossings meet 12 dB (13.14 and
-12.19 dB above). The locked corners read 15.66, 15.87 and 14.10 dB (``signoff sim ... ctle``,
-schematic), against 15.20, 15.67 and 12.86 dB before. Note that the kit's cards set no junction
-parameters, so the junction capacitance is the same at every corner in simulation.
+The tails are now 6400 fins at l=20n, for their headroom (see the design failures), and their junction
+capacitance, about 160 fF on each source node, carries about half of C. That half does not move with
+the passives, so C1 is 88 fF and R3 328 ohm, and both crossings meet 12 dB (13.16 and 12.22 dB in the
+table above). The locked corners read 15.66, 15.87 and 14.10 dB (``signoff sim ... ctle``, schematic),
+against 15.20, 15.67 and 12.86 dB before. Note that the kit's cards set no junction parameters, so the
+junction capacitance is the same at every corner in simulation.
 
 An earlier mend, C1 at 210 fF with the old tails, met every crossing (12.54 dB at the worst) but
 raised the locked peaking to 17.05, 17.02 and 15.07 dB, and the lane then made 3 bit errors at ss.
@@ -131,32 +150,34 @@ since the table's step from 31 to 32 at ff, 0.665 V and passives at -15 % was 4.
 degrees at 25, 65 and 105 °C.
 
 The present mixer opens both polarity switches of a bus while it holds no array unit, and holds the
-open bus near its tails through 100 kohm, so no bus capacitance sits on an idle tail and no empty
-bus flips. In the pi run of the table above every quadrant step moves 2.04 to 2.09 degrees at this
-crossing, the reverse steps 1.98, and the steps next to them 2.46 (step deck, schematic), against
-9.1 to 9.3 degrees before. The step glitch is 0.86 degrees. Two other ways were tried first (see the
-design failures). Closing both switches of an empty bus left a step of 8.5 degrees, and an open bus
-without the resistors sagged to 0.20 V at ss, so that the first unit back read 7.58 degrees in the
-table. With 256-fin polarity switches the open bus also cleared this crossing, but the step glitch
-was 2.88 degrees here (from 32 to 33) and 6.01 at ff with passives at +15 % (from 33 to 32), so the
-switches are back at 128 fins.
+open bus near its tails through 100 kohm, so no bus capacitance sits on an idle tail and no empty bus
+flips. In the pi run of the table above every quadrant step moves 1.95 to 2.01 degrees at this
+crossing and the reverse steps 1.96 to 2.01, where one code is 2.81 degrees (the run's step deck, read
+by hand), against 9.1 to 9.3 degrees before. The step glitch is 0.27 degrees. Two other ways were
+tried first (see the design failures). Closing both switches of an empty bus left a step of 8.5
+degrees, and an open bus without the resistors sagged to 0.20 V at ss, so that the first unit back
+read 7.58 degrees in the table. With 256-fin polarity switches the open bus also cleared this
+crossing, but the step glitch was 2.88 degrees here (from 32 to 33) and 6.01 at ff with passives
+at +15 % (from 33 to 32), so the switches are back at 128 fins.
 
 The loaded pairs lose their headroom at this crossing. The fast devices' lower gate-source voltage
-lifts the tails, so a pair of 16 or more units runs 52.8 mV below vdsat at the peak of its swing,
-where at ss it keeps 11.3 mV. The unit sources keep 48.1 mV. With ss devices and passives at
--15 %, bias_gen's smaller resistor raises each unit from 25.9 to 32.1 uA (DC operating point at code
-0, run by hand), so the tail sits at 0.209 V instead of 0.227 V and the switches drop more. The unit
-sources then run 13.3 mV below vdsat and the full pairs 18.5 mV.
+lifts the tails, so a pair of 16 or more units runs 53.6 mV below vdsat at the peak of its swing,
+where at ss it keeps 9.8 mV (``signoff sim ... pi --corner ss`` on this tree). The unit sources keep
+48.1 mV. With ss devices and passives at -15 %, bias_gen's smaller resistor raises each unit from 25.9
+to 32.1 uA (DC operating point at code 0, run by hand), so the tail sits at 0.209 V instead of 0.227 V
+and the switches drop more. The unit sources then run 13.4 mV below vdsat and the pairs of 16 or more
+units 20.3 mV.
 
 Slicer trim at ss and 0 °C
 --------------------------
 
-This section explains the 15.61 mV of the weak-inversion summer. On the degenerated summer the same
-crossing gives 8.98 mV with one slicer still unbracketed (run named above), so the row is met there,
-but the dependence of a summer output on the previous way's decision through the tap pair stays.
+At this crossing and at ff with passives at +15 % the trim search leaves three slicers unbracketed,
+and one at the other two crossings, though every worst offset stays under 5.2 mV (table above). The
+cause was traced on the weak-inversion summer, before the degeneration, where this crossing gave
+15.61 mV, as follows. It has not been traced again on the present summer.
 
-The trim range is not the limit. It is 125.5 mV, and the largest code found is 18 of 63. The miss comes
-from the error slicer of way 3. The data decision of way 2 moves the way 3 summer output by 5.3 to
+The trim range was not the limit. It was 125.5 mV, and the largest code found was 18 of 63. The miss
+came from the error slicer of way 3. The data decision of way 2 moved the way 3 summer output by 5.3 to
 6.8 mV through the tap pair of that summer, even with the tap at code zero. The in-place trim runs of
 that slicer therefore saw two input levels (-7.6 and -2.3 mV), and at code -19 its flip lay between
 them. The run one code past its result saw the other level, so the flip counted as not bracketed
@@ -164,7 +185,7 @@ them. The run one code past its result saw the other level, so the flip counted 
 threshold alone at code -18 (13.33 mV). That difference is the 15.61 mV.
 
 With the tap pair's gates of the way 3 summer tied low in copies of the last two trim decks, the way 3
-summer output was -4.88 and -4.90 mV whatever way 2 decided. The same dependence shows at every
+summer output was -4.88 and -4.90 mV whatever way 2 decided. The same dependence showed at every
 crossing (2.2 to 7.0 mV at ss and ff with passives at -15 % and +15 %, and -2.4 to -5.5 mV, the other
-sign, at ff and 105 °C). At those crossings one slicer is also left unbracketed, but its threshold in
-place lies close to its threshold alone, so the figure stays small.
+sign, at ff and 105 °C). At those crossings one slicer was also left unbracketed, but its threshold in
+place lay close to its threshold alone, so the figure stayed small.

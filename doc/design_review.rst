@@ -194,8 +194,10 @@ simulation unless it says model.
      - minor
      - Measure the spacing error of all four phases at each corner; a differential converter if it
        exceeds one PI step.
-     - The pi bench prints phase_spacing_error_ps: 1.35, 1.13 and 1.22 ps at tt, ss and ff, under the
-       1.95 ps step.
+     - The pi bench prints phase_spacing_error_ps on codes reached by one step or held: 1.04, 1.21
+       and 0.78 ps at tt, ss and ff and 0.82 to 1.19 ps at the crossed corners, under the 1.95 ps
+       step (pi bench on this tree and ``make crossed``). The third cycle after a 32-code jump reads
+       up to 3.30 ps (phase_spacing_after_jump_ps, ss at 0 °C), while the clocks still settle.
      - covered
 
 Review of the trained lane
@@ -276,8 +278,8 @@ of this tree by the bench named, and the lane figures are those of the lane benc
      - covered: with the changed converters and clk_way the lane gives window_error_ps 1.23, 1.48 and
        1.64 ps at tt, ss and ff with the lane's mismatch seed 1 (lane bench, clean-clone CI run of
        0305ae8; 3.06 and 3.80 ps at tt and ss before), and the clock chain deck 0.76, 1.18 and
-       0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1. The change raised the worst
-       phase spacing at ss to 2.75 ps (pi bench, same run), listed as ``pi-phase-spacing-ss``
+       0.91 ps without mismatch and 1.28, 1.80 and 2.29 ps with seed 1. The worst phase spacing
+       stays within one PI step (row L6)
    * - M7
      - The first CTLE stage's tail fell to 89 mV Vds against 113 mV vdsat at ss over PRBS7 and stayed
        under it 18 % of the time.
@@ -287,8 +289,9 @@ of this tree by the bench named, and the lane figures are those of the lane benc
      - The ctle bench reads each tail's Vds less its vdssat over one PRBS7 period through the channel
        (tail_headroom_mv); ``make crossed``.
      - covered for the tails: 73.4, 19.3 and 114.3 mV at tt, ss and ff, and both crossed CTLE misses
-       mended (12.19 and 13.14 dB). The input pairs still leave saturation by up to 109 mV at ss on the
-       widest swings, listed as ``ctle-pair-headroom``
+       mended (12.22 and 13.16 dB, Crossed corners). The input pairs still leave saturation
+       by up to 109 mV at ss and 101 mV at the crossings on the widest swings, listed as
+       ``ctle-pair-headroom``
    * - M8
      - The PI mixer's unit sources ran at 107 mV Vds against 150 mV vdsat at ss, its pairs near the
        edge, the idle bus floating, and every quadrant step moved 9.17 degrees at ff, 105 C and 0.665 V.
@@ -298,7 +301,7 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        switches open, held near its tails by 100 kohm.
      - The pi bench prints pi_headroom_mv and the unit, pair and loaded-pair headroom; ``make crossed``.
      - partly covered: unit sources 85.3, 26.1 and 112.9 mV above vdssat and pairs of 16 units or more
-       47.0, 11.3 and 41.6 mV at tt, ss and ff; the crossed quadrant step is 2.04 to 2.09 degrees.
+       47.0, 11.3 and 41.6 mV at tt, ss and ff; the crossed quadrant step is 1.95 to 2.01 degrees.
        Pairs that carry one or a few units run below vdssat at every corner, listed as
        ``review-M8-light-pairs``
    * - M10

@@ -451,6 +451,19 @@ Phase spacing 0.7 ps worse with the cross-coupled converter
    the pi bench gave 1.72, 2.75 and 0.78 ps at tt, ss and ff, so at ss the spacing is over one PI
    step. Not fixed; listed as ``pi-phase-spacing-ss``.
 
+Phase spacing read while the clocks still drifted after a jump
+   At ss and 0 °C (``make crossed``) the pi bench gave a spacing error of 3.30 ps at code 127. Its
+   worst spacings all came from the cycle that ends the first hold after a 32-code jump (31 to 63, 63
+   to 95, 95 to 127), where the ck0 period still read 251.8 ps, and the four spacings of that cycle
+   added up to 1.7 ps more than the period. At ss the same cycles gave the 2.75 ps of the entry above,
+   with 2.2 ps of drift, and at tt the 1.72 ps, with 0.7 ps. The step deck's ck0 after the jump from 95
+   to 127 at ss and 0 °C ran 254.1, 251.8, 250.6 and 250.2 ps before it settled. The CDR moves the code
+   one step an update, so the bench now reads the spacing only on codes reached by one step or held,
+   and fails if a read cycle's spacings miss the period by more than 0.5 ps (0.21 ps at most at the
+   locked and crossed corners). The reading after a jump is printed apart as
+   phase_spacing_after_jump_ps. On the same designs the pi bench (``signoff sim ... pi``, schematic)
+   now gives 1.04, 1.21 and 0.78 ps at tt, ss and ff, and after a jump 1.72, 2.75 and 0.71 ps.
+
 Clock chain deck measured the start-up at ss
    At ss the clock chain deck's phases began regular edges only near 2.5 ns and the windows moved
    by up to 47 ps at 3 ns, where the deck began to measure, and settled by 4.3 ns. It gave

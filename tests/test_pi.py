@@ -207,6 +207,72 @@ def test_code_steps_wrap_the_short_way():
     assert np.diff(times[1:]) == pytest.approx([3 * pi.PERIOD + pi.CODE_TIME, 3 * pi.PERIOD - pi.CODE_TIME], abs=1e-18)
 
 
+
+# spacing of the four phases on the step deck's codes
+
+SPACING_CODES = [31, 32, 33, 63, 63, 64, 63]
+
+
+def spacing_case(delays, drifts):
+    """Rising edges of the four phases with ck90 late by delays[k] and the next ck0 late by drifts[k] in window k."""
+    times = pi.edge_times(SPACING_CODES, 2e-9, pi.STEP_CYCLES)
+    windows = [(times[k + 1] - 0.75 * pi.PERIOD, times[k + 1] + 0.25 * pi.PERIOD) for k in range(len(delays))]
+    ck0 = [0.1e-9]
+    while ck0[-1] < times[-1] + 2 * pi.PERIOD:
+        opening = ck0[-1]
+        drift = sum(d for (lo, hi), d in zip(windows, drifts) if lo <= opening < hi)
+        ck0.append(opening + pi.PERIOD + drift)
+    ck0 = np.array(ck0)
+    delay = np.array([sum(d for (lo, hi), d in zip(windows, delays) if lo <= edge < hi) for edge in ck0])
+    edges = {"ck0": ck0, "ck90": ck0 + pi.PERIOD / 4 + delay, "ck180": ck0 + pi.PERIOD / 2,
+             "ck270": ck0 + 0.75 * pi.PERIOD}
+    return edges, times
+
+
+def test_worst_spacing_known_answer():
+    edges, times = spacing_case([1e-12] * 6, [0.0] * 6)
+    worst, _, after_jump = pi.worst_spacing(edges, SPACING_CODES, times)
+    assert worst == pytest.approx(1e-12, abs=1e-15)
+    assert after_jump == pytest.approx(1e-12, abs=1e-15)
+
+
+def test_worst_spacing_picks_the_worst_in_both_orders():
+    edges, times = spacing_case([0.2e-12, 0.6e-12, 1.1e-12, 0.0, 0.3e-12, -0.4e-12], [0.0] * 6)
+    assert pi.worst_spacing(edges, SPACING_CODES, times)[:2] == (pytest.approx(1.1e-12, abs=1e-15), 33)
+    edges, times = spacing_case([0.2e-12, 1.1e-12, 0.6e-12, 0.0, 0.3e-12, -0.4e-12], [0.0] * 6)
+    assert pi.worst_spacing(edges, SPACING_CODES, times)[:2] == (pytest.approx(1.1e-12, abs=1e-15), 32)
+    edges, times = spacing_case([0.2e-12, 0.6e-12, 0.4e-12, 0.0, 0.3e-12, -1.3e-12], [0.0] * 6)
+    assert pi.worst_spacing(edges, SPACING_CODES, times)[:2] == (pytest.approx(1.3e-12, abs=1e-15), 64)
+
+
+def test_worst_spacing_reads_a_jump_apart():
+    edges, times = spacing_case([0.2e-12, 0.6e-12, 0.4e-12, 3e-12, 0.3e-12, 0.1e-12], [0, 0, 0, 2e-12, 0, 0])
+    worst, code, after_jump = pi.worst_spacing(edges, SPACING_CODES, times)
+    assert worst == pytest.approx(0.6e-12, abs=1e-15) and code == 32
+    assert after_jump == pytest.approx(3e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("change", ["unsettled", "missing phase", "nan", "no edge in a window", "no settled code",
+                                    "no jump"])
+def test_worst_spacing_refuses_unsettled_missing_or_garbled_input(change):
+    codes = SPACING_CODES
+    drifts = [0.0, 0.0, 0.8e-12, 0.0, 0.0, 0.0] if change == "unsettled" else [0.0] * 6
+    edges, times = spacing_case([0.5e-12] * 6, drifts)
+    if change == "missing phase":
+        del edges["ck270"]
+    elif change == "nan":
+        edges["ck90"][5] = np.nan
+    elif change == "no edge in a window":
+        lo = times[3] - 0.75 * pi.PERIOD
+        edges["ck0"] = edges["ck0"][edges["ck0"] < lo]
+    elif change == "no settled code":
+        codes = SPACING_CODES[:1]
+    elif change == "no jump":
+        codes = [31, 32, 33, 32, 31, 32, 33]
+    with pytest.raises(ValueError):
+        pi.worst_spacing(edges, codes, times)
+
+
 # varactors with their selects held
 
 BANK = """.subckt other a b
