@@ -195,9 +195,10 @@ simulation unless it says model.
      - Measure the spacing error of all four phases at each corner; a differential converter if it
        exceeds one PI step.
      - The pi bench prints phase_spacing_error_ps on codes reached by one step or held: 1.04, 1.21
-       and 0.78 ps at tt, ss and ff and 0.82 to 1.19 ps at the crossed corners, under the 1.95 ps
-       step (pi bench on this tree and ``make crossed``). The third cycle after a 32-code jump reads
-       up to 3.30 ps (phase_spacing_after_jump_ps, ss at 0 °C), while the clocks still settle.
+       and 0.78 ps at tt, ss and ff (clean-clone CI run of d505c14) and 0.82 to 1.19 ps at the
+       crossed corners (``make crossed``), under the 1.95 ps step. The third cycle after a 32-code
+       jump reads up to 3.30 ps (phase_spacing_after_jump_ps, ss at 0 °C), while the clocks still
+       settle.
      - covered
 
 Review of the trained lane

@@ -152,7 +152,7 @@ commit af40514, outside CI) gave 0 errors in 272 bits, eye_error_pct 16.8 % and 
 | Tap weight spread over way n-1 inputs of 5 to 150 mV (%) | 0.14 | 0.58 | 0.14 | 2 (design review R5) | `signoff ... slicer` |
 
 The block figures are those of the clean-clone CI run of commit 0305ae8 (schematic), except the two
-spacing rows, from `signoff sim ... pi` at each corner on this tree (schematic). The CTLE's tails
+spacing rows, from the clean-clone CI run of d505c14 (schematic). The CTLE's tails
 are 6400 fins at 20 nm (vdssat 85 mV at ss) with 15-ohm degeneration, and about half of the
 degeneration capacitance is now the tails' own junctions, so C1 is 88 fF. The ctle bench runs one
 PRBS7 period through the channel and reads each tail's Vds less its vdssat at every time point; before
@@ -169,7 +169,7 @@ less. The clock chain deck (`python3 benches/unit/clock_chain.py`, the lane's cl
 schematic) puts every integrate window within 0.76, 1.18 and 0.91 ps of 62.5 ps at tt, ss and ff
 without mismatch, and within 1.28, 1.80 and 2.29 ps with the lane's mismatch seed 1 (`--seed 1`).
 The four phases lie within 1.21 ps of a quarter period apart on every code that the CDR reaches by
-one step (`signoff ... pi` at each corner on this tree). In the third cycle after a 32-code jump the
+one step (pi bench, clean-clone CI run of d505c14). In the third cycle after a 32-code jump the
 clocks still drift, and the spacing read there (2.75 ps at ss) is printed apart.
 
 The summer is a 32-fin pair on split 16-fin tails with 3.5 kohm between its sources. Pair and tails
@@ -270,14 +270,14 @@ as installed, so no LVS result is claimed.
 
 ### CPU
 
-The clean-clone CI run of commit 04965c9 (33.7 minutes on 8 cores with nothing else on the machine)
-took 138.6 CPU minutes against the budget of 150: lane 75.5 (with the block runs that the model
-bench and the CTLE fault then read), slicer 15.4, pi 14.0, assist 12.2, model 10.8 (with the circuit
-fault's three corners), logic 6.1, pytest 2.6, ctle 0.7 and the rest 1.4. Its `signoff run` ended
+The clean-clone CI run of commit d505c14 (24.4 minutes on 8 cores with nothing else on the machine)
+took 111.3 CPU minutes against the budget of 150: lane 62.9 (with the block runs that the model
+bench and the CTLE fault then read), slicer 13.8, pi 10.3, assist 8.5, model 7.6 (with the circuit
+fault's three corners), logic 4.3, pytest 2.3, ctle 0.6 and the rest 1.2. Its `signoff run` ended
 `SIGNOFF OPEN`: 17 of 22 specification items passed (the five flow rows open), the logic's planted
 fault was caught and the CTLE's is listed as no longer caught. Runs of the same lane, model and
-benches took 109.8 (e075a6f) and 134.2 (0305ae8) CPU minutes, so this machine's CPU seconds move by
-about a fifth between runs with nothing beside them.
+benches took from 64.7 (41d91d2) to 138.6 (04965c9) CPU minutes, each with nothing beside it, so
+this machine's CPU seconds move by up to a factor of two between runs.
 Against the run of 2f1e09d (151.4 CPU minutes) the lane runs on trapezoidal integration at a 4 ps
 step instead of gear at 3 ps, which took its main run from 3.1 to 3.6 down to 1.8 to 2.9 CPU s a
 bit over the two runs, and pbpd's new vote rule added 34 devices. The lane and model benches run the
