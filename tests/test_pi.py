@@ -207,7 +207,6 @@ def test_code_steps_wrap_the_short_way():
     assert np.diff(times[1:]) == pytest.approx([3 * pi.PERIOD + pi.CODE_TIME, 3 * pi.PERIOD - pi.CODE_TIME], abs=1e-18)
 
 
-
 # spacing of the four phases on the step deck's codes
 
 SPACING_CODES = [31, 32, 33, 63, 63, 64, 63]
