@@ -301,10 +301,11 @@ of this tree by the bench named, and the lane figures are those of the lane benc
        sources that carry a third of each load's current, and an empty bus with both polarity
        switches open, held near its tails by 100 kohm.
      - The pi bench prints pi_headroom_mv and the unit, pair and loaded-pair headroom; ``make crossed``.
-     - partly covered: unit sources 85.3, 26.1 and 112.9 mV above vdssat and pairs of 16 units or more
-       47.0, 11.3 and 41.6 mV at tt, ss and ff; the crossed quadrant step is 1.95 to 2.01 degrees
-       (``make crossed``, step deck read by hand). Pairs that carry one or a few units run below
-       vdssat at every corner, listed as ``review-M8-light-pairs``
+     - partly covered: unit sources 85.3, 26.1 and 112.8 mV above vdssat and pairs of 16 units or more
+       45.6, 9.8 and 40.9 mV at tt, ss and ff (``signoff sim ... pi`` on 10bd40d, schematic); the
+       crossed quadrant step is 1.95 to 2.01 degrees (``make crossed``, step deck read by hand). Pairs
+       that carry one or a few units run below vdssat at every corner, listed as
+       ``review-M8-light-pairs``
    * - M10
      - gt_seq kept its window faults from the trim, so a 32-word acquisition limit reported fail code
        3 (density) on a healthy path, and good windows short of lock_windows reported 7, "no window

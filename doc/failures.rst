@@ -527,7 +527,8 @@ Unit sources and pairs short of headroom at ss
    the unit switch. The units are now 48-fin sources on a local diode (vdsat 113 mV) and the unit
    switches 8 fins (27 mV), and pmos sources carry a third of each side's current past the loads,
    which lifts the output common mode from 0.43 to 0.51 V at the same swing. ``signoff sim ... pi
-   --corner ss`` gives 26.1 mV for the unit sources and 11.3 mV for the pairs of 16 or more units.
+   --corner ss`` then gave 26.1 mV for the unit sources and 11.3 mV for the pairs of 16 or more units
+   (schematic); on 10bd40d it gives 26.1 and 9.8 mV.
 
 Pairs of few units below vdsat
    Not fixed. A pair's tail follows its gate-source voltage, which falls by about 0.17 V from 32 units
